@@ -1,0 +1,49 @@
+# thulc8: the map of the project. Generated files go to build/.
+SHELL := /bin/bash
+CORNER ?= tt
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: netlist
+netlist: $(NETLISTS)
+
+# Each leaf cell is netlisted from its xschem schematic as a .subckt in its symbol's port order.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath build/netlist) -N $*.spice $< >/dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# The whole transistor loop at one corner: the VCO's curve, the band and starting vi chosen
+# from it, the behavioural loop, then the transistor loop until settled.
+.PHONY: loop
+loop: netlist
+	THULC8_CORNER=$(CORNER) python3 bench/loop.py
+
+# The behavioural loop alone (ideal blocks, the architecture's loop constants).
+.PHONY: loop-behav
+loop-behav:
+	THULC8_CORNER=$(CORNER) python3 bench/loop_behav.py
+
+# Every leaf cell's figures at one corner, as the blocks bench prints them under signoff.
+.PHONY: blocks
+blocks: netlist
+	THULC8_CORNER=$(CORNER) python3 bench/blocks.py
+
+# The tests: the project's sign-off (every row at every corner; SIGNOFF PASS is the only pass).
+.PHONY: test
+test: netlist
+	signoff run signoff/thulc8.toml
+
+# Plots for the docs, drawn from runs (tuning curves and lock transient at tt).
+.PHONY: plots
+plots: netlist
+	THULC8_CORNER=tt python3 bench/plot_vco.py
+	THULC8_CORNER=tt python3 bench/plot_lock.py
+
+.PHONY: clean
+clean:
+	rm -rf build

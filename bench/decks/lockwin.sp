@@ -1,0 +1,63 @@
+lockwin: phase_ok for UP pulses of 100 to 600 ps, and for a 600 ps DN pulse (vddd = 1.0 V, ref 250 MHz)
+* Each instance gets ref and ideal 1.0 V pulses at every ref edge: UP of width W from the edge, and a
+* 100 ps DN (the detector's reset pulse). Instance d6 gets a 600 ps DN that starts 500 ps before the edge.
+vddd vddd 0 1.0
+vref ref 0 pulse(0 1.0 2n 30p 30p 1.97n 4n)
+vdn1 dn100 0 pulse(0 1.0 2n 30p 30p 0.07n 4n)
+vdn6 dn600 0 pulse(0 1.0 1.5n 30p 30p 0.57n 4n)
+vup100 up100 0 pulse(0 1.0 2n 30p 30p 0.070n 4n)
+xu100 up100 dn100 ref ok100 vddd 0 lockwin
+cu100 ok100 0 5f
+vup300 up300 0 pulse(0 1.0 2n 30p 30p 0.270n 4n)
+xu300 up300 dn100 ref ok300 vddd 0 lockwin
+cu300 ok300 0 5f
+vup400 up400 0 pulse(0 1.0 2n 30p 30p 0.370n 4n)
+xu400 up400 dn100 ref ok400 vddd 0 lockwin
+cu400 ok400 0 5f
+vup500 up500 0 pulse(0 1.0 2n 30p 30p 0.470n 4n)
+xu500 up500 dn100 ref ok500 vddd 0 lockwin
+cu500 ok500 0 5f
+vup600 up600 0 pulse(0 1.0 2n 30p 30p 0.570n 4n)
+xu600 up600 dn100 ref ok600 vddd 0 lockwin
+cu600 ok600 0 5f
+xd6 up100 dn600 ref okd6 vddd 0 lockwin
+cd6 okd6 0 5f
+.options method=trap
+.tran 10p 26n
+.control
+set num_threads=1
+run
+meas tran ok100 avg v(ok100) from=22n to=26n
+meas tran ok300 avg v(ok300) from=22n to=26n
+meas tran ok400 avg v(ok400) from=22n to=26n
+meas tran ok500 avg v(ok500) from=22n to=26n
+meas tran ok600 avg v(ok600) from=22n to=26n
+meas tran okd6 avg v(okd6) from=22n to=26n
+let lockwin_ok = 0
+if ok100 > 0.9
+ if ok600 < 0.1
+  if okd6 < 0.1
+   let lockwin_ok = 1
+  end
+ end
+end
+let lockwin_max_ok_ps = 0
+if ok100 > 0.5
+ let lockwin_max_ok_ps = 100
+end
+if ok300 > 0.5
+ let lockwin_max_ok_ps = 300
+end
+if ok400 > 0.5
+ let lockwin_max_ok_ps = 400
+end
+if ok500 > 0.5
+ let lockwin_max_ok_ps = 500
+end
+if ok600 > 0.5
+ let lockwin_max_ok_ps = 600
+end
+echo "lockwin_ok = $&lockwin_ok"
+echo "lockwin_max_ok_ps = $&lockwin_max_ok_ps"
+.endc
+.end

@@ -1,0 +1,77 @@
+vco_tailres: the tail node's resonance against the tail-bank code (target 2*f0)
+* The VCO with its pair's gates held at vddv (pair biased, no feedback, as in vco_tank.sp) and an
+* AC current into the tail node: the peak of |Z(tail)| is the tail filter's resonance. Each tail
+* code 0..31 is one AC run, printed as vco_tailres_hz_CODE = frequency of the peak. The sweep
+* starts at 12.5 GHz, above the main tank's common-mode resonance (~11.7 GHz), which the pair couples
+* to the tail too.
+.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0
+* knobs
+.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
+.param b6={floor(code/64)-2*floor(code/128)}
+
+xlm outp outn vddv coil_main
+xm1 outp gq tail 0 sg13_lv_nmos w=96u l=0.13u ng=48 m=1
+xm2 outn gq tail 0 sg13_lv_nmos w=96u l=0.13u ng=48 m=1
+vgq gq 0 {vddvval}
+xlt x tail coil_tail
+xtb tail t4 t3 t2 t1 t0 vddv 0 vco_tailbank
+xts x ib 0 vco_tailsrc
+xbank outp outn b6 b5 b4 b3 b2 b1 b0 vddv 0 vco_bank
+xvp outp outn vp vbv 0 vco_varp
+xvi outp outn vi vbv 0 vco_vari
+cldp outp 0 20f
+cldn outn 0 20f
+
+vddv vddv 0 {vddvval}
+vp vp 0 {vpval}
+vi vi 0 {vival}
+vbv vbv 0 {vbvval}
+iib 0 ib 50u
+vb0 b0 0 {b0*vdd}
+vb1 b1 0 {b1*vdd}
+vb2 b2 0 {b2*vdd}
+vb3 b3 0 {b3*vdd}
+vb4 b4 0 {b4*vdd}
+vb5 b5 0 {b5*vdd}
+vb6 b6 0 {b6*vdd}
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+iact 0 tail dc 0 ac 1
+
+.control
+set num_threads=1
+let vl = 1.2
+let k = 0
+while k < 32
+  let c = k
+  let t0v = vl*(c - 2*floor(c/2))
+  let c = floor(c/2)
+  let t1v = vl*(c - 2*floor(c/2))
+  let c = floor(c/2)
+  let t2v = vl*(c - 2*floor(c/2))
+  let c = floor(c/2)
+  let t3v = vl*(c - 2*floor(c/2))
+  let c = floor(c/2)
+  let t4v = vl*(c - 2*floor(c/2))
+  alter vt0 dc = $&t0v
+  alter vt1 dc = $&t1v
+  alter vt2 dc = $&t2v
+  alter vt3 dc = $&t3v
+  alter vt4 dc = $&t4v
+  ac lin 461 12.5e9 24e9
+  let zt = mag(v(tail))
+  * the frequency of the largest |Z|: mean of frequency over the points at the maximum
+  let zmx = vecmax(zt)
+  let atmx = zt ge zmx
+  let fres = mean(real(frequency)*atmx)*length(zt)/mean(atmx)/length(zt)
+  echo "vco_tailres_hz_$&k = $&fres"
+  destroy
+  let k = k + 1
+end
+.endc
+.end

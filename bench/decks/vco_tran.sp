@@ -1,0 +1,128 @@
+vco_tran: the VCO kicked from rest, frequency, current, swing and device stress
+* One band code and one vi a run; bench/vco.py rewrites the .param line marked "knobs".
+* Ideal sources: vddv = 1.0 V (ldo_v), vp = vmid = 0.6 V, vbv (vrefs' vmid + varactor threshold),
+* ib = 50 uA sourced into the tail source's diode; codes at vdda = {vdd}.
+.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 tstop=5n tmeas=3.5n tstep=2p
+* knobs
+.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
+.param b6={floor(code/64)-2*floor(code/128)}
+.param t0={floor(tailcode/1)-2*floor(tailcode/2)} t1={floor(tailcode/2)-2*floor(tailcode/4)}
+.param t2={floor(tailcode/4)-2*floor(tailcode/8)} t3={floor(tailcode/8)-2*floor(tailcode/16)}
+.param t4={floor(tailcode/16)-2*floor(tailcode/32)}
+
+xvco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib vddv 0 vco
+* the divider's and the output buffer's inputs, ~20 fF a side (built by other helpers)
+cldp outp 0 20f
+cldn outn 0 20f
+
+vddv vddv 0 {vddvval}
+vp vp 0 {vpval}
+vi vi 0 {vival}
+vbv vbv 0 {vbvval}
+iib 0 ib 50u
+vb0 b0 0 {b0*vdd}
+vb1 b1 0 {b1*vdd}
+vb2 b2 0 {b2*vdd}
+vb3 b3 0 {b3*vdd}
+vb4 b4 0 {b4*vdd}
+vb5 b5 0 {b5*vdd}
+vb6 b6 0 {b6*vdd}
+vt0 t0 0 {t0*vdd}
+vt1 t1 0 {t1*vdd}
+vt2 t2 0 {t2*vdd}
+vt3 t3 0 {t3*vdd}
+vt4 t4 0 {t4*vdd}
+
+* kick the tank
+.ic v(outp)=1.05 v(outn)=0.95
+.options method=trap
+.tran {tstep} {tstop} 0 {tstep}
+
+.control
+set num_threads=1
+run
+* the measuring window: the last cycles (the same as tmeas and tstop above)
+let tmeas = 3.5e-9
+let tstop = 5e-9
+let vd = v(outp) - v(outn)
+meas tran ta when vd=0 rise=1 td=$&tmeas
+meas tran tb when vd=0 rise=9 td=$&tmeas
+let f = 8/(tb - ta)
+echo "vco_f_hz = $&f"
+meas tran iavg avg i(vddv) from=$&tmeas to=$&tstop
+let icore = -iavg*1e3
+echo "vco_i_ma = $&icore"
+meas tran vco_vx_v avg v(xvco.x) from=$&tmeas to=$&tstop
+meas tran vco_vtail_v avg v(xvco.tail) from=$&tmeas to=$&tstop
+meas tran vmx max v(outp) from=$&tmeas to=$&tstop
+meas tran vmn min v(outp) from=$&tmeas to=$&tstop
+let swing = (vmx - vmn)/2
+echo "vco_swing_v = $&swing"
+* device stress, each printed as the peak |V| over the window; bench/vco.py takes the largest.
+* pair M1: gate outn, drain outp, source tail (M2 is its mirror image)
+let s_pair_gs = abs(v(outn) - v(xvco.tail))
+let s_pair_gd = abs(v(outn) - v(outp))
+meas tran pair_vgs_v max s_pair_gs from=$&tmeas to=$&tstop
+meas tran pair_vgd_v max s_pair_gd from=$&tmeas to=$&tstop
+echo "pair_vgs_v = $&pair_vgs_v"
+echo "pair_vgd_v = $&pair_vgd_v"
+* bank switch of bit k: D = np_k, S = nn_k, G = g_k
+let s_gs0 = abs(v(xvco.xbank.g0) - v(xvco.xbank.nn0))
+let s_gd0 = abs(v(xvco.xbank.g0) - v(xvco.xbank.np0))
+meas tran sw0_vgs_v max s_gs0 from=$&tmeas to=$&tstop
+meas tran sw0_vgd_v max s_gd0 from=$&tmeas to=$&tstop
+echo "sw0_vgs_v = $&sw0_vgs_v"
+echo "sw0_vgd_v = $&sw0_vgd_v"
+let s_gs1 = abs(v(xvco.xbank.g1) - v(xvco.xbank.nn1))
+let s_gd1 = abs(v(xvco.xbank.g1) - v(xvco.xbank.np1))
+meas tran sw1_vgs_v max s_gs1 from=$&tmeas to=$&tstop
+meas tran sw1_vgd_v max s_gd1 from=$&tmeas to=$&tstop
+echo "sw1_vgs_v = $&sw1_vgs_v"
+echo "sw1_vgd_v = $&sw1_vgd_v"
+let s_gs2 = abs(v(xvco.xbank.g2) - v(xvco.xbank.nn2))
+let s_gd2 = abs(v(xvco.xbank.g2) - v(xvco.xbank.np2))
+meas tran sw2_vgs_v max s_gs2 from=$&tmeas to=$&tstop
+meas tran sw2_vgd_v max s_gd2 from=$&tmeas to=$&tstop
+echo "sw2_vgs_v = $&sw2_vgs_v"
+echo "sw2_vgd_v = $&sw2_vgd_v"
+let s_gs3 = abs(v(xvco.xbank.g3) - v(xvco.xbank.nn3))
+let s_gd3 = abs(v(xvco.xbank.g3) - v(xvco.xbank.np3))
+meas tran sw3_vgs_v max s_gs3 from=$&tmeas to=$&tstop
+meas tran sw3_vgd_v max s_gd3 from=$&tmeas to=$&tstop
+echo "sw3_vgs_v = $&sw3_vgs_v"
+echo "sw3_vgd_v = $&sw3_vgd_v"
+let s_gs4 = abs(v(xvco.xbank.g4) - v(xvco.xbank.nn4))
+let s_gd4 = abs(v(xvco.xbank.g4) - v(xvco.xbank.np4))
+meas tran sw4_vgs_v max s_gs4 from=$&tmeas to=$&tstop
+meas tran sw4_vgd_v max s_gd4 from=$&tmeas to=$&tstop
+echo "sw4_vgs_v = $&sw4_vgs_v"
+echo "sw4_vgd_v = $&sw4_vgd_v"
+let s_gs5 = abs(v(xvco.xbank.g5) - v(xvco.xbank.nn5))
+let s_gd5 = abs(v(xvco.xbank.g5) - v(xvco.xbank.np5))
+meas tran sw5_vgs_v max s_gs5 from=$&tmeas to=$&tstop
+meas tran sw5_vgd_v max s_gd5 from=$&tmeas to=$&tstop
+echo "sw5_vgs_v = $&sw5_vgs_v"
+echo "sw5_vgd_v = $&sw5_vgd_v"
+let s_gs6 = abs(v(xvco.xbank.g6) - v(xvco.xbank.nn6))
+let s_gd6 = abs(v(xvco.xbank.g6) - v(xvco.xbank.np6))
+meas tran sw6_vgs_v max s_gs6 from=$&tmeas to=$&tstop
+meas tran sw6_vgd_v max s_gd6 from=$&tmeas to=$&tstop
+echo "sw6_vgs_v = $&sw6_vgs_v"
+echo "sw6_vgd_v = $&sw6_vgd_v"
+* varactors: source and drain both on the control, so V_GS = V_GD = gate - control
+let s_vpp = abs(v(xvco.xvp.gp) - v(vp))
+let s_vpn = abs(v(xvco.xvp.gn) - v(vp))
+let s_vip = abs(v(xvco.xvi.gp) - v(vi))
+let s_vin = abs(v(xvco.xvi.gn) - v(vi))
+meas tran varp_p_v max s_vpp from=$&tmeas to=$&tstop
+meas tran varp_n_v max s_vpn from=$&tmeas to=$&tstop
+meas tran vari_p_v max s_vip from=$&tmeas to=$&tstop
+meas tran vari_n_v max s_vin from=$&tmeas to=$&tstop
+echo "varp_p_v = $&varp_p_v"
+echo "varp_n_v = $&varp_n_v"
+echo "vari_p_v = $&vari_p_v"
+echo "vari_n_v = $&vari_n_v"
+.endc
+.end

@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Draws docs/plots/lock_tt.png from the transistor loop's per-cycle record at tt
+(build/loop/tt/edges.csv, written by `make loop CORNER=tt`): edge error, vp and vi against time."""
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SRC = os.path.join(ROOT, "build/loop/tt/edges.csv")
+OUT = os.path.join(ROOT, "docs/plots/lock_tt.png")
+
+
+def main():
+    if not os.path.exists(SRC):
+        print(f"no {SRC}: run `make loop CORNER=tt` first", file=sys.stderr)
+        return 1
+    rows = [list(map(float, l.split(","))) for l in open(SRC) if not l.startswith("#")]
+    t = [r[1] for r in rows]
+    fig, ax = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
+    ax[0].plot(t, [r[2] for r in rows], lw=0.8)
+    ax[0].set_ylabel("fb - ref (ps)")
+    ax[0].axhline(250, ls=":", c="k", lw=0.6)
+    ax[0].axhline(-250, ls=":", c="k", lw=0.6)
+    ax[1].plot(t, [r[3] for r in rows], lw=0.8)
+    ax[1].set_ylabel("vp (V)")
+    ax[2].plot(t, [r[4] for r in rows], lw=0.8)
+    ax[2].set_ylabel("vi (V)")
+    ax[2].set_xlabel("time (ns)")
+    fig.suptitle("thulc8 transistor loop at tt, started near lock (make loop CORNER=tt)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT, dpi=80)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Figures of the detector, pumps and windows (group `pump`) at the corner in force.
+
+Runs the group's plain decks through bench/sim.py (one ngspice a worker, THULC8_JOBS workers) and
+returns {figure: value}. A failed simulation or a missing figure raises: no figure is ever made up.
+
+    python3 bench/pump.py          # prints name = value at THULC8_CORNER (or signoff's corner)
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sim  # noqa: E402
+
+DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
+
+# Deck and the figures it must print (name = number).
+WANT = {
+    "pfd.sp": ["pfd_reset_ps", "pfd_up0_ps", "pfd_dn0_ps", "pfd_up200_ps", "pfd_dn200_ps",
+               "pfd_gain_ps", "pfd_gain20_ps", "pfd_skew_ps", "pfd_idd_ua"],
+    "cp_p_dc.sp": ["cp_p_up_ua_03", "cp_p_up_ua_06", "cp_p_up_ua_09", "cp_p_dn_ua_03",
+                   "cp_p_dn_ua_06", "cp_p_dn_ua_09", "cp_p_ipr_v", "cp_p_rp_kohm", "cp_p_idd_ua"],
+    "cp_i_dc.sp": ["cp_i_up_ua_03", "cp_i_up_ua_06", "cp_i_up_ua_09", "cp_i_idd_ua"],
+    "cp_i_match.sp": ["cp_i_net_ua_03", "cp_i_net_ua_06", "cp_i_net_ua_09"],
+    "cp_off.sp": ["cp_p_off_dv_mv", "cp_i_off_dv_mv", "cp_p_off_vmid_ua"],
+    "viwin.sp": ["viwin_lo_v", "viwin_hi_v", "viwin_lo_down_v", "viwin_hi_down_v", "viwin_idd_ua"],
+    "lockwin.sp": ["lockwin_ok", "lockwin_max_ok_ps"],
+}
+
+
+def figures():
+    decks = [(name, open(os.path.join(DECKS, name)).read()) for name in WANT]
+    res = sim.run_many(decks)
+    out = {}
+    for name, want in WANT.items():
+        figs = res[name]
+        for k in want:
+            if k not in figs:
+                raise sim.SimError(f"{name}: figure {k} not printed")
+            out[k] = figs[k]
+    # cp_i DN: the UP current (operating point, which the trim loop does not touch) less the net
+    # current that simultaneous UP and DN pulses leave on vi (cp_i_match.sp).
+    worst = 0.0
+    for v in ("03", "06", "09"):
+        up, net = out[f"cp_i_up_ua_{v}"], out[f"cp_i_net_ua_{v}"]
+        dn = up - net
+        out[f"cp_i_dn_ua_{v}"] = dn
+        worst = max(worst, abs(net) / (0.5 * (up + dn)) * 100)
+    out["cp_i_mismatch_pct"] = worst
+    out["pump_idd_ua"] = out["cp_p_idd_ua"] + out["cp_i_idd_ua"]
+    return out
+
+
+def main():
+    try:
+        figs = figures()
+    except sim.SimError as e:
+        print(e, file=sys.stderr)
+        return 1
+    for k in sorted(figs):
+        print(f"{k} = {figs[k]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Run plain ngspice decks of thulc8 at one corner, one ngspice a worker, one folder a run.
+
+A deck here is a plain ngspice deck in signoff's form: a title line, the cells instantiated by
+name, supplies from {vdd}, figures printed as "name = number". It carries no models and no cells:
+this runner puts in front of its body the corner's header and the cells' netlists, then the
+hand-written levels spice/*.sp.
+
+Under signoff (SIGNOFF_HEADER set) the header and the netlist are signoff's own files. Outside it
+(while designing) the header is written here with the same .lib lines and the netlists are the
+ones `make netlist` wrote to build/netlist/.
+
+    python3 bench/sim.py DECK [--corner tt|slow|fast] [--keep DIR]
+"""
+import argparse
+import concurrent.futures as cf
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/models")
+
+# The corners of the specification's check: process, supply, temperature, passives.
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
+    "slow": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs"),
+    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
+
+
+class SimError(RuntimeError):
+    """An ngspice run that failed: never read as a figure."""
+
+
+def corner():
+    """The corner in force: signoff's environment, else THULC8_CORNER, else tt."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("THULC8_CORNER", "tt")
+    c = dict(CORNERS[name])
+    if "SIGNOFF_VDD" in os.environ:
+        c["vdd"] = float(os.environ["SIGNOFF_VDD"])
+        c["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    c["name"] = name
+    return c
+
+
+def header_text(c):
+    if os.environ.get("SIGNOFF_HEADER"):
+        return open(os.environ["SIGNOFF_HEADER"]).read()
+    p = c["process"]
+    return "\n".join([
+        f"* {c['name']} (written by bench/sim.py, as signoff writes it)",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{p}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{p}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        ".option seed=1",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        "",
+    ])
+
+
+def cells_text():
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return open(os.environ["SIGNOFF_NETLIST"]).read()
+    d = os.path.join(ROOT, "build/netlist")
+    if not os.path.isdir(d):
+        raise SimError("no build/netlist: run `make netlist` first")
+    return "".join(open(os.path.join(d, f)).read() for f in sorted(os.listdir(d)) if f.endswith(".spice"))
+
+
+def levels_text():
+    d = os.path.join(ROOT, "spice")
+    return "".join(open(os.path.join(d, f)).read() + "\n"
+                   for f in sorted(os.listdir(d)) if f.endswith(".sp"))
+
+
+def compose(deck_text, c=None):
+    """Title line of the deck, then header, cells, hand-written levels, then the deck's body."""
+    c = c or corner()
+    lines = deck_text.splitlines()
+    return "\n".join([lines[0], header_text(c), cells_text(), levels_text()] + lines[1:]) + "\n"
+
+
+def workdir(tag):
+    base = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build/runs")
+    os.makedirs(base, exist_ok=True)
+    return tempfile.mkdtemp(prefix=re.sub(r"[^A-Za-z0-9_.-]", "_", tag) + ".", dir=base)
+
+
+def run(deck_text, tag="run", timeout=3600, c=None):
+    """Run one composed deck in its own folder with one thread. Returns (figures, log)."""
+    d = workdir(tag)
+    shutil.copy(os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), d)
+    with open(os.path.join(d, "deck.sp"), "w") as f:
+        f.write(compose(deck_text, c))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{tag}: ngspice timed out after {timeout} s (folder {d})")
+    log = p.stdout + p.stderr
+    with open(os.path.join(d, "ngspice.log"), "w") as f:
+        f.write(log)
+    bad = [l for l in log.splitlines()
+           if re.search(r"^\s*(Error|error:)|Simulation interrupted|doAnalyses:|no such vector|"
+                        r"could not find a valid modelname|unknown subckt|[Tt]imestep too small|aborted", l)]
+    if p.returncode != 0 or bad:
+        raise SimError(f"{tag}: ngspice failed (exit {p.returncode}) in {d}: " + " | ".join(bad[:3]))
+    figs = {}
+    for l in p.stdout.splitlines():
+        m = FIGURE.match(l)
+        if m:
+            figs[m.group(1).lower()] = float(m.group(2))
+    return figs, log
+
+
+def jobs():
+    return max(1, int(os.environ.get("THULC8_JOBS", "8")))
+
+
+def run_many(decks, timeout=3600):
+    """decks: list of (tag, deck_text). Runs them on THULC8_JOBS workers; returns {tag: figures}."""
+    out = {}
+    with cf.ThreadPoolExecutor(max_workers=jobs()) as ex:
+        futs = {ex.submit(run, text, tag, timeout): tag for tag, text in decks}
+        for fu in cf.as_completed(futs):
+            out[futs[fu]] = fu.result()[0]
+    return out
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("deck")
+    ap.add_argument("--corner", choices=sorted(CORNERS))
+    a = ap.parse_args()
+    if a.corner:
+        os.environ["THULC8_CORNER"] = a.corner
+    try:
+        figs, _ = run(open(a.deck).read(), os.path.basename(a.deck))
+    except SimError as e:
+        print(e, file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+* coils.sp: pi models of the VCO's two coils (hand-written, never drawn; kit notes: a coil stays a
+* pi model outside any drawn cell). Q = 10 as the specification fixes it, below the 16.5 of the
+* area-efficient LC VCO paper's coil (section II-A), so the first cut carries the extra loss.
+
+* coil_main a b ct: the main tank coil, 0.55 nH differential with a centre tap.
+*   L: the paper's three-turn spiral measures 557 pH at 8 GHz (section II-A); each half a-ct and
+*      ct-b is 0.275 nH, so the differential a-b inductance is 0.55 nH (mutual coupling lumped in).
+*   R: Q = w L / R at 8 GHz: R = 2*pi*8e9 * 0.55e-9 / 10 = 2.76 ohm differential, 1.38 ohm a half.
+*   C: the paper's self-resonance is near 25 GHz (section II-A): the differential capacitance is
+*      1/((2*pi*25e9)^2 * 0.55e-9) = 73.7 fF, which is a shunt capacitance of 2 x 73.7 = 147 fF from
+*      each end to the centre tap (the AC ground at vddv); these shunt elements are lossless
+*      (substrate loss is lumped into R, which then sets Q = 10 at 8 GHz).
+.subckt coil_main a b ct
+L1 a m1 0.275n
+R1 m1 ct 1.38
+L2 ct m2 0.275n
+R2 m2 b 1.38
+C1 a ct 147f
+C2 b ct 147f
+.ends coil_main
+
+* coil_tail a b: the tail filter coil, resonated at 2*f0 (~16 GHz) by the tail node's capacitance
+* and the tail bank (the paper's section II-D; runs from the tail source's x to the pair's tail).
+*   L: 0.35 nH, not the architecture's starting point of 0.8 nH: the tail node carries ~240 fF (the
+*      pair's 2 x 96 um sources, the coil, the bank's off units), and 0.8 nH resonates with it at
+*      11.5 GHz at best (bench/decks/vco_tailres.sp), below every 2*f0; 0.35 nH puts tail code 0 at
+*      1/(2*pi*sqrt(0.35n * ~250f)) ~ 17 GHz so that the bank can pull it down through 2*f0.
+*      A smaller coil than the paper's 61 x 63 um one (section II-D).
+*   R: Q = w L / R at 16 GHz: R = 2*pi*16e9 * 0.35e-9 / 10 = 3.52 ohm (a low Q gives the broad
+*      filtering the paper asks of it).
+*   C: a self-resonance near 60 GHz, far above 2*f0: 1/((2*pi*60e9)^2 * 0.35e-9) = 20 fF across
+*      the coil (the model has no ground port, so the winding capacitance goes a-b).
+.subckt coil_tail a b
+L1 a m1 0.35n
+R1 m1 b 3.52
+C1 a b 20f
+.ends coil_tail

@@ -1,0 +1,27 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -10 -60 60 {}
+L 4 60 -10 60 60 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=clk dir=in}
+L 7 -100 10 -60 10 {}
+T {clk} -55 4 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=vin dir=in}
+L 7 -100 30 -60 30 {}
+T {vin} -55 24 0 0 0.15 0.15 {}
+B 5 97.5 7.5 102.5 12.5 {name=vhold dir=out}
+L 7 60 10 100 10 {}
+T {vhold} 55 4 0 1 0.15 0.15 {}
+B 5 97.5 27.5 102.5 32.5 {name=vss dir=inout}
+L 7 60 30 100 30 {}
+T {vss} 55 24 0 1 0.15 0.15 {}
+T {@symname} -40 -30 0 0 0.2 0.2 {}
+T {@name} -40 65 0 0 0.2 0.2 {}

@@ -1,0 +1,30 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 120 60 120 {}
+L 4 -60 -20 -60 120 {}
+L 4 60 -20 60 120 {}
+B 5 97.5 -2.5 102.5 2.5 {name=outp dir=inout}
+L 7 60 0 100 0 {}
+T {outp} 55 -6 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=outn dir=inout}
+L 7 60 20 100 20 {}
+T {outn} 55 14 0 1 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=vi dir=in}
+L 7 -100 40 -60 40 {}
+T {vi} -55 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vbv dir=in}
+L 7 -100 60 -60 60 {}
+T {vbv} -55 54 0 0 0.15 0.15 {}
+B 5 97.5 77.5 102.5 82.5 {name=vss dir=inout}
+L 7 60 80 100 80 {}
+T {vss} 55 74 0 1 0.15 0.15 {}
+T {@symname} -50 125 0 0 0.2 0.2 {}
+T {@name} -50 -40 0 0 0.2 0.2 {}
