@@ -5,7 +5,8 @@ Decks (plain ngspice, in bench/decks/):
   cml_div1_fmax.sp  cml_div2 driven like the VCO, one copy a frequency, and its input capacitance
   cml_div2_fmax.sp  cml_div2 driven like cml_div2 #1's output
   tspc_fmax.sp      tspc_div2 on 1.0 V, 0.95 V and vdda, one copy a rail and frequency
-  div_chain.sp      the whole divider at 8 GHz: fb, tap, current from vddd
+  div_chain.sp      the whole divider at 8 GHz: each stage's frequency, fb, tap, current from vddd
+                    (a stage that misses edges shows as a wrong frequency, never as a missing one)
 
 A stage "divides" at a frequency when its output has exactly half the input's rising edges in a
 16-cycle window (and, for CML, swings at least 0.2 V differential peak-to-peak). Its fmax is the
@@ -57,8 +58,9 @@ def figures():
     out["tspc_fmax_ghz"], out["tspc_fmax_capped"] = fmax(t, "tspc_vddd_ok_")
     out["tspc_fmax_095_ghz"], out["tspc_fmax_095_capped"] = fmax(t, "tspc_v095_ok_")
     out["tspc_fmax_vdda_ghz"], out["tspc_fmax_vdda_capped"] = fmax(t, "tspc_vdda_ok_")
-    for k in ["div_fb_mhz", "div_tap_mhz", "div_i_ma", "div1_out_pp_v", "div1_out_cm_v",
-              "div2_out_pp_v", "div2_out_cm_v"]:
+    for k in ["div_fb_mhz", "div_tap_mhz", "div1_mhz", "div2_mhz", "div_cmos_mhz", "div_d8_mhz",
+              "div_d16_mhz", "div_i_ma", "div1_out_pp_v", "div1_out_cm_v", "div2_out_pp_v",
+              "div2_out_cm_v", "cml2cmos_duty_pct"]:
         out[k] = need(ch, k)
     out["div_p_mw"] = out["div_i_ma"] * 1.0  # vddd = 1.0 V in the block bench
     return out

@@ -40,9 +40,20 @@ T_START_NS = 2.0          # the tank's start-up, before which the pre-run's edge
 DECK = os.path.join(sim.ROOT, "bench/decks/loop.sp")
 
 
+def kick(code):
+    """The tank's start: an .ic on one switched-off bank unit's outp-side node (behind its MIM and
+    its bias resistor, so the operating point barely moves), 0.3 V below its rest at vddv;
+    released at t = 0 it kicks outp through the MIM. An .ic on outp itself would force tens of mA
+    through the main coil in the operating point."""
+    off = [k for k in range(6, 2, -1) if not (code >> k) & 1]
+    if not off:
+        raise sim.SimError(f"band {code}: no switched-off bank bit of weight >= 8 to kick the tank with")
+    return f"v(xtop.xvco.xbank.np{off[0]})=0.7"
+
+
 def base(code, tcode, vi0, tref0, tcp0):
     return (open(DECK).read() + f".param code={code} tcode={tcode} tref0={tref0:.6g} tcp0={tcp0:.6g}\n"
-            f".ic v(xtop.vi)={vi0:.5f} v(xtop.vp)=0.6 v(xtop.outp)=1.15 v(xtop.outn)=0.85\n")
+            f".ic v(xtop.vi)={vi0:.5f} v(xtop.vp)=0.6 {kick(code)}\n")
 
 
 def pre_run(code, tcode, vi0):
@@ -72,16 +83,6 @@ echo pre_vi_v = $&vie
     return t, figs
 
 
-def slope_hz_per_v(curve_code, vi0):
-    """Local K_i of the band from its measured points (Hz/V)."""
-    pts = sorted(curve_code.items())
-    lo = max((p for p in pts if p[0] <= vi0), default=pts[0])
-    hi = min((p for p in pts if p[0] > vi0), default=pts[-1])
-    if hi[0] == lo[0]:
-        lo, hi = pts[0], pts[-1]
-    return (hi[1] - lo[1]) / (hi[0] - lo[0])
-
-
 def out_dir():
     d = os.environ.get("SIGNOFF_DIR") or os.path.join(sim.ROOT, "build/loop", sim.corner()["name"])
     os.makedirs(d, exist_ok=True)
@@ -93,13 +94,12 @@ def figures():
     vco.figures()                                  # the curve at this corner, measured here
     code, vi0 = vco.band_for(F_TARGET)
     tcode = vco.tail_for(code)
-    curve = vco.curve()
     figs.update(loop_behav.figures())
 
     t, _ = pre_run(code, tcode, vi0)
     t_fb = (t[-1] - t[1]) / (len(t) - 2)           # ns, from the settled edges
     f_pre = N / (t_fb * 1e-9)
-    ki = slope_hz_per_v(curve[code], vi0) if code in curve else vco.ki_hz_per_v(code, vi0)
+    ki = vco.ki_hz_per_v(code, vi0)
     vi1 = vi0 + (F_TARGET - f_pre) / ki
     if not 0.3 <= vi1 <= 0.9:
         raise sim.SimError(f"band {code}: the loop runs at {f_pre / 1e9:.4f} GHz at vi = {vi0:.3f} V; "

@@ -23,7 +23,7 @@ WANT = {
     "cp_i_dc.sp": ["cp_i_up_ua_03", "cp_i_up_ua_06", "cp_i_up_ua_09", "cp_i_idd_ua"],
     "cp_i_match.sp": ["cp_i_net_ua_03", "cp_i_net_ua_06", "cp_i_net_ua_09"],
     "cp_off.sp": ["cp_p_off_dv_mv", "cp_i_off_dv_mv", "cp_p_off_vmid_ua"],
-    "viwin.sp": ["viwin_lo_v", "viwin_hi_v", "viwin_lo_down_v", "viwin_hi_down_v", "viwin_idd_ua"],
+    "viwin.sp": ["viwin_lo_v", "viwin_hi_v", "viwin_lo_up_v", "viwin_hi_down_v", "viwin_idd_ua"],
     "lockwin.sp": ["lockwin_ok", "lockwin_max_ok_ps"],
 }
 

@@ -61,7 +61,11 @@ def figures():
                                                    "ldo_ring_12ma_mv"]))
     v = need(runs["vrefs"], "vrefs", ["vref_v", "vmid_v", "vbv_v", "vref_rej_db", "vmid_rej_db",
                                       "vbv_rej_db", "vref_pole_hz", "vrefs_ia_ua", "vrefs_id_ua",
-                                      "vmid_load_p20ua_mv", "vmid_load_m20ua_mv", "vrefs_ready_v"])
+                                      "vmid_load_p20ua_mv", "vmid_load_m20ua_mv", "vrefs_ready_v",
+                                      # the vref buffer: load regulation, loop, current, offset
+                                      "vref_load_shift_pct", "vref_gates_shift_pct", "vref_pm_deg",
+                                      "vref_ugf_mhz", "vref_loop_dc_db", "vref_buf_iq_ua",
+                                      "vref_buf_offset_mv"])
     out.update(v)
     out.update(need(runs["vrefs_settle"], "vrefs_settle", ["vrefs_settle_us", "vref_settle_us",
                                                           "vmid_settle_us", "vrefs_ready_us",

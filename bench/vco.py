@@ -4,7 +4,7 @@
 Ideal sources: vddv = 1.0 V, vp = vmid = 0.6 V, vbv = VBV (1.0 V: vmid + the varactor replica's
 threshold, 0.39 V for sg13_lv_nmos 2u/0.3u at V_SB = 0.6 V and 2 uA), ib = 50 uA into the tail
 source, codes at vdda levels. Each figure comes from a transient of bench/decks/vco_tran.sp (the
-tank kicked by .ic, trap, >= 50 steps a cycle, period over the last 8 cycles), from the tank's AC
+tank kicked by a 40 fC pulse, trap, >= 50 steps a cycle, period over 8 cycles in 3.5..5 ns), from the tank's AC
 impedance (bench/decks/vco_tank.sp) or from the tail node's AC resonance (vco_tailres.sp).
 
     python3 bench/vco.py              figures of the blocks bench, printed as name = value
@@ -202,7 +202,7 @@ def figures():
     _write_tail_table(c["name"], table, tail, fits)
 
     _state.clear()
-    _state.update(F=F, fits=fits, corner=c["name"], mid=mid, tail=tail)
+    _state.update(F=F, fits=fits, corner=c["name"], mid=mid, tail=tail, table=table)
     _write_csv(c["name"], F, fits, mid, fk)
     return out
 
@@ -251,6 +251,25 @@ def band_for(f_target_hz):
     fv = _state["fits"][0.6]
     code = min(range(128), key=lambda k: abs(f_fit(*fv, k) - f_target_hz))
     return code, 0.6
+
+
+def tail_for(code):
+    """The tail code of the logic's table for this band (indexed by the band's top 4 bits)."""
+    if not _state:
+        figures()
+    return _state["table"][code >> 3]
+
+
+def ki_hz_per_v(code, vi):
+    """Local K_i (Hz/V) of a band at vi, from the fitted curves at the measured vi points."""
+    if not _state:
+        figures()
+    vis = sorted(_state["fits"])
+    lo = max([v for v in vis if v <= vi] or [vis[0]])
+    hi = min([v for v in vis if v > vi] or [vis[-1]])
+    if hi == lo:
+        lo, hi = vis[0], vis[-1]
+    return (f_fit(*_state["fits"][hi], code) - f_fit(*_state["fits"][lo], code)) / (hi - lo)
 
 
 def extras():

@@ -9,78 +9,78 @@ C {ipin.sym} -400 40 0 0 {name=p2 lab=in}
 C {opin.sym} -400 80 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vddd}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=ip}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gp}
-T {CCP: ~40 fF coupling cap, ~4x the inverter gate: most of the 0.4 Vpp CML swing reaches it} 30 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CCN model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=in}
-C {lab_pin.sym} 200 30 0 0 {name=l4 lab=gn}
-T {CCN: same on in (balanced load on the CML stage)} 230 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RFP w=0.5e-6 l=6.66e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=gp}
-C {lab_pin.sym} 400 30 0 0 {name=l6 lab=ap}
-T {RFP: ~20 kOhm feedback: biases gp at the inverter's trip point; high-pass ~200 MHz} 430 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=RFN w=0.5e-6 l=6.66e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=gn}
-C {lab_pin.sym} 600 30 0 0 {name=l8 lab=an}
-T {RFN: same for the dummy} 630 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 0 0 0 {name=l9 lab=gp}
-C {lab_pin.sym} 820 0 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=ap}
-C {lab_pin.sym} 820 30 0 0 {name=l12 lab=vss}
-T {MNA: first inverter, biased at its trip point: gain ~5 at 2 GHz} 830 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 0 0 0 {name=l13 lab=gp}
-C {lab_pin.sym} 1020 0 0 0 {name=l14 lab=vddd}
-C {lab_pin.sym} 1020 -30 0 0 {name=l15 lab=vddd}
-C {lab_pin.sym} 1020 30 0 0 {name=l16 lab=ap}
-T {MPA: first inverter PMOS: 2x the NMOS for a mid-rail trip point} 1030 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MND l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l17 lab=gn}
-C {lab_pin.sym} 20 200 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 20 170 0 0 {name=l19 lab=an}
-C {lab_pin.sym} 20 230 0 0 {name=l20 lab=vss}
-T {MND: dummy of MNA on in} 30 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 200 0 0 {name=l21 lab=gn}
-C {lab_pin.sym} 220 200 0 0 {name=l22 lab=vddd}
-C {lab_pin.sym} 220 170 0 0 {name=l23 lab=vddd}
-C {lab_pin.sym} 220 230 0 0 {name=l24 lab=an}
-T {MPD: dummy of MPA on in} 230 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 200 0 0 {name=l25 lab=ap}
-C {lab_pin.sym} 420 200 0 0 {name=l26 lab=vss}
-C {lab_pin.sym} 420 170 0 0 {name=l27 lab=bp}
-C {lab_pin.sym} 420 230 0 0 {name=l28 lab=vss}
-T {MNB: second inverter: squares the edges to the rail} 430 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 200 0 0 {name=l29 lab=ap}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ip}
+C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=qn}
+C {lab_pin.sym} 20 30 0 0 {name=l4 lab=t}
+T {M3: preamp pair: gain ~3 lifts #2's ~0.23 V (slow) to ~0.6 V differential} 30 40 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 0 0 0 {name=l5 lab=in}
+C {lab_pin.sym} 220 0 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=qp}
+C {lab_pin.sym} 220 30 0 0 {name=l8 lab=t}
+T {M4: preamp pair, as M3} 230 40 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RT2 w=1e-6 l=2.32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=t}
+C {lab_pin.sym} 400 30 0 0 {name=l10 lab=vss}
+T {RT2: 670 Ohm preamp tail: ~0.3 mA with the sources at ~0.2 V (no bias port)} 430 40 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RL3 w=1e-6 l=5.53e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -30 0 0 {name=l11 lab=vddd}
+C {lab_pin.sym} 600 30 0 0 {name=l12 lab=qn}
+T {RL3: 1.5 kOhm preamp load: keeps the output common mode ~0.77 V, like its input} 630 40 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RL4 w=1e-6 l=5.53e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=vddd}
+C {lab_pin.sym} 800 30 0 0 {name=l14 lab=qp}
+T {RL4: preamp load, as RL3} 830 40 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 0 0 0 {name=l15 lab=qp}
+C {lab_pin.sym} 1020 0 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 1020 -30 0 0 {name=l17 lab=x}
+C {lab_pin.sym} 1020 30 0 0 {name=l18 lab=s}
+T {M1: mirror-stage pair: the preamp's ~0.6 V differential steers its ~0.35 mA fully} 1030 40 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 200 0 0 {name=l19 lab=qn}
+C {lab_pin.sym} 20 200 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 20 170 0 0 {name=l21 lab=a}
+C {lab_pin.sym} 20 230 0 0 {name=l22 lab=s}
+T {M2: mirror-stage pair, as M1} 30 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RT w=1e-6 l=0.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 170 0 0 {name=l23 lab=s}
+C {lab_pin.sym} 200 230 0 0 {name=l24 lab=vss}
+T {RT: 300 Ohm tail: ~0.35 mA with the pair's sources at ~0.1 V (no bias port)} 230 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 200 0 0 {name=l25 lab=x}
+C {lab_pin.sym} 420 200 0 0 {name=l26 lab=vddd}
+C {lab_pin.sym} 420 170 0 0 {name=l27 lab=vddd}
+C {lab_pin.sym} 420 230 0 0 {name=l28 lab=x}
+T {MP1: mirror diode: wide, so x stays >= 0.35 V (pair saturated) with ss PMOS at 125 C} 430 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 200 0 0 {name=l29 lab=x}
 C {lab_pin.sym} 620 200 0 0 {name=l30 lab=vddd}
 C {lab_pin.sym} 620 170 0 0 {name=l31 lab=vddd}
-C {lab_pin.sym} 620 230 0 0 {name=l32 lab=bp}
-T {MPB: second inverter PMOS} 630 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MNE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 200 0 0 {name=l33 lab=an}
+C {lab_pin.sym} 620 230 0 0 {name=l32 lab=a}
+T {MP2: mirror output: a swings near rail to rail with the pair's current} 630 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 200 0 0 {name=l33 lab=a}
 C {lab_pin.sym} 820 200 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 820 170 0 0 {name=l35 lab=be}
+C {lab_pin.sym} 820 170 0 0 {name=l35 lab=b}
 C {lab_pin.sym} 820 230 0 0 {name=l36 lab=vss}
-T {MNE: dummy second inverter: gives an the same load as ap} 830 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 200 0 0 {name=l37 lab=an}
+T {MN3: first inverter: squares a; NMOS-heavy so its trip (~0.42 V) sits at the middle of a's swing (~0.1-0.87 V at slow)} 830 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MP3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 200 0 0 {name=l37 lab=a}
 C {lab_pin.sym} 1020 200 0 0 {name=l38 lab=vddd}
 C {lab_pin.sym} 1020 170 0 0 {name=l39 lab=vddd}
-C {lab_pin.sym} 1020 230 0 0 {name=l40 lab=be}
-T {MPE: dummy second inverter PMOS} 1030 240 0 0 0.12 0.12 {}
+C {lab_pin.sym} 1020 230 0 0 {name=l40 lab=b}
+T {MP3: first inverter PMOS, weaker than the NMOS to lower the trip point} 1030 240 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 400 0 0 {name=l41 lab=bp}
+C {lab_pin.sym} -20 400 0 0 {name=l41 lab=b}
 C {lab_pin.sym} 20 400 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 20 370 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 20 430 0 0 {name=l44 lab=vss}
 T {MNC: output inverter: drives the first TSPC's clock (~8 fF with wire) in ~20 ps} 30 440 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 400 0 0 {name=l45 lab=bp}
+C {lab_pin.sym} 180 400 0 0 {name=l45 lab=b}
 C {lab_pin.sym} 220 400 0 0 {name=l46 lab=vddd}
 C {lab_pin.sym} 220 370 0 0 {name=l47 lab=vddd}
 C {lab_pin.sym} 220 430 0 0 {name=l48 lab=out}

@@ -16,11 +16,11 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
-T {MB: bias diode for the 50 uA of ib: the clock transistors mirror it (8u/2u each at the same V_GS)} 30 40 0 0 0.12 0.12 {}
+T {MB: bias diode for the 50 uA of ib: each clock transistor mirrors it (8u/2u at the same V_GS; the clock swing raises the mean)} 30 40 0 0 0.12 0.12 {}
 C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=RBP w=0.5e-6 l=6.66e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=ckp}
-T {RBP: re-biases ckp at the diode's V_GS; ~20 kOhm x ~80 fF puts the high-pass near 100 MHz} 230 40 0 0 0.12 0.12 {}
+T {RBP: ~20 kOhm: re-biases ckp at the diode's V_GS; with ~250 fF the high-pass sits near 30 MHz} 230 40 0 0 0.12 0.12 {}
 C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RBN w=0.5e-6 l=6.66e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} 400 30 0 0 {name=l8 lab=ckn}
@@ -29,11 +29,11 @@ C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CB model=cap_cmim w=8e-6 l=8e-6 m=1 s
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=ib}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=vss}
 T {CB: ~100 fF: holds the bias node quiet against the clock's common-mode feedthrough} 630 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CCP model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CCP model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l11 lab=ip}
 C {lab_pin.sym} 800 30 0 0 {name=l12 lab=ckp}
-T {CCP: coupling cap ~3x the clock gates' capacitance: ~75 % of the VCO swing reaches the gates} 830 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CCN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {CCP: 12x12 um (~216 fF), ~6x the clock gates: ~85 % of the swing reaches them, needed by #2 at slow} 830 40 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CCN model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 1000 30 0 0 {name=l14 lab=ckn}
 T {CCN: same for in} 1030 40 0 0 0.12 0.12 {}
@@ -42,7 +42,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l15 lab=ckp}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=s1t}
 C {lab_pin.sym} 20 230 0 0 {name=l18 lab=vss}
-T {MC1T: master track clock switch/source: width sets the latch current with the clock swing} 30 240 0 0 0.12 0.12 {}
+T {MC1T: master track clock switch/source (tail-less: it is the tail); 8u gives ~0.5-0.8 mA a latch with the clock swing} 30 240 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MC1H l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l19 lab=ckn}
 C {lab_pin.sym} 220 200 0 0 {name=l20 lab=vss}
@@ -54,30 +54,30 @@ C {lab_pin.sym} 380 200 0 0 {name=l23 lab=on}
 C {lab_pin.sym} 420 200 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 420 170 0 0 {name=l25 lab=mn}
 C {lab_pin.sym} 420 230 0 0 {name=l26 lab=s1t}
-T {M1TA: master input pair: switches the latch current fully with ~0.3 V of swing} 430 240 0 0 0.12 0.12 {}
+T {M1TA: master input pair, 10u: at V_GS ~0.6 V (1.0 V rail, 3 devices stacked) it carries the latch current} 430 240 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1TB l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l27 lab=op}
 C {lab_pin.sym} 620 200 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 620 170 0 0 {name=l29 lab=mp}
 C {lab_pin.sym} 620 230 0 0 {name=l30 lab=s1t}
 T {M1TB: master input pair (divide-by-2 feedback: on -> mp)} 630 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M1HA l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M1HA l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 200 0 0 {name=l31 lab=mp}
 C {lab_pin.sym} 820 200 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 820 170 0 0 {name=l33 lab=mn}
 C {lab_pin.sym} 820 230 0 0 {name=l34 lab=s1h}
-T {M1HA: master regeneration pair: loop gain > 1 at the hold current} 830 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M1HB l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1HA: master regeneration pair, 8u: holds against the track pair's overlap at slow (6u lost #2's state at 2 GHz)} 830 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M1HB l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=l35 lab=mn}
 C {lab_pin.sym} 1020 200 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 1020 170 0 0 {name=l37 lab=mp}
 C {lab_pin.sym} 1020 230 0 0 {name=l38 lab=s1h}
 T {M1HB: master regeneration pair} 1030 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1P w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1P w=1e-6 l=4.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l39 lab=vddd}
 C {lab_pin.sym} 0 430 0 0 {name=l40 lab=mp}
-T {R1P: load: ~0.35 V swing at the latch current; R x C_node ~ 6 ps} 30 440 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R1N w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R1P: ~1.2 kOhm load: swing ~0.3 V single-ended at slow so that #2 (AC-driven by #1) still toggles; sets fmax by R x C} 30 440 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R1N w=1e-6 l=4.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l41 lab=vddd}
 C {lab_pin.sym} 200 430 0 0 {name=l42 lab=mn}
 T {R1N: load, as R1P} 230 440 0 0 0.12 0.12 {}
@@ -105,23 +105,23 @@ C {lab_pin.sym} 1020 400 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 1020 370 0 0 {name=l57 lab=op}
 C {lab_pin.sym} 1020 430 0 0 {name=l58 lab=s2t}
 T {M2TB: slave input pair} 1030 440 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M2HA l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M2HA l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l59 lab=op}
 C {lab_pin.sym} 20 600 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 20 570 0 0 {name=l61 lab=on}
 C {lab_pin.sym} 20 630 0 0 {name=l62 lab=s2h}
 T {M2HA: slave regeneration pair, as M1HA} 30 640 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M2HB l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M2HB l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l63 lab=on}
 C {lab_pin.sym} 220 600 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 220 570 0 0 {name=l65 lab=op}
 C {lab_pin.sym} 220 630 0 0 {name=l66 lab=s2h}
 T {M2HB: slave regeneration pair} 230 640 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R2P w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R2P w=1e-6 l=4.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l67 lab=vddd}
 C {lab_pin.sym} 400 630 0 0 {name=l68 lab=op}
 T {R2P: load, as R1P} 430 640 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R2N w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R2N w=1e-6 l=4.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 0 {name=l69 lab=vddd}
 C {lab_pin.sym} 600 630 0 0 {name=l70 lab=on}
 T {R2N: load, as R1P} 630 640 0 0 0.12 0.12 {}

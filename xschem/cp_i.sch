@@ -75,7 +75,7 @@ C {lab_pin.sym} 1180 300 0 0 {name=l37 lab=vcp}
 C {lab_pin.sym} 1220 300 0 0 {name=l38 lab=vdda}
 C {lab_pin.sym} 1220 270 0 0 {name=l39 lab=vdda}
 C {lab_pin.sym} 1220 330 0 0 {name=l40 lab=vcp}
-T {MPB: narrow long diode: vcp = vdda - V_SG(source) - ~0.15 V} 1240 340 0 0 0.2 0.2 {}
+T {MPB: narrow long diode: vcp = vdda - V_SG(source) - ~0.15 V, the source stays saturated at vi = 0.9 V} 1240 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MPS l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l41 lab=ii}
 C {lab_pin.sym} 1620 300 0 0 {name=l42 lab=vdda}
@@ -106,13 +106,13 @@ C {lab_pin.sym} 820 600 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 820 570 0 0 {name=l59 lab=cd}
 C {lab_pin.sym} 820 630 0 0 {name=l60 lab=b2}
 T {MNCS: cascode of the sink} 840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MSUo l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MSUo l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 600 0 0 {name=l61 lab=gup}
 C {lab_pin.sym} 1220 600 0 0 {name=l62 lab=vdda}
 C {lab_pin.sym} 1220 570 0 0 {name=l63 lab=cu}
 C {lab_pin.sym} 1220 630 0 0 {name=l64 lab=vi}
-T {MSUo: UP switch: 75 uA at V_SG ~0.45 V with the gate at 0, off at 1.0 V} 1240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MSUd l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MSUo: UP switch: wide, so it drops < 20 mV at vi = 0.9 V with the gate at 0; off at 1.0 V} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MSUd l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 600 0 0 {name=l65 lab=gud}
 C {lab_pin.sym} 1620 600 0 0 {name=l66 lab=vdda}
 C {lab_pin.sym} 1620 570 0 0 {name=l67 lab=cu}

@@ -29,13 +29,13 @@ C {lab_pin.sym} 20 290 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 20 350 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l12 lab=vss}
-T {M3: 4u/0.5u x50: 2.2 mA from 50 uA (x50 less its lower Vds); L=0.5u for output resistance; tail node 0.18-0.22 V} 80 310 0 0 0.15 0.15 {}
+T {M3: 4u/0.5u x50: 2.2 mA from 50 uA (x50 less its lower Vds); L=0.5u for output resistance; tail node 0.18-0.22 V at tt, 0.16-0.18 V at slow} 80 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l13 lab=ib}
 C {lab_pin.sym} -20 480 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 20 510 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l16 lab=vss}
-T {M4: 2u/0.5u: the diode that takes ib (50 uA), unit of M3} 80 470 0 0 0.15 0.15 {}
+T {M4: 4u/0.5u: the diode that takes ib (50 uA), unit of M3; wide for a low Vdsat under the pair} 80 470 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=R1 w=2u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 610 0 0 {name=l17 lab=vddv}
 C {lab_pin.sym} 0 670 0 0 {name=l18 lab=dn}
@@ -47,7 +47,7 @@ T {R2: equal to R1} 80 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=C1 model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 930 0 0 {name=l21 lab=op}
 C {lab_pin.sym} 0 990 0 0 {name=l22 lab=dp}
-T {C1: MIM 200 fF: about 8x the switch gate, passes 0.9 of the swing; bottom plate on the driven side} 80 950 0 0 0.15 0.15 {}
+T {C1: MIM 200 fF: 12x the switch gate (13 fF) and wire, passes 0.92 of the swing; bottom plate on the driven side} 80 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1120 0 0 {name=C2 model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1090 0 0 {name=l23 lab=on}
 C {lab_pin.sym} 0 1150 0 0 {name=l24 lab=dn}

@@ -100,18 +100,18 @@ C {lab_pin.sym} 20 900 0 0 {name=l50 lab=vddd}
 C {lab_pin.sym} 20 870 0 0 {name=l51 lab=vddd}
 C {lab_pin.sym} 20 930 0 0 {name=l52 lab=ol}
 T {MMl: PMOS mirror load: gain ~30 before the inverters} 40 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MIl1p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MSl l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 900 0 0 {name=l53 lab=ol}
 C {lab_pin.sym} 420 900 0 0 {name=l54 lab=vddd}
 C {lab_pin.sym} 420 870 0 0 {name=l55 lab=vddd}
 C {lab_pin.sym} 420 930 0 0 {name=l56 lab=pl}
-T {MIl1p: first inverter, minimum: its trip point does not matter behind a gain of 30} 440 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MIl1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 900 0 0 {name=l57 lab=ol}
+T {MSl: common source, twice the load diode: balances the 4 uA sink at the trip point} 440 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MNl l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 900 0 0 {name=l57 lab=nb}
 C {lab_pin.sym} 820 900 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 820 870 0 0 {name=l59 lab=pl}
 C {lab_pin.sym} 820 930 0 0 {name=l60 lab=vss}
-T {MIl1n: first inverter, minimum: its trip point does not matter behind a gain of 30} 840 940 0 0 0.2 0.2 {}
+T {MNl: current-source load: 4 uA, as the tail} 840 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MIl2p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l61 lab=pl}
 C {lab_pin.sym} 1220 900 0 0 {name=l62 lab=vddd}
@@ -166,18 +166,18 @@ C {lab_pin.sym} 2020 1200 0 0 {name=l94 lab=vddd}
 C {lab_pin.sym} 2020 1170 0 0 {name=l95 lab=vddd}
 C {lab_pin.sym} 2020 1230 0 0 {name=l96 lab=oh}
 T {MMh: PMOS mirror load: gain ~30 before the inverters} 2040 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MIh1p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MSh l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=l97 lab=oh}
 C {lab_pin.sym} 20 1500 0 0 {name=l98 lab=vddd}
 C {lab_pin.sym} 20 1470 0 0 {name=l99 lab=vddd}
 C {lab_pin.sym} 20 1530 0 0 {name=l100 lab=ph}
-T {MIh1p: first inverter, minimum: its trip point does not matter behind a gain of 30} 40 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MIh1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1500 0 0 {name=l101 lab=oh}
+T {MSh: common source, twice the load diode: balances the 4 uA sink at the trip point} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNh l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1500 0 0 {name=l101 lab=nb}
 C {lab_pin.sym} 420 1500 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 420 1470 0 0 {name=l103 lab=ph}
 C {lab_pin.sym} 420 1530 0 0 {name=l104 lab=vss}
-T {MIh1n: first inverter, minimum: its trip point does not matter behind a gain of 30} 440 1540 0 0 0.2 0.2 {}
+T {MNh: current-source load: 4 uA, as the tail} 440 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MIh2p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1500 0 0 {name=l105 lab=ph}
 C {lab_pin.sym} 820 1500 0 0 {name=l106 lab=vddd}

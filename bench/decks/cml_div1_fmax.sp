@@ -1,7 +1,9 @@
-* cml_div2 #1 highest dividing frequency, driven like the VCO (1.0 V common mode, 0.45 V peak)
+* cml_div2 #1 highest dividing frequency, driven like the VCO (1.0 V common mode, 0.45 V peak),
+* loaded by cml_div2 #2 as in the divider
 vdd1 vddd 0 1.0
 * each copy: its own differential sine (common mode 1.0 V, 0.45 V peak a side), the cell
 * with 50 uA sourced into ib (from bias_cgm in the chip); .ic tips the latches off their balanced point.
+* With load, each copy drives a second cml_div2 (its real load, #2) instead of an open output.
 * A copy passes when op - on has
 * exactly 8 rising zero crossings in 16 input cycles after 1 ns and swings >= 0.2 V peak-to-peak.
 vp0 ip0 0 dc 1.0 ac 1 sin(1.0 0.45 4e9)
@@ -9,61 +11,97 @@ vn0 in0 0 dc 1.0 sin(1.0 -0.45 4e9)
 ib0 vddd ib0 50u
 xd0 ip0 in0 op0 on0 ib0 vddd 0 cml_div2
 .ic v(op0)=0.9 v(on0)=0.8
+ibl0 vddd ibl0 50u
+xl0 op0 on0 olp0 oln0 ibl0 vddd 0 cml_div2
+.ic v(olp0)=0.9 v(oln0)=0.8
 vp1 ip1 0 dc 1.0 sin(1.0 0.45 6e9)
 vn1 in1 0 dc 1.0 sin(1.0 -0.45 6e9)
 ib1 vddd ib1 50u
 xd1 ip1 in1 op1 on1 ib1 vddd 0 cml_div2
 .ic v(op1)=0.9 v(on1)=0.8
+ibl1 vddd ibl1 50u
+xl1 op1 on1 olp1 oln1 ibl1 vddd 0 cml_div2
+.ic v(olp1)=0.9 v(oln1)=0.8
 vp2 ip2 0 dc 1.0 sin(1.0 0.45 8e9)
 vn2 in2 0 dc 1.0 sin(1.0 -0.45 8e9)
 ib2 vddd ib2 50u
 xd2 ip2 in2 op2 on2 ib2 vddd 0 cml_div2
 .ic v(op2)=0.9 v(on2)=0.8
+ibl2 vddd ibl2 50u
+xl2 op2 on2 olp2 oln2 ibl2 vddd 0 cml_div2
+.ic v(olp2)=0.9 v(oln2)=0.8
 vp3 ip3 0 dc 1.0 sin(1.0 0.45 9e9)
 vn3 in3 0 dc 1.0 sin(1.0 -0.45 9e9)
 ib3 vddd ib3 50u
 xd3 ip3 in3 op3 on3 ib3 vddd 0 cml_div2
 .ic v(op3)=0.9 v(on3)=0.8
+ibl3 vddd ibl3 50u
+xl3 op3 on3 olp3 oln3 ibl3 vddd 0 cml_div2
+.ic v(olp3)=0.9 v(oln3)=0.8
 vp4 ip4 0 dc 1.0 sin(1.0 0.45 10e9)
 vn4 in4 0 dc 1.0 sin(1.0 -0.45 10e9)
 ib4 vddd ib4 50u
 xd4 ip4 in4 op4 on4 ib4 vddd 0 cml_div2
 .ic v(op4)=0.9 v(on4)=0.8
+ibl4 vddd ibl4 50u
+xl4 op4 on4 olp4 oln4 ibl4 vddd 0 cml_div2
+.ic v(olp4)=0.9 v(oln4)=0.8
 vp5 ip5 0 dc 1.0 sin(1.0 0.45 11e9)
 vn5 in5 0 dc 1.0 sin(1.0 -0.45 11e9)
 ib5 vddd ib5 50u
 xd5 ip5 in5 op5 on5 ib5 vddd 0 cml_div2
 .ic v(op5)=0.9 v(on5)=0.8
+ibl5 vddd ibl5 50u
+xl5 op5 on5 olp5 oln5 ibl5 vddd 0 cml_div2
+.ic v(olp5)=0.9 v(oln5)=0.8
 vp6 ip6 0 dc 1.0 sin(1.0 0.45 12e9)
 vn6 in6 0 dc 1.0 sin(1.0 -0.45 12e9)
 ib6 vddd ib6 50u
 xd6 ip6 in6 op6 on6 ib6 vddd 0 cml_div2
 .ic v(op6)=0.9 v(on6)=0.8
+ibl6 vddd ibl6 50u
+xl6 op6 on6 olp6 oln6 ibl6 vddd 0 cml_div2
+.ic v(olp6)=0.9 v(oln6)=0.8
 vp7 ip7 0 dc 1.0 sin(1.0 0.45 13e9)
 vn7 in7 0 dc 1.0 sin(1.0 -0.45 13e9)
 ib7 vddd ib7 50u
 xd7 ip7 in7 op7 on7 ib7 vddd 0 cml_div2
 .ic v(op7)=0.9 v(on7)=0.8
+ibl7 vddd ibl7 50u
+xl7 op7 on7 olp7 oln7 ibl7 vddd 0 cml_div2
+.ic v(olp7)=0.9 v(oln7)=0.8
 vp8 ip8 0 dc 1.0 sin(1.0 0.45 14e9)
 vn8 in8 0 dc 1.0 sin(1.0 -0.45 14e9)
 ib8 vddd ib8 50u
 xd8 ip8 in8 op8 on8 ib8 vddd 0 cml_div2
 .ic v(op8)=0.9 v(on8)=0.8
+ibl8 vddd ibl8 50u
+xl8 op8 on8 olp8 oln8 ibl8 vddd 0 cml_div2
+.ic v(olp8)=0.9 v(oln8)=0.8
 vp9 ip9 0 dc 1.0 sin(1.0 0.45 15e9)
 vn9 in9 0 dc 1.0 sin(1.0 -0.45 15e9)
 ib9 vddd ib9 50u
 xd9 ip9 in9 op9 on9 ib9 vddd 0 cml_div2
 .ic v(op9)=0.9 v(on9)=0.8
+ibl9 vddd ibl9 50u
+xl9 op9 on9 olp9 oln9 ibl9 vddd 0 cml_div2
+.ic v(olp9)=0.9 v(oln9)=0.8
 vp10 ip10 0 dc 1.0 sin(1.0 0.45 16e9)
 vn10 in10 0 dc 1.0 sin(1.0 -0.45 16e9)
 ib10 vddd ib10 50u
 xd10 ip10 in10 op10 on10 ib10 vddd 0 cml_div2
 .ic v(op10)=0.9 v(on10)=0.8
+ibl10 vddd ibl10 50u
+xl10 op10 on10 olp10 oln10 ibl10 vddd 0 cml_div2
+.ic v(olp10)=0.9 v(oln10)=0.8
 vp11 ip11 0 dc 1.0 sin(1.0 0.45 18e9)
 vn11 in11 0 dc 1.0 sin(1.0 -0.45 18e9)
 ib11 vddd ib11 50u
 xd11 ip11 in11 op11 on11 ib11 vddd 0 cml_div2
 .ic v(op11)=0.9 v(on11)=0.8
+ibl11 vddd ibl11 50u
+xl11 op11 on11 olp11 oln11 ibl11 vddd 0 cml_div2
+.ic v(olp11)=0.9 v(oln11)=0.8
 .options method=trap
 .control
 set num_threads=1

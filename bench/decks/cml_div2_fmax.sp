@@ -1,61 +1,62 @@
-* cml_div2 #2 highest dividing frequency, driven like #1's output (0.70 V common mode, 0.175 V peak)
+* cml_div2 #2 highest dividing frequency, driven like #1's output (0.70 V common mode, 0.13 V peak: its least swing, at slow)
 vdd1 vddd 0 1.0
-* each copy: its own differential sine (common mode 0.7 V, 0.175 V peak a side), the cell
+* each copy: its own differential sine (common mode 0.7 V, 0.13 V peak a side), the cell
 * with 50 uA sourced into ib (from bias_cgm in the chip); .ic tips the latches off their balanced point.
+* With load, each copy drives a second cml_div2 (its real load, #2) instead of an open output.
 * A copy passes when op - on has
 * exactly 8 rising zero crossings in 16 input cycles after 1 ns and swings >= 0.2 V peak-to-peak.
-vp0 ip0 0 dc 0.7 sin(0.7 0.175 2e9)
-vn0 in0 0 dc 0.7 sin(0.7 -0.175 2e9)
+vp0 ip0 0 dc 0.7 sin(0.7 0.13 2e9)
+vn0 in0 0 dc 0.7 sin(0.7 -0.13 2e9)
 ib0 vddd ib0 50u
 xd0 ip0 in0 op0 on0 ib0 vddd 0 cml_div2
 .ic v(op0)=0.9 v(on0)=0.8
-vp1 ip1 0 dc 0.7 sin(0.7 0.175 3e9)
-vn1 in1 0 dc 0.7 sin(0.7 -0.175 3e9)
+vp1 ip1 0 dc 0.7 sin(0.7 0.13 3e9)
+vn1 in1 0 dc 0.7 sin(0.7 -0.13 3e9)
 ib1 vddd ib1 50u
 xd1 ip1 in1 op1 on1 ib1 vddd 0 cml_div2
 .ic v(op1)=0.9 v(on1)=0.8
-vp2 ip2 0 dc 0.7 sin(0.7 0.175 4e9)
-vn2 in2 0 dc 0.7 sin(0.7 -0.175 4e9)
+vp2 ip2 0 dc 0.7 sin(0.7 0.13 4e9)
+vn2 in2 0 dc 0.7 sin(0.7 -0.13 4e9)
 ib2 vddd ib2 50u
 xd2 ip2 in2 op2 on2 ib2 vddd 0 cml_div2
 .ic v(op2)=0.9 v(on2)=0.8
-vp3 ip3 0 dc 0.7 sin(0.7 0.175 5e9)
-vn3 in3 0 dc 0.7 sin(0.7 -0.175 5e9)
+vp3 ip3 0 dc 0.7 sin(0.7 0.13 5e9)
+vn3 in3 0 dc 0.7 sin(0.7 -0.13 5e9)
 ib3 vddd ib3 50u
 xd3 ip3 in3 op3 on3 ib3 vddd 0 cml_div2
 .ic v(op3)=0.9 v(on3)=0.8
-vp4 ip4 0 dc 0.7 sin(0.7 0.175 6e9)
-vn4 in4 0 dc 0.7 sin(0.7 -0.175 6e9)
+vp4 ip4 0 dc 0.7 sin(0.7 0.13 6e9)
+vn4 in4 0 dc 0.7 sin(0.7 -0.13 6e9)
 ib4 vddd ib4 50u
 xd4 ip4 in4 op4 on4 ib4 vddd 0 cml_div2
 .ic v(op4)=0.9 v(on4)=0.8
-vp5 ip5 0 dc 0.7 sin(0.7 0.175 7e9)
-vn5 in5 0 dc 0.7 sin(0.7 -0.175 7e9)
+vp5 ip5 0 dc 0.7 sin(0.7 0.13 7e9)
+vn5 in5 0 dc 0.7 sin(0.7 -0.13 7e9)
 ib5 vddd ib5 50u
 xd5 ip5 in5 op5 on5 ib5 vddd 0 cml_div2
 .ic v(op5)=0.9 v(on5)=0.8
-vp6 ip6 0 dc 0.7 sin(0.7 0.175 8e9)
-vn6 in6 0 dc 0.7 sin(0.7 -0.175 8e9)
+vp6 ip6 0 dc 0.7 sin(0.7 0.13 8e9)
+vn6 in6 0 dc 0.7 sin(0.7 -0.13 8e9)
 ib6 vddd ib6 50u
 xd6 ip6 in6 op6 on6 ib6 vddd 0 cml_div2
 .ic v(op6)=0.9 v(on6)=0.8
-vp7 ip7 0 dc 0.7 sin(0.7 0.175 9e9)
-vn7 in7 0 dc 0.7 sin(0.7 -0.175 9e9)
+vp7 ip7 0 dc 0.7 sin(0.7 0.13 9e9)
+vn7 in7 0 dc 0.7 sin(0.7 -0.13 9e9)
 ib7 vddd ib7 50u
 xd7 ip7 in7 op7 on7 ib7 vddd 0 cml_div2
 .ic v(op7)=0.9 v(on7)=0.8
-vp8 ip8 0 dc 0.7 sin(0.7 0.175 10e9)
-vn8 in8 0 dc 0.7 sin(0.7 -0.175 10e9)
+vp8 ip8 0 dc 0.7 sin(0.7 0.13 10e9)
+vn8 in8 0 dc 0.7 sin(0.7 -0.13 10e9)
 ib8 vddd ib8 50u
 xd8 ip8 in8 op8 on8 ib8 vddd 0 cml_div2
 .ic v(op8)=0.9 v(on8)=0.8
-vp9 ip9 0 dc 0.7 sin(0.7 0.175 11e9)
-vn9 in9 0 dc 0.7 sin(0.7 -0.175 11e9)
+vp9 ip9 0 dc 0.7 sin(0.7 0.13 11e9)
+vn9 in9 0 dc 0.7 sin(0.7 -0.13 11e9)
 ib9 vddd ib9 50u
 xd9 ip9 in9 op9 on9 ib9 vddd 0 cml_div2
 .ic v(op9)=0.9 v(on9)=0.8
-vp10 ip10 0 dc 0.7 sin(0.7 0.175 12e9)
-vn10 in10 0 dc 0.7 sin(0.7 -0.175 12e9)
+vp10 ip10 0 dc 0.7 sin(0.7 0.13 12e9)
+vn10 in10 0 dc 0.7 sin(0.7 -0.13 12e9)
 ib10 vddd ib10 50u
 xd10 ip10 in10 op10 on10 ib10 vddd 0 cml_div2
 .ic v(op10)=0.9 v(on10)=0.8

@@ -52,6 +52,5 @@ echo "cp_i_vn_09 = $&cp_i_vn_09"
 echo "cp_i_r_03 = $&cp_i_r_03"
 echo "cp_i_r_06 = $&cp_i_r_06"
 echo "cp_i_r_09 = $&cp_i_r_09"
-print v(xid9.r) v(xid9.vn) v(xid9.tn) v(xid9.xa) v(xid9.tp) v(xid9.ya) v(xid9.cu) v(xid9.a2) v(xid9.cd) v(xid9.b2) v(xid6.xa) v(xid6.tn) v(xid6.ya)
 .endc
 .end

@@ -64,6 +64,5 @@ echo "cp_p_dn_ua_09 = $&cp_p_dn_ua_09"
 echo "cp_p_ipr_v = $&cp_p_ipr_v"
 echo "cp_p_rp_kohm = $&cp_p_rp_kohm"
 echo "cp_p_idd_ua = $&cp_p_idd_ua"
-print v(xid6.vcp) v(xid6.vcn) v(ipid6) v(xid6.nd) v(xid6.a2) v(xid6.cu) v(xid6.b2) v(xid6.cd) v(xup9.a2) v(xup9.cu) v(xdn3.b2) v(xdn3.cd) v(xid6.b0) v(xid6.a0)
 .endc
 .end

@@ -11,21 +11,87 @@ xdiv ip in fb tap ib1 ib2 vddd 0 divider
 * loads: fb drives the PFD (~5 fF of gates and wire), tap the logic's tap counter
 cfb fb 0 5f
 ctap tap 0 5f
-.ic v(xdiv.d2p)=0.9 v(xdiv.d2n)=0.8 v(xdiv.d4p)=0.9 v(xdiv.d4n)=0.8
+* a nodeset tips the CML latches off their balanced point for the operating point
+.nodeset v(xdiv.d2p)=0.9 v(xdiv.d2n)=0.8 v(xdiv.d4p)=0.9 v(xdiv.d4n)=0.8
 .options method=trap
 .control
 set num_threads=1
 tran 2.5p 40n
-* fb: period from its 3rd to its 8th rising edge (after ~12 ns of start-up)
-meas tran fa when v(fb)=0.5 rise=3
-meas tran fb8 when v(fb)=0.5 rise=8
-let div_fb_mhz = 5 / (fb8 - fa) / 1e6
-echo "div_fb_mhz = $&div_fb_mhz"
-* tap: first to second rising edge after 8 ns
-meas tran ta when v(tap)=0.5 rise=1 from=8n
-meas tran tb when v(tap)=0.5 rise=2 from=8n
-let div_tap_mhz = 1 / (tb - ta) / 1e6
-echo "div_tap_mhz = $&div_tap_mhz"
+* Each stage's frequency from its rising crossings in 8..40 ns: (count - 1) over the time from the
+* first to the last one, with no meas that can miss. A stage that misses edges shows as a wrong
+* frequency (expected: d2 4000, d4 2000, cmos 2000, d8 1000, d16 500, fb 250, tap 62.5 MHz).
+let t1 = 8e-9
+let t2 = 40e-9
+let b = v(xdiv.d2p) gt v(xdiv.d2n)
+let n = length(b)
+let db = b[1,n-1] - b[0,n-2]
+let tt = time[1,n-1]
+let r = (db gt 0.5) * (tt gt t1) * (tt lt t2)
+let cnt = mean(r) * length(r)
+let tlast = vecmax(r * tt)
+let tfirst = vecmin(r * tt + (1 - r) * 1)
+let f = (cnt - 1) / (tlast - tfirst + 1e-30) / 1e6 * (cnt gt 1)
+echo "div1_mhz = $&f"
+let b = v(xdiv.d4p) gt v(xdiv.d4n)
+let n = length(b)
+let db = b[1,n-1] - b[0,n-2]
+let tt = time[1,n-1]
+let r = (db gt 0.5) * (tt gt t1) * (tt lt t2)
+let cnt = mean(r) * length(r)
+let tlast = vecmax(r * tt)
+let tfirst = vecmin(r * tt + (1 - r) * 1)
+let f = (cnt - 1) / (tlast - tfirst + 1e-30) / 1e6 * (cnt gt 1)
+echo "div2_mhz = $&f"
+let b = v(xdiv.d4) gt 0.5
+let n = length(b)
+let db = b[1,n-1] - b[0,n-2]
+let tt = time[1,n-1]
+let r = (db gt 0.5) * (tt gt t1) * (tt lt t2)
+let cnt = mean(r) * length(r)
+let tlast = vecmax(r * tt)
+let tfirst = vecmin(r * tt + (1 - r) * 1)
+let f = (cnt - 1) / (tlast - tfirst + 1e-30) / 1e6 * (cnt gt 1)
+echo "div_cmos_mhz = $&f"
+let b = v(xdiv.d8) gt 0.5
+let n = length(b)
+let db = b[1,n-1] - b[0,n-2]
+let tt = time[1,n-1]
+let r = (db gt 0.5) * (tt gt t1) * (tt lt t2)
+let cnt = mean(r) * length(r)
+let tlast = vecmax(r * tt)
+let tfirst = vecmin(r * tt + (1 - r) * 1)
+let f = (cnt - 1) / (tlast - tfirst + 1e-30) / 1e6 * (cnt gt 1)
+echo "div_d8_mhz = $&f"
+let b = v(xdiv.d16) gt 0.5
+let n = length(b)
+let db = b[1,n-1] - b[0,n-2]
+let tt = time[1,n-1]
+let r = (db gt 0.5) * (tt gt t1) * (tt lt t2)
+let cnt = mean(r) * length(r)
+let tlast = vecmax(r * tt)
+let tfirst = vecmin(r * tt + (1 - r) * 1)
+let f = (cnt - 1) / (tlast - tfirst + 1e-30) / 1e6 * (cnt gt 1)
+echo "div_d16_mhz = $&f"
+let b = v(fb) gt 0.5
+let n = length(b)
+let db = b[1,n-1] - b[0,n-2]
+let tt = time[1,n-1]
+let r = (db gt 0.5) * (tt gt t1) * (tt lt t2)
+let cnt = mean(r) * length(r)
+let tlast = vecmax(r * tt)
+let tfirst = vecmin(r * tt + (1 - r) * 1)
+let f = (cnt - 1) / (tlast - tfirst + 1e-30) / 1e6 * (cnt gt 1)
+echo "div_fb_mhz = $&f"
+let b = v(tap) gt 0.5
+let n = length(b)
+let db = b[1,n-1] - b[0,n-2]
+let tt = time[1,n-1]
+let r = (db gt 0.5) * (tt gt t1) * (tt lt t2)
+let cnt = mean(r) * length(r)
+let tlast = vecmax(r * tt)
+let tfirst = vecmin(r * tt + (1 - r) * 1)
+let f = (cnt - 1) / (tlast - tfirst + 1e-30) / 1e6 * (cnt gt 1)
+echo "div_tap_mhz = $&f"
 * supply current averaged over 16 ns (4 fb periods, one tap period) at the end
 meas tran iavg avg i(vdd1) from=24n to=40n
 let div_i_ma = -iavg * 1000
@@ -38,5 +104,8 @@ meas tran d4sw pp v(xdiv.d4p) from=30n to=32n
 echo "div2_out_pp_v = $&d4sw"
 meas tran d4cm avg v(xdiv.d4p) from=30n to=32n
 echo "div2_out_cm_v = $&d4cm"
+meas tran duty avg v(xdiv.d4) from=30n to=32n
+let duty = duty * 100
+echo "cml2cmos_duty_pct = $&duty"
 .endc
 .end

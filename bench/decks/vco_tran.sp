@@ -35,8 +35,9 @@ vt2 t2 0 {t2*vdd}
 vt3 t3 0 {t3*vdd}
 vt4 t4 0 {t4*vdd}
 
-* kick the tank
-.ic v(outp)=1.05 v(outn)=0.95
+* kick the tank: 40 fC into outp at 10 ps (~30 mV), so that it starts from a small swing
+* (an .ic on outp/outn makes the operating point put ~36 mA in the main coil's 2.8 ohm)
+ikick 0 outp pulse(0 1m 10p 10p 10p 40p)
 .options method=trap
 .tran {tstep} {tstop} 0 {tstep}
 

@@ -2,7 +2,7 @@
 """Figures of the io group at the corner in force: the reference receivers, the output buffer
 with its samplers, and the DR-1 logic clock from vdda alone.
 
-    THULC8_CORNER=tt python3 bench/io.py      (signoff sets SIGNOFF_CORNER and friends)
+    THULC8_CORNER=tt python3 bench/io_blocks.py   (signoff sets SIGNOFF_CORNER and friends)
 
 Each figure is read from an ngspice run of a deck in bench/decks/; a failed run or a missing
 figure raises, so the command exits non-zero and never prints a default.
