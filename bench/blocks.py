@@ -22,9 +22,15 @@ GROUPS = [("vco", vco), ("divider", divider), ("pump", pump), ("supply", supply)
 
 
 def main():
+    figs = {}
     for name, mod in GROUPS:
         for k, v in mod.figures().items():
+            figs[k] = v
             print(f"{k} = {v:.6g}", flush=True)
+    # DR-10: the first divider works to 1.1 times the VCO's highest frequency (code 0, vi = 0.9 V,
+    # vp at vmid), both measured here at this corner. div1_fmax_ghz is the highest point of a
+    # fixed frequency list that still divides, so the margin is read low, never high.
+    print(f"dr10_div_margin = {figs['div1_fmax_ghz'] / figs['f_high_ghz']:.6g}", flush=True)
     return 0
 
 

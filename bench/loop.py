@@ -34,7 +34,7 @@ FREF = 250e6
 N = 32
 F_TARGET = N * FREF
 T_STEP = "4p"
-PRE_NS = 26.0
+PRE_NS = 34.0
 SETTLE_CYCLES = int(os.environ.get("THULC8_SETTLE_CYCLES", "10"))
 T_START_NS = 2.0          # the tank's start-up, before which the pre-run's edges are not scaled
 DECK = os.path.join(sim.ROOT, "bench/decks/loop.sp")
@@ -51,21 +51,31 @@ def kick(code):
     return f"v(xtop.xvco.xbank.np{off[0]})=0.7"
 
 
+# The whole loop's operating point: gmin and source stepping fail on it as it stands (its
+# dynamic TSPC and latch nodes have no DC path but leakage), and ngspice's fallback, a
+# pseudo-transient, leaves vref's 22 us filter unsettled (vref read 0.74 to 0.83 V). A shunt of
+# 1e10 Ohm on every node (0.1 nA a volt; it moves vref by 1 mV) lets gmin stepping converge;
+# the nodeset tips the CML latches off balance, as the divider's chain bench does.
+OPTIONS = "rshunt=1e10"
+NODESET = (".nodeset v(xtop.xdiv.d2p)=0.9 v(xtop.xdiv.d2n)=0.8 "
+           "v(xtop.xdiv.d4p)=0.9 v(xtop.xdiv.d4n)=0.8\n")
+
+
 def base(code, tcode, vi0, tref0, tcp0):
     return (open(DECK).read() + f".param code={code} tcode={tcode} tref0={tref0:.6g} tcp0={tcp0:.6g}\n"
-            f".ic v(xtop.vi)={vi0:.5f} v(xtop.vp)=0.6 {kick(code)}\n")
+            f".ic v(xtop.vi)={vi0:.5f} v(xtop.vp)=0.6 {kick(code)}\n" + NODESET)
 
 
 def pre_run(code, tcode, vi0):
     """Free-running feedback edges (ns) with no reference and the pumps off."""
     ctl = f"""
-.options method=trap
+.options method=trap {OPTIONS}
 .control
 set num_threads=1
 save v(xtop.fb) v(xtop.vi)
 tran {T_STEP} {PRE_NS}n 0 {T_STEP}
 let k = 1
-while k <= 6
+while k <= 7
   meas tran tfb when v(xtop.fb)=0.5 rise=$&k
   let tns = tfb * 1e9
   echo fbedge $&k $&tns
@@ -78,7 +88,7 @@ echo pre_vi_v = $&vie
 """
     figs, log = sim.run(base(code, tcode, vi0, 1.0, 1.0) + ctl, "loop_pre", timeout=3 * 3600)
     t = [float(m.group(2)) for m in re.finditer(r"^fbedge (\d+) (\S+)", log, re.M)]
-    if len(t) != 6 or any(b <= a for a, b in zip(t, t[1:])):
+    if len(t) != 7 or any(b <= a for a, b in zip(t, t[1:])):
         raise sim.SimError(f"pre-run: feedback edges not found or not rising in time: {t}")
     return t, figs
 
@@ -104,12 +114,12 @@ def figures():
     if not 0.3 <= vi1 <= 0.9:
         raise sim.SimError(f"band {code}: the loop runs at {f_pre / 1e9:.4f} GHz at vi = {vi0:.3f} V; "
                            f"vi {vi1:.3f} V would be needed, outside 0.3..0.9 V")
-    # The feedback edges at vi1, scaled from the pre-run's; the reference starts on the first after 20 ns.
+    # The feedback edges at vi1, scaled from the pre-run's; the reference starts on the first after PRE_NS - 6 ns.
     scale = f_pre / F_TARGET
     period = 1e9 / FREF
     k_last = len(t) - 1
     pred = [T_START_NS + (t[k_last] - T_START_NS) * scale + j * period for j in range(-6, 4)]
-    t_align = min(p for p in pred if p > 20.0)
+    t_align = min(p for p in pred if p > PRE_NS - 6.0)
     t_stop = t_align + (SETTLE_CYCLES + 50 + 1) * period
     n = SETTLE_CYCLES + 50
     meas = (f"meas tran iavg avg i(vdda) from={t_stop - 200:.4f}n to={t_stop:.4f}n\n"
@@ -118,7 +128,7 @@ def figures():
     text = base(code, tcode, vi1, t_align * 1e-9, (t_align + 1.0) * 1e-9) + loopmeas.control(
         f"{t_stop:.4f}n", T_STEP, n, period * 1e-9, "0.5",  # vddd / 2 at the detector
         ref="v(xtop.refd)", fb="v(xtop.fb)", vp="v(xtop.vp)", vi="v(xtop.vi)",
-        extra_save="i(vdda)", extra_meas=meas)
+        extra_save="i(vdda)", extra_meas=meas, options=OPTIONS)
     figs_loop, log = sim.run(text, "loop", timeout=4 * 3600)
     rows = loopmeas.edges(log)
     with open(os.path.join(out_dir(), "edges.csv"), "w") as f:

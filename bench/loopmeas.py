@@ -15,10 +15,10 @@ EDGE = re.compile(r"^edge\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
 
 
 def control(t_stop, t_step, n_edges, tref, vth, ref="v(ref)", fb="v(fb)", vp="v(vp)", vi="v(vi)",
-            extra_save="", extra_meas=""):
+            extra_save="", extra_meas="", options=""):
     """A .control section that runs the transient and prints one 'edge' line a reference cycle."""
     return f"""
-.options method=trap
+.options method=trap {options}
 .control
 set num_threads=1
 save {ref} {fb} {vp} {vi} {extra_save}

@@ -4,7 +4,8 @@
 A deck here is a plain ngspice deck in signoff's form: a title line, the cells instantiated by
 name, supplies from {vdd}, figures printed as "name = number". It carries no models and no cells:
 this runner puts in front of its body the corner's header and the cells' netlists, then the
-hand-written levels spice/*.sp.
+hand-written levels spice/*.sp. (THULC8_NETLIST_DIR and THULC8_LEVELS_DIR point it at a copy of
+build/netlist and spice/ instead, to hold a long run to one state of the tree while it changes.)
 
 Under signoff (SIGNOFF_HEADER set) the header and the netlist are signoff's own files. Outside it
 (while designing) the header is written here with the same .lib lines and the netlists are the
@@ -73,14 +74,14 @@ def header_text(c):
 def cells_text():
     if os.environ.get("SIGNOFF_NETLIST"):
         return open(os.environ["SIGNOFF_NETLIST"]).read()
-    d = os.path.join(ROOT, "build/netlist")
+    d = os.environ.get("THULC8_NETLIST_DIR") or os.path.join(ROOT, "build/netlist")
     if not os.path.isdir(d):
         raise SimError("no build/netlist: run `make netlist` first")
     return "".join(open(os.path.join(d, f)).read() for f in sorted(os.listdir(d)) if f.endswith(".spice"))
 
 
 def levels_text():
-    d = os.path.join(ROOT, "spice")
+    d = os.environ.get("THULC8_LEVELS_DIR") or os.path.join(ROOT, "spice")
     return "".join(open(os.path.join(d, f)).read() + "\n"
                    for f in sorted(os.listdir(d)) if f.endswith(".sp"))
 

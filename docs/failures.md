@@ -49,6 +49,16 @@ newest at the end of each group.
 - **vbv slow to start** (1.5 MOhm charging its decap). Fix: a 200 kOhm path switched by `fast`
   and a 1 pF decap; still 12 mV off at 2 us (the cold-start bench will judge it).
 
+- **The first vref buffer left vref 17 mV low with 25 dB rejection.** Cause: 0.5 um inputs with
+  high output conductance and unequal V_DS; the diode side's drain follows vdda. Fix: 2 um inputs
+  at W/L = 2, a W/L = 40 mirror with its output device 15 % wider, and the output RC. Wider inputs
+  (8u/2u) went into triode at slow (their V_GS below the mirror's).
+- **vref never settled within 1 % with fast pulsed** (vmid 5.8 us). Cause: the fast switch tied
+  vref's 40 pF of filter capacitance to the shared fast divider. Fix: a fast divider of vref's own.
+- **The MOS decap's gate leak (up to 0.8 uA at fast) drops 7.8 mV across the output resistor**
+  and cut ready's margin to 1 mV. Fix: ready reads the buffer's output before the resistor.
+- **vmid 5 mV low** was the follower's offset, not leakage. Fix: its output device 10 % wider.
+
 ## Receivers, output buffer, sampler (refbuf, refbuf_a, outbuf, sampler)
 
 - **outbuf tail squeezed** (tail node at 0.15 V, 2.1 mA instead of 2.5 mA). Cause: with its input
@@ -59,6 +69,53 @@ newest at the end of each group.
   coupling's start-up. Fix: read the second period (4.92 fs/mV; a later one agrees).
 - **Pushing quantised to 0.5 fs/mV.** Cause: `meas when` keeps a time to 7 digits (10 fs at
   15 to 30 ns). Fix: measure the difference directly with trig/targ.
+
+## Divider (cml_div2, cml2cmos, tspc_div2)
+
+- **The TSPC bench stopped with "timestep too small".** Cause: PULSE clocks at many frequencies
+  put breakpoints almost on top of each other. Fix: clocks as squared sines from a B-source.
+- **A meas on a stage that did not divide aborted the run.** Fix: edges counted with vector
+  operations in .control, which cannot miss.
+- **The CML dividers sat at their balanced point and never started.** Cause: a perfectly
+  symmetric circuit. Fix: .ic in the fmax decks, .nodeset in the chain (an .ic failed the chain's
+  operating point once cml2cmos was DC-coupled).
+- **The first cml_div2 (4 um pairs, 400 Ohm, 0.5 um diode) did not divide.** Cause: at V_GS <= 0.6 V
+  a 4 um device carries about 0.1 mA; the loop gain was below 1. Fix: 10 um input pairs, 8 um
+  clock devices, a larger diode.
+- **#2, driven by #1's small swing, stopped dividing.** Cause: with a small clock swing the track
+  and hold devices overlap in a latch with no tail. Fix: lower clock bias, 8 um hold pair,
+  about 216 fF coupling capacitors, about 1.2 kOhm loads to raise #1's swing.
+- **cml2cmos missed edges at slow.** A self-biased inverter had a gain of about 1 at 2 GHz; a
+  mirror-loaded pair was too slow with ss PMOS at 125 C. Fix: a resistor-loaded preamplifier, an
+  8 um PMOS mirror, an NMOS-heavy first inverter.
+- **The first divider's speed was overstated:** 14 GHz unloaded, 8 GHz at tt (6 GHz at slow) when
+  loaded by #2's input as in the chain. Cause: about 1.2 kOhm into 60 fF. Fix: the bench loads #1
+  with a cml_div2; the speed itself is being reworked (pending: DR-10).
+
+## Detector, pumps, windows (pfd, cp_p, cp_i, viwin, lockwin)
+
+- **PFD reset of a NAND and three inverters took 490 ps.** Cause: 40 to 60 ps a gate at 1.0 V.
+  Fix: one NOR of the active-low nodes.
+- **The shortest reset (132 ps) gave 2.3 times the gain near lock; a smaller sizing gave runt
+  outputs that never crossed 0.5 V.** Cause: the later output had not finished its swing when
+  the reset came. Fix: two inverters after the NOR, so the reset is about 250 ps (pending: the
+  plan's 60 to 80 ps).
+- **cp_p DN 7 to 11 % low.** Cause: first the NMOS cascode's gate too low (the sink at 78 mV
+  V_DS), then a 12 um DN switch that left the cascode in triode. Fix: a 0.4/2 um cascode diode
+  and 30 um switches.
+- **The cp_i matching amplifier left r 230 mV from vi at vi = 0.9 V.** Cause: each input pair's
+  output range was clamped by its tail, and the two ranges did not overlap. Fix: fold each pair
+  by mirrors onto an output of mirror devices only; L = 2 um for the 14 mV offset that a gain of
+  15 left.
+- **The cp_i loop overshot 35 to 40 % with Rz = 23 kOhm and rang with 200 kOhm.** Cause: a
+  two-integrator loop with its zero too high. Fix: Rz = 100 kOhm (still underdamped).
+- **lockwin's phase_ok was always 0.** Cause: the clear pulse was a 0.42 V runt. Fix: a five-stage
+  clear pulse. Its delay stages (L = 0.5 um into 10 fF) took 200 to 600 ps: small devices.
+  Sampling on the rising edge of ref lost DN pulses set just before it: sample and clear on the
+  falling edge. An RC delay with three inverters had the wrong parity, and at slow a short set
+  pulse did not flip the latch: two inverters, 2 kOhm RC, a 3 um latch pull-up.
+- **viwin's hi threshold at 0.771 V at slow.** Cause: the pair's output could not fall below its
+  tail node at 0.7 V common mode. Fix: a PMOS common-source second stage.
 
 ## Benches and the loop
 
@@ -72,3 +129,16 @@ newest at the end of each group.
   and feedback timing, vi is corrected through K_i, and the reference starts on a predicted
   feedback edge, so that the run needs only a few cycles to settle before the 50-cycle window.
 - **A bench module named io.py** would shadow Python's own io module. Fix: bench/io_blocks.py.
+- **vref read 0.74 to 0.83 V instead of 1.0 V in the whole loop.** First taken for leakage: sense
+  sources in the loop's operating point read 87 nA into vref (outbuf's vb 50 nA, ldo_d 21, ldo_v 8,
+  bias_cgm 7) through its 2 MOhm filter, and vref was given a buffer inside vrefs. That was right
+  to have (vref now holds within 1 % for 300 nA), but the vrefs bench then measured only picoamps
+  from the same consumers at DC, and the whole loop still read vref low: the operating point
+  itself had failed (gmin and source stepping both), and ngspice's fallback pseudo-transient had
+  left the 22 us filter unsettled; the 87 nA were that state's, not leakage. Fix: rshunt = 1e10 Ohm
+  in the whole loop's decks (0.1 nA a volt on every node), with which gmin stepping converges
+  (vref 0.997 V, vddv 1.007 V at tt).
+- **The loop's operating point failed with an .ic on outp/outn as the tank's kick** (timestep too
+  small at vmid). Cause: the forced tank nodes drive tens of mA through the main coil in the
+  operating point. Fix: the kick is an .ic on one switched-off bank unit's outp-side node, behind
+  its MIM and bias resistor.
