@@ -47,3 +47,9 @@ plots: netlist
 .PHONY: clean
 clean:
 	rm -rf build
+
+# The behavioural loop with transistor cells put in one step at a time (detector, pumps, bias
+# and references, reference receiver); each step must still lock.
+.PHONY: swaps
+swaps: netlist
+	THULC8_CORNER=$(CORNER) python3 bench/swaps.py

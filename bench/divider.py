@@ -67,16 +67,7 @@ def figures():
 
 
 def main():
-    if "--corner" in sys.argv:
-        os.environ["THULC8_CORNER"] = sys.argv[sys.argv.index("--corner") + 1]
-    try:
-        figs = figures()
-    except sim.SimError as e:
-        print(e, file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return sim.print_figures(figures)
 
 
 if __name__ == "__main__":

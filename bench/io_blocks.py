@@ -43,15 +43,7 @@ def figures():
 
 
 def main():
-    try:
-        figs = figures()
-    except sim.SimError as e:
-        print(e, file=sys.stderr)
-        return 1
-    print(f"# io figures at corner {sim.corner()['name']}")
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return sim.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -131,14 +131,32 @@ def jobs():
     return max(1, int(os.environ.get("THULC8_JOBS", "8")))
 
 
-def run_many(decks, timeout=3600):
-    """decks: list of (tag, deck_text). Runs them on THULC8_JOBS workers; returns {tag: figures}."""
+def run_many(decks, timeout=3600, logs=False):
+    """decks: list of (tag, deck_text). Runs them on THULC8_JOBS workers; returns {tag: figures},
+    or {tag: (figures, log)} with logs=True."""
     out = {}
     with cf.ThreadPoolExecutor(max_workers=jobs()) as ex:
         futs = {ex.submit(run, text, tag, timeout): tag for tag, text in decks}
         for fu in cf.as_completed(futs):
-            out[futs[fu]] = fu.result()[0]
+            out[futs[fu]] = fu.result() if logs else fu.result()[0]
     return out
+
+
+def print_figures(*makers):
+    """The command line of a group bench: run each figures-making function at the corner in force
+    (--corner C sets it) and print 'name = value'; a failed simulation exits 1."""
+    if "--corner" in sys.argv:
+        os.environ["THULC8_CORNER"] = sys.argv[sys.argv.index("--corner") + 1]
+    try:
+        figs = {}
+        for make in makers:
+            figs.update(make())
+    except SimError as e:
+        print(e, file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
 
 
 def main():
@@ -146,16 +164,7 @@ def main():
     ap.add_argument("deck")
     ap.add_argument("--corner", choices=sorted(CORNERS))
     a = ap.parse_args()
-    if a.corner:
-        os.environ["THULC8_CORNER"] = a.corner
-    try:
-        figs, _ = run(open(a.deck).read(), os.path.basename(a.deck))
-    except SimError as e:
-        print(e, file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return print_figures(lambda: run(open(a.deck).read(), os.path.basename(a.deck))[0])
 
 
 if __name__ == "__main__":

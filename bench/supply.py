@@ -81,14 +81,7 @@ def figures():
 
 
 def main():
-    try:
-        figs = figures()
-    except sim.SimError as e:
-        print(e, file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return sim.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -52,20 +52,21 @@ def _tran(code, vi, vp=VMID, tail=TAIL_CODE, vbv=VBV, vddv=VDDV, tstop=T_STOP):
     return t
 
 
-def _tank(code):
-    t = open(os.path.join(HERE, "decks/vco_tank.sp")).read()
+def _coded(deck, code):
+    """A deck of bench/decks/ with its band code set."""
+    t = open(os.path.join(HERE, "decks", deck)).read()
     t, n = re.subn(r"^\.param code=\S+", f".param code={code}", t, count=1, flags=re.M)
     if n != 1:
-        raise RuntimeError("vco_tank.sp: knobs not found")
+        raise RuntimeError(f"{deck}: knobs not found")
     return t
+
+
+def _tank(code):
+    return _coded("vco_tank.sp", code)
 
 
 def _tailres(code):
-    t = open(os.path.join(HERE, "decks/vco_tailres.sp")).read()
-    t, n = re.subn(r"^\.param code=\S+", f".param code={code}", t, count=1, flags=re.M)
-    if n != 1:
-        raise RuntimeError("vco_tailres.sp: knobs not found")
-    return t
+    return _coded("vco_tailres.sp", code)
 
 
 def bits(code):
@@ -295,16 +296,7 @@ def extras():
 
 
 def main():
-    try:
-        out = figures()
-        if "--extras" in sys.argv:
-            out.update(extras())
-    except sim.SimError as e:
-        print(e, file=sys.stderr)
-        return 1
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return sim.print_figures(figures, *([extras] if "--extras" in sys.argv else []))
 
 
 if __name__ == "__main__":

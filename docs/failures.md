@@ -90,7 +90,16 @@ newest at the end of each group.
   8 um PMOS mirror, an NMOS-heavy first inverter.
 - **The first divider's speed was overstated:** 14 GHz unloaded, 8 GHz at tt (6 GHz at slow) when
   loaded by #2's input as in the chain. Cause: about 1.2 kOhm into 60 fF. Fix: the bench loads #1
-  with a cml_div2; the speed itself is being reworked (pending: DR-10).
+  with a cml_div2.
+- **Reworking #1 for speed broke #2** (DR-10 still open). 760 Ohm loads with weaker regeneration
+  pairs and ib_d1 at 100 uA let #1 alone divide 4 to 11 GHz at slow, but #2, at 50 uA with a small
+  clock, then never regenerated from the chain's balanced start (the clock passed straight
+  through); 1 kOhm loads kept the chain working but #1 reached only 8 GHz and #2 self-oscillated
+  at 2 to 4 GHz with a small clock. A search that kicked the latches with .ic had passed designs
+  that fail from the balanced start. Cause: one schematic for both instances; #1 wants low load
+  resistance, weak hold and high bias, #2 high gain and strong hold, and a 2x bias ratio does not
+  separate them. Not fixed: the cell was kept as it was (8 / 6 / 9 GHz at tt / slow / fast); the
+  fix is #1's own sizing (a second cell or a per-instance parameter), pending.
 
 ## Detector, pumps, windows (pfd, cp_p, cp_i, viwin, lockwin)
 
