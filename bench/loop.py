@@ -54,9 +54,11 @@ def kick(code):
 # The whole loop's operating point: gmin and source stepping fail on it as it stands (its
 # dynamic TSPC and latch nodes have no DC path but leakage), and ngspice's fallback, a
 # pseudo-transient, leaves vref's 22 us filter unsettled (vref read 0.74 to 0.83 V). A shunt of
-# 1e10 Ohm on every node (0.1 nA a volt; it moves vref by 1 mV) lets gmin stepping converge;
-# the nodeset tips the CML latches off balance, as the divider's chain bench does.
-OPTIONS = "rshunt=1e10"
+# 1e9 Ohm on every node lets gmin stepping converge at every corner (1e10 did at tt and fast,
+# not at slow). Its cost: 1 nA a volt into each node; through vref's 2.2 MOhm filter that is
+# vref about 1 % low (0.946 V at slow against the vrefs bench's 0.956 V); on C_int over the run,
+# microvolts. The nodeset tips the CML latches off balance, as the divider's chain bench does.
+OPTIONS = "rshunt=1e9"
 NODESET = (".nodeset v(xtop.xdiv.d2p)=0.9 v(xtop.xdiv.d2n)=0.8 "
            "v(xtop.xdiv.d4p)=0.9 v(xtop.xdiv.d4n)=0.8\n")
 

@@ -18,6 +18,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop  # noqa: E402
 import loopmeas  # noqa: E402
 import sim  # noqa: E402
 
@@ -85,7 +86,7 @@ def deck(step):
     text += ".ic v(theta)=0 v(vi)={vi0}\n"
     n = int((T_STOP - 2e-9) * FREF) - 1
     return text + loopmeas.control(f"{T_STOP:g}", "10p", n, 1 / FREF, "0.5", ref="v(refd)",
-                                   fb="v(fb)", vp="v(vp)", vi="v(vi)", options="rshunt=1e10")
+                                   fb="v(fb)", vp="v(vp)", vi="v(vi)", options=loop.OPTIONS)
 
 
 def figures():

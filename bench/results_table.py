@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Prints the README's table of results (markdown) from a sign-off run's figures.
+
+    python3 bench/results_table.py [build/signoff/thulc8] "RUN NAME"
+
+Reads spec/values.csv (every row's figure at each corner, and whether it came from the
+schematic) and report.json's verdict of each row; the limits come from signoff/*.toml. Rows
+with no figure are listed as not measured. The README says which run made the table.
+"""
+import csv
+import glob
+import json
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ["tt", "slow", "fast"]
+
+
+def rows():
+    out = []
+    for path in ["signoff/thulc8.limits.toml", "signoff/thulc8.toml"]:
+        with open(os.path.join(ROOT, path), "rb") as f:
+            out += tomllib.load(f).get("spec", [])
+    return out
+
+
+def limit(r):
+    parts = []
+    if "min" in r:
+        parts.append(f"≥ {r['min']:g}")
+    if "max" in r:
+        parts.append(f"≤ {r['max']:g}")
+    return ", ".join(parts)
+
+
+def main():
+    run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/signoff/thulc8")
+    name = sys.argv[2] if len(sys.argv) > 2 else run
+    vals, source = {}, {}
+    with open(os.path.join(run, "spec/values.csv")) as f:
+        for v in csv.DictReader(f):
+            vals.setdefault(v["row"], {}).setdefault(v["where"].split(",")[0].split()[0], []).append(float(v["value"]))
+            source[v["row"]] = v["netlist"]
+    print(f"Made by `bench/results_table.py` from {name}. Value per corner is the worst the row's bench printed there.\n")
+    print("| row | figure | limit | unit | tt | slow | fast | from | status |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for r in rows():
+        if r.get("stretch"):
+            continue
+        got = vals.get(r["name"], {})
+        cells = []
+        for c in CORNERS:
+            xs = got.get(c)
+            if not xs:
+                cells.append("–" if "corners" in r and c not in r["corners"] else "not measured")
+            else:
+                worst = max(xs) if "max" in r and "min" not in r else min(xs) if "min" in r and "max" not in r else xs[0]
+                cells.append(f"{worst:.4g}")
+        src = source.get(r["name"], "pending") if got else "pending"
+        wanted = r.get("corners", CORNERS)
+        every = [x for c in wanted for x in got.get(c, [])]
+        if not got:
+            status = "pending"
+        elif any(c not in got for c in wanted):
+            status = "partly measured"
+        elif all(("min" not in r or x >= r["min"]) and ("max" not in r or x <= r["max"]) for x in every):
+            status = "met"
+        else:
+            status = "unmet"
+        print(f"| {r['name']} | {r['figure']} | {limit(r)} | {r.get('unit', '')} | " + " | ".join(cells)
+              + f" | {src} | {status} |")
+
+
+if __name__ == "__main__":
+    main()
