@@ -42,6 +42,22 @@ states them; rows not yet measured are in `signoff/pending`.
 
 RESULTS_TABLE
 
+Beside the table (the same runs unless named):
+
+- The whole transistor loop locks at tt: `make loop CORNER=tt` measured a mean edge error of
+  38.1 ps (fb leading) over the last 50 reference cycles, settling from a 359 ps start, at 15.0 mW from the
+  1.2 V supply (plot: `docs/plots/lock_tt.png`). At slow it does not run: the first CML divider
+  stops dividing the VCO's 8 GHz (its block figure is 6 GHz at slow; design review DR-10), so
+  the loop bench fails there and `loop_lock` is pending. At fast it locks: 36.2 ps (`signoff sim signoff/thulc8.toml loop --corner fast`).
+- Each step of putting transistor cells into the behavioural loop still locks at tt
+  (`make swaps CORNER=tt`): detector 18.2 ps, + pumps 4.3 ps, + bias and references 4.1 ps,
+  + reference receiver 8.6 ps. The VCO and the divider entered with the whole loop.
+- The VCO (`python3 bench/vco.py`, tt / slow / fast): 7.15 to 9.13 GHz at tt over the bank and
+  vi = 0.3 to 0.9 V, K_p +392 MHz/V, K_i +542 MHz/V mean, 5.56 mA core current, swing at most
+  0.53 V single-ended; tuning curves in `docs/plots/vco_tuning_tt.png`.
+- The loop bench holds the whole loop's operating point with a 1e9 Ohm shunt on every node
+  (ngspice's rshunt), without which it does not converge; that reads vref about 1 % low.
+
 ## Set-up and commands
 
 Two commands do all the set-up and the work:
