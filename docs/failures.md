@@ -144,9 +144,13 @@ newest at the end of each group.
   to have (vref now holds within 1 % for 300 nA), but the vrefs bench then measured only picoamps
   from the same consumers at DC, and the whole loop still read vref low: the operating point
   itself had failed (gmin and source stepping both), and ngspice's fallback pseudo-transient had
-  left the 22 us filter unsettled; the 87 nA were that state's, not leakage. Fix: rshunt = 1e10 Ohm
-  in the whole loop's decks (0.1 nA a volt on every node), with which gmin stepping converges
-  (vref 0.997 V, vddv 1.007 V at tt).
+  left the 22 us filter unsettled; the 87 nA were that state's, not leakage. Fix: a shunt on every
+  node (ngspice's rshunt) in the whole loop's decks: 1e10 Ohm converged at tt (vref 0.997 V, vddv
+  1.007 V) and fast, but not at slow; 1e9 Ohm converges at every corner, and reads vref about 1 %
+  low (0.946 V at slow against the vrefs bench's 0.956 V), so the benches use 1e9.
+- **At slow the whole loop does not run:** in the free-running pre-run the feedback gives three
+  edges and stops. Cause: the first CML divider cannot divide the VCO's 8 GHz at slow (DR-10; its
+  bench figure is 6 GHz). Not fixed in this issue (pending, with the divider's own sizing).
 - **The loop's operating point failed with an .ic on outp/outn as the tank's kick** (timestep too
   small at vmid). Cause: the forced tank nodes drive tens of mA through the main coil in the
   operating point. Fix: the kick is an .ic on one switched-off bank unit's outp-side node, behind
