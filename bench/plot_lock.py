@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
-"""Draws docs/plots/lock_tt.png from the transistor loop's per-cycle record at tt
-(build/loop/tt/edges.csv, written by `make loop CORNER=tt`): edge error, vp and vi against time."""
+"""Draws docs/plots/lock_tt.png from the transistor loop's per-cycle record at tt: edge error,
+vp and vi against time.
+
+    python3 bench/plot_lock.py [EDGES_CSV] [RUN NAME]
+
+EDGES_CSV defaults to build/loop/tt/edges.csv (written by `make loop CORNER=tt`); a sign-off
+run writes it to build/signoff/thulc8/spec/loop/tt/edges.csv."""
 import os
 import sys
 
@@ -9,7 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SRC = os.path.join(ROOT, "build/loop/tt/edges.csv")
+SRC = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/loop/tt/edges.csv")
+RUN = sys.argv[2] if len(sys.argv) > 2 else "make loop CORNER=tt"
 OUT = os.path.join(ROOT, "docs/plots/lock_tt.png")
 
 
@@ -29,7 +35,7 @@ def main():
     ax[2].plot(t, [r[4] for r in rows], lw=0.8)
     ax[2].set_ylabel("vi (V)")
     ax[2].set_xlabel("time (ns)")
-    fig.suptitle("thulc8 transistor loop at tt, started near lock (make loop CORNER=tt)", fontsize=9)
+    fig.suptitle(f"thulc8 transistor loop at tt, started near lock ({RUN})", fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT, dpi=80)
     return 0

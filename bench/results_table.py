@@ -4,13 +4,13 @@
     python3 bench/results_table.py [build/signoff/thulc8] "RUN NAME"
 
 Reads spec/values.csv (every row's figure at each corner, and whether it came from the
-schematic) and report.json's verdict of each row; the limits come from signoff/*.toml. Rows
-with no figure are listed as not measured. The README says which run made the table.
+schematic); a row that signoff left out of it (one of its runs failed) is read from its bench's
+own logs, spec/BENCH/CORNER/command.log, corner by corner. The limits come from signoff/*.toml.
+A corner with no figure is listed as not measured. The README says which run made the table.
 """
 import csv
-import glob
-import json
 import os
+import re
 import sys
 import tomllib
 
@@ -50,6 +50,15 @@ def main():
         if r.get("stretch"):
             continue
         got = vals.get(r["name"], {})
+        if not got:
+            bench, fig = r["figure"].split(".")
+            for c in r.get("corners", CORNERS):
+                log = os.path.join(run, "spec", bench, c, "command.log")
+                if os.path.exists(log):
+                    xs = re.findall(rf"^{fig} = (\S+)$", open(log).read(), re.M)
+                    if xs:
+                        got[c] = [float(x) for x in xs]
+                        source[r["name"]] = "schematic"
         cells = []
         for c in CORNERS:
             xs = got.get(c)

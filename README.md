@@ -40,21 +40,65 @@ Each figure names the run that made it and whether it comes from the schematic (
 benches) or the model. The limits are the specification's, as `signoff/thulc8.limits.toml`
 states them; rows not yet measured are in `signoff/pending`.
 
-RESULTS_TABLE
+Made by `bench/results_table.py` from the CI run of commit 0cd4372 (`bash .ci/run` on a clean clone, 22 Dec 2026, 01:35 to 02:08 UTC). Value per corner is the worst the row's bench printed there.
+
+| row | figure | limit | unit | tt | slow | fast | from | status |
+|---|---|---|---|---|---|---|---|---|
+| f_low | blocks.f_low_ghz | ≤ 7.84 | GHz | 7.149 | 6.985 | 7.325 | schematic | met |
+| f_high | blocks.f_high_ghz | ≥ 8.16 | GHz | 9.128 | 9.056 | 9.176 | schematic | met |
+| band_overlap | blocks.overlap_min_pct | ≥ 10 | % | 95.74 | 95.03 | 96.52 | schematic | met |
+| bw_min | blocks.bw_min_mhz | ≥ 3 | MHz | not measured | not measured | not measured | pending | pending |
+| bw_max | blocks.bw_max_mhz | ≤ 7 | MHz | not measured | not measured | not measured | pending | pending |
+| peaking | blocks.peaking_db | ≤ 1.5 | dB | not measured | not measured | not measured | pending | pending |
+| rj | blocks.rj_ps | ≤ 1.5 | ps | not measured | not measured | not measured | pending | pending |
+| sij | blocks.sij_ps | ≤ 0.7 | ps | not measured | not measured | not measured | pending | pending |
+| lock_time | blocks.lock_us | ≤ 30 | us | not measured | not measured | not measured | pending | pending |
+| ref_spur | pfdcp.spur_dbc | ≤ -45 | dBc | not measured | not measured | not measured | pending | pending |
+| static_phase | pfdcp.static_phase_ps | ≥ -250, ≤ 250 | ps | not measured | not measured | not measured | pending | pending |
+| loop_lock | loop.settled_phase_ps | ≤ 250 | ps | 33.35 | not measured | 16.71 | schematic | partly measured |
+| loop_lock_tt | loop.settled_phase_ps | ≤ 250 | ps | 33.35 | – | – | schematic | met |
+| step_agreement | loop.step_err_pct | ≤ 20 | % | not measured | not measured | not measured | pending | pending |
+| power | loop.power_mw | ≤ 40 | mW | 14.87 | – | – | schematic | met |
+| logic_bench | logic.failures | ≤ 0 |  | not measured | – | – | pending | pending |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not measured | – | – | pending | pending |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | not measured | – | – | pending | pending |
+| flow_drc | flow.drc_violations | ≤ 0 |  | not measured | – | – | pending | pending |
+| flow_lvs | flow.lvs_mismatches | ≤ 0 |  | not measured | – | – | pending | pending |
+| dr1_clk_from_vdda | blocks.dr1_clk_mhz | ≥ 124.9, ≤ 125.1 | MHz | 125 | 125 | 125 | schematic | met |
+| dr3_swing | blocks.vco_swing_v | ≤ 0.6 | V | 0.5316 | 0.5071 | 0.5402 | schematic | met |
+| dr3_pair_vgs | blocks.vco_pair_vgs_max_v | ≤ 1.65 | V | 1.109 | 1.078 | 1.121 | schematic | met |
+| dr3_pair_vgd | blocks.vco_pair_vgd_max_v | ≤ 1.65 | V | 1.064 | 1.014 | 1.081 | schematic | met |
+| dr3_switch_vgs | blocks.vco_sw_vgs_max_v | ≤ 1.65 | V | 1.312 | 1.306 | 1.306 | schematic | met |
+| dr3_switch_vgd | blocks.vco_sw_vgd_max_v | ≤ 1.65 | V | 1.312 | 1.306 | 1.306 | schematic | met |
+| dr3_varactor_vgs | blocks.vco_var_vgs_max_v | ≤ 1.65 | V | 1.04 | 1.035 | 1.033 | schematic | met |
+| dr3_varactor_vgd | blocks.vco_var_vgd_max_v | ≤ 1.65 | V | 1.04 | 1.035 | 1.033 | schematic | met |
+| dr8_kp_sign | blocks.vco_kp_mhz_per_v | ≥ 0 | MHz/V | 391.7 | 399.8 | 416.4 | schematic | met |
+| dr8_ki_sign | blocks.vco_ki_mhz_per_v | ≥ 0 | MHz/V | 542.5 | 527 | 555.3 | schematic | met |
+| dr11_bank_low | blocks.f_low_ghz | ≤ 7.3 | GHz | 7.149 | – | – | schematic | met |
+| dr11_bank_high | blocks.f_high_ghz | ≥ 9.1 | GHz | 9.128 | – | – | schematic | met |
+| search_cp_p_off | blocks.cp_p_off_dv_mv | ≤ 5 | mV | 0 | 0.0044 | 0 | schematic | met |
+| search_cp_i_off | blocks.cp_i_off_dv_mv | ≤ 1 | mV | 0.0002 | 0.0116 | 0.0001 | schematic | met |
+| viwin_lo | blocks.viwin_lo_v | ≥ 0.48, ≤ 0.52 | V | 0.4978 | 0.4974 | 0.4982 | schematic | met |
+| viwin_hi | blocks.viwin_hi_v | ≥ 0.68, ≤ 0.72 | V | 0.7016 | 0.7018 | 0.7013 | schematic | met |
+| dr10_divider_margin | blocks.dr10_div_margin | ≥ 1.1 |  | 0.8765 | 0.6625 | 0.9808 | schematic | unmet |
 
 Beside the table (the same runs unless named):
 
-- The whole transistor loop locks at tt: `make loop CORNER=tt` measured a mean edge error of
-  38.1 ps (fb leading) over the last 50 reference cycles, settling from a 359 ps start, at 15.0 mW from the
-  1.2 V supply (plot: `docs/plots/lock_tt.png`). At slow it does not run: the first CML divider
-  stops dividing the VCO's 8 GHz (its block figure is 6 GHz at slow; design review DR-10), so
-  the loop bench fails there and `loop_lock` is pending. At fast it locks: 36.2 ps (`signoff sim signoff/thulc8.toml loop --corner fast`).
+- The whole transistor loop locks at tt: a mean edge error of 33.4 ps (fb leading) over the
+  last 50 reference cycles, settling from an aligned start about 0.3 ns off, at 14.9 mW from the
+  1.2 V supply (the CI run above; plot `docs/plots/lock_tt.png`, drawn from that run). At fast it
+  locks: 16.7 ps. At slow it does not run: the first CML divider stops dividing the VCO's 8 GHz
+  (its block figure is 6 GHz at slow; design review DR-10), so the loop bench fails there and
+  `loop_lock` is pending.
 - Each step of putting transistor cells into the behavioural loop still locks at tt
-  (`make swaps CORNER=tt`): detector 18.2 ps, + pumps 4.3 ps, + bias and references 4.1 ps,
-  + reference receiver 8.6 ps. The VCO and the divider entered with the whole loop.
-- The VCO (`python3 bench/vco.py`, tt / slow / fast): 7.15 to 9.13 GHz at tt over the bank and
-  vi = 0.3 to 0.9 V, K_p +392 MHz/V, K_i +542 MHz/V mean, 5.56 mA core current, swing at most
-  0.53 V single-ended; tuning curves in `docs/plots/vco_tuning_tt.png`.
+  (`make swaps CORNER=tt`, 22 Dec 01:03 UTC): detector 18.2 ps, + pumps 4.3 ps, + bias and
+  references 4.1 ps, + reference receiver 8.6 ps. The VCO and the divider entered with the whole
+  loop.
+- The VCO (the CI run's blocks bench): 7.15 to 9.13 GHz at tt over the bank and vi = 0.3 to
+  0.9 V, K_p +392 MHz/V, K_i +542 MHz/V mean (2.8 times steeper at low vi than at high), 5.56 mA
+  core current, swing at most 0.53 V single-ended; tuning curves in
+  `docs/plots/vco_tuning_tt.png` (from `python3 bench/vco.py` at tt, 21 Dec 23:10 UTC, the same
+  cells).
 - The loop bench holds the whole loop's operating point with a 1e9 Ohm shunt on every node
   (ngspice's rshunt), without which it does not converge; that reads vref about 1 % low.
 
