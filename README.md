@@ -7,7 +7,7 @@ digital block, from -40 to 125 °C. A 245 to 255 MHz reference and a fixed N of 
 (NMOS cross-coupled pair, 7-bit switched-capacitor bank, separate proportional and integral
 MOS varactors, a tail coil tuned to 2·f0 by its own 5-bit bank, a tail current source). Every
 block is a transistor-level xschem leaf cell of kit devices; the levels above are hand-written
-SPICE. This is the first cut: the whole loop is built and locks at the typical corner; the
+SPICE. This is the first cut: the whole loop is built and locks at the typical and fast corners (not yet at slow); the
 logic, the loop model, the layout and the flow are still to come (see `signoff/pending`).
 
 ## Block diagram
@@ -115,7 +115,7 @@ Two commands do all the set-up and the work:
   `signoff/pending`.
 
 Other targets: `make netlist`, `make blocks CORNER=...` (every leaf cell's figures at one corner,
-as the blocks bench prints them), `make loop-behav`, `make plots` (needs matplotlib).
+as the blocks bench prints them), `make loop-behav`, `make swaps CORNER=...` (cells put into the behavioural loop step by step), `make plots` (needs matplotlib).
 
 Tools the project needs: **signoff**, the machine's sign-off command (`signoff help`), which
 judges every row; its last line is the verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF
