@@ -17,8 +17,7 @@
 
 Prints settled_phase_ps (mean |fb - ref| edge error at the detector's inputs over the last 50
 reference cycles), settled_phase_signed_ps, power_mw (mean power from the 1.2 V supply over the
-last 200 ns), loop_fvco_ghz and loop_fvco_err_pct (the VCO's mean frequency over the same 200 ns
-and its magnitude of error from 32 * 250 MHz), loop_band, loop_tail_code, loop_vi_start_v, loop_vi_end_v, loop_pre_f_ghz, and
+last 200 ns), loop_band, loop_tail_code, loop_vi_start_v, loop_vi_end_v, loop_pre_f_ghz, and
 the behavioural figures. Writes the per-cycle record to $SIGNOFF_DIR (or build/loop/CORNER)/edges.csv.
 """
 import os
@@ -125,23 +124,13 @@ def figures():
     t_align = min(p for p in pred if p > PRE_NS - 6.0)
     t_stop = t_align + (SETTLE_CYCLES + 50 + 1) * period
     n = SETTLE_CYCLES + 50
-    # Power, and the VCO's mean frequency, over the last 200 ns (the 50-cycle window): a loop
-    # whose divider slipped its ratio would still align fb with ref, so lock is read as both the
-    # edge error and f_vco = 32 * f_ref (1600 VCO cycles counted from the tank's differential
-    # zero crossings).
-    t0 = t_stop - 200.0
-    ncyc = int(200e-9 * F_TARGET)
-    meas = (f"meas tran iavg avg i(vdda) from={t0:.4f}n to={t_stop:.4f}n\n"
+    meas = (f"meas tran iavg avg i(vdda) from={t_stop - 200:.4f}n to={t_stop:.4f}n\n"
             f"let pmw = -iavg * {sim.corner()['vdd']} * 1000\n"
-            "echo power_mw = $&pmw\n"
-            "let vdiff = v(xtop.outp) - v(xtop.outn)\n"
-            f"meas tran tvco trig vdiff val=0 rise=1 td={t0:.4f}n targ vdiff val=0 rise={ncyc + 1} td={t0:.4f}n\n"
-            f"let fvg = {ncyc} / tvco / 1e9\n"
-            "echo loop_fvco_ghz = $&fvg\n")
+            "echo power_mw = $&pmw\n")
     text = base(code, tcode, vi1, t_align * 1e-9, (t_align + 1.0) * 1e-9) + loopmeas.control(
         f"{t_stop:.4f}n", T_STEP, n, period * 1e-9, "0.5",  # vddd / 2 at the detector
         ref="v(xtop.refd)", fb="v(xtop.fb)", vp="v(xtop.vp)", vi="v(xtop.vi)",
-        extra_save="i(vdda) v(xtop.outp) v(xtop.outn)", extra_meas=meas, options=OPTIONS)
+        extra_save="i(vdda)", extra_meas=meas, options=OPTIONS)
     figs_loop, log = sim.run(text, "loop", timeout=4 * 3600)
     rows = loopmeas.edges(log)
     with open(os.path.join(out_dir(), "edges.csv"), "w") as f:
@@ -149,15 +138,12 @@ def figures():
         for r in rows:
             f.write(",".join(f"{x:.6g}" for x in r) + "\n")
     mean_abs, mean = loopmeas.settled_phase_ps(rows)
-    for name in ("power_mw", "loop_fvco_ghz"):
-        if name not in figs_loop:
-            raise sim.SimError(f"the loop printed no {name}")
-    fvco = figs_loop["loop_fvco_ghz"] * 1e9
+    if "power_mw" not in figs_loop:
+        raise sim.SimError("the loop printed no power_mw")
     figs.update({"settled_phase_ps": mean_abs, "settled_phase_signed_ps": mean,
                  "power_mw": figs_loop["power_mw"], "loop_band": code, "loop_tail_code": tcode,
                  "loop_vi_start_v": vi1, "loop_vi_end_v": rows[-1][4],
-                 "loop_pre_f_ghz": f_pre / 1e9, "loop_fvco_ghz": fvco / 1e9,
-                 "loop_fvco_err_pct": abs(fvco / F_TARGET - 1) * 100})
+                 "loop_pre_f_ghz": f_pre / 1e9})
     return figs
 
 

@@ -84,6 +84,11 @@ Made by `bench/results_table.py` from the CI run of commit 0cd4372 (`bash .ci/ru
 
 Beside the table (the same runs unless named):
 
+- Since that run, `dr10_divider_margin` is computed against the VCO's highest reachable
+  frequency (f_high plus K_p times vp's rise from vmid to the supply) rather than f_high: 0.854 /
+  0.647 / 0.952 at tt / slow / fast (the blocks bench of a CI run of commit 0743e89, 22 Dec
+  02:11 UTC, whose loop bench failed on a frequency check since reverted); still unmet.
+
 - The whole transistor loop locks at tt: a mean edge error of 33.4 ps (fb leading) over the
   last 50 reference cycles, settling from an aligned start about 0.3 ns off, at 14.9 mW from the
   1.2 V supply (the CI run above; plot `docs/plots/lock_tt.png`, drawn from that run). At fast it

@@ -155,3 +155,8 @@ newest at the end of each group.
   small at vmid). Cause: the forced tank nodes drive tens of mA through the main coil in the
   operating point. Fix: the kick is an .ic on one switched-off bank unit's outp-side node, behind
   its MIM and bias resistor.
+- **A check of the locked VCO's frequency aborted the loop bench in CI.** It counted 1600 VCO
+  cycles from 200 ns before the end of the run; at 8.000 GHz the 1601st crossing lies at or past
+  the end, so the measure failed and the run with it. Cause: an off-by-one in the window. Not
+  redone in this issue (reverted; pending as loop-fvco-check): the window must end cycles before
+  the run does.
