@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws docs/plots/lock_tt.png from the transistor loop's per-cycle record at tt: edge error,
+"""Draws doc/plots/lock_tt.png from the transistor loop's per-cycle record at tt: edge error,
 vp and vi against time.
 
     python3 bench/plot_lock.py [EDGES_CSV] [RUN NAME]
@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SRC = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/loop/tt/edges.csv")
 RUN = sys.argv[2] if len(sys.argv) > 2 else "make loop CORNER=tt"
-OUT = os.path.join(ROOT, "docs/plots/lock_tt.png")
+OUT = os.path.join(ROOT, "doc/plots/lock_tt.png")
 
 
 def main():

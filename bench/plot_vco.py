@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draw the VCO's tuning curves from the table a run of bench/vco.py wrote (never typed numbers).
 
-    python3 bench/plot_vco.py [--corner tt] [--csv build/vco_tuning_tt.csv] [--out docs/plots/vco_tuning_tt.png]
+    python3 bench/plot_vco.py [--corner tt] [--csv build/vco_tuning_tt.csv] [--out doc/plots/vco_tuning_tt.png]
 
 Left: f against vi for every measured code (0, each bit alone, 31, 63, 127) and, dashed, the
 mid-band code measured at five vi. Right: the fitted bands over all 128 codes at vi = 0.3, 0.6
@@ -36,7 +36,7 @@ def main():
     a = ap.parse_args()
     src = a.csv or os.path.join(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build"),
                                 f"vco_tuning_{a.corner}.csv")
-    out = a.out or os.path.join(ROOT, "docs/plots", f"vco_tuning_{a.corner}.png")
+    out = a.out or os.path.join(ROOT, "doc/plots", f"vco_tuning_{a.corner}.png")
     meas, fit, mid = load(src)
 
     fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(9, 4.2), dpi=90)

@@ -263,4 +263,3 @@ C {lab_pin.sym} 1580 2000 0 0 {name=l158 lab=nk}
 C {lab_pin.sym} 1620 2030 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 1620 2000 0 0 {name=l160 lab=vss}
 T {Mii: x5 = 75 uA sunk from cp_i.ii} 1640 2040 0 0 0.2 0.2 {}
-T {written by tools/schgen/supply/bias_cell.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

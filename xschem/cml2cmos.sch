@@ -89,4 +89,3 @@ C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=CW1 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 400 370 0 0 {name=l49 lab=out}
 C {lab_pin.sym} 400 430 0 0 {name=l50 lab=vss}
 T {CW1: wire load: out runs ~20 um to the first TSPC divider} 430 440 0 0 0.12 0.12 {}
-T {written by tools/schgen/divider/cml.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

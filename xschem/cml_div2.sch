@@ -141,4 +141,3 @@ C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=CW4 model=cparasitic C=1f spicepre
 C {lab_pin.sym} 200 770 0 0 {name=l77 lab=ckn}
 C {lab_pin.sym} 200 830 0 0 {name=l78 lab=vss}
 T {CW4: wire load: ~10 um from the coupling cap to both clock gates} 230 840 0 0 0.12 0.12 {}
-T {written by tools/schgen/divider/cml.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

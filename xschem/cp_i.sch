@@ -374,4 +374,3 @@ C {sg13g2_pr/cap_cpara.sym} 400 3000 0 0 {name=CWI model=cparasitic C=20f spicep
 C {lab_pin.sym} 400 2970 0 0 {name=l233 lab=vi}
 C {lab_pin.sym} 400 3030 0 0 {name=l234 lab=vss}
 T {CWI: vi wire to the integral varactors and viwin: ~200 um at 0.1 fF/um} 440 3040 0 0 0.2 0.2 {}
-T {written by tools/schgen/pump/cp_i.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

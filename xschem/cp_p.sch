@@ -227,4 +227,3 @@ C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CWP model=cparasitic C=15f spicepre
 C {lab_pin.sym} 0 1770 0 0 {name=l137 lab=vp}
 C {lab_pin.sym} 0 1830 0 0 {name=l138 lab=vss}
 T {CWP: vp wire to the proportional varactors: ~150 um at 0.1 fF/um} 40 1840 0 0 0.2 0.2 {}
-T {written by tools/schgen/pump/cp_p.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

@@ -184,4 +184,3 @@ C {lab_pin.sym} 180 1400 0 0 {name=l112 lab=cb}
 C {lab_pin.sym} 220 1370 0 0 {name=l113 lab=vin}
 C {lab_pin.sym} 220 1400 0 0 {name=l114 lab=vin}
 T {Mi3p: pgood driver, minimum} 240 1440 0 0 0.2 0.2 {}
-T {written by tools/schgen/supply/ldo_cell.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

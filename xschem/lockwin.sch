@@ -385,4 +385,3 @@ C {sg13g2_pr/cap_cpara.sym} 1200 3000 0 0 {name=CWO model=cparasitic C=10f spice
 C {lab_pin.sym} 1200 2970 0 0 {name=l245 lab=phase_ok}
 C {lab_pin.sym} 1200 3030 0 0 {name=l246 lab=vss}
 T {CWO: phase_ok wire to the logic: ~100 um at 0.1 fF/um} 1240 3040 0 0 0.2 0.2 {}
-T {written by tools/schgen/pump/lockwin.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

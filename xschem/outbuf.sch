@@ -85,4 +85,3 @@ C {lab_pin.sym} 0 2370 0 0 {name=l39 lab=ib}
 C {lab_pin.sym} 0 2430 0 0 {name=l40 lab=vss}
 T {C7: wire from bias_cgm, about 200 um} 80 2390 0 0 0.15 0.15 {}
 T {outbuf: CML buffer on vddv, resistor loads, AC-coupled outputs biased at vb (DR-7). ip high -> op high.} -400 -100 0 0 0.2 0.2 {}
-T {written by tools/schgen/io/cells.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

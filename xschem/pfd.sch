@@ -269,4 +269,3 @@ C {lab_pin.sym} 420 2100 0 0 {name=l166 lab=vss}
 C {lab_pin.sym} 420 2070 0 0 {name=l167 lab=rst}
 C {lab_pin.sym} 420 2130 0 0 {name=l168 lab=vss}
 T {Mri2n: reset driver: four gates (M1, M3 of both halves)} 440 2140 0 0 0.2 0.2 {}
-T {written by tools/schgen/pump/pfd.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

@@ -41,4 +41,3 @@ C {lab_pin.sym} 0 770 0 0 {name=l19 lab=out}
 C {lab_pin.sym} 0 830 0 0 {name=l20 lab=vss}
 T {C2: wire to the load, about 50 um} 80 790 0 0 0.15 0.15 {}
 T {refbuf_a: two-inverter receiver of the outside CMOS reference, on vdda (1.2 V), never gated: the logic clock's receiver (DR-1)} -400 -100 0 0 0.2 0.2 {}
-T {written by tools/schgen/io/cells.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

@@ -19,4 +19,3 @@ C {lab_pin.sym} 0 130 0 0 {name=l5 lab=vhold}
 C {lab_pin.sym} 0 190 0 0 {name=l6 lab=vss}
 T {C1: MIM 11.55 um square, 200 fF: the hold capacitor} 80 150 0 0 0.15 0.15 {}
 T {sampler: the load of outbuf, a kit NMOS switch and its hold capacitor} -400 -100 0 0 0.2 0.2 {}
-T {written by tools/schgen/io/cells.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

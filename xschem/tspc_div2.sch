@@ -95,4 +95,3 @@ C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=CW2 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 400 370 0 0 {name=l55 lab=qb}
 C {lab_pin.sym} 400 430 0 0 {name=l56 lab=vss}
 T {CW2: wire load: qb runs ~20 um} 430 440 0 0 0.12 0.12 {}
-T {written by tools/schgen/divider/tspc.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

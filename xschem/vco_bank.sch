@@ -342,4 +342,3 @@ C {sg13g2_pr/cap_cmim.sym} 1200 2000 0 0 {name=CF model=cap_cmim w=5.6u l=5.6u m
 C {lab_pin.sym} 1200 1970 0 0 {name=l197 lab=outp}
 C {lab_pin.sym} 1200 2030 0 0 {name=l198 lab=outn}
 T {CF: 5.6u square fixed MIM across the tank (~47 fF): places the range at 7.2-9.1 GHz with L = 0.55 nH} 1240 2040 0 0 0.15 0.15 {}
-T {written by tools/schgen/vco/cells.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

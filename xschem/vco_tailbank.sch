@@ -203,4 +203,3 @@ C {sg13g2_pr/rhigh.sym} 1600 1000 0 0 {name=R4 w=0.5u l=5u model=rhigh body=vss 
 C {lab_pin.sym} 1600 970 0 0 {name=l119 lab=n4}
 C {lab_pin.sym} 1600 1030 0 0 {name=l120 lab=tb4}
 T {R4: rhigh ~14 kOhm: holds the off switch's drain at vddv, on at 0} 1640 1040 0 0 0.15 0.15 {}
-T {written by tools/schgen/vco/cells.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

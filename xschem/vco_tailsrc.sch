@@ -28,4 +28,3 @@ C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C2 model=cparasitic C=3f spiceprefi
 C {lab_pin.sym} 1200 -30 0 0 {name=l11 lab=x}
 C {lab_pin.sym} 1200 30 0 0 {name=l12 lab=vss}
 T {C2: wire load, ~30 um from the source to the tail coil} 1240 40 0 0 0.15 0.15 {}
-T {written by tools/schgen/vco/cells.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

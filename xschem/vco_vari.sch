@@ -38,4 +38,3 @@ C {sg13g2_pr/rhigh.sym} 2000 0 0 0 {name=RN w=0.5u l=10u model=rhigh body=vss sp
 C {lab_pin.sym} 2000 -30 0 0 {name=l15 lab=gN}
 C {lab_pin.sym} 2000 30 0 0 {name=l16 lab=vbv}
 T {RN: rhigh ~27 kOhm: biases the varactor gate at vbv, >> 1/(w Cc) of ~40 Ohm} 2040 40 0 0 0.15 0.15 {}
-T {written by tools/schgen/vco/cells.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

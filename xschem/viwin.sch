@@ -210,4 +210,3 @@ C {sg13g2_pr/cap_cpara.sym} 400 1800 0 0 {name=CWH model=cparasitic C=10f spicep
 C {lab_pin.sym} 400 1770 0 0 {name=l123 lab=hi}
 C {lab_pin.sym} 400 1830 0 0 {name=l124 lab=vss}
 T {CWH: hi wire to the logic: ~100 um at 0.1 fF/um} 440 1840 0 0 0.2 0.2 {}
-T {written by tools/schgen/pump/viwin.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}

@@ -321,4 +321,3 @@ C {sg13g2_pr/rhigh.sym} 1600 2800 0 0 {name=Rv3 w=0.5e-6 l=67.539e-6 body=vss mo
 C {lab_pin.sym} 1600 2770 0 0 {name=l189 lab=nbp}
 C {lab_pin.sym} 1600 2830 0 0 {name=l190 lab=vbv}
 T {Rv3: start-up path: ~1.5 uA charges Cvb in ~0.3 us (200 kohm)} 1640 2840 0 0 0.2 0.2 {}
-T {written by tools/schgen/supply/vrefs_cell.py (python3 tools/schgen/run.py); edit the script, not this file} -600 -900 0 0 0.25 0.25 {}
