@@ -4,7 +4,7 @@
 * instantiated here: in the transistor loop bench its outputs are sources.
 .subckt thulc8 ref vdda vss
 + b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0
-+ en_bias fast en_ldo_v en_ldo_d en_cp hold_vi
++ en_bias fast byp en_ldo_v en_ldo_d en_cp hold_vi
 + clk tap phase_ok vi_lo vi_hi pgood_v pgood_d refs_ready
 + sin shold
 * bias: constant-gm currents for the tails and regulators; pump currents as vref/R
@@ -15,7 +15,7 @@ xrefs vdda vddd fast vref vmid vbv refs_ready vss vrefs
 xldov vdda vref vddv ib_lv en_ldo_v pgood_v vss ldo
 xldod vdda vref vddd ib_ld en_ldo_d pgood_d vss ldo
 * oscillator (spice/vco.sp) and the /32 divider with its /4 tap (spice/divider.sp)
-xvco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib_vco vddv vss vco
+xvco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib_vco byp vddv vss vco
 xdiv outp outn fb tap ib_d1 ib_d2 vddd vss divider
 * reference receivers: refbuf on vddd for the detector, refbuf_a on vdda for the logic clock,
 * which a TSPC /2 on vdda makes (design review DR-1: never from vddd, never gated)

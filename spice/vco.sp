@@ -5,7 +5,9 @@
 * capacitor that shorts its 2*f0 noise (design review DR-3).
 * f rises with vp and vi; bank bit = 1 switches its capacitor in (code 127 lowest frequency);
 * tail bit = 1 adds capacitance. Codes arrive at 0 / vdda levels and are re-buffered on vddv.
-.subckt vco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib vddv vss
+* byp: the sequencer's start-up bypass (vdda level while closed) across the varactors' gate-bias
+* resistors and the tail mirror's gate filter (architecture: vco_tailsrc, vco_varp, vco_vari).
+.subckt vco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib byp vddv vss
 * main coil: outp-outn, centre tap to vddv (the outputs sit at vddv)
 xlm outp outn vddv coil_main
 * negative-gm pair, its sources on the tail node

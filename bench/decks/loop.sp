@@ -24,6 +24,7 @@ vt0 t0 0 {vdd*(tcode-2*floor(tcode/2))}
 * the logic's enables as in the locked state
 ven_bias en_bias 0 {vdd}
 vfast fast 0 0
+vbyp byp 0 0
 ven_ldo_v en_ldo_v 0 {vdd}
 ven_ldo_d en_ldo_d 0 {vdd}
 ven_cp en_cp 0 pulse(0 {vdd} {tcp0} 50p 50p 1 2)
@@ -31,5 +32,5 @@ vhold hold_vi 0 0
 * the data converter's input at the sampler: a quiet mid-level
 vsin sin 0 0.3
 xtop ref vdda 0 b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0
-+ en_bias fast en_ldo_v en_ldo_d en_cp hold_vi
++ en_bias fast byp en_ldo_v en_ldo_d en_cp hold_vi
 + clk tap phase_ok vi_lo vi_hi pgood_v pgood_d refs_ready sin shold thulc8

@@ -12,7 +12,7 @@ vco_tran: the VCO kicked from rest, frequency, current, swing and device stress
 .param t2={floor(tailcode/4)-2*floor(tailcode/8)} t3={floor(tailcode/8)-2*floor(tailcode/16)}
 .param t4={floor(tailcode/16)-2*floor(tailcode/32)}
 
-xvco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib vddv 0 vco
+xvco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib 0 vddv 0 vco
 * the divider's and the output buffer's inputs, ~20 fF a side (built by other helpers)
 cldp outp 0 20f
 cldn outn 0 20f
