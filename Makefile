@@ -5,16 +5,19 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+# NETDIR: where the netlists go (a private folder keeps one worker's runs to one state of the tree;
+# bench/sim.py reads it from THULC8_NETLIST_DIR).
+NETDIR ?= build/netlist
+NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: netlist
 netlist: $(NETLISTS)
 
 # Each leaf cell is netlisted from its xschem schematic as a .subckt in its symbol's port order.
-build/netlist/%.spice: xschem/%.sch xschem/%.sym
-	@mkdir -p build/netlist $(HOME)/.xschem
+$(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(NETDIR) $(HOME)/.xschem
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
-	  -o $(abspath build/netlist) -N $*.spice $< >/dev/null
+	  -o $(abspath $(NETDIR)) -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
 # The whole transistor loop at one corner: the VCO's curve, the band and starting vi chosen
