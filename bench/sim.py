@@ -17,6 +17,7 @@ import argparse
 import concurrent.futures as cf
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -157,6 +158,17 @@ def print_figures(*makers):
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0
+
+
+def cpu_seconds():
+    """CPU-seconds of this process and of every ngspice (or other child) it has waited for."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+def print_cpu():
+    """The bench's last figure, bench_cpu_s: .ci/run adds these up by bench (a figure, not a gate)."""
+    print(f"bench_cpu_s = {cpu_seconds():.1f}", flush=True)
 
 
 def main():
