@@ -36,10 +36,34 @@ loop-behav:
 blocks: netlist
 	THULC8_CORNER=$(CORNER) python3 bench/blocks.py
 
-# The tests: the project's sign-off (every row at every corner; SIGNOFF PASS is the only pass).
+# The tests: the measurement code's own tests, then the project's sign-off (every row at every
+# corner; SIGNOFF PASS is the only pass).
 .PHONY: test
 test: netlist
+	python3 -m pytest -q tests
 	signoff run signoff/thulc8.toml
+
+# The loop model at one corner: every parameter measured by the block benches there (no cache),
+# then bandwidth, peaking, random and supply-induced jitter and the VCO's drift margin.
+.PHONY: model
+model: netlist
+	THULC8_CORNER=$(CORNER) python3 -m model.run
+
+# The jitter budget by source at one corner, against the architecture's budget.
+.PHONY: budget
+budget: netlist
+	THULC8_CORNER=$(CORNER) python3 -m model.run --budget
+
+# The logic's self-checking bench with its real-number models (Icarus), and its reset test.
+.PHONY: logic
+logic:
+	python3 bench/logic.py
+
+# The detector-and-pump bench at one corner and one mismatch sample (SEED).
+SEED ?= 1
+.PHONY: pfdcp
+pfdcp: netlist
+	THULC8_CORNER=$(CORNER) THULC8_SEED=$(SEED) python3 bench/pfdcp.py
 
 # Plots for the docs, drawn from runs (tuning curves and lock transient at tt).
 .PHONY: plots

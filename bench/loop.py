@@ -1,43 +1,281 @@
 #!/usr/bin/env python3
-"""The loop bench at the corner in force.
+"""The loop bench at the corner in force: the architecture's two loop runs (Loop runs) and the
+model comparison.
 
-1. The VCO's curve at this corner (bench/vco.py, the same measurement as the blocks bench; no
-   cache): the band whose vi = 0.6 V frequency is nearest 32 * 250 MHz, and the starting vi.
-2. The behavioural loop (ideal blocks, the same reference stimulus), as the reference reading.
-3. The corner's whole transistor loop (spice/thulc8.sp: every block as transistors, the coils as
-   pi models; sources for reference, supply and the logic's outputs), started near lock:
-   a. pre-run: the loop deck with no reference and the pumps disabled (en_cp low, as during the
-      band search) for PRE_NS: the VCO and divider run free at the starting vi; the feedback
-      period gives the whole loop's frequency there, and vi is corrected by it through K_i;
-   b. main run: the same deck from t = 0 at the corrected vi; the reference starts on the
-      feedback edge predicted from the pre-run (scaled by the frequency correction) and the
-      pumps are enabled 1 ns later; run for SETTLE_CYCLES + 50 reference cycles after that.
-   Both runs use a 4 ps step (31 a VCO cycle; the 50-a-cycle VCO bench reads about 0.25 %
-   higher, which the pre-run's correction absorbs).
+First the block figures the runs are fitted to, measured here at this corner (no cache): the VCO
+group (bench/vco.py: the curve, the band, K_p, K_i, vco_i_ma), the divider group (current and
+delay), the pump group (I_i, C_int; the model's inputs), and the io group's outbuf and refbuf decks
+(the output buffer's current on vddv, the receiver's delay).
 
-Prints settled_phase_ps (mean |fb - ref| edge error at the detector's inputs over the last 50
-reference cycles), settled_phase_signed_ps, power_mw (mean power from the 1.2 V supply over the
-last 200 ns), loop_band, loop_tail_code, loop_vi_start_v, loop_vi_end_v, loop_pre_f_ghz, and
-the behavioural figures. Writes the per-cycle record to $SIGNOFF_DIR (or build/loop/CORNER)/edges.csv.
+Run 1, settling (bench/decks/loop_settle.sp; R3-2, R3-17): the VCO and the divider behavioural,
+fitted to those figures and drawing their measured currents from ldo_v and ldo_d; bias, vrefs,
+both regulators, refbuf, pfd, both pumps and the windows as transistors; the reference through
+50 Ohm with 80 ps edges (R3-4). It starts with the first fb edge S_TLAG after the first reference
+edge and the VCO S_FOFF off frequency, runs settle_cycles() reference cycles (>= 5/omega_z), then
+takes a reference phase step of S_DSTEP for S_AFTER cycles. Settled is judged over the S_WINDOW
+cycles before the step (loopmeas.settling): settled_phase_ps, settle_halves_ps,
+settle_vi_slope_mv, settle_vp_dev_mv against settle_vp_ripple_mv.
+
+Run 2, the whole transistor loop started in lock (bench/decks/loop.sp on spice/thulc8.sp; R3-3,
+R3-15): vi is bisected (bracketed secant) on the same deck with the reference held low and the
+pumps off, so that the VCO runs with its regulator, references, bias and loads (divider, output
+buffer) at vp = vmid, until its frequency over BIS_WIN is 32 f_ref within BIS_TOL. The main run
+starts from that vi with the reference's first edge on a feedback edge of the accepted run
+(less the receiver's delay), enables the pumps 1 ns later and runs W_CYCLES cycles with the
+reference edge moved +50 ps and then -50 ps (W_STEPS). Judged: loop_count_errors (fb cycles
+whose VCO count is not 32, every whole fb cycle of the run), loop_err_max_ps, loop_err_shrinks,
+loop_vi_slope_ratio (vi's change a cycle against I_i e / C_int). power_mw is its mean power from
+the 1.2 V supply from the first reference edge on.
+
+step_err_pct: the model's phase step (model.loop.step_response with model.params.from_figures of
+the figures above) against run 1's step and run 2's two steps; the worse, % of the step.
+
+Records (waveforms) go to $SIGNOFF_DIR or build/loop/CORNER: settle.txt, bisect_N.txt, whole.txt,
+and the per-cycle tables settle_edges.csv, whole_edges.csv (never committed).
 """
+import concurrent.futures as cf
+import inspect
+import math
 import os
-import re
+import resource
 import sys
+import time
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import loop_behav  # noqa: E402
-import loopmeas  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import divider  # noqa: E402
+import loopmeas as lm  # noqa: E402
+import pump  # noqa: E402
 import sim  # noqa: E402
 import vco  # noqa: E402
 
 FREF = 250e6
+PERIOD = 1 / FREF
 N = 32
 F_TARGET = N * FREF
-T_STEP = "4p"
-PRE_NS = 34.0
-SETTLE_CYCLES = int(os.environ.get("THULC8_SETTLE_CYCLES", "10"))
-T_START_NS = 2.0          # the tank's start-up, before which the pre-run's edges are not scaled
-DECK = os.path.join(sim.ROOT, "bench/decks/loop.sp")
+DECKS = os.path.join(sim.ROOT, "bench/decks")
+
+# ---- run 1: settling
+S_TREF0 = 2e-9        # first reference edge
+S_TLAG = 0.7e-9       # the first fb edge this much after it (>= 0.5 ns at the detector)
+S_FOFF = -12e6        # the VCO starts this far off 32 f_ref (-0.15 %: vi 20 mV low at K_i 540 MHz/V)
+S_CYCLES_MIN = 375    # reference cycles before the step: at least 1.5 us, and >= 5 / omega_z
+                      # (omega_z from the figures measured here; about 1 / 0.4 us at tt)
+S_WINDOW = 50         # the settled window: the last 50 cycles before the step
+S_DSTEP = 100e-12     # the reference edge's delay from the step on
+S_AFTER = 60          # cycles after the step (0.24 us, six times the loop's 1 / (2 pi f_c))
+S_TMAX = "400p"       # largest time step: no 8 GHz node in this run. The kit's OSDI transistors
+                      # give ngspice no truncation error, so steps are set by this bound and by the
+                      # reference's PULSE corners (which resolve each edge; fb lies near them in
+                      # lock). At tt over 30 cycles it read the edge error within 2.5 ps of a 10 ps
+                      # bound (4x the cost) once inside 20 ps.
+S_OPTIONS = "rshunt=1e12"   # converges at each corner with these cells; 1 pA a volt is nothing here
+DIV_DELAY_DEFAULT_PS = 200.0   # used only while bench/divider.py prints no div_delay_ps
+CINT_SCHEMATIC = 20e-12        # used only while bench/pump.py prints no cp_i_cint_pf
+
+# ---- run 2: the whole transistor loop
+T_STEP = "4p"         # 31 steps a VCO cycle (architecture: kit-notes; the loop's cost)
+BIS_NS = 16.0         # length of each bisection run
+BIS_WIN = (10e-9, 16e-9)   # where the VCO's frequency is read (its start and vddv's dip are over)
+BIS_TOL = 1e-4        # 0.01 %
+BIS_MAX = 7
+W_FIRST_NS = 6.0      # the reference starts on the first fb edge after this time
+W_CYCLES = 20
+W_STEPS = [(8, 50e-12), (15, -50e-12)]   # (first reference edge moved, by how much)
+W_BASE = (4, 7)       # the cycles whose mean error is the baseline before the first step
+OPTIONS = "rshunt=1e9"
+NODESET = (".nodeset v(xtop.xdiv.d2p)=0.9 v(xtop.xdiv.d2n)=0.8 "
+           "v(xtop.xdiv.d4p)=0.9 v(xtop.xdiv.d4n)=0.8\n")
+# rshunt: the whole loop's operating point fails by gmin and source stepping (its dynamic TSPC and
+# latch nodes have no DC path but leakage), and ngspice's pseudo-transient fallback leaves vref's
+# 22 us filter unsettled. 1e9 Ohm on every node converges at every corner (1e10 did not at slow);
+# it reads vref about 1 % low. The nodeset tips the CML latches off balance, as the chain bench does.
+
+
+def out_dir():
+    d = os.environ.get("SIGNOFF_DIR") or os.path.join(sim.ROOT, "build/loop", sim.corner()["name"])
+    d = os.path.abspath(d)
+    os.makedirs(d, exist_ok=True)
+    return d
+
+
+def need(figs, name):
+    if name not in figs or not math.isfinite(figs[name]):
+        raise sim.SimError(f"loop: figure {name} was not measured")
+    return figs[name]
+
+
+def cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+# ---------------------------------------------------------------- block figures and fits
+
+def block_figures():
+    """The figures the runs are fitted to, measured at this corner."""
+    figs = dict(vco.figures())
+    for extra in ("supply_figures",):
+        if hasattr(vco, extra) and not {"vco_push_vddv_mhz_per_v", "vco_kvbv_mhz_per_v"} <= set(figs):
+            figs.update(getattr(vco, extra)())
+    figs.update(divider.figures())
+    figs.update(pump.figures())
+    io = sim.run_many([(n, open(os.path.join(DECKS, n + ".sp")).read()) for n in ("outbuf", "refbuf")])
+    figs["outbuf_i_ma"] = need(io["outbuf"], "outbuf_i_ma")
+    figs["refbuf_delay_ps"] = need(io["refbuf"], "refbuf_delay_ps")
+    return figs
+
+
+def vco_points(figs):
+    """{vi: f} of the band's five measured points (bench/vco.py's mid band, vp = vmid)."""
+    f6 = need(figs, "vco_mid_f_ghz") * 1e9
+    f3 = f6 * (1 + need(figs, "vco_span_lo_pct") / 100)
+    f9 = f6 * (1 + need(figs, "vco_span_hi_pct") / 100)
+    return {0.3: f3, 0.45: f3 + 0.15e6 * need(figs, "vco_ki_lo_mhz_per_v"), 0.6: f6,
+            0.75: f9 - 0.15e6 * need(figs, "vco_ki_hi_mhz_per_v"), 0.9: f9}
+
+
+def vco_fit(figs):
+    """(c0..c4) of f(vi) = sum c_k (vi - 0.6)^k through the five points, and vi(f) on a fine grid."""
+    pts = vco_points(figs)
+    x = np.array(sorted(pts)) - 0.6
+    c = np.polyfit(x, [pts[v] for v in sorted(pts)], 4)[::-1]
+    xs = np.linspace(-0.3, 0.3, 6001)
+    fs = sum(ck * xs ** k for k, ck in enumerate(c))
+    if np.any(np.diff(fs) <= 0):
+        raise sim.SimError("the VCO's fitted f(vi) is not rising over 0.3..0.9 V")
+    return c, xs + 0.6, fs
+
+
+def vi_for(figs, f):
+    _, vis, fs = vco_fit(figs)
+    if not fs[0] <= f <= fs[-1]:
+        raise sim.SimError(f"the band reaches {fs[0] / 1e9:.4f}..{fs[-1] / 1e9:.4f} GHz over vi 0.3..0.9 V, "
+                           f"not {f / 1e9:.4f} GHz")
+    return float(np.interp(f, fs, vis))
+
+
+def div_fit(figs):
+    """(current A, delay s, charge per fb edge C, notes) of the divider from its bench."""
+    notes = {}
+    if "div_iddd_ma" in figs:
+        idd = figs["div_iddd_ma"] * 1e-3
+    else:
+        idd = need(figs, "div_i_ma") * 1e-3
+        notes["loop_div_i_from_chain"] = 1.0
+    if "div_delay_ps" in figs:
+        tdiv = figs["div_delay_ps"] * 1e-12
+    else:
+        tdiv = DIV_DELAY_DEFAULT_PS * 1e-12
+        notes["loop_div_delay_assumed"] = 1.0
+    qfb = figs.get("div_q_fb_pc", 0.0) * 1e-12
+    if "div_q_fb_pc" not in figs:
+        notes["loop_div_qfb_assumed_zero"] = 1.0
+    return idd, tdiv, qfb, notes
+
+
+# ---------------------------------------------------------------- run 1: settling
+
+def omega_z(figs, vi):
+    """omega_z = K_i I_i / (C_int K_p I_p R_p) (architecture: Loop), K_i local at vi."""
+    c, _, _ = vco_fit(figs)
+    x = vi - 0.6
+    ki = sum(k * ck * x ** (k - 1) for k, ck in enumerate(c) if k)
+    ii = 0.5e-6 * (need(figs, "cp_i_up_ua_06") + need(figs, "cp_i_dn_ua_06"))
+    cint = figs["cp_i_cint_pf"] * 1e-12 if "cp_i_cint_pf" in figs else CINT_SCHEMATIC
+    return ki * ii / (cint * need(figs, "vco_kp_mhz_per_v") * 1e6 * need(figs, "cp_p_ipr_v"))
+
+
+def settle_cycles(figs):
+    return max(S_CYCLES_MIN, int(math.ceil(5 / omega_z(figs, vi_for(figs, F_TARGET)) / PERIOD)))
+
+
+def settle_text(figs):
+    c, _, _ = vco_fit(figs)
+    idd, tdiv, qfb, _ = div_fit(figs)
+    vi0 = vi_for(figs, F_TARGET + S_FOFF)
+    kvbv = figs.get("vco_kvbv_mhz_per_v", 0.0) * 1e6
+    kpush = figs.get("vco_push_vddv_mhz_per_v", 0.0) * 1e6
+    ns = settle_cycles(figs)
+    tstop = S_TREF0 + (ns + S_AFTER - 0.4) * PERIOD
+    text = open(os.path.join(DECKS, "loop_settle.sp")).read()
+    for name in ("vco_behav.sp", "div_behav.sp"):
+        text = text.replace(f".include {name}\n", open(os.path.join(DECKS, name)).read())
+    text += (f".param tref0={S_TREF0:.6g} tlag={S_TLAG:.6g} tcp0={S_TREF0 + S_TLAG + 0.5e-9:.6g} "
+             f"tdiv={tdiv:.6g} nstep={ns} dstep={S_DSTEP:.6g}\n"
+             f".param vi0={vi0:.6f} ftgt={F_TARGET:.6g} c0={c[0]:.9g} c1={c[1]:.6g} c2={c[2]:.6g} "
+             f"c3={c[3]:.6g} c4={c[4]:.6g} kp={need(figs, 'vco_kp_mhz_per_v') * 1e6:.6g} "
+             f"kvbv={kvbv:.6g} kpush={kpush:.6g}\n"
+             f".param ivco={need(figs, 'vco_i_ma') * 1e-3:.6g} iob={figs['outbuf_i_ma'] * 1e-3:.6g} "
+             f"idd={idd:.6g} qfb={qfb:.6g}\n")
+    rec = os.path.join(out_dir(), "settle.txt")
+    vecs = "v(refd) v(fb) v(vp) v(vi) v(vddd) v(vddv) v(vmid)"
+    text += f"""
+.options method=trap {S_OPTIONS}
+.control
+set num_threads=1
+save {vecs}
+tran {S_TMAX} {tstop:.6g} 0 {S_TMAX}
+set wr_singlescale
+set wr_vecnames
+wrdata {rec} {vecs}
+.endc
+.end
+"""
+    return text, rec, ns, vi0
+
+
+def settling_run(figs):
+    """Run 1. Returns (figures, rows, steps for the model comparison, the baseline, vi settled)."""
+    text, rec_path, ns, vi0 = settle_text(figs)
+    c0 = cpu_children()
+    sim.run(text, "loop_settle", timeout=3 * 3600)
+    cpu = cpu_children() - c0
+    rec = lm.read_record(open(rec_path).read())
+    rows = lm.cycles(rec, PERIOD, ref="v(refd)", fb="v(fb)", vp="v(vp)", vi="v(vi)", vdd="v(vddd)",
+                     t_from=S_TREF0 - PERIOD / 4)
+    write_rows(rows, "settle_edges.csv", "settling run (bench/loop.py run 1)")
+    before = [r for r in rows if r[0] <= ns]
+    after = [r for r in rows if r[0] > ns]
+    out = lm.settling(before, S_WINDOW)
+    first = next((r for r in rows if not math.isnan(r[2])), None)
+    out.update({
+        "settle_err0_ps": first[2] * 1e12 if first else math.nan,
+        "settle_foff_mhz": S_FOFF / 1e6,
+        "settle_vi0_v": vi0,
+        "settle_vi_v": before[-1][4],
+        "settle_cycles": float(len(before)),
+        "settle_wz_us": 1e6 / omega_z(figs, before[-1][4]),
+        "settle_cpu_s": cpu,
+    })
+    return out, after, out["settled_phase_signed_ps"] * 1e-12, before[-1][4]
+
+
+# ---------------------------------------------------------------- run 2: the whole loop
+
+def whole_text(code, tcode, vi, tref0, tcp0, steps, t_stop, rec, vecs):
+    text = open(os.path.join(DECKS, "loop.sp")).read()
+    text += f".param code={code} tcode={tcode} tref0={tref0:.6g} tcp0={tcp0:.6g}"
+    k_prev = 1
+    for j, (k, d) in enumerate(steps, 1):      # edge k is the first moved: n_j edges before it
+        text += f" n{j}={k - k_prev} dstep{j}={d:.6g}"
+        k_prev = k
+    text += f"\n.ic v(xtop.vi)={vi:.6f} {kick(code)}\n" + NODESET
+    text += f"""
+.options method=trap {OPTIONS}
+.control
+set num_threads=1
+save {vecs}
+tran {T_STEP} {t_stop:.6g} 0 {T_STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata {rec} {vecs}
+.endc
+.end
+"""
+    return text
 
 
 def kick(code):
@@ -51,102 +289,175 @@ def kick(code):
     return f"v(xtop.xvco.xbank.np{off[0]})=0.7"
 
 
-# The whole loop's operating point: gmin and source stepping fail on it as it stands (its
-# dynamic TSPC and latch nodes have no DC path but leakage), and ngspice's fallback, a
-# pseudo-transient, leaves vref's 22 us filter unsettled (vref read 0.74 to 0.83 V). A shunt of
-# 1e9 Ohm on every node lets gmin stepping converge at every corner (1e10 did at tt and fast,
-# not at slow). Its cost: 1 nA a volt into each node; through vref's 2.2 MOhm filter that is
-# vref about 1 % low (0.946 V at slow against the vrefs bench's 0.956 V); on C_int over the run,
-# microvolts. The nodeset tips the CML latches off balance, as the divider's chain bench does.
-OPTIONS = "rshunt=1e9"
-NODESET = (".nodeset v(xtop.xdiv.d2p)=0.9 v(xtop.xdiv.d2n)=0.8 "
-           "v(xtop.xdiv.d4p)=0.9 v(xtop.xdiv.d4n)=0.8\n")
+def free_run(code, tcode, vi, n):
+    """The whole deck with the reference held low and the pumps off: (f_vco over BIS_WIN, fb edges)."""
+    rec = os.path.join(out_dir(), f"bisect_{n}.txt")
+    vecs = "v(xtop.outp) v(xtop.outn) v(xtop.fb) v(xtop.vddd) v(xtop.vddv)"
+    sim.run(whole_text(code, tcode, vi, 1.0, 1.0, [], BIS_NS * 1e-9, rec, vecs), f"loop_bisect{n}",
+            timeout=3 * 3600)
+    r = lm.read_record(open(rec).read())
+    c = lm.rising(r["time"], r["v(xtop.outp)"] - r["v(xtop.outn)"], 0.0)
+    c = c[(c >= BIS_WIN[0]) & (c <= BIS_WIN[1])]
+    if len(c) < 20:
+        raise sim.SimError(f"bisection run {n}: the VCO gave {len(c)} cycles in the window")
+    return (len(c) - 1) / (c[-1] - c[0]), lm.rising(r["time"], r["v(xtop.fb)"], r["v(xtop.vddd)"] / 2)
 
 
-def base(code, tcode, vi0, tref0, tcp0):
-    return (open(DECK).read() + f".param code={code} tcode={tcode} tref0={tref0:.6g} tcp0={tcp0:.6g}\n"
-            f".ic v(xtop.vi)={vi0:.5f} v(xtop.vp)=0.6 {kick(code)}\n" + NODESET)
+def bisect(code, tcode, vi, ki):
+    """vi at which the transistor VCO runs at F_TARGET within BIS_TOL: a secant step from the
+    curve's K_i, then regula falsi inside the bracket (bisection when a side repeats)."""
+    lo = hi = None
+    last_side = None
+    trail = []
+    for n in range(1, BIS_MAX + 1):
+        f, fb = free_run(code, tcode, vi, n)
+        trail.append((vi, f))
+        if abs(f / F_TARGET - 1) <= BIS_TOL:
+            return vi, f, fb, trail
+        side = "lo" if f < F_TARGET else "hi"
+        if side == "lo":
+            lo = (vi, f)
+        else:
+            hi = (vi, f)
+        if lo and hi:
+            if side == last_side:
+                vi = 0.5 * (lo[0] + hi[0])
+            else:
+                vi = lo[0] + (F_TARGET - lo[1]) * (hi[0] - lo[0]) / (hi[1] - lo[1])
+        else:
+            vi = vi + (F_TARGET - f) / ki
+        last_side = side
+        if not 0.3 <= vi <= 0.9:
+            raise sim.SimError(f"bisection: vi {vi:.4f} V needed, outside 0.3..0.9 V ({trail})")
+    raise sim.SimError(f"bisection: not within {BIS_TOL * 100} % after {BIS_MAX} runs: {trail}")
 
 
-def pre_run(code, tcode, vi0):
-    """Free-running feedback edges (ns) with no reference and the pumps off."""
-    ctl = f"""
-.options method=trap {OPTIONS}
-.control
-set num_threads=1
-save v(xtop.fb) v(xtop.vi)
-tran {T_STEP} {PRE_NS}n 0 {T_STEP}
-let k = 1
-while k <= 7
-  meas tran tfb when v(xtop.fb)=0.5 rise=$&k
-  let tns = tfb * 1e9
-  echo fbedge $&k $&tns
-  let k = k + 1
-end
-meas tran vie find v(xtop.vi) at={PRE_NS - 0.1}n
-echo pre_vi_v = $&vie
-.endc
-.end
-"""
-    figs, log = sim.run(base(code, tcode, vi0, 1.0, 1.0) + ctl, "loop_pre", timeout=3 * 3600)
-    t = [float(m.group(2)) for m in re.finditer(r"^fbedge (\d+) (\S+)", log, re.M)]
-    if len(t) != 7 or any(b <= a for a, b in zip(t, t[1:])):
-        raise sim.SimError(f"pre-run: feedback edges not found or not rising in time: {t}")
-    return t, figs
+def whole_measure(rec_text, tref0, figs):
+    """Run 2's judgements from its record: (figures, rows, the baseline error)."""
+    rec = lm.read_record(rec_text)
+    t = rec["time"]
+    rows = lm.cycles(rec, PERIOD, ref="v(xtop.refd)", fb="v(xtop.fb)", vp="v(xtop.vp)",
+                     vi="v(xtop.vi)", vdd="v(xtop.vddd)", t_from=tref0 - PERIOD / 4)
+    write_rows(rows, "whole_edges.csv", "whole transistor loop (bench/loop.py run 2)")
+    tfb = lm.rising(t, rec["v(xtop.fb)"], rec["v(xtop.vddd)"] / 2)
+    counts = lm.vco_counts(t, rec["v(xtop.outp)"] - rec["v(xtop.outn)"], tfb)
+    errs = np.array([r[2] for r in rows])
+    base_rows = [r for r in rows if W_BASE[0] <= r[0] <= W_BASE[1] and not math.isnan(r[2])]
+    if not base_rows:
+        raise sim.SimError("run 2: no edge error in the baseline cycles")
+    base = float(np.mean([r[2] for r in base_rows]))
+    shrink, ratio = lm.shrinks(rows, W_STEPS, base)
+    ii = 0.5e-6 * (need(figs, "cp_i_up_ua_06") + need(figs, "cp_i_dn_ua_06"))
+    if "cp_i_cint_pf" in figs:
+        cint = need(figs, "cp_i_cint_pf") * 1e-12
+    else:   # until bench/pump.py prints it: the schematic's 4 MIM of 57.7 um square
+        cint = CINT_SCHEMATIC
+    vi_ratio = lm.vi_slope_ratio([r for r in rows if r[0] >= 2], ii, cint)
+    m = t >= tref0
+    p_w = -np.trapezoid(rec["i(vdda)"][m], t[m]) / (t[m][-1] - t[m][0]) * sim.corner()["vdd"]
+    out = {
+        "loop_count_errors": float(lm.count_errors(counts, N)), "loop_count_cycles": float(len(counts)),
+        "loop_fb_missing": float(np.count_nonzero(np.isnan(errs))),
+        "loop_err_max_ps": float(np.nanmax(np.abs(errs))) * 1e12 if np.any(~np.isnan(errs)) else math.inf,
+        "loop_err_base_ps": base * 1e12,
+        "loop_err_shrinks": float(shrink), "loop_err_shrink_ratio": ratio,
+        "loop_vi_slope_ratio": vi_ratio,
+        "loop_vi_end_v": rows[-1][4],
+        "power_mw": p_w * 1e3,
+    }
+    if out["loop_fb_missing"]:
+        out["loop_err_max_ps"] = math.inf
+    return out, rows, base
 
 
-def out_dir():
-    d = os.environ.get("SIGNOFF_DIR") or os.path.join(sim.ROOT, "build/loop", sim.corner()["name"])
-    os.makedirs(d, exist_ok=True)
-    return d
+def whole_run(figs):
+    code, _ = vco.band_for(F_TARGET)
+    tcode = vco.tail_for(code)
+    if code != int(need(figs, "vco_mid_code")):
+        raise sim.SimError(f"the loop's band {code} is not the VCO bench's mid band {figs['vco_mid_code']}")
+    c0 = cpu_children()
+    vi, f, fb, trail = bisect(code, tcode, vi_for(figs, F_TARGET), 1e6 * need(figs, "vco_ki_mhz_per_v"))
+    c1 = cpu_children()
+    t_fb = [t for t in fb if t > W_FIRST_NS * 1e-9]
+    if not t_fb:
+        raise sim.SimError(f"bisection: no feedback edge after {W_FIRST_NS} ns (fb edges {fb})")
+    tref0 = t_fb[0] - figs["refbuf_delay_ps"] * 1e-12
+    t_stop = tref0 + (W_CYCLES + 0.6) * PERIOD
+    rec_path = os.path.join(out_dir(), "whole.txt")
+    vecs = ("v(xtop.refd) v(xtop.fb) v(xtop.outp) v(xtop.outn) v(xtop.vp) v(xtop.vi) v(xtop.vddd) "
+            "i(vdda)")
+    sim.run(whole_text(code, tcode, vi, tref0, tref0 + 1e-9, W_STEPS, t_stop, rec_path, vecs),
+            "loop_whole", timeout=4 * 3600)
+    c2 = cpu_children()
+    m_out, rows, base = whole_measure(open(rec_path).read(), tref0, figs)
+    out = {
+        "loop_band": float(code), "loop_tail_code": float(tcode),
+        "loop_vi_bisect_v": vi, "loop_f_bisect_ghz": f / 1e9, "loop_bisect_runs": float(len(trail)),
+        "loop_bisect_cpu_s": c1 - c0, "loop_whole_cpu_s": c2 - c1,
+    }
+    out.update(m_out)
+    t_edge = {r[0]: r[1] for r in rows}
+    steps = [(t_edge[k], d) for k, d in W_STEPS if k in t_edge]
+    if len(steps) != len(W_STEPS):
+        raise sim.SimError("run 2: a step's reference edge was not measured")
+    short = ([r[1] for r in rows], [r[2] - base for r in rows], steps)
+    return out, short, vi
+
+
+def write_rows(rows, name, what):
+    with open(os.path.join(out_dir(), name), "w") as f:
+        f.write(lm.rows_text(rows, what))
+
+
+# ---------------------------------------------------------------- the model comparison
+
+def model_response(figs, vi):
+    """The model's step response in loopmeas's sign, or None (and why) when the model is missing."""
+    try:
+        import model.loop
+        import model.params
+    except ImportError as e:
+        return None, f"model not importable: {e}"
+    try:
+        p = model.params.from_figures(figs)
+    except Exception as e:   # a figure the model needs is not printed yet by its bench
+        return None, f"model.params.from_figures: {type(e).__name__}: {e}"
+    kw = {"vi": vi} if "vi" in inspect.signature(model.loop.step_response).parameters else {}
+    return lm.model_in_our_sign(model.loop.step_response, p, **kw), ""
 
 
 def figures():
-    figs = {}
-    vco.figures()                                  # the curve at this corner, measured here
-    code, vi0 = vco.band_for(F_TARGET)
-    tcode = vco.tail_for(code)
-    figs.update(loop_behav.figures())
+    c_start = cpu_children()
+    figs = block_figures()
+    out = {k: v for k, v in div_fit(figs)[3].items()}
+    if "vco_kvbv_mhz_per_v" not in figs or "vco_push_vddv_mhz_per_v" not in figs:
+        out["loop_vco_supply_terms_missing"] = 1.0
+    if "cp_i_cint_pf" not in figs:
+        out["loop_cint_assumed"] = 1.0
+    if sim.jobs() >= 2:
+        with cf.ProcessPoolExecutor(max_workers=1) as ex:
+            fu = ex.submit(settling_run, figs)
+            w_out, short, vi_w = whole_run(figs)
+            s_out, after, s_base, vi_s = fu.result()
+    else:
+        s_out, after, s_base, vi_s = settling_run(figs)
+        w_out, short, vi_w = whole_run(figs)
+    out.update(s_out)
+    out.update(w_out)
 
-    t, _ = pre_run(code, tcode, vi0)
-    t_fb = (t[-1] - t[1]) / (len(t) - 2)           # ns, from the settled edges
-    f_pre = N / (t_fb * 1e-9)
-    ki = vco.ki_hz_per_v(code, vi0)
-    vi1 = vi0 + (F_TARGET - f_pre) / ki
-    if not 0.3 <= vi1 <= 0.9:
-        raise sim.SimError(f"band {code}: the loop runs at {f_pre / 1e9:.4f} GHz at vi = {vi0:.3f} V; "
-                           f"vi {vi1:.3f} V would be needed, outside 0.3..0.9 V")
-    # The feedback edges at vi1, scaled from the pre-run's; the reference starts on the first after PRE_NS - 6 ns.
-    scale = f_pre / F_TARGET
-    period = 1e9 / FREF
-    k_last = len(t) - 1
-    pred = [T_START_NS + (t[k_last] - T_START_NS) * scale + j * period for j in range(-6, 4)]
-    t_align = min(p for p in pred if p > PRE_NS - 6.0)
-    t_stop = t_align + (SETTLE_CYCLES + 50 + 1) * period
-    n = SETTLE_CYCLES + 50
-    meas = (f"meas tran iavg avg i(vdda) from={t_stop - 200:.4f}n to={t_stop:.4f}n\n"
-            f"let pmw = -iavg * {sim.corner()['vdd']} * 1000\n"
-            "echo power_mw = $&pmw\n")
-    text = base(code, tcode, vi1, t_align * 1e-9, (t_align + 1.0) * 1e-9) + loopmeas.control(
-        f"{t_stop:.4f}n", T_STEP, n, period * 1e-9, "0.5",  # vddd / 2 at the detector
-        ref="v(xtop.refd)", fb="v(xtop.fb)", vp="v(xtop.vp)", vi="v(xtop.vi)",
-        extra_save="i(vdda)", extra_meas=meas, options=OPTIONS)
-    figs_loop, log = sim.run(text, "loop", timeout=4 * 3600)
-    rows = loopmeas.edges(log)
-    with open(os.path.join(out_dir(), "edges.csv"), "w") as f:
-        f.write("# written by bench/loop.py: cycle, t_ref_ns, fb_minus_ref_ps, vp_v, vi_v\n")
-        for r in rows:
-            f.write(",".join(f"{x:.6g}" for x in r) + "\n")
-    mean_abs, mean = loopmeas.settled_phase_ps(rows)
-    if "power_mw" not in figs_loop:
-        raise sim.SimError("the loop printed no power_mw")
-    figs.update({"settled_phase_ps": mean_abs, "settled_phase_signed_ps": mean,
-                 "power_mw": figs_loop["power_mw"], "loop_band": code, "loop_tail_code": tcode,
-                 "loop_vi_start_v": vi1, "loop_vi_end_v": rows[-1][4],
-                 "loop_pre_f_ghz": f_pre / 1e9})
-    return figs
+    resp, why = model_response(figs, vi_s)
+    if resp is None:
+        print(f"loop: step_err_pct not measured: {why}", file=sys.stderr)
+    else:
+        t_s = [r[1] for r in after]
+        e_s = [r[2] - s_base for r in after]
+        out["step_err_settle_pct"] = lm.step_error_pct(t_s, e_s, [(t_s[0], S_DSTEP)], resp)
+        t_w, e_w, steps = short
+        out["step_err_short_pct"] = lm.step_error_pct(t_w, e_w, steps, resp)
+        out["step_err_pct"] = max(out["step_err_settle_pct"], out["step_err_short_pct"])
+    out["loop_cpu_s"] = cpu_children() - c_start
+    return out
 
 
 if __name__ == "__main__":
-    for k, v in figures().items():
-        print(f"{k} = {v:.6g}")
+    sys.exit(sim.print_figures(figures))

@@ -1,65 +1,238 @@
-"""Measurement of a closed loop from its reference and feedback edges, shared by the behavioural
-and the transistor loop benches (same stimulus, same reading).
+"""Measurement of a closed loop from its waveform record, shared by the loop benches.
 
-At each rising edge of ref the deck finds the nearest rising edge of fb (searched from half a
-reference period before) and samples vp and vi there. The figure settled_phase_ps is the mean
-absolute ref-to-fb edge error over the last 50 reference cycles, as the specification's row
-loop_lock defines it.
+A record is what ngspice's `wrdata` writes with `set wr_singlescale` and `set wr_vecnames`: a
+header line of names (time first), then one line of numbers a time point. read_record() refuses
+a record with a short, long or non-numeric line, or with time not rising.
+
+Edges are rising crossings of a threshold, placed by linear interpolation between points. At each
+reference edge the nearest feedback edge within half a reference period gives the edge error
+fb - ref (positive: fb lags, so UP is wider and vi rises). The figures:
+  settled_phase_ps     mean |fb - ref| over the window (the specification's loop_lock)
+  settle_halves_ps     |mean error of the window's first half - of its second half|
+  settle_vi_slope_mv   |least-squares slope of vi at the reference edges|, mV a cycle
+  settle_vp_dev_mv     greatest |vp at an edge - vp's final value| (mean of the window's last 5)
+  settle_vp_ripple_mv  least peak-to-peak of vp within one cycle of the window
+  count errors         feedback cycles whose VCO count (rising zero crossings of outp - outn
+                       between successive fb edges) is not N
+  vi slope ratio       least-squares slope of vi's change over each cycle against I_i e / C_int
+  step error           largest |response - model| after a reference phase step, % of the step
 """
-import re
+import math
+
+import numpy as np
 
 import sim
 
-EDGE = re.compile(r"^edge\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
-# Each line: cycle number, ref edge time (ns), fb edge minus ref edge (ps), vp and vi (V) at it.
 
-
-def control(t_stop, t_step, n_edges, tref, vth, ref="v(ref)", fb="v(fb)", vp="v(vp)", vi="v(vi)",
-            extra_save="", extra_meas="", options=""):
-    """A .control section that runs the transient and prints one 'edge' line a reference cycle."""
-    return f"""
-.options method=trap {options}
-.control
-set num_threads=1
-save {ref} {fb} {vp} {vi} {extra_save}
-tran {t_step} {t_stop} 0 {t_step}
-let k = 1
-while k <= {n_edges}
-  meas tran tr when {ref}={vth} rise=$&k
-  let ts = tr - {tref / 2}
-  meas tran tf when {fb}={vth} rise=1 td=$&ts
-  meas tran vpk find {vp} at=$&tr
-  meas tran vik find {vi} at=$&tr
-  let dps = (tf - tr) * 1e12
-  let tns = tr * 1e9
-  echo edge $&k $&tns $&dps $&vpk $&vik
-  let k = k + 1
-end
-{extra_meas}
-.endc
-.end
-"""
-
-
-def edges(log):
-    """[(k, t_ref_ns, err_ps, vp, vi)] from the deck's 'edge' lines; a line that does not parse fails."""
+def read_record(text):
+    """{name: array} from a wrdata record (text). Any malformed line fails."""
+    lines = [l for l in text.splitlines() if l.strip()]
+    if len(lines) < 3:
+        raise sim.SimError("record: fewer than two data lines")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise sim.SimError(f"record: header does not start with time: {lines[0][:60]!r}")
     rows = []
-    for line in log.splitlines():
-        if line.startswith("edge "):
-            m = EDGE.match(line)
-            if not m:
-                raise sim.SimError(f"unparsed edge line: {line!r}")
-            rows.append((int(m.group(1)),) + tuple(float(x) for x in m.group(2, 3, 4, 5)))
+    for n, l in enumerate(lines[1:], 2):
+        f = l.split()
+        if len(f) != len(names):
+            raise sim.SimError(f"record line {n}: {len(f)} fields, {len(names)} expected")
+        try:
+            rows.append([float(x) for x in f])
+        except ValueError:
+            raise sim.SimError(f"record line {n}: not a number: {l[:60]!r}")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise sim.SimError("record: a value is not finite")
+    if np.any(np.diff(a[:, 0]) <= 0):
+        raise sim.SimError("record: time does not rise")
+    return {k: a[:, i] for i, k in enumerate(names)}
+
+
+def rising(t, v, th):
+    """Times where v rises through th (th a number or an array like v)."""
+    d = v - th
+    i = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    return t[i] - d[i] * (t[i + 1] - t[i]) / (d[i + 1] - d[i])
+
+
+def at(t, v, times):
+    return np.interp(times, t, v)
+
+
+def edge_errors(t_ref, t_fb, period):
+    """[(k, t_ref, err)] with err = nearest fb edge - ref edge (s), nan where no fb edge lies
+    within half a period of the reference edge."""
+    out = []
+    for k, tr in enumerate(t_ref, 1):
+        j = np.searchsorted(t_fb, tr)
+        cand = [t_fb[i] - tr for i in (j - 1, j) if 0 <= i < len(t_fb)]
+        e = min(cand, key=abs) if cand else math.nan
+        out.append((k, tr, e if abs(e) < period / 2 else math.nan))
+    return out
+
+
+def cycles(rec, period, ref="refd", fb="fb", vp="vp", vi="vi", vdd="vddd", t_from=0.0):
+    """Per reference cycle from t_from: (k, t_ref_s, err_s, vp, vi, vp_pp). vp and vi are read half
+    a period after the reference edge, where the pumps are quiet (so a cycle's pump charge lies
+    between one row's vi and the next's); vp_pp is vp's peak-to-peak from this reference edge to
+    the next (nan on the last). Thresholds: half the rail (vdd's record, else 0.5 V)."""
+    t = rec["time"]
+    th = rec[vdd] / 2 if vdd in rec else 0.5
+    tr = rising(t, rec[ref], th)
+    tr = tr[tr >= t_from]
+    tf = rising(t, rec[fb], th)
+    rows = []
+    for (k, t0, e), t1 in zip(edge_errors(tr, tf, period), list(tr[1:]) + [math.nan]):
+        if math.isnan(t1):
+            pp = math.nan
+        else:
+            m = (t >= t0) & (t <= t1)
+            seg = np.concatenate([at(t, rec[vp], [t0, t1]), rec[vp][m]])
+            pp = float(seg.max() - seg.min())
+        tm = t0 + period / 2
+        if tm > t[-1]:
+            break
+        rows.append((k, t0, e, float(at(t, rec[vp], tm)), float(at(t, rec[vi], tm)), pp))
     return rows
 
 
-def settled_phase_ps(rows, last=50):
-    """Mean |t_fb - t_ref| over the last `last` reference cycles, in ps; also the signed mean."""
+ROWS_HEAD = "cycle, t_ref_ns, fb_minus_ref_ps, vp_v, vi_v, vp_pp_mv"
+
+
+def rows_text(rows, what):
+    """The per-cycle table of cycles() as CSV text (ns, ps, V, mV), with a comment line first."""
+    out = [f"# {what}: {ROWS_HEAD}"]
+    for k, tr, e, vp, vi, pp in rows:
+        out.append(f"{k},{tr * 1e9:.6f},{e * 1e12:.4f},{vp:.6f},{vi:.6f},{pp * 1e3:.4f}")
+    return "\n".join(out) + "\n"
+
+
+def read_rows(text):
+    """The rows of a table written by rows_text() (seconds and volts); a malformed line fails."""
+    rows = []
+    for n, l in enumerate(text.splitlines(), 1):
+        if not l.strip() or l.startswith("#"):
+            continue
+        f = l.split(",")
+        if len(f) != 6:
+            raise sim.SimError(f"table line {n}: {len(f)} fields, 6 expected")
+        try:
+            k, tr, e, vp, vi, pp = (float(x) for x in f)
+        except ValueError:
+            raise sim.SimError(f"table line {n}: not a number: {l[:60]!r}")
+        if k != int(k):
+            raise sim.SimError(f"table line {n}: cycle {k} is not a whole number")
+        rows.append((int(k), tr * 1e-9, e * 1e-12, vp, vi, pp * 1e-3))
+    if any(b[0] != a[0] + 1 for a, b in zip(rows, rows[1:])):
+        raise sim.SimError("table: cycles are not consecutive")
+    return rows
+
+
+def settling(rows, last=50):
+    """The settling judgement over the last `last` cycles of rows (from cycles()); a missing
+    feedback edge in the window fails."""
     if len(rows) < last:
-        raise sim.SimError(f"only {len(rows)} reference edges measured, {last} needed")
-    err = [e for _, _, e, _, _ in rows[-last:]]
-    # A missing fb edge (meas failed and kept an old value) shows as an error beyond half a
-    # reference period (the search starts there): refuse it.
-    if any(abs(e) > 2100 for e in err):
-        raise sim.SimError("a feedback edge is missing in the window: the divider missed an edge")
-    return sum(abs(e) for e in err) / len(err), sum(err) / len(err)
+        raise sim.SimError(f"only {len(rows)} reference cycles measured, {last} needed")
+    w = rows[-last:]
+    err = np.array([r[2] for r in w]) * 1e12
+    if np.any(np.isnan(err)):
+        raise sim.SimError("a feedback edge is missing in the settling window")
+    vi = np.array([r[4] for r in w])
+    vp = np.array([r[3] for r in w])
+    pp = np.array([r[5] for r in w if not math.isnan(r[5])])
+    h = last // 2
+    slope = np.polyfit(np.arange(last), vi, 1)[0]
+    vp_final = vp[-5:].mean()
+    dev = float(np.max(np.abs(vp - vp_final)))
+    rip = float(pp.min()) if len(pp) else math.nan
+    return {
+        "settled_phase_ps": float(np.mean(np.abs(err))),
+        "settled_phase_signed_ps": float(np.mean(err)),
+        "settle_halves_ps": float(abs(err[:h].mean() - err[h:].mean())),
+        "settle_vi_slope_mv": float(abs(slope) * 1e3),
+        "settle_vp_dev_mv": dev * 1e3,
+        "settle_vp_ripple_mv": rip * 1e3,
+        "settle_vp_ok": float(dev <= rip),
+    }
+
+
+def vco_counts(t, vd, t_fb):
+    """Rising zero crossings of the VCO's differential output between successive fb edges."""
+    c = rising(t, vd, 0.0)
+    return [int(np.count_nonzero((c >= a) & (c < b))) for a, b in zip(t_fb[:-1], t_fb[1:])]
+
+
+def count_errors(counts, n=32):
+    """Feedback cycles whose VCO count is not n; no counted cycle at all is an error too."""
+    if not counts:
+        raise sim.SimError("no whole feedback cycle to count VCO cycles in")
+    return sum(1 for c in counts if c != n)
+
+
+def vi_slope_ratio(rows, ii, cint):
+    """Least-squares slope of vi's change over each cycle against the integral pump's prediction
+    I_i e / C_int (e the cycle's edge error), with an intercept for the pump's static offset.
+    1 is the ideal; a swapped sign reads -1."""
+    d, p = [], []
+    for a, b in zip(rows[:-1], rows[1:]):
+        if math.isnan(b[2]):
+            continue
+        d.append(b[4] - a[4])          # vi from mid-cycle to mid-cycle: the pump pulse of b's edge
+        p.append(ii * b[2] / cint)
+    if len(d) < 3:
+        raise sim.SimError("fewer than three cycles to fit vi's slope on")
+    p = np.array(p)
+    if np.ptp(p) <= 0:
+        raise sim.SimError("the edge error does not vary: vi's slope ratio is undefined")
+    return float(np.polyfit(p, np.array(d), 1)[0])
+
+
+def shrinks(rows, steps, base):
+    """For each reference step (cycle index k0 of its first cycle, its size), |e - base| at the
+    last cycle before the next step (or the end) against the first cycle after it. Returns
+    (1 if every step's deviation shrank else 0, the worst ratio last/first)."""
+    worst = 0.0
+    ks = sorted(k for k, _ in steps) + [len(rows)]
+    by_k = {r[0]: r for r in rows}
+    for k0, k1 in zip(ks[:-1], ks[1:]):
+        first, last = by_k.get(k0), by_k.get(k1 - 1)
+        if first is None or last is None or math.isnan(first[2]) or math.isnan(last[2]):
+            return 0, math.inf
+        a, b = abs(first[2] - base), abs(last[2] - base)
+        worst = max(worst, b / a if a > 0 else math.inf)
+    return int(worst < 1.0), worst
+
+
+def step_error_pct(t, e, steps, resp):
+    """Largest |e - sum over steps of resp(t - t_s, size_s)| as a % of the largest step.
+    t: times of the reference edges (s); e: edge errors (s) with the pre-step baseline removed;
+    steps: [(t_s, size_s)], t_s the first reference edge after the step, size_s the reference
+    edge's delay; resp(taus, size): the model's error (fb - ref) at the array taus >= 0 after a step.
+    Only edges from the first step on are compared."""
+    t, e = np.asarray(t, dtype=float), np.asarray(e, dtype=float)
+    m = (t >= steps[0][0]) & ~np.isnan(e)
+    if not np.any(m):
+        raise sim.SimError("no reference edge after the step to compare")
+    t, e = t[m], e[m]
+    model = np.zeros_like(t)
+    for ts, size in steps:
+        after = t >= ts
+        model[after] += resp(t[after] - ts, size)
+    big = max(abs(s) for _, s in steps)
+    return float(100.0 * np.max(np.abs(e - model)) / big)
+
+
+def model_in_our_sign(step_response, p, **kw):
+    """The model's step response (model.loop.step_response(p, t_s, step_s)) in this module's sign.
+    A reference edge delayed by `size` makes fb - ref = -size at once; the model's own sign is read
+    from its value just after a step, which must be the full step within 10 % (else this fails)."""
+    probe = float(np.ravel(step_response(p, np.array([1e-12]), 1e-10, **kw))[0])
+    if not 0.9e-10 <= abs(probe) <= 1.1e-10:
+        raise sim.SimError(f"the model's error just after a 100 ps step is {probe * 1e12:.1f} ps, "
+                           "not the step: its sign cannot be read")
+    sign = -1.0 if probe > 0 else 1.0   # the model's error for a delayed reference, as fb - ref
+
+    def resp(taus, size):
+        return sign * np.asarray(step_response(p, np.asarray(taus, dtype=float), size, **kw), dtype=float)
+    return resp

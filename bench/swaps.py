@@ -39,8 +39,13 @@ rfb fbv fb 1k
 cfb fb 0 10f
 """
 
-REF_VDDD = "vrefin refd 0 pulse(0 1.0 1n 20p 20p {0.5/fref-20p} {1/fref})\n"
-REF_BUF = ("vrefin ref 0 pulse(0 {vdd} 1n 20p 20p {0.5/fref-20p} {1/fref})\n"
+# The reference (design review R3-4): 80 ps edges through a source impedance, as the chip drives
+# each input: at vddd levels through 1 kOhm (about refbuf's output) onto the detector's input, or
+# at vdda levels from a 50 Ohm generator into refbuf.
+REF_VDDD = ("vrefin refg 0 pulse(0 1.0 {1n-40p} 80p 80p {0.5/fref-80p} {1/fref})\n"
+            "rrefin refg refd 1k\n")
+REF_BUF = ("vrefin refg 0 pulse(0 {vdd} {1n-40p} 80p 80p {0.5/fref-80p} {1/fref})\n"
+           "rrefin refg ref 50\n"
            "xrb ref refd vddd 0 refbuf\n")
 
 PFD_CELL = "xpfd refd fb up upb dn dnb vddd 0 pfd\n"

@@ -8,6 +8,8 @@ tank kicked by a 40 fC pulse, trap, >= 50 steps a cycle, period over 8 cycles in
 impedance (bench/decks/vco_tank.sp) or from the tail node's AC resonance (vco_tailres.sp).
 
     python3 bench/vco.py              figures of the blocks bench, printed as name = value
+    python3 bench/vco.py --noise      also the phase noise by source (noise_figures)
+    python3 bench/vco.py --supply     also pushing, df/dvbv and drift (supply_figures)
     python3 bench/vco.py --extras     also start-up time and the sensitivities to vbv and vddv
 
 Bit weights: 1/f^2 is linear in the tank's capacitance, so at each vi
@@ -35,16 +37,18 @@ FIT_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
 CARRY_CODES = (31, 63)
 T_STOP = 5e-9      # s; the window is the last 1.5 ns
 T_WIN = 1.5e-9
+T_BYP = 2e-9       # s; the bypass opens here, before the window (bench/decks/vco_tran.sp)
 
 _memo = {}
 
 
-def _tran(code, vi, vp=VMID, tail=TAIL_CODE, vbv=VBV, vddv=VDDV, tstop=T_STOP):
+def _tran(code, vi, vp=VMID, tail=TAIL_CODE, vbv=VBV, vddv=VDDV, tstop=T_STOP, tbyp=T_BYP):
     t = open(os.path.join(HERE, "decks/vco_tran.sp")).read()
     tm = tstop - T_WIN
     t, n = re.subn(r"^\.param code=.*$",
                    f".param code={code} vival={vi} vpval={vp} vbvval={vbv} vddvval={vddv} "
-                   f"tailcode={tail} tstop={tstop:.4g} tmeas={tm:.4g} tstep=2p", t, count=1, flags=re.M)
+                   f"tailcode={tail} tstop={tstop:.4g} tmeas={tm:.4g} tstep=2p tbyp={tbyp:.4g}",
+                   t, count=1, flags=re.M)
     t, n2 = re.subn(r"^let tmeas = .*$", f"let tmeas = {tm:.4g}", t, count=1, flags=re.M)
     t, n3 = re.subn(r"^let tstop = .*$", f"let tstop = {tstop:.4g}", t, count=1, flags=re.M)
     if (n, n2, n3) != (1, 1, 1):
@@ -203,7 +207,8 @@ def figures():
     _write_tail_table(c["name"], table, tail, fits)
 
     _state.clear()
-    _state.update(F=F, fits=fits, corner=c["name"], mid=mid, tail=tail, table=table)
+    _state.update(F=F, fits=fits, corner=c["name"], mid=mid, tail=tail, table=table,
+                  f_mid=fk["vi0.6"])
     _write_csv(c["name"], F, fits, mid, fk)
     return out
 
@@ -295,8 +300,418 @@ def extras():
     }
 
 
+
+# ---------------------------------------------------------------------------------------------
+# Phase noise by source (R3-7, R3-8): the impulse sensitivity function (ISF) from small charge
+# kicks in one transient (bench/decks/vco_isf.sp), the noise currents at 16 frozen points of the
+# cycle (bench/decks/vco_pnoise.sp), and the varactor gates' noise through their frequency
+# sensitivity. Hajimiri and Lee: a charge q into a node at phase theta moves the phase by
+# h(theta) q, h = Gamma/q_max. Then, with single-sided densities,
+#     white:   S_phi(fm) = mean over the cycle of (sum_nodes h * i_n)^2 / (2 pi fm)^2
+#     flicker: S_phi(fm) = (mean over the cycle of sum_nodes h * i_n(fm))^2 / (2 pi fm)^2
+#     gates:   S_phi(fm) = sum_gates (df/dv_gate)^2 S_vgate(fm) / fm^2
+#     L(fm)  = S_phi(fm) / 2   (small angle, single sideband)
+ISF_NK = 24          # kicks, one cycle's phases
+ISF_MK = 10          # periods between kicks: the amplitude's disturbance decays in between
+ISF_Q = 4e-15        # C into outp (the tail gets 2 ISF_Q); ~0.007 rad, small and linear
+ISF_TSTART = 4e-9    # s; the first kick, after start-up
+ISF_DVBV = 0.02      # V; the varactor sets' vbv step for df/dv_gate
+PN_OFFSETS = (1e4, 1e5, 1e6, 1e7)      # Hz, the offsets of the low-frequency part (vco_pnoise.sp)
+PN_SOURCES = ("tank", "pair", "tail", "varbias", "bank")
+ISF_HARM = 6         # harmonics of the Fourier fit of h(theta)
+
+
+def _knob_lines(text, values):
+    """Rewrite 'let NAME = ...' and 'compose NAME values ...' control knobs, each exactly once."""
+    for name, v in values.items():
+        if isinstance(v, (list, tuple, np.ndarray)):
+            # a negative entry goes in parentheses: ngspice reads "a -b" in a list as a - b
+            new = f"compose {name} values " + " ".join(f"({x:.9g})" if x < 0 else f"{x:.9g}" for x in v)
+            text, n = re.subn(rf"^compose {name} values .*$", new, text, count=1, flags=re.M)
+        else:
+            text, n = re.subn(rf"^let {name} = .*$", f"let {name} = {v:.9g}", text, count=1, flags=re.M)
+        if n != 1:
+            raise RuntimeError(f"control knob {name} not found")
+    return text
+
+
+def _param_line(text, code, vi, extra=""):
+    text, n = re.subn(r"^\.param code=.*$",
+                      f".param code={code} vival={vi} vpval={VMID} vbvval={VBV} vddvval={VDDV} "
+                      f"tailcode={TAIL_CODE}{extra}", text, count=1, flags=re.M)
+    if n != 1:
+        raise RuntimeError("knobs not found")
+    return text
+
+
+def _isf_deck(code, vi, t0):
+    t = open(os.path.join(HERE, "decks/vco_isf.sp")).read()
+    t = _param_line(t, code, vi, f" t0={t0:.9g} nk={ISF_NK} mk={ISF_MK} tstart={ISF_TSTART:.6g} "
+                                 f"qk={ISF_Q:.6g} dvbv={ISF_DVBV}")
+    return _knob_lines(t, dict(tper=t0, nkick=ISF_NK, mkick=ISF_MK, tstart=ISF_TSTART, vbv0=VBV,
+                               dvbv=ISF_DVBV))
+
+
+def parse_isf_log(log):
+    """The lines that vco_isf.sp echoes: {run: {n: dt_fs}}, tc offset, points, fvbv (kHz)."""
+    zc, pts, fv, tc = {0: {}, 1: {}, 2: {}}, {}, {}, None
+    num = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+    for l in log.splitlines():
+        m = re.match(rf"^isf_zc (\d) (\d+) {num}\s*$", l)
+        if m:
+            zc[int(m.group(1))][int(m.group(2))] = float(m.group(3))
+            continue
+        m = re.match(rf"^isf_pt (\d+) {num} {num} {num}\s*$", l)
+        if m:
+            pts[int(m.group(1))] = tuple(float(m.group(i)) for i in (2, 3, 4))
+            continue
+        m = re.match(rf"^isf_fvbv (\d) {num}\s*$", l)
+        if m:
+            fv[int(m.group(1))] = float(m.group(2))
+            continue
+        m = re.match(rf"^isf_tc {num}\s*$", l)
+        if m:
+            tc = float(m.group(1))
+    return zc, tc, pts, fv
+
+
+def isf_steps(ref, kick, t0, tfrom, tstart, per, nk, q, avg=3):
+    """Phase steps of a kicked run against its reference, kick by kick.
+    ref, kick: rising zero-crossing times (s, sorted, same count). Kick k acts at
+    tstart + k per + 2.5 ps (the middle of its pulse). The cumulative phase lead
+    D_j = 2 pi (ref_j - kick_j) / T is averaged over the `avg` crossings before each kick; kick k's
+    step is the change of D between kick k and kick k + 1.
+    Returns (theta, h): the kick's phase in the cycle (rad, from the reference's rising crossing
+    of outp - outn) and h = step / q (rad/C)."""
+    ref, kick = np.asarray(ref, float), np.asarray(kick, float)
+    if ref.shape != kick.shape or ref.size < nk * 2:
+        raise ValueError("isf: crossing lists of unequal or short length")
+    T = float(np.mean(np.diff(ref)))
+    if not (0.5 * t0 < T < 1.5 * t0):
+        raise ValueError(f"isf: period {T:.4g} s far from the expected {t0:.4g} s")
+    D = 2 * np.pi * (ref - kick) / T
+    tk = tstart + np.arange(nk + 1) * per + 2.5e-12
+    Dk = []
+    for t in tk:
+        idx = np.nonzero(ref < t)[0]
+        if idx.size < avg:
+            raise ValueError("isf: too few crossings before a kick")
+        Dk.append(float(np.mean(D[idx[-avg:]])))
+    theta = []
+    for t in tk[:-1]:
+        j = np.nonzero(ref < t)[0][-1]
+        theta.append(2 * np.pi * ((t - ref[j]) / T % 1.0))
+    return np.array(theta), np.diff(Dk) / q
+
+
+def fourier_fit(theta, h, nh=ISF_HARM):
+    """Least-squares Fourier series of h(theta) to nh harmonics: returns a function of theta."""
+    theta, h = np.asarray(theta, float), np.asarray(h, float)
+    if theta.size < 2 * nh + 1:
+        raise ValueError("fourier_fit: fewer points than coefficients")
+    cols = [np.ones_like(theta)]
+    for n in range(1, nh + 1):
+        cols += [np.cos(n * theta), np.sin(n * theta)]
+    c = np.linalg.lstsq(np.stack(cols, 1), h, rcond=None)[0]
+
+    def f(x):
+        x = np.asarray(x, float)
+        y = c[0] * np.ones_like(x)
+        for n in range(1, nh + 1):
+            y = y + c[2 * n - 1] * np.cos(n * x) + c[2 * n] * np.sin(n * x)
+        return y
+    return f
+
+
+def l_white_dbc(h_rms2, s_i, fm):
+    """L(fm) in dBc/Hz of a white current of single-sided density s_i (A^2/Hz) into a node whose
+    ISF has mean square h_rms2 ((rad/C)^2): S_phi = h_rms2 s_i / (2 pi fm)^2, L = S_phi / 2."""
+    if h_rms2 <= 0 or s_i <= 0 or fm <= 0:
+        raise ValueError("l_white_dbc: non-positive input")
+    return 10 * np.log10(h_rms2 * s_i / (2 * (2 * np.pi * fm) ** 2))
+
+
+def l_fm_dbc(s_f, fm):
+    """L(fm) in dBc/Hz of a frequency noise of single-sided density s_f (Hz^2/Hz):
+    S_phi = s_f / fm^2, L = S_phi / 2."""
+    if s_f <= 0 or fm <= 0:
+        raise ValueError("l_fm_dbc: non-positive input")
+    return 10 * np.log10(s_f / (2 * fm ** 2))
+
+
+def group_of(dev):
+    """The source a noisy device belongs to (device paths as ngspice's onoise_ vectors name them)."""
+    d = dev.lower()
+    if d == "rin":
+        return None            # the bench's dummy input (vco_pnoise.sp), not the VCO's
+    if d.startswith("n.xpair."):
+        return "pair"
+    if d.startswith(("n.xts.", "r.xts.", "n.xmr.", "n.xmo.")):
+        return "tail"
+    if re.match(r"^n\.xv[pi]\.x(rs|rb|mb|mi)", d):
+        return "varbias"
+    if ".xbank." in d or d.startswith("n.xbank."):
+        return "bank"
+    if re.match(r"^(n|r)\.(xlm|xlt|xtb|xvp|xvi)\.", d):
+        return "tank"
+    raise ValueError(f"noise source {dev!r} belongs to no group")
+
+
+_NUM = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+
+
+def parse_pnoise_log(log):
+    """vco_pnoise.sp's printout: per point k and frequency, {device: density}; the gains it used
+    {k: (hp, hn, ht)}; the gates' output
+    densities {(set, f): density}; the tail filter's corner (kHz) and low-frequency gain.
+    Device totals only: a name that extends another printed name by '_...' is one of its generators."""
+    blocks, gates, cur, corner, gain, gains, tailn = {}, {}, None, None, None, {}, {}
+    for l in log.splitlines():
+        m = re.match(rf"^pn_gains (\d+) {_NUM} {_NUM} {_NUM}\s*$", l)
+        if m:
+            gains[int(m.group(1))] = tuple(float(m.group(i)) for i in (2, 3, 4))
+            continue
+        m = re.match(rf"^pn_point (\d+) {_NUM}\s*$", l)
+        if m:
+            cur = blocks.setdefault((int(m.group(1)), float(m.group(2))), {})
+            continue
+        m = re.match(rf"^pn_gate (varp|vari) {_NUM}\s*$", l)
+        if m:
+            cur = None
+            gates[(m.group(1), float(m.group(2)))] = {}
+            gkey = (m.group(1), float(m.group(2)))
+            continue
+        m = re.match(rf"^pn_tail_corner_khz {_NUM}\s*$", l)
+        if m:
+            corner = float(m.group(1))
+            continue
+        m = re.match(rf"^pn_tailnoise (open|closed) {_NUM} {_NUM}\s*$", l)
+        if m:
+            tailn[(m.group(1), float(m.group(2)))] = float(m.group(3))
+            continue
+        m = re.match(rf"^pn_tail_gain {_NUM}\s*$", l)
+        if m:
+            gain = float(m.group(1))
+            continue
+        m = re.match(rf"^onoise_(\S+) = {_NUM}\s*$", l)
+        if m:
+            if cur is not None:
+                cur[m.group(1)] = float(m.group(2))
+            elif gates:
+                gates[gkey][m.group(1)] = float(m.group(2))
+    for b in list(blocks.values()):
+        names = set(b)
+        for n in list(b):
+            if n == "spectrum" or any(n.startswith(o + "_") for o in names if o != n):
+                del b[n]
+    gate_tot = {k: v["spectrum"] for k, v in gates.items() if "spectrum" in v}
+    return blocks, gate_tot, corner, gain, gains, tailn
+
+
+def pn_by_source(blocks, sign, dfdvg, gate_density, fms=PN_OFFSETS, f0=None):
+    """L(fm) in dBc/Hz by source from the frozen-point densities.
+    blocks: {(k, f): {device: density of y, where d(phase)/dt = 1e12 y}} for 16 points k;
+    sign: {device: [s_k]} the sign of each point's h-sum for the devices whose low-frequency
+    (flicker) noise enters through the cycle's mean (pair, tail); dfdvg: {set: df/dv of one
+    gate, Hz/V}; gate_density: {(set, fm): V/rtHz}. Returns {source: {fm: dBc/Hz}}."""
+    ks = sorted({k for k, _ in blocks})
+    f0 = f0 if f0 is not None else max(f for _, f in blocks)
+    white = {}
+    for k in ks:
+        for dev, e in blocks[(k, f0)].items():
+            g = group_of(dev)
+            if g is None:
+                continue
+            white[g] = white.get(g, 0.0) + (1e12 * e) ** 2 / len(ks)
+    out = {}
+    for src in PN_SOURCES:
+        out[src] = {}
+        for fm in fms:
+            s_dphi = white.get(src, 0.0)           # (rad/s)^2/Hz, white, through every harmonic
+            for dev, s in sign.items():
+                if group_of(dev) != src:
+                    continue
+                c = np.mean([s[k] * 1e12 * blocks[(k, fm)].get(dev, 0.0) for k in ks])
+                s_dphi += c * c                     # flicker and low-frequency noise, through h's mean
+            s_phi = s_dphi / (2 * np.pi * fm) ** 2
+            if src == "varbias":
+                s_phi += sum(2 * dfdvg[st] ** 2 * gate_density[(st, fm)] ** 2 for st in dfdvg) / fm ** 2
+            out[src][fm] = 10 * np.log10(s_phi / 2) if s_phi > 0 else -np.inf
+    return out
+
+
+def pn_total(by_src):
+    fms = sorted(next(iter(by_src.values())))
+    return {fm: 10 * np.log10(sum(10 ** (by_src[s][fm] / 10) for s in by_src)) for fm in fms}
+
+
+def flicker_corner_hz(total, white_1mhz_dbc=None):
+    """The 1/f^3 corner: the offset where L(f) f^2 is twice its white (1/f^2) level, found on the
+    offsets' log scale. total: {fm: dBc/Hz}; the white level is L f^2 at the highest offset."""
+    fms = sorted(total)
+    y = [total[f] + 20 * np.log10(f) for f in fms]     # L f^2, flat where white
+    w = y[-1]
+    for i in range(len(fms) - 1, 0, -1):
+        if y[i - 1] - w >= 10 * np.log10(2) > y[i] - w:
+            a, b = y[i - 1] - w - 3.0103, y[i] - w - 3.0103
+            x = np.log10(fms[i - 1]) + (np.log10(fms[i]) - np.log10(fms[i - 1])) * a / (a - b)
+            return 10 ** x
+    if y[0] - w < 10 * np.log10(2):
+        return fms[0]          # no 1/f^3 region above the lowest offset: the corner is below it
+    raise ValueError("flicker_corner_hz: L f^2 not monotonic")
+
+
+def noise_figures():
+    """Phase noise at 8 GHz (the band nearest it, vi = 0.6 V) by source, at the corner in force."""
+    if not _state:
+        figures()
+    c = sim.corner()
+    code = _state["mid"]
+    f_mid = _state["f_mid"]
+    t0 = 1.0 / f_mid
+    per = (ISF_MK + 1.0 / ISF_NK) * t0
+    tfrom = ISF_TSTART - 4 * t0
+    _, log = sim.run(_isf_deck(code, 0.6, t0), f"vco_{c['name']}_isf")
+    zc, tc, pts, fv = parse_isf_log(log)
+    n = ISF_NK * ISF_MK + 6
+    if any(len(zc[r]) != n for r in zc) or len(pts) != 16 or len(fv) != 3 or tc is None:
+        raise sim.SimError("vco_isf: crossings, points or df/dvbv missing from the log")
+    cross = {r: [tfrom + (j - 1) * t0 + zc[r][j] * 1e-15 for j in range(1, n + 1)] for r in zc}
+    th_p, h_p = isf_steps(cross[0], cross[1], t0, tfrom, ISF_TSTART, per, ISF_NK, ISF_Q)
+    th_t, h_t = isf_steps(cross[0], cross[2], t0, tfrom, ISF_TSTART, per, ISF_NK, 2 * ISF_Q)
+    hp, ht = fourier_fit(th_p, h_p), fourier_fit(th_t, h_t)
+    theta = 2 * np.pi * np.arange(16) / 16          # the frozen points, from the crossing at tc
+    hpk, hnk, htk = hp(theta), hp(theta - np.pi), ht(theta)   # outn is outp half a cycle later
+
+    t = open(os.path.join(HERE, "decks/vco_pnoise.sp")).read()
+    t = _param_line(t, code, 0.6)
+    vt = [pts[k][2] for k in range(16)]
+    t = _knob_lines(t, dict(vpv=[pts[k][0] for k in range(16)], vnv=[pts[k][1] for k in range(16)],
+                            vtv=vt, hpv=hpk * 1e-12, hnv=hnk * 1e-12, htv=htk * 1e-12,
+                            fzero=f_mid, vtdc=float(np.mean(vt)), vddvdc=VDDV, vbyph=c["vdd"]))
+    _, plog = sim.run(t, f"vco_{c['name']}_pnoise")
+    blocks, gates, corner, gain, gains, tailn = parse_pnoise_log(plog)
+    if len(blocks) != 16 * (1 + len(PN_OFFSETS)) or len(gates) != 2 * len(PN_OFFSETS) or corner is None:
+        raise sim.SimError("vco_pnoise: points, gate densities or the tail corner missing from the log")
+    want = np.stack([hpk, hnk, htk], 1) * 1e-12
+    got = np.array([gains.get(k, (np.nan,) * 3) for k in range(16)])
+    if not np.allclose(got, want, rtol=1e-4, atol=1e-6):
+        raise sim.SimError("vco_pnoise: the ISF gains in force differ from those written")
+    fz = max(f for _, f in blocks)
+    sign = {}
+    for dev in blocks[(0, PN_OFFSETS[0])]:
+        g = group_of(dev)
+        if dev.startswith("n.xpair.xm1."):
+            sign[dev] = np.sign(htk - hpk)        # drain on outp, source on the tail
+        elif dev.startswith("n.xpair.xm2."):
+            sign[dev] = np.sign(htk - hnk)
+        elif g == "tail":
+            sign[dev] = np.sign(htk)              # through the tail current into the tail node
+    dfdvg = {"varp": (fv[1] - fv[0]) * 1e3 / ISF_DVBV / 2, "vari": (fv[2] - fv[0]) * 1e3 / ISF_DVBV / 2}
+    by = pn_by_source(blocks, sign, dfdvg, gates, f0=fz)
+    tot = pn_total(by)
+    out = {"vco_pn_1mhz_dbc": tot[1e6], "vco_pn_10mhz_dbc": tot[1e7],
+           "vco_pn_fc_khz": flicker_corner_hz(tot) / 1e3}
+    for s in PN_SOURCES:
+        out[f"vco_pn_1mhz_{s}_dbc"] = by[s][1e6]
+    out["vco_pn_10mhz_tail_dbc"] = by["tail"][1e7]
+    out["vco_pn_varbias_below_tank_db"] = by["tank"][1e6] - by["varbias"][1e6]
+    out["vco_tail_corner_khz"] = corner
+    if len(tailn) != 2 * len(PN_OFFSETS):
+        raise sim.SimError("vco_pnoise: the tail current's noise, filter in and bypassed, missing")
+    # R3-8: how far the filter puts the tail current's noise below the unfiltered mirror's
+    out["vco_tail_filter_gain_1mhz_db"] = 20 * np.log10(tailn[("closed", 1e6)] / tailn[("open", 1e6)])
+    out["vco_tail_in_1mhz_pa"] = tailn[("open", 1e6)] * 1e12
+    out["vco_isf_hp_rms_per_pc"] = float(np.sqrt(np.mean(hp(np.linspace(0, 2 * np.pi, 256)) ** 2))) * 1e-12
+    out["vco_isf_ht_mean_per_pc"] = float(np.mean(ht(np.linspace(0, 2 * np.pi, 256)))) * 1e-12
+    out["vco_dfdvgate_varp_mhz_per_v"] = dfdvg["varp"] / 1e6
+    out["vco_dfdvgate_vari_mhz_per_v"] = dfdvg["vari"] / 1e6
+    _state["pn"] = dict(by=by, tot=tot, th_p=th_p, h_p=h_p, th_t=th_t, h_t=h_t)
+    _write_pn_csv(c["name"], by, tot, th_p, h_p, th_t, h_t)
+    return out
+
+
+def _write_pn_csv(name, by, tot, th_p, h_p, th_t, h_t):
+    d = _out_dir()
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, f"vco_pn_{name}.csv"), "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["source", "offset_hz", "l_dbc_hz"])
+        for s in PN_SOURCES:
+            for fm in sorted(by[s]):
+                w.writerow([s, f"{fm:.6g}", f"{by[s][fm]:.4f}"])
+        for fm in sorted(tot):
+            w.writerow(["total", f"{fm:.6g}", f"{tot[fm]:.4f}"])
+    with open(os.path.join(d, f"vco_isf_{name}.csv"), "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["node", "theta_rad", "h_rad_per_c"])
+        for th, h in zip(th_p, h_p):
+            w.writerow(["outp", f"{th:.6f}", f"{h:.6e}"])
+        for th, h in zip(th_t, h_t):
+            w.writerow(["tail", f"{th:.6f}", f"{h:.6e}"])
+
+
+# ---------------------------------------------------------------------------------------------
+# Supplies, vbv and temperature (bench/decks/vco_push.sp): one run a case, central differences.
+PUSH_DV = 0.05       # V, each supply's and vbv's step either way
+PUSH_CASES = 11
+
+
+def parse_push_log(log):
+    """{case: f offset in kHz} from vco_push.sp's 'push_f case df_khz' lines."""
+    out = {}
+    for l in log.splitlines():
+        m = re.match(rf"^push_f (\d+) {_NUM}\s*$", l)
+        if m:
+            out[int(m.group(1))] = float(m.group(2))
+    return out
+
+
+def push_figures(df_khz, f_hz, dv=PUSH_DV, t_lo=-40.0, t_hi=125.0):
+    """The sensitivities from the case offsets (kHz from a common reference): central differences
+    in MHz/V, and the drift (f(t_hi) - f(t_lo)) / f / (t_hi - t_lo) in ppm/K."""
+    if set(df_khz) != set(range(PUSH_CASES)):
+        raise ValueError(f"push: cases {sorted(df_khz)} instead of 0..{PUSH_CASES - 1}")
+    d = lambda a, b: (df_khz[a] - df_khz[b]) * 1e3 / (2 * dv) / 1e6
+    core, code, codein, vbv = d(1, 2), d(3, 4), d(5, 6), d(7, 8)
+    return {
+        "vco_push_vddv_mhz_per_v": core + code,     # the whole rail moves both
+        "vco_push_core_mhz_per_v": core,
+        "vco_code_push_mhz_per_v": code,
+        "vco_code_in_push_mhz_per_v": codein,
+        "vco_kvbv_mhz_per_v": vbv,
+        "vco_drift_ppm_per_k": (df_khz[10] - df_khz[9]) * 1e3 / f_hz / (t_hi - t_lo) * 1e6,
+    }
+
+
+def supply_figures():
+    """df/dvddv (core and code re-buffers apart, and summed), df/d(code inputs' vdda level),
+    df/dvbv and the drift from -40 to 125 C, at the band nearest 8 GHz, vi = vp = 0.6 V."""
+    if not _state:
+        figures()
+    c = sim.corner()
+    t0 = 1.0 / _state["f_mid"]
+    t = open(os.path.join(HERE, "decks/vco_push.sp")).read()
+    t = _param_line(t, _state["mid"], 0.6)
+    t = _knob_lines(t, dict(tper=t0, vddv0=VDDV, vbv00=VBV, vcode0=c["vdd"], dv=PUSH_DV, temp0=c["temp"]))
+    _, log = sim.run(t, f"vco_{c['name']}_push")
+    df = parse_push_log(log)
+    try:
+        out = push_figures(df, 1.0 / t0 + df.get(0, 0.0) * 1e3)
+    except ValueError as e:
+        raise sim.SimError(str(e))
+    out["vco_push_code"] = _state["mid"]
+    return out
+
 def main():
-    return sim.print_figures(figures, *([extras] if "--extras" in sys.argv else []))
+    makers = [figures]
+    if "--noise" in sys.argv:
+        makers.append(noise_figures)
+    if "--supply" in sys.argv:
+        makers.append(supply_figures)
+    if "--extras" in sys.argv:
+        makers.append(extras)
+    return sim.print_figures(*makers)
 
 
 if __name__ == "__main__":

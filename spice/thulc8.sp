@@ -16,7 +16,9 @@ xldov vdda vref vddv ib_lv en_ldo_v pgood_v vss ldo
 xldod vdda vref vddd ib_ld en_ldo_d pgood_d vss ldo
 * oscillator (spice/vco.sp) and the /32 divider with its /4 tap (spice/divider.sp)
 xvco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib_vco byp vddv vss vco
-xdiv outp outn fb tap ib_d1 ib_d2 vddd vss divider
+xdiv outp outn fb tap_d ib_d1 ib_d2 vddd vss divider
+* the tap reaches the logic at vdda levels, and stays low while vddd is off (R3-6)
+xlutap tap_d tap vddd vdda vss lvl_up
 * reference receivers: refbuf on vddd for the detector, refbuf_a on vdda for the logic clock,
 * which a TSPC /2 on vdda makes (design review DR-1: never from vddd, never gated)
 xrb ref refd vddd vss refbuf
@@ -29,9 +31,9 @@ xcpi up upb dn dnb en_cp hold_vi vi vmid ii vdda vss cp_i
 * status for the logic: vi window (centring, drift) and the lock window
 xviw vi vddd vss vi_lo vi_hi viwin
 xlw up dn refd phase_ok vddd vss lockwin
-* output buffer, AC-coupled to the sampling switches, whose gates it biases at vref (DR-7);
-* one sampler on each side for balance
-xob outp outn sgp sgn ib_ob vref vddv vss outbuf
+* output buffer, AC-coupled to the sampling switches (DR-7), whose gates it biases from a replica
+* of the switch, not from vref (R3-5, R3-18; sgvb is that bias, a monitor); one sampler a side
+xob outp outn sgp sgn ib_ob sgvb vddv vss outbuf
 xsp sgp sin shold vss sampler
 xsn sgn sin sholdn vss sampler
 .ends thulc8

@@ -15,11 +15,13 @@ xpair outp outn tail vss vco_pair
 * tail filter: coil from the source's x to the tail, tuned to 2*f0 by the tail bank
 xlt x tail coil_tail
 xtb tail t4 t3 t2 t1 t0 vddv vss vco_tailbank
-* 5 mA tail source (x100 of ib = 50 uA) with its noise-shorting capacitor at x
-xts x ib vss vco_tailsrc
+* 5 mA tail source (x100 of ib = 50 uA) with its noise-shorting capacitor at x and the RC on its
+* mirror gate (R3-8), bypassed while byp is high
+xts x ib byp vss vco_tailsrc
 * coarse tuning: 7-bit switched-capacitor bank
 xbank outp outn b6 b5 b4 b3 b2 b1 b0 vddv vss vco_bank
-* fine tuning: proportional (vp) and integral (vi) varactor sets, gates biased at vbv
-xvp outp outn vp vbv vss vco_varp
-xvi outp outn vi vbv vss vco_vari
+* fine tuning: proportional (vp) and integral (vi) varactor sets, gates biased at vbv through
+* several MOhm (R3-7), bypassed while byp is high so that they settle at start-up (R3-14)
+xvp outp outn vp vbv byp vss vco_varp
+xvi outp outn vi vbv byp vss vco_vari
 .ends vco

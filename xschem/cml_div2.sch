@@ -32,7 +32,7 @@ T {CB: ~100 fF: holds the bias node quiet against the clock's common-mode feedth
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CCP model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l11 lab=ip}
 C {lab_pin.sym} 800 30 0 0 {name=l12 lab=ckp}
-T {CCP: 12x12 um (~216 fF), ~6x the clock gates: ~85 % of the swing reaches them, needed by #2 at slow} 830 40 0 0 0.12 0.12 {}
+T {CCP: 12x12 um (~216 fF), ~6x the clock gates: ~85 % of #1's small swing reaches them} 830 40 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CCN model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 1000 30 0 0 {name=l14 lab=ckn}
@@ -61,13 +61,13 @@ C {lab_pin.sym} 620 200 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 620 170 0 0 {name=l29 lab=mp}
 C {lab_pin.sym} 620 230 0 0 {name=l30 lab=s1t}
 T {M1TB: master input pair (divide-by-2 feedback: on -> mp)} 630 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M1HA l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M1HA l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 200 0 0 {name=l31 lab=mp}
 C {lab_pin.sym} 820 200 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 820 170 0 0 {name=l33 lab=mn}
 C {lab_pin.sym} 820 230 0 0 {name=l34 lab=s1h}
-T {M1HA: master regeneration pair, 8u: holds against the track pair's overlap at slow (6u lost #2's state at 2 GHz)} 830 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M1HB l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1HA: master regeneration pair, 10u: holds against the track pair's overlap with a 0.1 V peak clock at slow (8u missed 2.5-3 GHz there, 6u lost the state at 2 GHz)} 830 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M1HB l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=l35 lab=mn}
 C {lab_pin.sym} 1020 200 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 1020 170 0 0 {name=l37 lab=mp}
@@ -76,7 +76,7 @@ T {M1HB: master regeneration pair} 1030 240 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1P w=1e-6 l=4.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l39 lab=vddd}
 C {lab_pin.sym} 0 430 0 0 {name=l40 lab=mp}
-T {R1P: ~1.2 kOhm load: swing ~0.3 V single-ended at slow so that #2 (AC-driven by #1) still toggles; sets fmax by R x C} 30 440 0 0 0.12 0.12 {}
+T {R1P: ~1.2 kOhm load: swing ~0.4 V single-ended, enough for cml2cmos; sets fmax by R x C (#2 needs only 5.2 GHz at slow)} 30 440 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R1N w=1e-6 l=4.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l41 lab=vddd}
 C {lab_pin.sym} 200 430 0 0 {name=l42 lab=mn}
@@ -105,13 +105,13 @@ C {lab_pin.sym} 1020 400 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 1020 370 0 0 {name=l57 lab=op}
 C {lab_pin.sym} 1020 430 0 0 {name=l58 lab=s2t}
 T {M2TB: slave input pair} 1030 440 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M2HA l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M2HA l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l59 lab=op}
 C {lab_pin.sym} 20 600 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 20 570 0 0 {name=l61 lab=on}
 C {lab_pin.sym} 20 630 0 0 {name=l62 lab=s2h}
 T {M2HA: slave regeneration pair, as M1HA} 30 640 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M2HB l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M2HB l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l63 lab=on}
 C {lab_pin.sym} 220 600 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 220 570 0 0 {name=l65 lab=op}
@@ -141,3 +141,4 @@ C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=CW4 model=cparasitic C=1f spicepre
 C {lab_pin.sym} 200 770 0 0 {name=l77 lab=ckn}
 C {lab_pin.sym} 200 830 0 0 {name=l78 lab=vss}
 T {CW4: wire load: ~10 um from the coupling cap to both clock gates} 230 840 0 0 0.12 0.12 {}
+T {cml_div2: the second CML /2, 4 GHz in from cml_div2_in's small swing (about 0.1-0.2 V peak a side); ip, in AC-coupled; op rises and falls after (ip - in) falls (the slave tracks while ckn is high).} -400 -160 0 0 0.2 0.2 {}

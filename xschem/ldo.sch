@@ -18,30 +18,30 @@ C {lab_pin.sym} 180 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vss}
 T {Mb: ib diode: 10 uA in moderate inversion, L=1u so the tail copies match} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mt w=4u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mt w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l5 lab=tl}
 C {lab_pin.sym} 880 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 920 30 0 0 {name=l7 lab=ts}
 C {lab_pin.sym} 920 0 0 0 {name=l8 lab=vss}
-T {Mt: fixed EA tail x2 = 20 uA: keeps the amplifier alive at no load} 940 40 0 0 0.2 0.2 {}
+T {Mt: fixed EA tail 1/4 of ib = 2.5 uA: alive at no load, small so that at light load the crossover (EA gm over Cc) stays below the output pole} 940 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=Ms w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l9 lab=sn}
 C {lab_pin.sym} 1580 0 0 0 {name=l10 lab=g}
 C {lab_pin.sym} 1620 -30 0 0 {name=l11 lab=vin}
 C {lab_pin.sym} 1620 0 0 0 {name=l12 lab=vin}
-T {Ms: load sense, 1/200 of the pass: 60 uA at 12 mA} 1640 40 0 0 0.2 0.2 {}
+T {Ms: load sense, 1/220 of the pass: 55 uA at 12 mA} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=Msd w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 0 {name=l13 lab=sn}
 C {lab_pin.sym} 2280 0 0 0 {name=l14 lab=sn}
 C {lab_pin.sym} 2320 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 2320 0 0 0 {name=l16 lab=vss}
 T {Msd: sense diode, matched to Mta} 2340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=Mta w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=Mta w=6u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l17 lab=tl}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=sn}
 C {lab_pin.sym} 220 230 0 0 {name=l19 lab=ts}
 C {lab_pin.sym} 220 200 0 0 {name=l20 lab=vss}
-T {Mta: adaptive EA tail (+60 uA at 12 mA): gm and speed follow the load, phase margin holds to ~1 mA} 240 240 0 0 0.2 0.2 {}
+T {Mta: adaptive EA tail, 1.5x the sense (+82 uA at 12 mA): EA gm follows the pass gm, so the margin holds from 0.1 mA to full load} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mct w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l21 lab=ct}
 C {lab_pin.sym} 880 200 0 0 {name=l22 lab=ib}
@@ -62,10 +62,10 @@ C {lab_pin.sym} 2320 200 0 0 {name=l32 lab=vss}
 T {M1: EA input on vref: wide, weak inversion, so tl sits high at 1.0 V in} 2340 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=M2 w=20u l=0.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l33 lab=d2}
-C {lab_pin.sym} 180 400 0 0 {name=l34 lab=vout}
+C {lab_pin.sym} 180 400 0 0 {name=l34 lab=fb}
 C {lab_pin.sym} 220 430 0 0 {name=l35 lab=tl}
 C {lab_pin.sym} 220 400 0 0 {name=l36 lab=vss}
-T {M2: EA input on vout (feedback), matched to M1} 240 440 0 0 0.2 0.2 {}
+T {M2: EA input on fb (vout through Vfb), matched to M1} 240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=M3 w=20u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 430 0 0 {name=l37 lab=d1}
 C {lab_pin.sym} 880 400 0 0 {name=l38 lab=d1}
@@ -102,12 +102,12 @@ C {lab_pin.sym} 1580 600 0 0 {name=l58 lab=n7}
 C {lab_pin.sym} 1620 630 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1620 600 0 0 {name=l60 lab=vss}
 T {M8: pulls the pass gate down; L=1u (3x M6): the gate follows vin more than vss, and n7 stays fast} 1640 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=Mp w=10u l=0.13u ng=2 m=200 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=Mp w=10u l=0.13u ng=2 m=220 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 630 0 0 {name=l61 lab=vout}
 C {lab_pin.sym} 2280 600 0 0 {name=l62 lab=g}
 C {lab_pin.sym} 2320 570 0 0 {name=l63 lab=vin}
 C {lab_pin.sym} 2320 600 0 0 {name=l64 lab=vin}
-T {Mp: pass 2000u/0.13u: 12 mA at 0.19 V drop (slow) with Vsg ~0.55 V; least L for the gate cap} 2340 640 0 0 0.2 0.2 {}
+T {Mp: pass 2200u/0.13u: 12 mA at 0.19 V drop (slow) with Vsg ~0.55 V, 10 pct wider than 2000u for loop gain at slow (1 MHz rejection); least L for the gate cap} 2340 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=Mpu w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 830 0 0 {name=l65 lab=g}
 C {lab_pin.sym} 180 800 0 0 {name=l66 lab=en}
@@ -184,3 +184,15 @@ C {lab_pin.sym} 180 1400 0 0 {name=l112 lab=cb}
 C {lab_pin.sym} 220 1370 0 0 {name=l113 lab=vin}
 C {lab_pin.sym} 220 1400 0 0 {name=l114 lab=vin}
 T {Mi3p: pgood driver, minimum} 240 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=Cc w=24e-6 l=24e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 900 1370 0 0 {name=l115 lab=vout}
+C {lab_pin.sym} 900 1430 0 0 {name=l116 lab=d1}
+T {Cc: 0.86 pF MIM, vout into the vref-side diode d1 (current-buffer Miller): vout up lowers M3's current, M5-M7-M8 pull g less; splits the gate and output poles at every load (margin at 0.1 mA)} 940 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=Cr w=28e-6 l=28e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1600 1370 0 0 {name=l117 lab=d2}
+C {lab_pin.sym} 1600 1430 0 0 {name=l118 lab=vss}
+T {Cr: 1.18 pF MIM, d2 to vss: d1 and d2 both follow vin, so Cc draws vin ripple from d1; the same pull on d2 makes it common mode, which the g node cancels (slightly larger: cancels some pass ripple too)} 1640 1440 0 0 0.2 0.2 {}
+C {vsource.sym} 2300 1400 0 0 {name=Vfb value=0}
+C {lab_pin.sym} 2300 1370 0 0 {name=l119 lab=fb}
+C {lab_pin.sym} 2300 1430 0 0 {name=l120 lab=vout}
+T {Vfb: 0 V feedback tap (vout to M2's gate): the loop-gain bench injects its test voltage and current here (Tian's method)} 2340 1440 0 0 0.2 0.2 {}

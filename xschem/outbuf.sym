@@ -26,7 +26,7 @@ T {on} 55 24 0 1 0.15 0.15 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=ib dir=in}
 L 7 -100 50 -60 50 {}
 T {ib} -55 44 0 0 0.15 0.15 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=vb dir=in}
+B 5 -102.5 67.5 -97.5 72.5 {name=vb dir=out}
 L 7 -100 70 -60 70 {}
 T {vb} -55 64 0 0 0.15 0.15 {}
 B 5 97.5 47.5 102.5 52.5 {name=vddv dir=inout}

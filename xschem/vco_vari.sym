@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 120 60 120 {}
-L 4 -60 -20 -60 120 {}
-L 4 60 -20 60 120 {}
+L 4 -60 140 60 140 {}
+L 4 -60 -20 -60 140 {}
+L 4 60 -20 60 140 {}
 B 5 97.5 -2.5 102.5 2.5 {name=outp dir=inout}
 L 7 60 0 100 0 {}
 T {outp} 55 -6 0 1 0.15 0.15 {}
@@ -23,8 +23,11 @@ T {vi} -55 34 0 0 0.15 0.15 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=vbv dir=in}
 L 7 -100 60 -60 60 {}
 T {vbv} -55 54 0 0 0.15 0.15 {}
-B 5 97.5 77.5 102.5 82.5 {name=vss dir=inout}
-L 7 60 80 100 80 {}
-T {vss} 55 74 0 1 0.15 0.15 {}
-T {@symname} -50 125 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=byp dir=in}
+L 7 -100 80 -60 80 {}
+T {byp} -55 74 0 0 0.15 0.15 {}
+B 5 97.5 97.5 102.5 102.5 {name=vss dir=inout}
+L 7 60 100 100 100 {}
+T {vss} 55 94 0 1 0.15 0.15 {}
+T {@symname} -50 145 0 0 0.2 0.2 {}
 T {@name} -50 -40 0 0 0.2 0.2 {}

@@ -320,4 +320,16 @@ T {Msw4: fast: joins Rv3 across Rv2} 940 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 2800 0 0 {name=Rv3 w=0.5e-6 l=67.539e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2770 0 0 {name=l189 lab=nbp}
 C {lab_pin.sym} 1600 2830 0 0 {name=l190 lab=vbv}
-T {Rv3: start-up path: ~1.5 uA charges Cvb in ~0.3 us (200 kohm)} 1640 2840 0 0 0.2 0.2 {}
+T {Rv3: start-up path: ~1.5 uA charges Cvb in ~0.3 us (200 kohm); with Mrep2 on, 11 replicas share it at Mrep's own current each} 1640 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2300 2800 0 0 {name=Mrep2 w=0.3u l=0.3u ng=1 m=10 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 2320 2770 0 0 {name=l191 lab=vbv}
+C {lab_pin.sym} 2280 2800 0 0 {name=l192 lab=vbv}
+C {lab_pin.sym} 2320 2830 0 0 {name=l193 lab=nr2}
+C {lab_pin.sym} 2320 2800 0 0 {name=l194 lab=vss}
+T {Mrep2: 10 more replicas, on only while fast: Rv3's extra current then flows at Mrep's own density, so vbv is at its final value when fast ends (one replica alone carried 10x its current, 90 mV high, and took microseconds to come down)} 2340 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3000 0 0 {name=Msw6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2970 0 0 {name=l195 lab=nr2}
+C {lab_pin.sym} 180 3000 0 0 {name=l196 lab=fast}
+C {lab_pin.sym} 220 3030 0 0 {name=l197 lab=vmid}
+C {lab_pin.sym} 220 3000 0 0 {name=l198 lab=vss}
+T {Msw6: fast: Mrep2's source to vmid (1.5 uA: no drop to speak of); open, Mrep2 carries nothing} 240 3040 0 0 0.2 0.2 {}

@@ -1,271 +1,72 @@
-* cml_div2 #1 highest dividing frequency, driven like the VCO (1.0 V common mode, 0.45 V peak),
-* loaded by cml_div2 #2 as in the divider
+cml_div1_fmax: the first CML /2 (cml_div2_in) driven like the VCO, loaded by the rest of the divider
+* The VCO: a sine of 0.35 V peak a side about vddv = 1.0 V (the low end of the VCO's swing), through
+* 100 Ohm a side: half the tank's differential Rp (about 200 Ohm at resonance, vco_tank deck).
+vp sp 0 dc 1.0 ac 1 sin(1.0 0.35 8e9)
+vn sn 0 dc 1.0 sin(1.0 -0.35 8e9)
+rsp sp ip 100
+rsn sn in 100
+* the stage on its own 1.0 V rail (vddd), so that its current is read alone; 50 uA of bias
+* sourced into its diode as bias_cgm does (from vdda)
 vdd1 vddd 0 1.0
-* each copy: its own differential sine (common mode 1.0 V, 0.45 V peak a side), the cell
-* with 50 uA sourced into ib (from bias_cgm in the chip); .ic tips the latches off their balanced point.
-* With load, each copy drives a second cml_div2 (its real load, #2) instead of an open output.
-* A copy passes when op - on has
-* exactly 8 rising zero crossings in 16 input cycles after 1 ns and swings >= 0.2 V peak-to-peak.
-vp0 ip0 0 dc 1.0 ac 1 sin(1.0 0.45 4e9)
-vn0 in0 0 dc 1.0 sin(1.0 -0.45 4e9)
-ib0 vddd ib0 50u
-xd0 ip0 in0 op0 on0 ib0 vddd 0 cml_div2
-.ic v(op0)=0.9 v(on0)=0.8
-ibl0 vddd ibl0 50u
-xl0 op0 on0 olp0 oln0 ibl0 vddd 0 cml_div2
-.ic v(olp0)=0.9 v(oln0)=0.8
-vp1 ip1 0 dc 1.0 sin(1.0 0.45 6e9)
-vn1 in1 0 dc 1.0 sin(1.0 -0.45 6e9)
-ib1 vddd ib1 50u
-xd1 ip1 in1 op1 on1 ib1 vddd 0 cml_div2
-.ic v(op1)=0.9 v(on1)=0.8
-ibl1 vddd ibl1 50u
-xl1 op1 on1 olp1 oln1 ibl1 vddd 0 cml_div2
-.ic v(olp1)=0.9 v(oln1)=0.8
-vp2 ip2 0 dc 1.0 sin(1.0 0.45 8e9)
-vn2 in2 0 dc 1.0 sin(1.0 -0.45 8e9)
-ib2 vddd ib2 50u
-xd2 ip2 in2 op2 on2 ib2 vddd 0 cml_div2
-.ic v(op2)=0.9 v(on2)=0.8
-ibl2 vddd ibl2 50u
-xl2 op2 on2 olp2 oln2 ibl2 vddd 0 cml_div2
-.ic v(olp2)=0.9 v(oln2)=0.8
-vp3 ip3 0 dc 1.0 sin(1.0 0.45 9e9)
-vn3 in3 0 dc 1.0 sin(1.0 -0.45 9e9)
-ib3 vddd ib3 50u
-xd3 ip3 in3 op3 on3 ib3 vddd 0 cml_div2
-.ic v(op3)=0.9 v(on3)=0.8
-ibl3 vddd ibl3 50u
-xl3 op3 on3 olp3 oln3 ibl3 vddd 0 cml_div2
-.ic v(olp3)=0.9 v(oln3)=0.8
-vp4 ip4 0 dc 1.0 sin(1.0 0.45 10e9)
-vn4 in4 0 dc 1.0 sin(1.0 -0.45 10e9)
-ib4 vddd ib4 50u
-xd4 ip4 in4 op4 on4 ib4 vddd 0 cml_div2
-.ic v(op4)=0.9 v(on4)=0.8
-ibl4 vddd ibl4 50u
-xl4 op4 on4 olp4 oln4 ibl4 vddd 0 cml_div2
-.ic v(olp4)=0.9 v(oln4)=0.8
-vp5 ip5 0 dc 1.0 sin(1.0 0.45 11e9)
-vn5 in5 0 dc 1.0 sin(1.0 -0.45 11e9)
-ib5 vddd ib5 50u
-xd5 ip5 in5 op5 on5 ib5 vddd 0 cml_div2
-.ic v(op5)=0.9 v(on5)=0.8
-ibl5 vddd ibl5 50u
-xl5 op5 on5 olp5 oln5 ibl5 vddd 0 cml_div2
-.ic v(olp5)=0.9 v(oln5)=0.8
-vp6 ip6 0 dc 1.0 sin(1.0 0.45 12e9)
-vn6 in6 0 dc 1.0 sin(1.0 -0.45 12e9)
-ib6 vddd ib6 50u
-xd6 ip6 in6 op6 on6 ib6 vddd 0 cml_div2
-.ic v(op6)=0.9 v(on6)=0.8
-ibl6 vddd ibl6 50u
-xl6 op6 on6 olp6 oln6 ibl6 vddd 0 cml_div2
-.ic v(olp6)=0.9 v(oln6)=0.8
-vp7 ip7 0 dc 1.0 sin(1.0 0.45 13e9)
-vn7 in7 0 dc 1.0 sin(1.0 -0.45 13e9)
-ib7 vddd ib7 50u
-xd7 ip7 in7 op7 on7 ib7 vddd 0 cml_div2
-.ic v(op7)=0.9 v(on7)=0.8
-ibl7 vddd ibl7 50u
-xl7 op7 on7 olp7 oln7 ibl7 vddd 0 cml_div2
-.ic v(olp7)=0.9 v(oln7)=0.8
-vp8 ip8 0 dc 1.0 sin(1.0 0.45 14e9)
-vn8 in8 0 dc 1.0 sin(1.0 -0.45 14e9)
-ib8 vddd ib8 50u
-xd8 ip8 in8 op8 on8 ib8 vddd 0 cml_div2
-.ic v(op8)=0.9 v(on8)=0.8
-ibl8 vddd ibl8 50u
-xl8 op8 on8 olp8 oln8 ibl8 vddd 0 cml_div2
-.ic v(olp8)=0.9 v(oln8)=0.8
-vp9 ip9 0 dc 1.0 sin(1.0 0.45 15e9)
-vn9 in9 0 dc 1.0 sin(1.0 -0.45 15e9)
-ib9 vddd ib9 50u
-xd9 ip9 in9 op9 on9 ib9 vddd 0 cml_div2
-.ic v(op9)=0.9 v(on9)=0.8
-ibl9 vddd ibl9 50u
-xl9 op9 on9 olp9 oln9 ibl9 vddd 0 cml_div2
-.ic v(olp9)=0.9 v(oln9)=0.8
-vp10 ip10 0 dc 1.0 sin(1.0 0.45 16e9)
-vn10 in10 0 dc 1.0 sin(1.0 -0.45 16e9)
-ib10 vddd ib10 50u
-xd10 ip10 in10 op10 on10 ib10 vddd 0 cml_div2
-.ic v(op10)=0.9 v(on10)=0.8
-ibl10 vddd ibl10 50u
-xl10 op10 on10 olp10 oln10 ibl10 vddd 0 cml_div2
-.ic v(olp10)=0.9 v(oln10)=0.8
-vp11 ip11 0 dc 1.0 sin(1.0 0.45 18e9)
-vn11 in11 0 dc 1.0 sin(1.0 -0.45 18e9)
-ib11 vddd ib11 50u
-xd11 ip11 in11 op11 on11 ib11 vddd 0 cml_div2
-.ic v(op11)=0.9 v(on11)=0.8
-ibl11 vddd ibl11 50u
-xl11 op11 on11 olp11 oln11 ibl11 vddd 0 cml_div2
-.ic v(olp11)=0.9 v(oln11)=0.8
+vdda vdda 0 {vdd}
+ib1 vdda ib1 50u
+xd ip in op on ib1 vddd 0 cml_div2_in
+* its load: the second CML /2 and that one's own load, cml2cmos, as in the divider
+vdd2 vddd2 0 1.0
+ib2 vdda ib2 50u
+xl op on d4p d4n ib2 vddd2 0 cml_div2
+xcc d4p d4n d4 vddd2 0 cml2cmos
+* a 1 fC kick on each CML stage's output stands for the noise that starts a latch from its
+* balanced point (a ring of two latches has no other DC state)
+ik1 0 op pulse(0 20u 20p 10p 10p 30p 1)
+ik2 0 d4p pulse(0 20u 20p 10p 10p 30p 1)
 .options method=trap
 .control
 set num_threads=1
 * input capacitance per side, small-signal at the operating point, 8 GHz
 ac lin 1 8e9 8e9
-let cin = abs(imag(i(vp0))) / (2 * pi * 8e9) * 1e15
+let cin = imag(-i(vp) / v(ip)) / (2 * pi * 8e9) * 1e15
 echo "cin_ff = $&cin"
 destroy all
-tran 1.111e-12 5.5e-09
-let b = (v(op0) - v(on0)) gt 0
-let n = length(b)
-let db = b[1,n-1] - b[0,n-2]
-let tt = time[1,n-1]
-let w = (tt gt 1e-09) * (tt lt 5e-09)
-let r = (db gt 0.5) * w
-let cq0 = mean(r) * length(r)
-let wf = (time gt 1e-09) * (time lt 5e-09)
-let dv = (v(op0) - v(on0)) * wf
-let sw0 = vecmax(dv) - vecmin(dv)
-let ok0 = (cq0 eq 8) * (sw0 gt 0.2)
-echo "ok_4000mhz = $&ok0"
-echo "swing_4000mhz_v = $&sw0"
-let b = (v(op1) - v(on1)) gt 0
-let n = length(b)
-let db = b[1,n-1] - b[0,n-2]
-let tt = time[1,n-1]
-let w = (tt gt 1e-09) * (tt lt 3.66667e-09)
-let r = (db gt 0.5) * w
-let cq1 = mean(r) * length(r)
-let wf = (time gt 1e-09) * (time lt 3.66667e-09)
-let dv = (v(op1) - v(on1)) * wf
-let sw1 = vecmax(dv) - vecmin(dv)
-let ok1 = (cq1 eq 8) * (sw1 gt 0.2)
-echo "ok_6000mhz = $&ok1"
-echo "swing_6000mhz_v = $&sw1"
-let b = (v(op2) - v(on2)) gt 0
-let n = length(b)
-let db = b[1,n-1] - b[0,n-2]
-let tt = time[1,n-1]
-let w = (tt gt 1e-09) * (tt lt 3e-09)
-let r = (db gt 0.5) * w
-let cq2 = mean(r) * length(r)
-let wf = (time gt 1e-09) * (time lt 3e-09)
-let dv = (v(op2) - v(on2)) * wf
-let sw2 = vecmax(dv) - vecmin(dv)
-let ok2 = (cq2 eq 8) * (sw2 gt 0.2)
-echo "ok_8000mhz = $&ok2"
-echo "swing_8000mhz_v = $&sw2"
-let b = (v(op3) - v(on3)) gt 0
-let n = length(b)
-let db = b[1,n-1] - b[0,n-2]
-let tt = time[1,n-1]
-let w = (tt gt 1e-09) * (tt lt 2.77778e-09)
-let r = (db gt 0.5) * w
-let cq3 = mean(r) * length(r)
-let wf = (time gt 1e-09) * (time lt 2.77778e-09)
-let dv = (v(op3) - v(on3)) * wf
-let sw3 = vecmax(dv) - vecmin(dv)
-let ok3 = (cq3 eq 8) * (sw3 gt 0.2)
-echo "ok_9000mhz = $&ok3"
-echo "swing_9000mhz_v = $&sw3"
-let b = (v(op4) - v(on4)) gt 0
-let n = length(b)
-let db = b[1,n-1] - b[0,n-2]
-let tt = time[1,n-1]
-let w = (tt gt 1e-09) * (tt lt 2.6e-09)
-let r = (db gt 0.5) * w
-let cq4 = mean(r) * length(r)
-let wf = (time gt 1e-09) * (time lt 2.6e-09)
-let dv = (v(op4) - v(on4)) * wf
-let sw4 = vecmax(dv) - vecmin(dv)
-let ok4 = (cq4 eq 8) * (sw4 gt 0.2)
-echo "ok_10000mhz = $&ok4"
-echo "swing_10000mhz_v = $&sw4"
-let b = (v(op5) - v(on5)) gt 0
-let n = length(b)
-let db = b[1,n-1] - b[0,n-2]
-let tt = time[1,n-1]
-let w = (tt gt 1e-09) * (tt lt 2.45455e-09)
-let r = (db gt 0.5) * w
-let cq5 = mean(r) * length(r)
-let wf = (time gt 1e-09) * (time lt 2.45455e-09)
-let dv = (v(op5) - v(on5)) * wf
-let sw5 = vecmax(dv) - vecmin(dv)
-let ok5 = (cq5 eq 8) * (sw5 gt 0.2)
-echo "ok_11000mhz = $&ok5"
-echo "swing_11000mhz_v = $&sw5"
-let b = (v(op6) - v(on6)) gt 0
-let n = length(b)
-let db = b[1,n-1] - b[0,n-2]
-let tt = time[1,n-1]
-let w = (tt gt 1e-09) * (tt lt 2.33333e-09)
-let r = (db gt 0.5) * w
-let cq6 = mean(r) * length(r)
-let wf = (time gt 1e-09) * (time lt 2.33333e-09)
-let dv = (v(op6) - v(on6)) * wf
-let sw6 = vecmax(dv) - vecmin(dv)
-let ok6 = (cq6 eq 8) * (sw6 gt 0.2)
-echo "ok_12000mhz = $&ok6"
-echo "swing_12000mhz_v = $&sw6"
-let b = (v(op7) - v(on7)) gt 0
-let n = length(b)
-let db = b[1,n-1] - b[0,n-2]
-let tt = time[1,n-1]
-let w = (tt gt 1e-09) * (tt lt 2.23077e-09)
-let r = (db gt 0.5) * w
-let cq7 = mean(r) * length(r)
-let wf = (time gt 1e-09) * (time lt 2.23077e-09)
-let dv = (v(op7) - v(on7)) * wf
-let sw7 = vecmax(dv) - vecmin(dv)
-let ok7 = (cq7 eq 8) * (sw7 gt 0.2)
-echo "ok_13000mhz = $&ok7"
-echo "swing_13000mhz_v = $&sw7"
-let b = (v(op8) - v(on8)) gt 0
-let n = length(b)
-let db = b[1,n-1] - b[0,n-2]
-let tt = time[1,n-1]
-let w = (tt gt 1e-09) * (tt lt 2.14286e-09)
-let r = (db gt 0.5) * w
-let cq8 = mean(r) * length(r)
-let wf = (time gt 1e-09) * (time lt 2.14286e-09)
-let dv = (v(op8) - v(on8)) * wf
-let sw8 = vecmax(dv) - vecmin(dv)
-let ok8 = (cq8 eq 8) * (sw8 gt 0.2)
-echo "ok_14000mhz = $&ok8"
-echo "swing_14000mhz_v = $&sw8"
-let b = (v(op9) - v(on9)) gt 0
-let n = length(b)
-let db = b[1,n-1] - b[0,n-2]
-let tt = time[1,n-1]
-let w = (tt gt 1e-09) * (tt lt 2.06667e-09)
-let r = (db gt 0.5) * w
-let cq9 = mean(r) * length(r)
-let wf = (time gt 1e-09) * (time lt 2.06667e-09)
-let dv = (v(op9) - v(on9)) * wf
-let sw9 = vecmax(dv) - vecmin(dv)
-let ok9 = (cq9 eq 8) * (sw9 gt 0.2)
-echo "ok_15000mhz = $&ok9"
-echo "swing_15000mhz_v = $&sw9"
-let b = (v(op10) - v(on10)) gt 0
-let n = length(b)
-let db = b[1,n-1] - b[0,n-2]
-let tt = time[1,n-1]
-let w = (tt gt 1e-09) * (tt lt 2e-09)
-let r = (db gt 0.5) * w
-let cq10 = mean(r) * length(r)
-let wf = (time gt 1e-09) * (time lt 2e-09)
-let dv = (v(op10) - v(on10)) * wf
-let sw10 = vecmax(dv) - vecmin(dv)
-let ok10 = (cq10 eq 8) * (sw10 gt 0.2)
-echo "ok_16000mhz = $&ok10"
-echo "swing_16000mhz_v = $&sw10"
-let b = (v(op11) - v(on11)) gt 0
-let n = length(b)
-let db = b[1,n-1] - b[0,n-2]
-let tt = time[1,n-1]
-let w = (tt gt 1e-09) * (tt lt 1.88889e-09)
-let r = (db gt 0.5) * w
-let cq11 = mean(r) * length(r)
-let wf = (time gt 1e-09) * (time lt 1.88889e-09)
-let dv = (v(op11) - v(on11)) * wf
-let sw11 = vecmax(dv) - vecmin(dv)
-let ok11 = (cq11 eq 8) * (sw11 gt 0.2)
-echo "ok_18000mhz = $&ok11"
-echo "swing_18000mhz_v = $&sw11"
+* One transient a frequency: 1 ns to start, then a 16-cycle window. The stage divides when the
+* rising zero crossings of op - on in the window come at f/2 within 1 % (their count less one over
+* the time from the first to the last) and op - on swings >= 0.2 V peak-to-peak there. Edges are
+* counted with vector operations, which cannot miss as a meas can.
+foreach fm 6000 7000 8000 9000 10000 10500 11000 11500 12000 13000 14000
+  let f = $fm * 1e6
+  alter @vp[sin] = [ 1.0 0.35 $&f ]
+  alter @vn[sin] = [ 1.0 -0.35 $&f ]
+  let tstep = 1 / f / 50
+  let t1 = 1e-9
+  let t2 = 1e-9 + 16 / f
+  tran $&tstep $&t2
+  let d = v(op) - v(on)
+  let b = d gt 0
+  let n = length(b)
+  let db = b[1,n-1] - b[0,n-2]
+  let tt = time[1,n-1]
+  let r = (db gt 0.5) * (tt gt t1)
+  let cnt = floor(mean(r) * length(r) + 0.5)
+  let tlast = vecmax(r * tt)
+  let tfirst = vecmin(r * tt + (1 - r))
+  let fout = (cnt - 1) / (tlast - tfirst + 1e-30) * (cnt gt 2)
+  let dw = d * (time gt t1)
+  let sw = vecmax(dw) - vecmin(dw)
+  let ok = (abs(fout / f * 2 - 1) lt 0.01) * (sw ge 0.2)
+  echo "ok_{$fm}mhz = $&ok"
+  echo "swing_{$fm}mhz_v = $&sw"
+  if $fm = 8000
+    * at the VCO's 8 GHz: the stage's own current from vddd and its output's level, which drive
+    * the second stage's deck (cml_div2_fmax.sp)
+    meas tran iavg avg i(vdd1) from=$&t1 to=$&t2
+    let i_ma = -iavg * 1000
+    echo "div1_i_ma = $&i_ma"
+    meas tran ocm avg v(op) from=$&t1 to=$&t2
+    echo "div1_out_cm_8g_v = $&ocm"
+    let sw1 = vecmax(v(op) * (time gt t1)) - vecmin(v(op) + 9 * (time le t1))
+    echo "div1_out_pp_8g_v = $&sw1"
+  end
+  destroy all
+end
 .endc
 .end

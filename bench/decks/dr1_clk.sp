@@ -1,6 +1,7 @@
 dr1_clk: DR-1, the logic clock runs at ref/2 from vdda alone while vddd is 0 V
-* The outside reference: CMOS at the corner's vdd, 250 MHz, 100 ps edges (0-100 %).
-vref_in ref 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+* The outside reference: CMOS at the corner's vdd, 250 MHz, 100 ps edges (0-100 %), through 50 Ohm.
+vref_in refd0 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+rref refd0 ref 50
 vvdda vdda 0 {vdd}
 * vddd is off: ldo_d is not yet enabled at cold start
 vvddd vddd 0 0

@@ -1,13 +1,24 @@
-thulc8 transistor loop: the whole PLL at the corner, started near lock
-* Sources only: the 1.2 V supply, the 250 MHz reference (the behavioural loop's stimulus), and
-* the logic's outputs held as a locked loop holds them (every block enabled, vi not held, the
-* pumps enabled). The band code, the tail code and the starting vi are the bench's choice from
-* the VCO's curve measured at this corner; bench/loop.py sets them (the last .param wins).
-* Start: the reference's first edge comes at tref0 and the pumps are enabled at tcp0, after
-* it; before that the VCO and divider run free with vp at vmid and vi held on Cint.
+thulc8 transistor loop: the whole PLL at the corner, started in lock
+* Run 2 of the architecture's loop runs (design review R3-3, R3-15): every block as transistors
+* (spice/thulc8.sp), the coils as pi models; sources for the supply, the reference and the
+* logic's outputs held as a locked loop holds them. bench/loop.py sets the band code, the tail
+* code and vi (bisected on this same deck with the reference held low and the pumps off, so
+* that the VCO runs at 32 f_ref with its regulator, references, bias and loads), and the
+* reference's first edge tref0 on a feedback edge of that run (the last .param wins).
+* Start: before tref0 the VCO and divider run free with vp at vmid and vi held on C_int; the
+* pumps are enabled at tcp0, after the first reference edge. The reference edge moves by dstep1
+* after n1 edges and by dstep2 more after n2 more.
 .param code=64 tcode=16 fref=250e6 tref0=1n tcp0=2n
+.param n1=1 dstep1=0 n2=1 dstep2=0
 vdda vdda 0 {vdd}
-vrefin ref 0 pulse(0 {vdd} {tref0} 20p 20p {0.5/fref-20p} {1/fref})
+* reference: a 1.2 V square of 80 ps edges from a 50 Ohm generator, its first rising edge
+* crossing half-way at tref0 (never, when tref0 lies beyond the run); n1 edges, then n2 edges moved
+* by dstep1, then the rest moved by dstep1 + dstep2 (PULSE sources in series, each stopped after
+* its count). PULSE corners are breakpoints, so the time step lands on every reference edge.
+vgen1 refg refg2 pulse(0 {vdd} {tref0-40p} 80p 80p {0.5/fref-80p} {1/fref} {n1})
+vgen2 refg2 refg3 pulse(0 {vdd} {tref0-40p+n1/fref+dstep1} 80p 80p {0.5/fref-80p} {1/fref} {n2})
+vgen3 refg3 0 pulse(0 {vdd} {tref0-40p+(n1+n2)/fref+dstep1+dstep2} 80p 80p {0.5/fref-80p} {1/fref})
+rgen refg ref 50
 * bank and tail codes at vdda levels, bit k = floor(code/2^k) mod 2
 vb6 b6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 vb5 b5 0 {vdd*(floor(code/32)-2*floor(code/64))}

@@ -1,14 +1,17 @@
 outbuf: gate swing, edge, current, input capacitance and vddv pushing of the output buffer at 8 GHz
-* The VCO's outputs: centre-tapped at vddv, 0.45 V peak single-ended, 8 GHz.
+* The VCO's outputs: centre-tapped at vddv, 0.4 V peak single-ended, 8 GHz. outbuf makes its own vb
+* (the switch replica); the sampling edge is read where the gate crosses vb's value at vddv = 1.0 V.
 vvddv vddv 0 1.0
-vvb vb 0 1.0
 vvdda vdda 0 {vdd}
 iib vdda ib 50u
-vip ip vddv sin(0 0.45 8g 0 0 0)
-vin in vddv sin(0 0.45 8g 0 0 180)
+vip ipd vddv sin(0 0.4 8g 0 0 0)
+vin ind vddv sin(0 0.4 8g 0 0 180)
+* through 100 Ohm a side: half the tank's differential Rp, the VCO's source impedance
+rip ipd ip 100
+rin ind in 100
 x1 ip in op on ib vb vddv 0 outbuf
-* the load: one sampler on each output, the converter's input held at 0.5 V
-vsig vsig 0 0.5
+* the load: one sampler on each output, the converter's input held at mid-range, 0.3 V
+vsig vsig 0 0.3
 xs1 op vsig h1 0 sampler
 xs2 on vsig h2 0 sampler
 * a second copy biased alone for the small-signal input capacitance at 8 GHz
@@ -16,47 +19,50 @@ vvddv2 vddv2 0 1.0
 vacp ip2 vddv2 dc 0 ac 0.5
 vacn in2 vddv2 dc 0 ac 0.5 180
 iib2 vdda ib2 50u
-x2 ip2 in2 op2 on2 ib2 vb vddv2 0 outbuf
+x2 ip2 in2 op2 on2 ib2 vb2 vddv2 0 outbuf
 xs3 op2 vsig h3 0 sampler
 xs4 on2 vsig h4 0 sampler
 .options method=trap
 .control
 set num_threads=1
 op
-print v(x1.tail) v(x1.dp) v(ib)
+print v(x1.tail) v(x1.dp) v(ib) v(vb)
+let vbop = v(vb)
+set vb_v = $&vbop
 * input capacitance per side, differential drive at the balanced bias point
 ac lin 1 8g 8g
 let outbuf_cin_ff = imag(-i(vacp))/(2*pi*8e9*0.5)*1e15
 print outbuf_cin_ff
-* 16 ns, 250 steps a cycle; read at 15-16 ns: at 5 ns the edge had not settled (the same read at 30 ns differs by < 0.1 fs/mV)
-tran 0.5p 16n 0 0.5p
+* 8 ns, 125 steps a cycle; read at 7-8 ns (vb starts settled from the operating point). Against
+* 16 ns at 250 steps a cycle: pushing within 0.5 %, swing and edge within 0.1 %.
+tran 1p 8n 0 1p
 let vdi = v(ip) - v(vddv)
-meas tran gmax max v(op) from=15n to=16n
-meas tran gmin min v(op) from=15n to=16n
+meas tran gmax max v(op) from=7n to=8n
+meas tran gmin min v(op) from=7n to=8n
 let outbuf_gate_swing_v = gmax - gmin
 let lo = gmin + 0.2*(gmax - gmin)
 let hi = gmin + 0.8*(gmax - gmin)
-* the edge that crosses vb just after 15 ns (the input crosses its centre at 15 ns); trig/targ give
+* the edge that crosses vb just after 7 ns (the input crosses its centre at 7 ns); trig/targ give
 * the difference in full precision (a meas time alone is kept to 7 digits, 10 fs at 15 ns)
-meas tran t2080 trig v(op) val=$&lo rise=1 td=14.95n targ v(op) val=$&hi rise=1 td=14.95n
+meas tran t2080 trig v(op) val=$&lo rise=1 td=6.95n targ v(op) val=$&hi rise=1 td=6.95n
 let outbuf_edge_ps = t2080*1e12
-meas tran iavg avg i(vvddv) from=15n to=16n
+meas tran iavg avg i(vvddv) from=7n to=8n
 let outbuf_i_ma = -iavg*1e3
-meas tran tmin min v(x1.tail) from=15n to=16n
-meas tran tmax max v(x1.tail) from=15n to=16n
-meas tran dmin min v(x1.dp) from=15n to=16n
+meas tran tmin min v(x1.tail) from=7n to=8n
+meas tran tmax max v(x1.tail) from=7n to=8n
+meas tran dmin min v(x1.dp) from=7n to=8n
 print outbuf_gate_swing_v outbuf_edge_ps outbuf_i_ma
 * sampling-edge shift: vddv (and with it the VCO's centre tap) +-10 mV; the time from the
 * input's rising crossing of its centre to the gate's rising crossing of vb
 alter vvddv dc=1.01
-tran 0.5p 16n 0 0.5p
+tran 1p 8n 0 1p
 let vdi = v(ip) - v(vddv)
-meas tran thi trig vdi val=0 rise=1 td=14.95n targ v(op) val=1.0 rise=1 td=14.95n
+meas tran thi trig vdi val=0 rise=1 td=6.95n targ v(op) val=$vb_v rise=1 td=6.95n
 set thi_v = $&thi
 alter vvddv dc=0.99
-tran 0.5p 16n 0 0.5p
+tran 1p 8n 0 1p
 let vdi = v(ip) - v(vddv)
-meas tran tlo trig vdi val=0 rise=1 td=14.95n targ v(op) val=1.0 rise=1 td=14.95n
+meas tran tlo trig vdi val=0 rise=1 td=6.95n targ v(op) val=$vb_v rise=1 td=6.95n
 let outbuf_push_fs_per_mv = ($thi_v - tlo)*1e15/20
 print outbuf_push_fs_per_mv
 .endc

@@ -2,13 +2,15 @@ outbuf_noise: jitter that the output buffer adds at the sampling edge (noise at 
 * The sampling edge is the gate's crossing of vb, where the buffer is balanced: its noise there is
 * the noise of the balanced bias point (.noise), turned into time by the gate's slew at the crossing.
 vvddv vddv 0 1.0
-vvb vb 0 1.0
 vvdda vdda 0 {vdd}
 iib vdda ib 50u
-vip ip vddv sin(0 0.45 8g 0 0 0)
-vin in vddv sin(0 0.45 8g 0 0 180)
+vip ipd vddv sin(0 0.4 8g 0 0 0)
+vin ind vddv sin(0 0.4 8g 0 0 180)
+* through 100 Ohm a side: half the tank's differential Rp, the VCO's source impedance
+rip ipd ip 100
+rin ind in 100
 x1 ip in op on ib vb vddv 0 outbuf
-vsig vsig 0 0.5
+vsig vsig 0 0.3
 xs1 op vsig h1 0 sampler
 xs2 on vsig h2 0 sampler
 * the same buffer held at its balanced point (the crossing) for .noise
@@ -16,15 +18,21 @@ vvddv2 vddv2 0 1.0
 vacp ip2 vddv2 dc 0 ac 0.5
 vacn in2 vddv2 dc 0 ac 0.5 180
 iib2 vdda ib2 50u
-x2 ip2 in2 op2 on2 ib2 vb vddv2 0 outbuf
+x2 ip2 in2 op2 on2 ib2 vb2 vddv2 0 outbuf
 xs3 op2 vsig h3 0 sampler
 xs4 on2 vsig h4 0 sampler
 .options method=trap
 .control
 set num_threads=1
-tran 0.5p 16n 0 0.5p
+op
+let vbop = v(vb)
+let vlo = vbop - 0.01
+let vhi = vbop + 0.01
+set vlo_v = $&vlo
+set vhi_v = $&vhi
+tran 1p 8n 0 1p
 * slew at the crossing of vb from the crossings of vb -+ 10 mV
-meas tran tab trig v(op) val=0.99 rise=1 td=14.95n targ v(op) val=1.01 rise=1 td=14.95n
+meas tran tab trig v(op) val=$vlo_v rise=1 td=6.95n targ v(op) val=$vhi_v rise=1 td=6.95n
 let slew = 0.02/tab
 let outbuf_slew_mv_per_ps = slew*1e-9
 print outbuf_slew_mv_per_ps

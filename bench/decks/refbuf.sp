@@ -1,10 +1,12 @@
 refbuf: delay and current of the PFD's reference receiver (vddd 1.0 V, rail input from outside at vdd)
-* The outside reference: CMOS at the corner's vdd, 250 MHz, 100 ps edges (0-100 %).
-vref_in in 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+* The outside reference: CMOS at the corner's vdd, 250 MHz, 100 ps edges (0-100 %), through 50 Ohm.
+vref_in ind 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+rref ind in 50
 vvddd vddd 0 1.0
 x1 in out vddd 0 refbuf
-* the PFD's ref input and its share of the route: an estimate until the pfd cell is measured
-cload out 0 10f
+* its load: the PFD's ref input (the PFD on a rail of its own, its fb input held low)
+vddp vddp 0 1.0
+xpfd out 0 up upb dn dnb vddp 0 pfd
 .options method=trap
 .csparam vh={vdd/2}
 .control

@@ -1,6 +1,7 @@
 refbuf_a: delay and current of the logic clock's reference receiver (vdda, loaded by its tspc_div2)
-* The outside reference: CMOS at the corner's vdd, 250 MHz, 100 ps edges (0-100 %).
-vref_in in 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+* The outside reference: CMOS at the corner's vdd, 250 MHz, 100 ps edges (0-100 %), through 50 Ohm.
+vref_in ind 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+rref ind in 50
 vvdda vdda 0 {vdd}
 * the divider has its own copy of vdda so that the receiver's current is read alone
 vvdda2 vdda2 0 {vdd}

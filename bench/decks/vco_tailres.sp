@@ -17,10 +17,11 @@ xm2 outn gq tail 0 sg13_lv_nmos w=96u l=0.13u ng=48 m=1
 vgq gq 0 {vddvval}
 xlt x tail coil_tail
 xtb tail t4 t3 t2 t1 t0 vddv 0 vco_tailbank
-xts x ib 0 vco_tailsrc
+* byp = 0: the bypass open, as in operation (the DC point is the same either way)
+xts x ib 0 0 vco_tailsrc
 xbank outp outn b6 b5 b4 b3 b2 b1 b0 vddv 0 vco_bank
-xvp outp outn vp vbv 0 vco_varp
-xvi outp outn vi vbv 0 vco_vari
+xvp outp outn vp vbv 0 0 vco_varp
+xvi outp outn vi vbv 0 0 vco_vari
 cldp outp 0 20f
 cldn outn 0 20f
 

@@ -2,7 +2,7 @@ vco_tran: the VCO kicked from rest, frequency, current, swing and device stress
 * One band code and one vi a run; bench/vco.py rewrites the .param line marked "knobs".
 * Ideal sources: vddv = 1.0 V (ldo_v), vp = vmid = 0.6 V, vbv (vrefs' vmid + varactor threshold),
 * ib = 50 uA sourced into the tail source's diode; codes at vdda = {vdd}.
-.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 tstop=5n tmeas=3.5n tstep=2p
+.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 tstop=5n tmeas=3.5n tstep=2p tbyp=2n
 * knobs
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
@@ -12,7 +12,7 @@ vco_tran: the VCO kicked from rest, frequency, current, swing and device stress
 .param t2={floor(tailcode/4)-2*floor(tailcode/8)} t3={floor(tailcode/8)-2*floor(tailcode/16)}
 .param t4={floor(tailcode/16)-2*floor(tailcode/32)}
 
-xvco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib 0 vddv 0 vco
+xvco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib byp vddv 0 vco
 * the divider's and the output buffer's inputs, ~20 fF a side (built by other helpers)
 cldp outp 0 20f
 cldn outn 0 20f
@@ -22,6 +22,11 @@ vp vp 0 {vpval}
 vi vi 0 {vival}
 vbv vbv 0 {vbvval}
 iib 0 ib 50u
+* byp: the sequencer's bypass (vdda level, 1 kOhm, 100 ps edges), closed from the start as at cold
+* start and opened at tbyp, before the measuring window: the varactor gates and the tail mirror's
+* gate keep the charge they settled to, as after the search's start (tbyp >= tstop: never opened)
+vbyp bypd 0 pwl(0 {vdd} {tbyp} {vdd} {tbyp+100p} 0)
+rbyp bypd byp 1k
 vb0 b0 0 {b0*vdd}
 vb1 b1 0 {b1*vdd}
 vb2 b2 0 {b2*vdd}

@@ -1,0 +1,87 @@
+path_supply: a small ripple on vdda into vddv, vddd, vmid and vbv through the chip's supply network
+* The network as spice/thulc8.sp wires it: bias_cgm, vrefs, ldo_v and ldo_d on vdda; vmid and vbv
+* buffered on vddd, so a ripple reaches them both directly and through ldo_d. Loads are the real
+* neighbours at their operating point: on vddv the VCO (band 64, its tail from bias_cgm) and outbuf
+* with its two samplers; on vddd the divider on the VCO's outputs; on vmid the two pumps idle (both
+* currents in their dummy branches on vmid; Rp and Cr to vp, the VCO's proportional varactors on
+* vp); on vbv the varactors' gate resistors. What the neighbours draw while switching beyond their
+* operating-point current (the VCO oscillating, the divider, detector, receiver and windows
+* toggling) is a DC sink on each rail, set by bench/paths.py from the block benches' figures.
+* The ripple is vdda's AC (1 V); each path is the complex ratio v(node)/v(vdda) at one frequency.
+.param iv_target=0 id_target=0
+* knobs (the rails' mean currents in mA, set by bench/paths.py)
+.csparam ivt={iv_target} idt={id_target}
+vdda vdda 0 dc {vdd} ac 1
+ven en 0 dc {vdd}
+vfast fast 0 dc 0
+vbyp byp 0 dc 0
+xbias vdda 0 en vref ib_vco ib_d1 ib_d2 ib_ob ib_lv ib_ld ip ii bias_cgm
+xrefs vdda vddd fast vref vmid vbv ready 0 vrefs
+xldov vdda vref vddv ib_lv en pgood_v 0 ldo
+xldod vdda vref vddd ib_ld en pgood_d 0 ldo
+* 0 V sources read what the loads draw at the operating point
+vmv vddv vddvl dc 0
+vmd vddd vdddl dc 0
+* VCO at band 64 (b6 on), tail code 0, byp open
+xvco outp outn vp vi vbv en 0 0 0 0 0 0 0 0 0 0 0 ib_vco byp vddvl 0 vco
+* outbuf biases the samplers' gates from its own replica (vb, R3-18)
+xob outp outn sgp sgn ib_ob vbo vddvl 0 outbuf
+xsp sgp sin shold 0 sampler
+xsn sgn sin sholdn 0 sampler
+* the converter's input at the middle of its range
+vsin sin 0 dc 0.3
+xdiv outp outn fb tap ib_d1 ib_d2 vdddl 0 divider
+* pumps idle (UP, DN low; UPB, DNB high at vddd), hold_vi open; vi at 0.6 V in DC only, as the loop
+* holds it (10 Mohm, against Cint's 8 kohm at 1 MHz: Cint and the pump set vi's AC)
+xcpp 0 vdddl 0 vdddl en vp vmid ip vdda 0 cp_p
+xcpi 0 vdddl 0 vdddl en 0 vi vmid ii vdda 0 cp_i
+vvi vih 0 dc 0.6
+rvi vih vi 10meg
+* switching currents beyond the operating point's (set in .control from the targets)
+iiv vddvl 0 dc 0
+iid vdddl 0 dc 0
+.nodeset v(xdiv.d2p)=0.9 v(xdiv.d2n)=0.8 v(xdiv.d4p)=0.9 v(xdiv.d4n)=0.8 v(vi)=0.6
+* rshunt and straight to source stepping: the network's operating point in ~2 s (gmin stepping fails
+* on it and costs ~10 s before the same solution)
+.options method=trap rshunt=1e9 noopiter gminsteps=0
+.control
+set num_threads=1
+op
+let i_vddv_ma = i(vmv)*1000
+let i_vddd_ma = i(vmd)*1000
+echo "path_op_i_vddv_ma = $&i_vddv_ma"
+echo "path_op_i_vddd_ma = $&i_vddd_ma"
+* the sinks make up the targets (never negative: a load that draws more at rest than its target
+* keeps its own current, and bench/paths.py reports the excess)
+let xv = ivt - i_vddv_ma
+let xd = idt - i_vddd_ma
+let xv = xv * (xv gt 0) * 1e-3
+let xd = xd * (xd gt 0) * 1e-3
+alter iiv dc = xv
+alter iid dc = xd
+op
+let i_vddv_ma = i(vmv)*1000
+let i_vddd_ma = i(vmd)*1000
+echo "path_i_vddv_ma = $&i_vddv_ma"
+echo "path_i_vddd_ma = $&i_vddd_ma"
+echo "path_op_vddv_v = $&v(vddv)"
+echo "path_op_vddd_v = $&v(vddd)"
+echo "path_op_vmid_v = $&v(vmid)"
+echo "path_op_vbv_v = $&v(vbv)"
+echo "path_op_vref_v = $&v(vref)"
+echo "path_op_vi_v = $&v(vi)"
+* 1 to 50 MHz in 1 MHz steps, so that every tone is a point of the sweep (one operating point)
+ac lin 50 1meg 50meg
+foreach f 1 2 5 10 20 50
+  let k = $f - 1
+  foreach p vddv vddd vmid vbv
+    let re = real(v({$p}))[k]
+    let im = imag(v({$p}))[k]
+    let fk = frequency[k]
+    echo "path_{$p}_{$f}mhz_re = $&re"
+    echo "path_{$p}_{$f}mhz_im = $&im"
+  end
+  echo "path_freq_{$f}mhz_hz = $&fk"
+end
+.endc
+.end

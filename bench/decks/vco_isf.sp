@@ -1,0 +1,143 @@
+vco_isf: impulse sensitivity of the tank and tail nodes from small charge kicks in one transient
+* The VCO's cells one by one, as spice/vco.sp connects them, so that the tail node can be kicked and
+* each varactor set has its own vbv source. One band code, vi and vp; bench/vco.py rewrites the
+* .param line marked "knobs" (t0 is the period that bench/vco.py measured at this band).
+* A kick is a 4 ps current pulse of charge qk. They come every (mk + 1/nk) periods, so kick k lands
+* k/nk of a period later in the cycle than kick 0: nk kicks walk once through the cycle.
+* Runs, all from the same operating point and with the same breakpoints:
+*   ref  kicks of zero charge;  kp  kicks into outp;  kt  kicks into the tail node.
+* Each run prints the rising zero crossings of outp - outn after tstart - 4 t0 ("isf_zc run n dt_fs");
+* bench/vco.py turns the differences into phase steps, kick by kick (isf()).
+* Then two runs with vbv of one varactor set raised by dvbv print that set's df/dvbv (the varactor
+* gates' frequency sensitivity, for the noise of their bias resistors).
+.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 t0=125p nk=24 mk=10 tstart=4n qk=4f dvbv=0.02
+* knobs
+.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
+.param b6={floor(code/64)-2*floor(code/128)}
+.param t0b={floor(tailcode/1)-2*floor(tailcode/2)} t1b={floor(tailcode/2)-2*floor(tailcode/4)}
+.param t2b={floor(tailcode/4)-2*floor(tailcode/8)} t3b={floor(tailcode/8)-2*floor(tailcode/16)}
+.param t4b={floor(tailcode/16)-2*floor(tailcode/32)}
+.param per={(mk + 1/nk)*t0}
+.param ka=0 kt=0 ia={qk/4p}
+
+* the VCO as spice/vco.sp has it (byp = 0: the bypass open, as in operation)
+xlm outp outn vddv coil_main
+xpair outp outn tail 0 vco_pair
+xlt x tail coil_tail
+xtb tail t4 t3 t2 t1 t0 vddv 0 vco_tailbank
+xts x ib 0 0 vco_tailsrc
+xbank outp outn b6 b5 b4 b3 b2 b1 b0 vddv 0 vco_bank
+xvp outp outn vp vbvp 0 0 vco_varp
+xvi outp outn vi vbvi 0 0 vco_vari
+* the divider's and the output buffer's inputs, ~20 fF a side
+cldp outp 0 20f
+cldn outn 0 20f
+
+vddv vddv 0 {vddvval}
+vp vp 0 {vpval}
+vi vi 0 {vival}
+vbvp vbvp 0 {vbvval}
+vbvi vbvi 0 {vbvval}
+iib 0 ib 50u
+vb0 b0 0 {b0*vdd}
+vb1 b1 0 {b1*vdd}
+vb2 b2 0 {b2*vdd}
+vb3 b3 0 {b3*vdd}
+vb4 b4 0 {b4*vdd}
+vb5 b5 0 {b5*vdd}
+vb6 b6 0 {b6*vdd}
+vt0 t0 0 {t0b*vdd}
+vt1 t1 0 {t1b*vdd}
+vt2 t2 0 {t2b*vdd}
+vt3 t3 0 {t3b*vdd}
+vt4 t4 0 {t4b*vdd}
+
+* start: 40 fC into outp at 10 ps, as in vco_tran.sp
+istart 0 outp pulse(0 1m 10p 10p 10p 40p)
+* the kicks: 1 ps edges, 3 ps flat, charge ia * 4 ps = qk; ka, kt scale them (0 in the reference)
+ikp 0 outp pulse(0 {ka*ia} {tstart} 1p 1p 3p {per})
+ikt 0 tail pulse(0 {kt*ia} {tstart} 1p 1p 3p {per})
+.options method=trap
+
+.control
+set num_threads=1
+* control knobs: the same values as t0, nk, mk, tstart, vbvval, dvbv of the .param line
+* (bench/vco.py writes both; names unlike the deck's nodes, whose vectors would shadow them)
+let tper = 125e-12
+let nkick = 24
+let mkick = 10
+let tstart = 4e-9
+let vbv0 = 1.0
+let dvbv = 0.02
+let per = (mkick + 1/nkick)*tper
+let tend = tstart + nkick*per + 3*tper
+let nzc = nkick*mkick + 6
+let tfrom = tstart - 4*tper
+* run 0: reference (kicks of zero charge); run 1: kicks into outp; run 2: into the tail (2 qk)
+let r = 0
+while r < 3
+  if r = 1
+    alterparam ka = 1
+  end
+  if r = 2
+    alterparam ka = 0
+    alterparam kt = 2
+  end
+  reset
+  tran 2p $&tend 0 2p
+  let vd = v(outp) - v(outn)
+  let n = 1
+  while n <= nzc
+    meas tran zc when vd=0 rise=$&n td=$&tfrom
+    * printed as the offset in fs from tfrom + (n - 1) tper (echo keeps 6 digits)
+    let dzc = (zc - tfrom - (n - 1)*tper)*1e15
+    echo "isf_zc $&r $&n $&dzc"
+    let n = n + 1
+  end
+  if r = 0
+    * the tank and tail voltages at 16 points of one cycle, for the frozen-point .noise
+    * (vco_pnoise.sp); the cycle starts at the first rising crossing of outp - outn after tfrom
+    meas tran tc when vd=0 rise=1 td=$&tfrom
+    let dtc = (tc - tfrom)*1e15
+    echo "isf_tc $&dtc"
+    let k = 0
+    while k < 16
+      let tk = tc + k*tper/16
+      meas tran vpk find v(outp) at=$&tk
+      meas tran vnk find v(outn) at=$&tk
+      meas tran vtk find v(tail) at=$&tk
+      echo "isf_pt $&k $&vpk $&vnk $&vtk"
+      let k = k + 1
+    end
+  end
+  destroy
+  let r = r + 1
+end
+* the gates' frequency sensitivity: vbv of one set raised by dvbv from the start (its DC point)
+alterparam kt = 0
+reset
+let vbvhi = vbv0 + dvbv
+let s = 0
+while s < 3
+  if s = 1
+    alter vbvp dc = $&vbvhi
+  end
+  if s = 2
+    alter vbvp dc = $&vbv0
+    alter vbvi dc = $&vbvhi
+  end
+  tran 2p 5n 0 2p
+  let vd = v(outp) - v(outn)
+  meas tran ta when vd=0 rise=1 td=3.5n
+  meas tran tb when vd=0 rise=9 td=3.5n
+  let f = 8/(tb - ta)
+  * printed in kHz from 1/tper (echo keeps 6 digits); bench/vco.py takes the differences
+  let dfk = (f - 1/tper)/1e3
+  echo "isf_fvbv $&s $&dfk"
+  destroy
+  let s = s + 1
+end
+.endc
+.end

@@ -1,0 +1,103 @@
+"""Supply-induced jitter at the sampling switch: 20 mV peak-to-peak on vdda, tones 1 to 50 MHz.
+
+A tone of amplitude A = 10 mV at f_m on vdda reaches each node as A * T_node (the complex ripple
+per volt of vdda that bench/paths.py measures with the real loads: path_<node>_<f>mhz_mag/deg).
+Each path turns its node's ripple v into an output edge displacement dt (a phasor in s, later edges
+positive; w = 2 pi f_m; H, E = 1 - H at the operating point; f0 = f_vco):
+
+    vco      FM by the VCO's rail        dt = -K_push v_vddv E / (j w f0)
+    code     FM by the bank's code lines, re-buffered on vddv (R2-3)
+                                         dt = -K_code v_vddv E / (j w f0)
+    vmid     FM through R_p, C_r         dt = -K_p v_vmid / (1 + j w R_p C_r) E / (j w f0)
+    vbv      FM by the varactors' bias   dt = -K_vbv v_vbv E / (j w f0)   (K_vbv scaled like K_p)
+    refbuf   reference edge delay        dt = +d_refbuf v_vddd H
+    div      feedback edge delay         dt = -d_div v_vddd H
+    pfd      detector delay              dt = +-d_pfd v_vddd H: the bench measures the reference
+             edge to UP; the feedback edge to DN goes through the same cell and may cancel it, so
+             the sign that makes the sum worse is taken
+    outbuf   sampling-edge delay         dt = +d_out v_vddv, d_out the larger of the static and the
+             50 MHz push (outbuf_push_fs_per_mv, outbuf_push50_fs_per_mv) with the static's sign
+    pump     the pumps' offset per volt of vdda through H: left out until bench/pump.py prints
+             pump_offset_ps_per_v (PENDING below)
+
+Summed with their phases; the rms is |sum| / sqrt 2. sij_ps is the worst over tones, bands and vi;
+sij_<path>_fs each path's share at that worst point.
+"""
+import math
+
+import numpy as np
+
+from . import loop as L
+from . import params as P
+
+RIPPLE_PP_V = 20e-3                       # specification: 20 mV peak-to-peak on vdda
+TONES_MHZ = (1, 2, 5, 10, 20, 50)
+NODES = ("vddv", "vddd", "vmid", "vbv")
+PATHS = ("vco", "code", "vmid", "vbv", "refbuf", "div", "pfd", "outbuf")
+PENDING = {"pump": "pump_offset_ps_per_v (static phase per volt of vdda) is not printed by bench/pump.py"}
+# The architecture's sij budget (ps) by group of paths.
+BUDGET_PS = {"VCO via ldo_v": (("vco", "code"), 0.10), "vmid/vbv": (("vmid", "vbv"), 0.10),
+             "pump match": (("pump",), 0.05), "dividers+PFD via ldo_d": (("refbuf", "div", "pfd"), 0.10),
+             "outbuf via its coupling": (("outbuf",), 0.05)}
+SENS = ["vco_push_vddv_mhz_per_v", "vco_code_push_mhz_per_v", "vco_kvbv_mhz_per_v",
+        "refbuf_push_fs_per_mv", "div_delay_push_ps_per_v", "pfd_delay_push_ps_per_v",
+        "outbuf_push_fs_per_mv", "outbuf_push50_fs_per_mv"]
+
+
+def path_names():
+    return [f"path_{n}_{t}mhz_{q}" for n in NODES for t in TONES_MHZ for q in ("mag", "deg")]
+
+
+def inputs(figs):
+    """(sensitivities, {node: {tone_mhz: complex ripple per volt of vdda}}); raises MissingFigure."""
+    f = P.need_all(figs, SENS + path_names())
+    ripple = {n: {t: f[f"path_{n}_{t}mhz_mag"] * np.exp(1j * math.radians(f[f"path_{n}_{t}mhz_deg"]))
+                  for t in TONES_MHZ} for n in NODES}
+    return f, ripple
+
+
+def displacements(p, sens, ripple, op, tone_mhz):
+    """{path: output edge displacement phasor (s, peak)} at one tone."""
+    fm = tone_mhz * 1e6
+    s = 2j * np.pi * fm
+    a = RIPPLE_PP_V / 2
+    v = {n: a * ripple[n][tone_mhz] for n in NODES}
+    h, e = complex(L.closed_loop(op, fm)), complex(L.error_transfer(op, fm))
+    fm_out = lambda k_hz_per_v, vn: -k_hz_per_v * vn * e / (s * op.f_vco)  # noqa: E731
+    kvbv = sens["vco_kvbv_mhz_per_v"] * 1e6 * (op.f_vco / p.f_mid) ** 3
+    d_out = max(abs(sens["outbuf_push_fs_per_mv"]), abs(sens["outbuf_push50_fs_per_mv"]))
+    d_out = math.copysign(d_out, sens["outbuf_push_fs_per_mv"]) * 1e-15 / 1e-3     # s/V
+    return {
+        "vco": fm_out(sens["vco_push_vddv_mhz_per_v"] * 1e6, v["vddv"]),
+        "code": fm_out(sens["vco_code_push_mhz_per_v"] * 1e6, v["vddv"]),
+        "vmid": fm_out(op.kp, v["vmid"] / (1 + s * op.rp * op.cr)),
+        "vbv": fm_out(kvbv, v["vbv"]),
+        "refbuf": sens["refbuf_push_fs_per_mv"] * 1e-12 * v["vddd"] * h,
+        "div": -sens["div_delay_push_ps_per_v"] * 1e-12 * v["vddd"] * h,
+        "pfd": sens["pfd_delay_push_ps_per_v"] * 1e-12 * v["vddd"] * h,
+        "outbuf": d_out * v["vddv"],
+    }
+
+
+def rms_total(dts):
+    """rms (s) of the paths summed with their phases; the detector's path with its worse sign."""
+    rest = sum(v for k, v in dts.items() if k != "pfd")
+    pfd = dts.get("pfd", 0)
+    return max(abs(rest + pfd), abs(rest - pfd)) / math.sqrt(2)
+
+
+def sij_figures(p, figs, ops=None):
+    """sij_ps (worst over tones, bands and vi) and sij_<path>_fs at that point."""
+    sens, ripple = inputs(figs)
+    rows = []
+    for op in (ops if ops is not None else L.operating_points(p)):
+        for t in TONES_MHZ:
+            d = displacements(p, sens, ripple, op, t)
+            rows.append(((op, t), d, rms_total(d)))
+    (op, tone), d, total = P.worst(rows, key=lambda r: r[2])
+    out = {"sij_ps": total * 1e12, "model_sij_tone_mhz": tone, "model_sij_code": op.code,
+           "model_sij_vi_v": op.vi}
+    out.update({f"sij_{k}_fs": abs(d[k]) / math.sqrt(2) * 1e15 for k in PATHS})
+    out.update({f"model_sij_own_{k}_fs": max(abs(r[1][k]) for r in rows) / math.sqrt(2) * 1e15
+                for k in PATHS})
+    return out

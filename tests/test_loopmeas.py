@@ -1,0 +1,219 @@
+"""Tests of the loop benches' measurement (bench/loopmeas.py). Inputs in tests/cases/loop/:
+edges.txt and vco_count.txt are piecewise-linear records in ngspice's wrdata form with known edges
+(linear interpolation places each crossing exactly); the .csv files are per-cycle tables."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import loopmeas as lm  # noqa: E402
+import sim  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests/cases/loop")
+T = 4e-9
+
+
+def text(name):
+    return open(os.path.join(CASES, name)).read()
+
+
+def rows_of(name):
+    return lm.read_rows(text(name))
+
+
+def edges(ref="v(refd)", fb="v(fb)"):
+    rec = lm.read_record(text("edges.txt"))
+    return lm.cycles(rec, T, ref=ref, fb=fb, vp="v(vp)", vi="v(vi)", vdd="v(vddd)")
+
+
+# ---- edge error and count from known records
+
+def test_edge_errors_known():
+    rows = edges()
+    assert [r[0] for r in rows] == [1, 2, 3, 4]
+    assert [round(r[2] * 1e12, 3) for r in rows] == [30.0, -20.0, 50.0, 10.0]
+    assert [round(r[1] * 1e9, 6) for r in rows] == [1.0, 5.0, 9.0, 13.0]
+
+
+def test_edge_errors_swapped_inputs_change_sign():
+    rows = edges(ref="v(fb)", fb="v(refd)")
+    assert [round(r[2] * 1e12, 3) for r in rows] == [-30.0, 20.0, -50.0, -10.0]
+
+
+def test_vp_vi_read_mid_cycle_and_ripple():
+    rows = edges()
+    assert [round(r[4], 6) for r in rows] == [0.601, 0.603, 0.606, 0.610]
+    assert all(abs(r[3] - 0.6) < 1e-9 for r in rows)
+    assert [round(r[5] * 1e3, 3) for r in rows[:3]] == [50.0, 50.0, 50.0]
+    assert math.isnan(rows[3][5])
+
+
+def test_missing_fb_edge_is_nan_not_a_stale_value():
+    # an fb edge more than half a period from every reference edge
+    out = lm.edge_errors(np.array([1e-9, 5e-9]), np.array([1.01e-9, 7.5e-9]), T)
+    assert round(out[0][2] * 1e12, 3) == 10.0
+    assert math.isnan(out[1][2])
+
+
+def test_vco_count_known():
+    rec = lm.read_record(text("vco_count.txt"))
+    tfb = lm.rising(rec["time"], rec["v(fb)"], 0.5)
+    counts = lm.vco_counts(rec["time"], rec["v(vd)"], tfb)
+    assert counts == [32, 31, 32]
+    assert lm.count_errors(counts, 32) == 1
+    assert lm.count_errors([32, 32, 32], 32) == 0
+    assert lm.count_errors([64, 32], 32) == 1          # a divider dividing by 2 too few
+    assert lm.count_errors([16, 32], 32) == 1
+
+
+def test_count_with_no_cycle_fails():
+    with pytest.raises(sim.SimError):
+        lm.count_errors([], 32)
+
+
+# ---- garbled input fails
+
+@pytest.mark.parametrize("name", ["garbled_record.txt", "garbled_value.txt"])
+def test_garbled_record_fails(name):
+    with pytest.raises(sim.SimError):
+        lm.read_record(text(name))
+
+
+def test_garbled_table_fails():
+    with pytest.raises(sim.SimError):
+        rows_of("garbled_rows.csv")
+
+
+def test_time_not_rising_fails():
+    with pytest.raises(sim.SimError):
+        lm.read_record("time v(a)\n0 0\n2e-9 1\n1e-9 0\n")
+
+
+# ---- settling judgement
+
+def test_settled_window():
+    s = lm.settling(rows_of("settled.csv"))
+    assert s["settled_phase_ps"] == pytest.approx(20.0, abs=0.05)
+    assert s["settle_halves_ps"] < 0.2
+    assert s["settle_vi_slope_mv"] == pytest.approx(0.02, rel=1e-3)
+    assert s["settle_vp_ok"] == 1.0
+    assert s["settle_vp_ripple_mv"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("name,sign", [("unsettled_falling.csv", -1), ("unsettled_rising.csv", 1)])
+def test_unsettled_both_orders(name, sign):
+    s = lm.settling(rows_of(name))
+    assert s["settle_halves_ps"] == pytest.approx(10.0, abs=1e-6)   # |30 - 20| in either order
+    assert s["settle_vi_slope_mv"] == pytest.approx(0.3, rel=1e-6)  # a magnitude either way
+    assert s["settle_halves_ps"] > 5 and s["settle_vi_slope_mv"] > 0.1
+
+
+def test_vp_off_its_final_value_is_not_settled():
+    s = lm.settling(rows_of("unsettled_falling.csv"))
+    assert s["settle_vp_ok"] == 0.0
+    assert s["settle_vp_dev_mv"] > s["settle_vp_ripple_mv"]
+
+
+def test_settling_needs_the_whole_window_and_every_edge():
+    rows = rows_of("settled.csv")
+    with pytest.raises(sim.SimError):
+        lm.settling(rows[:40])
+    bad = list(rows)
+    k, tr, e, vp, vi, pp = bad[-3]
+    bad[-3] = (k, tr, math.nan, vp, vi, pp)
+    with pytest.raises(sim.SimError):
+        lm.settling(bad)
+
+
+def test_rows_round_trip():
+    rows = rows_of("settled.csv")
+    again = lm.read_rows(lm.rows_text(rows, "copy"))
+    assert [(r[0], round(r[2] * 1e12, 4)) for r in again] == [(r[0], round(r[2] * 1e12, 4)) for r in rows]
+
+
+# ---- whole-loop judgements
+
+def ramp_rows(errs_ps, ii=75e-6, cint=20e-12, scale=1.0, e0_ps=0.0):
+    """Rows whose vi moves by scale * I_i (e - e0) / C_int over each cycle (the pulse at the edge of
+    the later row)."""
+    rows, vi = [], 0.6
+    for k, e in enumerate(errs_ps, 1):
+        if k > 1:
+            vi += scale * ii * (e - e0_ps) * 1e-12 / cint
+        rows.append((k, k * T, e * 1e-12, 0.6, vi, 0.01))
+    return rows
+
+
+ERRS = [5, 6, 4, 5, -45, -30, -20, -12, 45, 30, 18, 10]
+
+
+def test_vi_slope_ratio_known():
+    assert lm.vi_slope_ratio(ramp_rows(ERRS), 75e-6, 20e-12) == pytest.approx(1.0, abs=1e-6)
+    assert lm.vi_slope_ratio(ramp_rows(ERRS, scale=2.0), 75e-6, 20e-12) == pytest.approx(2.0, abs=1e-6)
+    assert lm.vi_slope_ratio(ramp_rows(ERRS, scale=-1.0), 75e-6, 20e-12) == pytest.approx(-1.0, abs=1e-6)
+    # a static offset (vi still while e = e0) does not change the slope
+    assert lm.vi_slope_ratio(ramp_rows(ERRS, e0_ps=5), 75e-6, 20e-12) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_vi_slope_ratio_needs_varying_error():
+    with pytest.raises(sim.SimError):
+        lm.vi_slope_ratio(ramp_rows([5] * 8), 75e-6, 20e-12)
+
+
+def test_shrinks_both_orders():
+    rows = ramp_rows(ERRS)
+    ok, ratio = lm.shrinks(rows, [(5, 50e-12), (9, -50e-12)], 5e-12)
+    assert ok == 1 and ratio == pytest.approx(17 / 50)        # (-12-5)/(-45-5) and 5/40: worst 0.34
+    grow_first = ramp_rows([5, 5, 5, 5, -20, -30, -40, -50, 45, 30, 18, 10])
+    assert lm.shrinks(grow_first, [(5, 50e-12), (9, -50e-12)], 5e-12)[0] == 0
+    grow_second = ramp_rows([5, 5, 5, 5, -45, -30, -20, -12, 20, 30, 40, 50])
+    assert lm.shrinks(grow_second, [(5, 50e-12), (9, -50e-12)], 5e-12)[0] == 0
+
+
+# ---- comparison with the model
+
+def decay(taus, size, tau=40e-9):
+    """A first-order response in fb - ref for a reference delayed by size."""
+    return -size * np.exp(-np.asarray(taus) / tau)
+
+
+def test_step_error_known_response():
+    t = np.arange(20) * T
+    e = decay(t, 100e-12)
+    assert lm.step_error_pct(t, e, [(0.0, 100e-12)], decay) == pytest.approx(0.0, abs=1e-9)
+    # 10 % too slow a decay at one point shows as its difference, in % of the step
+    e2 = e.copy()
+    e2[3] += 10e-12
+    assert lm.step_error_pct(t, e2, [(0.0, 100e-12)], decay) == pytest.approx(10.0, abs=1e-6)
+    # a swapped sign: twice the response at t = 0
+    assert lm.step_error_pct(t, -e, [(0.0, 100e-12)], decay) == pytest.approx(200.0, abs=1e-6)
+
+
+def test_step_error_two_steps_superpose():
+    t = np.arange(30) * T
+    steps = [(0.0, 50e-12), (15 * T, -50e-12)]
+    e = decay(t, 50e-12) - np.where(t >= 15 * T, decay(t - 15 * T, 50e-12), 0.0)
+    assert lm.step_error_pct(t, e, steps, decay) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_sign_is_read_from_the_step():
+    def model_pos(p, t, step):       # error = +step at t = 0+ (the model's own sign)
+        return step * np.exp(-np.asarray(t) / 40e-9)
+    resp = lm.model_in_our_sign(model_pos, None)
+    assert resp(np.array([0.0]), 100e-12)[0] == pytest.approx(-100e-12)
+    assert resp(np.array([40e-9]), 100e-12)[0] == pytest.approx(-100e-12 / math.e)
+
+    def model_neg(p, t, step):
+        return -step * np.exp(-np.asarray(t) / 40e-9)
+    assert lm.model_in_our_sign(model_neg, None)(np.array([0.0]), 100e-12)[0] == pytest.approx(-100e-12)
+
+
+def test_model_not_starting_at_the_step_fails():
+    def model_half(p, t, step):
+        return 0.5 * step * np.ones_like(np.asarray(t))
+    with pytest.raises(sim.SimError):
+        lm.model_in_our_sign(model_half, None)

@@ -1,0 +1,100 @@
+"""Tests of bench/paths.py's reading code: magnitude and phase (with its sign) of each path from
+the printed real and imaginary parts, the rails' loads from the earlier figures, and garbled or
+missing prints that must fail. No ngspice.
+
+    python3 -m pytest tests/test_paths.py
+"""
+import math
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import paths as P  # noqa: E402
+import sim  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests/cases/paths")
+
+
+def printed(h):
+    """What path_supply.sp prints for transfer functions h[p](f_hz)."""
+    out = {}
+    for f in P.TONES_MHZ:
+        out[f"path_freq_{f}mhz_hz"] = f * 1e6
+        for p in P.PATHS:
+            v = h[p](f * 1e6)
+            out[f"path_{p}_{f}mhz_re"] = v.real
+            out[f"path_{p}_{f}mhz_im"] = v.imag
+    return out
+
+
+def pole(k, fp):
+    return lambda f: k / (1 + 1j * f / fp)
+
+
+def test_lagging_pole_gives_negative_phase():
+    h = {"vddv": pole(0.1, 10e6), "vddd": pole(0.2, 1e6), "vmid": pole(0.01, 50e6),
+         "vbv": lambda f: 0.05 * (1 + 1j * f / 5e6)}
+    out = P.read(printed(h))
+    assert out["path_vddv_10mhz_mag"] == pytest.approx(0.1 / math.sqrt(2), rel=1e-9)
+    assert out["path_vddv_10mhz_deg"] == pytest.approx(-45.0, abs=1e-9)
+    assert out["path_vddd_1mhz_deg"] == pytest.approx(-45.0, abs=1e-9)
+    assert out["path_vddd_50mhz_deg"] == pytest.approx(-math.degrees(math.atan(50)), abs=1e-9)
+    assert out["path_vmid_50mhz_mag"] == pytest.approx(0.01 / math.sqrt(2), rel=1e-9)
+    # a leading zero gives a positive phase
+    assert out["path_vbv_5mhz_deg"] == pytest.approx(45.0, abs=1e-9)
+    assert len(out) == 2 * len(P.PATHS) * len(P.TONES_MHZ)
+
+
+def test_inverting_path_reads_180_not_minus_180():
+    h = {p: (lambda f: -0.5 + 0j) for p in P.PATHS}
+    out = P.read(printed(h))
+    assert out["path_vmid_1mhz_deg"] == 180.0
+    assert out["path_vmid_1mhz_mag"] == 0.5
+
+
+def test_missing_or_garbled_print_fails():
+    h = {p: pole(0.1, 10e6) for p in P.PATHS}
+    good = printed(h)
+    bad = dict(good)
+    del bad["path_vbv_20mhz_im"]
+    with pytest.raises(sim.SimError):
+        P.read(bad)
+    bad = dict(good)
+    bad["path_vddd_2mhz_re"] = float("nan")
+    with pytest.raises(sim.SimError):
+        P.read(bad)
+    bad = dict(good)
+    bad["path_freq_5mhz_hz"] = 5.1e6  # the sweep point is not the tone
+    with pytest.raises(sim.SimError):
+        P.read(bad)
+    bad = dict(good)
+    bad["path_vddv_1mhz_re"] = bad["path_vddv_1mhz_im"] = 0.0
+    with pytest.raises(sim.SimError):
+        P.read(bad)
+
+
+def test_rail_targets_from_figures_file():
+    figs = P.read_figs_file(os.path.join(CASES, "figs_ok.txt"))
+    iv, idd = P.rail_targets(figs)
+    assert iv == pytest.approx(8.0)  # 5.5 + 2.5 mA
+    assert idd == pytest.approx(4.2)  # 4 mA + (100 + 60 + 40) uA
+    del figs["div_iddd_ma"]
+    with pytest.raises(sim.SimError):
+        P.rail_targets(figs)
+
+
+def test_garbled_figures_file_fails():
+    with pytest.raises(sim.SimError):
+        P.read_figs_file(os.path.join(CASES, "figs_garbled.txt"))
+
+
+def test_deck_sets_knobs_and_fails_without_them(tmp_path, monkeypatch):
+    t = P.deck(8.0, 4.2)
+    assert ".param iv_target=8 id_target=4.2" in t
+    (tmp_path / "path_supply.sp").write_text("title\n* no knobs here\n.end\n")
+    monkeypatch.setattr(P, "DECKS", str(tmp_path))
+    with pytest.raises(sim.SimError):
+        P.deck(8.0, 4.2)

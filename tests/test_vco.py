@@ -1,0 +1,177 @@
+"""Short tests of the VCO bench's arithmetic (bench/vco.py): phase noise from an ISF and a noise
+current, frequency noise to phase noise, the ISF from kicked crossings, the grouping by source, the
+1/f^3 corner, and the supply sensitivities. No ngspice: the inputs are numbers and small logs in
+tests/cases/vco/ written by hand in the form the decks print."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import vco  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "vco")
+KT = 1.380649e-23 * 300.0
+
+
+def read(name):
+    return open(os.path.join(CASES, name)).read()
+
+
+# ---- the noise arithmetic
+
+def test_white_isf_gives_leeson_for_an_lc_tank():
+    """A tank of R, C and amplitude A with a noiseless active part: L = kT / (R C^2 A^2 w^2)
+    (Ham and Hajimiri; Leeson's formula with F = 1). Its ISF is sin(theta)/(C A), h_rms^2 = 1/(2 (CA)^2),
+    and the resistor's current density is 4kT/R."""
+    r, c, a, fm = 200.0, 1e-12, 0.5, 1e6
+    want = 10 * np.log10(KT / (r * c ** 2 * a ** 2 * (2 * np.pi * fm) ** 2))
+    got = vco.l_white_dbc(1.0 / (2 * (c * a) ** 2), 4 * KT / r, fm)
+    assert got == pytest.approx(want, abs=0.01)
+    assert got == pytest.approx(-116.78, abs=0.02)        # the number itself: a factor 2 is 3 dB off
+    # 20 dB a decade, and twice the current is +3 dB
+    assert vco.l_white_dbc(1.0 / (2 * (c * a) ** 2), 4 * KT / r, 10 * fm) == pytest.approx(got - 20, abs=1e-9)
+    assert vco.l_white_dbc(1.0 / (2 * (c * a) ** 2), 8 * KT / r, fm) == pytest.approx(got + 3.0103, abs=1e-3)
+
+
+def test_frequency_noise_to_phase_noise():
+    """S_phi = S_f / fm^2 and L = S_phi / 2: K = 100 MHz/V on 1e-16 V^2/Hz is 1 Hz^2/Hz, -123.01 dBc/Hz
+    at 1 MHz."""
+    assert vco.l_fm_dbc((100e6) ** 2 * 1e-16, 1e6) == pytest.approx(-123.010, abs=0.005)
+
+
+@pytest.mark.parametrize("bad", [(0.0, 1e-22, 1e6), (1e24, -1e-22, 1e6), (1e24, 1e-22, 0.0)])
+def test_noise_arithmetic_refuses_non_positive_input(bad):
+    with pytest.raises(ValueError):
+        vco.l_white_dbc(*bad)
+
+
+def _kicked(h, q, t, nk, mk, tstart):
+    """Synthetic crossings: a reference at a steady period t, and a run whose kicks k (at
+    tstart + k per + 2.5 ps) each advance the phase by q h(theta_k)."""
+    per = (mk + 1.0 / nk) * t
+    tfrom = tstart - 4 * t
+    n = nk * mk + 6
+    ref = tfrom + np.arange(n) * t
+    tk = tstart + np.arange(nk) * per + 2.5e-12
+    theta = 2 * np.pi * (((tk - tfrom) / t) % 1.0)
+    dphi = q * h(theta)
+    kick = ref - np.array([dphi[tk < x].sum() for x in ref]) * t / (2 * np.pi)
+    return ref, kick, theta, dphi / q, per, tfrom
+
+
+def test_isf_steps_recovers_a_known_isf_and_its_sign():
+    t, nk, mk, tstart, q = 125e-12, 8, 10, 4e-9, 4e-15
+    h = lambda th: 1e12 * (0.9 * np.cos(th) + 0.1)
+    ref, kick, theta, hk, per, tfrom = _kicked(h, q, t, nk, mk, tstart)
+    th_got, h_got = vco.isf_steps(ref, kick, t, tfrom, tstart, per, nk, q)
+    assert np.allclose(th_got, theta, atol=1e-9)
+    assert np.allclose(h_got, hk, rtol=1e-6, atol=1e3)
+    # the runs swapped: every step changes sign (a lead is not read as a lag)
+    _, h_swapped = vco.isf_steps(kick, ref, t, tfrom, tstart, per, nk, q)
+    assert np.allclose(h_swapped, -hk, rtol=1e-3, atol=1e9)
+    # twice the charge for the same crossings halves h
+    _, h_half = vco.isf_steps(ref, kick, t, tfrom, tstart, per, nk, 2 * q)
+    assert np.allclose(h_half, hk / 2, rtol=1e-6, atol=1e3)
+
+
+def test_isf_steps_refuses_garbled_crossings():
+    t, nk, mk, tstart, q = 125e-12, 8, 10, 4e-9, 4e-15
+    ref, kick, _, _, per, tfrom = _kicked(lambda th: 1e12 * np.cos(th), q, t, nk, mk, tstart)
+    with pytest.raises(ValueError):
+        vco.isf_steps(ref, kick[:-3], t, tfrom, tstart, per, nk, q)          # unequal lengths
+    with pytest.raises(ValueError):
+        vco.isf_steps(ref * 2, kick * 2, t, tfrom, tstart, per, nk, q)       # a period far off
+    zc, tc, pts, fv = vco.parse_isf_log(read("isf_garbled.log"))
+    assert 2 not in zc[1]                                                     # "oops" is not a number
+    with pytest.raises(ValueError):
+        vco.isf_steps(list(zc[0].values()), list(zc[1].values()), t, tfrom, tstart, per, nk, q)
+
+
+def test_fourier_fit_is_exact_for_a_short_series():
+    th = np.linspace(0, 2 * np.pi, 24, endpoint=False) + 0.1
+    h = 0.2 + np.cos(th) - 0.3 * np.sin(2 * th)
+    f = vco.fourier_fit(th, h)
+    x = np.linspace(0, 2 * np.pi, 50)
+    assert np.allclose(f(x), 0.2 + np.cos(x) - 0.3 * np.sin(2 * x), atol=1e-9)
+    with pytest.raises(ValueError):
+        vco.fourier_fit(th[:5], h[:5])
+
+
+def test_flicker_corner_of_a_known_spectrum():
+    """L = A/f^2 + B/f^3 has its corner (the two terms equal) at B/A."""
+    a, b = 1e-2, 5e3                                     # corner 500 kHz
+    fms = (1e4, 1e5, 1e6, 1e7, 1e8)
+    total = {f: 10 * np.log10(a / f ** 2 + b / f ** 3) for f in fms}
+    assert vco.flicker_corner_hz(total) == pytest.approx(5e5, rel=0.25)
+    # no flicker above the lowest offset: the corner reads at or below it
+    assert vco.flicker_corner_hz({f: 10 * np.log10(a / f ** 2) for f in fms}) <= 1e4
+
+
+# ---- the grouping by source, from a small log of vco_pnoise.sp's form
+
+def test_pnoise_log_grouped_by_source():
+    blocks, gates, corner, gain, gains, tailn = vco.parse_pnoise_log(read("pnoise_small.log"))
+    assert set(blocks) == {(0, 8e9), (0, 1e6), (1, 8e9), (1, 1e6)}
+    assert blocks[(0, 8e9)] == {"r.xlm.r1": 2e-12, "n.xpair.xm1.nsg13_lv_nmos": 1e-12, "n.xvp.xrbp.nr1": 0.0}
+    assert gains[0] == (1.0, -0.5, 0.25)
+    assert gates == {("varp", 1e6): 1e-8}
+    assert corner == pytest.approx(49.1) and tailn[("closed", 1e6)] == pytest.approx(2e-10)
+    w = 2 * np.pi * 1e6
+    dev = "n.xpair.xm1.nsg13_lv_nmos"
+    by = vco.pn_by_source(blocks, {dev: [1.0, -1.0]}, {"varp": 1e8}, gates, fms=(1e6,), f0=8e9)
+    # tank: white, (1e12 * 2e-12)^2 = 4 (rad/s)^2/Hz at both points
+    assert by["tank"][1e6] == pytest.approx(10 * np.log10(4 / (2 * w ** 2)), abs=1e-6)
+    # pair: white 1 plus the signed mean at 1 MHz, (3 - 1)/2 = 1, squared
+    assert by["pair"][1e6] == pytest.approx(10 * np.log10(2 / (2 * w ** 2)), abs=1e-6)
+    # the signs in the other order give the same; equal signs do not
+    by_sw = vco.pn_by_source(blocks, {dev: [-1.0, 1.0]}, {"varp": 1e8}, gates, fms=(1e6,), f0=8e9)
+    by_eq = vco.pn_by_source(blocks, {dev: [1.0, 1.0]}, {"varp": 1e8}, gates, fms=(1e6,), f0=8e9)
+    assert by_sw["pair"][1e6] == pytest.approx(by["pair"][1e6], abs=1e-9)
+    assert by_eq["pair"][1e6] == pytest.approx(10 * np.log10(5 / (2 * w ** 2)), abs=1e-6)
+    # varbias: two gates of 100 MHz/V on 1e-8 V/rtHz: S_f = 2 Hz^2/Hz, L = 1e-12
+    assert by["varbias"][1e6] == pytest.approx(-120.0, abs=1e-6)
+    assert by["bank"][1e6] == -np.inf and by["tail"][1e6] == -np.inf
+
+
+def test_unknown_noise_source_fails():
+    with pytest.raises(ValueError):
+        vco.group_of("n.xsomething.xm9.nsg13_lv_nmos")
+    assert vco.group_of("rin") is None
+    assert vco.group_of("n.xvi.xrbn.nr1") == "varbias"
+    assert vco.group_of("n.xvi.xmvn.nsg13_lv_nmos") == "tank"
+    assert vco.group_of("r.xts.xcf.r1") == "tail"
+
+
+# ---- supplies and drift
+
+def test_push_figures_known_answer():
+    df = vco.parse_push_log(read("push_small.log"))
+    got = vco.push_figures(df, 8e9)
+    assert got["vco_push_core_mhz_per_v"] == pytest.approx(8.0)
+    assert got["vco_code_push_mhz_per_v"] == pytest.approx(2.0)
+    assert got["vco_push_vddv_mhz_per_v"] == pytest.approx(10.0)
+    assert got["vco_code_in_push_mhz_per_v"] == pytest.approx(0.2)
+    assert got["vco_kvbv_mhz_per_v"] == pytest.approx(-400.0)
+    # f falls from -40 to 125 C by 65 MHz of 8 GHz over 165 K
+    assert got["vco_drift_ppm_per_k"] == pytest.approx(-65e6 / 8e9 / 165 * 1e6, rel=1e-9)
+    # the temperatures the other way round: the drift changes sign
+    df2 = dict(df)
+    df2[9], df2[10] = df[10], df[9]
+    assert vco.push_figures(df2, 8e9)["vco_drift_ppm_per_k"] == pytest.approx(65e6 / 8e9 / 165 * 1e6, rel=1e-9)
+
+
+def test_push_figures_refuses_a_missing_case():
+    df = vco.parse_push_log(read("push_small.log"))
+    del df[7]
+    with pytest.raises(ValueError):
+        vco.push_figures(df, 8e9)
+
+
+def test_knob_lines_missing_knob_fails():
+    with pytest.raises(RuntimeError):
+        vco._knob_lines("let tper = 1\n", {"nkick": 3})
+    out = vco._knob_lines("compose hpv values 0\nlet tper = 1\n", {"hpv": [1.0, -2.0], "tper": 2e-12})
+    assert "compose hpv values 1 (-2)" in out and "let tper = 2e-12" in out
