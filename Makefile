@@ -59,6 +59,18 @@ budget: netlist
 logic:
 	python3 bench/logic.py
 
+# The logic read by Verilator's lint and synthesised by Yosys (read_slang).
+LOGIC_RTL := rtl/sync2.sv rtl/tapcount.sv rtl/search.sv rtl/lockdet.sv rtl/seq.sv rtl/regs.sv rtl/thulc8_logic.sv
+.PHONY: lint-logic
+lint-logic:
+	verilator --lint-only -Wall --top-module thulc8_logic $(LOGIC_RTL)
+	yosys -q -p 'read_slang $(LOGIC_RTL) --top thulc8_logic; synth -top thulc8_logic'
+
+# The cold-start lock time of the logic with the typical parameters of a test case.
+.PHONY: lock-time
+lock-time:
+	python3 bench/lock_time.py tests/cases/logic/typ_figs.json
+
 # The detector-and-pump bench at one corner and one mismatch sample (SEED).
 SEED ?= 1
 .PHONY: pfdcp

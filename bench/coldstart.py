@@ -31,11 +31,13 @@ import sim  # noqa: E402
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks", "coldstart.sp")
 
 # what "settled" means (DR-2 and the search): vref within 1 % of its final value, vmid within
-# 5 mV, each rail within 1 %, each varactor and tail-mirror gate within 1 mV
+# 5 mV, each rail within 1 %, each varactor's gate-to-control bias and the tail mirror's gate
+# within 5 mV: with K_p + K_i ~ 0.9 GHz/V that is 4.5 MHz, 0.06 %, a thirteenth of the search's
+# count (0.78 %), and it decays with the gates' 7 us bias RC once byp opens
 VREF_TOL = 0.01
 VMID_TOL_V = 0.005
 RAIL_TOL = 0.01
-GATE_TOL_V = 0.001
+GATE_TOL_V = 0.005
 # the gate error is read this long after byp opens: the switches' charge is in, the 7 us bias
 # RC has not yet moved it
 GATE_READ_DELAY_S = 50e-9
@@ -177,6 +179,7 @@ def measure(logic, analog, finals, vdd):
     f["cs_vmid_settle_us"] = settle_time(ta, analog["vmid"], finals["vmid"], VMID_TOL_V, t_seq) * 1e6
     rails = [settle_time(ta, analog[r], finals[r], RAIL_TOL * finals[r], t_seq) for r in ("vddv", "vddd")]
     f["cs_rails_settle_us"] = max(rails) * 1e6
+    f["cs_rail_max_v"] = float(max(np.max(analog["vddv"]), np.max(analog["vddd"])))
     # status signals: clean, and when all are high for good
     st = ["pgood_v", "pgood_d", "refs_ready"]
     f["cs_pgood_glitches"] = float(glitches(tl, logic["pgood_v"], thr) + glitches(tl, logic["pgood_d"], thr))
@@ -191,19 +194,25 @@ def measure(logic, analog, finals, vdd):
     t_ready = max(last_low)
     f["cs_ready_us"] = t_ready * 1e6
     f["cs_ready_seq_us"] = (t_ready - t_seq) * 1e6
-    # gates: settled (within GATE_TOL_V) while byp is closed, and their error when it opens
+    # gates: settled (within GATE_TOL_V) while byp is closed, and their error when it opens. A
+    # varactor's capacitance follows its gate less its control (vp, vi, both at vmid until the
+    # search closes the loop), so its gate is read against vmid; the tail mirror's gate against
+    # vss. The absolute gate voltages are printed too (cs_gate_abs_err_mv).
     keys = dict(zip(GATES, ["gvpp", "gvpn", "gvip", "gvin", "gts"]))
+    ref = {g: (analog["vmid"], finals["vmid"]) if g != "xts.g" else (0.0 * ta, 0.0) for g in GATES}
+    bias = {g: analog[g] - ref[g][0] for g in GATES}
+    bias_final = {g: finals[keys[g]] - ref[g][1] for g in GATES}
     before = ta <= t_open
-    gate_settle = [settle_time(ta[before], analog[g][before], finals[keys[g]], GATE_TOL_V, t_seq)
+    gate_settle = [settle_time(ta[before], bias[g][before], bias_final[g], GATE_TOL_V, t_seq)
                    for g in GATES]
     f["cs_gate_settle_seq_us"] = max(gate_settle) * 1e6
     t_read = t_open + GATE_READ_DELAY_S
     if t_read > ta[-1]:
         raise ValueError("the run ends before the gates can be read after byp opens")
+    vals = {g: float(np.interp(t_read, ta, bias[g])) for g in GATES}
+    f["cs_gate_err_mv"] = worst_gate_error(vals, bias_final)[0] * 1e3
     vals = {g: float(np.interp(t_read, ta, analog[g])) for g in GATES}
-    err, which = worst_gate_error(vals, {g: finals[keys[g]] for g in GATES})
-    f["cs_gate_err_mv"] = err * 1e3
-    f["cs_gate_err_which"] = float(GATES.index(which))
+    f["cs_gate_abs_err_mv"] = worst_gate_error(vals, {g: finals[keys[g]] for g in GATES})[0] * 1e3
     # the search may start once every one of these holds (times from the sequencer's start)
     t_may = t_seq + max(f["cs_vref_settle_us"], f["cs_vmid_settle_us"], f["cs_rails_settle_us"],
                         f["cs_gate_settle_seq_us"]) * 1e-6
@@ -218,7 +227,7 @@ def measure(logic, analog, finals, vdd):
     t_b = ref_rise[-1]
     f["cs_clk_mhz"] = clock_mhz(tl, logic["clk"], thr, t_seq, t_b, 2 * np.median(np.diff(ref_rise)))
     win = (tl >= t_seq) & (tl <= t_b)
-    f["cs_clk_vddd_max_v"] = float(np.max(logic["vddd"][win]))
+    f["cs_clk_vddd_max_mv"] = float(np.max(logic["vddd"][win])) * 1e3
     return f
 
 

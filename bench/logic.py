@@ -38,6 +38,7 @@ CASES = {
     "range_low": ("range", 215.0),      # 6.88 GHz: below code 127 at vi = 0.3 V
     "drift": ("drift", 250.0),          # -40 -> 125 -> -40 C
     "drift_hot": ("drift", 250.0),      # 125 -> -40 -> 125 C
+    "rail_dead": ("rail_dead", 250.0),
     "tap_absent": ("tap_absent", 250.0),
     "tap_lost": ("tap_lost", 250.0),
     "tap_half": ("tap_half", 250.0),

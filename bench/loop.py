@@ -35,6 +35,7 @@ and the per-cycle tables settle_edges.csv, whole_edges.csv (never committed).
 """
 import concurrent.futures as cf
 import inspect
+import json
 import math
 import os
 import resource
@@ -192,7 +193,19 @@ def settle_cycles(figs):
     return max(S_CYCLES_MIN, int(math.ceil(5 / omega_z(figs, vi_for(figs, F_TARGET)) / PERIOD)))
 
 
+def f_behav(figs, rec, i):
+    """The behavioural VCO's frequency at record point i (bench/decks/vco_behav.sp's equation)."""
+    c, _, _ = vco_fit(figs)
+    x = min(max(rec["v(vi)"][i] - 0.6, -0.3), 0.3)
+    return (sum(ck * x ** k for k, ck in enumerate(c))
+            + need(figs, "vco_kp_mhz_per_v") * 1e6 * (rec["v(vp)"][i] - vco.VMID)
+            + figs.get("vco_kvbv_mhz_per_v", 0.0) * 1e6 * (rec["v(vbv)"][i] - vco.VBV)
+            + figs.get("vco_push_vddv_mhz_per_v", 0.0) * 1e6 * (rec["v(vddv)"][i] - vco.VDDV))
+
+
 def settle_text(figs):
+    if vco.band_for(F_TARGET)[0] != int(need(figs, "vco_mid_code")):
+        raise sim.SimError("the band nearest 32 f_ref is not the VCO bench's mid band, where K_i is measured")
     c, _, _ = vco_fit(figs)
     idd, tdiv, qfb, _ = div_fit(figs)
     vi0 = vi_for(figs, F_TARGET + S_FOFF)
@@ -208,10 +221,11 @@ def settle_text(figs):
              f".param vi0={vi0:.6f} ftgt={F_TARGET:.6g} c0={c[0]:.9g} c1={c[1]:.6g} c2={c[2]:.6g} "
              f"c3={c[3]:.6g} c4={c[4]:.6g} kp={need(figs, 'vco_kp_mhz_per_v') * 1e6:.6g} "
              f"kvbv={kvbv:.6g} kpush={kpush:.6g}\n"
+             f".param vpz={vco.VMID} vbvz={vco.VBV} vddvz={vco.VDDV}\n"
              f".param ivco={need(figs, 'vco_i_ma') * 1e-3:.6g} iob={figs['outbuf_i_ma'] * 1e-3:.6g} "
              f"idd={idd:.6g} qfb={qfb:.6g}\n")
     rec = os.path.join(out_dir(), "settle.txt")
-    vecs = "v(refd) v(fb) v(vp) v(vi) v(vddd) v(vddv) v(vmid)"
+    vecs = "v(refd) v(fb) v(vp) v(vi) v(vddd) v(vddv) v(vmid) v(vbv)"
     text += f"""
 .options method=trap {S_OPTIONS}
 .control
@@ -243,7 +257,7 @@ def settling_run(figs):
     first = next((r for r in rows if not math.isnan(r[2])), None)
     out.update({
         "settle_err0_ps": first[2] * 1e12 if first else math.nan,
-        "settle_foff_mhz": S_FOFF / 1e6,
+        "settle_foff_mhz": (f_behav(figs, rec, 0) - F_TARGET) / 1e6,
         "settle_vi0_v": vi0,
         "settle_vi_v": before[-1][4],
         "settle_cycles": float(len(before)),
@@ -291,7 +305,7 @@ def kick(code):
 
 def free_run(code, tcode, vi, n):
     """The whole deck with the reference held low and the pumps off: (f_vco over BIS_WIN, fb edges)."""
-    rec = os.path.join(out_dir(), f"bisect_{n}.txt")
+    rec = os.path.join(out_dir(), f"bisect_{n}.txt")   # n: band_run
     vecs = "v(xtop.outp) v(xtop.outn) v(xtop.fb) v(xtop.vddd) v(xtop.vddv)"
     sim.run(whole_text(code, tcode, vi, 1.0, 1.0, [], BIS_NS * 1e-9, rec, vecs), f"loop_bisect{n}",
             timeout=3 * 3600)
@@ -303,14 +317,15 @@ def free_run(code, tcode, vi, n):
     return (len(c) - 1) / (c[-1] - c[0]), lm.rising(r["time"], r["v(xtop.fb)"], r["v(xtop.vddd)"] / 2)
 
 
-def bisect(code, tcode, vi, ki):
+def bisect(code, tcode, vi, ki, first=None):
     """vi at which the transistor VCO runs at F_TARGET within BIS_TOL: a secant step from the
-    curve's K_i, then regula falsi inside the bracket (bisection when a side repeats)."""
+    curve's K_i, then regula falsi inside the bracket (bisection when a side repeats). first: a run
+    already made at vi, (f, fb edges)."""
     lo = hi = None
     last_side = None
     trail = []
     for n in range(1, BIS_MAX + 1):
-        f, fb = free_run(code, tcode, vi, n)
+        f, fb = first if (n == 1 and first) else free_run(code, tcode, vi, f"{code}_{n}")
         trail.append((vi, f))
         if abs(f / F_TARGET - 1) <= BIS_TOL:
             return vi, f, fb, trail
@@ -328,8 +343,28 @@ def bisect(code, tcode, vi, ki):
             vi = vi + (F_TARGET - f) / ki
         last_side = side
         if not 0.3 <= vi <= 0.9:
-            raise sim.SimError(f"bisection: vi {vi:.4f} V needed, outside 0.3..0.9 V ({trail})")
-    raise sim.SimError(f"bisection: not within {BIS_TOL * 100} % after {BIS_MAX} runs: {trail}")
+            raise sim.SimError(f"bisection in band {code}: vi {vi:.4f} V needed, outside 0.3..0.9 V "
+                               f"(vi, f so far: {trail})")
+    raise sim.SimError(f"bisection in band {code}: not within {BIS_TOL * 100} % after {BIS_MAX} runs: {trail}")
+
+
+def whole_band(figs):
+    """The band for the whole loop and its first free run. The VCO bench's band (nearest 32 f_ref
+    at vi = 0.6 V) is run once at the curve's vi; the whole loop's VCO (its regulator, vbv from
+    vrefs, the divider's and output buffer's loads, the 4 ps step) runs at a ratio r of the bench's
+    curve, and the band is chosen again as the one whose curve times r is nearest 32 f_ref at
+    vi = 0.6 V, as the logic's search and centring would. Returns (code, tcode, vi, K_i, first run
+    or None, r)."""
+    code, _ = vco.band_for(F_TARGET)
+    vi = vi_for(figs, F_TARGET)
+    f, fb = free_run(code, vco.tail_for(code), vi, f"{code}_1")
+    r = f / F_TARGET
+    fits = vco._state["fits"]
+    best = min(range(128), key=lambda k: abs(r * vco.f_fit(*fits[0.6], k) - F_TARGET))
+    if best == code:
+        return code, vco.tail_for(code), vi, vco.ki_hz_per_v(code, vi), (f, fb), r
+    vi_b = 0.6 + (F_TARGET - r * vco.f_fit(*fits[0.6], best)) / (r * vco.ki_hz_per_v(best, 0.6))
+    return best, vco.tail_for(best), vi_b, vco.ki_hz_per_v(best, 0.6), None, r
 
 
 def whole_measure(rec_text, tref0, figs):
@@ -371,12 +406,9 @@ def whole_measure(rec_text, tref0, figs):
 
 
 def whole_run(figs):
-    code, _ = vco.band_for(F_TARGET)
-    tcode = vco.tail_for(code)
-    if code != int(need(figs, "vco_mid_code")):
-        raise sim.SimError(f"the loop's band {code} is not the VCO bench's mid band {figs['vco_mid_code']}")
     c0 = cpu_children()
-    vi, f, fb, trail = bisect(code, tcode, vi_for(figs, F_TARGET), 1e6 * need(figs, "vco_ki_mhz_per_v"))
+    code, tcode, vi0, ki, first, ratio = whole_band(figs)
+    vi, f, fb, trail = bisect(code, tcode, vi0, ki, first)
     c1 = cpu_children()
     t_fb = [t for t in fb if t > W_FIRST_NS * 1e-9]
     if not t_fb:
@@ -392,7 +424,9 @@ def whole_run(figs):
     m_out, rows, base = whole_measure(open(rec_path).read(), tref0, figs)
     out = {
         "loop_band": float(code), "loop_tail_code": float(tcode),
-        "loop_vi_bisect_v": vi, "loop_f_bisect_ghz": f / 1e9, "loop_bisect_runs": float(len(trail)),
+        "loop_vi_bisect_v": vi, "loop_f_bisect_ghz": f / 1e9,
+        "loop_bisect_runs": float(len(trail) + (first is None)),
+        "loop_vco_vs_bench": ratio, "loop_bench_band": float(vco.band_for(F_TARGET)[0]),
         "loop_bisect_cpu_s": c1 - c0, "loop_whole_cpu_s": c2 - c1,
     }
     out.update(m_out)
@@ -429,6 +463,10 @@ def model_response(figs, vi):
 def figures():
     c_start = cpu_children()
     figs = block_figures()
+    with open(os.path.join(out_dir(), "block_figures.json"), "w") as f:   # what the runs were fitted to
+        json.dump({"figures": figs, "vco_fits": {str(v): [a, list(w), q] for v, (a, w, q)
+                                                  in vco._state.get("fits", {}).items()}},
+                  f, indent=1, default=float)
     out = {k: v for k, v in div_fit(figs)[3].items()}
     if "vco_kvbv_mhz_per_v" not in figs or "vco_push_vddv_mhz_per_v" not in figs:
         out["loop_vco_supply_terms_missing"] = 1.0

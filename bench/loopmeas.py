@@ -158,9 +158,23 @@ def settling(rows, last=50):
 
 
 def vco_counts(t, vd, t_fb):
-    """Rising zero crossings of the VCO's differential output between successive fb edges."""
+    """VCO cycles in each feedback cycle, counted in the VCO's own phase: crossing i (the rising
+    zero crossings of the VCO's differential output, in order) is phase i, and an fb edge between
+    crossings i and i+1 is at phase i + its fraction of that cycle. Each fb edge is given the whole
+    cycle number n_k = round(phase - mean fraction), and a feedback cycle holds n_(k+1) - n_k VCO
+    cycles. This is the count of crossings between marks half a VCO cycle from the fb edges' mean
+    phase, so a few ps of divider-delay jitter cannot move a crossing across a mark (a plain window
+    from fb edge to fb edge counts 31 and 33 with no slip when the edges fall on a crossing); a
+    divider that slips still shows as 31 or 33. Only fb edges with a crossing on both sides count."""
     c = rising(t, vd, 0.0)
-    return [int(np.count_nonzero((c >= a) & (c < b))) for a, b in zip(t_fb[:-1], t_fb[1:])]
+    t_fb = np.asarray([x for x in t_fb if len(c) > 1 and c[0] <= x < c[-1]])
+    if len(t_fb) < 2:
+        return []
+    j = np.searchsorted(c, t_fb, side="right") - 1       # c[j] <= fb < c[j+1]
+    frac = (t_fb - c[j]) / (c[j + 1] - c[j])
+    mean = (np.angle(np.mean(np.exp(2j * np.pi * frac))) / (2 * np.pi)) % 1.0
+    n = np.round(j + frac - mean).astype(int)
+    return [int(b - a) for a, b in zip(n[:-1], n[1:])]
 
 
 def count_errors(counts, n=32):

@@ -742,6 +742,7 @@ def figures(figs):
     if not os.path.exists(raw):
         raise sim.SimError(f"noise_edges: {raw} not written")
     paths_, allc = edge_figures(raw, subs, leaves)
+    os.remove(raw)  # a waveform: read, not kept
     printed, _ = sim.run(hold_deck([c["hold"] for c in allc], subs), "noise_hold")
     out.update(edge_results(paths_, allc, printed))
     return out

@@ -4,13 +4,25 @@
 Ideal sources: vddv = 1.0 V, vp = vmid = 0.6 V, vbv = VBV (1.0 V: vmid + the varactor replica's
 threshold, 0.39 V for sg13_lv_nmos 2u/0.3u at V_SB = 0.6 V and 2 uA), ib = 50 uA into the tail
 source, codes at vdda levels. Each figure comes from a transient of bench/decks/vco_tran.sp (the
-tank kicked by a 40 fC pulse, trap, >= 50 steps a cycle, period over 8 cycles in 3.5..5 ns), from the tank's AC
-impedance (bench/decks/vco_tank.sp) or from the tail node's AC resonance (vco_tailres.sp).
+tank kicked by a 40 fC pulse, trap, >= 50 steps a cycle, period over 8 cycles in 3.5..5 ns; the
+start-up bypass byp open, as in operation), from the tank's AC impedance
+(bench/decks/vco_tank.sp) or from the tail node's AC resonance (vco_tailres.sp).
+
+    figures()          tuning, gains, current, swing, stress (the blocks bench's rows)
+    noise_figures()    phase noise at ~8 GHz by source: ISF from charge kicks (vco_isf.sp) and
+                       .noise at 16 frozen points of the cycle (vco_pnoise.sp)
+    supply_figures()   pushing by vddv (core and code re-buffers apart), df/dvbv, drift from -40 to
+                       125 C (vco_push.sp), and the start-up bypass of the cells (vco_bypass.sp)
+    curve(), band_for(), tail_for(), ki_hz_per_v()   the loop bench's and the model's view
 
     python3 bench/vco.py              figures of the blocks bench, printed as name = value
     python3 bench/vco.py --noise      also the phase noise by source (noise_figures)
-    python3 bench/vco.py --supply     also pushing, df/dvbv and drift (supply_figures)
+    python3 bench/vco.py --supply     also pushing, df/dvbv, drift and the bypass (supply_figures)
     python3 bench/vco.py --extras     also start-up time and the sensitivities to vbv and vddv
+
+A 5 ns run reads the frequency ~0.1 % above the settled one: the varactor gates keep the charge
+they had before the swing grew, and their bias relaxes only over microseconds (a 300 ns
+run at code 64, tt, byp closed: 8.0176 GHz at 3.5 ns, 8.0088 GHz from 150 ns on).
 
 Bit weights: 1/f^2 is linear in the tank's capacitance, so at each vi
     1/f(code)^2 = a + sum_k w_k * bit_k(code)
@@ -37,7 +49,8 @@ FIT_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
 CARRY_CODES = (31, 63)
 T_STOP = 5e-9      # s; the window is the last 1.5 ns
 T_WIN = 1.5e-9
-T_BYP = 2e-9       # s; the bypass opens here, before the window (bench/decks/vco_tran.sp)
+T_BYP = 1e-12      # s; the bypass opens here (bench/decks/vco_tran.sp): at once, as in operation
+                   # (the DC point is the same either way)
 
 _memo = {}
 
@@ -311,14 +324,16 @@ def extras():
 #     flicker: S_phi(fm) = (mean over the cycle of sum_nodes h * i_n(fm))^2 / (2 pi fm)^2
 #     gates:   S_phi(fm) = sum_gates (df/dv_gate)^2 S_vgate(fm) / fm^2
 #     L(fm)  = S_phi(fm) / 2   (small angle, single sideband)
-ISF_NK = 24          # kicks, one cycle's phases
-ISF_MK = 10          # periods between kicks: the amplitude's disturbance decays in between
+ISF_NK = 16          # kicks, one cycle's phases
+ISF_MK = 8           # periods between kicks: the amplitude's disturbance mostly decays in between
+                     # (what is left lands on the next kick: the cycle's mean, the flicker's
+                     # path, keeps it all)
 ISF_Q = 4e-15        # C into outp (the tail gets 2 ISF_Q); ~0.007 rad, small and linear
 ISF_TSTART = 4e-9    # s; the first kick, after start-up
 ISF_DVBV = 0.02      # V; the varactor sets' vbv step for df/dv_gate
 PN_OFFSETS = (1e4, 1e5, 1e6, 1e7)      # Hz, the offsets of the low-frequency part (vco_pnoise.sp)
 PN_SOURCES = ("tank", "pair", "tail", "varbias", "bank")
-ISF_HARM = 6         # harmonics of the Fourier fit of h(theta)
+ISF_HARM = 5         # harmonics of the Fourier fit of h(theta)
 
 
 def _knob_lines(text, values):
@@ -508,12 +523,20 @@ def parse_pnoise_log(log):
     return blocks, gate_tot, corner, gain, gains, tailn
 
 
-def pn_by_source(blocks, sign, dfdvg, gate_density, fms=PN_OFFSETS, f0=None):
+def tail_side(dev):
+    """A device that reaches the tank only through the tail node (held in vco_pnoise.sp): its
+    white noise counts at 2 f0, where the tail node's impulse sensitivity lives."""
+    return dev.lower().startswith(("n.xts.", "r.xts.", "r.xlt.", "n.xtb.", "r.xtb.", "n.xmr.", "n.xmo."))
+
+
+def pn_by_source(blocks, sign, dfdvg, gate_density, fms=PN_OFFSETS, f0=None, parts=None, f2=None):
     """L(fm) in dBc/Hz by source from the frozen-point densities.
     blocks: {(k, f): {device: density of y, where d(phase)/dt = 1e12 y}} for 16 points k;
     sign: {device: [s_k]} the sign of each point's h-sum for the devices whose low-frequency
     (flicker) noise enters through the cycle's mean (pair, tail); dfdvg: {set: df/dv of one
-    gate, Hz/V}; gate_density: {(set, fm): V/rtHz}. Returns {source: {fm: dBc/Hz}}."""
+    gate, Hz/V}; gate_density: {(set, fm): V/rtHz}. The white part is read at f0, and at f2 (2 f0,
+    if given) for the devices behind the tail node. Returns {source: {fm: dBc/Hz}}; a dict given as
+    parts gets {source: {fm: (white, low-frequency)}} in (rad/s)^2/Hz of d(phase)/dt."""
     ks = sorted({k for k, _ in blocks})
     f0 = f0 if f0 is not None else max(f for _, f in blocks)
     white = {}
@@ -522,20 +545,25 @@ def pn_by_source(blocks, sign, dfdvg, gate_density, fms=PN_OFFSETS, f0=None):
             g = group_of(dev)
             if g is None:
                 continue
+            if f2 is not None and tail_side(dev):
+                e = blocks[(k, f2)][dev]
             white[g] = white.get(g, 0.0) + (1e12 * e) ** 2 / len(ks)
     out = {}
     for src in PN_SOURCES:
         out[src] = {}
         for fm in fms:
-            s_dphi = white.get(src, 0.0)           # (rad/s)^2/Hz, white, through every harmonic
+            s_w = white.get(src, 0.0)              # (rad/s)^2/Hz, white, through every harmonic
+            s_lf = 0.0
             for dev, s in sign.items():
                 if group_of(dev) != src:
                     continue
                 c = np.mean([s[k] * 1e12 * blocks[(k, fm)].get(dev, 0.0) for k in ks])
-                s_dphi += c * c                     # flicker and low-frequency noise, through h's mean
-            s_phi = s_dphi / (2 * np.pi * fm) ** 2
-            if src == "varbias":
-                s_phi += sum(2 * dfdvg[st] ** 2 * gate_density[(st, fm)] ** 2 for st in dfdvg) / fm ** 2
+                s_lf += c * c                       # flicker and low-frequency noise, through h's mean
+            if src == "varbias":                    # the gates' noise through df/dv_gate, as d(phase)/dt
+                s_lf += sum(2 * (2 * np.pi * dfdvg[st]) ** 2 * gate_density[(st, fm)] ** 2 for st in dfdvg)
+            if parts is not None:
+                parts.setdefault(src, {})[fm] = (s_w, s_lf)
+            s_phi = (s_w + s_lf) / (2 * np.pi * fm) ** 2
             out[src][fm] = 10 * np.log10(s_phi / 2) if s_phi > 0 else -np.inf
     return out
 
@@ -591,13 +619,14 @@ def noise_figures():
                             fzero=f_mid, vtdc=float(np.mean(vt)), vddvdc=VDDV, vbyph=c["vdd"]))
     _, plog = sim.run(t, f"vco_{c['name']}_pnoise")
     blocks, gates, corner, gain, gains, tailn = parse_pnoise_log(plog)
-    if len(blocks) != 16 * (1 + len(PN_OFFSETS)) or len(gates) != 2 * len(PN_OFFSETS) or corner is None:
+    if len(blocks) != 16 * (2 + len(PN_OFFSETS)) or len(gates) != 2 * len(PN_OFFSETS) or corner is None:
         raise sim.SimError("vco_pnoise: points, gate densities or the tail corner missing from the log")
     want = np.stack([hpk, hnk, htk], 1) * 1e-12
     got = np.array([gains.get(k, (np.nan,) * 3) for k in range(16)])
     if not np.allclose(got, want, rtol=1e-4, atol=1e-6):
         raise sim.SimError("vco_pnoise: the ISF gains in force differ from those written")
-    fz = max(f for _, f in blocks)
+    fz = min(f for _, f in blocks if f > 1e9)          # f0 as printed (6 digits); 2 f0 above it
+    f2 = max(f for _, f in blocks)
     sign = {}
     for dev in blocks[(0, PN_OFFSETS[0])]:
         g = group_of(dev)
@@ -608,13 +637,18 @@ def noise_figures():
         elif g == "tail":
             sign[dev] = np.sign(htk)              # through the tail current into the tail node
     dfdvg = {"varp": (fv[1] - fv[0]) * 1e3 / ISF_DVBV / 2, "vari": (fv[2] - fv[0]) * 1e3 / ISF_DVBV / 2}
-    by = pn_by_source(blocks, sign, dfdvg, gates, f0=fz)
+    parts = {}
+    by = pn_by_source(blocks, sign, dfdvg, gates, f0=fz, parts=parts, f2=f2)
     tot = pn_total(by)
     out = {"vco_pn_1mhz_dbc": tot[1e6], "vco_pn_10mhz_dbc": tot[1e7],
            "vco_pn_fc_khz": flicker_corner_hz(tot) / 1e3}
     for s in PN_SOURCES:
         out[f"vco_pn_1mhz_{s}_dbc"] = by[s][1e6]
     out["vco_pn_10mhz_tail_dbc"] = by["tail"][1e7]
+    # the tail's low-frequency part alone (ib, the diode, the filter resistor, the mirror's
+    # flicker through h's mean: R3-8)
+    lf = parts["tail"][1e6][1]
+    out["vco_pn_1mhz_tail_lf_dbc"] = 10 * np.log10(lf / (2 * np.pi * 1e6) ** 2 / 2) if lf > 0 else -999.0
     out["vco_pn_varbias_below_tank_db"] = by["tank"][1e6] - by["varbias"][1e6]
     out["vco_tail_corner_khz"] = corner
     if len(tailn) != 2 * len(PN_OFFSETS):
@@ -686,7 +720,8 @@ def push_figures(df_khz, f_hz, dv=PUSH_DV, t_lo=-40.0, t_hi=125.0):
 
 def supply_figures():
     """df/dvddv (core and code re-buffers apart, and summed), df/d(code inputs' vdda level),
-    df/dvbv and the drift from -40 to 125 C, at the band nearest 8 GHz, vi = vp = 0.6 V."""
+    df/dvbv and the drift from -40 to 125 C, at the band nearest 8 GHz, vi = vp = 0.6 V
+    (bench/decks/vco_push.sp); and the start-up bypass of the cells (bench/decks/vco_bypass.sp)."""
     if not _state:
         figures()
     c = sim.corner()
@@ -694,13 +729,22 @@ def supply_figures():
     t = open(os.path.join(HERE, "decks/vco_push.sp")).read()
     t = _param_line(t, _state["mid"], 0.6)
     t = _knob_lines(t, dict(tper=t0, vddv0=VDDV, vbv00=VBV, vcode0=c["vdd"], dv=PUSH_DV, temp0=c["temp"]))
-    _, log = sim.run(t, f"vco_{c['name']}_push")
-    df = parse_push_log(log)
+    res = sim.run_many([(f"vco_{c['name']}_push", t),
+                        (f"vco_{c['name']}_bypass", open(os.path.join(HERE, "decks/vco_bypass.sp")).read())],
+                       logs=True)
+    df = parse_push_log(res[f"vco_{c['name']}_push"][1])
     try:
         out = push_figures(df, 1.0 / t0 + df.get(0, 0.0) * 1e3)
     except ValueError as e:
         raise sim.SimError(str(e))
     out["vco_push_code"] = _state["mid"]
+    # R3-14, the cells' part: the bypass settles the gates, opening it leaves a small step, the
+    # MOhm bias holds the gates at vbv against leakage, and the bypass devices stay within stress
+    byp = res[f"vco_{c['name']}_bypass"][0]
+    for k in ("vco_byp_settle_ns", "vco_byp_step_varp_mv", "vco_byp_step_vari_mv", "vco_byp_step_tail_mv",
+              "vco_byp_sw_vgs_max_v", "vco_byp_sw_vgd_max_v", "vco_gate_dc_err_varp_mv",
+              "vco_gate_dc_err_vari_mv", "vco_gate_dc_err_tail_mv"):
+        out[k] = _need(byp, "bypass", k)
     return out
 
 def main():

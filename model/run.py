@@ -5,10 +5,10 @@
                        model_* figures that say where each was found. Raises MissingFigure naming
                        every figure it lacks. The VCO's fits are bench/vco.py's of this process.
 
-    python3 -m model.run [--corner C] [--budget] [--groups vco,pump,...]
+    python3 -m model.run [--corner C] [--budget] [--plot PNG] [--groups vco,pump,...]
         runs the block groups at the corner (as the blocks bench does; no cache), prints the
         figures as name = value and, with --budget, the jitter budget by source against the
-        architecture's. Exits 1 when a simulation fails or a figure is missing, after printing
+        architecture's; --plot draws the phase noise by source from the same run (model/plot.py). Exits 1 when a simulation fails or a figure is missing, after printing
         what could be made and naming what is missing.
 """
 import argparse
@@ -130,6 +130,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="thulc8's loop model at one corner")
     ap.add_argument("--corner", choices=("tt", "slow", "fast"))
     ap.add_argument("--budget", action="store_true", help="print the jitter budget by source")
+    ap.add_argument("--plot", metavar="PNG", help="draw the phase noise by source (model/plot.py)")
     ap.add_argument("--groups", default=",".join(g for g, _ in GROUPS),
                     help="block groups to run (default: all that the model reads)")
     a = ap.parse_args(argv)
@@ -142,6 +143,9 @@ def main(argv=None):
         print(f"{k} = {v:.6g}")
     if a.budget:
         print("\n".join(budget_table(out)))
+    if a.plot and not errors:
+        from . import plot
+        print(f"plot: {plot.draw(P.from_figures(figs), figs, a.plot, os.environ.get('THULC8_CORNER', 'tt'))}")
     for e in errors:
         print(f"model: {e}", file=sys.stderr)
     return 1 if errors else 0

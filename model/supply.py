@@ -5,9 +5,10 @@ per volt of vdda that bench/paths.py measures with the real loads: path_<node>_<
 Each path turns its node's ripple v into an output edge displacement dt (a phasor in s, later edges
 positive; w = 2 pi f_m; H, E = 1 - H at the operating point; f0 = f_vco):
 
-    vco      FM by the VCO's rail        dt = -K_push v_vddv E / (j w f0)
-    code     FM by the bank's code lines, re-buffered on vddv (R2-3)
-                                         dt = -K_code v_vddv E / (j w f0)
+    vco      FM by the VCO's rail        dt = -K_push v_vddv E / (j w f0)    (vco_push_vddv: the
+             core and the code lines' re-buffers on vddv, which the whole rail moves together)
+    code     FM by the code inputs' vdda level, which the logic drives (R2-3: what the re-buffers
+             leave of it)                dt = -K_code,in v_vdda E / (j w f0),  v_vdda = A
     vmid     FM through R_p, C_r         dt = -K_p v_vmid / (1 + j w R_p C_r) E / (j w f0)
     vbv      FM by the varactors' bias   dt = -K_vbv v_vbv E / (j w f0)   (K_vbv scaled like K_p)
     refbuf   reference edge delay        dt = +d_refbuf v_vddd H
@@ -39,7 +40,7 @@ PENDING = {"pump": "pump_offset_ps_per_v (static phase per volt of vdda) is not 
 BUDGET_PS = {"VCO via ldo_v": (("vco", "code"), 0.10), "vmid/vbv": (("vmid", "vbv"), 0.10),
              "pump match": (("pump",), 0.05), "dividers+PFD via ldo_d": (("refbuf", "div", "pfd"), 0.10),
              "outbuf via its coupling": (("outbuf",), 0.05)}
-SENS = ["vco_push_vddv_mhz_per_v", "vco_code_push_mhz_per_v", "vco_kvbv_mhz_per_v",
+SENS = ["vco_push_vddv_mhz_per_v", "vco_code_in_push_mhz_per_v", "vco_kvbv_mhz_per_v",
         "refbuf_push_fs_per_mv", "div_delay_push_ps_per_v", "pfd_delay_push_ps_per_v",
         "outbuf_push_fs_per_mv", "outbuf_push50_fs_per_mv"]
 
@@ -69,7 +70,7 @@ def displacements(p, sens, ripple, op, tone_mhz):
     d_out = math.copysign(d_out, sens["outbuf_push_fs_per_mv"]) * 1e-15 / 1e-3     # s/V
     return {
         "vco": fm_out(sens["vco_push_vddv_mhz_per_v"] * 1e6, v["vddv"]),
-        "code": fm_out(sens["vco_code_push_mhz_per_v"] * 1e6, v["vddv"]),
+        "code": fm_out(sens["vco_code_in_push_mhz_per_v"] * 1e6, a),
         "vmid": fm_out(op.kp, v["vmid"] / (1 + s * op.rp * op.cr)),
         "vbv": fm_out(kvbv, v["vbv"]),
         "refbuf": sens["refbuf_push_fs_per_mv"] * 1e-12 * v["vddd"] * h,

@@ -1,16 +1,18 @@
 // seq: the start-up sequencer and the loop's states.
 //
-//   OFF -> BIAS (en_bias) -> REFS (en_refs, fast high for 1 us) -> RAILS (en_ldo_v, en_ldo_d;
-//   wait for refs_ready, pgood_v and pgood_d, time-out: fault) -> VCO (en_vco) -> GATE (byp opens) ->
+//   OFF -> BIAS (en_bias) -> REFS (en_refs, fast high for 1 us; en_ldo_v, en_ldo_d from its middle)
+//   -> RAILS (wait for refs_ready, pgood_v and pgood_d, time-out: fault) -> VCO (en_vco) -> GATE
+//   (byp opens) ->
 //   SEARCH (pumps off, vi held at vmid) -> CLOSE (pumps on, acquire) -> CENTRE / STEP (while viwin
 //   says lo or hi, the band moves by one, at most MAX_STEPS) -> LOCKDET -> LOCKED.
 //
-// The start-up times are those the transistor cold-start bench (bench/decks/coldstart.sp) drives:
-// en_bias at reset's release, fast from 0.25 us to 1.25 us, the regulators at 1.25 us, byp open no
-// earlier than 2.0 us (N_BYP cycles from reset), so that its measured ready and settle times hold
-// for this sequencer.
-// byp (the VCO's gate-bias bypass) is closed from reset until the search and again while the
-// rails are being restored. A lost rail (pgood or ready low for RAIL_FILT cycles once up) drops
+// The start-up times are those the transistor cold-start bench (bench/decks/coldstart.sp) drives,
+// so that its measured ready and settle times hold for this sequencer: from reset's release,
+// en_bias at once, fast from 0.25 us to 1.25 us, the regulators at 0.75 us (inside the fast pulse,
+// so that the vmid and vbv buffers on vddd settle while the filters are bypassed), byp open no
+// earlier than 1.5 us (N_BYP cycles).
+// byp (the VCO's gate-bias bypass) is closed from reset until the search, and again while the
+// rails are being restored and in FAULT (the safe state: gates at vbv, vi held, pumps off). A lost rail (pgood or ready low for RAIL_FILT cycles once up) drops
 // lock at once, holds vi, and waits for the rails (time-out: fault); with the band known it then
 // re-acquires in it. Loss of lock re-acquires in the band (centring, then lock detection) and
 // searches again only if the last window's count is more than BAND_TOL from the target. A tap
@@ -23,9 +25,10 @@
 module seq #(
     parameter int N_BIAS    = 32,    // bias start-up: 0.256 us
     parameter int N_FAST    = 125,   // vrefs bypass pulse: 1.0 us (vref within 1 % in <= 0.64 us)
+    parameter int N_LDO     = 63,    // regulators on this far into the fast pulse: 0.5 us
     parameter int T_RAIL    = 1024,  // rails time-out: 8.2 us
     parameter int N_VCO     = 16,    // VCO and divider start: 128 ns
-    parameter int N_BYP     = 256,   // byp opens no earlier than this from reset: 2.05 us
+    parameter int N_BYP     = 192,   // byp opens no earlier than this from reset: 1.54 us (1.5 at 255 MHz)
     parameter int N_GATE    = 8,     // after byp opens, before counting: 64 ns
     parameter int N_ACQ     = 128,   // first acquisition before the centring looks at vi: 1 us
     parameter int N_STEP    = 64,    // after a centring step: 0.5 us (1 / omega_z ~ 0.4 us)
@@ -107,6 +110,10 @@ module seq #(
     assign band_wrong = (ld_count > 9'(TARGET + BAND_TOL)) || (ld_count < 9'(TARGET - BAND_TOL));
     // the states in which the rails are up and watched
     assign up_rails   = !early(st) && st != S_RAILLOST && st != S_FAULT;
+    // the regulators: from N_LDO cycles into REFS on (timer counts REFS's cycles)
+    logic ldo_on;
+    assign ldo_on     = (nx != S_OFF) && (nx != S_BIAS) &&
+                        (nx != S_REFS || (st == S_REFS && timer >= 11'(N_LDO - 1)));
 
     // before the rails are up: reset, bias, references, waiting for the rails
     function automatic logic early(input state_t s);
@@ -251,11 +258,11 @@ module seq #(
             // levels to the analog blocks, from the next state
             en_bias  <= (nx != S_OFF);
             en_refs  <= (nx != S_OFF) && (nx != S_BIAS);
-            en_ldo_v <= (nx != S_OFF) && (nx != S_BIAS) && (nx != S_REFS);
-            en_ldo_d <= (nx != S_OFF) && (nx != S_BIAS) && (nx != S_REFS);
+            en_ldo_v <= ldo_on;
+            en_ldo_d <= ldo_on;
             fast     <= (nx == S_REFS);
             en_vco   <= !early(nx);
-            byp      <= early(nx) || (nx == S_VCO) || (nx == S_RAILLOST);
+            byp      <= early(nx) || (nx == S_VCO) || (nx == S_RAILLOST) || (nx == S_FAULT);
             en_cp    <= closed(nx);
             hold_vi  <= !closed(nx);
             ld_en    <= (nx == S_LOCKDET) || (nx == S_LOCKED);

@@ -29,8 +29,12 @@ xpfd refd fb up upb dn dnb vddd vss pfd
 xcpp up upb dn dnb en_cp vp vmid ip vdda vss cp_p
 xcpi up upb dn dnb en_cp hold_vi vi vmid ii vdda vss cp_i
 * status for the logic: vi window (centring, drift) and the lock window
-xviw vi vddd vss vi_lo vi_hi viwin
-xlw up dn refd phase_ok vddd vss lockwin
+xviw vi vddd vss vi_lo_d vi_hi_d viwin
+xlw up dn refd phase_ok_d vddd vss lockwin
+* their outputs are vddd levels: shifted to vdda for the logic (design review R3-6), low while vddd is off
+xluok phase_ok_d phase_ok vddd vdda vss lvl_up
+xlulo vi_lo_d vi_lo vddd vdda vss lvl_up
+xluhi vi_hi_d vi_hi vddd vdda vss lvl_up
 * output buffer, AC-coupled to the sampling switches (DR-7), whose gates it biases from a replica
 * of the switch, not from vref (R3-5, R3-18; sgvb is that bias, a monitor); one sampler a side
 xob outp outn sgp sgn ib_ob sgvb vddv vss outbuf

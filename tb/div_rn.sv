@@ -17,6 +17,12 @@ module div_rn (
         fb = 0; tap = 0; nfb = 0;
     end
 
+    // vddd off: no edges, and the level shifters (lvl_up) read 0
+    task automatic power_off();
+        fb  = 0;
+        tap = 0;
+    endtask
+
     task automatic fb_edge();
         if (vddd_ok) begin
             fb  = 1;

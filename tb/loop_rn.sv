@@ -131,6 +131,7 @@ module loop_rn (
     always @(vddd_ok) begin
         advance_to(now_s());
         u_pfd.power_off();
+        if (!vddd_ok) u_div.power_off();
         rem = 32.0;
         replan();
     end

@@ -5,15 +5,17 @@
 //
 // The chip as the logic sees it, as the transistor cold-start bench (bench/decks/coldstart.sp)
 // drives it: vdda ramps from 0 at t = 0 over 1 us; clk (ref / 2 through refbuf_a and a TSPC /2 on
-// vdda) runs from 0.5 us; the power-on reset releases the logic at 1.0 us. Every rail the logic
-// enables is ready (refs_ready, pgood_v, pgood_d, and with them vddd and vddv) once enabled and not
-// before ready_us from vdda's start, the time that bench measures with the enables at its times:
-// the bench checks that the logic's enables come no later than those (EN_*_US). The loop is loop_rn.
+// vdda) runs from 0.5 us; the power-on reset releases the logic at 1.0 us. refs_ready (with
+// en_refs), pgood_v and pgood_d (with the regulators, and with them vddv and vddd) rise once enabled
+// and not before ready_us from vdda's start, the time that bench measures with the enables at its
+// times: this bench checks that the logic's enables come no later than those (EN_*_US) and that
+// byp opens no earlier than search_start_us. The loop is loop_rn.
 // Cases (+case=):
 //   cold       cold start from all rails off at +fref_mhz (DR-1: clk runs from vdda alone)
 //   range      a reference the bank cannot reach: a fault with end_code, never locked
 //   drift      cold start at -40 C, then -40 -> 125 -> -40 C with the fitted drift: lock held,
 //              vi within 0.3..0.9 V (DR-5, second review case 2); +t_start_c=125 the other way
+//   rail_dead  vddd never comes up: a rail fault after the time-out, never locked
 //   tap_absent no tap from the start: no_tap fault after two windows, never locked
 //   tap_lost   the tap dies while locked: locked falls, no_tap fault
 //   tap_half   the tap at half rate: a fault, never locked
@@ -54,7 +56,6 @@ module tb_logic;
     wire        en_bias, en_refs, fast, byp, en_ldo_v, en_ldo_d, en_vco, en_cp, hold_vi;
     wire        locked, lol, fb, tap, phase_ok, vi_lo, vi_hi;
 
-    assign refs_ready = rails_up;
     assign pgood_v    = rails_up;
     assign pgood_d    = rails_up && !vddd_kill;
     assign vddd_ok    = pgood_d;
@@ -170,7 +171,8 @@ module tb_logic;
 
     // the cold-start bench's enables (from vdda's start, at 250 MHz): with a reference in 245..255
     // MHz the logic's may come earlier, not later, and fast may not be shorter
-    localparam real EN_BIAS_US = 1.0, EN_FAST_US = 1.25, EN_LDO_US = 2.25, LATE_US = 0.05;
+    localparam real EN_BIAS_US = 1.0, EN_FAST_US = 1.25, EN_LDO_US = 1.75, FAST_END_US = 2.25;
+    localparam real LATE_US = 0.05;
     function automatic logic in_range();
         in_range = (fref_mhz >= 245.0) && (fref_mhz <= 255.0);
     endfunction
@@ -181,7 +183,7 @@ module tb_logic;
     always @(posedge en_ldo_v) if (in_range())
         check($realtime * 1e-6 <= EN_LDO_US + LATE_US, "en_ldo_v later than the cold-start bench's");
     always @(negedge fast) if (rst_n && in_range())
-        check($realtime * 1e-6 >= EN_LDO_US - LATE_US, "fast shorter than the cold-start bench's");
+        check($realtime * 1e-6 >= FAST_END_US - LATE_US, "fast shorter than the cold-start bench's");
 
     // the rails: ready once enabled and not before ready_us
     logic ready_time = 0;
@@ -190,6 +192,7 @@ module tb_logic;
         #(ready_us * 1e6 - 1) ready_time = 1;
     end
     always @* rails_up = en_refs && en_ldo_v && en_ldo_d && ready_time;
+    assign refs_ready = en_refs && ready_time;
 
     // ---- monitors
     real    t_lock, t_unlock, t_grace, vi_min, vi_max;
@@ -358,6 +361,7 @@ module tb_logic;
         wait_us(us);
         check(nlock == 0, {"locked although ", why});
         check(status[2] === 1'b1, {"no fault status although ", why});
+        check(byp === 1'b1 && hold_vi === 1'b1 && en_cp === 1'b0, "fault not held safe (byp, hold_vi, en_cp)");
         $display("status = %0d", status);
     endtask
 
@@ -391,6 +395,11 @@ module tb_logic;
                 $display("vi_min_v = %0.4f", vi_min);
                 $display("vi_max_v = %0.4f", vi_max);
             end
+        end else if (case_name == "rail_dead") begin
+            // vddd's regulator never comes up: a rail fault after the time-out, never locked
+            vddd_kill = 1;
+            never_locked_fault(15.0, "vddd never came up");
+            check(status[6] === 1'b1, "rail status not set");
         end else if (case_name == "tap_absent") begin
             tap_mode = 2'd1;
             never_locked_fault(40.0, "there is no tap");

@@ -86,7 +86,7 @@ def test_params_units_known_answer():
     assert p["ii_a"] == pytest.approx(75e-6)
     assert p["cint_f"] == pytest.approx(20e-12)
     assert p["cr_f"] == pytest.approx(2e-12)
-    assert p["ready_us"] == pytest.approx(2.75) and p["search_start_us"] == pytest.approx(3.0)
+    assert p["ready_us"] == pytest.approx(2.25) and p["search_start_us"] == pytest.approx(2.4)
     assert p["drift_ppm_per_k"] == pytest.approx(-50.0)
     # the curve: 9.128 GHz at code 0, vi = 0.9 V and 7.149 GHz at code 127, vi = 0.3 V
     w9 = [p[f"w{k}_09"] for k in range(7)]

@@ -70,6 +70,20 @@ def test_vco_count_known():
     assert lm.count_errors([16, 32], 32) == 1
 
 
+def test_vco_count_not_fooled_by_fb_edges_on_a_crossing():
+    # VCO crossings every 125 ps; fb edges 1 ps after, then 1 ps before, a crossing: a plain window
+    # from fb edge to fb edge would count 31 and 33 with no slip
+    tv = 125e-12
+    t = np.arange(0, 20e-9, tv / 4)
+    vd = np.sin(2 * np.pi * t / tv - np.pi / 2 + 1e-9)     # rising crossings at (k + 1/4) tv
+    cross = lm.rising(t, vd, 0.0)
+    fb = [cross[8] + 1e-12, cross[40] - 1e-12, cross[72] + 1e-12, cross[104] - 1e-12]
+    assert lm.vco_counts(t, vd, np.array(fb)) == [32, 32, 32]
+    # a real slip: one fb cycle of 33 VCO cycles
+    fb_slip = [cross[8] + 1e-12, cross[41] - 1e-12, cross[73] + 1e-12, cross[105] - 1e-12]
+    assert lm.vco_counts(t, vd, np.array(fb_slip)) == [33, 32, 32]
+
+
 def test_count_with_no_cycle_fails():
     with pytest.raises(sim.SimError):
         lm.count_errors([], 32)

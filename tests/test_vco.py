@@ -175,3 +175,16 @@ def test_knob_lines_missing_knob_fails():
         vco._knob_lines("let tper = 1\n", {"nkick": 3})
     out = vco._knob_lines("compose hpv values 0\nlet tper = 1\n", {"hpv": [1.0, -2.0], "tper": 2e-12})
     assert "compose hpv values 1 (-2)" in out and "let tper = 2e-12" in out
+
+
+def test_tail_side_devices_read_at_twice_the_carrier():
+    """Behind the held tail node (tail coil, tail source, tail bank) the white noise counts at 2 f0;
+    a main-coil resistor stays at f0."""
+    blocks = {(k, f): {"r.xlt.r1": (2e-12 if f == 8e9 else 1e-12), "r.xlm.r1": (3e-12 if f == 8e9 else 5e-12)}
+              for k in (0, 1) for f in (8e9, 16e9)}
+    w = 2 * np.pi * 1e6
+    by = vco.pn_by_source(blocks, {}, {}, {}, fms=(1e6,), f0=8e9, f2=16e9)
+    assert by["tank"][1e6] == pytest.approx(10 * np.log10((1 + 9) / (2 * w ** 2)), abs=1e-6)
+    by0 = vco.pn_by_source(blocks, {}, {}, {}, fms=(1e6,), f0=8e9)
+    assert by0["tank"][1e6] == pytest.approx(10 * np.log10((4 + 9) / (2 * w ** 2)), abs=1e-6)
+    assert vco.tail_side("n.xts.xm2.nsg13_lv_nmos") and not vco.tail_side("n.xpair.xm1.nsg13_lv_nmos")

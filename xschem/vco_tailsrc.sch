@@ -15,20 +15,20 @@ C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
 T {M1: diode of 2 units 4u/0.4u: takes ib = 50 uA, long L for matching and low flicker} 40 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RF w=0.5u l=270u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RF w=0.5u l=540u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=g}
-T {RF: rhigh 0.5u x 270u, ~800 kOhm: with ~4 pF on g the corner is ~50 kHz <= 100 kHz, so ib's noise and M1's flicker reach the tail x100 only below it (R3-8)} 440 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CF model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+T {RF: rhigh 0.5u x 540u, ~1.6 MOhm: with ~6 pF on g the corner is ~17 kHz <= 100 kHz, so ib's noise and M1's flicker reach the tail x100 only below it (R3-8); its own noise in the tail, gm^2 4kT/(R w^2 C^2), falls with R C^2} 440 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CF model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l7 lab=g}
 C {lab_pin.sym} 800 30 0 0 {name=l8 lab=vss}
-T {CF: 25u square MIM (0.94 pF) beside M2's ~3 pF gate: the filter's C does not rest on the gate capacitance alone} 840 40 0 0 0.15 0.15 {}
+T {CF: 45u square MIM (3.0 pF) beside M2's ~3 pF gate: the filter's C does not rest on the gate capacitance alone, and C^2 sets RF's own noise at 1 MHz} 840 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l9 lab=byp}
 C {lab_pin.sym} 1220 0 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 1220 -30 0 0 {name=l11 lab=ib}
 C {lab_pin.sym} 1220 30 0 0 {name=l12 lab=g}
-T {MS: bypass NMOS 1u/0.13u across RF, closed while byp is high: g at ~0.55 V leaves ~0.2 V overdrive, ~3 kOhm, ~12 ns on 4 pF (R3-14); open at V_GS = -0.55 V} 1240 40 0 0 0.15 0.15 {}
+T {MS: bypass NMOS 1u/0.13u across RF, closed while byp is high: g at ~0.55 V leaves ~0.2 V overdrive, ~3 kOhm, ~20 ns on 6 pF (R3-14); open at V_GS = -0.55 V} 1240 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M2 l=0.4u w=4u ng=1 m=200 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l13 lab=g}
 C {lab_pin.sym} 1620 0 0 0 {name=l14 lab=vss}

@@ -11,10 +11,10 @@ C {ipin.sym} -400 -140 0 0 {name=p3 lab=vi}
 C {ipin.sym} -400 -110 0 0 {name=p4 lab=vbv}
 C {ipin.sym} -400 -80 0 0 {name=p5 lab=byp}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=64u l=64u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gP}
-T {CCP: 55u square coupling MIM (4.5 pF), ~25x the varactors' C: the gate's noise voltage at 1 MHz, 4kT/(R w^2 C^2), falls with C^2 (R3-7), and the gate takes nearly the whole tank swing, which widens the C-V step over vi (vco-ki)} 40 40 0 0 0.15 0.15 {}
+T {CCP: 64u square coupling MIM (6.1 pF), ~35x the varactors' C: the gate's noise voltage at 1 MHz, 4kT/(R w^2 C^2), falls with C^2 (R3-7), and the gate takes nearly the whole tank swing, which widens the C-V step over vi (vco-ki)} 40 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=MVP l=0.3u w=2u ng=1 m=22 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l3 lab=gP}
 C {lab_pin.sym} 420 0 0 0 {name=l4 lab=vss}
@@ -25,20 +25,20 @@ C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RSP w=0.5u l=9u model=rppd body=vss b=0 m
 C {lab_pin.sym} 800 -30 0 0 {name=l7 lab=gP}
 C {lab_pin.sym} 800 30 0 0 {name=l8 lab=mP}
 T {RSP: rppd 0.5u x 9u, 5 kOhm from the gate to mP: keeps the gate's RF swing off the bypass switch (m's ~50 fF is ~400 Ohm at 8 GHz, so ~0.03 V remain there) and adds little noise (R_s w^2 C_m^2 << 1/RBP at 1 MHz)} 840 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RBP w=0.5u l=1826u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RBP w=0.5u l=2469u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l9 lab=mP}
 C {lab_pin.sym} 1200 30 0 0 {name=l10 lab=vbv}
-T {RBP: rhigh 0.5u x 1.83 mm, 5.4 MOhm: RC ~ 25 us on the gate's ~4.7 pF puts the resistors' noise at 1 MHz > 6 dB below the tank's (R3-7, measured by bench/vco.py noise_figures); fold it in layout} 1240 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MBP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {RBP: rhigh 0.5u x 2.47 mm, 7.3 MOhm: RC ~ 46 us on the gate's ~6.3 pF puts the resistors' noise at 1 MHz > 6 dB below the tank's (R3-7, measured by bench/vco.py noise_figures); fold it in layout} 1240 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MBP l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l11 lab=bypn}
 C {lab_pin.sym} 1620 0 0 0 {name=l12 lab=vbv}
 C {lab_pin.sym} 1620 -30 0 0 {name=l13 lab=vbv}
 C {lab_pin.sym} 1620 30 0 0 {name=l14 lab=mP}
-T {MBP: bypass PMOS 1u/0.5u across RBP: ~15 kOhm closed (gate at 0), off at V_GS = 0 when open (gate at vbv); at m it sees no RF, so no rectified leakage; long L for low off leakage; |V_GS|, |V_GD| <= 1.1 V} 1640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CCN model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
+T {MBP: bypass PMOS 4u/0.5u across RBP: ~4 kOhm closed (gate at 0, V_GS = -vbv), so the gate settles in < 0.5 us; open at V_GS = 0 (gate at vbv) with V_DS ~ 0 at m, which sees little RF: no rectified leakage; L = 0.5u keeps its off conductance (hot) far below 1/RB{side}; |V_GS|, |V_GD| <= 1.2 V} 1640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CCN model=cap_cmim w=64u l=64u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l15 lab=outn}
 C {lab_pin.sym} 2000 30 0 0 {name=l16 lab=gN}
-T {CCN: 55u square coupling MIM (4.5 pF), ~25x the varactors' C: the gate's noise voltage at 1 MHz, 4kT/(R w^2 C^2), falls with C^2 (R3-7), and the gate takes nearly the whole tank swing, which widens the C-V step over vi (vco-ki)} 2040 40 0 0 0.15 0.15 {}
+T {CCN: 64u square coupling MIM (6.1 pF), ~35x the varactors' C: the gate's noise voltage at 1 MHz, 4kT/(R w^2 C^2), falls with C^2 (R3-7), and the gate takes nearly the whole tank swing, which widens the C-V step over vi (vco-ki)} 2040 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 200 0 0 {name=MVN l=0.3u w=2u ng=1 m=22 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l17 lab=gN}
 C {lab_pin.sym} 20 200 0 0 {name=l18 lab=vss}
@@ -49,16 +49,16 @@ C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RSN w=0.5u l=9u model=rppd body=vss b=0
 C {lab_pin.sym} 400 170 0 0 {name=l21 lab=gN}
 C {lab_pin.sym} 400 230 0 0 {name=l22 lab=mN}
 T {RSN: rppd 0.5u x 9u, 5 kOhm from the gate to mN: keeps the gate's RF swing off the bypass switch (m's ~50 fF is ~400 Ohm at 8 GHz, so ~0.03 V remain there) and adds little noise (R_s w^2 C_m^2 << 1/RBN at 1 MHz)} 440 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=RBN w=0.5u l=1826u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=RBN w=0.5u l=2469u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l23 lab=mN}
 C {lab_pin.sym} 800 230 0 0 {name=l24 lab=vbv}
-T {RBN: rhigh 0.5u x 1.83 mm, 5.4 MOhm: RC ~ 25 us on the gate's ~4.7 pF puts the resistors' noise at 1 MHz > 6 dB below the tank's (R3-7, measured by bench/vco.py noise_figures); fold it in layout} 840 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MBN l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {RBN: rhigh 0.5u x 2.47 mm, 7.3 MOhm: RC ~ 46 us on the gate's ~6.3 pF puts the resistors' noise at 1 MHz > 6 dB below the tank's (R3-7, measured by bench/vco.py noise_figures); fold it in layout} 840 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MBN l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l25 lab=bypn}
 C {lab_pin.sym} 1220 200 0 0 {name=l26 lab=vbv}
 C {lab_pin.sym} 1220 170 0 0 {name=l27 lab=vbv}
 C {lab_pin.sym} 1220 230 0 0 {name=l28 lab=mN}
-T {MBN: bypass PMOS 1u/0.5u across RBN: ~15 kOhm closed (gate at 0), off at V_GS = 0 when open (gate at vbv); at m it sees no RF, so no rectified leakage; long L for low off leakage; |V_GS|, |V_GD| <= 1.1 V} 1240 240 0 0 0.15 0.15 {}
+T {MBN: bypass PMOS 4u/0.5u across RBN: ~4 kOhm closed (gate at 0, V_GS = -vbv), so the gate settles in < 0.5 us; open at V_GS = 0 (gate at vbv) with V_DS ~ 0 at m, which sees little RF: no rectified leakage; L = 0.5u keeps its off conductance (hot) far below 1/RB{side}; |V_GS|, |V_GD| <= 1.2 V} 1240 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MIP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 200 0 0 {name=l29 lab=byp}
 C {lab_pin.sym} 1620 200 0 0 {name=l30 lab=vbv}

@@ -13,23 +13,24 @@ cdec vdda 0 100p
 *
 * The outside reference: 250 MHz CMOS at 1.2 V from its own supply, 100 ps edges, through 50 ohm
 * (the board's driver and trace) onto the reference pad. It runs from 0.5 us (vdda at half its
-* value) to 1.6 us: the logic clock is read over 1.0 to 1.6 us, vdda settled and vddd still off
+* value) to 1.4 us: the logic clock is read over 1.0 to 1.4 us, vdda settled and vddd still off
 * (DR-1). It is then held low: every edge costs the whole deck small steps, and the rest of the
-* bench does not need the clock (about 70 % of the bench's time at tt is these 275 periods).
-vrefin refs 0 dc 0 pulse(0 1.2 0.5u 100p 100p 1.9n 4n 275)
+* bench does not need the clock (these 225 periods are most of the bench's time).
+vrefin refs 0 dc 0 pulse(0 1.2 0.5u 100p 100p 1.9n 4n 225)
 rref refs ref 50
 *
 * The sequencer (logic on clk, outputs at vdda level, so each is vdda times its state): reset
-* closes byp; at 1.0 us en_bias; at 1.25 us fast for 1 us (refs); at 1.75 us, ready having
-* risen, both rails, inside the fast pulse so that vmid's buffer (on vddd) and vbv settle while
-* their filters are bypassed; the search may begin once pgood, ready and the gates are settled:
-* byp opens at 2.5 us.
+* closes byp; at 1.0 us en_bias and fast (refs, 1.75 us); at 1.5 us, ready having risen, both
+* rails, inside the fast pulse, so that vmid's buffer (on vddd), vbv and the varactor gates
+* (lifted by the tank's step to vddv through their coupling capacitors) settle while the filters
+* are bypassed; the search may begin once pgood, ready and the gates are settled: byp opens at
+* 3.0 us.
 * Each state is a source: 0 V in the transient, 1 in the operating point (dc), which so gives
 * every node's final value (enables on, fast low, byp open). 1 ns edges.
 vsbias sbias 0 dc 1 pwl(0 0 1.0u 0 1.001u 1)
-vsfast sfast 0 dc 0 pwl(0 0 1.25u 0 1.251u 1 2.25u 1 2.251u 0)
-vsldo sldo 0 dc 1 pwl(0 0 1.75u 0 1.751u 1)
-vsbyp sbyp 0 dc 0 pwl(0 1 2.5u 1 2.501u 0)
+vsfast sfast 0 dc 0 pwl(0 0 1.0u 0 1.001u 1 2.75u 1 2.751u 0)
+vsldo sldo 0 dc 1 pwl(0 0 1.5u 0 1.501u 1)
+vsbyp sbyp 0 dc 0 pwl(0 1 3.0u 1 3.001u 0)
 bbias en_bias 0 v = v(vdda)*v(sbias)
 bfast fast 0 v = v(vdda)*v(sfast)
 bldov en_ldo_v 0 v = v(vdda)*v(sldo)
@@ -75,8 +76,8 @@ set num_threads=1
 op
 echo "cs_final vref $&v(vref) vmid $&v(vmid) vbv $&v(vbv) vddv $&v(vddv) vddd $&v(vddd)"
 echo "cs_final gvpp $&v(xvp.gP) gvpn $&v(xvp.gN) gvip $&v(xvi.gP) gvin $&v(xvi.gN) gts $&v(xts.g)"
-* from every node at 0 V (uic): 3.5 us, steps of at most 1 ns
-tran 1n 3.5u 0 1n uic
+* from every node at 0 V (uic): 3.6 us, steps of at most 1 ns
+tran 1n 3.6u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -22,11 +22,11 @@ foreach il 0.1 0.2 0.5 1 2 4 8 12
   alter iload dc = $&ild
   alter @v.xldo.vfb[acmag] = 1
   alter iinj acmag = 0
-  ac dec 20 10k 3g
+  ac dec 20 1k 3g
   set pv = $curplot
   alter @v.xldo.vfb[acmag] = 0
   alter iinj acmag = 1
-  ac dec 20 10k 3g
+  ac dec 20 1k 3g
   set pc = $curplot
   let tv = -{$pv}.v(vout)/{$pv}.v(xldo.fb)
   let ti = {$pc}.i(v.xldo.vfb)/(1 - {$pc}.i(v.xldo.vfb))

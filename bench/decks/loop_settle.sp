@@ -12,6 +12,7 @@ thulc8 settling run: the loop with the VCO and the divider behavioural, every ot
 * bench/loop.py sets the parameters below (the last .param wins) and appends the .control.
 .param fref=250e6 nn=32 tref0=2n tlag=0.7n tcp0=3.2n tdiv=200p nstep=550 dstep=100p
 .param vi0=0.6 ftgt=8e9 c0=8e9 c1=500e6 c2=0 c3=0 c4=0 kp=400e6 kvbv=0 kpush=0
+.param vpz=0.6 vbvz=1.0 vddvz=1.0
 .param ivco=5e-3 iob=0 idd=1e-3 qfb=0
 vdda vdda 0 {vdd}
 * reference: a 1.2 V square of 80 ps edges from a 50 Ohm generator, its first rising edge
@@ -42,7 +43,7 @@ xldov vdda vref vddv ib_lv en_ldo_v pgood_v 0 ldo
 xldod vdda vref vddd ib_ld en_ldo_d pgood_d 0 ldo
 * behavioural VCO and divider, fitted at this corner
 xvco ph vp vi vbv vddv 0 vco_behav c0={c0} c1={c1} c2={c2} c3={c3} c4={c4} kp={kp} kvbv={kvbv}
-+ kpush={kpush} ftgt={ftgt} ivco={ivco} iob={iob}
++ kpush={kpush} vpz={vpz} vbvz={vbvz} vddvz={vddvz} ftgt={ftgt} ivco={ivco} iob={iob}
 xdiv ph fb vddd 0 div_behav nn={nn} fref={fref} t0={tref0 + tlag - tdiv} tdiv={tdiv} idd={idd} qfb={qfb}
 * receiver, detector, pumps and loop filter, windows (transistors)
 xrb ref refd vddd 0 refbuf

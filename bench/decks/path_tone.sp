@@ -9,8 +9,9 @@ path_tone: one 10 MHz tone on vdda in a transient, to check path_supply.sp's AC 
 * toggling) is a DC sink on each rail, set by bench/paths.py from the block benches' figures.
 * The network and loads of path_supply.sp (kept alike), with a 10 mV, 10 MHz sine on vdda run in
 * time. 1 ohm across the tank keeps the VCO from starting (the ripple is common-mode; the tank's
-* differential mode is not on its path). Each node's tone is read by its Fourier component over
-* the last two periods (after 100 ns): magnitude per volt of vdda and phase against vdda's.
+* differential mode is not on its path). Each node's tone is read by its Fourier components over
+* one period after 50 ns (the rails settle in a few hundred ns; their tones in tens): magnitude per
+* volt of vdda, and the cosine and sine parts for the phase against vdda's.
 .param iv_target=0 id_target=0
 * knobs (the rails' mean currents in mA, set by bench/paths.py)
 .csparam ivt={iv_target} idt={id_target}
@@ -58,20 +59,18 @@ let xv = xv * (xv gt 0) * 1e-3
 let xd = xd * (xd gt 0) * 1e-3
 alter iiv dc = xv
 alter iid dc = xd
-tran 0.5n 300n 0 0.5n
+tran 0.2n 150n 0 0.2n
 linearize
-* Fourier components at 10 MHz over 100-300 ns (two periods)
+* Fourier components at 10 MHz over 50-150 ns (one period)
 let tt = time
 let w = 2*pi*10e6
-let win = (tt ge 100e-9) * (tt lt 300e-9)
-let n = sum(win)
-let ca = sum(win * (v(vdda) - mean(v(vdda))) * cos(w*tt))
-let sa = sum(win * (v(vdda) - mean(v(vdda))) * sin(w*tt))
+let win = (tt ge 50e-9) * (tt lt 150e-9)
+let ca = mean(win * (v(vdda) - mean(v(vdda))) * cos(w*tt))
+let sa = mean(win * (v(vdda) - mean(v(vdda))) * sin(w*tt))
 foreach p vddv vddd vmid vbv
-  let c = sum(win * v({$p}) * cos(w*tt))
-  let s = sum(win * v({$p}) * sin(w*tt))
+  let c = mean(win * v({$p}) * cos(w*tt))
+  let s = mean(win * v({$p}) * sin(w*tt))
   let mag = sqrt(c^2 + s^2) / sqrt(ca^2 + sa^2)
-  let deg = (atan(s/c) - atan(sa/ca)) * 180/pi
   echo "tone_{$p}_10mhz_mag = $&mag"
   echo "tone_{$p}_10mhz_c = $&c"
   echo "tone_{$p}_10mhz_s = $&s"

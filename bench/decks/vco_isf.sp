@@ -10,7 +10,7 @@ vco_isf: impulse sensitivity of the tank and tail nodes from small charge kicks 
 * bench/vco.py turns the differences into phase steps, kick by kick (isf()).
 * Then two runs with vbv of one varactor set raised by dvbv print that set's df/dvbv (the varactor
 * gates' frequency sensitivity, for the noise of their bias resistors).
-.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 t0=125p nk=24 mk=10 tstart=4n qk=4f dvbv=0.02
+.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 t0=125p nk=16 mk=8 tstart=4n qk=4f dvbv=0.02
 * knobs
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
@@ -66,8 +66,8 @@ set num_threads=1
 * control knobs: the same values as t0, nk, mk, tstart, vbvval, dvbv of the .param line
 * (bench/vco.py writes both; names unlike the deck's nodes, whose vectors would shadow them)
 let tper = 125e-12
-let nkick = 24
-let mkick = 10
+let nkick = 16
+let mkick = 8
 let tstart = 4e-9
 let vbv0 = 1.0
 let dvbv = 0.02

@@ -5,7 +5,8 @@ vco_pnoise: the VCO's noise currents at frozen points of its cycle, weighted by 
 * noise currents into those sources, weighted by each node's impulse sensitivity h (rad/pC, from
 * vco_isf.sp), sum in the output y = hp*i(vfp) + hn*i(vfn) + ht*i(vft): its density at point k,
 * squared and averaged over the cycle, is the white part of d(phase)/dt (Hajimiri and Lee's
-* Gamma_rms^2 i^2 / q_max^2, with h = Gamma/q_max). Every device's share is printed
+* Gamma_rms^2 i^2 / q_max^2, with h = Gamma/q_max), read at f0, and at 2 f0 for the devices that
+* reach the tank only through the tail node, whose h repeats twice a cycle. Every device's share is printed
 * ("pn_dev k f name density"); bench/vco.py groups them by source. At low offsets the pair's and the
 * tail's flicker enter through the cycle's mean of h (bench/vco.py signs each point).
 * Then, at the DC point (outp = outn = vddv, tail at its mean), the varactor gates' noise voltage
@@ -109,10 +110,17 @@ while k < 16
   let gb = hnv[k]
   let gc = htv[k]
   echo "pn_gains $&k $&ga $&gb $&gc"
-  * the white part at the carrier: every device
+  * the white part at the carrier: every device; and at 2 f0, where the tail node's sensitivity
+  * lives (bench/vco.py reads the devices behind the tail node there: tail source, tail coil, bank)
   noise v(y) vin lin 1 $&fzero $&fzero 1
   setplot noise1
   echo "pn_point $&k $&fzero"
+  print all
+  destroy all
+  let f2 = 2*fzero
+  noise v(y) vin lin 1 $&f2 $&f2 1
+  setplot noise1
+  echo "pn_point $&k $&f2"
   print all
   destroy all
   * the flicker part at the offsets: the pair and the tail source (the devices with DC current)
@@ -167,13 +175,13 @@ while j < 4
   alter vbypt dc = 0
   noise v(ysx) vin lin 1 $&fl $&fl 1
   setplot noise1
-  let a = onoise_spectrum[0]
+  let a = onoise_spectrum
   echo "pn_tailnoise open $&fl $&a"
   destroy all
   alter vbypt dc = $&vbyph
   noise v(ysx) vin lin 1 $&fl $&fl 1
   setplot noise1
-  let a = onoise_spectrum[0]
+  let a = onoise_spectrum
   echo "pn_tailnoise closed $&fl $&a"
   destroy all
   let j = j + 1

@@ -22,9 +22,9 @@ vp vp 0 {vpval}
 vi vi 0 {vival}
 vbv vbv 0 {vbvval}
 iib 0 ib 50u
-* byp: the sequencer's bypass (vdda level, 1 kOhm, 100 ps edges), closed from the start as at cold
-* start and opened at tbyp, before the measuring window: the varactor gates and the tail mirror's
-* gate keep the charge they settled to, as after the search's start (tbyp >= tstop: never opened)
+* byp: the sequencer's bypass (vdda level, 1 kOhm, 100 ps edges), closed for the DC point and
+* opened at tbyp (bench/vco.py opens it at once: the bypass is open in operation; the DC point is
+* the same either way; tbyp >= tstop keeps it closed)
 vbyp bypd 0 pwl(0 {vdd} {tbyp} {vdd} {tbyp+100p} 0)
 rbyp bypd byp 1k
 vb0 b0 0 {b0*vdd}
