@@ -66,6 +66,11 @@ lint-logic:
 	verilator --lint-only -Wall --top-module thulc8_logic $(LOGIC_RTL)
 	yosys -q -p 'read_slang $(LOGIC_RTL) --top thulc8_logic; synth -top thulc8_logic'
 
+# The transistor cold start at one corner (DR-1, DR-2, R3-9, R3-14).
+.PHONY: coldstart
+coldstart: netlist
+	THULC8_CORNER=$(CORNER) python3 bench/coldstart.py
+
 # The cold-start lock time of the logic with the typical parameters of a test case.
 .PHONY: lock-time
 lock-time:

@@ -194,6 +194,13 @@ def measure(logic, analog, finals, vdd):
     t_ready = max(last_low)
     f["cs_ready_us"] = t_ready * 1e6
     f["cs_ready_seq_us"] = (t_ready - t_seq) * 1e6
+    # the schedule keeps the sequencer's handshake: the rails are enabled only after refs_ready
+    # rose (>= 0 when it did)
+    t_rails = crossings(tl, logic["en_ldo_v"], thr)[0]
+    ready_rise = crossings(tl, logic["refs_ready"], thr)[0]
+    if len(t_rails) != 1:
+        raise ValueError("en_ldo_v must rise once")
+    f["cs_rails_wait_us"] = ((t_rails[0] - ready_rise[0]) if ready_rise else -1.0) * 1e6
     # gates: settled (within GATE_TOL_V) while byp is closed, and their error when it opens. A
     # varactor's capacitance follows its gate less its control (vp, vi, both at vmid until the
     # search closes the loop), so its gate is read against vmid; the tail mirror's gate against
@@ -211,6 +218,11 @@ def measure(logic, analog, finals, vdd):
         raise ValueError("the run ends before the gates can be read after byp opens")
     vals = {g: float(np.interp(t_read, ta, bias[g])) for g in GATES}
     f["cs_gate_err_mv"] = worst_gate_error(vals, bias_final)[0] * 1e3
+    # and the worst over the rest of the run (the search's first half microsecond): with byp open
+    # the gates float on their MOhm bias, so the tank's rail (vddv, which follows vref as it
+    # finishes settling) moves them through the coupling capacitors, and byp's own edge kicks vbv
+    after = ta >= t_read
+    f["cs_gate_drift_mv"] = max(float(np.max(np.abs(bias[g][after] - bias_final[g]))) for g in GATES) * 1e3
     vals = {g: float(np.interp(t_read, ta, analog[g])) for g in GATES}
     f["cs_gate_abs_err_mv"] = worst_gate_error(vals, {g: finals[keys[g]] for g in GATES})[0] * 1e3
     # the search may start once every one of these holds (times from the sequencer's start)

@@ -11,15 +11,19 @@ Run 1, settling (bench/decks/loop_settle.sp; R3-2, R3-17): the VCO and the divid
 fitted to those figures and drawing their measured currents from ldo_v and ldo_d; bias, vrefs,
 both regulators, refbuf, pfd, both pumps and the windows as transistors; the reference through
 50 Ohm with 80 ps edges (R3-4). It starts with the first fb edge S_TLAG after the first reference
-edge and the VCO S_FOFF off frequency, runs settle_cycles() reference cycles (>= 5/omega_z), then
-takes a reference phase step of S_DSTEP for S_AFTER cycles. Settled is judged over the S_WINDOW
+edge and vi where the VCO bench's curve is S_FOFF off 32 f_ref (the start's true frequency error,
+with vbv, vddv and vp as the operating point leaves them, is printed: settle_foff_mhz), runs
+settle_cycles() reference cycles (>= 5/omega_z), then takes a reference phase step of S_DSTEP
+for S_AFTER cycles. Settled is judged over the S_WINDOW
 cycles before the step (loopmeas.settling): settled_phase_ps, settle_halves_ps,
 settle_vi_slope_mv, settle_vp_dev_mv against settle_vp_ripple_mv.
 
 Run 2, the whole transistor loop started in lock (bench/decks/loop.sp on spice/thulc8.sp; R3-3,
 R3-15): vi is bisected (bracketed secant) on the same deck with the reference held low and the
 pumps off, so that the VCO runs with its regulator, references, bias and loads (divider, output
-buffer) at vp = vmid, until its frequency over BIS_WIN is 32 f_ref within BIS_TOL. The main run
+buffer) at vp = vmid, until its frequency over BIS_WIN is 32 f_ref within BIS_TOL. The band is
+the VCO bench's, chosen again after the first free run if the whole loop's VCO runs off the
+bench's curve by more than a step (whole_band). The main run
 starts from that vi with the reference's first edge on a feedback edge of the accepted run
 (less the receiver's delay), enables the pumps 1 ns later and runs W_CYCLES cycles with the
 reference edge moved +50 ps and then -50 ps (W_STEPS). Judged: loop_count_errors (fb cycles
@@ -40,7 +44,6 @@ import math
 import os
 import resource
 import sys
-import time
 
 import numpy as np
 
@@ -61,9 +64,9 @@ DECKS = os.path.join(sim.ROOT, "bench/decks")
 # ---- run 1: settling
 S_TREF0 = 2e-9        # first reference edge
 S_TLAG = 0.7e-9       # the first fb edge this much after it (>= 0.5 ns at the detector)
-S_FOFF = -12e6        # the VCO starts this far off 32 f_ref (-0.15 %: vi 20 mV low at K_i 540 MHz/V)
+S_FOFF = -12e6        # the curve's frequency at the starting vi, from 32 f_ref (-0.15 %)
 S_CYCLES_MIN = 375    # reference cycles before the step: at least 1.5 us, and >= 5 / omega_z
-                      # (omega_z from the figures measured here; about 1 / 0.4 us at tt)
+                      # (omega_z from the figures measured here; 1 / 0.26 us at tt)
 S_WINDOW = 50         # the settled window: the last 50 cycles before the step
 S_DSTEP = 100e-12     # the reference edge's delay from the step on
 S_AFTER = 60          # cycles after the step (0.24 us, six times the loop's 1 / (2 pi f_c))
@@ -445,8 +448,9 @@ def write_rows(rows, name, what):
 
 # ---------------------------------------------------------------- the model comparison
 
-def model_response(figs, vi):
-    """The model's step response in loopmeas's sign, or None (and why) when the model is missing."""
+def model_response(figs, code, vi):
+    """The model's step response in loopmeas's sign at this band and vi, or None and why when the
+    model or a figure it needs is missing."""
     try:
         import model.loop
         import model.params
@@ -456,7 +460,8 @@ def model_response(figs, vi):
         p = model.params.from_figures(figs)
     except Exception as e:   # a figure the model needs is not printed yet by its bench
         return None, f"model.params.from_figures: {type(e).__name__}: {e}"
-    kw = {"vi": vi} if "vi" in inspect.signature(model.loop.step_response).parameters else {}
+    params = inspect.signature(model.loop.step_response).parameters
+    kw = {k: v for k, v in (("code", code), ("vi", vi)) if k in params}
     return lm.model_in_our_sign(model.loop.step_response, p, **kw), ""
 
 
@@ -483,15 +488,16 @@ def figures():
     out.update(s_out)
     out.update(w_out)
 
-    resp, why = model_response(figs, vi_s)
-    if resp is None:
+    resp_s, why = model_response(figs, int(figs["vco_mid_code"]), vi_s)
+    resp_w, _ = model_response(figs, int(w_out["loop_band"]), vi_w)
+    if resp_s is None or resp_w is None:
         print(f"loop: step_err_pct not measured: {why}", file=sys.stderr)
     else:
         t_s = [r[1] for r in after]
         e_s = [r[2] - s_base for r in after]
-        out["step_err_settle_pct"] = lm.step_error_pct(t_s, e_s, [(t_s[0], S_DSTEP)], resp)
+        out["step_err_settle_pct"] = lm.step_error_pct(t_s, e_s, [(t_s[0], S_DSTEP)], resp_s)
         t_w, e_w, steps = short
-        out["step_err_short_pct"] = lm.step_error_pct(t_w, e_w, steps, resp)
+        out["step_err_short_pct"] = lm.step_error_pct(t_w, e_w, steps, resp_w)
         out["step_err_pct"] = max(out["step_err_settle_pct"], out["step_err_short_pct"])
     out["loop_cpu_s"] = cpu_children() - c_start
     return out

@@ -17,18 +17,23 @@ DECK = os.path.join(sim.ROOT, "bench/decks/loop_behav.sp")
 FREF = 250e6
 
 
-def deck(t_stop=2e-6):
+def deck(path, t_stop=2e-6):
     text = open(DECK).read()
     body = text.split(".options method=trap")[0]
-    n = int((t_stop - 2e-9) * FREF) - 1
-    return body + loopmeas.control(f"{t_stop:g}", "2p", n, 1 / FREF, "0.5", vp="v(vp)", vi="v(vi)")
+    return body + loopmeas.record_control(f"{t_stop:g}", "2p", "v(ref) v(fb) v(vp) v(vi)", path)
 
 
 def figures():
-    _, log = sim.run(deck(), "loop_behav")
-    rows = loopmeas.edges(log)
-    mean_abs, _ = loopmeas.settled_phase_ps(rows)
-    return {"behav_settled_phase_ps": mean_abs, "behav_vp_v": rows[-1][3], "behav_vi_v": rows[-1][4]}
+    d = os.environ.get("SIGNOFF_DIR") or os.path.join(sim.ROOT, "build/loop", sim.corner()["name"])
+    os.makedirs(d, exist_ok=True)
+    path = os.path.abspath(os.path.join(d, "behav.txt"))
+    sim.run(deck(path), "loop_behav")
+    rec = loopmeas.read_record(open(path).read())
+    rows = loopmeas.cycles(rec, 1 / FREF, ref="v(ref)", fb="v(fb)", vp="v(vp)", vi="v(vi)",
+                           vdd="-", t_from=0.5e-9)
+    s = loopmeas.settling(rows)
+    return {"behav_settled_phase_ps": s["settled_phase_ps"], "behav_vp_v": rows[-1][3],
+            "behav_vi_v": rows[-1][4]}
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 A record is what ngspice's `wrdata` writes with `set wr_singlescale` and `set wr_vecnames`: a
 header line of names (time first), then one line of numbers a time point. read_record() refuses
-a record with a short, long or non-numeric line, or with time not rising.
+a record with a short, long or non-numeric line, or with time going back.
 
 Edges are rising crossings of a threshold, placed by linear interpolation between points. At each
 reference edge the nearest feedback edge within half a reference period gives the edge error
@@ -44,9 +44,28 @@ def read_record(text):
     a = np.array(rows)
     if not np.all(np.isfinite(a)):
         raise sim.SimError("record: a value is not finite")
-    if np.any(np.diff(a[:, 0]) <= 0):
-        raise sim.SimError("record: time does not rise")
+    d = np.diff(a[:, 0])
+    if np.any(d < 0):
+        raise sim.SimError("record: time goes back")
+    a = a[np.concatenate([d > 0, [True]])]      # ngspice may repeat a time point: keep the last
     return {k: a[:, i] for i, k in enumerate(names)}
+
+
+def record_control(t_stop, t_max, vecs, path, options=""):
+    """The .control section of a loop deck: one transient (trap, steps of at most t_max) that
+    writes the vectors vecs to the record at path."""
+    return f"""
+.options method=trap {options}
+.control
+set num_threads=1
+save {vecs}
+tran {t_max} {t_stop} 0 {t_max}
+set wr_singlescale
+set wr_vecnames
+wrdata {path} {vecs}
+.endc
+.end
+"""
 
 
 def rising(t, v, th):

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Noise of the loop's blocks at the corner in force, as flat figures for the model.
 
-figures(figs) takes what the earlier groups measured in the same run (pfd_reset_ps, vmid_v,
+figures(figs) takes what the earlier groups measured in the same run (pfd_reset_ps, vmid_v, vref_v,
 vco_i_ma, outbuf_i_ma, div_iddd_ma, pfd_idd_ua, refbuf_i_ua, viwin_idd_ua; a missing one raises)
 and runs four decks of bench/decks/:
 
@@ -724,7 +724,7 @@ def outbuf_figures(printed, log):
 
 def figures(figs):
     vmid, = paths.need(figs, ["vmid_v"], "noise")
-    paths.need(figs, ["pfd_reset_ps"], "noise")
+    paths.need(figs, ["pfd_reset_ps", "vref_v"], "noise")
     iv, idd = paths.rail_targets(figs)
     edges_text, subs, leaves, raw = edge_setup()
     runs = sim.run_many([
@@ -736,7 +736,13 @@ def figures(figs):
         ("noise_outbuf", deck("noise_outbuf.sp")),
     ], logs=True)
     out = {}
+    (vref_fig,) = paths.need(figs, ["vref_v"], "noise")
+    (vref_cp,) = paths.need(runs["noise_cp"][0], ["noise_cp_op_vref_v"], "noise_cp")
+    if abs(vref_cp - vref_fig) > 0.02 * vref_fig:
+        raise sim.SimError(f"noise_cp: vref {vref_cp:.4g} V, not the supply bench's {vref_fig:.4g} V")
     out.update(pump_figures(figs, *runs["noise_cp"]))
+    paths.check_op(runs["noise_supply"][0], "noise_sup", figs, "noise_supply")
+    out.update(paths.rail_currents(runs["noise_supply"][0], "noise_sup", iv, idd, "noise_supply"))
     out.update(supply_figures(runs["noise_supply"][1]))
     out.update(outbuf_figures(*runs["noise_outbuf"]))
     if not os.path.exists(raw):

@@ -9,9 +9,11 @@ to what the block benches measured). Figures, per path p and tone f:
 
     path_<p>_<f>mhz_mag   |H_p(f)|, volts on the node per volt on vdda (not dB)
     path_<p>_<f>mhz_deg   arg H_p(f) in degrees, (-180, 180]; negative = the node lags vdda
+    path_<p>_max_mag      the largest |H_p| over the tones
 
 `figures(figs)` takes what the earlier groups measured in the same run; the loads need
-vco_i_ma, outbuf_i_ma (vddv) and div_iddd_ma, pfd_idd_ua, refbuf_i_ua, viwin_idd_ua (vddd).
+vco_i_ma, outbuf_i_ma (vddv) and div_iddd_ma, pfd_idd_ua, refbuf_i_ua, viwin_idd_ua (vddd), and
+vref_v checks the operating point.
 A missing figure, a failed simulation or a missing or garbled print raises.
 
     python3 bench/paths.py --figs FILE [--corner tt]   (FILE: 'name = value' lines, e.g. the
@@ -83,20 +85,44 @@ def read(printed):
             deg = math.degrees(math.atan2(h.imag, h.real))
             out[f"path_{p}_{f}mhz_mag"] = abs(h)
             out[f"path_{p}_{f}mhz_deg"] = 180.0 if deg == -180.0 else deg
+        # the worst tone of the path (DR-6 asks vmid and vbv >= 43 dB below vdda, 1-50 MHz)
+        out[f"path_{p}_max_mag"] = max(out[f"path_{p}_{f}mhz_mag"] for f in TONES_MHZ)
     return out
+
+
+def rail_currents(printed, prefix, iv, idd, who):
+    """The rails' currents as run: each at its target, or above it with no sink when the loads
+    draw more at rest (that excess is reported; a rail short of its target is an error)."""
+    out = {}
+    for rail, target in (("vddv", iv), ("vddd", idd)):
+        i, sink = need(printed, [f"{prefix}_i_{rail}_ma", f"{prefix}_sink_{rail}_ma"], who)
+        if i < target * 0.98 or (sink > 0 and i > target * 1.02):
+            raise sim.SimError(f"{who}: {rail} carries {i:.4g} mA (sink {sink:.4g} mA), "
+                               f"not its {target:.4g} mA")
+        out[f"{prefix}_i_{rail}_ma"] = i
+        out[f"{prefix}_{rail}_excess_ma"] = max(0.0, i - target) if sink == 0 else 0.0
+    return out
+
+
+def check_op(printed, prefix, figs, who):
+    """The network's operating point must be the chip's: vref at the supply bench's vref_v
+    (2 %), each rail within 50 mV of vref (the regulators follow it). A transient operating point
+    that stopped before vref's filter settled fails here."""
+    (vref_fig,) = need(figs, ["vref_v"], who)
+    names = [f"{prefix}_op_vref_v", f"{prefix}_op_vddv_v", f"{prefix}_op_vddd_v"]
+    vref, vddv, vddd = need(printed, names, who)
+    if abs(vref - vref_fig) > 0.02 * vref_fig or abs(vddv - vref) > 0.05 or abs(vddd - vref) > 0.05:
+        raise sim.SimError(f"{who}: operating point is not the chip's (vref {vref:.4g} V against "
+                           f"{vref_fig:.4g} V, vddv {vddv:.4g} V, vddd {vddd:.4g} V)")
 
 
 def figures(figs):
     iv, idd = rail_targets(figs)
+    need(figs, ["vref_v"], "paths")
     printed = sim.run(deck(iv, idd), "path_supply")[0]
+    check_op(printed, "path", figs, "path_supply")
     out = read(printed)
-    # the rails' currents as run, and what the neighbours drew at rest above their target (0 if not)
-    ivr, idr, ivo, ido = need(printed, ["path_i_vddv_ma", "path_i_vddd_ma", "path_op_i_vddv_ma",
-                                        "path_op_i_vddd_ma"], "path_supply")
-    out["path_i_vddv_ma"] = ivr
-    out["path_i_vddd_ma"] = idr
-    out["path_vddv_excess_ma"] = max(0.0, ivo - iv)
-    out["path_vddd_excess_ma"] = max(0.0, ido - idd)
+    out.update(rail_currents(printed, "path", iv, idd, "path_supply"))
     return out
 
 

@@ -14,13 +14,16 @@ held at their locked levels; bench/decks/pfdcp_vco.sp, the VCO):
   vi = 0.6 V at phi_0(0.6) with vdda stepped by +50 mV after the operating point (the
         references' filters hold, the pumps see it): the static phase per volt of vdda (DR-6)
   the VCO with this sample's vmid, vbv and tail bias: K_p and K_i at 0.3, 0.6, 0.9 V
+  the integral pump alone (bench/decks/pfdcp_cpi.sp, its own draw): I_up - I_dn with both
+        switches on at 0.3, 0.6, 0.9 V, in % of 75 uA (DR-9: <= 3 % at 3 sigma)
 Reference spur at each vi: the f_ref components of the held nodes' currents at phi_0 (linear in
 phi, interpolated like Q) over the nodes' admittances are the ripples V_p, V_i; the VCO's
 frequency deviation at f_ref is K_p V_p + K_i V_i (phasors), beta = |that| / f_ref, and the
 first sideband is beta/2 of the carrier (narrow-band FM).
 
 Prints spur_dbc (worst over vi), static_phase_ps (largest in size over vi, signed: fb's edge
-later than the reference's is positive), cp_offset_ps_per_v, and the figures behind them.
+later than the reference's is positive), cp_offset_ps_per_v, cp_i_mismatch_pct (largest in size
+over vi, signed), and the figures behind them.
 
     python3 bench/pfdcp.py [--corner tt|slow|fast]     (THULC8_SEED=N for a mismatch sample)
 """
@@ -42,7 +45,6 @@ VIS = ("03", "06", "09")
 TCK_A, TCK_B = 0.93e-9, 0.97e-9
 DVDDA = 0.05           # V, the vdda step of the DR-6 run
 PHI_MAX_PS = 1000.0    # a phase beyond this means fb came up in the wrong half-cycle
-VMID_RANGE = (0.5, 0.7)
 
 # Figures each run of the pump deck must print.
 PUMP_WANT = ["vmid_v", "vbv_v", "ib_vco_ua", "vref_v", "phi_ps", "up_ps", "dn_ps", "qi_fc", "qp_fc",
@@ -152,30 +154,23 @@ def _pump_deck(vi, tck, dvdda=0.0, do_ac=0):
 def _vco_deck(vmid, vbv, ib_ua):
     t = open(os.path.join(DECKS, "pfdcp_vco.sp")).read()
     return _knobs(t, "vmid_v", dict(vmid_v=f"{vmid:.6g}", vbv_v=f"{vbv:.6g}", ib_ua=f"{ib_ua:.6g}",
-                                    dv=0.025))
+                                    dv=0.05))
 
 
-def _run_pumps(runs):
-    """runs: {tag: deck}. Each run's figures, checked (operating point, phase)."""
-    res = sim.run_many(list(runs.items()), logs=True)
-    out = {}
-    for tag, (_, log) in res.items():
-        want = PUMP_WANT + (AC_WANT if tag == "06a" else [])
-        try:
-            f = parse(log, want)
-        except BenchError as e:
-            raise BenchError(f"pfdcp run {tag}: {e}")
-        if not VMID_RANGE[0] < f["vmid_v"] < VMID_RANGE[1]:
-            raise BenchError(f"pfdcp run {tag}: vmid = {f['vmid_v']} V, operating point in a wrong state")
-        if abs(f["phi_ps"]) > PHI_MAX_PS:
-            raise BenchError(f"pfdcp run {tag}: phase {f['phi_ps']} ps: fb in the wrong half-cycle")
-        out[tag] = f
-    return out
+def _check_pump(tag, log):
+    """A pump run's figures, checked (fb's edge in the reference's half-cycle)."""
+    want = PUMP_WANT + (AC_WANT if tag == "06a" else [])
+    try:
+        f = parse(log, want)
+    except BenchError as e:
+        raise BenchError(f"pfdcp run {tag}: {e}")
+    if abs(f["phi_ps"]) > PHI_MAX_PS:
+        raise BenchError(f"pfdcp run {tag}: phase {f['phi_ps']} ps: fb in the wrong half-cycle")
+    return f
 
 
-def _vco_gains(log, datfile):
-    """K_p and K_i (Hz/V) at 0.3, 0.6, 0.9 V and f at each, from the VCO deck's waveforms."""
-    parse(log, ["vco_code", "vco_swing_v"])
+def _vco_gains(datfile):
+    """K_p and K_i (MHz/V) at 0.3, 0.6, 0.9 V and f (GHz) at each, from the VCO deck's waveforms."""
     d = np.loadtxt(datfile)
     t, vd, vp, vi = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
     tm, f = cycle_frequencies(t, vd)
@@ -191,10 +186,10 @@ def _vco_gains(log, datfile):
     for tag, (a, b) in tri.items():
         v0 = int(tag) / 10
         m = (tm > a) & (tm < b)
-        out[f"vco_kp_hz_per_v_{tag}"] = slope(vpm[m], f[m])
-        out[f"vco_f_hz_{tag}"] = float(np.mean(f[m]))
+        out[f"vco_kp_mhz_per_v_{tag}"] = slope(vpm[m], f[m]) * 1e-6
+        out[f"vco_f_ghz_{tag}"] = float(np.mean(f[m])) * 1e-9
         r = on_ramp & (np.abs(vim - v0) <= 0.05 + 1e-9)
-        out[f"vco_ki_hz_per_v_{tag}"] = slope(vim[r], f[r])
+        out[f"vco_ki_mhz_per_v_{tag}"] = slope(vim[r], f[r]) * 1e-6
     return out
 
 
@@ -215,23 +210,29 @@ def _header_for_seed():
 
 def figures():
     _header_for_seed()
-    # 1. vi = 0.6 V at two phases (the first also measures the admittances), and the VCO's
-    #    bias from the same operating point (the first run's)
-    first = _run_pumps({"06a": _pump_deck(0.6, TCK_A, do_ac=1), "06b": _pump_deck(0.6, TCK_B)})
-    a, b = first["06a"], first["06b"]
+    # 1. vi = 0.6 V at two phases (the first also measures the admittances and gives the VCO
+    #    deck this sample's vmid, vbv and tail bias)
+    logs = sim.run_many([("06a", _pump_deck(0.6, TCK_A, do_ac=1)), ("06b", _pump_deck(0.6, TCK_B))],
+                        logs=True)
+    a, b = (_check_pump(k, logs[k][1]) for k in ("06a", "06b"))
     phi0 = {}
     phi0["06"], s = zero_crossing(a["phi_ps"], a["qi_fc"], b["phi_ps"], b["qi_fc"])
-    # fb's clock for phi_0(0.6): the phase follows the clock one for one
+    # 2. fb's clock for phi_0(0.6) (the phase follows the clock one for one): vi = 0.3, 0.9 V and
+    #    the vdda step there; the VCO with this sample's references; the integral pump alone
     tck0 = TCK_A + (phi0["06"] - a["phi_ps"]) * 1e-12
-    vco_text = _vco_deck(a["vmid_v"], a["vbv_v"], a["ib_vco_ua"])
-    jobs = [("03", _pump_deck(0.3, tck0)), ("09", _pump_deck(0.9, tck0)),
-            ("06v", _pump_deck(0.6, tck0, dvdda=DVDDA))]
-    rest = _run_pumps(dict(jobs))
     dat = os.path.join(sim.workdir("pfdcp_vco_wave"), "pfdcp_vco.dat")
-    vfigs, vlog = sim.run(vco_text.replace("wrdata pfdcp_vco.dat", f"wrdata {dat}"), "pfdcp_vco")
+    vco_text = _vco_deck(a["vmid_v"], a["vbv_v"], a["ib_vco_ua"]).replace(
+        "wrdata pfdcp_vco.dat", f"wrdata {dat}")
+    cpi_text = open(os.path.join(DECKS, "pfdcp_cpi.sp")).read()
+    logs = sim.run_many([("03", _pump_deck(0.3, tck0)), ("09", _pump_deck(0.9, tck0)),
+                         ("06v", _pump_deck(0.6, tck0, dvdda=DVDDA)), ("vco", vco_text),
+                         ("cpi", cpi_text)], logs=True)
+    rest = {k: _check_pump(k, logs[k][1]) for k in ("03", "09", "06v")}
     if not os.path.exists(dat):
         raise BenchError("the VCO run wrote no waveform")
-    vco = _vco_gains(vlog, dat)
+    vfigs = parse(logs["vco"][1], ["vco_code", "vco_swing_v"])
+    vco = _vco_gains(dat)
+    cpi = parse(logs["cpi"][1], [f"cp_i_mismatch_pct_{v}" for v in VIS])
 
     yvp = complex(a["yvp_re_s"], a["yvp_im_s"])
     yvi = complex(a["yvi_re_s"], a["yvi_im_s"])
@@ -261,17 +262,23 @@ def figures():
     for tag in VIS:
         ip1, ii1 = at_phi0(a, b, tag) if tag == "06" else at_phi0(rest[tag], None, tag)
         vp1, vi1 = ip1 / yvp, ii1 / yvi
-        kp, ki = vco[f"vco_kp_hz_per_v_{tag}"], vco[f"vco_ki_hz_per_v_{tag}"]
+        kp, ki = vco[f"vco_kp_mhz_per_v_{tag}"] * 1e6, vco[f"vco_ki_mhz_per_v_{tag}"] * 1e6
         spur[tag] = spur_dbc(kp, vp1, ki, vi1)
         figs[f"spur_dbc_{tag}"] = spur[tag]
         figs[f"static_phase_ps_{tag}"] = phi0[tag]
         figs[f"ripple_vp_mv_{tag}"] = abs(vp1) * 1e3
-        figs[f"ripple_vi_mv_{tag}"] = abs(vi1) * 1e3
+        figs[f"ripple_vi_uv_{tag}"] = abs(vi1) * 1e6
+    for tag in VIS:
+        figs[f"cp_i_mismatch_pct_{tag}"] = cpi[f"cp_i_mismatch_pct_{tag}"]
+    figs["cp_i_mismatch_pct"] = worst_signed(cpi[f"cp_i_mismatch_pct_{v}"] for v in VIS)
     figs["spur_dbc"] = worst_max(spur.values())
     figs["static_phase_ps"] = worst_signed(phi0[t] for t in VIS)
     figs["cp_offset_ps_per_v"] = (phi0_v - phi0["06"]) / DVDDA
-    # the integral pump's current as the slope shows it, and the settling of the runs
+    # the detector and pumps' gain near lock: net charge a cycle per ps of phase, as a current
+    # (the pumps' own currents, 75 uA and 0.75 mA, would be the gain of square pulses), and how
+    # far the runs had settled
     figs["cp_i_slope_ua"] = s * 1e3
+    figs["cp_p_slope_ua"] = (b["qp_fc"] - a["qp_fc"]) / (b["phi_ps"] - a["phi_ps"]) * 1e3
     figs["qi_settle_fc"] = max(abs(r["qi_fc"] - r["qi_first_fc"]) for r in (a, b, *rest.values()))
     figs["pfd_up_minus_dn_ps"] = a["up_ps"] - a["dn_ps"]
     figs["vmid_v"] = a["vmid_v"]

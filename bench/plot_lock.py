@@ -29,9 +29,9 @@ def main():
         print(f"no {SRC}: run `make loop CORNER=tt` first", file=sys.stderr)
         return 1
     rows = loopmeas.read_rows(open(SRC).read())
-    # the step comes after the settled window: the first cycle whose error jumps by most of it
-    k_step = next((b[0] for a, b in zip(rows, rows[1:])
-                   if abs((b[2] - a[2]) + loop.S_DSTEP) < 0.5 * loop.S_DSTEP), None)
+    # the step comes after the settled window: the last cycle whose error jumps by most of it
+    k_step = ([b[0] for a, b in zip(rows, rows[1:])
+               if abs((b[2] - a[2]) + loop.S_DSTEP) < 0.5 * loop.S_DSTEP] or [None])[-1]
     t = [r[1] * 1e6 for r in rows]
     fig, ax = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
     ax[0].plot(t, [r[2] * 1e12 for r in rows], lw=0.8)
@@ -46,7 +46,8 @@ def main():
         win = [r[1] * 1e6 for r in rows if k_step - loop.S_WINDOW <= r[0] < k_step]
         for a in ax:
             a.axvspan(win[0], win[-1], color="0.85", lw=0)
-        ax[0].annotate(f"{loop.S_DSTEP * 1e12:.0f} ps reference step", (t[k_step - 1], -200), fontsize=7)
+        ax[0].annotate(f"{loop.S_DSTEP * 1e12:.0f} ps\nreference\nstep", (t[k_step - 1], 250), fontsize=7,
+                       ha="right")
     fig.suptitle("thulc8 settling run at tt: transistor detector, pumps, references and regulators;\n"
                  f"VCO and divider behavioural; settled window shaded ({RUN})", fontsize=8)
     fig.tight_layout()

@@ -69,7 +69,7 @@ def plot_pn(corner, out):
         if node in isf:
             th, h = zip(*isf[node])
             ax2.plot(th, [x * 1e-12 for x in h], st, ms=4, lw=1, label=node)
-    ax2.set_xlabel("phase of the kick (rad from outp - outn rising)")
+    ax2.set_xlabel("kick phase (rad after outp - outn rises)")
     ax2.set_ylabel("h (rad/pC)")
     ax2.set_title("impulse sensitivity from charge kicks", fontsize=9)
     ax2.legend(fontsize=7)

@@ -17,7 +17,9 @@ DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 # Deck and the figures it must print (name = number).
 WANT = {
     "pfd.sp": ["pfd_reset_ps", "pfd_up0_ps", "pfd_dn0_ps", "pfd_up200_ps", "pfd_dn200_ps",
-               "pfd_gain_ps", "pfd_gain20_ps", "pfd_skew_ps", "pfd_idd_ua"],
+               "pfd_gain_ps", "pfd_gain20_ps", "pfd_skew_ps", "pfd_idd_ua", "pfd_delay_ps",
+               "pfd_delay_push_ps_per_v"],
+    "cp_cap.sp": ["cp_p_cr_pf", "cp_p_rp_ac_kohm", "cp_i_cint_pf"],
     "cp_p_dc.sp": ["cp_p_up_ua_03", "cp_p_up_ua_06", "cp_p_up_ua_09", "cp_p_dn_ua_03",
                    "cp_p_dn_ua_06", "cp_p_dn_ua_09", "cp_p_ipr_v", "cp_p_rp_kohm", "cp_p_idd_ua"],
     "cp_i_dc.sp": ["cp_i_up_ua_03", "cp_i_up_ua_06", "cp_i_up_ua_09", "cp_i_idd_ua"],
@@ -26,6 +28,27 @@ WANT = {
     "viwin.sp": ["viwin_lo_v", "viwin_hi_v", "viwin_lo_up_v", "viwin_hi_down_v", "viwin_idd_ua"],
     "lockwin.sp": ["lockwin_ok", "lockwin_max_ok_ps"],
 }
+
+
+def cp_i_derived(figs):
+    """cp_i's DN current at each vi, the UP current (operating point, which the trim loop does
+    not touch) less the net current that simultaneous UP and DN pulses leave on vi
+    (cp_i_match.sp), and the worst mismatch |net| / mean(UP, DN) in % over vi."""
+    out = {}
+    worst = None
+    for v in ("03", "06", "09"):
+        for k in (f"cp_i_up_ua_{v}", f"cp_i_net_ua_{v}"):
+            if k not in figs:
+                raise sim.SimError(f"figure {k} missing")
+        up, net = figs[f"cp_i_up_ua_{v}"], figs[f"cp_i_net_ua_{v}"]
+        dn = up - net
+        if not up > 0 or not dn > 0:
+            raise sim.SimError(f"cp_i at vi {v}: UP {up} uA, DN {dn} uA")
+        out[f"cp_i_dn_ua_{v}"] = dn
+        pct = abs(net) / (0.5 * (up + dn)) * 100
+        worst = pct if worst is None else max(worst, pct)
+    out["cp_i_mismatch_pct"] = worst
+    return out
 
 
 def figures():
@@ -38,15 +61,7 @@ def figures():
             if k not in figs:
                 raise sim.SimError(f"{name}: figure {k} not printed")
             out[k] = figs[k]
-    # cp_i DN: the UP current (operating point, which the trim loop does not touch) less the net
-    # current that simultaneous UP and DN pulses leave on vi (cp_i_match.sp).
-    worst = 0.0
-    for v in ("03", "06", "09"):
-        up, net = out[f"cp_i_up_ua_{v}"], out[f"cp_i_net_ua_{v}"]
-        dn = up - net
-        out[f"cp_i_dn_ua_{v}"] = dn
-        worst = max(worst, abs(net) / (0.5 * (up + dn)) * 100)
-    out["cp_i_mismatch_pct"] = worst
+    out.update(cp_i_derived(out))
     out["pump_idd_ua"] = out["cp_p_idd_ua"] + out["cp_i_idd_ua"]
     return out
 

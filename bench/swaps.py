@@ -89,18 +89,25 @@ def deck(step):
     else:
         text += PUMPS_IDEAL
     text += ".ic v(theta)=0 v(vi)={vi0}\n"
-    n = int((T_STOP - 2e-9) * FREF) - 1
-    return text + loopmeas.control(f"{T_STOP:g}", "10p", n, 1 / FREF, "0.5", ref="v(refd)",
-                                   fb="v(fb)", vp="v(vp)", vi="v(vi)", options=loop.OPTIONS)
+    return text + loopmeas.record_control(f"{T_STOP:g}", "10p", "v(refd) v(fb) v(vp) v(vi)",
+                                          record(step), options=loop.OPTIONS)
+
+
+def record(step):
+    d = os.environ.get("SIGNOFF_DIR") or os.path.join(sim.ROOT, "build/loop", sim.corner()["name"])
+    os.makedirs(d, exist_ok=True)
+    return os.path.abspath(os.path.join(d, f"swap_{step}.txt"))
 
 
 def figures():
-    runs = sim.run_many([(f"swap_{s}", deck(s)) for s in STEPS], timeout=3 * 3600, logs=True)
+    sim.run_many([(f"swap_{s}", deck(s)) for s in STEPS], timeout=3 * 3600)
     out = {}
     for s in STEPS:
-        mean_abs, mean = loopmeas.settled_phase_ps(loopmeas.edges(runs[f"swap_{s}"][1]))
-        out[f"swap_{s}_settled_phase_ps"] = mean_abs
-        out[f"swap_{s}_signed_ps"] = mean
+        rows = loopmeas.cycles(loopmeas.read_record(open(record(s)).read()), 1 / FREF, ref="v(refd)",
+                               fb="v(fb)", vp="v(vp)", vi="v(vi)", vdd="-", t_from=0.5e-9)
+        judged = loopmeas.settling(rows)
+        out[f"swap_{s}_settled_phase_ps"] = judged["settled_phase_ps"]
+        out[f"swap_{s}_signed_ps"] = judged["settled_phase_signed_ps"]
     failed = [s for s in STEPS if out[f"swap_{s}_settled_phase_ps"] > LOCK_PS]
     if failed:
         print("swaps that did not lock: " + ", ".join(failed), file=sys.stderr)

@@ -504,6 +504,10 @@ def parse_pnoise_log(log):
         if m:
             tailn[(m.group(1), float(m.group(2)))] = float(m.group(3))
             continue
+        m = re.match(rf"^pn_vbv_corner (varp|vari) {_NUM}\s*$", l)
+        if m:
+            gains[m.group(1)] = float(m.group(2))      # kHz, kept beside the points' gains
+            continue
         m = re.match(rf"^pn_tail_gain {_NUM}\s*$", l)
         if m:
             gain = float(m.group(1))
@@ -621,6 +625,9 @@ def noise_figures():
     blocks, gates, corner, gain, gains, tailn = parse_pnoise_log(plog)
     if len(blocks) != 16 * (2 + len(PN_OFFSETS)) or len(gates) != 2 * len(PN_OFFSETS) or corner is None:
         raise sim.SimError("vco_pnoise: points, gate densities or the tail corner missing from the log")
+    if "varp" not in gains or "vari" not in gains:
+        raise sim.SimError("vco_pnoise: the gates' vbv corners missing from the log")
+    vbv_corner = {s: gains.pop(s) for s in ("varp", "vari")}
     want = np.stack([hpk, hnk, htk], 1) * 1e-12
     got = np.array([gains.get(k, (np.nan,) * 3) for k in range(16)])
     if not np.allclose(got, want, rtol=1e-4, atol=1e-6):
@@ -651,6 +658,8 @@ def noise_figures():
     out["vco_pn_1mhz_tail_lf_dbc"] = 10 * np.log10(lf / (2 * np.pi * 1e6) ** 2 / 2) if lf > 0 else -999.0
     out["vco_pn_varbias_below_tank_db"] = by["tank"][1e6] - by["varbias"][1e6]
     out["vco_tail_corner_khz"] = corner
+    out["vco_vbv_corner_varp_khz"] = vbv_corner["varp"]
+    out["vco_vbv_corner_vari_khz"] = vbv_corner["vari"]
     if len(tailn) != 2 * len(PN_OFFSETS):
         raise sim.SimError("vco_pnoise: the tail current's noise, filter in and bypassed, missing")
     # R3-8: how far the filter puts the tail current's noise below the unfiltered mirror's

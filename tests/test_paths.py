@@ -45,7 +45,16 @@ def test_lagging_pole_gives_negative_phase():
     assert out["path_vmid_50mhz_mag"] == pytest.approx(0.01 / math.sqrt(2), rel=1e-9)
     # a leading zero gives a positive phase
     assert out["path_vbv_5mhz_deg"] == pytest.approx(45.0, abs=1e-9)
-    assert len(out) == 2 * len(P.PATHS) * len(P.TONES_MHZ)
+    assert len(out) == (2 * len(P.TONES_MHZ) + 1) * len(P.PATHS)
+    assert out["path_vddd_max_mag"] == pytest.approx(0.2 / math.sqrt(2), rel=1e-9)  # at 1 MHz
+    assert out["path_vbv_max_mag"] == pytest.approx(0.05 * math.hypot(1, 10), rel=1e-9)  # at 50
+
+
+def test_worst_tone_in_both_orders():
+    rising = {p: (lambda f: 0.01 * f / 1e6 + 0j) for p in P.PATHS}
+    falling = {p: (lambda f: 0.01 * 1e6 / f + 0j) for p in P.PATHS}
+    assert P.read(printed(rising))["path_vmid_max_mag"] == pytest.approx(0.5)
+    assert P.read(printed(falling))["path_vmid_max_mag"] == pytest.approx(0.01)
 
 
 def test_inverting_path_reads_180_not_minus_180():
@@ -98,3 +107,28 @@ def test_deck_sets_knobs_and_fails_without_them(tmp_path, monkeypatch):
     monkeypatch.setattr(P, "DECKS", str(tmp_path))
     with pytest.raises(sim.SimError):
         P.deck(8.0, 4.2)
+
+
+def test_operating_point_check():
+    figs = {"vref_v": 0.998}
+    good = {"path_op_vref_v": 0.989, "path_op_vddv_v": 0.997, "path_op_vddd_v": 0.999}
+    P.check_op(good, "path", figs, "t")
+    # a transient operating point stopped before vref's filter settled (seen: vref 0.79 V)
+    for k, v in (("path_op_vref_v", 0.79), ("path_op_vddv_v", 0.80), ("path_op_vddd_v", 1.2)):
+        bad = dict(good, **{k: v})
+        with pytest.raises(sim.SimError):
+            P.check_op(bad, "path", figs, "t")
+    with pytest.raises(sim.SimError):
+        P.check_op({}, "path", figs, "t")
+
+
+def test_rail_currents():
+    p = {"path_i_vddv_ma": 8.0, "path_sink_vddv_ma": 2.0, "path_i_vddd_ma": 5.1,
+         "path_sink_vddd_ma": 0.0}
+    out = P.rail_currents(p, "path", 8.0, 4.6, "t")
+    assert out["path_vddv_excess_ma"] == 0.0
+    assert out["path_vddd_excess_ma"] == pytest.approx(0.5)  # rests above its target, no sink
+    with pytest.raises(sim.SimError):  # a rail short of its target
+        P.rail_currents(dict(p, path_i_vddv_ma=7.0), "path", 8.0, 4.6, "t")
+    with pytest.raises(sim.SimError):  # a sink and still above its target
+        P.rail_currents(dict(p, path_i_vddv_ma=9.0), "path", 8.0, 4.6, "t")

@@ -264,7 +264,8 @@ def synthetic_run(vref_tau=100e-9, glitch=False, gate_off=0.0):
         return np.where(t < t0, 0.0, final * (1 - np.exp(-(t - t0) / tau)))
     logic = {"time": t, "vdda": np.full_like(t, vdd), "ref": clock(250e6, t, t_stop=1.4e-6),
              "clk": clock(125e6, t, t_stop=1.4e-6), "vddd": exp_to(1.0, 1.5e-6, 30e-9),
-             "en_bias": np.where(t < 1e-6, 0.0, vdd), "pgood_v": np.where(t < 1.6e-6, 0.0, vdd),
+             "en_bias": np.where(t < 1e-6, 0.0, vdd), "en_ldo_v": np.where(t < 1.5e-6, 0.0, vdd),
+             "pgood_v": np.where(t < 1.6e-6, 0.0, vdd),
              "pgood_d": np.where(t < 1.6e-6, 0.0, vdd), "refs_ready": np.where(t < 1.3e-6, 0.0, vdd),
              "byp": np.where(t < 3e-6, vdd, 0.0)}
     if glitch:
@@ -289,9 +290,11 @@ def test_measure_known_answers():
     assert f["cs_vmid_settle_us"] == pytest.approx(0.5 + 0.05 * math.log(600 / 5), abs=0.01)
     assert f["cs_rails_settle_us"] == pytest.approx(0.5 + 0.03 * math.log(100), abs=0.01)
     assert f["cs_ready_us"] == pytest.approx(1.6, abs=0.001)
+    assert f["cs_rails_wait_us"] == pytest.approx(0.2, abs=0.001)   # ready 1.3 us, rails 1.5 us
     assert f["cs_pgood_glitches"] == 0
     assert f["cs_clk_mhz"] == pytest.approx(125, abs=0.01)
     assert f["cs_gate_err_mv"] == pytest.approx(0, abs=0.01)
+    assert f["cs_gate_drift_mv"] == pytest.approx(0, abs=0.01)
     assert f["cs_search_margin_us"] > 0
 
 
@@ -302,6 +305,7 @@ def test_measure_sees_a_glitch_a_slow_vref_and_a_gate_off():
     # sequencer's start, 2.6 us, which fails DR-2's 2 us
     assert f["cs_vref_settle_us"] == pytest.approx(2.6, abs=0.001)
     assert f["cs_gate_err_mv"] == pytest.approx(7, abs=0.05)
+    assert f["cs_gate_drift_mv"] == pytest.approx(7, abs=0.05)
     assert f["cs_search_margin_us"] < 0               # the gates never came within 5 mV
 
 

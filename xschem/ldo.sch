@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ldo: PMOS-pass regulator, vout = vref, error amp biased from ib (10 uA)} -400 -200 0 0 0.3 0.3 {}
+T {ldo: PMOS-pass regulator, vout = vref, error amp biased from ib (10 uA) and from the load (adaptive tail); Cc into d1 with Cr on d2 keeps the margin from 0.1 mA to full load} -400 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vin}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=vref}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=vout}

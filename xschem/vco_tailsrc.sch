@@ -28,7 +28,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l9 lab=byp}
 C {lab_pin.sym} 1220 0 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 1220 -30 0 0 {name=l11 lab=ib}
 C {lab_pin.sym} 1220 30 0 0 {name=l12 lab=g}
-T {MS: bypass NMOS 1u/0.13u across RF, closed while byp is high: g at ~0.55 V leaves ~0.2 V overdrive, ~3 kOhm, ~20 ns on 6 pF (R3-14); open at V_GS = -0.55 V} 1240 40 0 0 0.15 0.15 {}
+T {MS: bypass NMOS 1u/0.13u across RF, closed while byp is high: g at ~0.4 V leaves ~0.3 V overdrive, ~2 kOhm, ~15 ns on 6 pF (R3-14); open at V_GS = -0.4 V} 1240 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M2 l=0.4u w=4u ng=1 m=200 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l13 lab=g}
 C {lab_pin.sym} 1620 0 0 0 {name=l14 lab=vss}

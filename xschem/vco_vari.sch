@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {MOS varactors of the integral path, staggered flavours on one gate; gate bias bypassed at start-up by byp} -400 -300 0 0 0.3 0.3 {}
+T {MOS varactors of the integral path; gate bias of ~11 MOhm on ~6 pF, bypassed at start-up by byp} -400 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=outp}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=outn}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=vi}
@@ -24,11 +24,11 @@ T {MVP: 22 x 2u/0.3u varactor, source and drain on vi: K_i ~ 580 MHz/V mean over
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RSP w=0.5u l=9u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l7 lab=gP}
 C {lab_pin.sym} 800 30 0 0 {name=l8 lab=mP}
-T {RSP: rppd 0.5u x 9u, 5 kOhm from the gate to mP: keeps the gate's RF swing off the bypass switch (m's ~50 fF is ~400 Ohm at 8 GHz, so ~0.03 V remain there) and adds little noise (R_s w^2 C_m^2 << 1/RBP at 1 MHz)} 840 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RBP w=0.5u l=2469u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+T {RSP: rppd 0.5u x 9u, 5 kOhm from the gate to mP: keeps the gate's RF swing off the bypass switch (m's ~65 fF is ~300 Ohm at 8 GHz, so ~20 mV remain there) and adds little noise (R_s w^2 C_m^2 << 1/RBP at 1 MHz)} 840 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RBP w=0.5u l=3720u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l9 lab=mP}
 C {lab_pin.sym} 1200 30 0 0 {name=l10 lab=vbv}
-T {RBP: rhigh 0.5u x 2.47 mm, 7.3 MOhm: RC ~ 46 us on the gate's ~6.3 pF puts the resistors' noise at 1 MHz > 6 dB below the tank's (R3-7, measured by bench/vco.py noise_figures); fold it in layout} 1240 40 0 0 0.15 0.15 {}
+T {RBP: rhigh 0.5u x 3.72 mm, 11 MOhm: RC ~ 69 us on the gate's ~6.3 pF puts the resistors' noise at 1 MHz > 6 dB below the tank's at every corner (R3-7, measured by bench/vco.py noise_figures; the cold corner is the tight one); fold it in layout} 1240 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MBP l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l11 lab=bypn}
 C {lab_pin.sym} 1620 0 0 0 {name=l12 lab=vbv}
@@ -48,11 +48,11 @@ T {MVN: 22 x 2u/0.3u varactor, source and drain on vi: K_i ~ 580 MHz/V mean over
 C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RSN w=0.5u l=9u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l21 lab=gN}
 C {lab_pin.sym} 400 230 0 0 {name=l22 lab=mN}
-T {RSN: rppd 0.5u x 9u, 5 kOhm from the gate to mN: keeps the gate's RF swing off the bypass switch (m's ~50 fF is ~400 Ohm at 8 GHz, so ~0.03 V remain there) and adds little noise (R_s w^2 C_m^2 << 1/RBN at 1 MHz)} 440 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=RBN w=0.5u l=2469u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+T {RSN: rppd 0.5u x 9u, 5 kOhm from the gate to mN: keeps the gate's RF swing off the bypass switch (m's ~65 fF is ~300 Ohm at 8 GHz, so ~20 mV remain there) and adds little noise (R_s w^2 C_m^2 << 1/RBN at 1 MHz)} 440 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=RBN w=0.5u l=3720u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l23 lab=mN}
 C {lab_pin.sym} 800 230 0 0 {name=l24 lab=vbv}
-T {RBN: rhigh 0.5u x 2.47 mm, 7.3 MOhm: RC ~ 46 us on the gate's ~6.3 pF puts the resistors' noise at 1 MHz > 6 dB below the tank's (R3-7, measured by bench/vco.py noise_figures); fold it in layout} 840 240 0 0 0.15 0.15 {}
+T {RBN: rhigh 0.5u x 3.72 mm, 11 MOhm: RC ~ 69 us on the gate's ~6.3 pF puts the resistors' noise at 1 MHz > 6 dB below the tank's at every corner (R3-7, measured by bench/vco.py noise_figures; the cold corner is the tight one); fold it in layout} 840 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MBN l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l25 lab=bypn}
 C {lab_pin.sym} 1220 200 0 0 {name=l26 lab=vbv}

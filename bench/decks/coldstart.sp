@@ -82,7 +82,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * the logic signals at the simulator's own time points (edges resolved)
-wrdata cs_logic.txt v(vdda) v(ref) v(clk) v(vddd) v(en_bias) v(pgood_v) v(pgood_d) v(refs_ready) v(byp)
+wrdata cs_logic.txt v(vdda) v(ref) v(clk) v(vddd) v(en_bias) v(en_ldo_v) v(pgood_v) v(pgood_d) v(refs_ready) v(byp)
 * the analog nodes on a 1 ns grid
 linearize v(vdda) v(vref) v(vmid) v(vbv) v(vddv) v(vddd) v(xvp.gP) v(xvp.gN) v(xvi.gP) v(xvi.gN) v(xts.g)
 wrdata cs_analog.txt v(vdda) v(vref) v(vmid) v(vbv) v(vddv) v(vddd) v(xvp.gP) v(xvp.gN) v(xvi.gP) v(xvi.gN) v(xts.g)

@@ -5,8 +5,11 @@ vdda vdda 0 {vdd}
 vmid vmid 0 0.6
 vhi hi 0 1.0
 ven en 0 {vdd}
-vpu pu 0 pulse(0 1.0 20n 20p 20p 0.98n 4n)
-vpb pb 0 pulse(1.0 0 20n 20p 20p 0.98n 4n)
+* the detector's outputs: 60 ps edges through 50 ohm (review R3-4)
+vpu pu0 0 pulse(0 1.0 20n 60p 60p 0.94n 4n)
+vpb pb0 0 pulse(1.0 0 20n 60p 60p 0.94n 4n)
+rpu pu0 pu 50
+rpb pb0 pb 50
 vip3 vip3 0 0.3
 iip3 iip3 0 75u
 xp3 pu pb pu pb en 0 vip3 vmid iip3 vdda 0 cp_i

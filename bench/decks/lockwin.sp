@@ -1,23 +1,31 @@
 lockwin: phase_ok for UP pulses of 100 to 600 ps, and for a 600 ps DN pulse (vddd = 1.0 V, ref 250 MHz)
-* Each instance gets ref and ideal 1.0 V pulses at every ref edge: UP of width W from the edge, and a
-* 100 ps DN (the detector's reset pulse). Instance d6 gets a 600 ps DN that starts 500 ps before the edge.
+* Each instance gets ref and 1.0 V pulses (60 ps edges through 50 ohm, review R3-4) at every ref
+* edge: UP of width W from the edge, and a 100 ps DN (the detector's reset pulse). Instance d6 gets a 600 ps DN that starts 500 ps before the edge.
 vddd vddd 0 1.0
-vref ref 0 pulse(0 1.0 2n 30p 30p 1.97n 4n)
-vdn1 dn100 0 pulse(0 1.0 2n 30p 30p 0.07n 4n)
-vdn6 dn600 0 pulse(0 1.0 1.5n 30p 30p 0.57n 4n)
-vup100 up100 0 pulse(0 1.0 2n 30p 30p 0.070n 4n)
+vref ref_s 0 pulse(0 1.0 2n 60p 60p 1.94n 4n)
+rref ref_s ref 50
+vdn1 dn100_s 0 pulse(0 1.0 2n 60p 60p 0.04n 4n)
+rdn1 dn100_s dn100 50
+vdn6 dn600_s 0 pulse(0 1.0 1.5n 60p 60p 0.54n 4n)
+rdn6 dn600_s dn600 50
+vup100 up100_s 0 pulse(0 1.0 2n 60p 60p 0.04n 4n)
+rup100 up100_s up100 50
 xu100 up100 dn100 ref ok100 vddd 0 lockwin
 cu100 ok100 0 5f
-vup300 up300 0 pulse(0 1.0 2n 30p 30p 0.270n 4n)
+vup300 up300_s 0 pulse(0 1.0 2n 60p 60p 0.24n 4n)
+rup300 up300_s up300 50
 xu300 up300 dn100 ref ok300 vddd 0 lockwin
 cu300 ok300 0 5f
-vup400 up400 0 pulse(0 1.0 2n 30p 30p 0.370n 4n)
+vup400 up400_s 0 pulse(0 1.0 2n 60p 60p 0.34n 4n)
+rup400 up400_s up400 50
 xu400 up400 dn100 ref ok400 vddd 0 lockwin
 cu400 ok400 0 5f
-vup500 up500 0 pulse(0 1.0 2n 30p 30p 0.470n 4n)
+vup500 up500_s 0 pulse(0 1.0 2n 60p 60p 0.44n 4n)
+rup500 up500_s up500 50
 xu500 up500 dn100 ref ok500 vddd 0 lockwin
 cu500 ok500 0 5f
-vup600 up600 0 pulse(0 1.0 2n 30p 30p 0.570n 4n)
+vup600 up600_s 0 pulse(0 1.0 2n 60p 60p 0.54n 4n)
+rup600 up600_s up600 50
 xu600 up600 dn100 ref ok600 vddd 0 lockwin
 cu600 ok600 0 5f
 xd6 up100 dn600 ref okd6 vddd 0 lockwin

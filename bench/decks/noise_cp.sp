@@ -53,11 +53,15 @@ hi0 ni0 0 vhi0 1
 .options method=trap noopiter gminsteps=0
 .control
 set num_threads=1
+* when source stepping fails, ngspice's transient operating point: 400 us in 1 us steps, long
+* enough for vrefs' filters (~20 us) to settle (its default 10 us stops short of them, at a wrong vref)
+optran 0 0 1 1u 400u 0
 op
 let ip_on = i(vhp1)*1e6
 let ii_on = i(vhi1)*1e6
 let ip_idle = i(vhp0)*1e6
 let ii_idle = i(vhi0)*1e6
+echo "noise_cp_op_vref_v = $&v(vref)"
 echo "noise_cp_p_net_on_ua = $&ip_on"
 echo "noise_cp_i_net_on_ua = $&ii_on"
 echo "noise_cp_p_net_idle_ua = $&ip_idle"

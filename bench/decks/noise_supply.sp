@@ -45,29 +45,40 @@ rvi vih vi 10meg
 iiv vddvl 0 dc 0
 iid vdddl 0 dc 0
 .nodeset v(xdiv.d2p)=0.9 v(xdiv.d2n)=0.8 v(xdiv.d4p)=0.9 v(xdiv.d4n)=0.8 v(vi)=0.6
-* rshunt and straight to source stepping: the network's operating point in ~2 s (gmin stepping fails
-* on it and costs ~10 s before the same solution)
+* rshunt (1 Gohm, noiseless in ngspice) and straight to source stepping: the network's operating
+* point in ~2 s (gmin stepping fails on it and costs ~10 s before the same solution; without rshunt
+* source stepping fails and the transient fallback stops before vref's filter settles)
 .options method=trap rshunt=1e9 noopiter gminsteps=0
 .control
 set num_threads=1
+* when source stepping fails, ngspice's transient operating point: 400 us in 1 us steps, long
+* enough for vrefs' filters (~20 us) to settle (its default 10 us stops short of them, at a wrong vref)
+optran 0 0 1 1u 400u 0
+* The sinks make up the targets: each pass adds what the rail still lacks (never negative: a load
+* that draws more at rest than its target keeps its own current, and the excess is reported). Two
+* passes: the first operating point, with no sinks, may come from ngspice's transient fallback.
+set xv = 0
+set xd = 0
+repeat 2
+  op
+  let a = $xv + (ivt - i(vmv)*1000)*1e-3
+  let b = $xd + (idt - i(vmd)*1000)*1e-3
+  let a = a * (a gt 0)
+  let b = b * (b gt 0)
+  set xv = $&a
+  set xd = $&b
+  alter iiv dc = $xv
+  alter iid dc = $xd
+end
 op
 let i_vddv_ma = i(vmv)*1000
 let i_vddd_ma = i(vmd)*1000
-echo "noise_sup_op_i_vddv_ma = $&i_vddv_ma"
-echo "noise_sup_op_i_vddd_ma = $&i_vddd_ma"
-* the sinks make up the targets (never negative: a load that draws more at rest than its target
-* keeps its own current, and bench/paths.py reports the excess)
-let xv = ivt - i_vddv_ma
-let xd = idt - i_vddd_ma
-let xv = xv * (xv gt 0) * 1e-3
-let xd = xd * (xd gt 0) * 1e-3
-alter iiv dc = xv
-alter iid dc = xd
-op
-let i_vddv_ma = i(vmv)*1000
-let i_vddd_ma = i(vmd)*1000
+let s_vddv_ma = $xv*1000
+let s_vddd_ma = $xd*1000
 echo "noise_sup_i_vddv_ma = $&i_vddv_ma"
 echo "noise_sup_i_vddd_ma = $&i_vddd_ma"
+echo "noise_sup_sink_vddv_ma = $&s_vddv_ma"
+echo "noise_sup_sink_vddd_ma = $&s_vddd_ma"
 echo "noise_sup_op_vddv_v = $&v(vddv)"
 echo "noise_sup_op_vddd_v = $&v(vddd)"
 echo "noise_sup_op_vmid_v = $&v(vmid)"

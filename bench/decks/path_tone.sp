@@ -9,9 +9,9 @@ path_tone: one 10 MHz tone on vdda in a transient, to check path_supply.sp's AC 
 * toggling) is a DC sink on each rail, set by bench/paths.py from the block benches' figures.
 * The network and loads of path_supply.sp (kept alike), with a 10 mV, 10 MHz sine on vdda run in
 * time. 1 ohm across the tank keeps the VCO from starting (the ripple is common-mode; the tank's
-* differential mode is not on its path). Each node's tone is read by its Fourier components over
-* one period after 50 ns (the rails settle in a few hundred ns; their tones in tens): magnitude per
-* volt of vdda, and the cosine and sine parts for the phase against vdda's.
+* differential mode is not on its path). Each node's tone (amplitude and phase) is read over two
+* periods; node amplitude / vdda's 10 mV and phase less vdda's compare with path_<node>_10mhz_*.
+* A check run once by hand, not part of bench/paths.py (about 2 CPU-minutes).
 .param iv_target=0 id_target=0
 * knobs (the rails' mean currents in mA, set by bench/paths.py)
 .csparam ivt={iv_target} idt={id_target}
@@ -46,36 +46,59 @@ rvi vih vi 10meg
 iiv vddvl 0 dc 0
 iid vdddl 0 dc 0
 .nodeset v(xdiv.d2p)=0.9 v(xdiv.d2n)=0.8 v(xdiv.d4p)=0.9 v(xdiv.d4n)=0.8 v(vi)=0.6
-* rshunt and straight to source stepping: the network's operating point in ~2 s (gmin stepping fails
-* on it and costs ~10 s before the same solution)
+* rshunt (1 Gohm, noiseless in ngspice) and straight to source stepping: the network's operating
+* point in ~2 s (gmin stepping fails on it and costs ~10 s before the same solution; without rshunt
+* source stepping fails and the transient fallback stops before vref's filter settles)
 .options method=trap rshunt=1e9 noopiter gminsteps=0
 .control
 set num_threads=1
-* the rails' mean currents as path_supply.sp sets them
+* when source stepping fails, ngspice's transient operating point: 400 us in 1 us steps, long
+* enough for vrefs' filters (~20 us) to settle (its default 10 us stops short of them, at a wrong vref)
+optran 0 0 1 1u 400u 0
+* The sinks make up the targets: each pass adds what the rail still lacks (never negative: a load
+* that draws more at rest than its target keeps its own current, and the excess is reported). Two
+* passes: the first operating point, with no sinks, may come from ngspice's transient fallback.
+set xv = 0
+set xd = 0
+repeat 2
+  op
+  let a = $xv + (ivt - i(vmv)*1000)*1e-3
+  let b = $xd + (idt - i(vmd)*1000)*1e-3
+  let a = a * (a gt 0)
+  let b = b * (b gt 0)
+  set xv = $&a
+  set xd = $&b
+  alter iiv dc = $xv
+  alter iid dc = $xd
+end
 op
-let xv = ivt - i(vmv)*1000
-let xd = idt - i(vmd)*1000
-let xv = xv * (xv gt 0) * 1e-3
-let xd = xd * (xd gt 0) * 1e-3
-alter iiv dc = xv
-alter iid dc = xd
-tran 0.2n 150n 0 0.2n
+let i_vddv_ma = i(vmv)*1000
+let i_vddd_ma = i(vmd)*1000
+let s_vddv_ma = $xv*1000
+let s_vddd_ma = $xd*1000
+echo "tone_i_vddv_ma = $&i_vddv_ma"
+echo "tone_i_vddd_ma = $&i_vddd_ma"
+echo "tone_sink_vddv_ma = $&s_vddv_ma"
+echo "tone_sink_vddd_ma = $&s_vddd_ma"
+* 400 ns: the rails' settling from the operating point runs a few hundred ns; read 200-400 ns
+tran 0.2n 400n 0 0.2n
 linearize
-* Fourier components at 10 MHz over 50-150 ns (one period)
+* Each node over two periods (200-400 ns), less the straight line through its ends (what is left
+* of the settling), projected on the tone: phasor s + j c of v = s sin(wt) + c cos(wt)
 let tt = time
 let w = 2*pi*10e6
-let win = (tt ge 50e-9) * (tt lt 150e-9)
-let ca = mean(win * (v(vdda) - mean(v(vdda))) * cos(w*tt))
-let sa = mean(win * (v(vdda) - mean(v(vdda))) * sin(w*tt))
-foreach p vddv vddd vmid vbv
-  let c = mean(win * v({$p}) * cos(w*tt))
-  let s = mean(win * v({$p}) * sin(w*tt))
-  let mag = sqrt(c^2 + s^2) / sqrt(ca^2 + sa^2)
-  echo "tone_{$p}_10mhz_mag = $&mag"
-  echo "tone_{$p}_10mhz_c = $&c"
-  echo "tone_{$p}_10mhz_s = $&s"
+let win = (tt ge 200e-9) * (tt lt 400e-9)
+foreach p vdda vddv vddd vmid vbv
+  meas tran va find v({$p}) at=200n
+  meas tran vb find v({$p}) at=400n
+  let vd = v({$p}) - va - (vb - va)*(tt - 200e-9)/200e-9
+  let c = 2*mean(win * vd * cos(w*tt))/mean(win)
+  let s = 2*mean(win * vd * sin(w*tt))/mean(win)
+  let z = s + j(c)
+  let mag = mag(z)
+  let deg = ph(z)*180/pi
+  echo "tone_{$p}_amp_v = $&mag"
+  echo "tone_{$p}_deg = $&deg"
 end
-echo "tone_vdda_c = $&ca"
-echo "tone_vdda_s = $&sa"
 .endc
 .end

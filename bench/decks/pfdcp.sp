@@ -8,10 +8,10 @@ pfdcp: detector, pumps, loop filter, bias and references; one vi, one phase, one
 * refbuf on vddd, with refbuf_a on the same pin; fb from the divider's last TSPC /2, clocked at
 * 500 MHz (60 ps edges, 50 ohm) and loaded by the tap's TSPC. Detector, pumps with their filters
 * (Rp and Cr in cp_p, Cint in cp_i), bias_cgm and vrefs are transistors; lockwin loads UP, DN and
-* the buffered reference; the VCO's varactor sets load vp and vi (viwin's gates, < 0.01 % of Cint,
-* are left off vi).
+* the buffered reference; the VCO's varactor sets load vp and vi (viwin's input gates, femtofarads
+* against Cint's 20 pF, are left off vi).
 *
-* vp and vi are held at their locked DC levels (vp where vmid sits, vi at the knob): a held node's
+* vp and vi are held at their locked DC levels (vp at mid-rail, vi at the knob): a held node's
 * source current is the current that the node's impedance turns into its ripple (Norton), so the
 * ripple at f_ref is that current's f_ref component over the node's admittance, measured by AC.
 * vi's source current over a reference cycle is the integral pump's net charge; bench/pfdcp.py
@@ -63,20 +63,27 @@ xtap fb tp tpb vddd 0 tspc_div2
 
 * ---- detector, pumps with their filters, lock window
 xpfd refd fb up upb dn dnb vddd 0 pfd
+* the detector idle at the start (UP and DN low): its TSPC stages' output nodes float while ref and
+* fb are low, and an operating point with DN latched high would dump the pumps' dummy currents
+* into vmid and cp_i's dump node, which take a hundred ns to come back (.ic for the transient,
+* .nodeset for the AC's operating point)
+.ic v(xpfd.ub)=1.0 v(xpfd.db)=1.0
+.nodeset v(xpfd.ub)=1.0 v(xpfd.db)=1.0
 xcpp up upb dn dnb en vp vmid ip vdda 0 cp_p
 xcpi up upb dn dnb en hold vi vmid ii vdda 0 cp_i
 xlw up dn refd phase_ok vddd 0 lockwin
 * the VCO's varactor sets on vp and vi (at f_ref the tank's nodes sit at vddv)
-xvp vddv vddv vp vbv 0 vco_varp
-xvi vddv vddv vi vbv 0 vco_vari
-* vp and vi held (vp re-set in .control to where vmid sits)
+xvp vddv vddv vp vbv byp 0 vco_varp
+xvi vddv vddv vi vbv byp 0 vco_vari
+* vp and vi held: vp at mid-rail (vmid's design value; the few mV that vmid sits off it only move
+* Rp's DC current), vi at the knob
 vvp vp 0 0.6
 vvi vi 0 {vi_v}
 
 * The operating point's search starts at the working point of the references, the bias and the
 * pumps' bias loops: from nothing it can end with vmid or the dump node near vdda (the pumps'
 * dummy branches and vmid's buffer also balance there). Straight to source stepping (gmin stepping
-* fails on the latches and costs seconds). bench/pfdcp.py checks the state it ends in.
+* fails on the latches and costs seconds).
 .nodeset v(vref)=1.0 v(vmid)=0.6 v(vbv)=0.95 v(ip)=0.69 v(ii)=0.70
 .nodeset v(xcpp.nd)=0.43 v(xcpp.vcn)=0.79 v(xcpp.vcp)=0.42
 .nodeset v(xcpi.nd)=0.39 v(xcpi.vcn)=0.78 v(xcpi.vcp)=0.40 v(xcpi.vn)=0.58 v(xcpi.r)={vi_v}
@@ -92,26 +99,14 @@ setplot const
 let p_fref = 250e6
 let p_tcyc = 1/p_fref
 let p_w = 2*pi*p_fref
-let p_vm = 0
-let p_ac = 0
-* measured: reference cycles 3 and 4 (two, as the tap's TSPC alternates its load on fb), from
-* 0.5 ns before the third edge; cycles 1 and 2 settle the pumps' inner nodes
-let p_t0 = 2*p_tcyc + 1e-9 - 0.5e-9
+let p_ac = @vflag[dc]
+* measured: reference cycles 2 and 3 (two, as the tap's TSPC alternates its load on fb), from
+* 0.5 ns before the second edge; cycle 1 settles the pumps' inner nodes (cycles 4 and 5 move the
+* net charge by 0.2 fC more, 1 ps of phase)
+let p_t0 = p_tcyc + 1e-9 - 0.5e-9
 let p_t1 = p_t0 + 2*p_tcyc
+let p_tm = p_t0 + p_tcyc
 let p_tstop = p_t1 + 0.1e-9
-
-* ---- operating point: vp held where vmid sits
-op
-let const.p_vm = v(vmid)
-let const.p_ac = v(flag)
-alter vvp dc = $&p_vm
-echo "vmid_v = $&p_vm"
-let vbvop = v(vbv)
-echo "vbv_v = $&vbvop"
-let ibvco = i(vibv)*1e6
-echo "ib_vco_ua = $&ibvco"
-let vrefop = v(vref)
-echo "vref_v = $&vrefop"
 
 * ---- node admittances at f_ref: 1 V AC on both holding sources (the pumps couple vp and vi by
 * far less than either node's own admittance), Y = -I
@@ -131,8 +126,15 @@ if p_ac > 0.5
  alter @vvi[acmag] = 0
 end
 
-* ---- the transient: four reference cycles
+* ---- the transient: three reference cycles
 tran 20p $&p_tstop 0 100p
+* the operating point (for the record, and vbv, vmid and the tail's bias for the VCO deck)
+meas tran vmid_v find v(vmid) at=0
+meas tran vbv_v find v(vbv) at=0
+meas tran vref_v find v(vref) at=0
+meas tran ibv find i(vibv) at=0
+let ib_vco_ua = ibv*1e6
+echo "ib_vco_ua = $&ib_vco_ua"
 * the phase at the detector's pins, fb's edge less the reference's, at vddd/2
 meas tran tr when v(refd)=0.5 rise=1 td=$&p_t0
 meas tran tf when v(fb)=0.5 rise=1 td=$&p_t0
@@ -154,8 +156,8 @@ let qi_fc = qi*1e15/2
 let qp_fc = qp*1e15/2
 echo "qi_fc = $&qi_fc"
 echo "qp_fc = $&qp_fc"
-* the same over cycles 1 and 2, to show how far the run has settled
-meas tran qs integ i(vvi) from=0.5e-9 to=$&p_t0
+* the same over cycles 1 and 2, to show how far the run has settled (qi_settle_fc)
+meas tran qs integ i(vvi) from=0.5e-9 to=$&p_tm
 let qi_first_fc = qs*1e15/2
 echo "qi_first_fc = $&qi_first_fc"
 * f_ref components of the held nodes' currents, phasor amplitudes (x(t) = Re X e^jwt), in uA;

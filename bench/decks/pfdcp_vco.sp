@@ -9,7 +9,7 @@ pfdcp_vco: the VCO's gains K_p and K_i at vi = 0.3, 0.6, 0.9 V from one short os
 * They come from the oscillation itself: after the start (3.5 ns), vp makes a triangle of
 * +-dv about vmid at vi = 0.3, 0.6 and 0.9 V, and vi ramps slowly from 0.25 to 0.95 V; each cycle's
 * frequency against the vp and vi of its middle gives K_p and K_i (bench/pfdcp.py fits them).
-.param vmid_v=0.6 vbv_v=0.95 ib_ua=50 dv=0.025
+.param vmid_v=0.6 vbv_v=0.95 ib_ua=50 dv=0.05
 * knobs
 * the schedule (ns): start at vi = 0.3; vp triangle; vi to 0.25; ramp to 0.6; vp triangle; ramp
 * to 0.95; back to 0.9; vp triangle. Ramps of vi at 0.125 V/ns, 4 ps steps: 31 a cycle.
@@ -77,7 +77,7 @@ foreach b 6 5 4 3 2 1 0
 end
 echo "vco_code = $&p_band"
 alter vsel dc = 0
-tran 4p $&p_th 0 4p
+tran 5p $&p_th 0 5p
 let vd = v(outp) - v(outn)
 wrdata pfdcp_vco.dat vd v(vp) v(vi)
 meas tran vmx max v(outp) from=3n to=3.5n

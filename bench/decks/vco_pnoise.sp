@@ -50,7 +50,7 @@ iac 0 ib dc 0 ac 0
 vddv vddv 0 {vddvval}
 vp vp 0 {vpval}
 vi vi 0 {vival}
-vbv vbv 0 {vbvval}
+vbv vbv 0 dc {vbvval} ac 0
 vb0 b0 0 {b0*vdd}
 vb1 b1 0 {b1*vdd}
 vb2 b2 0 {b2*vdd}
@@ -167,6 +167,24 @@ meas ac fcorner when h=$&h3 fall=1
 let fck = fcorner/1e3
 echo "pn_tail_corner_khz $&fck"
 echo "pn_tail_gain $&h0"
+destroy all
+* the varactor gates' filter of vbv (RB on the gate's capacitance): its -3 dB corner, for the
+* model's vbv path (df/dvbv holds below it only)
+alter iac acmag = 0
+alter vbv acmag = 1
+ac dec 20 10 1e7
+let hp = mag(v(xvp.gp))
+let hi = mag(v(xvi.gp))
+let hp3 = hp[0]/sqrt(2)
+let hi3 = hi[0]/sqrt(2)
+meas ac fvp when hp=$&hp3 fall=1
+meas ac fvi when hi=$&hi3 fall=1
+let fvpk = fvp/1e3
+let fvik = fvi/1e3
+echo "pn_vbv_corner varp $&fvpk"
+echo "pn_vbv_corner vari $&fvik"
+destroy all
+alter vbv acmag = 0
 * R3-8: the tail current's noise density with the mirror-gate filter in (byp low) and bypassed
 * (byp high, as at start-up): ib's and the diode's noise copied x100 without it
 let j = 0

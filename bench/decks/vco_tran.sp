@@ -2,7 +2,7 @@ vco_tran: the VCO kicked from rest, frequency, current, swing and device stress
 * One band code and one vi a run; bench/vco.py rewrites the .param line marked "knobs".
 * Ideal sources: vddv = 1.0 V (ldo_v), vp = vmid = 0.6 V, vbv (vrefs' vmid + varactor threshold),
 * ib = 50 uA sourced into the tail source's diode; codes at vdda = {vdd}.
-.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 tstop=5n tmeas=3.5n tstep=2p tbyp=2n
+.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 tstop=5n tmeas=3.5n tstep=2p tbyp=1p
 * knobs
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
