@@ -1,6 +1,6 @@
 // seq: the start-up sequencer and the loop's states.
 //
-//   OFF -> BIAS (en_bias) -> REFS (en_refs, fast high for 1 us; en_ldo_v, en_ldo_d from its middle)
+//   OFF -> BIAS (en_bias) -> REFS (en_refs, fast high for 1.8 us; en_ldo_v, en_ldo_d 0.5 us into it)
 //   -> RAILS (wait for refs_ready, pgood_v and pgood_d, time-out: fault) -> VCO (en_vco) -> GATE
 //   (byp opens) ->
 //   SEARCH (pumps off, vi held at vmid) -> CLOSE (pumps on, acquire) -> CENTRE / STEP (while viwin
@@ -8,9 +8,11 @@
 //
 // The start-up times are those the transistor cold-start bench (bench/decks/coldstart.sp) drives,
 // so that its measured ready and settle times hold for this sequencer: from reset's release,
-// en_bias at once, fast from 0.25 us to 1.25 us, the regulators at 0.75 us (inside the fast pulse,
-// so that the vmid and vbv buffers on vddd settle while the filters are bypassed), byp open no
-// earlier than 1.5 us (N_BYP cycles).
+// en_bias at once and fast one cycle later for 1.8 us (the bench raises both at once and holds fast
+// 1.75 us), the regulators 0.5 us into the fast pulse (so that the vmid and vbv buffers on vddd and
+// the varactor gates settle while the filters are bypassed: fast must outlast the rails' enable by
+// 1.25 us), byp open no earlier than 2.0 us (N_BYP cycles at 255 MHz; the bench opens it at 2.0 us,
+// 0.25 us after fast ends).
 // byp (the VCO's gate-bias bypass) is closed from reset until the search, and again while the
 // rails are being restored and in FAULT (the safe state: gates at vbv, vi held, pumps off). A lost rail (pgood or ready low for RAIL_FILT cycles once up) drops
 // lock at once, holds vi, and waits for the rails (time-out: fault); with the band known it then
@@ -23,12 +25,12 @@
 // phase error): search again. Outputs are flip-flops (lol: its flip-flop or lockdet's pulse in
 // the cycle locked falls, so that the two never both read 0 across a loss).
 module seq #(
-    parameter int N_BIAS    = 32,    // bias start-up: 0.256 us
-    parameter int N_FAST    = 125,   // vrefs bypass pulse: 1.0 us (vref within 1 % in <= 0.64 us)
+    parameter int N_BIAS    = 1,     // fast follows en_bias by a cycle (the bench raises both at once)
+    parameter int N_FAST    = 224,   // vrefs bypass pulse: 1.79 us (1.76 at 255 MHz; the bench's 1.75 us)
     parameter int N_LDO     = 63,    // regulators on this far into the fast pulse: 0.5 us
     parameter int T_RAIL    = 1024,  // rails time-out: 8.2 us
     parameter int N_VCO     = 16,    // VCO and divider start: 128 ns
-    parameter int N_BYP     = 192,   // byp opens no earlier than this from reset: 1.54 us (1.5 at 255 MHz)
+    parameter int N_BYP     = 256,   // byp opens no earlier than this from reset: 2.05 us (2.0 at 255 MHz)
     parameter int N_GATE    = 8,     // after byp opens, before counting: 64 ns
     parameter int N_ACQ     = 128,   // first acquisition before the centring looks at vi: 1 us
     parameter int N_STEP    = 64,    // after a centring step: 0.5 us (1 / omega_z ~ 0.4 us)

@@ -171,7 +171,7 @@ module tb_logic;
 
     // the cold-start bench's enables (from vdda's start, at 250 MHz): with a reference in 245..255
     // MHz the logic's may come earlier, not later, and fast may not be shorter
-    localparam real EN_BIAS_US = 1.0, EN_FAST_US = 1.25, EN_LDO_US = 1.75, FAST_END_US = 2.25;
+    localparam real EN_BIAS_US = 1.0, EN_FAST_US = 1.0, EN_LDO_US = 1.5, FAST_END_US = 2.75;
     localparam real LATE_US = 0.05;
     function automatic logic in_range();
         in_range = (fref_mhz >= 245.0) && (fref_mhz <= 255.0);
