@@ -280,6 +280,7 @@ def figures():
     figs["cp_i_slope_ua"] = s * 1e3
     figs["cp_p_slope_ua"] = (b["qp_fc"] - a["qp_fc"]) / (b["phi_ps"] - a["phi_ps"]) * 1e3
     figs["qi_settle_fc"] = max(abs(r["qi_fc"] - r["qi_first_fc"]) for r in (a, b, *rest.values()))
+    figs["phi_a_ps"], figs["phi_b_ps"] = a["phi_ps"], b["phi_ps"]
     figs["pfd_up_minus_dn_ps"] = a["up_ps"] - a["dn_ps"]
     figs["vmid_v"] = a["vmid_v"]
     figs["vbv_v"] = a["vbv_v"]

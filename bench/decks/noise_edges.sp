@@ -6,9 +6,9 @@ noise_edges: the edges whose noise sets the detector's floor: ref through refbuf
 * reads the saved window (.save lines it adds at the marker) around one fb edge and the ref edge
 * next to it, finds each cell's switching nodes between its input's edge and its output's edge,
 * and rebuilds every one's operating point at its switching instant (noise_hold).
-.param tref=2.26n
-* tref: the ref edge's delay, so that refbuf's output meets fb's second rising edge (~6.4 ns at tt)
-* as in lock, UP and DN overlapping by the detector's reset
+.param tref=1.88n
+* tref: the ref edge's delay, so that refbuf's output meets fb's second rising edge (~6.0 ns at tt,
+* with cml_div2_in) as in lock, UP and DN overlapping by the detector's reset
 vvddd vddd 0 dc 1.0
 vvdda vdda 0 dc {vdd}
 vrefsrc refs 0 pulse(0 {vdd} {tref} 100p 100p 1.9n 4n)
@@ -38,7 +38,7 @@ clw phase_ok 0 5f
 .control
 set num_threads=1
 set filetype=ascii
-* fb's second rising edge (~6.4 ns at tt), the divider in its steady state, and DN after it (to
+* fb's second rising edge (~6.0 ns at tt), the divider in its steady state, and DN after it (to
 * 7.4 ns: room for the slow corner); the window saved (from 4.4 ns) holds every cell's edge on the
 * way; 2 ps steps (60 a VCO cycle)
 tran 2p 7.4n 4.4n 2p
