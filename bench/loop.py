@@ -88,7 +88,9 @@ BIS_MAX = 7
 W_FIRST_NS = 6.0      # the reference starts on the first fb edge after this time
 W_CYCLES = 20
 W_STEPS = [(8, 50e-12), (15, -50e-12)]   # (first reference edge moved, by how much)
-W_BASE = (4, 7)       # the cycles whose mean error is the baseline before the first step
+W_BASE = (2, 7)       # the cycles whose straight line is the baseline: the loop started in lock
+                      # is still finishing its start (about 2.5 ps a cycle at tt and slow), and
+                      # each step's response is read against that line carried on
 OPTIONS = "rshunt=1e9"
 NODESET = (".nodeset v(xtop.xdiv.d2p)=0.9 v(xtop.xdiv.d2n)=0.8 "
            "v(xtop.xdiv.d4p)=0.9 v(xtop.xdiv.d4n)=0.8\n")
@@ -309,7 +311,7 @@ def kick(code):
 def free_run(code, tcode, vi, n):
     """The whole deck with the reference held low and the pumps off: (f_vco over BIS_WIN, fb edges)."""
     rec = os.path.join(out_dir(), f"bisect_{n}.txt")   # n: band_run
-    vecs = "v(xtop.outp) v(xtop.outn) v(xtop.fb) v(xtop.vddd) v(xtop.vddv)"
+    vecs = "v(xtop.outp) v(xtop.outn) v(xtop.fb) v(xtop.vddd) v(xtop.vddv) v(xtop.vmid) v(xtop.vbv)"
     sim.run(whole_text(code, tcode, vi, 1.0, 1.0, [], BIS_NS * 1e-9, rec, vecs), f"loop_bisect{n}",
             timeout=3 * 3600)
     r = lm.read_record(open(rec).read())
@@ -380,10 +382,7 @@ def whole_measure(rec_text, tref0, figs):
     tfb = lm.rising(t, rec["v(xtop.fb)"], rec["v(xtop.vddd)"] / 2)
     counts = lm.vco_counts(t, rec["v(xtop.outp)"] - rec["v(xtop.outn)"], tfb)
     errs = np.array([r[2] for r in rows])
-    base_rows = [r for r in rows if W_BASE[0] <= r[0] <= W_BASE[1] and not math.isnan(r[2])]
-    if not base_rows:
-        raise sim.SimError("run 2: no edge error in the baseline cycles")
-    base = float(np.mean([r[2] for r in base_rows]))
+    base = lm.trend(rows, *W_BASE)
     shrink, ratio = lm.shrinks(rows, W_STEPS, base)
     ii = 0.5e-6 * (need(figs, "cp_i_up_ua_06") + need(figs, "cp_i_dn_ua_06"))
     if "cp_i_cint_pf" in figs:
@@ -397,7 +396,8 @@ def whole_measure(rec_text, tref0, figs):
         "loop_count_errors": float(lm.count_errors(counts, N)), "loop_count_cycles": float(len(counts)),
         "loop_fb_missing": float(np.count_nonzero(np.isnan(errs))),
         "loop_err_max_ps": float(np.nanmax(np.abs(errs))) * 1e12 if np.any(~np.isnan(errs)) else math.inf,
-        "loop_err_base_ps": base * 1e12,
+        "loop_err_base_ps": base(W_STEPS[0][0]) * 1e12,
+        "loop_err_drift_ps": (base(W_BASE[1]) - base(W_BASE[1] - 1)) * 1e12,
         "loop_err_shrinks": float(shrink), "loop_err_shrink_ratio": ratio,
         "loop_vi_slope_ratio": vi_ratio,
         "loop_vi_end_v": rows[-1][4],
@@ -420,7 +420,7 @@ def whole_run(figs):
     t_stop = tref0 + (W_CYCLES + 0.6) * PERIOD
     rec_path = os.path.join(out_dir(), "whole.txt")
     vecs = ("v(xtop.refd) v(xtop.fb) v(xtop.outp) v(xtop.outn) v(xtop.vp) v(xtop.vi) v(xtop.vddd) "
-            "i(vdda)")
+            "v(xtop.vmid) v(xtop.vbv) v(xtop.vddv) i(vdda)")
     sim.run(whole_text(code, tcode, vi, tref0, tref0 + 1e-9, W_STEPS, t_stop, rec_path, vecs),
             "loop_whole", timeout=4 * 3600)
     c2 = cpu_children()
@@ -437,7 +437,7 @@ def whole_run(figs):
     steps = [(t_edge[k], d) for k, d in W_STEPS if k in t_edge]
     if len(steps) != len(W_STEPS):
         raise sim.SimError("run 2: a step's reference edge was not measured")
-    short = ([r[1] for r in rows], [r[2] - base for r in rows], steps)
+    short = ([r[1] for r in rows], [r[2] - base(r[0]) for r in rows], steps)
     return out, short, vi
 
 

@@ -222,19 +222,31 @@ def vi_slope_ratio(rows, ii, cint):
 
 
 def shrinks(rows, steps, base):
-    """For each reference step (cycle index k0 of its first cycle, its size), |e - base| at the
-    last cycle before the next step (or the end) against the first cycle after it. Returns
-    (1 if every step's deviation shrank else 0, the worst ratio last/first)."""
+    """For each reference step (cycle k0 of its first moved edge, its size), |e - base| at the
+    last cycle before the next step (or the end) against the first cycle after it. base: the
+    error the loop would have had without the steps, a number or a function of the cycle.
+    Returns (1 if every step's deviation shrank else 0, the worst ratio last/first)."""
+    b = base if callable(base) else (lambda k: base)
     worst = 0.0
-    ks = sorted(k for k, _ in steps) + [len(rows)]
+    ks = sorted(k for k, _ in steps) + [rows[-1][0] + 1]
     by_k = {r[0]: r for r in rows}
     for k0, k1 in zip(ks[:-1], ks[1:]):
         first, last = by_k.get(k0), by_k.get(k1 - 1)
         if first is None or last is None or math.isnan(first[2]) or math.isnan(last[2]):
             return 0, math.inf
-        a, b = abs(first[2] - base), abs(last[2] - base)
-        worst = max(worst, b / a if a > 0 else math.inf)
+        a, z = abs(first[2] - b(k0)), abs(last[2] - b(k1 - 1))
+        worst = max(worst, z / a if a > 0 else math.inf)
     return int(worst < 1.0), worst
+
+
+def trend(rows, k_lo, k_hi):
+    """The edge error's straight line over cycles k_lo..k_hi, as a function of the cycle: the
+    baseline a loop still finishing its start would have kept without a step."""
+    pts = [(r[0], r[2]) for r in rows if k_lo <= r[0] <= k_hi and not math.isnan(r[2])]
+    if len(pts) < 3:
+        raise sim.SimError(f"fewer than three edge errors in cycles {k_lo}..{k_hi} for the baseline")
+    slope, icpt = np.polyfit([k for k, _ in pts], [e for _, e in pts], 1)
+    return lambda k: icpt + slope * k
 
 
 def step_error_pct(t, e, steps, resp):

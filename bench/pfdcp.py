@@ -8,8 +8,9 @@ netlist, so draws the same devices). Outside signoff, THULC8_SEED=N writes that 
 Runs (bench/decks/pfdcp.sp, detector, pumps, filters, bias and references as transistors, vp and vi
 held at their locked levels; bench/decks/pfdcp_vco.sp, the VCO):
   vi = 0.6 V at two phases a, b (fb's clock shifted): the integral pump's net charge a reference
-        cycle, Q(phi), is a straight line; its zero is the static phase error phi_0(0.6);
-        this run also measures vp's and vi's admittances at f_ref by AC
+        cycle, Q(phi), rises smoothly with phi; the line through the two runs' points gives its
+        zero, the static phase error phi_0(0.6) (the first run also measures vp's and vi's
+        admittances at f_ref by AC)
   vi = 0.3 and 0.9 V, one run each at phi_0(0.6): phi_0(vi) = phi - Q/S, S = dQ/dphi from 0.6 V
   vi = 0.6 V at phi_0(0.6) with vdda stepped by +50 mV after the operating point (the
         references' filters hold, the pumps see it): the static phase per volt of vdda (DR-6)
@@ -40,8 +41,8 @@ import sim  # noqa: E402
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 F_REF = 250e6
 VIS = ("03", "06", "09")
-# fb's clock edge (s) of the two runs at 0.6 V: about 25 ps before and 15 ps after the static
-# phase at tt (the drivers' delays put phi ~ tck - 1 ns + 44 ps there)
+# fb's clock edge (s) of the two runs at 0.6 V: phi about -26 and +14 ps at tt (the drivers'
+# delays put phi ~ tck - 1 ns + 44 ps there), either side of the static phase at 0.6 V
 TCK_A, TCK_B = 0.93e-9, 0.97e-9
 DVDDA = 0.05           # V, the vdda step of the DR-6 run
 PHI_MAX_PS = 1000.0    # a phase beyond this means fb came up in the wrong half-cycle
@@ -284,8 +285,8 @@ def figures():
     figs["pfd_up_minus_dn_ps"] = a["up_ps"] - a["dn_ps"]
     figs["vmid_v"] = a["vmid_v"]
     figs["vbv_v"] = a["vbv_v"]
-    figs["cint_pf"] = yvi.imag / (2 * math.pi * F_REF) * 1e12
-    figs["cr_rp_kohm"] = 1e-3 / yvp.real
+    figs["vi_c_pf"] = yvi.imag / (2 * math.pi * F_REF) * 1e12
+    figs["vp_r_kohm"] = 1e-3 / yvp.real
     figs.update(vco)
     figs["vco_code"] = vfigs["vco_code"]
     figs["vco_swing_v"] = vfigs["vco_swing_v"]

@@ -20,9 +20,10 @@ start-up bypass byp open, as in operation), from the tank's AC impedance
     python3 bench/vco.py --supply     also pushing, df/dvbv, drift and the bypass (supply_figures)
     python3 bench/vco.py --extras     also start-up time and the sensitivities to vbv and vddv
 
-A 5 ns run reads the frequency ~0.1 % above the settled one: the varactor gates keep the charge
-they had before the swing grew, and their bias relaxes only over microseconds (a 300 ns
-run at code 64, tt, byp closed: 8.0176 GHz at 3.5 ns, 8.0088 GHz from 150 ns on).
+A 5 ns run reads the frequency within ~0.03 % of the settled one: the varactor gates keep the
+charge they had before the swing grew, and their bias relaxes only over microseconds (a 300 ns run
+at code 67, tt, byp closed: 8.0007 GHz at 3.5 ns, 8.0024 GHz from 150 ns on; 0.1 % with the first
+cut's 17u coupling capacitors, whose gates moved more as the swing grew).
 
 Bit weights: 1/f^2 is linear in the tank's capacitance, so at each vi
     1/f(code)^2 = a + sum_k w_k * bit_k(code)

@@ -188,6 +188,19 @@ def test_shrinks_both_orders():
     assert lm.shrinks(grow_second, [(5, 50e-12), (9, -50e-12)], 5e-12)[0] == 0
 
 
+def test_shrinks_against_a_drifting_baseline():
+    # the loop drifting 2 ps a cycle; each step's deviation from the drift shrinks
+    drift = [5 - 2 * k for k in range(1, 13)]
+    dev = [0, 0, 0, 0, -50, -40, -30, -20, 30, 20, 10, 5]
+    rows = ramp_rows([d + b for d, b in zip(dev, drift)])
+    base = lm.trend(rows, 1, 4)
+    assert base(10) == pytest.approx((5 - 20) * 1e-12)
+    ok, ratio = lm.shrinks(rows, [(5, 50e-12), (9, -50e-12)], base)
+    assert ok == 1 and ratio == pytest.approx(0.4)
+    # read against a constant baseline, the same record's first step seems to grow
+    assert lm.shrinks(rows, [(5, 50e-12), (9, -50e-12)], 3e-12)[0] == 0
+
+
 # ---- comparison with the model
 
 def decay(taus, size, tau=40e-9):

@@ -5,11 +5,13 @@ vco_isf: impulse sensitivity of the tank and tail nodes from small charge kicks 
 * A kick is a 4 ps current pulse of charge qk. They come every (mk + 1/nk) periods, so kick k lands
 * k/nk of a period later in the cycle than kick 0: nk kicks walk once through the cycle.
 * Runs, all from the same operating point and with the same breakpoints:
-*   ref  kicks of zero charge;  kp  kicks into outp;  kt  kicks into the tail node.
+*   0  kicks of zero charge (the reference);  1  kicks into outp;  2  kicks of 2 qk into the tail node.
 * Each run prints the rising zero crossings of outp - outn after tstart - 4 t0 ("isf_zc run n dt_fs");
-* bench/vco.py turns the differences into phase steps, kick by kick (isf()).
-* Then two runs with vbv of one varactor set raised by dvbv print that set's df/dvbv (the varactor
-* gates' frequency sensitivity, for the noise of their bias resistors).
+* bench/vco.py turns the differences into phase steps, kick by kick (isf_steps()). The reference
+* also prints outp, outn and tail at 16 points of one cycle ("isf_pt") for vco_pnoise.sp.
+* Then three short runs, at vbv and with vbv of one varactor set raised by dvbv, print the
+* frequencies ("isf_fvbv") for each set's df/dvbv: the gates' frequency sensitivity, through which
+* the noise of their bias resistors acts.
 .param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 t0=125p nk=16 mk=8 tstart=4n qk=4f dvbv=0.02
 * knobs
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
