@@ -75,7 +75,9 @@ S_TMAX = "400p"       # largest time step: no 8 GHz node in this run. The kit's 
                       # reference's PULSE corners (which resolve each edge; fb lies near them in
                       # lock). At tt over 30 cycles it read the edge error within 2.5 ps of a 10 ps
                       # bound (4x the cost) once inside 20 ps.
-S_OPTIONS = "rshunt=1e12"   # converges at each corner with these cells; 1 pA a volt is nothing here
+S_OPTIONS = "rshunt=1e9"    # as the whole loop's: with 1e12 the fast corner stopped on "timestep
+                            # too small" at vbv after 227 ns; 1e9 runs at every corner (vi leaks
+                            # 0.6 nA from 20 pF: 1e-4 mV a cycle)
 DIV_DELAY_DEFAULT_PS = 200.0   # used only while bench/divider.py prints no div_delay_ps
 CINT_SCHEMATIC = 20e-12        # used only while bench/pump.py prints no cp_i_cint_pf
 

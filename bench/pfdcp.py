@@ -275,11 +275,9 @@ def figures():
     figs["spur_dbc"] = worst_max(spur.values())
     figs["static_phase_ps"] = worst_signed(phi0[t] for t in VIS)
     figs["cp_offset_ps_per_v"] = (phi0_v - phi0["06"]) / DVDDA
-    # the detector and pumps' gain near lock: net charge a cycle per ps of phase, as a current
-    # (the pumps' own currents, 75 uA and 0.75 mA, would be the gain of square pulses), and how
-    # far the runs had settled
+    # the detector and integral pump's gain near lock: net charge a cycle per ps of phase, as a
+    # current (75 uA would be the gain of square pulses), and how far the runs had settled
     figs["cp_i_slope_ua"] = s * 1e3
-    figs["cp_p_slope_ua"] = (b["qp_fc"] - a["qp_fc"]) / (b["phi_ps"] - a["phi_ps"]) * 1e3
     figs["qi_settle_fc"] = max(abs(r["qi_fc"] - r["qi_first_fc"]) for r in (a, b, *rest.values()))
     figs["phi_a_ps"], figs["phi_b_ps"] = a["phi_ps"], b["phi_ps"]
     figs["pfd_up_minus_dn_ps"] = a["up_ps"] - a["dn_ps"]

@@ -8,6 +8,17 @@ tank kicked by a 40 fC pulse, trap, >= 50 steps a cycle, period over 8 cycles in
 start-up bypass byp open, as in operation), from the tank's AC impedance
 (bench/decks/vco_tank.sp) or from the tail node's AC resonance (vco_tailres.sp).
 
+The tank's load is its next stages: the divider's first CML /2 (cml_div2_in, with cml_div2 and
+cml2cmos behind it) and outbuf with its two samplers, on ideal 1.0 V vddd and vddv. With the cells
+in every transient a run costs ~1.5x (the group ~6 CPU-minutes instead of ~5), so the decks carry
+their measured equivalent: vco_load.sp drives the cells with the tank's sine (0.4 V a side) at this
+corner and reads C and G a side at 7, 8 and 9.2 GHz (~84 fF and ~3 kOhm at tt). The cells
+themselves run at the band's ends (code 0, vi 0.9: f_high; code 127, vi 0.3: f_low), which the
+rows take, and at the mid band. A linear equivalent reads f low by 0.1-0.2 % at the top of the
+range (the clocks' capacitance falls with the swing, and the cells' harmonic currents pull the
+tank), so each band's frequencies are scaled by the cells' ratio at the two ends, linear in the
+band's f (load_correction); the mid band's run with the cells checks it (vco_load_equiv_err_pct).
+
     figures()          tuning, gains, current, swing, stress (the blocks bench's rows)
     noise_figures()    phase noise at ~8 GHz by source: ISF from charge kicks (vco_isf.sp) and
                        .noise at 16 frozen points of the cycle (vco_pnoise.sp)
@@ -56,8 +67,11 @@ T_BYP = 1e-12      # s; the bypass opens here (bench/decks/vco_tran.sp): at once
 _memo = {}
 
 
-def _tran(code, vi, vp=VMID, tail=TAIL_CODE, vbv=VBV, vddv=VDDV, tstop=T_STOP, tbyp=T_BYP):
+def _tran(code, vi, vp=VMID, tail=TAIL_CODE, vbv=VBV, vddv=VDDV, tstop=T_STOP, tbyp=T_BYP, load=None):
+    """vco_tran.sp at a band and vi; load: (C in F, G in S) a side, the next stages' equivalent,
+    or "cells" for the next stages themselves (vco_load.sp's lines)."""
     t = open(os.path.join(HERE, "decks/vco_tran.sp")).read()
+    t = _with_cells(t) if load == "cells" else _with_load(t, *(load or _load_now()))
     tm = tstop - T_WIN
     t, n = re.subn(r"^\.param code=.*$",
                    f".param code={code} vival={vi} vpval={vp} vbvval={vbv} vddvval={vddv} "
@@ -70,21 +84,98 @@ def _tran(code, vi, vp=VMID, tail=TAIL_CODE, vbv=VBV, vddv=VDDV, tstop=T_STOP, t
     return t
 
 
-def _coded(deck, code):
-    """A deck of bench/decks/ with its band code set."""
-    t = open(os.path.join(HERE, "decks", deck)).read()
+# ---------------------------------------------------------------------------------------------
+# The next stages: the divider's first CML /2 (with the rest of its chain) and outbuf with its
+# samplers, as the tank sees them. vco_load.sp drives the cells with the tank's sine at the corner
+# and reads each side's fundamental current: C and G a side at 7, 8 and 9.2 GHz. The VCO decks
+# carry them as cld (to ground) and rld (to the coil's centre tap); the runs cost ~1.5x with the
+# cells themselves in every transient, so figures() puts the cells in only at the band's ends and
+# middle, where it checks the equivalent against them (vco_load_equiv_err_pct).
+LOAD_FREQS = (7.0e9, 8.0e9, 9.2e9)   # Hz, the points of vco_load.sp's sweep
+LOAD_F0 = 8.0e9                      # Hz, the equivalent used in the transients (C moves < 0.3 %
+                                     # from 7 to 9.2 GHz; G ~1.5x, which moves f far less)
+
+
+def load_figures(figs):
+    """{f_hz: (C in F, G in S)} a side from vco_load.sp's figures, both sides' mean. Fails when a
+    frequency is missing, a value is not positive, or the sides' C differ by more than 5 % or their
+    G by more than 20 % (the divider's master and slave load the two clock phases unequally: G
+    differs by ~7 % at tt)."""
+    out = {}
+    for f in LOAD_FREQS:
+        k = f"{f / 1e6:.0f}"
+        try:
+            c = [figs[f"vco_load_c_ff_{k}"], figs[f"vco_load_cn_ff_{k}"]]
+            g = [figs[f"vco_load_g_us_{k}"], figs[f"vco_load_gn_us_{k}"]]
+        except KeyError as e:
+            raise ValueError(f"vco_load: figure {e} missing")
+        if min(c + g) <= 0 or not np.all(np.isfinite(c + g)):
+            raise ValueError(f"vco_load: C {c} fF or G {g} uS at {k} MHz not positive")
+        if abs(c[0] - c[1]) > 0.05 * max(c) or abs(g[0] - g[1]) > 0.2 * max(g):
+            raise ValueError(f"vco_load: the sides differ at {k} MHz: C {c} fF, G {g} uS")
+        out[f] = (np.mean(c) * 1e-15, np.mean(g) * 1e-6)
+    return out
+
+
+def load_at(load, f_hz):
+    """(C, G) a side at f_hz, linear between vco_load.sp's points (held beyond them)."""
+    fs = sorted(load)
+    return (float(np.interp(f_hz, fs, [load[f][0] for f in fs])),
+            float(np.interp(f_hz, fs, [load[f][1] for f in fs])))
+
+
+def _with_load(text, c, g):
+    """A VCO deck with the next stages' equivalent set: cld = C, rld = 1/G."""
+    text, n = re.subn(r"^\.param cld=.*$", f".param cld={c:.6g} rld={1.0 / g:.6g}", text, count=1, flags=re.M)
+    if n != 1:
+        raise RuntimeError("the load's .param cld line not found")
+    return text
+
+
+def _with_cells(text):
+    """vco_tran.sp with the next stages themselves in place of their equivalent."""
+    src = open(os.path.join(HERE, "decks/vco_load.sp")).read()
+    m = re.search(r"^\* --- next stages\n(.*?)^\* --- end of next stages\n", src, flags=re.M | re.S)
+    if not m:
+        raise RuntimeError("vco_load.sp: the next stages' marks not found")
+    text, n = re.subn(r"^\* the next stages a side.*?^rldn [^\n]*\n", lambda _: m.group(1), text,
+                      count=1, flags=re.M | re.S)
+    if n != 1:
+        raise RuntimeError("vco_tran.sp: the next stages' equivalent not found")
+    return text
+
+
+def _load_now():
+    if "load" not in _state:
+        raise RuntimeError("the next stages' equivalent is not measured yet (figures() first)")
+    return load_at(_state["load"], _state.get("f_mid", LOAD_F0))
+
+
+def measure_load():
+    """The next stages' C and G a side at this corner (vco_load.sp)."""
+    c = sim.corner()
+    figs = sim.run(open(os.path.join(HERE, "decks/vco_load.sp")).read(), f"vco_{c['name']}_load")[0]
+    try:
+        return load_figures(figs)
+    except ValueError as e:
+        raise sim.SimError(str(e))
+
+
+def _coded(deck, code, load):
+    """A deck of bench/decks/ with its band code and the next stages' equivalent (C, G) set."""
+    t = _with_load(open(os.path.join(HERE, "decks", deck)).read(), *load)
     t, n = re.subn(r"^\.param code=\S+", f".param code={code}", t, count=1, flags=re.M)
     if n != 1:
         raise RuntimeError(f"{deck}: knobs not found")
     return t
 
 
-def _tank(code):
-    return _coded("vco_tank.sp", code)
+def _tank(code, load):
+    return _coded("vco_tank.sp", code, load)
 
 
-def _tailres(code):
-    return _coded("vco_tailres.sp", code)
+def _tailres(code, load):
+    return _coded("vco_tailres.sp", code, load)
 
 
 def bits(code):
@@ -127,16 +218,47 @@ def _out_dir():
     return os.environ.get("SIGNOFF_DIR") or os.path.join(os.path.dirname(HERE), "build")
 
 
+def load_correction(ends, f_band):
+    """The equivalent's frequency error, fitted to the runs with the cells: ends = [(f_band, ratio)]
+    at the band's two ends, ratio = f(cells) / f(equivalent), f_band the band's equivalent f at
+    vi = 0.6 V. Returns the ratio at f_band, linear in f between (and beyond) the ends. One factor
+    a band: the swing, through which the cells' capacitance differs, moves little with vi."""
+    (f1, r1), (f2, r2) = sorted(ends)
+    if not f2 > f1:
+        raise ValueError("load_correction: the band's ends at the same frequency")
+    return r1 + (r2 - r1) * (f_band - f1) / (f2 - f1)
+
+
+LOAD_RAW_MAX_PCT = 1.0   # an equivalent further off than this from the cells is a broken measurement
+
+
 def figures():
     c = sim.corner()
+    _state.clear()
+    load = _state["load"] = measure_load()
+    eq = load_at(load, LOAD_F0)
     codes = sorted(set(FIT_CODES) | set(CARRY_CODES))
-    decks = [(f"vco_{c['name']}_c{code}_vi{vi}", _tran(code, vi)) for code in codes for vi in VIS]
-    decks += [(f"vco_{c['name']}_tank{code}", _tank(code)) for code in (0, 127)]
-    decks += [(f"vco_{c['name']}_tailres64", _tailres(64))]
+    decks = [(f"vco_{c['name']}_c{code}_vi{vi}", _tran(code, vi, load=eq)) for code in codes for vi in VIS]
+    decks += [(f"vco_{c['name']}_tailres64", _tailres(64, eq))]
+    # the next stages themselves at the band's ends: f rises with vi (DR-8), so the ends are code 0
+    # at vi 0.9 (f_high) and code 127 at vi 0.3 (f_low)
+    checks = {"high": (0, 0.9), "low": (127, 0.3)}
+    decks += [(f"vco_{c['name']}_cells_{k}", _tran(code, vi, load="cells")) for k, (code, vi) in checks.items()]
     res = sim.run_many(decks)
 
-    F = {code: {vi: _need(res[f"vco_{c['name']}_c{code}_vi{vi}"], f"c{code} vi{vi}", "vco_f_hz")
-                for vi in VIS} for code in codes}
+    Feq = {code: {vi: _need(res[f"vco_{c['name']}_c{code}_vi{vi}"], f"c{code} vi{vi}", "vco_f_hz")
+                  for vi in VIS} for code in codes}
+    if max(Feq[0].values()) != Feq[0][0.9] or min(Feq[127].values()) != Feq[127][0.3]:
+        raise sim.SimError("vco: f does not rise with vi at the band's ends")
+    fc = {k: _need(res[f"vco_{c['name']}_cells_{k}"], f"cells {k}", "vco_f_hz") for k in checks}
+    # the equivalent corrected band by band to the cells' frequency at the ends (load_correction)
+    ends = [(Feq[code][0.6], fc[k] / Feq[code][vi]) for k, (code, vi) in checks.items()]
+    raw = [abs(r - 1) for _, r in ends]
+    try:
+        corr = {code: load_correction(ends, Feq[code][0.6]) for code in codes}
+    except ValueError as e:
+        raise sim.SimError(str(e))
+    F = {code: {vi: Feq[code][vi] * corr[code] for vi in VIS} for code in codes}
     fits = {vi: fit({code: F[code][vi] for code in codes}) for vi in VIS}
 
     def fpair(n, vi):
@@ -145,17 +267,35 @@ def figures():
             return F[n][vi], F[n + 1][vi]
         return f_fit(*fits[vi], n), f_fit(*fits[vi], n + 1)
 
-    # band for the K runs: the code whose fitted f at vi = 0.6 V is nearest 8 GHz
+    # band for the K runs: the code whose fitted f at vi = 0.6 V is nearest 8 GHz; the cells run
+    # there too, the check of the corrected equivalent
     mid = min(range(128), key=lambda k: abs(f_fit(*fits[0.6], k) - 8.0e9))
-    kdecks = [(f"vco_{c['name']}_k_vp{vp}", _tran(mid, 0.6, vp=vp)) for vp in (0.55, 0.65)]
-    kdecks += [(f"vco_{c['name']}_k_vi{vi}", _tran(mid, vi)) for vi in (0.3, 0.45, 0.6, 0.75, 0.9)]
+    kdecks = [(f"vco_{c['name']}_k_vp{vp}", _tran(mid, 0.6, vp=vp, load=eq)) for vp in (0.55, 0.65)]
+    kdecks += [(f"vco_{c['name']}_k_vi{vi}", _tran(mid, vi, load=eq)) for vi in (0.3, 0.45, 0.6, 0.75, 0.9)]
+    # Rp at the band's ends, with the next stages' loss at each end's frequency
+    kdecks += [(f"vco_{c['name']}_tank{code}", _tank(code, load_at(load, Feq[code][0.6]))) for code in (0, 127)]
+    kdecks += [(f"vco_{c['name']}_cells_mid", _tran(mid, 0.6, load="cells"))]
     res.update(sim.run_many(kdecks))
     fk = {key: _need(res[f"vco_{c['name']}_k_{key}"], key, "vco_f_hz")
           for key in ("vp0.55", "vp0.65", "vi0.3", "vi0.45", "vi0.6", "vi0.75", "vi0.9")}
+    kcorr = load_correction(ends, fk["vi0.6"])
+    raw.append(abs(_need(res[f"vco_{c['name']}_cells_mid"], "cells mid", "vco_f_hz") / fk["vi0.6"] - 1))
+    fk = {key: v * kcorr for key, v in fk.items()}
+    fc["mid"] = _need(res[f"vco_{c['name']}_cells_mid"], "cells mid", "vco_f_hz")
+    if 100 * max(raw) > LOAD_RAW_MAX_PCT:
+        raise sim.SimError(f"vco: the next stages' equivalent is {100 * max(raw):.2f} % off the cells")
 
     out = {}
-    out["f_low_ghz"] = min(F[127][vi] for vi in VIS) / 1e9
-    out["f_high_ghz"] = max(F[0][vi] for vi in VIS) / 1e9
+    # the rows come from the runs with the next stages themselves
+    out["f_low_ghz"] = fc["low"] / 1e9
+    out["f_high_ghz"] = fc["high"] / 1e9
+    out["vco_load_equiv_raw_pct"] = 100 * max(raw)                       # uncorrected, worst of three
+    out["vco_load_equiv_err_pct"] = 100 * abs(fk["vi0.6"] / fc["mid"] - 1)   # corrected, mid band
+    out["vco_load_corr_high_pct"] = 100 * (ends[0][1] - 1)
+    out["vco_load_corr_low_pct"] = 100 * (ends[1][1] - 1)
+    out["vco_load_c_ff"] = eq[0] * 1e15
+    out["vco_load_r_ohm"] = 1.0 / eq[1]
+    out["vco_load_r_9g2_ohm"] = 1.0 / load[9.2e9][1]
 
     # adjacent-code overlap over vi 0.3..0.9 (f rises with vi; code n+1 is the lower band)
     ov = []
@@ -220,7 +360,6 @@ def figures():
     table = [min(tail, key=lambda k: abs(tail[k] - 2 * f_fit(*fits[0.6], 8 * g + 4))) for g in range(16)]
     _write_tail_table(c["name"], table, tail, fits)
 
-    _state.clear()
     _state.update(F=F, fits=fits, corner=c["name"], mid=mid, tail=tail, table=table,
                   f_mid=fk["vi0.6"])
     _write_csv(c["name"], F, fits, mid, fk)
@@ -333,7 +472,7 @@ ISF_Q = 4e-15        # C into outp (the tail gets 2 ISF_Q); ~0.007 rad, small an
 ISF_TSTART = 4e-9    # s; the first kick, after start-up
 ISF_DVBV = 0.02      # V; the varactor sets' vbv step for df/dv_gate
 PN_OFFSETS = (1e4, 1e5, 1e6, 1e7)      # Hz, the offsets of the low-frequency part (vco_pnoise.sp)
-PN_SOURCES = ("tank", "pair", "tail", "varbias", "bank")
+PN_SOURCES = ("tank", "pair", "tail", "varbias", "bank", "load")
 ISF_HARM = 5         # harmonics of the Fourier fit of h(theta)
 
 
@@ -460,6 +599,8 @@ def group_of(dev):
     d = dev.lower()
     if d == "rin":
         return None            # the bench's dummy input (vco_pnoise.sp), not the VCO's
+    if d in ("rldp", "rldn"):
+        return "load"          # the next stages' loss (their equivalent's rld: its thermal noise)
     if d.startswith("n.xpair."):
         return "pair"
     if d.startswith(("n.xts.", "r.xts.", "n.xmr.", "n.xmo.")):
@@ -604,7 +745,7 @@ def noise_figures():
     t0 = 1.0 / f_mid
     per = (ISF_MK + 1.0 / ISF_NK) * t0
     tfrom = ISF_TSTART - 4 * t0
-    _, log = sim.run(_isf_deck(code, 0.6, t0), f"vco_{c['name']}_isf")
+    _, log = sim.run(_with_load(_isf_deck(code, 0.6, t0), *_load_now()), f"vco_{c['name']}_isf")
     zc, tc, pts, fv = parse_isf_log(log)
     n = ISF_NK * ISF_MK + 6
     if any(len(zc[r]) != n for r in zc) or len(pts) != 16 or len(fv) != 3 or tc is None:
@@ -616,7 +757,7 @@ def noise_figures():
     theta = 2 * np.pi * np.arange(16) / 16          # the frozen points, from the crossing at tc
     hpk, hnk, htk = hp(theta), hp(theta - np.pi), ht(theta)   # outn is outp half a cycle later
 
-    t = open(os.path.join(HERE, "decks/vco_pnoise.sp")).read()
+    t = _with_load(open(os.path.join(HERE, "decks/vco_pnoise.sp")).read(), *_load_now())
     t = _param_line(t, code, 0.6)
     vt = [pts[k][2] for k in range(16)]
     t = _knob_lines(t, dict(vpv=[pts[k][0] for k in range(16)], vnv=[pts[k][1] for k in range(16)],
@@ -736,7 +877,7 @@ def supply_figures():
         figures()
     c = sim.corner()
     t0 = 1.0 / _state["f_mid"]
-    t = open(os.path.join(HERE, "decks/vco_push.sp")).read()
+    t = _with_load(open(os.path.join(HERE, "decks/vco_push.sp")).read(), *_load_now())
     t = _param_line(t, _state["mid"], 0.6)
     t = _knob_lines(t, dict(tper=t0, vddv0=VDDV, vbv00=VBV, vcode0=c["vdd"], dv=PUSH_DV, temp0=c["temp"]))
     res = sim.run_many([(f"vco_{c['name']}_push", t),

@@ -131,12 +131,16 @@ def main(argv=None):
     ap.add_argument("--corner", choices=("tt", "slow", "fast"))
     ap.add_argument("--budget", action="store_true", help="print the jitter budget by source")
     ap.add_argument("--plot", metavar="PNG", help="draw the phase noise by source (model/plot.py)")
+    ap.add_argument("--inputs", action="store_true", help="print the block groups' figures too")
     ap.add_argument("--groups", default=",".join(g for g, _ in GROUPS),
                     help="block groups to run (default: all that the model reads)")
     a = ap.parse_args(argv)
     if a.corner:
         os.environ["THULC8_CORNER"] = a.corner
     figs, errors = run_groups(a.groups.split(","))
+    if a.inputs:
+        for k, v in figs.items():
+            print(f"{k} = {v:.6g}")
     out, more = parts(figs)
     errors += more
     for k, v in out.items():

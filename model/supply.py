@@ -37,7 +37,7 @@ NODES = ("vddv", "vddd", "vmid", "vbv")
 PATHS = ("vco", "code", "vmid", "vbv", "refbuf", "div", "pfd", "outbuf")
 PENDING = {"pump": "pump_offset_ps_per_v (static phase per volt of vdda) is not printed by bench/pump.py"}
 # The architecture's sij budget (ps) by group of paths.
-BUDGET_PS = {"VCO via ldo_v": (("vco", "code"), 0.10), "vmid/vbv": (("vmid", "vbv"), 0.10),
+BUDGET_PS = {"VCO via ldo_v, code lines": (("vco", "code"), 0.10), "vmid/vbv": (("vmid", "vbv"), 0.10),
              "pump match": (("pump",), 0.05), "dividers+PFD via ldo_d": (("refbuf", "div", "pfd"), 0.10),
              "outbuf via its coupling": (("outbuf",), 0.05)}
 SENS = ["vco_push_vddv_mhz_per_v", "vco_code_in_push_mhz_per_v", "vco_kvbv_mhz_per_v",

@@ -188,3 +188,70 @@ def test_tail_side_devices_read_at_twice_the_carrier():
     by0 = vco.pn_by_source(blocks, {}, {}, {}, fms=(1e6,), f0=8e9)
     assert by0["tank"][1e6] == pytest.approx(10 * np.log10((4 + 9) / (2 * w ** 2)), abs=1e-6)
     assert vco.tail_side("n.xts.xm2.nsg13_lv_nmos") and not vco.tail_side("n.xpair.xm1.nsg13_lv_nmos")
+
+
+# ---- the next stages' load
+
+def _figs(name):
+    import sim
+    out = {}
+    for line in read(name).splitlines():
+        m = sim.FIGURE.match(line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def test_load_figures_known_answer():
+    """Both sides' mean, in F and S: C 84 and 86 fF is 85 fF, G 300 and 330 uS is 315 uS."""
+    load = vco.load_figures(_figs("load_small.log"))
+    assert sorted(load) == [7e9, 8e9, 9.2e9]
+    assert load[7e9][0] == pytest.approx(85e-15, rel=1e-12)
+    assert load[7e9][1] == pytest.approx(315e-6, rel=1e-12)
+    assert load[9.2e9] == pytest.approx((80e-15, 510e-6), rel=1e-12)
+    # linear between the points, held beyond them
+    assert vco.load_at(load, 7.5e9) == pytest.approx((83.5e-15, 357.5e-6), rel=1e-12)
+    assert vco.load_at(load, 10e9) == pytest.approx((80e-15, 510e-6), rel=1e-12)
+    assert vco.load_at(load, 6e9) == pytest.approx((85e-15, 315e-6), rel=1e-12)
+
+
+def test_load_figures_refuse_garbled_input():
+    # the outn side's C 12 % off the outp side's at 8 GHz
+    with pytest.raises(ValueError):
+        vco.load_figures(_figs("load_garbled.log"))
+    figs = _figs("load_small.log")
+    del figs["vco_load_gn_us_9200"]
+    with pytest.raises(ValueError):
+        vco.load_figures(figs)
+    figs = _figs("load_small.log")
+    figs["vco_load_g_us_8000"] = figs["vco_load_gn_us_8000"] = -400.0
+    with pytest.raises(ValueError):
+        vco.load_figures(figs)
+
+
+def test_load_correction_known_answer_either_order():
+    """+0.1 % at 7 GHz and -0.3 % at 9 GHz: -0.1 % at 8 GHz, -0.5 % at 10 GHz, whichever end
+    comes first."""
+    ends = [(7e9, 1.001), (9e9, 0.997)]
+    for e in (ends, ends[::-1]):
+        assert vco.load_correction(e, 8e9) == pytest.approx(0.999, abs=1e-12)
+        assert vco.load_correction(e, 10e9) == pytest.approx(0.995, abs=1e-12)
+        assert vco.load_correction(e, 9e9) == pytest.approx(0.997, abs=1e-12)
+    with pytest.raises(ValueError):
+        vco.load_correction([(8e9, 1.0), (8e9, 1.001)], 8e9)
+
+
+def test_load_in_the_decks():
+    """The equivalent's values go into the .param line; the cells replace the equivalent in
+    vco_tran.sp; a deck without the line fails; the equivalent's resistors are the 'load' source."""
+    t = vco._with_load(open(os.path.join(ROOT, "bench/decks/vco_tran.sp")).read(), 80e-15, 400e-6)
+    assert ".param cld=8e-14 rld=2500\n" in t
+    with pytest.raises(RuntimeError):
+        vco._with_load("cldp outp 0 20f\n", 80e-15, 400e-6)
+    c = vco._with_cells(open(os.path.join(ROOT, "bench/decks/vco_tran.sp")).read())
+    assert "xdv1 outp outn d2p d2n ibd1 vddd 0 cml_div2_in" in c
+    assert "xob outp outn sgp sgn ibob sgvb vddvo 0 outbuf" in c
+    assert "cldp" not in c and "rldn" not in c and "{cld}" not in c
+    with pytest.raises(RuntimeError):
+        vco._with_cells("cldp outp 0 20f\n")
+    assert vco.group_of("rldp") == "load" and vco.group_of("rldn") == "load"

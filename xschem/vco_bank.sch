@@ -40,11 +40,11 @@ C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=g0}
 C {lab_pin.sym} 1220 30 0 0 {name=l16 lab=vss}
 T {MN0b: minimum inverter: drives the switch gate to vddv (static)} 1240 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CP0 model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CP0 model=cap_cmim w=2.16u l=2.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=np0}
-T {CP0: 1 unit(s) 2.2u square MIM (7.3 fF): binary weight 1; the unit sets the LSB (0.19 % at code 0)} 1640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CN0 model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
+T {CP0: 1 unit(s) 2.16u square MIM (7.0 fF): binary weight 1; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 1640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CN0 model=cap_cmim w=2.16u l=2.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l19 lab=outn}
 C {lab_pin.sym} 2000 30 0 0 {name=l20 lab=nn0}
 T {CN0: as CP} 2040 40 0 0 0.15 0.15 {}
@@ -86,11 +86,11 @@ C {lab_pin.sym} 20 400 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 20 370 0 0 {name=l43 lab=g1}
 C {lab_pin.sym} 20 430 0 0 {name=l44 lab=vss}
 T {MN1b: minimum inverter: drives the switch gate to vddv (static)} 40 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CP1 model=cap_cmim w=2.2u l=2.2u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CP1 model=cap_cmim w=2.16u l=2.16u m=2 spiceprefix=X}
 C {lab_pin.sym} 400 370 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} 400 430 0 0 {name=l46 lab=np1}
-T {CP1: 2 unit(s) 2.2u square MIM (7.3 fF): binary weight 2; the unit sets the LSB (0.19 % at code 0)} 440 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CN1 model=cap_cmim w=2.2u l=2.2u m=2 spiceprefix=X}
+T {CP1: 2 unit(s) 2.16u square MIM (7.0 fF): binary weight 2; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 440 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CN1 model=cap_cmim w=2.16u l=2.16u m=2 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l47 lab=outn}
 C {lab_pin.sym} 800 430 0 0 {name=l48 lab=nn1}
 T {CN1: as CP} 840 440 0 0 0.15 0.15 {}
@@ -132,11 +132,11 @@ C {lab_pin.sym} 1220 600 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1220 570 0 0 {name=l71 lab=g2}
 C {lab_pin.sym} 1220 630 0 0 {name=l72 lab=vss}
 T {MN2b: minimum inverter: drives the switch gate to vddv (static)} 1240 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CP2 model=cap_cmim w=2.2u l=2.2u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CP2 model=cap_cmim w=2.16u l=2.16u m=4 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l73 lab=outp}
 C {lab_pin.sym} 1600 630 0 0 {name=l74 lab=np2}
-T {CP2: 4 unit(s) 2.2u square MIM (7.3 fF): binary weight 4; the unit sets the LSB (0.19 % at code 0)} 1640 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CN2 model=cap_cmim w=2.2u l=2.2u m=4 spiceprefix=X}
+T {CP2: 4 unit(s) 2.16u square MIM (7.0 fF): binary weight 4; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 1640 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CN2 model=cap_cmim w=2.16u l=2.16u m=4 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l75 lab=outn}
 C {lab_pin.sym} 2000 630 0 0 {name=l76 lab=nn2}
 T {CN2: as CP} 2040 640 0 0 0.15 0.15 {}
@@ -178,11 +178,11 @@ C {lab_pin.sym} 20 1000 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 20 970 0 0 {name=l99 lab=g3}
 C {lab_pin.sym} 20 1030 0 0 {name=l100 lab=vss}
 T {MN3b: minimum inverter: drives the switch gate to vddv (static)} 40 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CP3 model=cap_cmim w=2.2u l=2.2u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CP3 model=cap_cmim w=2.16u l=2.16u m=8 spiceprefix=X}
 C {lab_pin.sym} 400 970 0 0 {name=l101 lab=outp}
 C {lab_pin.sym} 400 1030 0 0 {name=l102 lab=np3}
-T {CP3: 8 unit(s) 2.2u square MIM (7.3 fF): binary weight 8; the unit sets the LSB (0.19 % at code 0)} 440 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=CN3 model=cap_cmim w=2.2u l=2.2u m=8 spiceprefix=X}
+T {CP3: 8 unit(s) 2.16u square MIM (7.0 fF): binary weight 8; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 440 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=CN3 model=cap_cmim w=2.16u l=2.16u m=8 spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l103 lab=outn}
 C {lab_pin.sym} 800 1030 0 0 {name=l104 lab=nn3}
 T {CN3: as CP} 840 1040 0 0 0.15 0.15 {}
@@ -224,11 +224,11 @@ C {lab_pin.sym} 1220 1200 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 1220 1170 0 0 {name=l127 lab=g4}
 C {lab_pin.sym} 1220 1230 0 0 {name=l128 lab=vss}
 T {MN4b: minimum inverter: drives the switch gate to vddv (static)} 1240 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CP4 model=cap_cmim w=2.2u l=2.2u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CP4 model=cap_cmim w=2.16u l=2.16u m=16 spiceprefix=X}
 C {lab_pin.sym} 1600 1170 0 0 {name=l129 lab=outp}
 C {lab_pin.sym} 1600 1230 0 0 {name=l130 lab=np4}
-T {CP4: 16 unit(s) 2.2u square MIM (7.3 fF): binary weight 16; the unit sets the LSB (0.19 % at code 0)} 1640 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=CN4 model=cap_cmim w=2.2u l=2.2u m=16 spiceprefix=X}
+T {CP4: 16 unit(s) 2.16u square MIM (7.0 fF): binary weight 16; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 1640 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=CN4 model=cap_cmim w=2.16u l=2.16u m=16 spiceprefix=X}
 C {lab_pin.sym} 2000 1170 0 0 {name=l131 lab=outn}
 C {lab_pin.sym} 2000 1230 0 0 {name=l132 lab=nn4}
 T {CN4: as CP} 2040 1240 0 0 0.15 0.15 {}
@@ -270,11 +270,11 @@ C {lab_pin.sym} 20 1600 0 0 {name=l154 lab=vss}
 C {lab_pin.sym} 20 1570 0 0 {name=l155 lab=g5}
 C {lab_pin.sym} 20 1630 0 0 {name=l156 lab=vss}
 T {MN5b: minimum inverter: drives the switch gate to vddv (static)} 40 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CP5 model=cap_cmim w=2.2u l=2.2u m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CP5 model=cap_cmim w=2.16u l=2.16u m=32 spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 0 {name=l157 lab=outp}
 C {lab_pin.sym} 400 1630 0 0 {name=l158 lab=np5}
-T {CP5: 32 unit(s) 2.2u square MIM (7.3 fF): binary weight 32; the unit sets the LSB (0.19 % at code 0)} 440 1640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CN5 model=cap_cmim w=2.2u l=2.2u m=32 spiceprefix=X}
+T {CP5: 32 unit(s) 2.16u square MIM (7.0 fF): binary weight 32; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 440 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CN5 model=cap_cmim w=2.16u l=2.16u m=32 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 0 {name=l159 lab=outn}
 C {lab_pin.sym} 800 1630 0 0 {name=l160 lab=nn5}
 T {CN5: as CP} 840 1640 0 0 0.15 0.15 {}
@@ -316,11 +316,11 @@ C {lab_pin.sym} 1220 1800 0 0 {name=l182 lab=vss}
 C {lab_pin.sym} 1220 1770 0 0 {name=l183 lab=g6}
 C {lab_pin.sym} 1220 1830 0 0 {name=l184 lab=vss}
 T {MN6b: minimum inverter: drives the switch gate to vddv (static)} 1240 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CP6 model=cap_cmim w=2.2u l=2.2u m=64 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CP6 model=cap_cmim w=2.16u l=2.16u m=64 spiceprefix=X}
 C {lab_pin.sym} 1600 1770 0 0 {name=l185 lab=outp}
 C {lab_pin.sym} 1600 1830 0 0 {name=l186 lab=np6}
-T {CP6: 64 unit(s) 2.2u square MIM (7.3 fF): binary weight 64; the unit sets the LSB (0.19 % at code 0)} 1640 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=CN6 model=cap_cmim w=2.2u l=2.2u m=64 spiceprefix=X}
+T {CP6: 64 unit(s) 2.16u square MIM (7.0 fF): binary weight 64; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 1640 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=CN6 model=cap_cmim w=2.16u l=2.16u m=64 spiceprefix=X}
 C {lab_pin.sym} 2000 1770 0 0 {name=l187 lab=outn}
 C {lab_pin.sym} 2000 1830 0 0 {name=l188 lab=nn6}
 T {CN6: as CP} 2040 1840 0 0 0.15 0.15 {}
@@ -338,7 +338,7 @@ C {sg13g2_pr/rhigh.sym} 800 2000 0 0 {name=RN6 w=0.5u l=32u model=rhigh body=vss
 C {lab_pin.sym} 800 1970 0 0 {name=l195 lab=nn6}
 C {lab_pin.sym} 800 2030 0 0 {name=l196 lab=bb6}
 T {RN6: as RP} 840 2040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 2000 0 0 {name=CF model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 2000 0 0 {name=CF model=cap_cmim w=4.0u l=4.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1970 0 0 {name=l197 lab=outp}
 C {lab_pin.sym} 1200 2030 0 0 {name=l198 lab=outn}
-T {CF: 5.6u square fixed MIM across the tank (~47 fF): places the range at 7.2-9.1 GHz with L = 0.55 nH} 1240 2040 0 0 0.15 0.15 {}
+T {CF: 4.0u square fixed MIM across the tank (~24 fF): with the next stages' ~84 fF a side (cml_div2_in, outbuf and its samplers: bench/decks/vco_load.sp) places code 0 at ~9.15 GHz at tt, >= 9.1 (DR-11); 5.6u (47 fF, sized for 20 fF a side) gave 8.94 GHz with them} 1240 2040 0 0 0.15 0.15 {}

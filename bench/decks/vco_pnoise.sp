@@ -37,8 +37,16 @@ vbypt bypt 0 0
 xbank outp outn b6 b5 b4 b3 b2 b1 b0 vddv 0 vco_bank
 xvp outp outn vp vbv 0 0 vco_varp
 xvi outp outn vi vbv 0 0 vco_vari
-cldp outp 0 20f
-cldn outn 0 20f
+* the next stages a side (the divider's first CML /2 with the rest of its chain, outbuf with its
+* samplers) as their large-signal equivalent at the tank's frequency and swing: capacitance cld
+* and loss rld, measured on the cells at the corner by vco_load.sp (bench/vco.py writes them;
+* the defaults are tt's). rld returns to the coil's centre tap, so it carries no DC.
+* Here rldp and rldn's thermal noise stands for the cells' loss noise (bench/vco.py's 'load' source).
+.param cld=84.4f rld=3.09k
+cldp outp 0 {cld}
+cldn outn 0 {cld}
+rldp outp vddv {rld}
+rldn outn vddv {rld}
 
 * ib = 50 uA from a PMOS mirror like bias_cgm's output; iac drives the filter's transfer
 vdda vdda 0 {vdd}

@@ -22,8 +22,15 @@ xts x ib 0 0 vco_tailsrc
 xbank outp outn b6 b5 b4 b3 b2 b1 b0 vddv 0 vco_bank
 xvp outp outn vp vbv 0 0 vco_varp
 xvi outp outn vi vbv 0 0 vco_vari
-cldp outp 0 20f
-cldn outn 0 20f
+* the next stages a side (the divider's first CML /2 with the rest of its chain, outbuf with its
+* samplers) as their large-signal equivalent at the tank's frequency and swing: capacitance cld
+* and loss rld, measured on the cells at the corner by vco_load.sp (bench/vco.py writes them;
+* the defaults are tt's). rld returns to the coil's centre tap, so it carries no DC.
+.param cld=84.4f rld=3.09k
+cldp outp 0 {cld}
+cldn outn 0 {cld}
+rldp outp vddv {rld}
+rldn outn vddv {rld}
 
 vddv vddv 0 {vddvval}
 vp vp 0 {vpval}
