@@ -43,7 +43,7 @@ T {MN0b: minimum inverter: drives the switch gate to vddv (static)} 1240 40 0 0 
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CP0 model=cap_cmim w=2.16u l=2.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=np0}
-T {CP0: 1 unit(s) 2.16u square MIM (7.0 fF): binary weight 1; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 1640 40 0 0 0.15 0.15 {}
+T {CP0: 1 unit(s) 2.16u square MIM (7.0 fF): binary weight 1; the unit sets the LSB: 0.193 % at tt, 0.223 % at slow with the next stages' loads and CF 4.0u (2.2u gave 0.2348 % at slow, at the 0.235 % limit)} 1640 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CN0 model=cap_cmim w=2.16u l=2.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l19 lab=outn}
 C {lab_pin.sym} 2000 30 0 0 {name=l20 lab=nn0}
@@ -89,7 +89,7 @@ T {MN1b: minimum inverter: drives the switch gate to vddv (static)} 40 440 0 0 0
 C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CP1 model=cap_cmim w=2.16u l=2.16u m=2 spiceprefix=X}
 C {lab_pin.sym} 400 370 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} 400 430 0 0 {name=l46 lab=np1}
-T {CP1: 2 unit(s) 2.16u square MIM (7.0 fF): binary weight 2; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 440 440 0 0 0.15 0.15 {}
+T {CP1: 2 unit(s) 2.16u square MIM (7.0 fF): binary weight 2; the unit sets the LSB: 0.193 % at tt, 0.223 % at slow with the next stages' loads and CF 4.0u (2.2u gave 0.2348 % at slow, at the 0.235 % limit)} 440 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CN1 model=cap_cmim w=2.16u l=2.16u m=2 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l47 lab=outn}
 C {lab_pin.sym} 800 430 0 0 {name=l48 lab=nn1}
@@ -135,7 +135,7 @@ T {MN2b: minimum inverter: drives the switch gate to vddv (static)} 1240 640 0 0
 C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CP2 model=cap_cmim w=2.16u l=2.16u m=4 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l73 lab=outp}
 C {lab_pin.sym} 1600 630 0 0 {name=l74 lab=np2}
-T {CP2: 4 unit(s) 2.16u square MIM (7.0 fF): binary weight 4; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 1640 640 0 0 0.15 0.15 {}
+T {CP2: 4 unit(s) 2.16u square MIM (7.0 fF): binary weight 4; the unit sets the LSB: 0.193 % at tt, 0.223 % at slow with the next stages' loads and CF 4.0u (2.2u gave 0.2348 % at slow, at the 0.235 % limit)} 1640 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CN2 model=cap_cmim w=2.16u l=2.16u m=4 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l75 lab=outn}
 C {lab_pin.sym} 2000 630 0 0 {name=l76 lab=nn2}
@@ -181,7 +181,7 @@ T {MN3b: minimum inverter: drives the switch gate to vddv (static)} 40 1040 0 0 
 C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CP3 model=cap_cmim w=2.16u l=2.16u m=8 spiceprefix=X}
 C {lab_pin.sym} 400 970 0 0 {name=l101 lab=outp}
 C {lab_pin.sym} 400 1030 0 0 {name=l102 lab=np3}
-T {CP3: 8 unit(s) 2.16u square MIM (7.0 fF): binary weight 8; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 440 1040 0 0 0.15 0.15 {}
+T {CP3: 8 unit(s) 2.16u square MIM (7.0 fF): binary weight 8; the unit sets the LSB: 0.193 % at tt, 0.223 % at slow with the next stages' loads and CF 4.0u (2.2u gave 0.2348 % at slow, at the 0.235 % limit)} 440 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=CN3 model=cap_cmim w=2.16u l=2.16u m=8 spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l103 lab=outn}
 C {lab_pin.sym} 800 1030 0 0 {name=l104 lab=nn3}
@@ -227,7 +227,7 @@ T {MN4b: minimum inverter: drives the switch gate to vddv (static)} 1240 1240 0 
 C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CP4 model=cap_cmim w=2.16u l=2.16u m=16 spiceprefix=X}
 C {lab_pin.sym} 1600 1170 0 0 {name=l129 lab=outp}
 C {lab_pin.sym} 1600 1230 0 0 {name=l130 lab=np4}
-T {CP4: 16 unit(s) 2.16u square MIM (7.0 fF): binary weight 16; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 1640 1240 0 0 0.15 0.15 {}
+T {CP4: 16 unit(s) 2.16u square MIM (7.0 fF): binary weight 16; the unit sets the LSB: 0.193 % at tt, 0.223 % at slow with the next stages' loads and CF 4.0u (2.2u gave 0.2348 % at slow, at the 0.235 % limit)} 1640 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=CN4 model=cap_cmim w=2.16u l=2.16u m=16 spiceprefix=X}
 C {lab_pin.sym} 2000 1170 0 0 {name=l131 lab=outn}
 C {lab_pin.sym} 2000 1230 0 0 {name=l132 lab=nn4}
@@ -273,7 +273,7 @@ T {MN5b: minimum inverter: drives the switch gate to vddv (static)} 40 1640 0 0 
 C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CP5 model=cap_cmim w=2.16u l=2.16u m=32 spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 0 {name=l157 lab=outp}
 C {lab_pin.sym} 400 1630 0 0 {name=l158 lab=np5}
-T {CP5: 32 unit(s) 2.16u square MIM (7.0 fF): binary weight 32; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 440 1640 0 0 0.15 0.15 {}
+T {CP5: 32 unit(s) 2.16u square MIM (7.0 fF): binary weight 32; the unit sets the LSB: 0.193 % at tt, 0.223 % at slow with the next stages' loads and CF 4.0u (2.2u gave 0.2348 % at slow, at the 0.235 % limit)} 440 1640 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CN5 model=cap_cmim w=2.16u l=2.16u m=32 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 0 {name=l159 lab=outn}
 C {lab_pin.sym} 800 1630 0 0 {name=l160 lab=nn5}
@@ -319,7 +319,7 @@ T {MN6b: minimum inverter: drives the switch gate to vddv (static)} 1240 1840 0 
 C {sg13g2_pr/cap_cmim.sym} 1600 1800 0 0 {name=CP6 model=cap_cmim w=2.16u l=2.16u m=64 spiceprefix=X}
 C {lab_pin.sym} 1600 1770 0 0 {name=l185 lab=outp}
 C {lab_pin.sym} 1600 1830 0 0 {name=l186 lab=np6}
-T {CP6: 64 unit(s) 2.16u square MIM (7.0 fF): binary weight 64; the unit sets the LSB: <= 0.235 % at slow with the next stages' loads and the smaller CF (2.2u: 0.2348 %)} 1640 1840 0 0 0.15 0.15 {}
+T {CP6: 64 unit(s) 2.16u square MIM (7.0 fF): binary weight 64; the unit sets the LSB: 0.193 % at tt, 0.223 % at slow with the next stages' loads and CF 4.0u (2.2u gave 0.2348 % at slow, at the 0.235 % limit)} 1640 1840 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=CN6 model=cap_cmim w=2.16u l=2.16u m=64 spiceprefix=X}
 C {lab_pin.sym} 2000 1770 0 0 {name=l187 lab=outn}
 C {lab_pin.sym} 2000 1830 0 0 {name=l188 lab=nn6}

@@ -1,60 +1,111 @@
-pfd: reset pulse at zero phase error, UP - DN widths for 200 ps and 20 ps leads, delay and its push by vddd
+pfd: detector into its real load (cp_p, cp_i, lockwin): reset pulse, swing, delay and push, gain near lock
 * ref and fb are 250 MHz clocks at vddd's level with 60 ps edges, each through 50 ohm (review R3-4:
-* the receivers' and the TSPC's outputs are about that strong); the second detector gets fb 200 ps
-* late, so its UP pulse is 200 ps plus the reset pulse and its UP edge follows ref alone (the delay);
-* the third gets fb 20 ps late, the detector's gain near lock.
+* the receivers' and the TSPC's outputs are about that strong). The detector drives the pumps as on
+* the chip (spice/thulc8.sp): cp_p and cp_i with their enable gates, on ideal 75 uA bias sinks,
+* vmid at 0.6 V, and lockwin on UP and DN; vp and vi are held at 0.6 V, so each held source's
+* current over a reference cycle is that pump's net charge.
+* One run for each lead of fb (.control loop): fb 0, +-20, +-50 ps late (the gain near lock, and
+* the reset pulse and the swing at zero), 200 ps late (the UP edge then follows ref alone: the
+* delay and the wide-pulse gain), and at 200 ps again at vddd = 0.95 and 1.05 V (the push).
 vddd vddd 0 1.0
-* unit clocks, scaled to vddd by behavioural sources so that the push run moves their level too
+* unit clocks, scaled to vddd by behavioural sources so that the push run moves their level too;
+* fb's delay is set by the loop below
 vrs rs 0 pulse(0 1 1n 60p 60p 1.94n 4n)
-vf0 f0s 0 pulse(0 1 1n 60p 60p 1.94n 4n)
-vf2 f2s 0 pulse(0 1 1.2n 60p 60p 1.94n 4n)
-vf3 f3s 0 pulse(0 1 1.02n 60p 60p 1.94n 4n)
+vfs fs 0 pulse(0 1 1n 60p 60p 1.94n 4n)
 bref refin 0 v = v(rs)*v(vddd)
-bfb0 fb0in 0 v = v(f0s)*v(vddd)
-bfb2 fb2in 0 v = v(f2s)*v(vddd)
-bfb3 fb3in 0 v = v(f3s)*v(vddd)
+bfb fbin 0 v = v(fs)*v(vddd)
 rref refin ref 50
-rfb0 fb0in fb0 50
-rfb2 fb2in fb2 50
-rfb3 fb3in fb3 50
-x0 ref fb0 up0 upb0 dn0 dnb0 vddd 0 pfd
-x2 ref fb2 up2 upb2 dn2 dnb2 vddd 0 pfd
-x3 ref fb3 up3 upb3 dn3 dnb3 vddd 0 pfd
-cl9 up3 0 15f
-cl10 upb3 0 15f
-cl11 dn3 0 15f
-cl12 dnb3 0 15f
-* load of the pumps' gated switch gates: about 15 fF on each output
-cl1 up0 0 15f
-cl2 upb0 0 15f
-cl3 dn0 0 15f
-cl4 dnb0 0 15f
-cl5 up2 0 15f
-cl6 upb2 0 15f
-cl7 dn2 0 15f
-cl8 dnb2 0 15f
+rfb fbin fb 50
+xpfd ref fb up upb dn dnb vddd 0 pfd
+* the detector idle at the start (its TSPC output nodes float while ref and fb are low)
+.ic v(xpfd.ub)=1.0 v(xpfd.db)=1.0
+* ---- its load: both pumps enabled, their bias sinks ideal, and the lock window
+vdda vdda 0 {vdd}
+ven en 0 {vdd}
+vhold hold 0 0
+vmid vmid 0 0.6
+iip ip 0 75u
+iii ii 0 75u
+vvp vp 0 0.6
+vvi vi 0 0.6
+xcpp up upb dn dnb en vp vmid ip vdda 0 cp_p
+xcpi up upb dn dnb en hold vi vmid ii vdda 0 cp_i
+xlw up dn ref phase_ok vddd 0 lockwin
+.nodeset v(xcpp.nd)=0.43 v(xcpp.vcn)=0.79 v(xcpp.vcp)=0.42
+.nodeset v(xcpi.nd)=0.39 v(xcpi.vcn)=0.78 v(xcpi.vcp)=0.40 v(xcpi.vn)=0.58 v(xcpi.r)=0.6
 .options method=trap
-.tran 2p 22n
 .control
 set num_threads=1
-run
-meas tran tur trig v(up0) val=0.5 rise=5 targ v(up0) val=0.5 fall=5
-meas tran tdr trig v(dn0) val=0.5 rise=5 targ v(dn0) val=0.5 fall=5
-meas tran tu2 trig v(up2) val=0.5 rise=5 targ v(up2) val=0.5 fall=5
-meas tran td2 trig v(dn2) val=0.5 rise=5 targ v(dn2) val=0.5 fall=5
-meas tran tu3 trig v(up3) val=0.5 rise=5 targ v(up3) val=0.5 fall=5
-meas tran td3 trig v(dn3) val=0.5 rise=5 targ v(dn3) val=0.5 fall=5
-meas tran tskew trig v(up0) val=0.5 rise=5 targ v(upb0) val=0.5 fall=5
-meas tran idd avg i(vddd) from=2n to=22n
-let pfd_reset_ps = 0.5*(tur+tdr)*1e12
-let pfd_up0_ps = tur*1e12
-let pfd_dn0_ps = tdr*1e12
-let pfd_up200_ps = tu2*1e12
-let pfd_dn200_ps = td2*1e12
-let pfd_gain_ps = (tu2-td2)*1e12
-let pfd_gain20_ps = (tu3-td3)*1e12
-let pfd_skew_ps = tskew*1e12
-let pfd_idd_ua = -idd*1e6/3
+* values kept across runs live in the const plot; their names start with p_
+setplot const
+* fb's lead in ps (positive: fb later than ref); the last two repeat 200 ps at 0.95 and 1.05 V
+compose p_ph values -50 -20 0 20 50 200 200 200
+compose p_vd values 1.0 1.0 1.0 1.0 1.0 1.0 0.95 1.05
+let p_n = length(p_ph)
+let p_qi = vector(p_n)
+let p_qp = vector(p_n)
+let p_phi = vector(p_n)
+let p_wu = vector(p_n)
+let p_wd = vector(p_n)
+let p_upk = vector(p_n)
+let p_dpk = vector(p_n)
+let p_ubl = vector(p_n)
+let p_dbl = vector(p_n)
+let p_dl = vector(p_n)
+let p_sk = vector(p_n)
+let p_idd = vector(p_n)
+let p_k = 0
+while p_k < p_n
+ let p_td = 1e-9 + p_ph[p_k]*1e-12
+ let p_v = p_vd[p_k]
+ alter vddd dc = $&p_v
+ alter @vfs[pulse] = [ 0 1 $&p_td 60p 60p 1.94n 4n ]
+ tran 2p 22n
+ let half = const.p_v/2
+ * the phase at the detector's pins (fb's edge less ref's, at vddd/2), the fifth edge
+ meas tran tr when v(ref)=$&half rise=5
+ meas tran tf when v(fb)=$&half rise=5
+ * UP and DN widths at vddd/2 (the fifth pulse), and the delay from ref's pin to UP rising
+ meas tran tu trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
+ meas tran td trig v(dn) val=$&half rise=5 targ v(dn) val=$&half fall=5
+ meas tran tsk trig v(up) val=$&half rise=5 targ v(upb) val=$&half fall=5
+ meas tran tdl trig v(ref) val=$&half rise=5 targ v(up) val=$&half rise=5
+ * the swing over cycles 3 and 4: UP and DN's highest, UPB and DNB's lowest
+ meas tran upk max v(up) from=8.5n to=16.5n
+ meas tran dpk max v(dn) from=8.5n to=16.5n
+ meas tran ubl min v(upb) from=8.5n to=16.5n
+ meas tran dbl min v(dnb) from=8.5n to=16.5n
+ * each pump's net charge a cycle (cycles 3 and 4, from 0.5 ns before ref's edge) into vi, vp
+ meas tran qi integ i(vvi) from=8.5n to=16.5n
+ meas tran qp integ i(vvp) from=8.5n to=16.5n
+ meas tran idd avg i(vddd) from=2n to=22n
+ let const.p_phi[const.p_k] = tf - tr
+ let const.p_wu[const.p_k] = tu
+ let const.p_wd[const.p_k] = td
+ let const.p_dl[const.p_k] = tdl
+ let const.p_sk[const.p_k] = tsk
+ let const.p_upk[const.p_k] = upk
+ let const.p_dpk[const.p_k] = dpk
+ let const.p_ubl[const.p_k] = ubl
+ let const.p_dbl[const.p_k] = dbl
+ let const.p_qi[const.p_k] = qi/2
+ let const.p_qp[const.p_k] = qp/2
+ let const.p_idd[const.p_k] = -idd
+ setplot const
+ let p_k = p_k + 1
+end
+* ---- the figures of the earlier deck (same names): reset at zero lead (index 2), 200 ps (5), 20 ps (3)
+let pfd_reset_ps = 0.5*(p_wu[2]+p_wd[2])*1e12
+let pfd_up0_ps = p_wu[2]*1e12
+let pfd_dn0_ps = p_wd[2]*1e12
+let pfd_up200_ps = p_wu[5]*1e12
+let pfd_dn200_ps = p_wd[5]*1e12
+let pfd_gain_ps = (p_wu[5]-p_wd[5])*1e12
+let pfd_gain20_ps = (p_wu[3]-p_wd[3])*1e12
+let pfd_skew_ps = p_sk[2]*1e12
+let pfd_idd_ua = (p_idd[2]+p_idd[3]+p_idd[5])/3*1e6
+let pfd_delay_ps = p_dl[5]*1e12
+let pfd_delay_push_ps_per_v = (p_dl[7]-p_dl[6])/0.1*1e12
 echo "pfd_reset_ps = $&pfd_reset_ps"
 echo "pfd_up0_ps = $&pfd_up0_ps"
 echo "pfd_dn0_ps = $&pfd_dn0_ps"
@@ -64,23 +115,61 @@ echo "pfd_gain_ps = $&pfd_gain_ps"
 echo "pfd_gain20_ps = $&pfd_gain20_ps"
 echo "pfd_skew_ps = $&pfd_skew_ps"
 echo "pfd_idd_ua = $&pfd_idd_ua"
-* delay: the reference's edge at the detector's pin to UP rising (fb 200 ps late), at vddd/2
-meas tran tdl trig v(ref) val=0.5 rise=5 targ v(up2) val=0.5 rise=5
-let pfd_delay_ps = tdl*1e12
 echo "pfd_delay_ps = $&pfd_delay_ps"
-* its push: the same at vddd = 0.95 and 1.05 V (inputs at vddd's level), per volt
-setplot const
-let p_d = vector(2)
-let p_k = 0
-foreach vd 0.95 1.05
- alter vddd dc = $vd
- run
- let half = $vd/2
- meas tran tdv trig v(ref) val=$&half rise=5 targ v(up2) val=$&half rise=5
- let const.p_d[p_k] = tdv
- let const.p_k = p_k + 1
-end
-let pfd_delay_push_ps_per_v = (p_d[1] - p_d[0])/0.1*1e12
 echo "pfd_delay_push_ps_per_v = $&pfd_delay_push_ps_per_v"
+* ---- swing near lock (leads -50 to +50 ps, at 1.0 V): how far the worst output stays from its
+* rail, in % of vddd (UP, DN must reach vddd; UPB, DNB must reach 0)
+let pfd_up_short_pct = (1.0 - vecmin(p_upk[0,4]))*100
+let pfd_dn_short_pct = (1.0 - vecmin(p_dpk[0,4]))*100
+let pfd_upb_short_pct = vecmax(p_ubl[0,4])*100
+let pfd_dnb_short_pct = vecmax(p_dbl[0,4])*100
+let p_short = vector(4)
+compose p_short values $&pfd_up_short_pct $&pfd_dn_short_pct $&pfd_upb_short_pct $&pfd_dnb_short_pct
+let pfd_swing_short_pct = vecmax(p_short)
+echo "pfd_up_short_pct = $&pfd_up_short_pct"
+echo "pfd_dn_short_pct = $&pfd_dn_short_pct"
+echo "pfd_upb_short_pct = $&pfd_upb_short_pct"
+echo "pfd_dnb_short_pct = $&pfd_dnb_short_pct"
+echo "pfd_swing_short_pct = $&pfd_swing_short_pct"
+* ---- gain near lock: each pump's net charge a cycle against the measured phase, slope of each
+* step (-50..-20, -20..0, 0..20, 20..50 ps) as a current (fC/ps = mA), over its nominal current
+* (cp_i 75 uA, cp_p 0.75 mA: square pulses give exactly I); and the two pumps' worst steps
+let p_gi = vector(4)
+let p_gp = vector(4)
+let p_j = 0
+while p_j < 4
+ let p_dph = p_phi[p_j+1] - p_phi[p_j]
+ let p_gi[p_j] = (p_qi[p_j+1] - p_qi[p_j])/p_dph/75e-6
+ let p_gp[p_j] = (p_qp[p_j+1] - p_qp[p_j])/p_dph/0.75e-3
+ let p_j = p_j + 1
+end
+* (a held source's current i(v) is what the pumps put into its node: a later fb, UP wider, must
+* give a positive slope, as bench/pfdcp.py's zero_crossing asks)
+let pfd_cpi_gain_n50_rel = p_gi[0]
+let pfd_cpi_gain_n20_rel = p_gi[1]
+let pfd_cpi_gain_p20_rel = p_gi[2]
+let pfd_cpi_gain_p50_rel = p_gi[3]
+let pfd_cpp_gain_n50_rel = p_gp[0]
+let pfd_cpp_gain_n20_rel = p_gp[1]
+let pfd_cpp_gain_p20_rel = p_gp[2]
+let pfd_cpp_gain_p50_rel = p_gp[3]
+echo "pfd_cpi_gain_n50_rel = $&pfd_cpi_gain_n50_rel"
+echo "pfd_cpi_gain_n20_rel = $&pfd_cpi_gain_n20_rel"
+echo "pfd_cpi_gain_p20_rel = $&pfd_cpi_gain_p20_rel"
+echo "pfd_cpi_gain_p50_rel = $&pfd_cpi_gain_p50_rel"
+echo "pfd_cpp_gain_n50_rel = $&pfd_cpp_gain_n50_rel"
+echo "pfd_cpp_gain_n20_rel = $&pfd_cpp_gain_n20_rel"
+echo "pfd_cpp_gain_p20_rel = $&pfd_cpp_gain_p20_rel"
+echo "pfd_cpp_gain_p50_rel = $&pfd_cpp_gain_p50_rel"
+* worst: the step furthest from 1 (in either direction) over both pumps, in %
+let p_all = vector(8)
+let p_j = 0
+while p_j < 4
+ let p_all[p_j] = abs(p_gi[p_j] - 1)
+ let p_all[p_j+4] = abs(p_gp[p_j] - 1)
+ let p_j = p_j + 1
+end
+let pfd_gain_err_pct = vecmax(p_all)*100
+echo "pfd_gain_err_pct = $&pfd_gain_err_pct"
 .endc
 .end
