@@ -310,18 +310,38 @@ def kick(code):
     return f"v(xtop.xvco.xbank.np{off[0]})=0.7"
 
 
+OP_RETRY_DVI = 0.2e-3   # V: vi's nudge for the one retry of a whole-loop run whose operating point failed
+_op_retries = []
+
+
+def run_whole_deck(make_text, vi, tag):
+    """sim.run of a whole-loop deck made by make_text(vi). Its operating point fails now and then
+    (gmin and source stepping, then the pseudo-transient, "trouble with node ref"; at tt once in
+    six runs): such a run is made once more at vi + OP_RETRY_DVI (0.1 MHz at K_i). Returns vi run."""
+    try:
+        sim.run(make_text(vi), tag, timeout=4 * 3600)
+        return vi
+    except sim.SimError as e:
+        if "operating point" not in str(e):
+            raise
+    _op_retries.append(tag)
+    sim.run(make_text(vi + OP_RETRY_DVI), tag + "_retry", timeout=4 * 3600)
+    return vi + OP_RETRY_DVI
+
+
 def free_run(code, tcode, vi, n):
-    """The whole deck with the reference held low and the pumps off: (f_vco over BIS_WIN, fb edges)."""
+    """The whole deck with the reference held low and the pumps off: (vi run, f_vco over BIS_WIN,
+    fb edges)."""
     rec = os.path.join(out_dir(), f"bisect_{n}.txt")   # n: band_run
     vecs = "v(xtop.outp) v(xtop.outn) v(xtop.fb) v(xtop.vddd) v(xtop.vddv) v(xtop.vmid) v(xtop.vbv)"
-    sim.run(whole_text(code, tcode, vi, 1.0, 1.0, [], BIS_NS * 1e-9, rec, vecs), f"loop_bisect{n}",
-            timeout=3 * 3600)
+    vi = run_whole_deck(lambda v: whole_text(code, tcode, v, 1.0, 1.0, [], BIS_NS * 1e-9, rec, vecs),
+                        vi, f"loop_bisect{n}")
     r = lm.read_record(open(rec).read())
     c = lm.rising(r["time"], r["v(xtop.outp)"] - r["v(xtop.outn)"], 0.0)
     c = c[(c >= BIS_WIN[0]) & (c <= BIS_WIN[1])]
     if len(c) < 20:
         raise sim.SimError(f"bisection run {n}: the VCO gave {len(c)} cycles in the window")
-    return (len(c) - 1) / (c[-1] - c[0]), lm.rising(r["time"], r["v(xtop.fb)"], r["v(xtop.vddd)"] / 2)
+    return vi, (len(c) - 1) / (c[-1] - c[0]), lm.rising(r["time"], r["v(xtop.fb)"], r["v(xtop.vddd)"] / 2)
 
 
 def bisect(code, tcode, vi, ki, first=None):
@@ -332,7 +352,7 @@ def bisect(code, tcode, vi, ki, first=None):
     last_side = None
     trail = []
     for n in range(1, BIS_MAX + 1):
-        f, fb = first if (n == 1 and first) else free_run(code, tcode, vi, f"{code}_{n}")
+        vi, f, fb = first if (n == 1 and first) else free_run(code, tcode, vi, f"{code}_{n}")
         trail.append((vi, f))
         if abs(f / F_TARGET - 1) <= BIS_TOL:
             return vi, f, fb, trail
@@ -364,12 +384,12 @@ def whole_band(figs):
     or None, r)."""
     code, _ = vco.band_for(F_TARGET)
     vi = vi_for(figs, F_TARGET)
-    f, fb = free_run(code, vco.tail_for(code), vi, f"{code}_1")
+    vi, f, fb = free_run(code, vco.tail_for(code), vi, f"{code}_1")
     r = f / F_TARGET
     fits = vco._state["fits"]
     best = min(range(128), key=lambda k: abs(r * vco.f_fit(*fits[0.6], k) - F_TARGET))
     if best == code:
-        return code, vco.tail_for(code), vi, vco.ki_hz_per_v(code, vi), (f, fb), r
+        return code, vco.tail_for(code), vi, vco.ki_hz_per_v(code, vi), (vi, f, fb), r
     vi_b = 0.6 + (F_TARGET - r * vco.f_fit(*fits[0.6], best)) / (r * vco.ki_hz_per_v(best, 0.6))
     return best, vco.tail_for(best), vi_b, vco.ki_hz_per_v(best, 0.6), None, r
 
@@ -423,8 +443,8 @@ def whole_run(figs):
     rec_path = os.path.join(out_dir(), "whole.txt")
     vecs = ("v(xtop.refd) v(xtop.fb) v(xtop.outp) v(xtop.outn) v(xtop.vp) v(xtop.vi) v(xtop.vddd) "
             "v(xtop.vmid) v(xtop.vbv) v(xtop.vddv) i(vdda)")
-    sim.run(whole_text(code, tcode, vi, tref0, tref0 + 1e-9, W_STEPS, t_stop, rec_path, vecs),
-            "loop_whole", timeout=4 * 3600)
+    vi = run_whole_deck(lambda v: whole_text(code, tcode, v, tref0, tref0 + 1e-9, W_STEPS, t_stop,
+                                             rec_path, vecs), vi, "loop_whole")
     c2 = cpu_children()
     m_out, rows, base = whole_measure(open(rec_path).read(), tref0, figs)
     out = {
@@ -433,6 +453,7 @@ def whole_run(figs):
         "loop_bisect_runs": float(len(trail) + (first is None)),
         "loop_vco_vs_bench": ratio, "loop_bench_band": float(vco.band_for(F_TARGET)[0]),
         "loop_bisect_cpu_s": c1 - c0, "loop_whole_cpu_s": c2 - c1,
+        "loop_op_retries": float(len(_op_retries)),
     }
     out.update(m_out)
     t_edge = {r[0]: r[1] for r in rows}

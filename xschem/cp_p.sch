@@ -109,8 +109,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MSUd l=0.13u w=30u ng=4 m=1 mo
 C {lab_pin.sym} 1180 600 0 0 {name=l61 lab=gud}
 C {lab_pin.sym} 1220 600 0 0 {name=l62 lab=vdda}
 C {lab_pin.sym} 1220 570 0 0 {name=l63 lab=cu}
-C {lab_pin.sym} 1220 630 0 0 {name=l64 lab=vmid}
-T {MSUd: UP dump switch, as MSUo} 1240 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 630 0 0 {name=l64 lab=vmr}
+T {MSUd: UP dump switch, as MSUo; dumps into vmr, the pump's own copy of vmid, so the idle current never enters vmid (DR-6)} 1240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MSDo l=0.13u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 600 0 0 {name=l65 lab=gdn}
 C {lab_pin.sym} 1620 600 0 0 {name=l66 lab=vss}
@@ -120,9 +120,9 @@ T {MSDo: DN switch: 0.75 mA at V_GS ~0.55 V, so cd stays above the cascode's nee
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MSDd l=0.13u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 600 0 0 {name=l69 lab=gdd}
 C {lab_pin.sym} 2020 600 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 2020 570 0 0 {name=l71 lab=vmid}
+C {lab_pin.sym} 2020 570 0 0 {name=l71 lab=vmr}
 C {lab_pin.sym} 2020 630 0 0 {name=l72 lab=cd}
-T {MSDd: DN dump switch, as MSDo} 2040 640 0 0 0.2 0.2 {}
+T {MSDd: DN dump switch, as MSDo; from vmr, as MSUd} 2040 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MENp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=l73 lab=en}
 C {lab_pin.sym} 20 900 0 0 {name=l74 lab=vdda}
@@ -227,3 +227,39 @@ C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CWP model=cparasitic C=15f spicepre
 C {lab_pin.sym} 0 1770 0 0 {name=l137 lab=vp}
 C {lab_pin.sym} 0 1830 0 0 {name=l138 lab=vss}
 T {CWP: vp wire to the proportional varactors: ~150 um at 0.1 fF/um} 40 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MRT l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2100 0 0 {name=l139 lab=nd}
+C {lab_pin.sym} 20 2100 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 20 2070 0 0 {name=l141 lab=rt}
+C {lab_pin.sym} 20 2130 0 0 {name=l142 lab=vss}
+T {MRT: vmr buffer tail, one sink unit (75 uA): vmr takes up to +-75 uA, the idle UP-DN difference (21 uA/V of vdda at tt) and its mismatch} 40 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=MR1 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 2100 0 0 {name=l143 lab=vmid}
+C {lab_pin.sym} 420 2100 0 0 {name=l144 lab=vss}
+C {lab_pin.sym} 420 2070 0 0 {name=l145 lab=rx}
+C {lab_pin.sym} 420 2130 0 0 {name=l146 lab=rt}
+T {MR1: input on vmid, gate only (vmid gives no current): W/L=40 for gm ~0.7 mS at 37 uA; its V_GS leaves the tail ~0.2 V} 440 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MR2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 2100 0 0 {name=l147 lab=vmr}
+C {lab_pin.sym} 820 2100 0 0 {name=l148 lab=vss}
+C {lab_pin.sym} 820 2070 0 0 {name=l149 lab=vmr}
+C {lab_pin.sym} 820 2130 0 0 {name=l150 lab=rt}
+T {MR2: feedback input on vmr, matched to MR1: unity gain, vmr = vmid within a few mV (vmr need only stay near vp)} 840 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=MR3 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 2100 0 0 {name=l151 lab=rx}
+C {lab_pin.sym} 1220 2100 0 0 {name=l152 lab=vdda}
+C {lab_pin.sym} 1220 2070 0 0 {name=l153 lab=vdda}
+C {lab_pin.sym} 1220 2130 0 0 {name=l154 lab=rx}
+T {MR3: mirror diode: rx sits ~0.45 V below vdda, MR1 keeps ~0.5 V of V_DS} 1240 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2100 0 0 {name=MR4 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 2100 0 0 {name=l155 lab=rx}
+C {lab_pin.sym} 1620 2100 0 0 {name=l156 lab=vdda}
+C {lab_pin.sym} 1620 2070 0 0 {name=l157 lab=vdda}
+C {lab_pin.sym} 1620 2130 0 0 {name=l158 lab=vmr}
+T {MR4: mirror output into vmr, as MR3} 1640 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=CMR l=10u w=20u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 2100 0 0 {name=l159 lab=vmr}
+C {lab_pin.sym} 2020 2100 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 2020 2070 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 2020 2130 0 0 {name=l162 lab=vss}
+T {CMR: vmr decap ~10 pF (MOS): the buffer's dominant pole (~10 MHz unity gain); a 0.75 mA dump step for a 0.25 ns reset pulse moves vmr < 20 mV} 2040 2140 0 0 0.2 0.2 {}

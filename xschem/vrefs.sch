@@ -271,12 +271,12 @@ C {lab_pin.sym} 180 2400 0 0 {name=l158 lab=m1}
 C {lab_pin.sym} 220 2370 0 0 {name=l159 lab=vddd}
 C {lab_pin.sym} 220 2400 0 0 {name=l160 lab=vddd}
 T {Mm4: mirror output, 10 pct wider than Mm3: cancels the 5 mV systematic offset of its V_SD (m1 sits ~0.1 V below vmid)} 240 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=Cm w=20u l=10u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=Cm w=20u l=10u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2370 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 880 2400 0 0 {name=l162 lab=vmid}
 C {lab_pin.sym} 920 2430 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 920 2400 0 0 {name=l164 lab=vss}
-T {Cm: vmid decap ~20 pF: a 75 fC pump kick moves vmid < 4 mV; dominant pole of the buffer} 940 2440 0 0 0.2 0.2 {}
+T {Cm: vmid decap ~28 pF, the buffer's dominant pole: against vddd's ripple above its unity gain (through Mm4) it keeps vmid 45 dB below vdda at 50 MHz, slow (20 pF: 0.0073 V/V); 40 pF delays vmid at cold start, so vbv, which follows it through Rv3's 2.5 uA, misses its final bias by 10 mV when fast ends} 940 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=Cw2 C=30f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1600 2370 0 0 {name=l165 lab=vmid}
 C {lab_pin.sym} 1600 2430 0 0 {name=l166 lab=vss}

@@ -39,9 +39,20 @@ set num_threads=1
 * values kept across runs live in the const plot; their names start with p_
 setplot const
 * fb's lead in ps (positive: fb later than ref); the last two repeat 200 ps at 0.95 and 1.05 V
-compose p_ph values -50 -20 0 20 50 200 200 200
-compose p_vd values 1.0 1.0 1.0 1.0 1.0 1.0 0.95 1.05
-let p_n = length(p_ph)
+* (set one by one: compose would read '-50 -20' as one difference)
+let p_n = 8
+let p_ph = vector(p_n)
+let p_ph[0] = -50
+let p_ph[1] = -20
+let p_ph[2] = 0
+let p_ph[3] = 20
+let p_ph[4] = 50
+let p_ph[5] = 200
+let p_ph[6] = 200
+let p_ph[7] = 200
+let p_vd = vector(p_n)*0 + 1.0
+let p_vd[6] = 0.95
+let p_vd[7] = 1.05
 let p_qi = vector(p_n)
 let p_qp = vector(p_n)
 let p_phi = vector(p_n)
@@ -60,16 +71,16 @@ while p_k < p_n
  let p_v = p_vd[p_k]
  alter vddd dc = $&p_v
  alter @vfs[pulse] = [ 0 1 $&p_td 60p 60p 1.94n 4n ]
- tran 2p 22n
+ tran 5p 18n 0 20p
  let half = const.p_v/2
- * the phase at the detector's pins (fb's edge less ref's, at vddd/2), the fifth edge
- meas tran tr when v(ref)=$&half rise=5
- meas tran tf when v(fb)=$&half rise=5
- * UP and DN widths at vddd/2 (the fifth pulse), and the delay from ref's pin to UP rising
- meas tran tu trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
- meas tran td trig v(dn) val=$&half rise=5 targ v(dn) val=$&half fall=5
- meas tran tsk trig v(up) val=$&half rise=5 targ v(upb) val=$&half fall=5
- meas tran tdl trig v(ref) val=$&half rise=5 targ v(up) val=$&half rise=5
+ * the phase at the detector's pins (fb's edge less ref's, at vddd/2), the fourth edge
+ meas tran tr when v(ref)=$&half rise=4
+ meas tran tf when v(fb)=$&half rise=4
+ * UP and DN widths at vddd/2 (the fourth pulse), and the delay from ref's pin to UP rising
+ meas tran tu trig v(up) val=$&half rise=4 targ v(up) val=$&half fall=4
+ meas tran td trig v(dn) val=$&half rise=4 targ v(dn) val=$&half fall=4
+ meas tran tsk trig v(up) val=$&half rise=4 targ v(upb) val=$&half fall=4
+ meas tran tdl trig v(ref) val=$&half rise=4 targ v(up) val=$&half rise=4
  * the swing over cycles 3 and 4: UP and DN's highest, UPB and DNB's lowest
  meas tran upk max v(up) from=8.5n to=16.5n
  meas tran dpk max v(dn) from=8.5n to=16.5n
@@ -78,7 +89,7 @@ while p_k < p_n
  * each pump's net charge a cycle (cycles 3 and 4, from 0.5 ns before ref's edge) into vi, vp
  meas tran qi integ i(vvi) from=8.5n to=16.5n
  meas tran qp integ i(vvp) from=8.5n to=16.5n
- meas tran idd avg i(vddd) from=2n to=22n
+ meas tran idd avg i(vddd) from=2n to=18n
  let const.p_phi[const.p_k] = tf - tr
  let const.p_wu[const.p_k] = tu
  let const.p_wd[const.p_k] = td
@@ -92,6 +103,13 @@ while p_k < p_n
  let const.p_qp[const.p_k] = qp/2
  let const.p_idd[const.p_k] = -idd
  setplot const
+ * the run's record (not a figure): phase, widths (ps), net charges a cycle (fC)
+ let r_phi = p_phi[p_k]*1e12
+ let r_wu = p_wu[p_k]*1e12
+ let r_wd = p_wd[p_k]*1e12
+ let r_qi = p_qi[p_k]*1e15
+ let r_qp = p_qp[p_k]*1e15
+ echo "run $&p_k at $&p_v V: phi $&r_phi ps, UP $&r_wu ps, DN $&r_wd ps, cp_i $&r_qi fC, cp_p $&r_qp fC"
  let p_k = p_k + 1
 end
 * ---- the figures of the earlier deck (same names): reset at zero lead (index 2), 200 ps (5), 20 ps (3)
