@@ -75,9 +75,10 @@ S_TMAX = "400p"       # largest time step: no 8 GHz node in this run. The kit's 
                       # reference's PULSE corners (which resolve each edge; fb lies near them in
                       # lock). At tt over 30 cycles it read the edge error within 2.5 ps of a 10 ps
                       # bound (4x the cost) once inside 20 ps.
-S_OPTIONS = "rshunt=1e9"    # as the whole loop's: with 1e12 the fast corner stopped on "timestep
-                            # too small" at vbv after 227 ns; 1e9 runs at every corner (vi leaks
-                            # 0.6 nA from 20 pF: 1e-4 mV a cycle)
+S_OPTIONS = ("rshunt=1e9", "rshunt=1e12")
+# tried in this order, the second only when the first's operating point fails: with 1e12 the fast
+# corner stopped on "timestep too small" at vbv after 227 ns; with 1e9 the operating point failed
+# once at tt ("trouble with node vmid"). vi leaks 0.6 nA from 20 pF at 1e9: 1e-4 mV a cycle.
 DIV_DELAY_DEFAULT_PS = 200.0   # used only while bench/divider.py prints no div_delay_ps
 CINT_SCHEMATIC = 20e-12        # used only while bench/pump.py prints no cp_i_cint_pf
 
@@ -234,7 +235,7 @@ def settle_text(figs):
     rec = os.path.join(out_dir(), "settle.txt")
     vecs = "v(refd) v(fb) v(vp) v(vi) v(vddd) v(vddv) v(vmid) v(vbv)"
     text += f"""
-.options method=trap {S_OPTIONS}
+.options method=trap @OPTIONS@
 .control
 set num_threads=1
 save {vecs}
@@ -252,7 +253,13 @@ def settling_run(figs):
     """Run 1. Returns (figures, rows, steps for the model comparison, the baseline, vi settled)."""
     text, rec_path, ns, vi0 = settle_text(figs)
     c0 = cpu_children()
-    sim.run(text, "loop_settle", timeout=3 * 3600)
+    for n, opt in enumerate(S_OPTIONS):
+        try:
+            sim.run(text.replace("@OPTIONS@", opt), f"loop_settle{n}", timeout=3 * 3600)
+            break
+        except sim.SimError as e:
+            if "operating point" not in str(e) or n == len(S_OPTIONS) - 1:
+                raise
     cpu = cpu_children() - c0
     rec = lm.read_record(open(rec_path).read())
     rows = lm.cycles(rec, PERIOD, ref="v(refd)", fb="v(fb)", vp="v(vp)", vi="v(vi)", vdd="v(vddd)",

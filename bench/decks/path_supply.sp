@@ -41,15 +41,18 @@ rvi vih vi 10meg
 iiv vddvl 0 dc 0
 iid vdddl 0 dc 0
 .nodeset v(xdiv.d2p)=0.9 v(xdiv.d2n)=0.8 v(xdiv.d4p)=0.9 v(xdiv.d4n)=0.8 v(vi)=0.6
-* rshunt (1 Gohm, noiseless in ngspice) and straight to source stepping: the network's operating
-* point in ~2 s (gmin stepping fails on it and costs ~10 s before the same solution; without rshunt
-* source stepping fails and the transient fallback stops before vref's filter settles)
-.options method=trap rshunt=1e9 noopiter gminsteps=0
+* rshunt (1 Gohm, noiseless in ngspice) keeps every node tied for the operating point's search.
+* Whether source stepping alone finds the network's operating point depends on the loads (it failed
+* on the 06:53 cells with the transient fallback stopping at 'timestep too small' in bias_cgm): the
+* full order is kept, direct Newton, gmin stepping, source stepping, then the transient (optran below);
+* with the same failing cells it ended in source stepping after gmin stepping, in 36 CPU-s.
+.options method=trap rshunt=1e9
 .control
 set num_threads=1
-* when source stepping fails, ngspice's transient operating point: 400 us in 1 us steps, long
-* enough for vrefs' filters (~20 us) to settle (its default 10 us stops short of them, at a wrong vref)
-optran 0 0 1 1u 400u 0
+* direct iteration, gmin stepping and source stepping on; when all fail, ngspice's transient operating
+* point: 400 us in 1 us steps, long enough for vrefs' filters (~20 us) to settle (its default 10 us
+* stops short of them, at a wrong vref; paths.check_op catches an operating point that is not the chip's)
+optran 1 1 1 1u 400u 0
 * The sinks make up the targets: each pass adds what the rail still lacks (never negative: a load
 * that draws more at rest than its target keeps its own current, and the excess is reported). Two
 * passes: the first operating point, with no sinks, may come from ngspice's transient fallback.
