@@ -32,6 +32,7 @@ import pump  # noqa: E402
 import sim  # noqa: E402
 import supply  # noqa: E402
 import vco  # noqa: E402
+from model import params as model_params  # noqa: E402
 from model import run as model_run  # noqa: E402
 
 # Stages that measure cells alone, then stages that read what was measured before them.
@@ -60,13 +61,20 @@ def main():
             figs[k] = v
             print(f"{k} = {v:.6g}", flush=True)
 
+    def timed(stage, *args):
+        # each stage's CPU-seconds (this process and its ngspice runs): where the bench's cost lies
+        c0 = sim.cpu_seconds()
+        show(stage(*args))
+        name = f"{stage.__module__.split('.')[-1]}_{stage.__name__}"
+        print(f"cpu_{name}_s = {sim.cpu_seconds() - c0:.1f}", flush=True)
+
     try:
         for stage in ALONE:
-            show(stage())
+            timed(stage)
         for stage in AFTER:
-            show(stage(dict(figs)))
+            timed(stage, dict(figs))
         show(divider_margins(figs))
-    except (sim.SimError, KeyError) as e:
+    except (sim.SimError, model_params.ModelError, KeyError) as e:
         print(f"blocks: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
     sim.print_cpu()

@@ -15,7 +15,8 @@ Decks (plain ngspice, in bench/decks/):
 A stage "divides" at a frequency when its output runs at half the input's frequency (within 1 %)
 with the deck's least swing. Its fmax is the highest frequency of the deck's list up to which
 every listed frequency divides. When the top of the list divides, fmax is that top and the
-figure `..._capped` says so (1).
+figure `..._capped` says so (1). A deck stops its list at the first frequency that fails (the CML
+decks once the frequency of their current has run): the points above it would not change fmax.
 
 The delay from VCO edge to fb edge is traced back from an fb rising edge through the stages: at
 each stage the latest crossing of its input, with the polarity of the edge that clocks it, before
@@ -154,18 +155,26 @@ def run_dir(log, filename):
     raise sim.SimError(f"the chain deck's folder (with {filename}) is not in its log")
 
 
-def figures():
-    runs = sim.run_many([(n, open(os.path.join(DECKS, n + ".sp")).read()) for n in NAMES], logs=True)
-    d1, d2, t, ch = (runs[n][0] for n in NAMES)
+def figures(names=NAMES):
+    """The figures of the decks named: every deck, or the chain alone (its current, charge per
+    edge and delay: what the loop bench's behavioural divider takes)."""
+    runs = sim.run_many([(n, open(os.path.join(DECKS, n + ".sp")).read()) for n in names], logs=True)
     out = {}
-    out["div1_fmax_ghz"], out["div1_fmax_capped"] = fmax(d1, "ok_")
-    out["div1_cin_ff"] = need(d1, "cin_ff")
-    out["div1_i_ma"] = need(d1, "div1_i_ma")
-    out["div2_fmax_ghz"], out["div2_fmax_capped"] = fmax(d2, "ok_")
-    out["div2_i_ma"] = need(d2, "div2_i_ma")
-    out["tspc_fmax_ghz"], out["tspc_fmax_capped"] = fmax(t, "tspc_vddd_ok_")
-    out["tspc_fmax_095_ghz"], out["tspc_fmax_095_capped"] = fmax(t, "tspc_v095_ok_")
-    out["tspc_fmax_vdda_ghz"], out["tspc_fmax_vdda_capped"] = fmax(t, "tspc_vdda_ok_")
+    if "cml_div1_fmax" in runs:
+        d1 = runs["cml_div1_fmax"][0]
+        out["div1_fmax_ghz"], out["div1_fmax_capped"] = fmax(d1, "ok_")
+        out["div1_cin_ff"] = need(d1, "cin_ff")
+        out["div1_i_ma"] = need(d1, "div1_i_ma")
+    if "cml_div2_fmax" in runs:
+        d2 = runs["cml_div2_fmax"][0]
+        out["div2_fmax_ghz"], out["div2_fmax_capped"] = fmax(d2, "ok_")
+        out["div2_i_ma"] = need(d2, "div2_i_ma")
+    if "tspc_fmax" in runs:
+        t = runs["tspc_fmax"][0]
+        out["tspc_fmax_ghz"], out["tspc_fmax_capped"] = fmax(t, "tspc_vddd_ok_")
+        out["tspc_fmax_095_ghz"], out["tspc_fmax_095_capped"] = fmax(t, "tspc_v095_ok_")
+        out["tspc_fmax_vdda_ghz"], out["tspc_fmax_vdda_capped"] = fmax(t, "tspc_vdda_ok_")
+    ch = runs["div_chain"][0]
     for k in ["div_fb_mhz", "div_tap_mhz", "div1_mhz", "div2_mhz", "div_cmos_mhz", "div_d8_mhz",
               "div_d16_mhz", "div_i_ma", "div_iddd_ma", "div_q_fb_pc", "div1_out_pp_v",
               "div1_out_cm_v", "div2_out_pp_v", "div2_out_cm_v", "cml2cmos_duty_pct"]:

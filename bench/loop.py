@@ -129,8 +129,8 @@ def block_figures():
     for extra in ("supply_figures",):
         if hasattr(vco, extra) and not {"vco_push_vddv_mhz_per_v", "vco_kvbv_mhz_per_v"} <= set(figs):
             figs.update(getattr(vco, extra)())
-    figs.update(divider.figures())
-    figs.update(pump.figures())
+    figs.update(divider.figures(["div_chain"]))
+    figs.update(pump.figures(pump.FOR_MODEL))
     io = sim.run_many([(n, open(os.path.join(DECKS, n + ".sp")).read()) for n in ("outbuf", "refbuf")])
     figs["outbuf_i_ma"] = need(io["outbuf"], "outbuf_i_ma")
     figs["refbuf_delay_ps"] = need(io["refbuf"], "refbuf_delay_ps")

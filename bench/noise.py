@@ -730,8 +730,7 @@ def figures(figs):
     runs = sim.run_many([
         ("noise_cp", deck("noise_cp.sp", {".param vmidval=0.6 vival=0.6":
                                           f".param vmidval={vmid:.6g} vival=0.6"})),
-        ("noise_supply", deck("noise_supply.sp", {".param iv_target=0 id_target=0":
-                                                  f".param iv_target={iv:.6g} id_target={idd:.6g}"})),
+        ("noise_supply", paths.network_deck("noise_supply.sp", iv, idd)),
         ("noise_edges", edges_text),
         ("noise_outbuf", deck("noise_outbuf.sp")),
     ], logs=True)

@@ -5,7 +5,8 @@
 
 one AC analysis of the chip's supply network at its operating point (bench/decks/path_supply.sp:
 bias_cgm, vrefs, ldo_v, ldo_d with their real neighbours as loads, the rails' mean currents made up
-to what the block benches measured). Figures, per path p and tone f:
+to what the block benches measured; its operating point's search starts from the network's nodeset,
+bench/decks/path_supply_nodeset.sp, shared with noise_supply.sp). Figures, per path p and tone f:
 
     path_<p>_<f>mhz_mag   |H_p(f)|, volts on the node per volt on vdda (not dB)
     path_<p>_<f>mhz_deg   arg H_p(f) in degrees, (-180, 180]; negative = the node lags vdda
@@ -18,6 +19,8 @@ A missing figure, a failed simulation or a missing or garbled print raises.
 
     python3 bench/paths.py --figs FILE [--corner tt]   (FILE: 'name = value' lines, e.g. the
                                                        blocks bench's output at that corner)
+    python3 bench/paths.py --figs FILE --nodeset       rewrites bench/decks/path_supply_nodeset.sp
+                                                       from the deck's operating point (see there)
 """
 import math
 import os
@@ -51,13 +54,107 @@ def rail_targets(figs):
     return vco + ob, div + (pfd + rb + viw) / 1000.0
 
 
-def deck(iv_ma, id_ma):
-    with open(os.path.join(DECKS, "path_supply.sp")) as f:
+# The supply network's nodeset (path_supply_nodeset.sp): every net of the network and its loads at
+# a measured operating point, shared by path_supply.sp and noise_supply.sp (the same network).
+NODESET = "path_supply_nodeset.sp"
+NODESET_MARK = "* nodeset here"
+OP_MARK = "* operating point written here"
+
+
+def read_nodeset():
+    """The nodeset file's .nodeset lines (comments dropped); a missing, empty or garbled file raises."""
+    path = os.path.join(DECKS, NODESET)
+    if not os.path.exists(path):
+        raise sim.SimError(f"{NODESET} is missing (python3 bench/paths.py --figs FILE --nodeset)")
+    lines = []
+    with open(path) as f:
+        for l in f:
+            s = l.strip()
+            if not s or s.startswith("*"):
+                continue
+            if not NODESET_LINE.match(s):
+                raise sim.SimError(f"{NODESET}: garbled line {s!r}")
+            lines.append(s)
+    if not lines:
+        raise sim.SimError(f"{NODESET}: no .nodeset line")
+    return "\n".join(lines)
+
+
+NODESET_LINE = re.compile(r"^\.nodeset(\s+v\([a-z0-9_.]+\)=-?[0-9.]+(e-?[0-9]+)?)+$")
+
+
+def network_deck(name, iv_ma, id_ma):
+    """One of the supply network's decks (path_supply.sp, noise_supply.sp): the rails' targets set
+    and the network's nodeset put in at its marker."""
+    with open(os.path.join(DECKS, name)) as f:
         t = f.read()
     knob = ".param iv_target=0 id_target=0"
     if knob not in t:
-        raise sim.SimError("path_supply.sp: its knobs line is gone")
-    return t.replace(knob, f".param iv_target={iv_ma:.6g} id_target={id_ma:.6g}")
+        raise sim.SimError(f"{name}: its knobs line is gone")
+    if NODESET_MARK not in t:
+        raise sim.SimError(f"{name}: its nodeset marker is gone")
+    t = t.replace(knob, f".param iv_target={iv_ma:.6g} id_target={id_ma:.6g}")
+    return t.replace(NODESET_MARK, read_nodeset(), 1)
+
+
+def deck(iv_ma, id_ma):
+    return network_deck("path_supply.sp", iv_ma, id_ma)
+
+
+def seed_nets(values):
+    """The nets of an operating point worth seeding: {name: volts} without branch currents,
+    the resistors' thermal nodes (.dt) and the devices' numbered internal nodes (xc1.1)."""
+    return {n: v for n, v in values.items()
+            if "#" not in n and "(" not in n and not n.endswith(".dt")
+            and not n.split(".")[-1].isdigit()}
+
+
+def nodeset_text(values, how, per_line=6):
+    """.nodeset lines of {net: volts}, grouped by the instance a net is in (top-level nets first),
+    after a comment header saying how the values were made."""
+    if not values:
+        raise sim.SimError("nodeset: no nets")
+    bad = [n for n, v in values.items() if not math.isfinite(v)]
+    if bad:
+        raise sim.SimError(f"nodeset: not finite: {', '.join(sorted(bad))}")
+    groups = {}
+    for n in sorted(values):
+        groups.setdefault(n.split(".")[0] if "." in n else "", []).append(n)
+    out = [f"* {l}" for l in how.splitlines()]
+    for g in sorted(groups):
+        ns = groups[g]
+        for k in range(0, len(ns), per_line):
+            out.append(".nodeset " + " ".join(f"v({n})={values[n]:.4f}" for n in ns[k:k + per_line]))
+    return "\n".join(out) + "\n"
+
+
+def make_nodeset(figs):
+    """Run path_supply.sp once at the corner in force and write its final operating point as the
+    network's nodeset (for when the cells change: until then direct Newton fails and the deck falls
+    back on gmin stepping, source stepping and the transient, at 15 to 40 CPU-s an operating point)."""
+    import noise  # the raw reader (noise imports this module)
+    iv, idd = rail_targets(figs)
+    need(figs, ["vref_v"], "paths")
+    text = deck(iv, idd)
+    if OP_MARK not in text:
+        raise sim.SimError("path_supply.sp: its operating-point marker is gone")
+    raw = os.path.join(sim.workdir("path_supply_op"), "op.raw")
+    text = text.replace(OP_MARK, f"set filetype=ascii\nwrite {raw} all", 1)
+    printed = sim.run(text, "path_supply_nodeset")[0]
+    check_op(printed, "path", figs, "path_supply")
+    values = seed_nets({k: float(v[0]) for k, v in noise.read_raw_ascii(raw).items()})
+    os.remove(raw)
+    c = sim.corner()
+    how = (f"The supply network's nodeset for path_supply.sp and noise_supply.sp (bench/paths.py puts it\n"
+           f"in at their marker): every net of the network and its loads at the operating point that\n"
+           f"path_supply.sp found at {c['name']} ({c['vdd']} V, {c['temp']} C), written by\n"
+           f"`python3 bench/paths.py --figs FILE --nodeset`. Remake it when a cell of the network or its\n"
+           f"loads changes: ngspice ignores a net that is gone (with a warning), and values far from\n"
+           f"the new point make direct Newton fail, so the decks fall back on gmin stepping, source\n"
+           f"stepping and the transient (correct, at 15 to 40 CPU-s an operating point).")
+    with open(os.path.join(DECKS, NODESET), "w") as f:
+        f.write(nodeset_text(values, how))
+    return len(values)
 
 
 def complex_of(printed, p, f):
@@ -147,9 +244,11 @@ def read_figs_file(path):
 
 def main():
     if "--figs" not in sys.argv:
-        print("usage: paths.py --figs FILE [--corner C]", file=sys.stderr)
+        print("usage: paths.py --figs FILE [--corner C] [--nodeset]", file=sys.stderr)
         return 2
     figs = read_figs_file(sys.argv[sys.argv.index("--figs") + 1])
+    if "--nodeset" in sys.argv:
+        return sim.print_figures(lambda: {"path_nodeset_nets": float(make_nodeset(figs))})
     return sim.print_figures(lambda: figures(figs))
 
 

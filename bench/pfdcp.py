@@ -13,7 +13,8 @@ held at their locked levels; bench/decks/pfdcp_vco.sp, the VCO):
         admittances at f_ref by AC)
   vi = 0.3 and 0.9 V, one run each at phi_0(0.6): phi_0(vi) = phi - Q/S, S = dQ/dphi from 0.6 V
   vi = 0.6 V at phi_0(0.6) with vdda stepped by +50 mV after the operating point (the
-        references' filters hold, the pumps see it): the static phase per volt of vdda (DR-6)
+        references' filters hold, the pumps see it): the static phase per volt of vdda (DR-6);
+        on the nominal run only (its row has no samples; see sampled())
   the VCO with this sample's vmid, vbv and tail bias: K_p and K_i at 0.3, 0.6, 0.9 V
   the integral pump alone (bench/decks/pfdcp_cpi.sp, its own draw): I_up - I_dn with both
         switches on at 0.3, 0.6, 0.9 V, in % of 75 uA (DR-9: <= 3 % at 3 sigma)
@@ -66,11 +67,7 @@ def parse(log, want):
            and "stepping" not in l]
     if bad:
         raise BenchError("run printed: " + " | ".join(b.strip() for b in bad[:3]))
-    figs = {}
-    for l in log.splitlines():
-        m = sim.FIGURE.match(l)
-        if m:
-            figs[m.group(1).lower()] = float(m.group(2))
+    figs = sim.figures_of(log)
     for k in want:
         if k not in figs:
             raise BenchError(f"figure {k} not printed")
@@ -209,8 +206,16 @@ def _header_for_seed():
     os.environ["SIGNOFF_HEADER"] = path
 
 
+def sampled():
+    """A mismatch sample (signoff's SIGNOFF_SEED, or THULC8_SEED outside it), not the nominal run.
+    The DR-6 offset's row (dr6_pump_offset) has no samples: signoff judges it on the nominal run
+    of each corner, so a sample skips the vdda-step run and prints no cp_offset_ps_per_v."""
+    return bool(os.environ.get("SIGNOFF_SEED") or os.environ.get("THULC8_SEED"))
+
+
 def figures():
     _header_for_seed()
+    dr6 = not sampled()
     # 1. vi = 0.6 V at two phases (the first also measures the admittances and gives the VCO
     #    deck this sample's vmid, vbv and tail bias)
     logs = sim.run_many([("06a", _pump_deck(0.6, TCK_A, do_ac=1)), ("06b", _pump_deck(0.6, TCK_B))],
@@ -225,10 +230,10 @@ def figures():
     vco_text = _vco_deck(a["vmid_v"], a["vbv_v"], a["ib_vco_ua"]).replace(
         "wrdata pfdcp_vco.dat", f"wrdata {dat}")
     cpi_text = open(os.path.join(DECKS, "pfdcp_cpi.sp")).read()
-    logs = sim.run_many([("03", _pump_deck(0.3, tck0)), ("09", _pump_deck(0.9, tck0)),
-                         ("06v", _pump_deck(0.6, tck0, dvdda=DVDDA)), ("vco", vco_text),
-                         ("cpi", cpi_text)], logs=True)
-    rest = {k: _check_pump(k, logs[k][1]) for k in ("03", "09", "06v")}
+    runs = [("03", _pump_deck(0.3, tck0)), ("09", _pump_deck(0.9, tck0)), ("vco", vco_text),
+            ("cpi", cpi_text)] + [("06v", _pump_deck(0.6, tck0, dvdda=DVDDA))] * dr6
+    logs = sim.run_many(runs, logs=True)
+    rest = {k: _check_pump(k, logs[k][1]) for k in ("03", "09", "06v") if k in logs}
     if not os.path.exists(dat):
         raise BenchError("the VCO run wrote no waveform")
     vfigs = parse(logs["vco"][1], ["vco_code", "vco_swing_v"])
@@ -257,8 +262,6 @@ def figures():
     for tag in ("03", "09"):
         r = rest[tag]
         phi0[tag] = r["phi_ps"] - r["qi_fc"] / s
-    r = rest["06v"]
-    phi0_v = r["phi_ps"] - r["qi_fc"] / s
     spur = {}
     for tag in VIS:
         ip1, ii1 = at_phi0(a, b, tag) if tag == "06" else at_phi0(rest[tag], None, tag)
@@ -274,7 +277,9 @@ def figures():
     figs["cp_i_mismatch_pct"] = worst_signed(cpi[f"cp_i_mismatch_pct_{v}"] for v in VIS)
     figs["spur_dbc"] = worst_max(spur.values())
     figs["static_phase_ps"] = worst_signed(phi0[t] for t in VIS)
-    figs["cp_offset_ps_per_v"] = (phi0_v - phi0["06"]) / DVDDA
+    if dr6:
+        r = rest["06v"]
+        figs["cp_offset_ps_per_v"] = (r["phi_ps"] - r["qi_fc"] / s - phi0["06"]) / DVDDA
     # the detector and integral pump's gain near lock: net charge a cycle per ps of phase, as a
     # current (75 uA would be the gain of square pulses), and how far the runs had settled
     figs["cp_i_slope_ua"] = s * 1e3

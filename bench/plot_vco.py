@@ -112,7 +112,7 @@ def main():
     for vi, st in ((0.3, "b-"), (0.6, "g-"), (0.9, "r-")):
         ax2.plot(codes, [fit[c][vi] / 1e9 for c in codes], st, lw=1, label=f"fit, vi = {vi} V")
     for code in sorted(meas):
-        ax2.plot([code] * 3, [meas[code][v] / 1e9 for v in sorted(meas[code])], "k.", ms=3)
+        ax2.plot([code] * len(meas[code]), [meas[code][v] / 1e9 for v in sorted(meas[code])], "k.", ms=3)
     ax2.axhspan(7.84, 8.16, color="0.9", zorder=0)
     ax2.set_xlabel("bank code")
     ax2.set_ylabel("f (GHz)")

@@ -51,11 +51,18 @@ def cp_i_derived(figs):
     return out
 
 
-def figures():
-    decks = [(name, open(os.path.join(DECKS, name)).read()) for name in WANT]
+# The decks whose figures the loop model and the loop bench's runs take (the rest judge the
+# review's rows: en_cp off, viwin's thresholds, lockwin).
+FOR_MODEL = ("pfd.sp", "cp_cap.sp", "cp_p_dc.sp", "cp_i_dc.sp", "cp_i_match.sp")
+
+
+def figures(names=None):
+    """Every deck's figures, or those of the decks named (e.g. FOR_MODEL)."""
+    chosen = {name: want for name, want in WANT.items() if names is None or name in names}
+    decks = [(name, open(os.path.join(DECKS, name)).read()) for name in chosen]
     res = sim.run_many(decks)
     out = {}
-    for name, want in WANT.items():
+    for name, want in chosen.items():
         figs = res[name]
         for k in want:
             if k not in figs:

@@ -120,12 +120,17 @@ def run(deck_text, tag="run", timeout=3600, c=None):
                         r"could not find a valid modelname|unknown subckt|[Tt]imestep too small|aborted", l)]
     if p.returncode != 0 or bad:
         raise SimError(f"{tag}: ngspice failed (exit {p.returncode}) in {d}: " + " | ".join(bad[:3]))
+    return figures_of(p.stdout), log
+
+
+def figures_of(text):
+    """{name (lowercase): value} of every line 'name = number' in a run's printout."""
     figs = {}
-    for l in p.stdout.splitlines():
-        m = FIGURE.match(l)
+    for line in text.splitlines():
+        m = FIGURE.match(line)
         if m:
             figs[m.group(1).lower()] = float(m.group(2))
-    return figs, log
+    return figs
 
 
 def jobs():

@@ -4,7 +4,7 @@
 Ideal sources: vddv = 1.0 V, vp = vmid = 0.6 V, vbv = VBV (1.0 V: vmid + the varactor replica's
 threshold, 0.39 V for sg13_lv_nmos 2u/0.3u at V_SB = 0.6 V and 2 uA), ib = 50 uA into the tail
 source, codes at vdda levels. Each figure comes from a transient of bench/decks/vco_tran.sp (the
-tank kicked by a 40 fC pulse, trap, >= 50 steps a cycle, period over 8 cycles in 3.5..5 ns; the
+tank kicked by a 500 fC pulse, trap, >= 50 steps a cycle, period over 8 cycles in 1.75..3.15 ns; the
 start-up bypass byp open, as in operation), from the tank's AC impedance
 (bench/decks/vco_tank.sp) or from the tail node's AC resonance (vco_tailres.sp).
 
@@ -35,11 +35,17 @@ A 5 ns run reads the frequency within ~0.03 % of the settled one: the varactor g
 charge they had before the swing grew, and their bias relaxes only over microseconds (a 300 ns run
 at code 67, tt, byp closed: 8.0007 GHz at 3.5 ns, 8.0024 GHz from 150 ns on; 0.1 % with the first
 cut's 17u coupling capacitors, whose gates moved more as the swing grew).
+The 500 fC kick starts the tank near its final swing, so the window opens at 1.75 ns instead of
+3.5 ns (the 50 fC kick's). At slow (tt's load equivalent), against a 50 fC kick's 3.5..5 ns window,
+it reads f 26 ppm high and the swing 0.3 % low at code 127, vi 0.3 V, and 44 ppm and 0.2 % at code
+0, vi 0.9 V (runs of 14:00 UTC; an 8 ns run at code 127 moves f another 7 ppm after 3.5 ns).
 
 Bit weights: 1/f^2 is linear in the tank's capacitance, so at each vi
     1/f(code)^2 = a + sum_k w_k * bit_k(code)
 plus a second-order term for the swing's effect (see fit()), is fitted to codes 0, 1, 2, 4, ..,
-64, 127; codes 31 and 63 (the carries 31/32 and 63/64) are measured and checked against the fit.
+64, 127 at vi = 0.6 V, and to 0, 16, 32, 64, 127 at 0.3 and 0.9 V with the small bits' weights
+scaled from 0.6 V's (EDGE_CODES); codes 31 and 63 (the carries 31/32 and 63/64) are measured at
+each vi and checked against the fit.
 """
 import csv
 import os
@@ -59,15 +65,24 @@ TAIL_CODE = 0      # the tail code in the frequency runs (see figures: the tail 
 VIS = (0.3, 0.6, 0.9)
 FIT_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
 CARRY_CODES = (31, 63)
-T_STOP = 5e-9      # s; the window is the last 1.5 ns
-T_WIN = 1.5e-9
+# at vi 0.3 and 0.9 V the bits below 16 are not run: their weights are vi = 0.6 V's scaled by bit
+# 4's ratio (fit()). With every single run (5 ns runs, 13:56 and 14:17 UTC) the ratios
+# w_k(vi)/w_k(0.6) of bits 0..4 agree within 0.3 % at tt and 0.6 % at slow, and the fit so made
+# from those runs stays within 26 ppm (tt) and 89 ppm (slow) of the one with every single: overlap
+# -0.05 and -0.15 points, lsb -0.001 and -0.006 points, carry error -0.001 and -0.004 points
+EDGE_CODES = (0, 16, 32, 64, 127)
+T_STOP = 3.15e-9   # s; the window is the last 1.4 ns (9 rising crossings down to 6.5 GHz)
+T_WIN = 1.4e-9
+Q_KICK = 500e-15   # C; the kick that starts the tank near its final swing (bench/decks/vco_tran.sp)
+Q_KICK_START = 50e-15   # C; the small kick of the start-up time (extras)
 T_BYP = 1e-12      # s; the bypass opens here (bench/decks/vco_tran.sp): at once, as in operation
                    # (the DC point is the same either way)
 
 _memo = {}
 
 
-def _tran(code, vi, vp=VMID, tail=TAIL_CODE, vbv=VBV, vddv=VDDV, tstop=T_STOP, tbyp=T_BYP, load=None):
+def _tran(code, vi, vp=VMID, tail=TAIL_CODE, vbv=VBV, vddv=VDDV, tstop=T_STOP, tbyp=T_BYP, load=None,
+          qkick=Q_KICK):
     """vco_tran.sp at a band and vi; load: (C in F, G in S) a side, the next stages' equivalent,
     or "cells" for the next stages themselves (vco_load.sp's lines)."""
     t = open(os.path.join(HERE, "decks/vco_tran.sp")).read()
@@ -75,7 +90,8 @@ def _tran(code, vi, vp=VMID, tail=TAIL_CODE, vbv=VBV, vddv=VDDV, tstop=T_STOP, t
     tm = tstop - T_WIN
     t, n = re.subn(r"^\.param code=.*$",
                    f".param code={code} vival={vi} vpval={vp} vbvval={vbv} vddvval={vddv} "
-                   f"tailcode={tail} tstop={tstop:.4g} tmeas={tm:.4g} tstep=2p tbyp={tbyp:.4g}",
+                   f"tailcode={tail} tstop={tstop:.4g} tmeas={tm:.4g} tstep=2p tbyp={tbyp:.4g} "
+                   f"qkick={qkick:.4g}",
                    t, count=1, flags=re.M)
     t, n2 = re.subn(r"^let tmeas = .*$", f"let tmeas = {tm:.4g}", t, count=1, flags=re.M)
     t, n3 = re.subn(r"^let tstop = .*$", f"let tstop = {tstop:.4g}", t, count=1, flags=re.M)
@@ -191,19 +207,26 @@ def _need(figs, tag, name):
     return v
 
 
-def fit(freqs):
+def fit(freqs, w_ref=None):
     """freqs: {code: f_hz} at one vi. Returns (a, w[7], q) with
         1/f^2 = a + s + q s^2,   s = w . bits(code):
     s is linear in the switched capacitance; q s^2 is one global second-order term for the swing,
     which falls as capacitance is added and so changes the varactors' mean capacitance (the singles
     alone sum short of code 127 by a few %). a is code 0; w_k from the single bits 2^k, q from
-    code 127, solved together by a few fixed-point passes. Codes 31 and 63 are left to check it."""
-    y = {c: 1.0 / freqs[c] ** 2 for c in FIT_CODES}
+    code 127, solved together by a few fixed-point passes. Codes 31 and 63 are left to check it.
+    A single bit 2^k (k < 4) missing from freqs takes w_ref[k] (another vi's weights) scaled by
+    bit 4's ratio w_4 / w_ref[4]; without w_ref every single must be there."""
+    need = {0, 127} | {1 << k for k in range(4, 7)} | (set() if w_ref is not None else set(FIT_CODES))
+    if not need <= set(freqs):
+        raise ValueError(f"fit: codes {sorted(need - set(freqs))} missing")
+    y = {c: 1.0 / freqs[c] ** 2 for c in FIT_CODES if c in freqs}
     a = y[0]
-    d = np.array([y[1 << k] - a for k in range(7)])
+    d = np.array([y[1 << k] - a if (1 << k) in y else np.nan for k in range(7)])
     q = 0.0
-    for _ in range(20):
+    for _ in range(30):
         w = d if q == 0 else (np.sqrt(1 + 4 * q * d) - 1) / (2 * q)
+        if np.isnan(w).any():
+            w = np.where(np.isnan(w), np.asarray(w_ref, float) * w[4] / w_ref[4], w)
         s = w.sum()
         q = (y[127] - a - s) / s ** 2
     return a, w, q
@@ -238,7 +261,11 @@ def figures():
     load = _state["load"] = measure_load()
     eq = load_at(load, LOAD_F0)
     codes = sorted(set(FIT_CODES) | set(CARRY_CODES))
-    decks = [(f"vco_{c['name']}_c{code}_vi{vi}", _tran(code, vi, load=eq)) for code in codes for vi in VIS]
+    # every code at vi = 0.6 V; at 0.3 and 0.9 V the ends, bits 4..6 and the carries (fit())
+    runs = {code: VIS if code in set(EDGE_CODES) | set(CARRY_CODES) | {c + 1 for c in CARRY_CODES}
+            else (0.6,) for code in codes}
+    decks = [(f"vco_{c['name']}_c{code}_vi{vi}", _tran(code, vi, load=eq))
+             for code in codes for vi in runs[code]]
     decks += [(f"vco_{c['name']}_tailres64", _tailres(64, eq))]
     # the next stages themselves at the band's ends: f rises with vi (DR-8), so the ends are code 0
     # at vi 0.9 (f_high) and code 127 at vi 0.3 (f_low)
@@ -247,7 +274,7 @@ def figures():
     res = sim.run_many(decks)
 
     Feq = {code: {vi: _need(res[f"vco_{c['name']}_c{code}_vi{vi}"], f"c{code} vi{vi}", "vco_f_hz")
-                  for vi in VIS} for code in codes}
+                  for vi in runs[code]} for code in codes}
     if max(Feq[0].values()) != Feq[0][0.9] or min(Feq[127].values()) != Feq[127][0.3]:
         raise sim.SimError("vco: f does not rise with vi at the band's ends")
     fc = {k: _need(res[f"vco_{c['name']}_cells_{k}"], f"cells {k}", "vco_f_hz") for k in checks}
@@ -258,8 +285,10 @@ def figures():
         corr = {code: load_correction(ends, Feq[code][0.6]) for code in codes}
     except ValueError as e:
         raise sim.SimError(str(e))
-    F = {code: {vi: Feq[code][vi] * corr[code] for vi in VIS} for code in codes}
-    fits = {vi: fit({code: F[code][vi] for code in codes}) for vi in VIS}
+    F = {code: {vi: Feq[code][vi] * corr[code] for vi in runs[code]} for code in codes}
+    fits = {0.6: fit({code: F[code][0.6] for code in codes})}
+    for vi in (0.3, 0.9):
+        fits[vi] = fit({code: F[code][vi] for code in codes if vi in F[code]}, w_ref=fits[0.6][1])
 
     def fpair(n, vi):
         """f of codes n and n + 1: measured at the carries 31/32 and 63/64, else both fitted."""
@@ -376,7 +405,7 @@ def _write_csv(name, F, fits, mid, fk):
         w = csv.writer(f)
         w.writerow(["code", "vi_v", "f_hz", "source"])
         for code in sorted(F):
-            for vi in VIS:
+            for vi in sorted(F[code]):
                 w.writerow([code, vi, f"{F[code][vi]:.6e}", "measured"])
         for code in range(128):
             for vi in VIS:
@@ -435,7 +464,7 @@ def extras():
     """Once at tt: start-up time, df/dvbv and df/dvddv at the mid band (code 64 if not measured)."""
     c = sim.corner()
     mid = _state.get("mid", 64)
-    decks = [("vco_x_start", _tran(mid, 0.6, tstop=8e-9).replace(
+    decks = [("vco_x_start", _tran(mid, 0.6, tstop=8e-9, qkick=Q_KICK_START).replace(
         "meas tran ta when", "* start-up: first time the differential swing exceeds 90 % of its final peak\n"
         "meas tran vdfin max vd from=6.5e-9 to=8e-9\nlet v90 = 0.9*vdfin\n"
         "meas tran vco_tstart_s when vd=$&v90 cross=1\necho \"vco_tstart_s = $&vco_tstart_s\"\n"

@@ -20,12 +20,7 @@ CASES = os.path.join(ROOT, "tests/cases/divider")
 
 def parse(path):
     """Figures of a log as sim.run reads them."""
-    figs = {}
-    for line in open(path):
-        m = sim.FIGURE.match(line)
-        if m:
-            figs[m.group(1).lower()] = float(m.group(2))
-    return figs
+    return sim.figures_of(open(path).read())
 
 
 # ---- fmax
@@ -40,6 +35,17 @@ def test_fmax_does_not_depend_on_the_order_printed():
     a = {"ok_6000mhz": 1.0, "ok_7000mhz": 1.0, "ok_8000mhz": 0.0, "ok_9000mhz": 1.0}
     b = dict(reversed(list(a.items())))
     assert D.fmax(a, "ok_") == D.fmax(b, "ok_") == (7.0, 0.0)
+
+
+def test_fmax_of_a_list_the_deck_stopped_at_its_first_failure():
+    # the fmax decks stop their list at the first frequency that fails: the points above it are
+    # not printed, and the fmax and its cap read as from the whole list
+    stopped = {"ok_6000mhz": 1.0, "ok_7000mhz": 1.0, "ok_8000mhz": 1.0, "ok_9000mhz": 0.0}
+    whole = dict(stopped, ok_10000mhz=1.0, ok_11000mhz=0.0)
+    assert D.fmax(stopped, "ok_") == D.fmax(whole, "ok_") == (8.0, 0.0)
+    # and a list whose first point fails still fails, stopped or not
+    with pytest.raises(sim.SimError):
+        D.fmax({"tspc_vddd_ok_2000mhz": 0.0}, "tspc_vddd_ok_")
 
 
 def test_fmax_capped_when_the_whole_list_divides():

@@ -18,12 +18,8 @@ CASES = os.path.join(ROOT, "tests/cases/io")
 
 
 def parse(path):
-    figs = {}
-    for line in open(path):
-        m = sim.FIGURE.match(line)
-        if m:
-            figs[m.group(1).lower()] = float(m.group(2))
-    return figs
+    """Figures of a log as sim.run reads them."""
+    return sim.figures_of(open(path).read())
 
 
 def test_sampler_rows_take_the_lowest_input():

@@ -132,3 +132,65 @@ def test_rail_currents():
         P.rail_currents(dict(p, path_i_vddv_ma=7.0), "path", 8.0, 4.6, "t")
     with pytest.raises(sim.SimError):  # a sink and still above its target
         P.rail_currents(dict(p, path_i_vddv_ma=9.0), "path", 8.0, 4.6, "t")
+
+
+def write_network_deck(d, marker=True, knobs=True):
+    lines = ["net: a test deck"]
+    if knobs:
+        lines.append(".param iv_target=0 id_target=0")
+    if marker:
+        lines.append(P.NODESET_MARK)
+    lines += [".control", "op", P.OP_MARK, ".endc", ".end"]
+    (d / "net.sp").write_text("\n".join(lines) + "\n")
+
+
+def test_network_deck_puts_in_knobs_and_nodeset(tmp_path, monkeypatch):
+    monkeypatch.setattr(P, "DECKS", str(tmp_path))
+    write_network_deck(tmp_path)
+    (tmp_path / P.NODESET).write_text(P.nodeset_text({"vref": 0.99, "xrefs.vrb": 0.992}, "test"))
+    t = P.network_deck("net.sp", 8.0, 4.2)
+    assert ".param iv_target=8 id_target=4.2" in t
+    assert ".nodeset v(vref)=0.9900" in t and "v(xrefs.vrb)=0.9920" in t
+    assert P.NODESET_MARK not in t
+    # no marker, no knobs, no nodeset file, a garbled or empty one: each fails
+    write_network_deck(tmp_path, marker=False)
+    with pytest.raises(sim.SimError):
+        P.network_deck("net.sp", 8.0, 4.2)
+    write_network_deck(tmp_path, knobs=False)
+    with pytest.raises(sim.SimError):
+        P.network_deck("net.sp", 8.0, 4.2)
+    write_network_deck(tmp_path)
+    for text in (".nodeset v(vref)=0.99 vmid=0.6\n", "* only a comment\n"):
+        (tmp_path / P.NODESET).write_text(text)
+        with pytest.raises(sim.SimError):
+            P.network_deck("net.sp", 8.0, 4.2)
+    (tmp_path / P.NODESET).unlink()
+    with pytest.raises(sim.SimError):
+        P.network_deck("net.sp", 8.0, 4.2)
+
+
+def test_the_network_decks_take_the_nodeset():
+    for name in ("path_supply.sp", "noise_supply.sp"):
+        t = P.network_deck(name, 8.0, 4.2)
+        assert " v(vref)=" in t and ".nodeset v(xcpp." in t and ".nodeset v(xdiv.xt1." in t
+    assert P.OP_MARK in P.deck(8.0, 4.2)
+
+
+def test_seed_nets_keep_nets_only():
+    got = P.seed_nets({"vref": 0.99, "xrefs.vrb": 0.99, "xrefs.xro.dt": 0.0, "xrefs.xcf1.1": 0.98,
+                       "vmv#branch": 1e-3, "i(vmv)": 1e-3, "xdiv.xt1.z": 0.02})
+    assert sorted(got) == ["vref", "xdiv.xt1.z", "xrefs.vrb"]
+
+
+def test_nodeset_text_groups_and_rejects_nan():
+    t = P.nodeset_text({"vref": 0.98878, "vmid": 0.5937, "xbias.ng": 0.4191, "xbias.pg": 0.6091,
+                        "xbias.a1": 0.7791}, "made here", per_line=2)
+    lines = t.splitlines()
+    assert lines[0] == "* made here"
+    assert lines[1] == ".nodeset v(vmid)=0.5937 v(vref)=0.9888"  # top-level nets first
+    assert lines[2] == ".nodeset v(xbias.a1)=0.7791 v(xbias.ng)=0.4191"
+    assert lines[3] == ".nodeset v(xbias.pg)=0.6091"
+    with pytest.raises(sim.SimError):
+        P.nodeset_text({"vref": float("nan")}, "x")
+    with pytest.raises(sim.SimError):
+        P.nodeset_text({}, "x")

@@ -194,12 +194,7 @@ def test_tail_side_devices_read_at_twice_the_carrier():
 
 def _figs(name):
     import sim
-    out = {}
-    for line in read(name).splitlines():
-        m = sim.FIGURE.match(line)
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
+    return sim.figures_of(read(name))
 
 
 def test_load_figures_known_answer():
@@ -255,3 +250,62 @@ def test_load_in_the_decks():
     with pytest.raises(RuntimeError):
         vco._with_cells("cldp outp 0 20f\n")
     assert vco.group_of("rldp") == "load" and vco.group_of("rldn") == "load"
+
+
+# ---- the bank's fit, every single measured (vi = 0.6 V) or the small bits scaled (0.3, 0.9 V)
+
+def _bank(a, w, q, codes):
+    return {c: float(vco.f_fit(a, np.asarray(w, float), q, c)) for c in codes}
+
+
+def test_fit_recovers_known_weights():
+    a, w, q = 1.25e-20, 1e-24 * np.array([1.0, 2.1, 4.0, 8.3, 16.0, 31.0, 63.0]), 4e18
+    got = vco.fit(_bank(a, w, q, vco.FIT_CODES))
+    assert got[0] == pytest.approx(a, rel=1e-12)
+    assert got[1] == pytest.approx(w, rel=1e-6)
+    assert got[2] == pytest.approx(q, rel=1e-4)
+
+
+def test_fit_scales_the_missing_small_bits_from_the_reference():
+    """At 0.3 and 0.9 V bits 0..3 take the reference's weights times bit 4's ratio: exact when the
+    ratio is one for all bits; a reference off by 2 on bit 0 moves bit 0 by 2; bits 4..6 measured."""
+    w6 = 1e-24 * np.array([1.0, 2.1, 4.0, 8.3, 16.0, 31.0, 63.0])
+    w3 = 1.07 * w6
+    edge = sorted(set(vco.EDGE_CODES) | set(vco.CARRY_CODES))
+    f3 = _bank(1.32e-20, w3, -9e17, edge)
+    got = vco.fit(f3, w_ref=w6)
+    assert got[1] == pytest.approx(w3, rel=1e-6)
+    assert got[2] == pytest.approx(-9e17, rel=1e-3)
+    bad = w6 * np.array([2.0, 1, 1, 1, 1, 1, 1])
+    got2 = vco.fit(f3, w_ref=bad)
+    assert got2[1][0] / got[1][0] == pytest.approx(2.0, rel=1e-2)   # q takes up the sum a little
+    assert got2[1][4:] == pytest.approx(w3[4:], rel=1e-2)
+
+
+def test_fit_refuses_missing_codes():
+    w = 1e-24 * np.array([1.0, 2.1, 4.0, 8.3, 16.0, 31.0, 63.0])
+    edge = sorted(set(vco.EDGE_CODES) | set(vco.CARRY_CODES))
+    with pytest.raises(ValueError):
+        vco.fit(_bank(1.3e-20, w, 1e18, edge))                    # small bits without a reference
+    with pytest.raises(ValueError):
+        vco.fit(_bank(1.3e-20, w, 1e18, [c for c in edge if c != 16]), w_ref=w)   # bit 4 missing
+
+
+def test_tran_knobs():
+    """_tran writes the stop time, the window's start and the kick; the start-up time's kick is
+    the small one."""
+    t = vco._tran(68, 0.6, load=(80e-15, 400e-6))
+    assert f"tstop={vco.T_STOP:.4g} tmeas={vco.T_STOP - vco.T_WIN:.4g}" in t
+    assert f"qkick={vco.Q_KICK:.4g}" in t
+    assert f"let tmeas = {vco.T_STOP - vco.T_WIN:.4g}\n" in t
+    assert "qkick=5e-14" in vco._tran(68, 0.6, tstop=8e-9, load=(80e-15, 400e-6), qkick=vco.Q_KICK_START)
+
+
+def test_pnoise_deck_prints_every_point_once():
+    """vco_pnoise.sp's loops: 16 points at f0 and 2 f0 and the 4 offsets; gates and tail noise at the
+    4 offsets (read from the deck: its knobs and loop bounds as bench/vco.py expects them)."""
+    t = open(os.path.join(ROOT, "bench/decks/vco_pnoise.sp")).read()
+    assert "while k < 16" in t and "while m <= 2" in t and t.count("while j < 4") == 2
+    assert t.count('echo "pn_point $&k') == 2 and t.count('echo "pn_gate') == 2
+    assert t.count('echo "pn_tailnoise') == 2
+    assert len(t.splitlines()) < 200

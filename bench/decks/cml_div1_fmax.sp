@@ -66,7 +66,14 @@ foreach fm 6000 7000 8000 9000 10000 10500 11000 11500 12000 13000 14000
     let sw1 = vecmax(v(op) * (time gt t1)) - vecmin(v(op) + 9 * (time le t1))
     echo "div1_out_pp_8g_v = $&sw1"
   end
+  set okv = $&ok
   destroy all
+  * fmax is read up to the first frequency that fails: the list stops there once 8 GHz has run
+  if $okv = 0
+    if $fm > 7999
+      break
+    end
+  end
 end
 .endc
 .end

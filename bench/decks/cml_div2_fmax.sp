@@ -50,7 +50,14 @@ foreach fm 2500 3000 3500 4000 4500 5000 5500 6000 6500 7000 8000
     let i_ma = -iavg * 1000
     echo "div2_i_ma = $&i_ma"
   end
+  set okv = $&ok
   destroy all
+  * fmax is read up to the first frequency that fails: the list stops there once 4 GHz has run
+  if $okv = 0
+    if $fm > 3999
+      break
+    end
+  end
 end
 .endc
 .end

@@ -12,11 +12,13 @@ rsup vsup vdda 0.5
 cdec vdda 0 100p
 *
 * The outside reference: 250 MHz CMOS at 1.2 V from its own supply, 100 ps edges, through 50 ohm
-* (the board's driver and trace) onto the reference pad. It runs from 0.5 us (vdda at half its
-* value) to 1.4 us: the logic clock is read over 1.0 to 1.4 us, vdda settled and vddd still off
-* (DR-1). It is then held low: every edge costs the whole deck small steps, and the rest of the
-* bench does not need the clock (these 225 periods are most of the bench's time).
-vrefin refs 0 dc 0 pulse(0 1.2 0.5u 100p 100p 1.9n 4n 225)
+* (the board's driver and trace) onto the reference pad. It runs from 0.9 us (vdda at 97 % of its
+* value; 25 periods before the sequencer starts) to 1.4 us: the logic clock is read over 1.0 to
+* 1.4 us, vdda settled and vddd still off (DR-1). It is then held low: every edge costs the whole
+* deck small steps, and the rest of the bench does not need the clock (these 125 periods cost
+* about half the bench's time; against 225 from 0.5 us, bench/coldstart.py: the same clock, every
+* time within 0.1 %, the gate errors within 2 % at tt and 0.1 % at slow).
+vrefin refs 0 dc 0 pulse(0 1.2 0.9u 100p 100p 1.9n 4n 125)
 rref refs ref 50
 *
 * The sequencer (logic on clk, outputs at vdda level, so each is vdda times its state): reset
@@ -76,7 +78,8 @@ set num_threads=1
 op
 echo "cs_final vref $&v(vref) vmid $&v(vmid) vbv $&v(vbv) vddv $&v(vddv) vddd $&v(vddd)"
 echo "cs_final gvpp $&v(xvp.gP) gvpn $&v(xvp.gN) gvip $&v(xvi.gP) gvin $&v(xvi.gN) gts $&v(xts.g)"
-* from every node at 0 V (uic): 3.6 us, steps of at most 1 ns
+* from every node at 0 V (uic): 3.6 us, steps of at most 1 ns (at 2 ns the gate errors move 3 % at
+* slow)
 tran 1n 3.6u 0 1n uic
 set wr_singlescale
 set wr_vecnames

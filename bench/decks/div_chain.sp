@@ -23,8 +23,10 @@ ik2 0 xdiv.d4p pulse(0 20u 20p 10p 10p 30p 1)
 .options method=trap
 .control
 set num_threads=1
-* 40 ns, 40 steps a VCO cycle (at 50 the delay, its pushing and the currents agree within 0.1 %)
-tran 3.125p 40n
+* 40 ns, 25 steps a VCO cycle: against 40 (and 40 against 50) the delay, its pushing, the currents
+* and the swings agree within 0.2 %. fb's charge (div_q_fb_pc) moves by up to 0.5 fC with any change
+* of step (2.5 to 6.25 ps, even 4.167 against 4.1667 ps): 1 % of it at tt, 11 % at slow (4.5 fC)
+tran 5p 40n
 * Each stage's frequency from its rising crossings in 8..40 ns (the 20 mV steps of vddd change no
 * count): (count - 1) over the time from the
 * first to the last one, with no meas that can miss. A stage that misses edges shows as a wrong

@@ -9,7 +9,8 @@ iload vout 0 dc 12m pwl(0 12m 0.5u 12m 4.5u 400m)
 .options method=trap
 .control
 set num_threads=1
-tran 1n 4.5u
+* steps of at most 2 ns: against 1 ns the same trip to 6 digits
+tran 2n 4.5u
 meas tran tfall when v(pgood)=0.6 fall=1
 meas tran vtrip find v(vout) when v(pgood)=0.6 fall=1
 let ldo_pgood_trip_pct = 100*vtrip/v(vref)[0]

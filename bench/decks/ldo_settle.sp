@@ -9,7 +9,8 @@ rload vout 0 83
 .options method=trap
 .control
 set num_threads=1
-tran 0.5n 3u
+* steps of at most 1 ns: against 0.5 ns the settling and pgood times within 0.3 %
+tran 1n 3u
 let vf = v(vout)[length(v(vout))-1]
 let err = abs(v(vout)/vf - 1)
 meas tran tlast when err=0.01 cross=last

@@ -31,16 +31,18 @@ cu600 ok600 0 5f
 xd6 up100 dn600 ref okd6 vddd 0 lockwin
 cd6 okd6 0 5f
 .options method=trap
-.tran 10p 26n
+* 18 ns, steps of at most 20 ps: phase_ok is settled from 10 ns (every flag the same over 10-14,
+* 14-18 and 22-26 ns in a 26 ns run); read over the last ref cycle
+.tran 20p 18n
 .control
 set num_threads=1
 run
-meas tran ok100 avg v(ok100) from=22n to=26n
-meas tran ok300 avg v(ok300) from=22n to=26n
-meas tran ok400 avg v(ok400) from=22n to=26n
-meas tran ok500 avg v(ok500) from=22n to=26n
-meas tran ok600 avg v(ok600) from=22n to=26n
-meas tran okd6 avg v(okd6) from=22n to=26n
+meas tran ok100 avg v(ok100) from=14n to=18n
+meas tran ok300 avg v(ok300) from=14n to=18n
+meas tran ok400 avg v(ok400) from=14n to=18n
+meas tran ok500 avg v(ok500) from=14n to=18n
+meas tran ok600 avg v(ok600) from=14n to=18n
+meas tran okd6 avg v(okd6) from=14n to=18n
 let lockwin_ok = 0
 if ok100 > 0.9
  if ok600 < 0.1

@@ -40,22 +40,27 @@ rvi vih vi 10meg
 * switching currents beyond the operating point's (set in .control from the targets)
 iiv vddvl 0 dc 0
 iid vdddl 0 dc 0
-.nodeset v(xdiv.d2p)=0.9 v(xdiv.d2n)=0.8 v(xdiv.d4p)=0.9 v(xdiv.d4n)=0.8 v(vi)=0.6
+* The operating point's search starts from every net of the network and its loads at a measured
+* operating point (bench/decks/path_supply_nodeset.sp, put in here by bench/paths.py): the network
+* has no start direct Newton can find from zero (it goes to NaN; gmin stepping fails; source stepping
+* and the transient find it in 15 to 40 CPU-s an operating point, or not, depending on the loads).
+* From the nodeset, direct Newton converges in about 0.1 s at tt, slow and fast, with sinks of 0, 1
+* and 3 mA on each rail (hsup, 22 Dec 2026); a smaller set of key nodes (the rails, vrefs, the pumps,
+* 119 nets) converged at tt only.
+* nodeset here
 * rshunt (1 Gohm, noiseless in ngspice) keeps every node tied for the operating point's search.
-* Whether source stepping alone finds the network's operating point depends on the loads (it failed
-* on the 06:53 cells with the transient fallback stopping at 'timestep too small' in bias_cgm): the
-* full order is kept, direct Newton, gmin stepping, source stepping, then the transient (optran below);
-* with the same failing cells it ended in source stepping after gmin stepping, in 36 CPU-s.
 .options method=trap rshunt=1e9
 .control
 set num_threads=1
-* direct iteration, gmin stepping and source stepping on; when all fail, ngspice's transient operating
-* point: 400 us in 1 us steps, long enough for vrefs' filters (~20 us) to settle (its default 10 us
-* stops short of them, at a wrong vref; paths.check_op catches an operating point that is not the chip's)
+* direct iteration first; gmin stepping, source stepping and ngspice's transient operating point
+* (400 us in 1 us steps, long enough for vrefs' filters, ~20 us, to settle; its default 10 us stops
+* short of them, at a wrong vref) only when the nodeset no longer fits the cells; paths.check_op
+* catches an operating point that is not the chip's
 optran 1 1 1 1u 400u 0
 * The sinks make up the targets: each pass adds what the rail still lacks (never negative: a load
 * that draws more at rest than its target keeps its own current, and the excess is reported). Two
-* passes: the first operating point, with no sinks, may come from ngspice's transient fallback.
+* passes (the second makes up what the rails' drop under the first pass's sinks changed), then the
+* operating point the figures read.
 set xv = 0
 set xd = 0
 repeat 2
@@ -70,6 +75,7 @@ repeat 2
   alter iid dc = $xd
 end
 op
+* operating point written here
 let i_vddv_ma = i(vmv)*1000
 let i_vddd_ma = i(vmd)*1000
 let s_vddv_ma = $xv*1000

@@ -71,25 +71,26 @@ while p_k < p_n
  let p_v = p_vd[p_k]
  alter vddd dc = $&p_v
  alter @vfs[pulse] = [ 0 1 $&p_td 60p 60p 1.94n 4n ]
- tran 5p 18n 0 20p
+ tran 5p 14n 0 20p
  let half = const.p_v/2
- * the phase at the detector's pins (fb's edge less ref's, at vddd/2), the fourth edge
- meas tran tr when v(ref)=$&half rise=4
- meas tran tf when v(fb)=$&half rise=4
- * UP and DN widths at vddd/2 (the fourth pulse), and the delay from ref's pin to UP rising
- meas tran tu trig v(up) val=$&half rise=4 targ v(up) val=$&half fall=4
- meas tran td trig v(dn) val=$&half rise=4 targ v(dn) val=$&half fall=4
- meas tran tsk trig v(up) val=$&half rise=4 targ v(upb) val=$&half fall=4
- meas tran tdl trig v(ref) val=$&half rise=4 targ v(up) val=$&half rise=4
- * the swing over cycles 3 and 4: UP and DN's highest, UPB and DNB's lowest
- meas tran upk max v(up) from=8.5n to=16.5n
- meas tran dpk max v(dn) from=8.5n to=16.5n
- meas tran ubl min v(upb) from=8.5n to=16.5n
- meas tran dbl min v(dnb) from=8.5n to=16.5n
- * each pump's net charge a cycle (cycles 3 and 4, from 0.5 ns before ref's edge) into vi, vp
- meas tran qi integ i(vvi) from=8.5n to=16.5n
- meas tran qp integ i(vvp) from=8.5n to=16.5n
- meas tran idd avg i(vddd) from=2n to=18n
+ * the phase at the detector's pins (fb's edge less ref's, at vddd/2), the third edge (at the
+ * second, third and fourth edges of an 18 ns run the widths and delays agree within 0.7 ps)
+ meas tran tr when v(ref)=$&half rise=3
+ meas tran tf when v(fb)=$&half rise=3
+ * UP and DN widths at vddd/2 (the third pulse), and the delay from ref's pin to UP rising
+ meas tran tu trig v(up) val=$&half rise=3 targ v(up) val=$&half fall=3
+ meas tran td trig v(dn) val=$&half rise=3 targ v(dn) val=$&half fall=3
+ meas tran tsk trig v(up) val=$&half rise=3 targ v(upb) val=$&half fall=3
+ meas tran tdl trig v(ref) val=$&half rise=3 targ v(up) val=$&half rise=3
+ * the swing over cycles 2 and 3: UP and DN's highest, UPB and DNB's lowest
+ meas tran upk max v(up) from=4.5n to=12.5n
+ meas tran dpk max v(dn) from=4.5n to=12.5n
+ meas tran ubl min v(upb) from=4.5n to=12.5n
+ meas tran dbl min v(dnb) from=4.5n to=12.5n
+ * each pump's net charge a cycle (cycles 2 and 3, from 0.5 ns before ref's edge) into vi, vp
+ meas tran qi integ i(vvi) from=4.5n to=12.5n
+ meas tran qp integ i(vvp) from=4.5n to=12.5n
+ meas tran idd avg i(vddd) from=2n to=14n
  let const.p_phi[const.p_k] = tf - tr
  let const.p_wu[const.p_k] = tu
  let const.p_wd[const.p_k] = td

@@ -82,13 +82,31 @@ vvi vi 0 {vi_v}
 
 * The operating point's search starts at the working point of the references, the bias and the
 * pumps' bias loops: from nothing it can end with vmid or the dump node near vdda (the pumps'
-* dummy branches and vmid's buffer also balance there). Straight to source stepping (gmin stepping
-* fails on the latches and costs seconds).
+* dummy branches and vmid's buffer also balance there). Gmin stepping is off (it fails on the
+* latches and costs seconds); source stepping stays as the fallback.
 .nodeset v(vref)=1.0 v(vmid)=0.6 v(vbv)=0.95 v(ip)=0.69 v(ii)=0.70
 .nodeset v(xcpp.nd)=0.43 v(xcpp.vcn)=0.79 v(xcpp.vcp)=0.42
 .nodeset v(xcpi.nd)=0.39 v(xcpi.vcn)=0.78 v(xcpi.vcp)=0.40 v(xcpi.vn)=0.58 v(xcpi.r)={vi_v}
+.nodeset v(xbias.vrb)=1.0 v(xbias.x)=0.33 v(xcpp.vmr)=0.6
+* and the logic idle as ref and fb are low: the detector's reset path; the lock window's delay
+* line on ref, its UP and DN filters and gates, its set/clear latch and its flip-flop. Without
+* these direct Newton failed (tt: NaN at xbias.ng, then source stepping, 670 iterations, 1.5
+* CPU-s an operating point, twice in the run with the AC); with them it converges in 76
+* iterations to the same point (vmid, vi's dump node and the detector's floating nodes within
+* 1 uV). Direct in every run at tt nominal, slow seed 7 and fast seed 7; at fast seed 3 it still
+* falls back to source stepping (ngspice 45, 2026-12-22)
+.nodeset v(xpfd.un1)=1.0 v(xpfd.dn1)=1.0 v(xpfd.ua)=0 v(xpfd.da)=0 v(xpfd.rn)=0 v(xpfd.r1)=1.0
++ v(xpfd.rst)=0
+.nodeset v(xlw.rb)=1.0 v(xlw.r1)=0 v(xlw.r2)=1.0 v(xlw.r3)=0 v(xlw.r4)=1.0 v(xlw.r5)=0
++ v(xlw.r6)=1.0
+.nodeset v(xlw.ud0)=1.0 v(xlw.ud1)=1.0 v(xlw.ud2)=0 v(xlw.dd0)=1.0 v(xlw.dd1)=1.0 v(xlw.dd2)=0
+.nodeset v(xlw.uw)=1.0 v(xlw.dw)=1.0 v(xlw.us)=0 v(xlw.ds)=0 v(xlw.ss)=0 v(xlw.set)=0
++ v(xlw.clr)=0 v(xlw.f)=1.0 v(xlw.fb)=0
+.nodeset v(xlw.t1)=1.0 v(xlw.ta)=0 v(xlw.tb)=1.0 v(xlw.tq)=0 v(xlw.tqb)=1.0
 * trtol=1 keeps the steps short on the pump pulses (charge within 0.1 fC of 5 ps steps) and long
-* between them
+* between them; trtol=2 saves 12 % of the CPU but moved cp_offset_ps_per_v from -81 to -68 ps/V
+* (tt nominal; reltol=1e-4 gave -77). No KLU: 5 to 9 % faster at tt, but at fast seed 3 its
+* source stepping ended at another operating point (vref 0.89 V, vmid 0.55 V; sparse: 1.04, 0.62)
 .options method=trap gminsteps=0 trtol=1
 
 .control

@@ -43,7 +43,12 @@ foreach rname vddd v095 vdda
     let sw = vecmax(qw) - vecmin(qw + vr * (time le t1))
     let ok = (abs(fq / f * 2 - 1) lt 0.01) * (abs(fl / f * 4 - 1) lt 0.01) * (sw ge 0.8 * vr)
     echo "tspc_{$rname}_ok_{$fm}mhz = $&ok"
+    set okv = $&ok
     destroy all
+    * fmax is read up to the first frequency that fails: the list stops there
+    if $okv = 0
+      break
+    end
   end
   let k = k + 1
 end

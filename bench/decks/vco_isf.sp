@@ -9,18 +9,13 @@ vco_isf: impulse sensitivity of the tank and tail nodes from small charge kicks 
 * Each run prints the rising zero crossings of outp - outn after tstart - 4 t0 ("isf_zc run n dt_fs");
 * bench/vco.py turns the differences into phase steps, kick by kick (isf_steps()). The reference
 * also prints outp, outn and tail at 16 points of one cycle ("isf_pt") for vco_pnoise.sp.
-* Then three short runs, at vbv and with vbv of one varactor set raised by dvbv, print the
-* frequencies ("isf_fvbv") for each set's df/dvbv: the gates' frequency sensitivity, through which
+* Then two short runs, with vbv of one varactor set raised by dvbv, and the reference at vbv print
+* the frequencies ("isf_fvbv") for each set's df/dvbv: the gates' frequency sensitivity, through which
 * the noise of their bias resistors acts.
 .param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 t0=125p nk=16 mk=8 tstart=4n qk=4f dvbv=0.02
 * knobs
-.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
-.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
-.param b6={floor(code/64)-2*floor(code/128)}
-.param t0b={floor(tailcode/1)-2*floor(tailcode/2)} t1b={floor(tailcode/2)-2*floor(tailcode/4)}
-.param t2b={floor(tailcode/4)-2*floor(tailcode/8)} t3b={floor(tailcode/8)-2*floor(tailcode/16)}
-.param t4b={floor(tailcode/16)-2*floor(tailcode/32)}
+* bit k of a code, 0 or 1 (the band code's b0..b6 and the tail code's t0..t4)
+.func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
 .param per={(mk + 1/nk)*t0}
 .param ka=0 kt=0 ia={qk/4p}
 
@@ -49,20 +44,20 @@ vi vi 0 {vival}
 vbvp vbvp 0 {vbvval}
 vbvi vbvi 0 {vbvval}
 iib 0 ib 50u
-vb0 b0 0 {b0*vdd}
-vb1 b1 0 {b1*vdd}
-vb2 b2 0 {b2*vdd}
-vb3 b3 0 {b3*vdd}
-vb4 b4 0 {b4*vdd}
-vb5 b5 0 {b5*vdd}
-vb6 b6 0 {b6*vdd}
-vt0 t0 0 {t0b*vdd}
-vt1 t1 0 {t1b*vdd}
-vt2 t2 0 {t2b*vdd}
-vt3 t3 0 {t3b*vdd}
-vt4 t4 0 {t4b*vdd}
+vb0 b0 0 {bit(code, 0)*vdd}
+vb1 b1 0 {bit(code, 1)*vdd}
+vb2 b2 0 {bit(code, 2)*vdd}
+vb3 b3 0 {bit(code, 3)*vdd}
+vb4 b4 0 {bit(code, 4)*vdd}
+vb5 b5 0 {bit(code, 5)*vdd}
+vb6 b6 0 {bit(code, 6)*vdd}
+vt0 t0 0 {bit(tailcode, 0)*vdd}
+vt1 t1 0 {bit(tailcode, 1)*vdd}
+vt2 t2 0 {bit(tailcode, 2)*vdd}
+vt3 t3 0 {bit(tailcode, 3)*vdd}
+vt4 t4 0 {bit(tailcode, 4)*vdd}
 
-* start: 40 fC into outp at 10 ps, as in vco_tran.sp
+* start: 50 fC into outp at 10 ps (1 mA for 50 ps), ~30 mV
 istart 0 outp pulse(0 1m 10p 10p 10p 40p)
 * the kicks: 1 ps edges, 3 ps flat, charge ia * 4 ps = qk; ka, kt scale them (0 in the reference)
 ikp 0 outp pulse(0 {ka*ia} {tstart} 1p 1p 3p {per})
@@ -105,6 +100,12 @@ while r < 3
     let n = n + 1
   end
   if r = 0
+    * the frequency at vbv for the gates' sensitivity below, over the window of its runs (kicks of
+    * zero charge here, as there: the same start and time steps)
+    meas tran ta when vd=0 rise=1 td=3.5n
+    meas tran tb when vd=0 rise=9 td=3.5n
+    let dfk = (8/(tb - ta) - 1/tper)/1e3
+    echo "isf_fvbv 0 $&dfk"
     * the tank and tail voltages at 16 points of one cycle, for the frozen-point .noise
     * (vco_pnoise.sp); the cycle starts at the first rising crossing of outp - outn after tfrom
     meas tran tc when vd=0 rise=1 td=$&tfrom
@@ -123,11 +124,12 @@ while r < 3
   destroy
   let r = r + 1
 end
-* the gates' frequency sensitivity: vbv of one set raised by dvbv from the start (its DC point)
+* the gates' frequency sensitivity: vbv of one set raised by dvbv from the start (its DC point);
+* s = 0, at vbv, is the reference run's (above)
 alterparam kt = 0
 reset
 let vbvhi = vbv0 + dvbv
-let s = 0
+let s = 1
 while s < 3
   if s = 1
     alter vbvp dc = $&vbvhi

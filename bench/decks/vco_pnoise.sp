@@ -1,29 +1,21 @@
 vco_pnoise: the VCO's noise currents at frozen points of its cycle, weighted by the impulse sensitivity
 * The VCO's cells one by one, as spice/vco.sp connects them (byp = 0: bypass open, as in operation).
-* At each of 16 points k of one cycle (from vco_isf.sp's reference run) outp, outn and the tail node
-* are held by sources at their voltages there; every other node finds its operating point. The
-* noise currents into those sources, weighted by each node's impulse sensitivity h (rad/pC, from
-* vco_isf.sp), sum in the output y = hp*i(vfp) + hn*i(vfn) + ht*i(vft): its density at point k,
-* squared and averaged over the cycle, is the white part of d(phase)/dt (Hajimiri and Lee's
-* Gamma_rms^2 i^2 / q_max^2, with h = Gamma/q_max), read at f0, and at 2 f0 for the devices that
-* reach the tank only through the tail node, whose h repeats twice a cycle. Every device's share is printed
-* ("pn_dev k f name density"); bench/vco.py groups them by source. At low offsets the pair's and the
-* tail's flicker enter through the cycle's mean of h (bench/vco.py signs each point).
-* Then, at the DC point (outp = outn = vddv, tail at its mean), the varactor gates' noise voltage
-* (bias resistors, bypass switches, gate leakage) at the offsets, the tail filter's transfer
-* from ib to the tail current (its corner, R3-8) and the tail current's noise with the filter in
-* and bypassed.
-* ib comes from a 1:1 PMOS mirror of bias_cgm's output unit (4u/1u x 5) on vdda, so that ib's own
-* noise is there. bench/vco.py rewrites the .param line and the control knobs.
+* At each of 16 points k of one cycle (from vco_isf.sp's reference run) sources hold outp, outn and
+* the tail node at their voltages there; every other node finds its operating point. The noise
+* currents into those sources, weighted by each node's impulse sensitivity h (rad/pC, vco_isf.sp),
+* sum in y = hp*i(vfp) + hn*i(vfn) + ht*i(vft): its density, squared and averaged over the cycle, is
+* the white part of d(phase)/dt (Hajimiri and Lee: Gamma_rms^2 i^2 / q_max^2, h = Gamma/q_max), read
+* at f0, and at 2 f0 for the devices behind the tail node, whose h repeats twice a cycle; at the low
+* offsets the pair's and the tail's flicker enter through the cycle's mean of h (bench/vco.py groups
+* the printed devices by source and signs each point). Then, at the DC point (outp = outn = vddv,
+* tail at its mean): the varactor gates' noise voltage, the tail current's noise with its filter in
+* and bypassed, the filter's transfer from ib to the tail current (its corner, R3-8) and the gates'
+* filter of vbv. ib comes from a 1:1 PMOS mirror of bias_cgm's output unit (4u/1u x 5) on vdda, so
+* that ib's own noise is there. bench/vco.py rewrites the .param line and the control knobs.
 .param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0
 * knobs
-.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
-.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
-.param b6={floor(code/64)-2*floor(code/128)}
-.param t0b={floor(tailcode/1)-2*floor(tailcode/2)} t1b={floor(tailcode/2)-2*floor(tailcode/4)}
-.param t2b={floor(tailcode/4)-2*floor(tailcode/8)} t3b={floor(tailcode/8)-2*floor(tailcode/16)}
-.param t4b={floor(tailcode/16)-2*floor(tailcode/32)}
+* bit k of a code, 0 or 1 (the band code's b0..b6 and the tail code's t0..t4)
+.func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
 
 xlm outp outn vddv coil_main
 xpair outp outn tail 0 vco_pair
@@ -37,11 +29,9 @@ vbypt bypt 0 0
 xbank outp outn b6 b5 b4 b3 b2 b1 b0 vddv 0 vco_bank
 xvp outp outn vp vbv 0 0 vco_varp
 xvi outp outn vi vbv 0 0 vco_vari
-* the next stages a side (the divider's first CML /2 with the rest of its chain, outbuf with its
-* samplers) as their large-signal equivalent at the tank's frequency and swing: capacitance cld
-* and loss rld, measured on the cells at the corner by vco_load.sp (bench/vco.py writes them;
-* the defaults are tt's). rld returns to the coil's centre tap, so it carries no DC.
-* Here rldp and rldn's thermal noise stands for the cells' loss noise (bench/vco.py's 'load' source).
+* the next stages a side as their large-signal equivalent at the tank's frequency and swing, as in
+* vco_tran.sp (cld, rld: vco_load.sp's at the corner, written by bench/vco.py; the defaults are tt's);
+* here rldp and rldn's thermal noise stands for the cells' loss noise (bench/vco.py's 'load' source)
 .param cld=84.4f rld=3.09k
 cldp outp 0 {cld}
 cldn outn 0 {cld}
@@ -59,18 +49,18 @@ vddv vddv 0 {vddvval}
 vp vp 0 {vpval}
 vi vi 0 {vival}
 vbv vbv 0 dc {vbvval} ac 0
-vb0 b0 0 {b0*vdd}
-vb1 b1 0 {b1*vdd}
-vb2 b2 0 {b2*vdd}
-vb3 b3 0 {b3*vdd}
-vb4 b4 0 {b4*vdd}
-vb5 b5 0 {b5*vdd}
-vb6 b6 0 {b6*vdd}
-vt0 t0 0 {t0b*vdd}
-vt1 t1 0 {t1b*vdd}
-vt2 t2 0 {t2b*vdd}
-vt3 t3 0 {t3b*vdd}
-vt4 t4 0 {t4b*vdd}
+vb0 b0 0 {bit(code, 0)*vdd}
+vb1 b1 0 {bit(code, 1)*vdd}
+vb2 b2 0 {bit(code, 2)*vdd}
+vb3 b3 0 {bit(code, 3)*vdd}
+vb4 b4 0 {bit(code, 4)*vdd}
+vb5 b5 0 {bit(code, 5)*vdd}
+vb6 b6 0 {bit(code, 6)*vdd}
+vt0 t0 0 {bit(tailcode, 0)*vdd}
+vt1 t1 0 {bit(tailcode, 1)*vdd}
+vt2 t2 0 {bit(tailcode, 2)*vdd}
+vt3 t3 0 {bit(tailcode, 3)*vdd}
+vt4 t4 0 {bit(tailcode, 4)*vdd}
 
 * the frozen point: tank and tail held; y sums their currents weighted by h in rad/pC, so that
 * d(phase)/dt = 1e12 * y rad/s
@@ -108,29 +98,25 @@ while k < 16
   alter vfn dc = $&a
   let a = vtv[k]
   alter vft dc = $&a
-  let a = hpv[k]
-  alter hyp gain = $&a
-  let a = hnv[k]
-  alter hyn gain = $&a
-  let a = htv[k]
-  alter hyt gain = $&a
   let ga = hpv[k]
   let gb = hnv[k]
   let gc = htv[k]
+  alter hyp gain = $&ga
+  alter hyn gain = $&gb
+  alter hyt gain = $&gc
   echo "pn_gains $&k $&ga $&gb $&gc"
-  * the white part at the carrier: every device; and at 2 f0, where the tail node's sensitivity
-  * lives (bench/vco.py reads the devices behind the tail node there: tail source, tail coil, bank)
-  noise v(y) vin lin 1 $&fzero $&fzero 1
-  setplot noise1
-  echo "pn_point $&k $&fzero"
-  print all
-  destroy all
-  let f2 = 2*fzero
-  noise v(y) vin lin 1 $&f2 $&f2 1
-  setplot noise1
-  echo "pn_point $&k $&f2"
-  print all
-  destroy all
+  * the white part at the carrier (m = 1): every device; and at 2 f0 (m = 2), where the tail node's
+  * sensitivity lives (bench/vco.py reads the devices behind the tail node there)
+  let m = 1
+  while m <= 2
+    let fw = m*fzero
+    noise v(y) vin lin 1 $&fw $&fw 1
+    setplot noise1
+    echo "pn_point $&k $&fw"
+    print all
+    destroy all
+    let m = m + 1
+  end
   * the flicker part at the offsets: the pair and the tail source (the devices with DC current)
   let j = 0
   while j < 4
@@ -146,7 +132,9 @@ while k < 16
   end
   let k = k + 1
 end
-* the DC point: the varactor gates' noise voltage (P side; N is its mirror image)
+* at the DC point: the varactor gates' noise voltage (P side; N is its mirror image), and R3-8: the
+* tail current's noise density with the mirror-gate filter in (byp low) and bypassed (byp high, as
+* at start-up: ib's and the diode's noise copied x100 without it)
 alter vfp dc = $&vddvdc
 alter vfn dc = $&vddvdc
 alter vft dc = $&vtdc
@@ -163,8 +151,21 @@ while j < 4
   echo "pn_gate vari $&fl"
   print all
   destroy all
+  alter vbypt dc = 0
+  noise v(ysx) vin lin 1 $&fl $&fl 1
+  setplot noise1
+  let a = onoise_spectrum
+  echo "pn_tailnoise open $&fl $&a"
+  destroy all
+  alter vbypt dc = $&vbyph
+  noise v(ysx) vin lin 1 $&fl $&fl 1
+  setplot noise1
+  let a = onoise_spectrum
+  echo "pn_tailnoise closed $&fl $&a"
+  destroy all
   let j = j + 1
 end
+alter vbypt dc = 0
 * the tail filter's transfer from ib to the tail current (R3-8): its -3 dB corner
 alter iac acmag = 1
 ac dec 20 1e2 1e8
@@ -192,25 +193,5 @@ let fvik = fvi/1e3
 echo "pn_vbv_corner varp $&fvpk"
 echo "pn_vbv_corner vari $&fvik"
 destroy all
-alter vbv acmag = 0
-* R3-8: the tail current's noise density with the mirror-gate filter in (byp low) and bypassed
-* (byp high, as at start-up): ib's and the diode's noise copied x100 without it
-let j = 0
-while j < 4
-  let fl = flo[j]
-  alter vbypt dc = 0
-  noise v(ysx) vin lin 1 $&fl $&fl 1
-  setplot noise1
-  let a = onoise_spectrum
-  echo "pn_tailnoise open $&fl $&a"
-  destroy all
-  alter vbypt dc = $&vbyph
-  noise v(ysx) vin lin 1 $&fl $&fl 1
-  setplot noise1
-  let a = onoise_spectrum
-  echo "pn_tailnoise closed $&fl $&a"
-  destroy all
-  let j = j + 1
-end
 .endc
 .end

@@ -10,13 +10,8 @@ vco_push: the VCO's frequency against its supplies, vbv and temperature, one ban
 * the .param line and the control knobs.
 .param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0
 * knobs
-.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
-.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
-.param b6={floor(code/64)-2*floor(code/128)}
-.param t0b={floor(tailcode/1)-2*floor(tailcode/2)} t1b={floor(tailcode/2)-2*floor(tailcode/4)}
-.param t2b={floor(tailcode/4)-2*floor(tailcode/8)} t3b={floor(tailcode/8)-2*floor(tailcode/16)}
-.param t4b={floor(tailcode/16)-2*floor(tailcode/32)}
+* bit k of a code, 0 or 1 (the band code's b0..b6 and the tail code's t0..t4)
+.func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
 
 * the VCO as spice/vco.sp has it (byp = 0: the bypass open, as in operation)
 xlm outp outn vddvk coil_main
@@ -46,18 +41,18 @@ vbv vbv 0 {vbvval}
 iib 0 ib 50u
 * the code bits: 0 or the vdda level of vcodeh
 vcodeh vcodeh 0 {vdd}
-eb0 b0 0 vcodeh 0 {b0}
-eb1 b1 0 vcodeh 0 {b1}
-eb2 b2 0 vcodeh 0 {b2}
-eb3 b3 0 vcodeh 0 {b3}
-eb4 b4 0 vcodeh 0 {b4}
-eb5 b5 0 vcodeh 0 {b5}
-eb6 b6 0 vcodeh 0 {b6}
-et0 t0 0 vcodeh 0 {t0b}
-et1 t1 0 vcodeh 0 {t1b}
-et2 t2 0 vcodeh 0 {t2b}
-et3 t3 0 vcodeh 0 {t3b}
-et4 t4 0 vcodeh 0 {t4b}
+eb0 b0 0 vcodeh 0 {bit(code, 0)}
+eb1 b1 0 vcodeh 0 {bit(code, 1)}
+eb2 b2 0 vcodeh 0 {bit(code, 2)}
+eb3 b3 0 vcodeh 0 {bit(code, 3)}
+eb4 b4 0 vcodeh 0 {bit(code, 4)}
+eb5 b5 0 vcodeh 0 {bit(code, 5)}
+eb6 b6 0 vcodeh 0 {bit(code, 6)}
+et0 t0 0 vcodeh 0 {bit(tailcode, 0)}
+et1 t1 0 vcodeh 0 {bit(tailcode, 1)}
+et2 t2 0 vcodeh 0 {bit(tailcode, 2)}
+et3 t3 0 vcodeh 0 {bit(tailcode, 3)}
+et4 t4 0 vcodeh 0 {bit(tailcode, 4)}
 istart 0 outp pulse(0 1m 10p 10p 10p 40p)
 .options method=trap
 

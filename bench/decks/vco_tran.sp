@@ -2,15 +2,10 @@ vco_tran: the VCO kicked from rest, frequency, current, swing and device stress
 * One band code and one vi a run; bench/vco.py rewrites the .param line marked "knobs".
 * Ideal sources: vddv = 1.0 V (ldo_v), vp = vmid = 0.6 V, vbv (vrefs' vmid + varactor threshold),
 * ib = 50 uA sourced into the tail source's diode; codes at vdda = {vdd}.
-.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 tstop=5n tmeas=3.5n tstep=2p tbyp=1p
+.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 tstop=3.15n tmeas=1.75n tstep=2p tbyp=1p qkick=500f
 * knobs
-.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
-.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
-.param b6={floor(code/64)-2*floor(code/128)}
-.param t0={floor(tailcode/1)-2*floor(tailcode/2)} t1={floor(tailcode/2)-2*floor(tailcode/4)}
-.param t2={floor(tailcode/4)-2*floor(tailcode/8)} t3={floor(tailcode/8)-2*floor(tailcode/16)}
-.param t4={floor(tailcode/16)-2*floor(tailcode/32)}
+* bit k of a code, 0 or 1 (the band code's b0..b6 and the tail code's t0..t4)
+.func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
 
 xvco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib byp vddv 0 vco
 * the next stages a side (the divider's first CML /2 with the rest of its chain, outbuf with its
@@ -33,31 +28,34 @@ iib 0 ib 50u
 * the same either way; tbyp >= tstop keeps it closed)
 vbyp bypd 0 pwl(0 {vdd} {tbyp} {vdd} {tbyp+100p} 0)
 rbyp bypd byp 1k
-vb0 b0 0 {b0*vdd}
-vb1 b1 0 {b1*vdd}
-vb2 b2 0 {b2*vdd}
-vb3 b3 0 {b3*vdd}
-vb4 b4 0 {b4*vdd}
-vb5 b5 0 {b5*vdd}
-vb6 b6 0 {b6*vdd}
-vt0 t0 0 {t0*vdd}
-vt1 t1 0 {t1*vdd}
-vt2 t2 0 {t2*vdd}
-vt3 t3 0 {t3*vdd}
-vt4 t4 0 {t4*vdd}
+vb0 b0 0 {bit(code, 0)*vdd}
+vb1 b1 0 {bit(code, 1)*vdd}
+vb2 b2 0 {bit(code, 2)*vdd}
+vb3 b3 0 {bit(code, 3)*vdd}
+vb4 b4 0 {bit(code, 4)*vdd}
+vb5 b5 0 {bit(code, 5)*vdd}
+vb6 b6 0 {bit(code, 6)*vdd}
+vt0 t0 0 {bit(tailcode, 0)*vdd}
+vt1 t1 0 {bit(tailcode, 1)*vdd}
+vt2 t2 0 {bit(tailcode, 2)*vdd}
+vt3 t3 0 {bit(tailcode, 3)*vdd}
+vt4 t4 0 {bit(tailcode, 4)*vdd}
 
-* kick the tank: 40 fC into outp at 10 ps (~30 mV), so that it starts from a small swing
-* (an .ic on outp/outn makes the operating point put ~36 mA in the main coil's 2.8 ohm)
-ikick 0 outp pulse(0 1m 10p 10p 10p 40p)
-.options method=trap
+* kick the tank: a charge qkick into outp at 10 ps (the pulse's area: qkick/50p for 50 ps), so that
+* it starts near its final swing (an .ic on outp/outn makes the operating point put ~36 mA in the
+* main coil's 2.8 ohm). bench/vco.py kicks 500 fC (f settled within ~50 ppm by 1.75 ns at slow, see
+* its notes), and 50 fC (~30 mV) for the start-up time.
+ikick 0 outp pulse(0 {qkick/50p} 10p 10p 10p 40p)
+* KLU: the same f to 6 digits as the default solver, ~4 % less CPU (code 64, vi 0.6 V, tt, 14:05 UTC)
+.options method=trap klu
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
 set num_threads=1
 run
 * the measuring window: the last cycles (the same as tmeas and tstop above)
-let tmeas = 3.5e-9
-let tstop = 5e-9
+let tmeas = 1.75e-9
+let tstop = 3.15e-9
 let vd = v(outp) - v(outn)
 meas tran ta when vd=0 rise=1 td=$&tmeas
 meas tran tb when vd=0 rise=9 td=$&tmeas

@@ -7,8 +7,13 @@ digital block, from -40 to 125 °C. A 245 to 255 MHz reference and a fixed N of 
 (NMOS cross-coupled pair, 7-bit switched-capacitor bank, separate proportional and integral
 MOS varactors, a tail coil tuned to 2·f0 by its own 5-bit bank, a tail current source). Every
 block is a transistor-level xschem leaf cell of kit devices; the levels above are hand-written
-SPICE. This is the first cut: the whole loop is built and locks at the typical and fast corners (not yet at slow); the
-logic, the loop model, the layout and the flow are still to come (see `signoff/pending`).
+SPICE; the logic (sequencer, band search, tap counter, lock detector, registers) is synthesisable
+SystemVerilog. The loop calibrates itself: band search, centring of vi, tail tuning by a table.
+
+State: every block and the whole loop are built as schematics; the loop locks at every corner;
+the loop model (bandwidth, peaking, random and supply-induced jitter, lock time) and the logic
+with its real-number models run at every corner. Still to come: the VCO core's layout, the
+logic's flow, the datasheet and the supply sweeps; what is not met yet is in `signoff/pending`.
 
 ## Block diagram
 
@@ -19,15 +24,18 @@ logic, the loop model, the layout and the flow are still to come (see `signoff/p
        |              | tri-    |---------->| cp_i |--> vi (Cint) ---------->|  pair, tail source,|
        |              | state   |   up/dn   +------+     |                    |  tail coil + bank, |
        |              +---------+   en_cp, hold_vi       +--> viwin --> lo/hi |  7-bit bank,       |
-       |                 ^  fb                             lockwin --> phase_ok |  varp, vari, coil  |
+       |                 ^  fb                 lockwin --> phase_ok           |  varp, vari, coils |
        |                 |                                                    +--------------------+
        |   fb (250 MHz)  |                                                          | outp/outn
-       |   +-----------------------------------------------------------+            |
-       |   | TSPC /2 x3 <-- cml2cmos <-- CML /2 <-- CML /2 (vddd) <-----+------------+
-       |   |    '--> TSPC /4 --> tap (62.5 MHz, band search)           |            |
-       |   +-----------------------------------------------------------+            v
-       |                                                                    outbuf --AC--> sampler
-       +--> refbuf_a (vdda) --> TSPC /2 (vdda) --> clk (125 MHz) --> logic (bank, tail, enables)
+       |   +-----------------------------------------------------------------+      |
+       |   | TSPC /2 x3 <-- cml2cmos <-- cml_div2 <-- cml_div2_in (vddd) <----+------+
+       |   |    '--> TSPC /4 --> tap (62.5 MHz, band search)                  |      |
+       |   +-----------------------------------------------------------------+      v
+       |                                                               outbuf --AC--> sampler
+       +--> refbuf_a (vdda) --> TSPC /2 (vdda) --> clk (125 MHz) --> logic (vdda): seq, search,
+                                                                     tapcount, lockdet, regs
+            tap, phase_ok, vi_lo, vi_hi (vddd levels) --> lvl_up --> logic
+            logic --> bank, tail codes, enables, byp, fast, en_cp, hold_vi
 
  vdda (1.2 V, noisy) --> bias_cgm (tails, regulators; pump currents vref/R)
                     --> vrefs: filtered vref (buffered), vmid, vbv --> ldo_v --> vddv (1.0 V)
@@ -112,21 +120,29 @@ Beside the table (the same runs unless named):
 Two commands do all the set-up and the work:
 
 - `make loop CORNER=tt` runs the main job: netlists every leaf cell from xschem, measures the
-  VCO's curve at the corner, chooses the band and the starting vi from it, runs the behavioural
-  loop, then the whole transistor loop started near lock, and prints `settled_phase_ps` and
-  `power_mw` (CORNER is tt, slow or fast).
-- `make test` runs the tests: `make netlist`, then `signoff run signoff/thulc8.toml`, the
-  project's sign-off of every row at every corner. CI (`.ci/run`) calls it and prints
-  `signoff/pending`.
+  blocks that the loop runs are fitted to at the corner, then the two loop runs (the settling run
+  with a behavioural VCO and dividers, and the whole transistor loop started in lock with a
+  +50 ps and -50 ps reference step), and prints `settled_phase_ps`, the VCO count, `power_mw` and
+  the model's phase-step agreement (CORNER is tt, slow or fast).
+- `make test` runs the tests: the measurement code's own tests (`python3 -m pytest -q tests`),
+  then `signoff run signoff/thulc8.toml`, the project's sign-off of every row at every corner.
+  CI (`.ci/run`) installs what they use, calls it, prints `signoff/pending`, and prints its wall
+  time, its CPU-minutes in all and the CPU-minutes of every bench.
 
 Other targets: `make netlist`, `make blocks CORNER=...` (every leaf cell's figures at one corner,
-as the blocks bench prints them), `make loop-behav`, `make swaps CORNER=...` (cells put into the behavioural loop step by step), `make plots` (needs matplotlib).
+then the model and the lock time, as the blocks bench prints them), `make model CORNER=...` and
+`make budget CORNER=...` (the loop model; the jitter budget by source), `make pfdcp CORNER=...
+SEED=N` (the detector-and-pump bench, one mismatch sample), `make coldstart CORNER=...` (the
+transistor cold start), `make logic` (the logic's self-checking bench and its reset test, Icarus),
+`make lint-logic` (Verilator lint, Yosys synthesis with read_slang), `make lock-time`,
+`make loop-behav`, `make swaps CORNER=...` (cells put into the behavioural loop step by step),
+`make plots` (tuning curves and lock transient; needs matplotlib).
 
 Tools the project needs: **signoff**, the machine's sign-off command (`signoff help`), which
 judges every row; its last line is the verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF
-OPEN means that all that failed is on the pending list). Also ngspice (45), xschem, GNU make,
-Python 3 with NumPy, and the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to
-/opt/pdk).
+OPEN means that all that failed is on the pending list). Also ngspice (45), xschem, Icarus
+Verilog, GNU make, patch, Python 3 with NumPy and pytest, and the IHP SG13G2 kit at
+`$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk).
 
 ## Repository
 
@@ -134,8 +150,11 @@ Python 3 with NumPy, and the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT 
 |---|---|
 | `xschem/` | the leaf cells, a schematic and a symbol each, with the reason for each device's size beside it; each schematic is its own source, edited in xschem or as text |
 | `spice/` | hand-written levels: `coils.sp` (pi models, Q = 10), `vco.sp`, `divider.sp`, `thulc8.sp` (the whole PLL) |
-| `bench/` | `decks/` plain ngspice decks, one or more a cell; `sim.py` the runner; the group benches (`vco.py`, `divider.py`, `pump.py`, `supply.py`, `io_blocks.py`), `blocks.py`, `loop.py`, `loop_behav.py` |
-| `signoff/` | `thulc8.limits.toml` (the locked specification, an equal copy), `thulc8.toml` (cells and benches), `pending` |
-| `doc/` | `review.md` (the review table), `failures.md` (design failures), `plots/` |
+| `bench/` | `decks/` plain ngspice decks, one or more a cell; `sim.py` the runner; the group benches (`vco.py`, `divider.py`, `pump.py`, `supply.py`, `coldstart.py`, `io_blocks.py`, `noise.py`, `paths.py`), `blocks.py`, `loop.py` (with `loopmeas.py`), `pfdcp.py`, `logic.py`, `lock_time.py`, `loop_behav.py`, `swaps.py`; `cpu_report.py`, `results_table.py` and the plot scripts |
+| `model/` | the loop model: parameters from the block figures, open- and closed-loop responses, noise by source, supply paths, drift |
+| `rtl/`, `tb/` | the logic (SystemVerilog) and its bench with real-number models of the VCO, pumps, divider and loop |
+| `signoff/` | `thulc8.limits.toml` and `thulc8_vco.limits.toml` (locked, equal copies), `thulc8.toml` (cells, benches, own rows, faults), `pending` |
+| `tests/` | the measurement code's tests (pytest), `cases/` their inputs written here, `faults/` the planted faults' patches |
+| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures), `plots/` |
 
 Generated netlists and runs go to `build/` (not committed).

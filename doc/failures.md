@@ -22,7 +22,29 @@ newest at the end of each group.
   1/f² = a + s + q·s² with the weights from the single bits and q from code 127 (carry error 0.13 %).
 - **An .ic kick gave a wrong start-up time and pushing** (0.08 ns, -661 MHz/V). Cause: forcing
   outp/outn through .ic drives about 36 mA into the main coil's 2.8 Ohm in the operating point.
-  Fix: a 40 fC current pulse as the kick (1.29 ns, +16 MHz/V).
+  Fix: a 50 fC current pulse as the kick (1.29 ns, +16 MHz/V).
+- **The varactors' 26 kOhm gate-bias resistors were estimated at -104 dBc/Hz at 1 MHz (R3-7),**
+  above the VCO's -108 budget, and the tail mirror copied its gate's noise x100 (R3-8). Fix:
+  8 to 11 MOhm gate bias with PMOS bypass switches closed at start-up (R3-14), and an RC on the
+  tail mirror's gate; the bias sits 8.9 / 9.5 / 7.1 dB below the tank (group run
+  python3 bench/vco.py, 06:46-06:58 on 22 Dec).
+- **The VCO benches ran with no load, then with an estimate:** the real next stages (cml_div2_in,
+  outbuf and samplers) lower the band by about 0.2 %. Fix: a measured equivalent (C and G a side,
+  bench/decks/vco_load.sp), corrected at the band's ends by runs with the cells themselves; the
+  bank was re-centred (f_low 7.17 / 7.04 / 7.31 GHz, f_high 9.15 / 9.12 / 9.16 GHz, same runs).
+- **K_i varies 2.2 to 2.6 times over vi 0.3 to 0.9 V** (plan: 1.5) after three recorded attempts
+  (best 2.38): every gate biased at vbv stops tuning near vi = 0.9 V; 1.5 needs a sub-cell biased
+  about 0.3 V above vbv, which no VCO port carries. Pending.
+- **Two VCO figures sit near the simulator's resolution.** vco_push_vddv_mhz_per_v (a difference
+  of -17.4 and +15.4 MHz/V) moves 8 % between a 5 ns and an 8 ns run, and the impulse sensitivity
+  function's mean tail sensitivity moves 5 % (the tail's phase noise 0.5 dB) when the period that
+  times the kicks shifts by 30 ppm (runs of bench/vco.py at tt and slow, 13:56-14:34 on 22 Dec).
+  Cause: about 1 ppm of f and a few fs of crossing time. Fix: none yet (longer or differential
+  runs, or larger tail kicks); both rows hold with wide margins (push -2 MHz/V against +-40).
+- **The VCO's part of the blocks bench cost about 400 CPU-s a corner.** Fix: 3.15 ns runs started
+  by a 500 fC kick near the final swing (frequency within 0.005 % of the 5 ns runs), codes 1 to 8
+  run at vi = 0.6 V only with their weights at 0.3 and 0.9 V scaled from bit 4's (within 89 ppm
+  of the full fit at slow), and one ISF run fewer: 276 / 259 CPU-s at tt / slow (same runs).
 
 ## Supplies and bias (ldo, vrefs, bias_cgm)
 
@@ -58,6 +80,30 @@ newest at the end of each group.
 - **The MOS decap's gate leak (up to 0.8 uA at fast) drops 7.8 mV across the output resistor**
   and cut ready's margin to 1 mV. Fix: ready reads the buffer's output before the resistor.
 - **vmid 5 mV low** was the follower's offset, not leakage. Fix: its output device 10 % wider.
+- **ldo's phase margin was 9 degrees at 0.1 mA (R3-9):** before the VCO starts, ldo_v runs
+  nearly unloaded and could ring and toggle pgood in the cold start. Fix: a small fixed amplifier
+  tail (2.5 uA) so that at light load the crossover stays below the output pole, an adaptive tail
+  that follows the load, and Cc into one amplifier branch with Cr on the other; the margin is at least
+  62.1 / 66.3 / 58.7 degrees from 0.1 to 12 mA at tt / slow / fast (group run python3 bench/supply.py, 06:05-06:07 on 22 Dec).
+- **The supply network's operating point in the noise and path decks converged or not with the
+  loads.** Direct Newton went to NaN and source stepping alone failed on some cells, so ngspice
+  fell back to its transient operating point, whose default 10 us left vrefs' filters unsettled
+  (a wrong vref). Fix so far: gmin stepping before source stepping, a 400 us transient fallback,
+  and a check that the operating point is the chip's (paths.check_op).
+- **vmid followed vdda through the pumps' dummies (DR-6).** Cause: the dummy branches returned
+  their current into vmid's buffer output. Fix: the dummies return to a buffer of their own;
+  vmid's path is 0.0037 / 0.0053 / 0.0045 V/V and vbv's 0.0031 / 0.0044 / 0.0031 V/V
+  (group run python3 bench/paths.py, 07:18-07:25 on 22 Dec).
+- **The supply decks' operating point cost 15 CPU-s or more each time** (direct Newton to NaN,
+  gmin stepping failing, source stepping failing at some loads; eleven operating points a
+  corner), and where every method failed the 400 us transient fallback left vi unsettled (0.554 V
+  against its DC 0.577 V at tt). Cause: high-impedance nodes with no good start: the pumps'
+  cascode and matching loops, vrefs, and the divider's TSPC nodes that float at DC; seeding the
+  key nodes alone (102, then 119 nets) held at one corner at most. Fix: a nodeset of every net of
+  the network and its loads (280 nets) from a tt operating point, bench/decks/path_supply_nodeset.sp,
+  written by `python3 bench/paths.py --figs FILE --nodeset`; direct Newton converges at tt, slow
+  and fast with sinks of 0 to 3 mA, and the two decks fell from 166 to 4.4 CPU-s at tt, their
+  figures within 0.08 % (runs of 13:45-14:43 on 22 Dec).
 
 ## Receivers, output buffer, sampler (refbuf, refbuf_a, outbuf, sampler)
 
@@ -69,6 +115,13 @@ newest at the end of each group.
   coupling's start-up. Fix: read the second period (4.92 fs/mV; a later one agrees).
 - **Pushing quantised to 0.5 fs/mV.** Cause: `meas when` keeps a time to 7 digits (10 fs at
   15 to 30 ns). Fix: measure the difference directly with trig/targ.
+- **The sampler never turned off (R3-5, R3-18):** its gate swung 0.5 V peak-to-peak about vref,
+  so with the input at 0.3 V its V_GS stayed about 0.4 V, and vref follows vdda. Fix: the gate's
+  bias comes from a replica of the switch's threshold above the highest input, plus half the
+  swing; hold isolation 40.1 / 33.3 / 42.2 dB, off margin 209 / 219 / 179 mV (group run
+  python3 bench/io_blocks.py on 22 Dec).
+- **Status lines crossed from 1.0 V to 1.2 V logic unshifted (R3-6).** Fix: lvl_up cells on tap,
+  phase_ok, vi_lo and vi_hi, defined while vddd is off.
 
 ## Divider (cml_div2, cml2cmos, tspc_div2)
 
@@ -100,6 +153,12 @@ newest at the end of each group.
   resistance, weak hold and high bias, #2 high gain and strong hold, and a 2x bias ratio does not
   separate them. Not fixed: the cell was kept as it was (8 / 6 / 9 GHz at tt / slow / fast); the
   fix is #1's own sizing (a second cell or a per-instance parameter), pending.
+- **At slow the first CML /2 divided only to 6 GHz against the VCO's 9.36 GHz (R3-1).** Cause:
+  one schematic served both stages. Fix: the first stage is its own cell, cml_div2_in; it reaches
+  14 / 11 / 14 GHz and cml_div2 6.5 / 6 / 7 GHz at tt / slow / fast (group run
+  python3 bench/divider.py, 05:42-05:44 on 22 Dec).
+- **The fmax decks were unrolled copies (R3-12):** 529 lines for 27 frequencies. Fix: one
+  `.control` loop over the frequencies.
 
 ## Detector, pumps, windows (pfd, cp_p, cp_i, viwin, lockwin)
 
@@ -125,6 +184,28 @@ newest at the end of each group.
   pulse did not flip the latch: two inverters, 2 kOhm RC, a 3 um latch pull-up.
 - **viwin's hi threshold at 0.771 V at slow.** Cause: the pair's output could not fall below its
   tail node at 0.7 V common mode. Fix: a PMOS common-source second stage.
+- **The detector's outputs are runts into the pumps' switches (about 200 fF a pin):** near lock
+  the pumps move vi 1.3 to 3 times more per ps than their DC currents say, which puts the loop's vi
+  slope and the model's phase-step agreement out (pending). A redesign to full swing (three
+  attempts, best: gain 25.6 / 27.9 / 40.9 % above nominal, reset 308 ps) broke the divider chain
+  bench's operating point at tt ("trouble with node xdiv.xt3.x", the chain's deck loads fb with a
+  pfd); it is kept on branch pfd-full-swing, not merged. Fix pending: a nodeset in the chain deck,
+  then the redesign.
+- **The pump offset moves -73 / -127 / -30 ps per volt of vdda (DR-6, against 7):** read within
+  12 ns of the step, before cp_i's matching loop acts (pfdcp bench, 20 samples, 06:20-06:54 on
+  22 Dec). Not fixed (pending).
+- **At fast the pfdcp bench's deck has more than one operating point.** With one mismatch draw
+  (seed 7) source stepping landed on vref 0.853 V and vmid 0.529 V, with xrefs.vrf 0.20 V below
+  xrefs.nr, which no DC path explains but the rhigh resistors' body terminals; the run's
+  qi_settle_fc read 1.25 fC. Nodesets that let direct Newton converge reach vref 1.038 V, vmid
+  0.621 V there (bench/pfdcp.py runs 14:20-14:39 on 22 Dec); with KLU, seed 3 fell to the low
+  state again. Cause: not found. Fix pending: a run whose vrefs inner nodes disagree should fail,
+  and the cause in vrefs found.
+- **The pfdcp bench cost about 50 CPU-s a mismatch sample** (two operating points a run by source
+  stepping; five pump runs of 12 ns at trtol=1, the VCO run). Fix: nodesets for bias_cgm, cp_p
+  and the idle logic (direct Newton in 76 iterations, the same point within 1 uV), and the vdda
+  step run only on the nominal run, whose row (dr6_pump_offset) has no samples. Looser time steps
+  were measured and refused: trtol=2 moved cp_offset from -81 to -68 ps/V.
 
 ## Benches and the loop
 
@@ -160,3 +241,10 @@ newest at the end of each group.
   the end, so the measure failed and the run with it. Cause: an off-by-one in the window. Not
   redone in this issue (reverted; pending as loop-fvco-check): the window must end cycles before
   the run does.
+- **The loop run ended before it settled (R3-2):** 1/omega_z of about 0.4 us against a 240 ns run.
+  Fix: two runs, a settling run with a behavioural VCO and dividers (drawing their measured supply
+  currents, R3-17) over at least 5/omega_z, and the whole transistor loop started in lock, judged
+  on its VCO count (R3-3), a shrinking error and vi's slope (R3-15).
+- **A test input of the raw-file reader was never committed:** `*.raw` in .gitignore also hid
+  tests/cases/noise/raw_ok.raw, so the CI run of c8c86cc failed in pytest after 11 s. Fix: the
+  case files rewritten by hand, and tests/cases' raw files excepted in .gitignore.
