@@ -150,7 +150,7 @@ def run_many(decks, timeout=3600, logs=False):
 
 def print_figures(*makers):
     """The command line of a group bench: run each figures-making function at the corner in force
-    (--corner C sets it) and print 'name = value'; a failed simulation exits 1."""
+    (--corner C sets it) and print 'name = value', then bench_cpu_s; a failed simulation exits 1."""
     if "--corner" in sys.argv:
         os.environ["THULC8_CORNER"] = sys.argv[sys.argv.index("--corner") + 1]
     try:
@@ -162,6 +162,7 @@ def print_figures(*makers):
         return 1
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
+    print_cpu()
     return 0
 
 

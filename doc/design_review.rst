@@ -218,9 +218,9 @@ The review of the first loop
      - CI run: R315
    * - R3-16
      - loop rows cannot host faults within the CPU budget
-     - the faults aim at the blocks bench (``cp_p_rp_short`` on ``bw_min``), the pfdcp bench
-       (``cp_p_up_source_m1`` on ``ref_spur_nominal``, the nominal run of each corner) and the logic bench (``search_compare_reversed`` on
-       ``logic_bench``), never the loop bench
+     - the faults aim at the blocks bench (``cp_p_rp_short`` on ``bw_min_tt``, the least bandwidth at tt), the pfdcp bench's
+       nominal run of each corner (``cp_p_up_source_m1`` on ``ref_spur_nominal``) and the logic
+       bench (``search_compare_reversed`` on ``logic_bench``), never the loop bench
      - CI run: R316
    * - R3-17
      - behavioural blocks starved the regulators
