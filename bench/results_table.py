@@ -68,6 +68,10 @@ def main():
                 worst = max(xs) if "max" in r and "min" not in r else min(xs) if "min" in r and "max" not in r else xs[0]
                 cells.append(f"{worst:.4g}")
         src = source.get(r["name"], "pending") if got else "pending"
+        if got and "(model)" in r.get("about", ""):
+            src = "model of the " + src     # the loop model fed by the schematic's block figures
+        if src == "configured":             # signoff's word for a bench with no netlist: the logic
+            src = "RTL, real-number models"
         wanted = r.get("corners", CORNERS)
         every = [x for c in wanted for x in got.get(c, [])]
         if not got:

@@ -10,12 +10,11 @@ result with the run that made it, or what is still pending (every pending item i
 
 Runs named below:
 
-- *CI run*: ``bash .ci/run`` on a clean clone of the commit that carries this table, whose
-  figures are given as tt / slow / fast (the worst over samples where a row has them). The
-  benches are ``blocks``, ``loop``, ``pfdcp`` and ``logic`` of ``signoff run signoff/thulc8.toml``.
-- *group run, time*: one group bench at one corner on a private netlist of the working tree
-  (``python3 bench/GROUP.py --corner C``, the same code that the blocks bench runs), 22 Dec 2026,
-  UTC; later changes to other cells may move such figures, and the CI run is the one that stands.
+- *CI run*: ``bash .ci/run`` on a clean clone of commit 9ef1cf8 with an empty HOME, 22 Dec 2026,
+  16:09 to 16:48 UTC; figures are given as tt / slow / fast (over the mismatch samples where a
+  row has them). The benches are ``blocks``, ``loop``, ``pfdcp`` and ``logic`` of
+  ``signoff run signoff/thulc8.toml``. The CI run of d589caa (15:08 to 15:52 UTC) printed the same
+  figures.
 
 The review of the architecture's first draft
 --------------------------------------------
@@ -33,66 +32,90 @@ The review of the architecture's first draft
      - ``bench/decks/dr1_clk.sp``: refbuf_a and a TSPC /2 on vdda with vddd at 0 V
        (``dr1_clk_from_vdda``); the transistor cold-start bench (``dr1_coldstart_clk``); the logic
        bench's cold starts from all rails off (``logic_bench``)
-     - CI run: DR1_CLK
+     - CI run: clk 125.0 MHz from vdda with vddd at 0 V, and 125.0 MHz in the cold start, at
+       every corner; logic bench failures 0 (its cold starts begin with every rail off)
    * - DR-2
      - rails and references could not settle in the 2 us allowed
      - the transistor cold-start bench ``bench/decks/coldstart.sp`` from every rail at 0 V, with
        the sequencer's enables as sources in its order, at every corner (``dr2_vref_settle``,
        ``dr2_vmid_settle``, ``dr2_rails_settle``, ``dr2_ready``, ``dr2_ready_clean``); the lock
        model (``lock_time``) takes the sequencer's schedule, which follows this bench
-     - CI run: DR2
+     - CI run: vref within 1 % in 0.37 / 0.48 / 0.66 us, vmid within 5 mV in 0.75 / 0.77 /
+       0.71 us, rails in 0.65 / 0.65 / 0.66 us, ready at 0.65 / 0.64 / 0.63 us; pgood and
+       ready without a glitch; lock_us 21.8 us at every corner (row lock_time)
    * - DR-3
      - a pair with no current source on 1.0 V burns and overstresses
      - the VCO bench prints core current, swing and the peak V_GS and V_GD of the pair, bank
        switches and varactors over the bank and vi (``dr3_*``)
-     - CI run: DR3
+     - CI run: core current 5.51 / 5.21 / 5.82 mA, swing at most 0.48 / 0.46 / 0.49 V; peak
+       V_GS of the pair 1.02 / 0.99 / 1.04 V, bank switches 1.28 / 1.27 / 1.27 V, varactors
+       1.10 / 1.07 / 1.10 V, all within 1.65 V. Open: the start-up margin gm Rp / 2 is 1.84
+       / 1.48 / 2.05 against the plan's 2.5 (pending vco-startup-margin)
    * - DR-4
      - loop constants inconsistent; the pump current followed the wrong resistor
      - the model's sweep over vi 0.3 to 0.9 V in every band that the search can choose for 245 to
        255 MHz (``bw_min``, ``bw_max``, ``peaking``), every parameter measured by the blocks bench
        at the corner
-     - CI run: DR4
+     - CI run: bw_min 4.38 / 4.87 / 4.13 MHz, peaking 1.12 / 0.85 / 1.35 dB (met); bw_max
+       6.51 / 7.61 / 6.10 MHz: unmet at slow (pending; the pumps are measured from an ideal
+       75 uA, model-ip-bias)
    * - DR-5
      - the band search used up the integral range
      - the logic bench with real-number models: search and lock at 245, 250, 255 MHz, then
        -40 to 125 to -40 C with the fitted drift (``logic_bench``); the model's drift margin (R2-2)
-     - CI run: DR5
+     - CI run: logic bench failures 0 (lock held from -40 to 125 to -40 C); with each
+       corner's fitted drift vi stays within 0.514-0.736 / 0.536-0.748 / 0.524-0.723 V
+       (dr5_failures 0); drift 0.70 / 0.65 / 0.74 % against 0.83 / 0.81 / 0.97 % of span
+       left
    * - DR-6
      - supply paths into the tuning and the pump offset left out
      - ``bench/paths.py``: vdda ripple onto vmid and vbv with the supply network loaded as in the
        chip (``dr6_vmid_path``, ``dr6_vbv_path``); the pfdcp bench's static phase per volt of
        vdda (``dr6_pump_offset``) and vmid's spread over mismatch (``dr6_vmid_spread``); the
        model's ``sij``; ``make sweep-supply`` (with the supply sweeps, next issue)
-     - CI run: DR6
+     - CI run: vmid path 0.0037 / 0.0053 / 0.0045 V/V and vbv path 0.0031 / 0.0044 / 0.0031
+       V/V (at most 0.0071, met); vmid's spread at tt within 0.594-0.606 V over 20 samples;
+       pump offset -81 / -134 / -29 ps/V against 7 (unmet, pending); sij 0.47 / 0.88 / 0.42
+       ps, unmet at slow (pending); the supply sweeps come with the next issue
    * - DR-7
      - the sampling edge followed vddv one for one
      - outbuf and sampler bench (``bench/io_blocks.py``): edge shift per mV of vddv, static and
        at 50 MHz; the model's outbuf path in ``sij``; per volt of vdda through ldo_v with the
        supply sweeps
-     - CI run: DR7
+     - CI run: edge shift -14.5 / -18.6 / -13.9 fs/mV of vddv static and 6.0 / 2.9 / 9.7
+       fs/mV for a 50 MHz tone; the outbuf path's share of sij 4.8 / 8.8 / 3.0 fs; per volt
+       of vdda through ldo_v: pending (DR-7-vdda)
    * - DR-8
      - varactor polarity contradicted the coverage rows; loop sign undefined
      - the VCO bench prints K_p and K_i with their sign (``dr8_kp_sign``, ``dr8_ki_sign``); the
        pfdcp bench measures the VCO gain with its sign; the whole transistor loop locks
        (``loop_lock``)
-     - CI run: DR8
+     - CI run: K_p +425 / +429 / +452 MHz/V, K_i +601 / +567 / +642 MHz/V; the whole
+       transistor loop locks at every corner (settled_phase_ps 22.6 / 28.6 / 21.8 ps)
    * - DR-9
      - the integral pump lost headroom at vi = 0.9 V at slow
      - the pfdcp bench at vi = 0.3, 0.6, 0.9 V at every corner, 20 mismatch samples
        (``ref_spur``, ``static_phase``, ``dr9_cp_i_match`` at slow and fast); the nominal devices'
        spur at every corner (``ref_spur_nominal``)
-     - CI run: DR9
+     - CI run: spur worst over 20 samples -51.4 / -50.4 / -47.9 dBc (at most -45, met),
+       nominal -55.0 / -54.8 / -49.6 dBc; static phase within -40.7 to +12.7 ps over every
+       sample (3 sigma within 250 ps, met); cp_i mismatch within -0.19 to +1.89 % over the
+       samples at slow and fast (3 sigma within 3 %, met)
    * - DR-10
      - loss of lock and analog faults not handled; divider speed not budgeted
      - logic bench cases: tap absent, tap at half rate, a 1 ns reference step, vddd lost
        (``logic_bench``); each CML stage's highest frequency against the VCO's highest reachable
        one (``dr10_divider_margin``, ``dr10_divider2_margin``)
-     - CI run: DR10
+     - CI run: logic bench failures 0 (tap absent, tap at half rate, 1 ns reference step,
+       vddd lost); cml_div2_in 14 / 11 / 14 GHz and cml_div2 6.5 / 6 / 7 GHz against the
+       VCO's reach 9.40 / 9.35 / 9.45 GHz: margins 1.49 / 1.18 / 1.48 and 1.38 / 1.28 / 1.48
+       (at least 1.1, met)
    * - DR-11
      - the bank's range left at most 0.8 % at the ends
      - ``f_low`` and ``f_high`` at every corner with the real next stages; ``dr11_bank_low``,
        ``dr11_bank_high`` at tt; on the extracted layout with the layout (next issue)
-     - CI run: DR11
+     - CI run: f_low 7.17 / 7.04 / 7.31 GHz, f_high 9.15 / 9.12 / 9.16 GHz (met; at tt 7.17
+       and 9.15 GHz against 7.3 and 9.1); extracted: pending (DR-11-extracted)
 
 The second review of the plan
 -----------------------------
@@ -110,18 +133,22 @@ The second review of the plan
      - ``bench/decks/cp_off.sp``: with en_cp low and UP held on, vp stays at vmid and vi holds
        (``search_cp_p_off``, ``search_cp_i_off``); the whole loop's frequency with en_cp low and
        hold_vi high against the reference
-     - CI run: R21
+     - CI run: with en_cp low, vp moves at most 0.0044 mV and vi 0.012 mV over the run at
+       every corner (met); the whole-loop check with the reference present: pending
+       (R2-1-loop)
    * - R2-2
      - centring to 0.45 to 0.75 V left 0.75 % of tuning for the drift
      - ``bench/decks/viwin.sp`` (``viwin_lo``, ``viwin_hi``); the model's drift from -40 to
        125 C against the span left at either threshold; the logic bench's temperature sweep
-     - CI run: R22
+     - CI run: lo 0.498 / 0.497 / 0.498 V, hi 0.702 / 0.702 / 0.701 V (met); drift 0.70 /
+       0.65 / 0.74 % against 0.83 / 0.81 / 0.97 % left at either threshold
    * - R2-3
      - bank and tail codes from logic on vdda carried its ripple onto the switch gates
      - vco_bank and vco_tailbank re-buffer every code bit on vddv; the VCO's supply bench measures
        the code lines' push (df per volt of the code inputs' level), which the model's ``sij``
        sums
-     - CI run: R23
+     - CI run: the code lines' push on the VCO is in the VCO's supply bench; its share of
+       sij 0 / 0 / 3.3 fs
 
 The review of the first loop
 ----------------------------
@@ -138,50 +165,59 @@ The review of the first loop
      - at slow the first CML /2 divided only to 6 GHz
      - the first stage is its own cell, ``cml_div2_in``; ``bench/decks/cml_div1_fmax.sp`` loaded by
        the chain (``dr10_divider_margin``, ``dr10_divider2_margin``); ``loop_lock`` at slow
-     - CI run: R31
+     - CI run: cml_div2_in divides to 14 / 11 / 14 GHz; margins 1.49 / 1.18 / 1.48 (first
+       stage) and 1.38 / 1.28 / 1.48 (second); loop_lock met at slow (28.6 ps)
    * - R3-2
      - the loop run ended before it settled
      - the loop bench's settling run (behavioural VCO and dividers fitted at the corner, the rest
        transistors, at least 5/omega_z from a phase and a frequency error): ``r3_2_settle_halves``,
        ``r3_2_settle_vi_slope``, ``r3_2_settle_vp``, and ``loop_lock`` from it at every corner
-     - CI run: R32
+     - CI run: settled_phase_ps 22.6 / 28.6 / 21.8 ps over the last 50 cycles; halves within
+       0.28 / 0.36 / 0.39 ps (at most 5), vi moves 0.030 / 0.039 / 0.013 mV a cycle (at most
+       0.1), vp within its ripple (met); runs of 375 / 453 / 375 cycles, at least 5/omega_z
+       (omega_z = 1 / 0.26, 1 / 0.32, 1 / 0.22 us)
    * - R3-3
      - lock was read from the edge error alone
      - the whole transistor run counts VCO cycles between feedback edges (``r3_3_vco_count``:
        errors from 32 over every cycle of the run)
-     - CI run: R33
+     - CI run: 0 count errors over 20 / 20 / 21 feedback cycles (met)
    * - R3-4
      - ideal stimulus in the loop and the fmax decks
      - every deck drives its block through a source impedance with real edges and loads it with
        its next stage (the reference through refbuf from a 50 Ohm source with 80 ps edges; the fmax
        decks from a CML stage); the VCO decks carry their next stages as a measured equivalent
        checked against the cells (``vco_load_equiv``)
-     - CI run: R34
+     - CI run: the decks themselves; the VCO decks' equivalent of their next stages within
+       0.004 / 0.024 / 0.019 % of the cells (at most 0.05, met)
    * - R3-5
      - the sampler never turned off
      - sampler bench: hold isolation of a 100 MHz input and the gate's off margin below V_T
        (``r3_5_sampler_hold_isolation``, ``r3_18_sampler_off_margin``)
-     - CI run: R35
+     - CI run: hold isolation 40.1 / 33.3 / 42.3 dB (at least 30), off margin 210 / 219 /
+       179 mV (met)
    * - R3-6
      - status signals crossed from 1.0 V to 1.2 V logic unshifted
      - ``lvl_up`` on tap, phase_ok, vi_lo and vi_hi; its bench at every corner, and with vddd at
        0 V (``r3_6_lvl_up_levels``, ``r3_6_lvl_up_off``)
-     - CI run: R36
+     - CI run: levels right at every corner; output 0.16 / 0.25 / 0.10 mV with vddd at 0 V
+       (at most 0.1 V, met)
    * - R3-7
      - the varactors' gate-bias resistors were noisy
      - 8 to 11 MOhm gate bias; the VCO's phase noise by source (impulse sensitivity function and
        ``.noise``): the bias resistors against the tank (``r3_7_varbias_below_tank``)
-     - CI run: R37
+     - CI run: the bias resistors sit 8.8 / 9.5 / 7.1 dB below the tank at 1 MHz (at least
+       6, met); VCO phase noise -112.7 / -110.4 / -114.6 dBc/Hz at 1 MHz
    * - R3-8
      - the tail mirror copied bias noise x100
      - an RC on the tail mirror's gate; its corner (``r3_8_tail_corner``) and the tail's share of
        the phase noise by source
-     - CI run: R38
+     - CI run: tail filter corner 15.7 / 15.3 / 18.5 kHz (at most 100, met)
    * - R3-9
      - ldo rang at light load
      - ldo's loop margin from 0.1 to 12 mA (``r3_9_ldo_margin``); the cold-start bench: pgood
        clean (``r3_9_pgood_clean``)
-     - CI run: R39
+     - CI run: ldo's margin at least 62.1 / 66.3 / 58.7 degrees from 0.1 to 12 mA (at least
+       45, met); pgood clean in the cold start at every corner
    * - R3-10
      - the review table was broken and misplaced
      - this table, at ``doc/design_review.rst``, the only one (the documents in ``doc/``)
@@ -200,7 +236,10 @@ The review of the first loop
      - CI's cost
      - ``.ci/run`` prints its wall time, its CPU-minutes in all and the CPU-minutes of every bench
        (``bench/cpu_report.py`` from each run's ``bench_cpu_s``)
-     - CI run: R313
+     - CI run: 38.6 minutes on 8 cores and 193.7 CPU-minutes in all (limits 60 and 200); by
+       bench: loop 83.3, pfdcp 52.5, blocks 36.9, logic 2.1 CPU-minutes, the faults' reruns
+       the rest. The blocks bench at 12 to 13 CPU-minutes a corner is over the plan's 10 for
+       a fault's bench (pending blocks-cost)
    * - R3-14
      - MOhm gate bias could not settle during the cold start
      - PMOS bypass switches across each gate-bias resistor and the tail mirror's RC, closed with
@@ -208,27 +247,36 @@ The review of the first loop
        gates' error at the search's start (``r3_14_gates``, ``r3_14_search_start``,
        ``r3_14_schedule``); ``vco_bypass.sp`` (``r3_14_bypass_settle``, ``r3_14_bypass_vgs``,
        ``r3_14_bypass_vgd``); the lock model takes the schedule
-     - CI run: R314
+     - CI run: gates within 3.0 / 1.6 / 0.8 mV of their level when the search starts at 1.75
+       / 1.75 / 1.35 us (margin 0.25 / 0.25 / 0.66 us); bypass settles in 282 / 372 / 212
+       ns, its switches within 1.26 V; lock_us 21.8 us
    * - R3-15
      - the transistor run started in lock could not be "settled" in 10 cycles
      - settling is judged on the settling run only; the whole transistor run on its count, a
        shrinking error after the +50 ps and -50 ps steps, and vi's slope against I_i e / C_int
        (``r3_15_err_max``, ``r3_15_err_shrinks``, ``r3_15_vi_slope``); vi found by bisecting the
        transistor VCO to 32 f_ref
-     - CI run: R315
+     - CI run: error at most 64 / 74 / 58 ps, shrinking after each step at every corner
+       (met); vi's slope 1.73 / 2.64 / 2.78 times I_i e / C_int against 0.7-1.3 (unmet,
+       pending: the detector's runt outputs, pfd-gain); step_err_pct 45 / 41 / 60 % (unmet,
+       pending)
    * - R3-16
      - loop rows cannot host faults within the CPU budget
      - the faults aim at the blocks bench (``cp_p_rp_short`` on ``bw_min_tt``, the least bandwidth at tt), the pfdcp bench's
        nominal run of each corner (``cp_p_up_source_m1`` on ``ref_spur_nominal``) and the logic
        bench (``search_compare_reversed`` on ``logic_bench``), never the loop bench
-     - CI run: R316
+     - CI run: the faults check: all three caught (cp_p_rp_short by bw_min_tt,
+       cp_p_up_source_m1 by ref_spur_nominal, search_compare_reversed by logic_bench)
    * - R3-17
      - behavioural blocks starved the regulators
      - the settling run's behavioural VCO and dividers draw their measured supply currents (DC and
        charge per edge); ldo's margin from 0.1 mA to full load (``r3_9_ldo_margin``)
-     - CI run: R317
+     - CI run: the behavioural VCO and dividers draw the currents and charge per edge
+       measured at the corner (vco_i_ma, div_i_ma, div_iddd_ma, div_q_fb_pc); ldo's margin
+       at least 58.7 degrees from 0.1 mA; the settling run prints no supply figure of its
+       own (pending r3-17-figures)
    * - R3-18
      - the sampler's gate bias followed vdda
      - the gate's bias from a replica of the switch's V_T above the highest input, plus half the
        swing (``r3_18_sampler_off_margin``)
-     - CI run: R318
+     - CI run: off margin 210 / 219 / 179 mV at every corner (met)

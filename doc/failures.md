@@ -248,3 +248,12 @@ newest at the end of each group.
 - **A test input of the raw-file reader was never committed:** `*.raw` in .gitignore also hid
   tests/cases/noise/raw_ok.raw, so the CI run of c8c86cc failed in pytest after 11 s. Fix: the
   case files rewritten by hand, and tests/cases' raw files excepted in .gitignore.
+- **CI printed 0.0 CPU-minutes in all** (CI run of d589caa). Cause: `.ci/run` read `times` inside
+  a process substitution, a subshell, which has no children's times. Fix: `times` runs in the
+  script's own shell into a file. The same run showed that only the blocks and logic benches
+  printed bench_cpu_s; the group benches' command line (sim.print_figures) now prints it last.
+- **The whole CI went over its 200 CPU-minutes** (about 205 to 212 estimated for d589caa: loop 77,
+  blocks 41, its fault 33, pfdcp about 50). Cause: a fault reruns its row's bench at each of the
+  row's corners, and the blocks bench costs 13 to 14 CPU-minutes a corner under CI's load. Fix:
+  the R_p fault aims at a row of the least bandwidth at tt alone (bw_min_tt), and the loop bench
+  measures only the pump and divider decks its runs take.
