@@ -12,7 +12,7 @@ pfdcp_vco: the VCO's gains K_p and K_i at vi = 0.3, 0.6, 0.9 V from one short os
 .param vmid_v=0.6 vbv_v=0.95 ib_ua=50 dv=0.05
 * knobs
 * the schedule (ns): start at vi = 0.3; vp triangle; vi to 0.25; ramp to 0.6; vp triangle; ramp
-* to 0.95; back to 0.9; vp triangle. Ramps of vi at 0.125 V/ns, 4 ps steps: 31 a cycle.
+* to 0.95; back to 0.9; vp triangle. Ramps of vi at 0.125 V/ns, 5 ps steps: 25 a cycle.
 .param ta=3.5n tb={ta+1.2n} tc={tb+0.3n} td={tc+2.8n} te={td+1.2n} tf={te+2.8n} tg={tf+0.3n}
 .param th={tg+1.2n}
 
@@ -51,7 +51,7 @@ vt4 t4 0 0
 * 1 A differential AC current into the tank (band choice only)
 iacp 0 outp dc 0 ac 1
 iacn outn 0 dc 0 ac 1
-* kick the tank: 40 fC into outp at 10 ps, so that it starts from a small swing
+* kick the tank: 50 fC into outp at 10 ps, so that it starts from a small swing
 ikick 0 outp pulse(0 1m 10p 10p 10p 40p)
 .options method=trap
 
