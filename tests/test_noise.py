@@ -289,11 +289,11 @@ def test_crossings_direction():
 
 
 def test_raw_reader():
-    w = N.read_raw_ascii(os.path.join(CASES, "raw_ok.raw"))
+    w = N.read_raw_ascii(os.path.join(CASES, "raw_ok.txt"))
     assert list(w) == ["time", "a", "x1.b"]
     assert w["a"][1] == 0.5 and w["x1.b"][2] == 0.0 and w["time"][2] == 2e-12
     with pytest.raises(sim.SimError):
-        N.read_raw_ascii(os.path.join(CASES, "raw_cut.raw"))
+        N.read_raw_ascii(os.path.join(CASES, "raw_cut.txt"))
     with pytest.raises(sim.SimError):
         N.read_raw_ascii(os.path.join(CASES, "spectrum_ok.log"))
 

@@ -247,7 +247,8 @@ newest at the end of each group.
   on its VCO count (R3-3), a shrinking error and vi's slope (R3-15).
 - **A test input of the raw-file reader was never committed:** `*.raw` in .gitignore also hid
   tests/cases/noise/raw_ok.raw, so the CI run of c8c86cc failed in pytest after 11 s. Fix: the
-  case files rewritten by hand, and tests/cases' raw files excepted in .gitignore.
+  case files rewritten by hand as raw_ok.txt and raw_cut.txt (hand-written text in the raw format,
+  not simulator output, so no *.raw file is committed).
 - **CI printed 0.0 CPU-minutes in all** (CI run of d589caa). Cause: `.ci/run` read `times` inside
   a process substitution, a subshell, which has no children's times. Fix: `times` runs in the
   script's own shell into a file. The same run showed that only the blocks and logic benches
