@@ -37,11 +37,12 @@ blocks: netlist
 	THULC8_CORNER=$(CORNER) python3 bench/blocks.py
 
 # The tests: the measurement code's own tests, then the project's sign-off (every row at every
-# corner; SIGNOFF PASS is the only pass).
+# corner; SIGNOFF PASS is the only pass): the drawn VCO core alone (thulc8_vco), then the whole
+# design with the core's extracted cells in every bench (thulc8). Both run; either failing fails.
 .PHONY: test
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
-	signoff run signoff/thulc8.toml
+	status=0; for c in thulc8_vco thulc8; do signoff run signoff/$$c.toml || status=1; done; exit $$status
 
 # The loop model at one corner: every parameter measured by the block benches there (no cache),
 # then bandwidth, peaking, random and supply-induced jitter and the VCO's drift margin.
@@ -87,6 +88,44 @@ pfdcp: netlist
 plots: netlist
 	THULC8_CORNER=tt python3 bench/plot_vco.py
 	THULC8_CORNER=tt python3 bench/plot_lock.py
+
+# The drawn VCO core: each cell's Magic script (layout/CELL.tcl, the kit's device generators and
+# PCells wired by coordinates) writes build/layout/CELL.gds; `signoff extract` then matches each
+# to its schematic and writes Magic's extracted netlist (capacitance only) to
+# build/extracted/CELL.spice, and layout/merge_parallel.py writes it again with identical parallel
+# devices (fingers, bank units) as one device with m: build/extracted/CELL.merged.spice, the
+# netlist that signoff's runs check against the schematic and give the benches (`extracted`).
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := vco_bank vco_varp vco_vari vco_pair
+LAYDIR ?= build/layout
+.PHONY: layout
+layout: netlist $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+	signoff extract signoff/thulc8_vco.toml -D merged= $(LAYOUT_CELLS)
+	for c in $(LAYOUT_CELLS); do \
+	  python3 layout/merge_parallel.py build/extracted/$$c.spice build/extracted/$$c.merged.spice || exit 1; done
+
+$(LAYDIR)/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py
+	@rm -rf $(LAYDIR)/$* && mkdir -p $(LAYDIR)/$*
+	cd $(LAYDIR)/$* && THULC8_LAYOUT_DIR=$(abspath layout) THULC8_LAYOUT_OUT=$(abspath $@) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "$@ not written (see $(LAYDIR)/$*/magic.log)"; exit 1; }
+
+# A small PNG of each drawn cell for the docs (doc/layout_CELL.png), by KLayout.
+.PHONY: layout-png
+layout-png: $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+	for c in $(LAYOUT_CELLS); do KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/png.py -rd gds=$(LAYDIR)/$$c.gds -rd png=doc/layout_$$c.png || exit 1; done
+
+# DR-11's table (doc/dr11_extracted.md): the VCO bench on the schematics and on the extracted
+# core at every corner, side by side. Outside CI: two runs of the bench at three corners.
+.PHONY: dr11
+dr11: netlist layout
+	signoff sim signoff/thulc8_vco.toml vco --schematic --out build/dr11/schematic
+	signoff sim signoff/thulc8_vco.toml vco --out build/dr11/extracted
+	python3 bench/dr11_table.py build/dr11/schematic build/dr11/extracted \
+	  "the runs of \`make dr11\` at $$(git rev-parse --short HEAD), $$(date -u +'%d %b %Y %H:%M UTC')" \
+	  > doc/dr11_extracted.md
 
 .PHONY: clean
 clean:

@@ -30,6 +30,8 @@ band's f (load_correction); the mid band's run with the cells checks it (vco_loa
     python3 bench/vco.py --noise      also the phase noise by source (noise_figures)
     python3 bench/vco.py --supply     also pushing, df/dvbv, drift and the bypass (supply_figures)
     python3 bench/vco.py --extras     also start-up time and the sensitivities to vbv and vddv
+    python3 bench/vco.py --analog     the tuning figures alone, with K_p also as kp_mhz_per_v: the
+                                      bench `vco` of signoff/thulc8_vco.toml (the drawn core)
 
 A 5 ns run reads the frequency within ~0.03 % of the settled one: the varactor gates keep the
 charge they had before the swing grew, and their bias relaxes only over microseconds (a 300 ns run
@@ -927,8 +929,15 @@ def supply_figures():
         out[k] = _need(byp, "bypass", k)
     return out
 
+def analog_figures():
+    """The tuning figures, K_p under the name of the drawn core's row (thulc8_vco: kp)."""
+    out = figures()
+    out["kp_mhz_per_v"] = out["vco_kp_mhz_per_v"]
+    return out
+
+
 def main():
-    makers = [figures]
+    makers = [analog_figures if "--analog" in sys.argv else figures]
     if "--noise" in sys.argv:
         makers.append(noise_figures)
     if "--supply" in sys.argv:

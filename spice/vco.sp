@@ -24,4 +24,9 @@ xbank outp outn b6 b5 b4 b3 b2 b1 b0 vddv vss vco_bank
 * several MOhm (R3-7), bypassed while byp is high so that they settle at start-up (R3-14)
 xvp outp outn vp vbv byp vss vco_varp
 xvi outp outn vi vbv byp vss vco_vari
+* wiring that no drawn cell holds: outp and outn from the drawn core to the main coil, the
+* divider's first stage and the output buffer, ~100 um a side of top metal at ~0.1 fF/um (the
+* kit's wire load, which follows the cap corner); the core's own wiring is in its extraction
+xwp outp vss cparasitic C=10f
+xwn outn vss cparasitic C=10f
 .ends vco

@@ -20,12 +20,5 @@ C {lab_pin.sym} 380 0 0 0 {name=l5 lab=outp}
 C {lab_pin.sym} 420 0 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 420 30 0 0 {name=l8 lab=tail}
-T {M2: the same as M1 (matched pair)} 440 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=outp}
-C {lab_pin.sym} 800 30 0 0 {name=l10 lab=vss}
-T {C1: wire load, ~100 um from the pair to the coil, divider and outbuf} 840 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l11 lab=outn}
-C {lab_pin.sym} 1200 30 0 0 {name=l12 lab=vss}
-T {C2: wire load, ~100 um, as C1} 1240 40 0 0 0.15 0.15 {}
+T {M2: the same as M1 (matched pair); drawn as 24 two-finger units interleaved with M1's, ABBA/BAAB in 4 rows (layout/vco_pair.tcl)} 440 40 0 0 0.15 0.15 {}
+T {No wire loads here: the layout carries its own wiring (build/extracted/vco_pair.spice); the wiring outside the drawn cells is added at the level above} -400 100 0 0 0.15 0.15 {}

@@ -11,10 +11,10 @@ C {ipin.sym} -400 -140 0 0 {name=p3 lab=vi}
 C {ipin.sym} -400 -110 0 0 {name=p4 lab=vbv}
 C {ipin.sym} -400 -80 0 0 {name=p5 lab=byp}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=64u l=64u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=32u l=32u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gP}
-T {CCP: 64u square coupling MIM (6.1 pF), ~35x the varactors' C: the gate's noise voltage at 1 MHz, 4kT/(R w^2 C^2), falls with C^2 (R3-7), and the gate takes nearly the whole tank swing, which widens the C-V step over vi (vco-ki)} 40 40 0 0 0.15 0.15 {}
+T {CCP: coupling MIM drawn as four 32u squares in parallel (6.16 pF; one 64u square was 6.15 pF, Magic's cap_cmim stops at 30u), ~35x the varactors' C: the gate's noise voltage at 1 MHz, 4kT/(R w^2 C^2), falls with C^2 (R3-7), and the gate takes nearly the whole tank swing, which widens the C-V step over vi (vco-ki)} 40 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=MVP l=0.3u w=2u ng=1 m=22 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l3 lab=gP}
 C {lab_pin.sym} 420 0 0 0 {name=l4 lab=vss}
@@ -25,20 +25,20 @@ C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RSP w=0.5u l=9u model=rppd body=vss b=0 m
 C {lab_pin.sym} 800 -30 0 0 {name=l7 lab=gP}
 C {lab_pin.sym} 800 30 0 0 {name=l8 lab=mP}
 T {RSP: rppd 0.5u x 9u, 5 kOhm from the gate to mP: keeps the gate's RF swing off the bypass switch (m's ~65 fF is ~300 Ohm at 8 GHz, so ~20 mV remain there) and adds little noise (R_s w^2 C_m^2 << 1/RBP at 1 MHz)} 840 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RBP w=0.5u l=3720u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RBP w=0.5u l=38.08u model=rhigh body=vss b=95 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l9 lab=mP}
 C {lab_pin.sym} 1200 30 0 0 {name=l10 lab=vbv}
-T {RBP: rhigh 0.5u x 3.72 mm, 11 MOhm: RC ~ 69 us on the gate's ~6.3 pF puts the resistors' noise at 1 MHz > 6 dB below the tank's at every corner (R3-7, measured by bench/vco.py noise_figures; the cold corner is the tight one); fold it in layout} 1240 40 0 0 0.15 0.15 {}
+T {RBP: rhigh 0.5u x 3.72 mm drawn as 96 stripes of 38.08u (b=95; the model's length (b+1) l + b (2 w_eff/kappa + ps) is 3.72 mm), 11 MOhm: RC ~ 69 us on the gate's ~6.3 pF puts the resistors' noise at 1 MHz > 6 dB below the tank's at every corner (R3-7, measured by bench/vco.py noise_figures; the cold corner is the tight one); fold it in layout} 1240 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MBP l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l11 lab=bypn}
 C {lab_pin.sym} 1620 0 0 0 {name=l12 lab=vbv}
 C {lab_pin.sym} 1620 -30 0 0 {name=l13 lab=vbv}
 C {lab_pin.sym} 1620 30 0 0 {name=l14 lab=mP}
 T {MBP: bypass PMOS 4u/0.5u across RBP: ~4 kOhm closed (gate at 0, V_GS = -vbv), so the gate settles in < 0.5 us; open at V_GS = 0 (gate at vbv) with V_DS ~ 0 at m, which sees little RF: no rectified leakage; L = 0.5u keeps its off conductance (hot) far below 1/RB{side}; |V_GS|, |V_GD| <= 1.2 V} 1640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CCN model=cap_cmim w=64u l=64u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CCN model=cap_cmim w=32u l=32u m=4 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l15 lab=outn}
 C {lab_pin.sym} 2000 30 0 0 {name=l16 lab=gN}
-T {CCN: 64u square coupling MIM (6.1 pF), ~35x the varactors' C: the gate's noise voltage at 1 MHz, 4kT/(R w^2 C^2), falls with C^2 (R3-7), and the gate takes nearly the whole tank swing, which widens the C-V step over vi (vco-ki)} 2040 40 0 0 0.15 0.15 {}
+T {CCN: coupling MIM drawn as four 32u squares in parallel (6.16 pF; one 64u square was 6.15 pF, Magic's cap_cmim stops at 30u), ~35x the varactors' C: the gate's noise voltage at 1 MHz, 4kT/(R w^2 C^2), falls with C^2 (R3-7), and the gate takes nearly the whole tank swing, which widens the C-V step over vi (vco-ki)} 2040 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 200 0 0 {name=MVN l=0.3u w=2u ng=1 m=22 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l17 lab=gN}
 C {lab_pin.sym} 20 200 0 0 {name=l18 lab=vss}
@@ -49,10 +49,10 @@ C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RSN w=0.5u l=9u model=rppd body=vss b=0
 C {lab_pin.sym} 400 170 0 0 {name=l21 lab=gN}
 C {lab_pin.sym} 400 230 0 0 {name=l22 lab=mN}
 T {RSN: rppd 0.5u x 9u, 5 kOhm from the gate to mN: keeps the gate's RF swing off the bypass switch (m's ~65 fF is ~300 Ohm at 8 GHz, so ~20 mV remain there) and adds little noise (R_s w^2 C_m^2 << 1/RBN at 1 MHz)} 440 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=RBN w=0.5u l=3720u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=RBN w=0.5u l=38.08u model=rhigh body=vss b=95 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l23 lab=mN}
 C {lab_pin.sym} 800 230 0 0 {name=l24 lab=vbv}
-T {RBN: rhigh 0.5u x 3.72 mm, 11 MOhm: RC ~ 69 us on the gate's ~6.3 pF puts the resistors' noise at 1 MHz > 6 dB below the tank's at every corner (R3-7, measured by bench/vco.py noise_figures; the cold corner is the tight one); fold it in layout} 840 240 0 0 0.15 0.15 {}
+T {RBN: rhigh 0.5u x 3.72 mm drawn as 96 stripes of 38.08u (b=95; the model's length (b+1) l + b (2 w_eff/kappa + ps) is 3.72 mm), 11 MOhm: RC ~ 69 us on the gate's ~6.3 pF puts the resistors' noise at 1 MHz > 6 dB below the tank's at every corner (R3-7, measured by bench/vco.py noise_figures; the cold corner is the tight one); fold it in layout} 840 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MBN l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l25 lab=bypn}
 C {lab_pin.sym} 1220 200 0 0 {name=l26 lab=vbv}
