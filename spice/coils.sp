@@ -2,19 +2,23 @@
 * pi model outside any drawn cell). Q = 10 as the specification fixes it, below the 16.5 of the
 * area-efficient LC VCO paper's coil (section II-A), so the first cut carries the extra loss.
 
-* coil_main a b ct: the main tank coil, 0.55 nH differential with a centre tap.
-*   L: the paper's three-turn spiral measures 557 pH at 8 GHz (section II-A); each half a-ct and
-*      ct-b is 0.275 nH, so the differential a-b inductance is 0.55 nH (mutual coupling lumped in).
-*   R: Q = w L / R at 8 GHz: R = 2*pi*8e9 * 0.55e-9 / 10 = 2.76 ohm differential, 1.38 ohm a half.
-*   C: the paper's self-resonance is near 25 GHz (section II-A): the differential capacitance is
-*      1/((2*pi*25e9)^2 * 0.55e-9) = 73.7 fF, which is a shunt capacitance of 2 x 73.7 = 147 fF from
-*      each end to the centre tap (the AC ground at vddv); these shunt elements are lossless
-*      (substrate loss is lumped into R, which then sets Q = 10 at 8 GHz).
+* coil_main a b ct: the main tank coil, 0.45 nH differential with a centre tap.
+*   L: 0.45 nH, smaller than the area-efficient LC VCO paper's three-turn spiral (557 pH at 8 GHz,
+*      section II-A) and the plan's 0.55 nH: the drawn core's extracted wiring adds ~20 % to the
+*      tank's capacitance, which moved the band from 7.17-9.15 GHz (schematic, 0.55 nH) to
+*      6.73-8.04 GHz at tt (extracted core, 0.55 nH; `signoff sim signoff/thulc8_vco.toml vco`,
+*      22 Dec 20:26 UTC), below f_high's 8.16 GHz. 0.45 nH scales f by about 1.1 and puts 8 GHz
+*      back near the band's middle. Each half a-ct and ct-b is 0.225 nH (mutual coupling lumped in).
+*   R: Q = w L / R at 8 GHz: R = 2*pi*8e9 * 0.45e-9 / 10 = 2.26 ohm differential, 1.13 ohm a half.
+*   C: the 0.55 nH coil's winding capacitance is kept (its self-resonance near 25 GHz, section
+*      II-A: 73.7 fF differential, 147 fF from each end to the centre tap, the AC ground at vddv);
+*      a smaller coil has no more, so the self-resonance rises to ~27.6 GHz. These shunt elements
+*      are lossless (substrate loss is lumped into R, which then sets Q = 10 at 8 GHz).
 .subckt coil_main a b ct
-L1 a m1 0.275n
-R1 m1 ct 1.38
-L2 ct m2 0.275n
-R2 m2 b 1.38
+L1 a m1 0.225n
+R1 m1 ct 1.13
+L2 ct m2 0.225n
+R2 m2 b 1.13
 C1 a ct 147f
 C2 b ct 147f
 .ends coil_main

@@ -258,3 +258,52 @@ newest at the end of each group.
   row's corners, and the blocks bench costs 13 to 14 CPU-minutes a corner under CI's load. Fix:
   the R_p fault aims at a row of the least bandwidth at tt alone (bw_min_tt), and the loop bench
   measures only the pump and divider decks its runs take.
+
+## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
+
+- **The pair's first draft coupled 21.9 fF between outp and outn and 32 fF from each to tail.**
+  Cause: adjacent finger rows put outn 0.24 um from outp (Metal2 bands and Metal1 gate bars),
+  and the output straps were 0.6 um apart. Fix: row pitch 3.05 → 3.65 um, bands 0.45 um apart,
+  straps 3.6 um wide and 1.2 um apart: 12.4 fF between the outputs, 25.7 fF to tail.
+- **A varactor set's MIM bottom plates floated.** Cause: the kit's cap_cmim generator joins the
+  bottom plates of an array only within a column. Fix: Metal5 tabs across the columns.
+- **Generator transistors broke pSD.i/pSD.j** (vco_varp's bypass, vco_bank's switch with its
+  guard ring). Cause: with one gate contact left off, the generator puts the implant too close
+  to the gate. Fix: both gate contacts kept, the wiring taken round them.
+- **Hand-painted contacts failed Cnt.c, Cnt.g2 and M1.c1.** Cause: Magic's IHP contact layers
+  (psc, nsc) are the cut itself. Fix: taps drawn as diffusion with the contacts 0.12 um inside.
+- **TopMetal1 bars 0.9 um from MIM top plates failed TM1.b** (1.64 um). Fix: the bars moved out
+  and joined through the generator's tabs.
+- **The long bias rhigh of vco_vari failed LVS on its length** (3720 um in the schematic, 3767.8
+  drawn with its bends). Cause: the kit's PCell takes l as one segment's length and adds the
+  bends. Fix: the schematics give what is drawn, l=38.08u b=95 (vco_vari) and l=52.03u b=51
+  (vco_varp); the model's value stays within 0.01 %.
+- **The bank's vertical outp/outn straps coupled 697 fF across the tank.** Cause: about 64
+  TopMetal1 straps 145 um long side by side, 1.75 um apart. Fix: horizontal straps over the
+  units' two MIM rows, 7 um apart (15 fF), under a half-turn symmetry of the whole array.
+- **Units with their own switch nodes broke LVS and the benches' probes.** Cause: the schematic's
+  m = 2^k puts a bit's units on shared nodes np_k and nn_k, and symmetric unnamed nets also lose
+  the names the benches probe (xbank.npK). Fix: the bits grouped and each bit's units joined.
+- **The extracted core cost the VCO bench 2 to 5.5 times its CPU time.** Cause: Magic writes a
+  device a finger or a unit (vco_pair: 104 transistors for 2), and ngspice evaluates each; the
+  bank's 254 bias resistors each left a floating body net with capacitors to its neighbours (5735
+  capacitors on 293 nets), and the bench went from 176 to 971 CPU-s at tt. Fix: (1)
+  layout/merge_parallel.py writes identical parallel devices once with m, exactly (the pair alone
+  extracted: the same six digits of f_low, f_high, overlap and K_p, 373 → 173 CPU-s); folding
+  fingers into one device of ng fingers was tried first and refused: it moved f_high by 4 %
+  (8.875 → 9.238 GHz), because the kit's model gives ng > 1 other edge terms. (2) One bias
+  resistor pair a bit instead of one a unit (the bit's units share np_k/nn_k): 533 capacitors on
+  53 nets, 178 CPU-s at tt.
+- **The band fell below f_high on the extracted core:** 6.73 to 8.04 GHz at tt against 7.17 to
+  9.15 on the schematics (8.16 GHz at least). Cause: the drawn core adds about 20 % to the tank's
+  capacitance: per side about 58 fF of the pair's wiring, 80 fF of the bank's, and the varactors'
+  MIM bottom plates (gate nodes) 33 and 43 fF to the substrate, which reach outp through the
+  4 and 6 pF coupling MIMs. Fix: the main coil 0.45 nH instead of 0.55 nH (spice/coils.sp): 7.47
+  to 8.91 / 7.33 to 8.85 / 7.60 to 8.96 GHz at tt / slow / fast, K_p 372 / 375 / 389 MHz/V
+  (`signoff sim signoff/thulc8_vco.toml vco`, 22 Dec 20:26 UTC).
+- **The one-pair-a-bit bank made the small bits' steps uneven.** Cause: bits 0 to 4's switch-node
+  lines run out to their resistor pair on 0.52 um tracks, which doubles their wiring (np0 3.9 →
+  7.8 fF a unit), so an off unit of those bits switches a smaller step. On the extracted core the
+  largest step is 0.27 % and one carry goes the wrong way by 0.09 to 0.10 % (vco_lsb_min_pct,
+  same run), well within the overlap of 92 to 94 %. Not mended in this issue: each low bit's own line with its resistor pair
+  at its group's end would remove the crossing.
