@@ -2,7 +2,7 @@
 
     klayout -zz -r layout/png.py -rd gds=build/layout/CELL.gds -rd png=doc/layout_CELL.png
 
-with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout. The picture is at most 800 pixels wide.
+with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout. The picture is at most 600 pixels wide.
 """
 import os
 
@@ -21,7 +21,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
-width = 800
+width = 600
 height = max(200, min(800, int(width * box.height() / max(box.width(), 1e-9))))
 view.save_image(png, width, height)  # noqa: F821
 print(f"{png}: {box.width():.1f} x {box.height():.1f} um")  # noqa: F821
