@@ -118,11 +118,14 @@ layout-png: $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 	  klayout -zz -r layout/png.py -rd gds=$(LAYDIR)/$$c.gds -rd png=doc/layout_$$c.png || exit 1; done
 
 # DR-11's table (doc/dr11_extracted.md): the VCO bench on the schematics and on the extracted
-# core at every corner, side by side. Outside CI: two runs of the bench at three corners.
+# core at every corner, side by side. Outside CI: two runs of the bench at three corners. A row
+# missed in either run (the schematics alone run above the band, with the coil chosen for the
+# extracted core) still gives its figures: signoff sim's exit status is not the table's; the
+# table's script fails on any figure missing.
 .PHONY: dr11
 dr11: netlist layout
-	signoff sim signoff/thulc8_vco.toml vco --schematic --out build/dr11/schematic
-	signoff sim signoff/thulc8_vco.toml vco --out build/dr11/extracted
+	-signoff sim signoff/thulc8_vco.toml vco --schematic --out build/dr11/schematic
+	-signoff sim signoff/thulc8_vco.toml vco --out build/dr11/extracted
 	python3 bench/dr11_table.py build/dr11/schematic build/dr11/extracted \
 	  "the runs of \`make dr11\` at $$(git rev-parse --short HEAD), $$(date -u +'%d %b %Y %H:%M UTC')" \
 	  > doc/dr11_extracted.md

@@ -68,7 +68,9 @@ def change_pct(a, b):
 def table(sch, ext, name):
     lines = [f"Made by `bench/dr11_table.py` from {name}: the VCO bench (`bench/vco.py --analog`, "
              "the bench `vco` of `signoff/thulc8_vco.toml`) on the schematics and on the four "
-             "extracted cells (vco_bank, vco_varp, vco_vari, vco_pair; capacitance only).", "",
+             "extracted cells (vco_bank, vco_varp, vco_vari, vco_pair; capacitance only), both with "
+             "today's schematics and the same coils (spice/coils.sp). A generated file: rerun "
+             "`make dr11`, do not edit.", "",
              "| corner | figure | unit | schematic | extracted | change |", "|---|---|---|---|---|---|"]
     for c in CORNERS:
         for key, what, unit, fmt in FIGURES:

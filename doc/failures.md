@@ -307,3 +307,11 @@ newest at the end of each group.
   largest step is 0.27 % and one carry goes the wrong way by 0.09 to 0.10 % (vco_lsb_min_pct,
   same run), well within the overlap of 92 to 94 %. Not mended in this issue: each low bit's own line with its resistor pair
   at its group's end would remove the crossing.
+- **Larger bank units did not restore the range to 7.3-9.1 GHz** (own rows dr11_bank_low and
+  dr11_bank_high, second attempt). Tried: each unit's MIMs 2.5 um instead of 2.16 um and its
+  switch 6.2 um instead of 4.6 um (1.34 times the switched capacitance; drc, lvs and pex passed).
+  Seen: 6.92 to 8.46 GHz at tt with the 0.45 nH coil, a range of 1.223 against the 1.247 that 7.3
+  to 9.1 GHz needs, because the code-0 capacitance grew with the unit (+76 fF across the tank:
+  the wider switch's junction and the larger plates' wiring); the start-up margin fell from 1.70
+  to 1.52 at tt (`signoff sim signoff/thulc8_vco.toml vco --corner tt`, 22 Dec 21:05 UTC). Not
+  kept: the layout and schematic went back to the 2.16 um unit, and both rows stay pending.
