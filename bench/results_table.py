@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Prints the README's table of results (markdown) from a sign-off run's figures.
 
-    python3 bench/results_table.py [build/signoff/thulc8] "RUN NAME"
+    python3 bench/results_table.py [build/signoff/thulc8] "RUN NAME" [thulc8|thulc8_vco]
+
+The last argument names the configuration whose rows are listed (default thulc8).
 
 Reads spec/values.csv (every row's figure at each corner, and whether it came from the
 schematic); a row that signoff left out of it (one of its runs failed) is read from its bench's
@@ -18,12 +20,26 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "slow", "fast"]
 
 
-def rows():
-    out = []
-    for path in ["signoff/thulc8.limits.toml", "signoff/thulc8.toml"]:
+def config(name):
+    """(rows, benches' cells, drawn cells) of signoff/NAME.limits.toml and signoff/NAME.toml."""
+    out, cells, drawn = [], {}, set()
+    for path in [f"signoff/{name}.limits.toml", f"signoff/{name}.toml"]:
         with open(os.path.join(ROOT, path), "rb") as f:
-            out += tomllib.load(f).get("spec", [])
-    return out
+            t = tomllib.load(f)
+        out += t.get("spec", [])
+        cells.update({b["name"]: set(b.get("cell", [])) for b in t.get("bench", [])})
+        drawn |= {c["name"] for c in t.get("cell", []) if c.get("layout")}
+    return out, cells, drawn
+
+
+def source_words(word, bench_cells, drawn):
+    """What a figure was simulated on: signoff's word for the run's netlists, with the drawn
+    cells named where the bench simulates them extracted."""
+    if word == "configured":          # signoff's word for a bench with no netlist: the logic
+        return "RTL, real-number models"
+    if bench_cells & drawn:
+        return "schematics, VCO core extracted"
+    return word
 
 
 def limit(r):
@@ -38,6 +54,7 @@ def limit(r):
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/signoff/thulc8")
     name = sys.argv[2] if len(sys.argv) > 2 else run
+    rows, bench_cells, drawn = config(sys.argv[3] if len(sys.argv) > 3 else "thulc8")
     vals, source = {}, {}
     with open(os.path.join(run, "spec/values.csv")) as f:
         for v in csv.DictReader(f):
@@ -46,7 +63,7 @@ def main():
     print(f"Made by `bench/results_table.py` from {name}. Value per corner is the worst the row's bench printed there.\n")
     print("| row | figure | limit | unit | tt | slow | fast | from | status |")
     print("|---|---|---|---|---|---|---|---|---|")
-    for r in rows():
+    for r in rows:
         if r.get("stretch"):
             continue
         got = vals.get(r["name"], {})
@@ -68,10 +85,10 @@ def main():
                 worst = max(xs) if "max" in r and "min" not in r else min(xs) if "min" in r and "max" not in r else xs[0]
                 cells.append(f"{worst:.4g}")
         src = source.get(r["name"], "pending") if got else "pending"
+        if got:
+            src = source_words(src, bench_cells.get(r["figure"].split(".")[0], set()), drawn)
         if got and "(model)" in r.get("about", ""):
-            src = "model of the " + src     # the loop model fed by the schematic's block figures
-        if src == "configured":             # signoff's word for a bench with no netlist: the logic
-            src = "RTL, real-number models"
+            src = "model of the " + src     # the loop model fed by the block figures so measured
         wanted = r.get("corners", CORNERS)
         every = [x for c in wanted for x in got.get(c, [])]
         if not got:

@@ -72,13 +72,30 @@ def header_text(c):
     ])
 
 
-def cells_text():
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return open(os.environ["SIGNOFF_NETLIST"]).read()
-    d = os.environ.get("THULC8_NETLIST_DIR") or os.path.join(ROOT, "build/netlist")
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
+
+
+def _schematics(d):
     if not os.path.isdir(d):
-        raise SimError("no build/netlist: run `make netlist` first")
-    return "".join(open(os.path.join(d, f)).read() for f in sorted(os.listdir(d)) if f.endswith(".spice"))
+        raise SimError(f"no {d}: run `make netlist` first")
+    return {f[:-len(".spice")]: open(os.path.join(d, f)).read()
+            for f in sorted(os.listdir(d)) if f.endswith(".spice")}
+
+
+def cells_text():
+    """The leaf cells: signoff's netlist where it gives one, else build/netlist's schematics.
+    THULC8_UNDRAWN_DIR (the drawn core's own configuration, whose bench lists the drawn cells
+    only) adds, from that folder, the schematic of each cell that signoff's netlist does not
+    define: the undrawn VCO cells and the next stages, as the locked bench `vco` describes them."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        text = open(os.environ["SIGNOFF_NETLIST"]).read()
+        if os.environ.get("THULC8_UNDRAWN_DIR"):
+            have = {n.lower() for n in SUBCKT.findall(text)}
+            more = _schematics(os.environ["THULC8_UNDRAWN_DIR"])
+            text += "".join(t for name, t in more.items() if name.lower() not in have)
+        return text
+    d = os.environ.get("THULC8_NETLIST_DIR") or os.path.join(ROOT, "build/netlist")
+    return "".join(_schematics(d).values())
 
 
 def levels_text():

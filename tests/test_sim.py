@@ -1,0 +1,45 @@
+"""bench/sim.py's cells: signoff's netlist first, schematics only for cells it does not define."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+import sim  # noqa: E402
+
+
+def _env(monkeypatch, tmp_path, undrawn=True):
+    net = tmp_path / "signoff_netlist.spice"
+    net.write_text(".subckt vco_pair outp outn tail vss\n* extracted\n.ends vco_pair\n")
+    d = tmp_path / "netlist"
+    d.mkdir()
+    (d / "vco_pair.spice").write_text(".subckt vco_pair outp outn tail vss\n* schematic\n.ends\n")
+    (d / "vco_tailsrc.spice").write_text(".subckt vco_tailsrc x ib byp vss\n* schematic\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
+    if undrawn:
+        monkeypatch.setenv("THULC8_UNDRAWN_DIR", str(d))
+    else:
+        monkeypatch.delenv("THULC8_UNDRAWN_DIR", raising=False)
+    return d
+
+
+def test_signoff_cell_kept_schematic_added(monkeypatch, tmp_path):
+    _env(monkeypatch, tmp_path)
+    text = sim.cells_text()
+    # the drawn cell once, as signoff extracted it; the undrawn one from its schematic
+    assert text.count(".subckt vco_pair") == 1 and "* extracted" in text
+    assert ".subckt vco_tailsrc" in text
+    assert text.count("* schematic") == 1
+
+
+def test_without_the_switch_only_signoffs(monkeypatch, tmp_path):
+    _env(monkeypatch, tmp_path, undrawn=False)
+    text = sim.cells_text()
+    assert "vco_tailsrc" not in text and "* extracted" in text
+
+
+def test_missing_folder_fails(monkeypatch, tmp_path):
+    _env(monkeypatch, tmp_path)
+    monkeypatch.setenv("THULC8_UNDRAWN_DIR", str(tmp_path / "nowhere"))
+    with pytest.raises(sim.SimError):
+        sim.cells_text()
