@@ -88,6 +88,7 @@ BIS_NS = 16.0         # length of each bisection run
 BIS_WIN = (10e-9, 16e-9)   # where the VCO's frequency is read (its start and vddv's dip are over)
 BIS_TOL = 1e-4        # 0.01 %
 BIS_MAX = 7
+BAND_TRIES = 3        # bands tried by the bisection: the first choice, then as its runs read
 W_FIRST_NS = 6.0      # the reference starts on the first fb edge after this time
 W_CYCLES = 20
 W_STEPS = [(8, 50e-12), (15, -50e-12)]   # (first reference edge moved, by how much)
@@ -351,6 +352,42 @@ def free_run(code, tcode, vi, n):
     return vi, (len(c) - 1) / (c[-1] - c[0]), lm.rising(r["time"], r["v(xtop.fb)"], r["v(xtop.vddd)"] / 2)
 
 
+class OutOfBand(sim.SimError):
+    """The band's vi range can't reach 32 f_ref; trail: its runs (vi, f)."""
+    def __init__(self, text, trail):
+        super().__init__(text)
+        self.trail = trail
+
+
+def band_from_run(code, vi, f):
+    """The band whose curve, scaled by this run's ratio to the VCO bench's curve in band code at
+    vi, is nearest 32 f_ref at vi = 0.6 V (as the logic's search would step), and its vi there."""
+    fits = vco._state["fits"]
+    bench = vco.f_fit(*fits[0.6], code) + vco.ki_hz_per_v(code, 0.6) * (vi - 0.6)
+    r = f / bench
+    best = min(range(128), key=lambda k: abs(r * vco.f_fit(*fits[0.6], k) - F_TARGET))
+    vi_b = 0.6 + (F_TARGET - r * vco.f_fit(*fits[0.6], best)) / (r * vco.ki_hz_per_v(best, 0.6))
+    return best, min(0.9, max(0.3, vi_b))
+
+
+def bisect_bands(code, tcode, vi, ki, first=None):
+    """bisect() in the band chosen, and where its runs show that band can't reach 32 f_ref within
+    vi 0.3..0.9 V, again in the band that its last run points to (at most BAND_TRIES bands).
+    Returns (code, tcode, vi, f, fb edges, runs made)."""
+    runs = 0
+    for _ in range(BAND_TRIES):
+        try:
+            vi, f, fb, trail = bisect(code, tcode, vi, ki, first)
+            return code, tcode, vi, f, fb, runs + len(trail) - (first is not None)
+        except OutOfBand as e:
+            runs += len(e.trail) - (first is not None)
+            new, vi = band_from_run(code, *e.trail[-1])
+            if new == code:
+                raise
+            code, tcode, ki, first = new, vco.tail_for(new), vco.ki_hz_per_v(new, 0.6), None
+    raise sim.SimError(f"bisection: no band of {BAND_TRIES} reached 32 f_ref")
+
+
 def bisect(code, tcode, vi, ki, first=None):
     """vi at which the transistor VCO runs at F_TARGET within BIS_TOL: a secant step from the
     curve's K_i, then regula falsi inside the bracket (bisection when a side repeats). first: a run
@@ -377,8 +414,8 @@ def bisect(code, tcode, vi, ki, first=None):
             vi = vi + (F_TARGET - f) / ki
         last_side = side
         if not 0.3 <= vi <= 0.9:
-            raise sim.SimError(f"bisection in band {code}: vi {vi:.4f} V needed, outside 0.3..0.9 V "
-                               f"(vi, f so far: {trail})")
+            raise OutOfBand(f"bisection in band {code}: vi {vi:.4f} V needed, outside 0.3..0.9 V "
+                            f"(vi, f so far: {trail})", trail)
     raise sim.SimError(f"bisection in band {code}: not within {BIS_TOL * 100} % after {BIS_MAX} runs: {trail}")
 
 
@@ -440,7 +477,7 @@ def whole_measure(rec_text, tref0, figs):
 def whole_run(figs):
     c0 = cpu_children()
     code, tcode, vi0, ki, first, ratio = whole_band(figs)
-    vi, f, fb, trail = bisect(code, tcode, vi0, ki, first)
+    code, tcode, vi, f, fb, runs = bisect_bands(code, tcode, vi0, ki, first)
     c1 = cpu_children()
     t_fb = [t for t in fb if t > W_FIRST_NS * 1e-9]
     if not t_fb:
@@ -457,7 +494,7 @@ def whole_run(figs):
     out = {
         "loop_band": float(code), "loop_tail_code": float(tcode),
         "loop_vi_bisect_v": vi, "loop_f_bisect_ghz": f / 1e9,
-        "loop_bisect_runs": float(len(trail) + (first is None)),
+        "loop_bisect_runs": float(runs + 1),   # and whole_band's first free run
         "loop_vco_vs_bench": ratio, "loop_bench_band": float(vco.band_for(F_TARGET)[0]),
         "loop_bisect_cpu_s": c1 - c0, "loop_whole_cpu_s": c2 - c1,
         "loop_op_retries": float(len(_op_retries)),

@@ -112,10 +112,18 @@ The review of the architecture's first draft
        (at least 1.1, met)
    * - DR-11
      - the bank's range left at most 0.8 % at the ends
-     - ``f_low`` and ``f_high`` at every corner with the real next stages; ``dr11_bank_low``,
-       ``dr11_bank_high`` at tt; on the extracted layout with the layout (next issue)
-     - CI run: f_low 7.17 / 7.04 / 7.31 GHz, f_high 9.15 / 9.12 / 9.16 GHz (met; at tt 7.17
-       and 9.15 GHz against 7.3 and 9.1); extracted: pending (DR-11-extracted)
+     - ``f_low`` and ``f_high`` at every corner with the real next stages, on the four drawn
+       cells extracted (``signoff/thulc8_vco.toml``, and every bench of ``signoff/thulc8.toml``);
+       ``dr11_bank_low``, ``dr11_bank_high`` at tt; the table ``doc/dr11_extracted.md`` (f_low,
+       f_high, K_p, K_i, the largest bank step and the start-up margin, schematic beside
+       extracted, every corner, by ``make dr11``)
+     - Runs of ``make dr11`` at 4e230df (22 Dec, 21:15 to 21:22 UTC), the design of this issue's
+       CI run: on the extracted core f_low 7.47 / 7.33 / 7.60 GHz (at most 7.84, met), f_high
+       8.91 / 8.85 / 8.96 GHz (at least 8.16, met), K_p 372 / 375 / 389 MHz/V (met); with the
+       main coil cut from 0.55 to 0.45 nH, since the extracted core's wiring had moved the band
+       to 6.73 to 8.04 GHz. The bank's range at tt, 7.47 to 8.91 GHz, misses the own rows' 7.3
+       and 9.1 GHz after two attempts (pending, ``doc/failures.md``). On the schematics with the
+       same coil: 7.96 to 10.46 GHz at tt.
 
 The second review of the plan
 -----------------------------

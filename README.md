@@ -10,9 +10,11 @@ block is a transistor-level xschem leaf cell of kit devices; the levels above ar
 SPICE; the logic (sequencer, band search, tap counter, lock detector, registers) is synthesisable
 SystemVerilog. The loop calibrates itself: band search, centring of vi, tail tuning by a table.
 
-State: every block and the whole loop are built as schematics; the loop locks at every corner;
-the loop model (bandwidth, peaking, random and supply-induced jitter, lock time) and the logic
-with its real-number models run at every corner. Still to come: the VCO core's layout, the
+State: every block and the whole loop are built; the VCO core (the bank, both varactor sets and
+the cross-coupled pair) is drawn by Magic scripts, and every bench simulates those four cells as
+extracted from their layout, the other blocks as schematics with their wire loads. The loop
+locks at every corner; the loop model (bandwidth, peaking, random and supply-induced jitter,
+lock time) and the logic with its real-number models run at every corner. Still to come: the
 logic's flow, the datasheet and the supply sweeps; what is not met yet is in `signoff/pending`.
 
 ## Block diagram
@@ -162,8 +164,11 @@ Two commands do all the set-up and the work:
   with a behavioural VCO and dividers, and the whole transistor loop started in lock with a
   +50 ps and -50 ps reference step), and prints `settled_phase_ps`, the VCO count, `power_mw` and
   the model's phase-step agreement (CORNER is tt, slow or fast).
-- `make test` runs the tests: the measurement code's own tests (`python3 -m pytest -q tests`),
-  then `signoff run signoff/thulc8.toml`, the project's sign-off of every row at every corner.
+- `make test` runs the tests: it draws and extracts the VCO core (`make layout`), runs the
+  measurement code's own tests (`python3 -m pytest -q tests`), then the project's sign-off of
+  every row at every corner: `signoff run signoff/thulc8_vco.toml` (the drawn core alone: DRC,
+  LVS, extraction, its rows and its layout fault) and `signoff run signoff/thulc8.toml` (the
+  whole design with the core extracted).
   CI (`.ci/run`) installs what they use, calls it, prints `signoff/pending`, and prints its wall
   time, its CPU-minutes in all and the CPU-minutes of every bench.
 
@@ -174,12 +179,16 @@ SEED=N` (the detector-and-pump bench, one mismatch sample), `make coldstart CORN
 transistor cold start), `make logic` (the logic's self-checking bench and its reset test, Icarus),
 `make lint-logic` (Verilator lint, Yosys synthesis with read_slang), `make lock-time`,
 `make loop-behav`, `make swaps CORNER=...` (cells put into the behavioural loop step by step),
-`make plots` (tuning curves and lock transient; needs matplotlib).
+`make plots` (tuning curves and lock transient; needs matplotlib), `make layout` (the four drawn
+cells' GDS in `build/layout/`, their extraction and merged netlists in `build/extracted/`),
+`make layout-png` (the layout pictures in `doc/`), `make dr11` (the VCO bench on the schematics
+and on the extracted core at every corner, written to `doc/dr11_extracted.md`).
 
 Tools the project needs: **signoff**, the machine's sign-off command (`signoff help`), which
 judges every row; its last line is the verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF
 OPEN means that all that failed is on the pending list). Also ngspice (45), xschem, Icarus
-Verilog, GNU make, patch, Python 3 with NumPy and pytest, and the IHP SG13G2 kit at
+Verilog, Magic, KLayout and Netgen (the layout, its checks and extraction), GNU make, patch,
+Python 3 with NumPy and pytest, and the IHP SG13G2 kit at
 `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk).
 
 ## Repository
@@ -187,12 +196,13 @@ Verilog, GNU make, patch, Python 3 with NumPy and pytest, and the IHP SG13G2 kit
 | folder | what |
 |---|---|
 | `xschem/` | the leaf cells, a schematic and a symbol each, with the reason for each device's size beside it; each schematic is its own source, edited in xschem or as text |
+| `layout/` | a Magic Tcl script for each drawn cell (`vco_bank.tcl`, `vco_varp.tcl`, `vco_vari.tcl`, `vco_pair.tcl`) with `common.tcl`; `pcells.py` (the kit's KLayout PCells for the resistors), `merge_parallel.py` (identical parallel devices of the extraction written once with m), `png.py` |
 | `spice/` | hand-written levels: `coils.sp` (pi models, Q = 10), `vco.sp`, `divider.sp`, `thulc8.sp` (the whole PLL) |
 | `bench/` | `decks/` plain ngspice decks, one or more a cell; `sim.py` the runner; the group benches (`vco.py`, `divider.py`, `pump.py`, `supply.py`, `coldstart.py`, `io_blocks.py`, `noise.py`, `paths.py`), `blocks.py`, `loop.py` (with `loopmeas.py`), `pfdcp.py`, `logic.py`, `lock_time.py`, `loop_behav.py`, `swaps.py`; `cpu_report.py`, `results_table.py` and the plot scripts |
 | `model/` | the loop model: parameters from the block figures, open- and closed-loop responses, noise by source, supply paths, drift |
 | `rtl/`, `tb/` | the logic (SystemVerilog) and its bench with real-number models of the VCO, pumps, divider and loop |
-| `signoff/` | `thulc8.limits.toml` and `thulc8_vco.limits.toml` (locked, equal copies), `thulc8.toml` (cells, benches, own rows, faults), `pending` |
+| `signoff/` | `thulc8.limits.toml` and `thulc8_vco.limits.toml` (locked, equal copies), `thulc8.toml` (cells, benches, own rows, faults), `thulc8_vco.toml` (the drawn core: its cells, the bench `vco`, the layout fault), `pending` |
 | `tests/` | the measurement code's tests (pytest), `cases/` their inputs written here, `faults/` the planted faults' patches |
-| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures), `plots/` |
+| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures), `dr11_extracted.md` (schematic beside extracted, generated by `make dr11`), `layout_*.png`, `plots/` |
 
-Generated netlists and runs go to `build/` (not committed).
+Generated netlists, layouts, extractions and runs go to `build/` (not committed).
