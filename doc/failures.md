@@ -259,6 +259,13 @@ newest at the end of each group.
   the R_p fault aims at a row of the least bandwidth at tt alone (bw_min_tt), and the loop bench
   measures only the pump and divider decks its runs take.
 
+- **With the extracted core the loop bench stopped at fast** (CI run of 98f585b): after the first
+  free run in the VCO bench's band (96) it moved to band 109, where the whole loop's VCO ran at
+  7.81 GHz at vi 0.60 V and the bisection needed vi 1.06 V, outside 0.3 to 0.9 V. Cause: the
+  whole loop's ratio to the bench's curve read in one band did not hold 13 codes away. Fix: the
+  bisection moves to the band that its last run points to (at most three bands), as the logic's
+  search would step.
+
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
 - **The pair's first draft coupled 21.9 fF between outp and outn and 32 fF from each to tail.**
@@ -315,3 +322,9 @@ newest at the end of each group.
   the wider switch's junction and the larger plates' wiring); the start-up margin fell from 1.70
   to 1.52 at tt (`signoff sim signoff/thulc8_vco.toml vco --corner tt`, 22 Dec 21:05 UTC). Not
   kept: the layout and schematic went back to the 2.16 um unit, and both rows stay pending.
+- **CI goes over its 200 CPU-minutes with the extracted core.** The stopped CI run of 98f585b
+  had spent about 230 CPU-minutes before its faults: blocks 52 (36 on the schematic core),
+  pfdcp 71 (52), the loop about 90 (80), the drawn core's own bench 13. Cause: each VCO
+  simulation costs 25 to 40 % more under CI's load with the extracted cells (the bank's 533
+  wiring capacitors, the varactors' and pair's wiring), and four benches measure the VCO. Not
+  mended in this issue (pending, ci-cost).
