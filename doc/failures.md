@@ -328,3 +328,7 @@ newest at the end of each group.
   simulation costs 25 to 40 % more under CI's load with the extracted cells (the bank's 533
   wiring capacitors, the varactors' and pair's wiring), and four benches measure the VCO. Not
   mended in this issue (pending, ci-cost).
+- **With the extracted core the loop's error does not shrink after the second step at slow**
+  (own row r3_15_err_shrinks, CI runs of 98f585b and 2eac9b7): loop_err_shrinks 0 with
+  loop_err_shrink_ratio 1.048; the error stays within 75.7 ps and the VCO count is right in
+  every cycle. Not examined in this issue (pending, first attempt recorded).
