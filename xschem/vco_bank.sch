@@ -57,7 +57,7 @@ T {MS0: 1 x 4.6u/0.13u: R_on keeps the on unit's Q ~20 at 7.3 GHz; more width ad
 C {sg13g2_pr/rhigh.sym} 400 200 0 0 {name=RP0 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l25 lab=np0}
 C {lab_pin.sym} 400 230 0 0 {name=l26 lab=bb0}
-T {RP0: one rhigh ~87 kOhm for the bit, as its 1 unit(s) share np0; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np0 settles within ~0.1 us} 440 240 0 0 0.15 0.15 {}
+T {RP0: one rhigh ~87 kOhm for the bit, as its 1 unit(s) share np0; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np0's settling estimated, not measured: for bit 6, 87 kOhm x 64 units x ~9 fF ~ 50 ns} 440 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=RN0 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 170 0 0 {name=l27 lab=nn0}
 C {lab_pin.sym} 800 230 0 0 {name=l28 lab=bb0}
@@ -103,7 +103,7 @@ T {MS1: 2 x 4.6u/0.13u: R_on keeps the on unit's Q ~20 at 7.3 GHz; more width ad
 C {sg13g2_pr/rhigh.sym} 1600 400 0 0 {name=RP1 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 370 0 0 {name=l53 lab=np1}
 C {lab_pin.sym} 1600 430 0 0 {name=l54 lab=bb1}
-T {RP1: one rhigh ~87 kOhm for the bit, as its 2 unit(s) share np1; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np1 settles within ~0.1 us} 1640 440 0 0 0.15 0.15 {}
+T {RP1: one rhigh ~87 kOhm for the bit, as its 2 unit(s) share np1; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np1's settling estimated, not measured: for bit 6, 87 kOhm x 64 units x ~9 fF ~ 50 ns} 1640 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 2000 400 0 0 {name=RN1 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 370 0 0 {name=l55 lab=nn1}
 C {lab_pin.sym} 2000 430 0 0 {name=l56 lab=bb1}
@@ -149,7 +149,7 @@ T {MS2: 4 x 4.6u/0.13u: R_on keeps the on unit's Q ~20 at 7.3 GHz; more width ad
 C {sg13g2_pr/rhigh.sym} 400 800 0 0 {name=RP2 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 770 0 0 {name=l81 lab=np2}
 C {lab_pin.sym} 400 830 0 0 {name=l82 lab=bb2}
-T {RP2: one rhigh ~87 kOhm for the bit, as its 4 unit(s) share np2; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np2 settles within ~0.1 us} 440 840 0 0 0.15 0.15 {}
+T {RP2: one rhigh ~87 kOhm for the bit, as its 4 unit(s) share np2; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np2's settling estimated, not measured: for bit 6, 87 kOhm x 64 units x ~9 fF ~ 50 ns} 440 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 800 800 0 0 {name=RN2 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 770 0 0 {name=l83 lab=nn2}
 C {lab_pin.sym} 800 830 0 0 {name=l84 lab=bb2}
@@ -195,7 +195,7 @@ T {MS3: 8 x 4.6u/0.13u: R_on keeps the on unit's Q ~20 at 7.3 GHz; more width ad
 C {sg13g2_pr/rhigh.sym} 1600 1000 0 0 {name=RP3 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 970 0 0 {name=l109 lab=np3}
 C {lab_pin.sym} 1600 1030 0 0 {name=l110 lab=bb3}
-T {RP3: one rhigh ~87 kOhm for the bit, as its 8 unit(s) share np3; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np3 settles within ~0.1 us} 1640 1040 0 0 0.15 0.15 {}
+T {RP3: one rhigh ~87 kOhm for the bit, as its 8 unit(s) share np3; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np3's settling estimated, not measured: for bit 6, 87 kOhm x 64 units x ~9 fF ~ 50 ns} 1640 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 2000 1000 0 0 {name=RN3 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 970 0 0 {name=l111 lab=nn3}
 C {lab_pin.sym} 2000 1030 0 0 {name=l112 lab=bb3}
@@ -241,7 +241,7 @@ T {MS4: 16 x 4.6u/0.13u: R_on keeps the on unit's Q ~20 at 7.3 GHz; more width a
 C {sg13g2_pr/rhigh.sym} 400 1400 0 0 {name=RP4 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1370 0 0 {name=l137 lab=np4}
 C {lab_pin.sym} 400 1430 0 0 {name=l138 lab=bb4}
-T {RP4: one rhigh ~87 kOhm for the bit, as its 16 unit(s) share np4; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np4 settles within ~0.1 us} 440 1440 0 0 0.15 0.15 {}
+T {RP4: one rhigh ~87 kOhm for the bit, as its 16 unit(s) share np4; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np4's settling estimated, not measured: for bit 6, 87 kOhm x 64 units x ~9 fF ~ 50 ns} 440 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 800 1400 0 0 {name=RN4 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1370 0 0 {name=l139 lab=nn4}
 C {lab_pin.sym} 800 1430 0 0 {name=l140 lab=bb4}
@@ -287,7 +287,7 @@ T {MS5: 32 x 4.6u/0.13u: R_on keeps the on unit's Q ~20 at 7.3 GHz; more width a
 C {sg13g2_pr/rhigh.sym} 1600 1600 0 0 {name=RP5 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1570 0 0 {name=l165 lab=np5}
 C {lab_pin.sym} 1600 1630 0 0 {name=l166 lab=bb5}
-T {RP5: one rhigh ~87 kOhm for the bit, as its 32 unit(s) share np5; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np5 settles within ~0.1 us} 1640 1640 0 0 0.15 0.15 {}
+T {RP5: one rhigh ~87 kOhm for the bit, as its 32 unit(s) share np5; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np5's settling estimated, not measured: for bit 6, 87 kOhm x 64 units x ~9 fF ~ 50 ns} 1640 1640 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 2000 1600 0 0 {name=RN5 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1570 0 0 {name=l167 lab=nn5}
 C {lab_pin.sym} 2000 1630 0 0 {name=l168 lab=bb5}
@@ -333,7 +333,7 @@ T {MS6: 64 x 4.6u/0.13u: R_on keeps the on unit's Q ~20 at 7.3 GHz; more width a
 C {sg13g2_pr/rhigh.sym} 400 2000 0 0 {name=RP6 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1970 0 0 {name=l193 lab=np6}
 C {lab_pin.sym} 400 2030 0 0 {name=l194 lab=bb6}
-T {RP6: one rhigh ~87 kOhm for the bit, as its 64 unit(s) share np6; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np6 settles within ~0.1 us} 440 2040 0 0 0.15 0.15 {}
+T {RP6: one rhigh ~87 kOhm for the bit, as its 64 unit(s) share np6; >> 1/(wC), and one resistor, not one a unit, keeps the off units' loss low; np6's settling estimated, not measured: for bit 6, 87 kOhm x 64 units x ~9 fF ~ 50 ns} 440 2040 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 800 2000 0 0 {name=RN6 w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1970 0 0 {name=l195 lab=nn6}
 C {lab_pin.sym} 800 2030 0 0 {name=l196 lab=bb6}

@@ -21,4 +21,4 @@ C {lab_pin.sym} 420 0 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 420 30 0 0 {name=l8 lab=tail}
 T {M2: the same as M1 (matched pair); drawn as 24 two-finger units interleaved with M1's, ABBA/BAAB in 4 rows (layout/vco_pair.tcl)} 440 40 0 0 0.15 0.15 {}
-T {No wire loads here: the layout carries its own wiring (build/extracted/vco_pair.spice); the wiring outside the drawn cells is added at the level above} -400 100 0 0 0.15 0.15 {}
+T {No wire loads here: the layout carries its own wiring (build/extracted/vco_pair.merged.spice, as the benches simulate it); the wiring outside the drawn cells is added at the level above} -400 100 0 0 0.15 0.15 {}
