@@ -21,9 +21,10 @@ settle_vi_slope_mv, settle_vp_dev_mv against settle_vp_ripple_mv.
 Run 2, the whole transistor loop started in lock (bench/decks/loop.sp on spice/thulc8.sp; R3-3,
 R3-15): vi is bisected (bracketed secant) on the same deck with the reference held low and the
 pumps off, so that the VCO runs with its regulator, references, bias and loads (divider, output
-buffer) at vp = vmid, until its frequency over BIS_WIN is 32 f_ref within BIS_TOL. The band is
-the VCO bench's, chosen again after the first free run if the whole loop's VCO runs off the
-bench's curve by more than a step (whole_band). The main run
+buffer) at vp = vmid, until its frequency over BIS_WIN is 32 f_ref within BIS_TOL. The first free
+run is in the band that the VCO bench's curve scaled by LOOP_VS_BENCH points to; it is kept when
+the vi that run points to lies inside viwin's thresholds, else the band is chosen again from the
+ratio it reads (whole_band). The main run
 starts from that vi with the reference's first edge on a feedback edge of the accepted run
 (less the receiver's delay), enables the pumps 1 ns later and runs W_CYCLES cycles with the
 reference edge moved +50 ps and then -50 ps (W_STEPS). Judged: loop_count_errors (fb cycles
@@ -89,6 +90,13 @@ BIS_WIN = (10e-9, 16e-9)   # where the VCO's frequency is read (its start and vd
 BIS_TOL = 1e-4        # 0.01 %
 BIS_MAX = 7
 BAND_TRIES = 3        # bands tried by the bisection: the first choice, then as its runs read
+VIWIN = (0.5, 0.7)    # V, viwin's lo and hi thresholds (architecture: Blocks and ports)
+LOOP_VS_BENCH = 1.014    # the whole loop's VCO against the VCO bench's curve, the first run's guess:
+                      # 1.0137 / 1.0138 / 1.0133 at tt / slow / fast in the CI run of 2eac9b7 (vbv
+                      # from vrefs 0.945-0.965 V against the bench's 1.0 V, the tail code, ldo_v),
+                      # and 1.0140 at tt against the unwarped 4 ps curve (bench/vco.py: T_STEP;
+                      # `signoff sim signoff/thulc8.toml loop --corner tt`, 23 Dec 00:10 UTC, band
+                      # 92 at vi 0.60); a run that reads another ratio moves the band
 W_FIRST_NS = 6.0      # the reference starts on the first fb edge after this time
 W_CYCLES = 20
 W_STEPS = [(8, 50e-12), (15, -50e-12)]   # (first reference edge moved, by how much)
@@ -359,15 +367,20 @@ class OutOfBand(sim.SimError):
         self.trail = trail
 
 
-def band_from_run(code, vi, f):
-    """The band whose curve, scaled by this run's ratio to the VCO bench's curve in band code at
-    vi, is nearest 32 f_ref at vi = 0.6 V (as the logic's search would step), and its vi there."""
+def band_for_ratio(r):
+    """The band whose curve, the VCO bench's scaled by r, is nearest 32 f_ref at vi = 0.6 V (as the
+    logic's search would step), and the vi where that scaled curve meets 32 f_ref (0.3..0.9 V)."""
     fits = vco._state["fits"]
-    bench = vco.f_fit(*fits[0.6], code) + vco.ki_hz_per_v(code, 0.6) * (vi - 0.6)
-    r = f / bench
     best = min(range(128), key=lambda k: abs(r * vco.f_fit(*fits[0.6], k) - F_TARGET))
     vi_b = 0.6 + (F_TARGET - r * vco.f_fit(*fits[0.6], best)) / (r * vco.ki_hz_per_v(best, 0.6))
     return best, min(0.9, max(0.3, vi_b))
+
+
+def band_from_run(code, vi, f):
+    """band_for_ratio of this run's ratio to the VCO bench's curve in band code at vi."""
+    fits = vco._state["fits"]
+    bench = vco.f_fit(*fits[0.6], code) + vco.ki_hz_per_v(code, 0.6) * (vi - 0.6)
+    return band_for_ratio(f / bench)
 
 
 def bisect_bands(code, tcode, vi, ki, first=None):
@@ -420,21 +433,23 @@ def bisect(code, tcode, vi, ki, first=None):
 
 
 def whole_band(figs):
-    """The band for the whole loop and its first free run. The VCO bench's band (nearest 32 f_ref
-    at vi = 0.6 V) is run once at the curve's vi; the whole loop's VCO (its regulator, vbv from
-    vrefs, the divider's and output buffer's loads, the 4 ps step) runs at a ratio r of the bench's
-    curve, and the band is chosen again as the one whose curve times r is nearest 32 f_ref at
-    vi = 0.6 V, as the logic's search and centring would. Returns (code, tcode, vi, K_i, first run
-    or None, r)."""
-    code, _ = vco.band_for(F_TARGET)
-    vi = vi_for(figs, F_TARGET)
+    """The band for the whole loop and its first free run. The whole loop's VCO (its regulator, vbv
+    from vrefs, the divider's and output buffer's loads, the 4 ps step) runs at a ratio of the VCO
+    bench's curve; the first run is made in the band that LOOP_VS_BENCH, that ratio as runs have
+    read it, points to. That band is kept where the vi its run points to lies inside viwin's
+    thresholds (the logic's centring steps the band only while viwin says lo or hi); else the band
+    is chosen again from the ratio that run reads. Returns (code, tcode, vi, K_i, first run or None, the run's
+    ratio)."""
+    code, vi = band_for_ratio(LOOP_VS_BENCH)
     vi, f, fb = free_run(code, vco.tail_for(code), vi, f"{code}_1")
-    r = f / F_TARGET
     fits = vco._state["fits"]
-    best = min(range(128), key=lambda k: abs(r * vco.f_fit(*fits[0.6], k) - F_TARGET))
+    r = f / (vco.f_fit(*fits[0.6], code) + vco.ki_hz_per_v(code, 0.6) * (vi - 0.6))
+    ki = vco.ki_hz_per_v(code, vi)
+    if VIWIN[0] < vi + (F_TARGET - f) / ki < VIWIN[1]:   # viwin would say neither lo nor hi
+        return code, vco.tail_for(code), vi, ki, (vi, f, fb), r
+    best, vi_b = band_from_run(code, vi, f)
     if best == code:
-        return code, vco.tail_for(code), vi, vco.ki_hz_per_v(code, vi), (vi, f, fb), r
-    vi_b = 0.6 + (F_TARGET - r * vco.f_fit(*fits[0.6], best)) / (r * vco.ki_hz_per_v(best, 0.6))
+        return code, vco.tail_for(code), vi, ki, (vi, f, fb), r
     return best, vco.tail_for(best), vi_b, vco.ki_hz_per_v(best, 0.6), None, r
 
 

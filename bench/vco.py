@@ -4,7 +4,8 @@
 Ideal sources: vddv = 1.0 V, vp = vmid = 0.6 V, vbv = VBV (1.0 V: vmid + the varactor replica's
 threshold, 0.39 V for sg13_lv_nmos 2u/0.3u at V_SB = 0.6 V and 2 uA), ib = 50 uA into the tail
 source, codes at vdda levels. Each figure comes from a transient of bench/decks/vco_tran.sp (the
-tank kicked by a 500 fC pulse, trap, >= 50 steps a cycle, period over 8 cycles in 1.75..3.15 ns; the
+tank kicked by a 500 fC pulse, trap with 4 ps steps, period over 8 cycles in 1.75..3.15 ns, the
+frequency corrected for trap's warping (trap_unwarp); the
 start-up bypass byp open, as in operation), from the tank's AC impedance
 (bench/decks/vco_tank.sp) or from the tail node's AC resonance (vco_tailres.sp).
 
@@ -74,6 +75,13 @@ CARRY_CODES = (31, 63)
 # -0.05 and -0.15 points, lsb -0.001 and -0.006 points, carry error -0.001 and -0.004 points
 EDGE_CODES = (0, 16, 32, 64, 127)
 T_STOP = 3.15e-9   # s; the window is the last 1.4 ns (9 rising crossings down to 6.5 GHz)
+T_STEP = 4e-12     # s; the transients' fixed step (the kit's OSDI devices give ngspice no truncation
+                   # error, so the steps are this bound: 816 points in 3.15 ns). Trap reads an LC
+                   # tank's frequency low by ~(pi f h)^2 / 3, 0.35 % at 8 GHz and 4 ps: trap_unwarp
+                   # takes it out. Code 64, vi 0.6 V, tt, extracted core (runs of 00:40 UTC on
+                   # 23 Dec): read 8.1381 / 8.1299 / 8.1186 GHz at 2 / 3 / 4 ps, unwarped 8.1452 /
+                   # 8.1459 / 8.1468, and the h^2 extrapolation of the three reads 8.1446; 4 ps costs
+                   # 2.4 CPU-s a run against 4.1 at 2 ps
 T_WIN = 1.4e-9
 Q_KICK = 500e-15   # C; the kick that starts the tank near its final swing (bench/decks/vco_tran.sp)
 Q_KICK_START = 50e-15   # C; the small kick of the start-up time (extras)
@@ -92,7 +100,7 @@ def _tran(code, vi, vp=VMID, tail=TAIL_CODE, vbv=VBV, vddv=VDDV, tstop=T_STOP, t
     tm = tstop - T_WIN
     t, n = re.subn(r"^\.param code=.*$",
                    f".param code={code} vival={vi} vpval={vp} vbvval={vbv} vddvval={vddv} "
-                   f"tailcode={tail} tstop={tstop:.4g} tmeas={tm:.4g} tstep=2p tbyp={tbyp:.4g} "
+                   f"tailcode={tail} tstop={tstop:.4g} tmeas={tm:.4g} tstep={T_STEP:.4g} tbyp={tbyp:.4g} "
                    f"qkick={qkick:.4g}",
                    t, count=1, flags=re.M)
     t, n2 = re.subn(r"^let tmeas = .*$", f"let tmeas = {tm:.4g}", t, count=1, flags=re.M)
@@ -200,6 +208,20 @@ def bits(code):
     return np.array([(code >> k) & 1 for k in range(7)], dtype=float)
 
 
+def trap_unwarp(f_read, h=T_STEP):
+    """Hz: the frequency of an LC tank whose trapezoidal transient with fixed step h reads f_read.
+    Trap maps a resonance w to 2 atan(w h / 2) / h a step, so w = 2 tan(w_read h / 2) / h."""
+    x = np.pi * f_read * h
+    if not (f_read > 0 and h > 0 and x < 0.5):
+        raise sim.SimError(f"trap_unwarp: {f_read} Hz at a {h} s step is not a resolved oscillation")
+    return float(np.tan(x) / (np.pi * h))
+
+
+def _f(figs, tag):
+    """Hz: a vco_tran.sp run's frequency, trap's warping taken out."""
+    return trap_unwarp(_need(figs, tag, "vco_f_hz"))
+
+
 def _need(figs, tag, name):
     if name not in figs:
         raise sim.SimError(f"{tag}: figure {name} missing")
@@ -275,11 +297,11 @@ def figures():
     decks += [(f"vco_{c['name']}_cells_{k}", _tran(code, vi, load="cells")) for k, (code, vi) in checks.items()]
     res = sim.run_many(decks)
 
-    Feq = {code: {vi: _need(res[f"vco_{c['name']}_c{code}_vi{vi}"], f"c{code} vi{vi}", "vco_f_hz")
+    Feq = {code: {vi: _f(res[f"vco_{c['name']}_c{code}_vi{vi}"], f"c{code} vi{vi}")
                   for vi in runs[code]} for code in codes}
     if max(Feq[0].values()) != Feq[0][0.9] or min(Feq[127].values()) != Feq[127][0.3]:
         raise sim.SimError("vco: f does not rise with vi at the band's ends")
-    fc = {k: _need(res[f"vco_{c['name']}_cells_{k}"], f"cells {k}", "vco_f_hz") for k in checks}
+    fc = {k: _f(res[f"vco_{c['name']}_cells_{k}"], f"cells {k}") for k in checks}
     # the equivalent corrected band by band to the cells' frequency at the ends (load_correction)
     ends = [(Feq[code][0.6], fc[k] / Feq[code][vi]) for k, (code, vi) in checks.items()]
     raw = [abs(r - 1) for _, r in ends]
@@ -307,12 +329,12 @@ def figures():
     kdecks += [(f"vco_{c['name']}_tank{code}", _tank(code, load_at(load, Feq[code][0.6]))) for code in (0, 127)]
     kdecks += [(f"vco_{c['name']}_cells_mid", _tran(mid, 0.6, load="cells"))]
     res.update(sim.run_many(kdecks))
-    fk = {key: _need(res[f"vco_{c['name']}_k_{key}"], key, "vco_f_hz")
+    fk = {key: _f(res[f"vco_{c['name']}_k_{key}"], key)
           for key in ("vp0.55", "vp0.65", "vi0.3", "vi0.45", "vi0.6", "vi0.75", "vi0.9")}
     kcorr = load_correction(ends, fk["vi0.6"])
-    raw.append(abs(_need(res[f"vco_{c['name']}_cells_mid"], "cells mid", "vco_f_hz") / fk["vi0.6"] - 1))
+    raw.append(abs(_f(res[f"vco_{c['name']}_cells_mid"], "cells mid") / fk["vi0.6"] - 1))
     fk = {key: v * kcorr for key, v in fk.items()}
-    fc["mid"] = _need(res[f"vco_{c['name']}_cells_mid"], "cells mid", "vco_f_hz")
+    fc["mid"] = _f(res[f"vco_{c['name']}_cells_mid"], "cells mid")
     if 100 * max(raw) > LOAD_RAW_MAX_PCT:
         raise sim.SimError(f"vco: the next stages' equivalent is {100 * max(raw):.2f} % off the cells")
 
@@ -475,7 +497,7 @@ def extras():
                     ("vddv_lo", dict(vddv=VDDV - 0.05)), ("vddv_hi", dict(vddv=VDDV + 0.05))):
         decks.append((f"vco_x_{key}", _tran(mid, 0.6, **kw)))
     r = sim.run_many(decks)
-    f = {k: _need(r[f"vco_x_{k}"], k, "vco_f_hz") for k in ("vbv_lo", "vbv_hi", "vddv_lo", "vddv_hi")}
+    f = {k: _f(r[f"vco_x_{k}"], k) for k in ("vbv_lo", "vbv_hi", "vddv_lo", "vddv_hi")}
     return {
         "vco_tstart_ns": _need(r["vco_x_start"], "start", "vco_tstart_s") * 1e9,
         "vco_dfdvbv_mhz_per_v": (f["vbv_hi"] - f["vbv_lo"]) / 0.1 / 1e6,

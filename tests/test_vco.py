@@ -309,3 +309,18 @@ def test_pnoise_deck_prints_every_point_once():
     assert t.count('echo "pn_point $&k') == 2 and t.count('echo "pn_gate') == 2
     assert t.count('echo "pn_tailnoise') == 2
     assert len(t.splitlines()) < 200
+
+
+def test_trap_unwarp_known_answer():
+    """A tank read at 8 GHz with 4 ps trapezoidal steps is at tan(pi f h) / (pi h) = 8.0270 GHz;
+    a factor 2 in h (8.108) or the warping's sign turned (7.973) falls outside 1 MHz."""
+    assert abs(vco.trap_unwarp(8e9, 4e-12) - 8.02698e9) < 1e6
+    # the three step sizes of T_STEP's note agree within 0.03 % once unwarped
+    got = [vco.trap_unwarp(f, h) for f, h in ((8.13808e9, 2e-12), (8.12994e9, 3e-12), (8.11855e9, 4e-12))]
+    assert max(got) / min(got) - 1 < 3e-4
+
+
+@pytest.mark.parametrize("f, h", [(0.0, 4e-12), (-8e9, 4e-12), (8e9, 0.0), (8e10, 4e-12), (float("nan"), 4e-12)])
+def test_trap_unwarp_refuses_an_unresolved_oscillation(f, h):
+    with pytest.raises(vco.sim.SimError):
+        vco.trap_unwarp(f, h)

@@ -7,7 +7,8 @@ vco_push: the VCO's frequency against its supplies, vbv and temperature, one ban
 *   9  at -40 C, 10 at 125 C (the corner's process, supply and passives; R2-2's drift)
 * Each run kicks the tank from rest (as vco_tran.sp) and prints "push_f case df_khz", its period
 * over 8 cycles in 3.5..5 ns as the frequency's offset from 1/tper in kHz. bench/vco.py rewrites
-* the .param line and the control knobs.
+* the .param line and the control knobs. Steps of 4 ps (as vco_tran.sp): trap reads every case
+* ~0.35 % low alike, which the differences between cases cancel to ~0.35 % of themselves.
 .param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0
 * knobs
 * bit k of a code, 0 or 1 (the band code's b0..b6 and the tail code's t0..t4)
@@ -108,7 +109,7 @@ while c < 11
   if c = 10
     option temp = 125
   end
-  tran 2p 5n 0 2p
+  tran 4p 5n 0 4p
   let vd = v(outp) - v(outn)
   meas tran ta when vd=0 rise=1 td=3.5n
   meas tran tb when vd=0 rise=9 td=3.5n

@@ -2,7 +2,7 @@ vco_tran: the VCO kicked from rest, frequency, current, swing and device stress
 * One band code and one vi a run; bench/vco.py rewrites the .param line marked "knobs".
 * Ideal sources: vddv = 1.0 V (ldo_v), vp = vmid = 0.6 V, vbv (vrefs' vmid + varactor threshold),
 * ib = 50 uA sourced into the tail source's diode; codes at vdda = {vdd}.
-.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 tstop=3.15n tmeas=1.75n tstep=2p tbyp=1p qkick=500f
+.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 tstop=3.15n tmeas=1.75n tstep=4p tbyp=1p qkick=500f
 * knobs
 * bit k of a code, 0 or 1 (the band code's b0..b6 and the tail code's t0..t4)
 .func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
