@@ -39,10 +39,16 @@ blocks: netlist
 # The tests: the measurement code's own tests, then the project's sign-off (every row at every
 # corner; SIGNOFF PASS is the only pass): the drawn VCO core alone (thulc8_vco), then the whole
 # design with the core's extracted cells in every bench (thulc8). Both run; either failing fails.
+# signoff runs SIGNOFF_CORES benches or samples at once, each bench one ngspice run at a time
+# (THULC8_JOBS=1 in the configurations). Beyond four runs at once each run costs more CPU here:
+# the pfdcp bench's vi = 0.3 V deck took 7.43 / 7.59 / 7.69 CPU-s a run with 1 / 2 / 4 copies at
+# once and 9.69 / 9.77 / 9.67 with 6 / 8 / 10 (23 Dec, 01:40 UTC), so CI's CPU-minutes rise by a
+# quarter when more run at once, while the wall time has room.
+SIGNOFF_CORES ?= $(shell nproc | awk '{print ($$1 < 5) ? $$1 : 5}')
 .PHONY: test
 test: netlist layout
 	python3 -m pytest -q tests
-	status=0; for c in thulc8_vco thulc8; do signoff run signoff/$$c.toml || status=1; done; exit $$status
+	status=0; for c in thulc8_vco thulc8; do signoff run -j $(SIGNOFF_CORES) signoff/$$c.toml || status=1; done; exit $$status
 
 # The loop model at one corner: every parameter measured by the block benches there (no cache),
 # then bandwidth, peaking, random and supply-induced jitter and the VCO's drift margin.

@@ -270,9 +270,12 @@ The review of the first loop
        pending)
    * - R3-16
      - loop rows cannot host faults within the CPU budget
-     - the faults aim at the blocks bench (``cp_p_rp_short`` on ``bw_min_tt``, the least bandwidth at tt), the pfdcp bench's
-       nominal run of each corner (``cp_p_up_source_m1`` on ``ref_spur_nominal``) and the logic
-       bench (``search_compare_reversed`` on ``logic_bench``), never the loop bench
+     - the faults aim at the model bench (``cp_p_rp_short`` on ``bw_min_tt``, the least bandwidth
+       at tt from the VCO's tuning group and the pumps' model decks alone, ``bench/model_bw.py``),
+       the pfdcp bench's nominal run of each corner (``cp_p_up_source_m1`` on
+       ``ref_spur_nominal``) and the logic bench (``search_compare_reversed`` on
+       ``logic_bench``), never the loop bench; the drawn core's configuration carries the layout
+       fault (``varp_finger_missing``, caught by LVS)
      - CI run: the faults check: all three caught (cp_p_rp_short by bw_min_tt,
        cp_p_up_source_m1 by ref_spur_nominal, search_compare_reversed by logic_bench)
    * - R3-17
