@@ -39,12 +39,12 @@ blocks: netlist
 # The tests: the measurement code's own tests, then the project's sign-off (every row at every
 # corner; SIGNOFF PASS is the only pass): the drawn VCO core alone (thulc8_vco), then the whole
 # design with the core's extracted cells in every bench (thulc8). Both run; either failing fails.
-# signoff runs SIGNOFF_CORES benches or samples at once, each bench one ngspice run at a time
-# (THULC8_JOBS=1 in the configurations). Beyond four runs at once each run costs more CPU here:
-# the pfdcp bench's vi = 0.3 V deck took 7.43 / 7.59 / 7.69 CPU-s a run with 1 / 2 / 4 copies at
-# once and 9.69 / 9.77 / 9.67 with 6 / 8 / 10 (23 Dec, 01:40 UTC), so CI's CPU-minutes rise by a
-# quarter when more run at once, while the wall time has room.
-SIGNOFF_CORES ?= $(shell nproc | awk '{print ($$1 < 5) ? $$1 : 5}')
+# signoff runs up to SIGNOFF_CORES benches or samples at once (all cores by default) and counts a
+# command bench as one core: each bench runs one ngspice run at a time (THULC8_JOBS=1), but the
+# loop bench runs its settling run beside its whole-loop runs (2). Five cores with every bench at
+# one run (CI run of 901301b) took 210.1 CPU-minutes and 59.0 minutes, against 219.1 and 42.3
+# with all eight and two or three runs a bench (d720f5b): the CPU saved is small, the wall time not.
+SIGNOFF_CORES ?= $(shell nproc)
 .PHONY: test
 test: netlist layout
 	python3 -m pytest -q tests

@@ -4,7 +4,7 @@
 Ideal sources: vddv = 1.0 V, vp = vmid = 0.6 V, vbv = VBV (1.0 V: vmid + the varactor replica's
 threshold, 0.39 V for sg13_lv_nmos 2u/0.3u at V_SB = 0.6 V and 2 uA), ib = 50 uA into the tail
 source, codes at vdda levels. Each figure comes from a transient of bench/decks/vco_tran.sp (the
-tank kicked by a 500 fC pulse, trap with 4 ps steps, period over 8 cycles in 1.75..3.15 ns, the
+tank kicked by a 500 fC pulse, trap with 4 ps steps, period over 4 cycles in 1.75..2.5 ns, the
 frequency corrected for trap's warping (trap_unwarp); the
 start-up bypass byp open, as in operation), from the tank's AC impedance
 (bench/decks/vco_tank.sp) or from the tail node's AC resonance (vco_tailres.sp).
@@ -74,7 +74,10 @@ CARRY_CODES = (31, 63)
 # from those runs stays within 26 ppm (tt) and 89 ppm (slow) of the one with every single: overlap
 # -0.05 and -0.15 points, lsb -0.001 and -0.006 points, carry error -0.001 and -0.004 points
 EDGE_CODES = (0, 16, 32, 64, 127)
-T_STOP = 3.15e-9   # s; the window is the last 1.4 ns (9 rising crossings down to 6.5 GHz)
+T_STOP = 2.5e-9    # s; the window is the last 0.75 ns (5 rising crossings, 4 cycles, down to 6.5 GHz).
+                   # 4 cycles from 1.75 ns read 8.11861 GHz against 8 cycles' 8.11855 (code 64, vi
+                   # 0.6 V, tt, extracted core, 4 ps steps; 23 Dec 02:40 UTC): 7 ppm, for 22 % less
+                   # CPU than the 3.15 ns runs of 8 cycles
 T_STEP = 4e-12     # s; the transients' fixed step (the kit's OSDI devices give ngspice no truncation
                    # error, so the steps are this bound: 816 points in 3.15 ns). Trap reads an LC
                    # tank's frequency low by ~(pi f h)^2 / 3, 0.35 % at 8 GHz and 4 ps: trap_unwarp
@@ -82,7 +85,7 @@ T_STEP = 4e-12     # s; the transients' fixed step (the kit's OSDI devices give 
                    # 23 Dec): read 8.1381 / 8.1299 / 8.1186 GHz at 2 / 3 / 4 ps, unwarped 8.1452 /
                    # 8.1459 / 8.1468, and the h^2 extrapolation of the three reads 8.1446; 4 ps costs
                    # 2.4 CPU-s a run against 4.1 at 2 ps
-T_WIN = 1.4e-9
+T_WIN = 0.75e-9
 Q_KICK = 500e-15   # C; the kick that starts the tank near its final swing (bench/decks/vco_tran.sp)
 Q_KICK_START = 50e-15   # C; the small kick of the start-up time (extras)
 T_BYP = 1e-12      # s; the bypass opens here (bench/decks/vco_tran.sp): at once, as in operation

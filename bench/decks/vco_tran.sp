@@ -2,7 +2,7 @@ vco_tran: the VCO kicked from rest, frequency, current, swing and device stress
 * One band code and one vi a run; bench/vco.py rewrites the .param line marked "knobs".
 * Ideal sources: vddv = 1.0 V (ldo_v), vp = vmid = 0.6 V, vbv (vrefs' vmid + varactor threshold),
 * ib = 50 uA sourced into the tail source's diode; codes at vdda = {vdd}.
-.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 tstop=3.15n tmeas=1.75n tstep=4p tbyp=1p qkick=500f
+.param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0 tailcode=0 tstop=2.5n tmeas=1.75n tstep=4p tbyp=1p qkick=500f
 * knobs
 * bit k of a code, 0 or 1 (the band code's b0..b6 and the tail code's t0..t4)
 .func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
@@ -55,11 +55,11 @@ set num_threads=1
 run
 * the measuring window: the last cycles (the same as tmeas and tstop above)
 let tmeas = 1.75e-9
-let tstop = 3.15e-9
+let tstop = 2.5e-9
 let vd = v(outp) - v(outn)
 meas tran ta when vd=0 rise=1 td=$&tmeas
-meas tran tb when vd=0 rise=9 td=$&tmeas
-let f = 8/(tb - ta)
+meas tran tb when vd=0 rise=5 td=$&tmeas
+let f = 4/(tb - ta)
 echo "vco_f_hz = $&f"
 meas tran iavg avg i(vddv) from=$&tmeas to=$&tstop
 let icore = -iavg*1e3

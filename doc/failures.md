@@ -324,11 +324,41 @@ newest at the end of each group.
   kept: the layout and schematic went back to the 2.16 um unit, and both rows stay pending.
 - **CI goes over its 200 CPU-minutes with the extracted core.** The stopped CI run of 98f585b
   had spent about 230 CPU-minutes before its faults: blocks 52 (36 on the schematic core),
-  pfdcp 71 (52), the loop about 90 (80), the drawn core's own bench 13. Cause: each VCO
-  simulation costs 25 to 40 % more under CI's load with the extracted cells (the bank's 533
-  wiring capacitors, the varactors' and pair's wiring), and four benches measure the VCO. Not
-  mended in this issue (pending, ci-cost).
-- **With the extracted core the loop's error does not shrink after the second step at slow**
+  pfdcp 71 (52), the loop about 90 (80), the drawn core's own bench 13; the CI runs of 2eac9b7
+  and d720f5b took 214.9 and 219.1 in all. Causes: (1) each VCO simulation costs 25 to 40 % more
+  with the extracted cells, and four benches measure the VCO; (2) the loop's first free run, in the
+  VCO bench's band, was lost at most corners: the whole loop's VCO runs 1.33 to 1.40 % above
+  the bench's curve (vbv-level, the tail code), so the band was chosen again; (3) a fault reruns its row's bench, and the R_p fault's
+  row stood on the blocks bench (13 to 17 CPU-minutes at tt); (4) signoff counts a command bench
+  as one core while the blocks, loop and VCO benches ran two or three ngspice runs each, so up to
+  14 runs went at once on 8 cores in d720f5b's run (measured from its run folders' times), and
+  beyond four runs at once each run costs about 26 % more CPU here (the pfdcp bench's
+  vi = 0.3 V deck: 7.43 / 7.59 / 7.69 CPU-s a run with 1 / 2 / 4 copies at once, 9.69 / 9.77 /
+  9.67 with 6 / 8 / 10; 23 Dec 01:40 UTC): the pfdcp samples, which ran while most was running,
+  cost 64 CPU-s each in that CI run against 47 alone. Fixes: (1) the VCO transients at 4 ps
+  steps instead of 2 ps, with trap's frequency warping taken out (bench/vco.py trap_unwarp: an
+  LC tank read at f with steps h is at tan(pi f h)/(pi h); 2.4 against 4.1 CPU-s a run; code
+  64, vi 0.6 V, tt: 8.1452 / 8.1459 / 8.1468 GHz unwarped at 2 / 3 / 4 ps against 8.1446 from
+  the h^2 extrapolation), and the pushing deck at 4 ps; (2) the loop's first band from a prior
+  ratio, kept while viwin would not re-centre; (3) the R_p fault's row on a model bench of its
+  own (bench/model_bw.py: the VCO's tuning group and the pumps' model decks, 2.8 CPU-minutes at
+  tt alone); (4) every command bench runs one ngspice run at a time and `make test` gives
+  signoff at most five cores (SIGNOFF_CORES). @CI6@
+- **A shorter VCO run in the pfdcp bench moved K_p by up to 8 %** (tried for CI cost, not kept).
+  Tried: bench/decks/pfdcp_vco.sp with a 500 fC kick and the first vp triangle at 2 ns instead of
+  3.5, and vi ramped four times as fast between the windows the fit reads (13.3 → 9.4 ns, 47.3
+  against 50.8 CPU-s for the nominal run at tt). Seen: f within 0.01 % at each vi, but K_p
+  295 / 315 / 298 against 312 / 319 / 323 MHz/V and K_i at 0.9 V 32 against 48 MHz/V
+  (`signoff sim signoff/thulc8.toml pfdcp --corner tt --samples 0`, 23 Dec 00:27 UTC). Cause: not
+  found (the varactor gates' charge follows the run's history, the bench's notes say so of the
+  start). The deck went back to its 13.3 ns schedule.
+- **With the extracted core the loop's error did not shrink after the second step at slow**
   (own row r3_15_err_shrinks, CI runs of 98f585b and 2eac9b7): loop_err_shrinks 0 with
   loop_err_shrink_ratio 1.048; the error stays within 75.7 ps and the VCO count is right in
-  every cycle. Not examined in this issue (pending, first attempt recorded).
+  every cycle. Read from 2eac9b7's slow record (whole_edges.csv): after the second step the
+  error does go back towards its level before the steps (-2.9 ps at cycle 15, -11.3 ps at cycle
+  21, against -20 to -26 ps in cycles 3 to 7), but the row's baseline, the straight line through
+  cycles 2 to 7 carried on, falls 1.68 ps a cycle because cycle 2 (-13.7 ps) is still in the
+  start; carried to cycle 21 it reads the return as growth. The row was met at every corner in
+  the CI run of d720f5b (bands 93 / 76 / 107) and left the pending list; the baseline's
+  sensitivity to the start is not mended.
