@@ -39,12 +39,13 @@ blocks: netlist
 # The tests: the measurement code's own tests, then the project's sign-off (every row at every
 # corner; SIGNOFF PASS is the only pass): the drawn VCO core alone (thulc8_vco), then the whole
 # design with the core's extracted cells in every bench (thulc8). Both run; either failing fails.
-# signoff runs up to SIGNOFF_CORES benches or samples at once (all cores by default) and counts a
-# command bench as one core: each bench runs one ngspice run at a time (THULC8_JOBS=1), but the
-# loop bench runs its settling run beside its whole-loop runs (2). Five cores with every bench at
-# one run (CI run of 901301b) took 210.1 CPU-minutes and 59.0 minutes, against 219.1 and 42.3
-# with all eight and two or three runs a bench (d720f5b): the CPU saved is small, the wall time not.
-SIGNOFF_CORES ?= $(shell nproc)
+# signoff runs up to SIGNOFF_CORES benches or samples at once and counts a command bench as one
+# core: each bench runs one ngspice run at a time (THULC8_JOBS=1), but the loop bench runs its
+# settling run beside its whole-loop runs (2). CI runs: five cores with every bench at one run
+# (901301b) took 210.1 CPU-minutes and 59.0 minutes, the loops waiting for the samples; all
+# eight cores took 219.1 and 42.3 with two or three runs a bench (d720f5b), 234.1 and 45.5 with
+# the loop at two (351a8fb, whose fast loop stopped). Five cores, the loop at two.
+SIGNOFF_CORES ?= $(shell nproc | awk '{print ($$1 < 5) ? $$1 : 5}')
 .PHONY: test
 test: netlist layout
 	python3 -m pytest -q tests

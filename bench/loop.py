@@ -91,17 +91,16 @@ BIS_TOL = 1e-4        # 0.01 %
 BIS_MAX = 7
 BAND_TRIES = 3        # bands tried by the bisection: the first choice, then as its runs read
 VIWIN = (0.5, 0.7)    # V, viwin's lo and hi thresholds (architecture: Blocks and ports)
-LOOP_VS_BENCH = {"tt": 1.014, "slow": 1.014, "fast": 1.006}
-                      # the whole loop's VCO against the VCO bench's curve, the first run's guess
+LOOP_VS_BENCH = 1.014    # the whole loop's VCO against the VCO bench's curve, the first run's guess
                       # (vbv from vrefs 0.945-0.965 V against the bench's 1.0 V, ldo_v, and the
                       # tail code, which the bench's curve holds at 0 and the loop takes from the
-                      # table). Read: 1.0140 at tt (band 92, vi 0.60; `signoff sim
-                      # signoff/thulc8.toml loop --corner tt`, 23 Dec 00:10 UTC); in the CI runs of
-                      # d720f5b and 901301b 1.014 held at tt and slow (bands 93, 76 kept), but at
-                      # fast band 113 (tail code 18) read 7.845 GHz, a ratio of about 0.994, and
-                      # the band that converged, 107 (tail code 18), about 1.006 (band 96, tail
-                      # code 16, read 1.0133 in the CI run of 2eac9b7). A run that reads another
-                      # ratio moves the band.
+                      # table): 1.0140 at tt (band 92, vi 0.60; `signoff sim signoff/thulc8.toml
+                      # loop --corner tt`, 23 Dec 00:10 UTC); in the CI runs of d720f5b and 901301b
+                      # the bands it gave were kept at tt and slow (93, 76), and at fast the loop
+                      # went 113, 84, 107. 1.006 at fast (CI run of 351a8fb) went 103, 84, 108, and
+                      # band 108 read 7.818 GHz at vi 0.591 between 7.998 and 8.004 GHz at vi 0.587
+                      # and 0.598, so its bisection stopped (doc/failures.md). A run that reads
+                      # another ratio moves the band.
 W_FIRST_NS = 6.0      # the reference starts on the first fb edge after this time
 W_CYCLES = 20
 W_STEPS = [(8, 50e-12), (15, -50e-12)]   # (first reference edge moved, by how much)
@@ -445,7 +444,7 @@ def whole_band(figs):
     thresholds (the logic's centring steps the band only while viwin says lo or hi); else the band
     is chosen again from the ratio that run reads. Returns (code, tcode, vi, K_i, first run or None, the run's
     ratio)."""
-    code, vi = band_for_ratio(LOOP_VS_BENCH[sim.corner()["name"]])
+    code, vi = band_for_ratio(LOOP_VS_BENCH)
     vi, f, fb = free_run(code, vco.tail_for(code), vi, f"{code}_1")
     fits = vco._state["fits"]
     r = f / (vco.f_fit(*fits[0.6], code) + vco.ki_hz_per_v(code, 0.6) * (vi - 0.6))

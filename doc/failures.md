@@ -331,19 +331,33 @@ newest at the end of each group.
   the bench's curve (vbv-level, the tail code), so the band was chosen again; (3) a fault reruns its row's bench, and the R_p fault's
   row stood on the blocks bench (13 to 17 CPU-minutes at tt); (4) signoff counts a command bench
   as one core while the blocks, loop and VCO benches ran two or three ngspice runs each, so up to
-  14 runs went at once on 8 cores in d720f5b's run (measured from its run folders' times), and
-  beyond four runs at once each run costs about 26 % more CPU here (the pfdcp bench's
-  vi = 0.3 V deck: 7.43 / 7.59 / 7.69 CPU-s a run with 1 / 2 / 4 copies at once, 9.69 / 9.77 /
-  9.67 with 6 / 8 / 10; 23 Dec 01:40 UTC): the pfdcp samples, which ran while most was running,
-  cost 64 CPU-s each in that CI run against 47 alone. Fixes: (1) the VCO transients at 4 ps
+  14 runs went at once on 8 cores in d720f5b's run (measured from its run folders' times).
+  Fixes: (1) the VCO transients at 4 ps
   steps instead of 2 ps, with trap's frequency warping taken out (bench/vco.py trap_unwarp: an
   LC tank read at f with steps h is at tan(pi f h)/(pi h); 2.4 against 4.1 CPU-s a run; code
   64, vi 0.6 V, tt: 8.1452 / 8.1459 / 8.1468 GHz unwarped at 2 / 3 / 4 ps against 8.1446 from
   the h^2 extrapolation), and the pushing deck at 4 ps; (2) the loop's first band from a prior
   ratio, kept while viwin would not re-centre; (3) the R_p fault's row on a model bench of its
   own (bench/model_bw.py: the VCO's tuning group and the pumps' model decks, 2.8 CPU-minutes at
-  tt alone); (4) every command bench runs one ngspice run at a time and `make test` gives
-  signoff at most five cores (SIGNOFF_CORES). @CI6@
+  tt alone); (4) every command bench but the loop runs one ngspice run at a time. Tried
+  and not kept: signoff on five cores with every bench at one run, after copies of the pfdcp
+  bench's vi = 0.3 V deck took 7.43 / 7.59 / 7.69 CPU-s a run with 1 / 2 / 4 at once and 9.69 /
+  9.77 / 9.67 with 6 / 8 / 10 (23 Dec 01:40 UTC): the CI run of 901301b took 210.1 CPU-minutes
+  and 59.0 minutes (the loops waited for the samples), so all cores again. (5) the VCO's tuning
+  transients read 4 cycles in 1.75-2.5 ns instead of 8 in 1.75-3.15 ns (7 ppm apart at code 64,
+  tt; 2.35 against 3.05 CPU-s a run). Tried and not kept: the phase-noise ISF deck at 4 ps (at
+  tt, on the schematics: pn at 1 MHz -111.48 against -111.27 dBc/Hz at 2 ps, but the tail ISF's
+  mean 0.035 against 0.042 per pC and the flicker corner 541 against 586 kHz). With all eight
+  cores and the loop at two runs (CI run of 351a8fb) it took 234.1 CPU-minutes, the pfdcp samples
+  72.2 against 64.1 on five cores: CI is back on five cores with the loop at two runs. Not mended
+  below 200 in this issue (pending, ci-cost).
+- **The loop bench stopped at fast with a per-corner first guess** (CI run of 351a8fb). Tried:
+  the whole loop's ratio to the bench's curve guessed 1.006 at fast (read in band 107) instead of
+  1.014. Seen: bands 103, 84, then 108, where the free-running VCO read 7.818 GHz at vi 0.591 V
+  between 7.998 and 8.004 GHz at vi 0.587 and 0.598 V, so the bisection ended after its 7 runs.
+  Cause: not found; the same 2.3 % drop was read in band 109 (98f585b) and band 113 (d720f5b),
+  all at fast (pending, fast-vco-jump). Fix: 1.014 at every corner again, which converged at fast
+  in two CI runs (bands 113, 84, 107).
 - **A shorter VCO run in the pfdcp bench moved K_p by up to 8 %** (tried for CI cost, not kept).
   Tried: bench/decks/pfdcp_vco.sp with a 500 fC kick and the first vp triangle at 2 ns instead of
   3.5, and vi ramped four times as fast between the windows the fit reads (13.3 → 9.4 ns, 47.3
