@@ -276,8 +276,9 @@ The review of the first loop
        ``ref_spur_nominal``) and the logic bench (``search_compare_reversed`` on
        ``logic_bench``), never the loop bench; the drawn core's configuration carries the layout
        fault (``varp_finger_missing``, caught by LVS)
-     - CI run: the faults check: all three caught (cp_p_rp_short by bw_min_tt,
-       cp_p_up_source_m1 by ref_spur_nominal, search_compare_reversed by logic_bench)
+     - CI run of 1e1184d: the faults check caught all three (cp_p_rp_short by bw_min_tt on
+       the model bench, cp_p_up_source_m1 by ref_spur_nominal, search_compare_reversed by
+       logic_bench), and the drawn core's configuration caught varp_finger_missing by LVS
    * - R3-17
      - behavioural blocks starved the regulators
      - the settling run's behavioural VCO and dividers draw their measured supply currents (DC and

@@ -53,10 +53,8 @@ with wire loads ("schematics, VCO core extracted"), the loop model fed by the bl
 measured ("model of the ..."), or the RTL with real-number models. The limits are the
 specification's, as `signoff/thulc8.limits.toml` and `signoff/thulc8_vco.limits.toml` state them,
 and the project's own rows in `signoff/thulc8.toml`; what is not met or not built yet is in
-`signoff/pending`, with its reason. That CI run ended SIGNOFF FAIL on one item that was not on the pending list, r3_15_err_shrinks at slow (listed since; not re-run). It took 48.0 minutes on 8 cores and 214.9 CPU-minutes in all,
-over the 200 allowed (pending, ci-cost); its benches took 193.2 (drawn core 11.1, blocks 40.5,
-loop 85.0, pfdcp 54.9, logic 1.7), the faults' reruns and the rest 21.7. All four planted faults
-were caught.
+`signoff/pending`, with its reason. That CI run ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole design (every failing item is on the pending list), and all four planted faults were caught. It took 48.4 minutes on 8 cores and 217.6
+CPU-minutes in all, over the 200 allowed (pending, ci-cost); its benches took 200.3 (drawn core 6.9, blocks 44.4, loop 82.5, pfdcp 67.5, model 3.6, logic 2.3).
 
 ### The drawn VCO core alone (`signoff/thulc8_vco.toml`)
 
@@ -67,35 +65,35 @@ vco_pair 287 um2. Pictures: `doc/layout_vco_bank.png`, `doc/layout_vco_varp.png`
 `doc/layout_vco_vari.png`, `doc/layout_vco_pair.png`. The VCO's figures on the schematics beside
 the extracted core at every corner are in `doc/dr11_extracted.md` (`make dr11`).
 
-Made by `bench/results_table.py` from the CI run of commit 2eac9b7 (`bash .ci/run` on a clean clone with an empty HOME, 22 Dec 2026, from 22:13 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 1e1184d (`bash .ci/run` on a clean clone with an empty HOME, 23 Dec 2026, from 03:37 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
-| f_low | vco.f_low_ghz | ≤ 7.84 | GHz | 7.47 | 7.329 | 7.605 | schematics, VCO core extracted | met |
-| f_high | vco.f_high_ghz | ≥ 8.16 | GHz | 8.913 | 8.848 | 8.958 | schematics, VCO core extracted | met |
-| band_overlap | vco.overlap_min_pct | ≥ 10 | % | 93.02 | 91.89 | 94.03 | schematics, VCO core extracted | met |
-| kp | vco.kp_mhz_per_v | ≥ 300, ≤ 500 | MHz/V | 372.1 | 375 | 388.8 | schematics, VCO core extracted | met |
+| f_low | vco.f_low_ghz | ≤ 7.84 | GHz | 7.476 | 7.334 | 7.612 | schematics, VCO core extracted | met |
+| f_high | vco.f_high_ghz | ≥ 8.16 | GHz | 8.925 | 8.859 | 8.971 | schematics, VCO core extracted | met |
+| band_overlap | vco.overlap_min_pct | ≥ 10 | % | 93.07 | 91.95 | 94.15 | schematics, VCO core extracted | met |
+| kp | vco.kp_mhz_per_v | ≥ 300, ≤ 500 | MHz/V | 373.3 | 377.6 | 391.5 | schematics, VCO core extracted | met |
 
 ### The whole design, the VCO core extracted (`signoff/thulc8.toml`)
 
-Made by `bench/results_table.py` from the CI run of commit 2eac9b7 (`bash .ci/run` on a clean clone with an empty HOME, 22 Dec 2026, from 22:13 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 1e1184d (`bash .ci/run` on a clean clone with an empty HOME, 23 Dec 2026, from 03:37 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
-| f_low | blocks.f_low_ghz | ≤ 7.84 | GHz | 7.47 | 7.329 | 7.605 | schematics, VCO core extracted | met |
-| f_high | blocks.f_high_ghz | ≥ 8.16 | GHz | 8.913 | 8.848 | 8.958 | schematics, VCO core extracted | met |
-| band_overlap | blocks.overlap_min_pct | ≥ 10 | % | 93.02 | 91.89 | 94.03 | schematics, VCO core extracted | met |
-| bw_min | blocks.bw_min_mhz | ≥ 3 | MHz | 3.588 | 4.065 | 3.353 | model of the schematics, VCO core extracted | met |
-| bw_max | blocks.bw_max_mhz | ≤ 7 | MHz | 5.453 | 6.266 | 5.11 | model of the schematics, VCO core extracted | met |
-| peaking | blocks.peaking_db | ≤ 1.5 | dB | 1.178 | 0.8841 | 1.416 | model of the schematics, VCO core extracted | met |
-| rj | blocks.rj_ps | ≤ 1.5 | ps | 0.341 | 0.4547 | 0.313 | model of the schematics, VCO core extracted | met |
-| sij | blocks.sij_ps | ≤ 0.7 | ps | 0.4812 | 0.7455 | 0.4371 | model of the schematics, VCO core extracted | unmet |
-| lock_time | blocks.lock_us | ≤ 30 | us | 21.78 | 21.81 | 21.8 | schematics, VCO core extracted | met |
+| f_low | blocks.f_low_ghz | ≤ 7.84 | GHz | 7.476 | 7.334 | 7.612 | schematics, VCO core extracted | met |
+| f_high | blocks.f_high_ghz | ≥ 8.16 | GHz | 8.925 | 8.859 | 8.971 | schematics, VCO core extracted | met |
+| band_overlap | blocks.overlap_min_pct | ≥ 10 | % | 93.07 | 91.95 | 94.15 | schematics, VCO core extracted | met |
+| bw_min | blocks.bw_min_mhz | ≥ 3 | MHz | 3.607 | 4.088 | 3.372 | model of the schematics, VCO core extracted | met |
+| bw_max | blocks.bw_max_mhz | ≤ 7 | MHz | 5.488 | 6.321 | 5.15 | model of the schematics, VCO core extracted | met |
+| peaking | blocks.peaking_db | ≤ 1.5 | dB | 1.169 | 0.8769 | 1.403 | model of the schematics, VCO core extracted | met |
+| rj | blocks.rj_ps | ≤ 1.5 | ps | 0.3378 | 0.4635 | 0.3129 | model of the schematics, VCO core extracted | met |
+| sij | blocks.sij_ps | ≤ 0.7 | ps | 0.4783 | 0.752 | 0.436 | model of the schematics, VCO core extracted | unmet |
+| lock_time | blocks.lock_us | ≤ 30 | us | 21.8 | 21.8 | 21.8 | schematics, VCO core extracted | met |
 | ref_spur | pfdcp.spur_dbc | ≤ -45 | dBc | -52.51 | -51.8 | -49.11 | schematics, VCO core extracted | met |
 | static_phase | pfdcp.static_phase_ps | ≥ -250, ≤ 250 | ps | -46.13 | -57.45 | -42.05 | schematics, VCO core extracted | met |
-| loop_lock | loop.settled_phase_ps | ≤ 250 | ps | 22.54 | 28.53 | 21.55 | schematics, VCO core extracted | met |
-| loop_lock_tt | loop.settled_phase_ps | ≤ 250 | ps | 22.54 | – | – | schematics, VCO core extracted | met |
-| step_agreement | loop.step_err_pct | ≤ 20 | % | 41.17 | 40.4 | 57.28 | schematics, VCO core extracted | unmet |
+| loop_lock | loop.settled_phase_ps | ≤ 250 | ps | 22.58 | 28.41 | 21.53 | schematics, VCO core extracted | met |
+| loop_lock_tt | loop.settled_phase_ps | ≤ 250 | ps | 22.58 | – | – | schematics, VCO core extracted | met |
+| step_agreement | loop.step_err_pct | ≤ 20 | % | 40.47 | 33.3 | 56.75 | schematics, VCO core extracted | unmet |
 | power | loop.power_mw | ≤ 40 | mW | 16.95 | – | – | schematics, VCO core extracted | met |
 | logic_bench | logic.failures | ≤ 0 |  | 0 | – | – | RTL, real-number models | met |
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not measured | – | – | pending | pending |
@@ -103,23 +101,23 @@ Made by `bench/results_table.py` from the CI run of commit 2eac9b7 (`bash .ci/ru
 | flow_drc | flow.drc_violations | ≤ 0 |  | not measured | – | – | pending | pending |
 | flow_lvs | flow.lvs_mismatches | ≤ 0 |  | not measured | – | – | pending | pending |
 | dr1_clk_from_vdda | blocks.dr1_clk_mhz | ≥ 124.9, ≤ 125.1 | MHz | 125 | 125 | 125 | schematics, VCO core extracted | met |
-| dr3_swing | blocks.vco_swing_v | ≤ 0.6 | V | 0.4355 | 0.4066 | 0.4532 | schematics, VCO core extracted | met |
-| dr3_pair_vgs | blocks.vco_pair_vgs_max_v | ≤ 1.65 | V | 0.9427 | 0.9191 | 0.9648 | schematics, VCO core extracted | met |
-| dr3_pair_vgd | blocks.vco_pair_vgd_max_v | ≤ 1.65 | V | 0.8716 | 0.8137 | 0.9072 | schematics, VCO core extracted | met |
-| dr3_switch_vgs | blocks.vco_sw_vgs_max_v | ≤ 1.65 | V | 1.207 | 1.201 | 1.205 | schematics, VCO core extracted | met |
+| dr3_swing | blocks.vco_swing_v | ≤ 0.6 | V | 0.4359 | 0.4071 | 0.4537 | schematics, VCO core extracted | met |
+| dr3_pair_vgs | blocks.vco_pair_vgs_max_v | ≤ 1.65 | V | 0.9421 | 0.9188 | 0.9647 | schematics, VCO core extracted | met |
+| dr3_pair_vgd | blocks.vco_pair_vgd_max_v | ≤ 1.65 | V | 0.8728 | 0.8148 | 0.9082 | schematics, VCO core extracted | met |
+| dr3_switch_vgs | blocks.vco_sw_vgs_max_v | ≤ 1.65 | V | 1.208 | 1.202 | 1.206 | schematics, VCO core extracted | met |
 | dr3_switch_vgd | blocks.vco_sw_vgd_max_v | ≤ 1.65 | V | 1.208 | 1.202 | 1.206 | schematics, VCO core extracted | met |
-| dr3_varactor_vgs | blocks.vco_var_vgs_max_v | ≤ 1.65 | V | 1.063 | 1.038 | 1.079 | schematics, VCO core extracted | met |
-| dr3_varactor_vgd | blocks.vco_var_vgd_max_v | ≤ 1.65 | V | 1.063 | 1.038 | 1.079 | schematics, VCO core extracted | met |
-| dr8_kp_sign | blocks.vco_kp_mhz_per_v | ≥ 0 | MHz/V | 372.1 | 375 | 388.8 | schematics, VCO core extracted | met |
-| dr8_ki_sign | blocks.vco_ki_mhz_per_v | ≥ 0 | MHz/V | 473.5 | 443.8 | 504.2 | schematics, VCO core extracted | met |
-| dr11_bank_low | blocks.f_low_ghz | ≤ 7.3 | GHz | 7.47 | – | – | schematics, VCO core extracted | unmet |
-| dr11_bank_high | blocks.f_high_ghz | ≥ 9.1 | GHz | 8.913 | – | – | schematics, VCO core extracted | unmet |
+| dr3_varactor_vgs | blocks.vco_var_vgs_max_v | ≤ 1.65 | V | 1.063 | 1.037 | 1.079 | schematics, VCO core extracted | met |
+| dr3_varactor_vgd | blocks.vco_var_vgd_max_v | ≤ 1.65 | V | 1.063 | 1.037 | 1.079 | schematics, VCO core extracted | met |
+| dr8_kp_sign | blocks.vco_kp_mhz_per_v | ≥ 0 | MHz/V | 373.3 | 377.6 | 391.5 | schematics, VCO core extracted | met |
+| dr8_ki_sign | blocks.vco_ki_mhz_per_v | ≥ 0 | MHz/V | 473.3 | 444 | 505 | schematics, VCO core extracted | met |
+| dr11_bank_low | blocks.f_low_ghz | ≤ 7.3 | GHz | 7.476 | – | – | schematics, VCO core extracted | unmet |
+| dr11_bank_high | blocks.f_high_ghz | ≥ 9.1 | GHz | 8.925 | – | – | schematics, VCO core extracted | unmet |
 | search_cp_p_off | blocks.cp_p_off_dv_mv | ≤ 5 | mV | 0 | 0.0044 | 0.0001 | schematics, VCO core extracted | met |
 | search_cp_i_off | blocks.cp_i_off_dv_mv | ≤ 1 | mV | 0.0002 | 0.0117 | 0.0001 | schematics, VCO core extracted | met |
 | viwin_lo | blocks.viwin_lo_v | ≥ 0.48, ≤ 0.52 | V | 0.4978 | 0.4974 | 0.4982 | schematics, VCO core extracted | met |
 | viwin_hi | blocks.viwin_hi_v | ≥ 0.68, ≤ 0.72 | V | 0.7016 | 0.7018 | 0.7013 | schematics, VCO core extracted | met |
-| dr10_divider_margin | blocks.dr10_div_margin | ≥ 1.1 |  | 1.532 | 1.215 | 1.519 | schematics, VCO core extracted | met |
-| dr10_divider2_margin | blocks.dr10_div2_margin | ≥ 1.1 |  | 1.423 | 1.326 | 1.519 | schematics, VCO core extracted | met |
+| dr10_divider_margin | blocks.dr10_div_margin | ≥ 1.1 |  | 1.53 | 1.214 | 1.517 | schematics, VCO core extracted | met |
+| dr10_divider2_margin | blocks.dr10_div2_margin | ≥ 1.1 |  | 1.421 | 1.324 | 1.517 | schematics, VCO core extracted | met |
 | r3_5_sampler_hold_isolation | blocks.sampler_hold_iso_db | ≥ 30 | dB | 40.08 | 33.25 | 42.25 | schematics, VCO core extracted | met |
 | r3_18_sampler_off_margin | blocks.sampler_off_margin_mv | ≥ 100 | mV | 209.5 | 218.6 | 179 | schematics, VCO core extracted | met |
 | r3_6_lvl_up_levels | blocks.lvl_up_ok | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
@@ -139,26 +137,26 @@ Made by `bench/results_table.py` from the CI run of commit 2eac9b7 (`bash .ci/ru
 | r3_14_search_start | blocks.cs_search_start_seq_us | ≤ 2 | us | 1.76 | 1.764 | 1.38 | schematics, VCO core extracted | met |
 | r3_14_schedule | blocks.cs_search_margin_us | ≥ 0 | us | 0.2399 | 0.2358 | 0.6198 | schematics, VCO core extracted | met |
 | dr6_vmid_path | blocks.path_vmid_max_mag | ≤ 0.0071 | V/V | 0.003709 | 0.005177 | 0.004536 | schematics, VCO core extracted | met |
-| dr6_vbv_path | blocks.path_vbv_max_mag | ≤ 0.0071 | V/V | 0.003352 | 0.004883 | 0.00295 | schematics, VCO core extracted | met |
-| r3_7_varbias_below_tank | blocks.vco_pn_varbias_below_tank_db | ≥ 6 | dB | 12 | 12.64 | 9.787 | schematics, VCO core extracted | met |
+| dr6_vbv_path | blocks.path_vbv_max_mag | ≤ 0.0071 | V/V | 0.003354 | 0.004884 | 0.00295 | schematics, VCO core extracted | met |
+| r3_7_varbias_below_tank | blocks.vco_pn_varbias_below_tank_db | ≥ 6 | dB | 12.13 | 12.83 | 9.869 | schematics, VCO core extracted | met |
 | r3_8_tail_corner | blocks.vco_tail_corner_khz | ≤ 100 | kHz | 15.7 | 15.26 | 18.53 | schematics, VCO core extracted | met |
 | r3_14_bypass_settle | blocks.vco_byp_settle_ns | ≤ 500 | ns | 283.3 | 376.6 | 212.2 | schematics, VCO core extracted | met |
 | r3_14_bypass_vgs | blocks.vco_byp_sw_vgs_max_v | ≤ 1.65 | V | 1.2 | 1.14 | 1.26 | schematics, VCO core extracted | met |
 | r3_14_bypass_vgd | blocks.vco_byp_sw_vgd_max_v | ≤ 1.65 | V | 1.2 | 1.14 | 1.26 | schematics, VCO core extracted | met |
-| vco_push_vddv | blocks.vco_push_vddv_mhz_per_v | ≥ -40, ≤ 40 | MHz/V | -17.89 | -3.063 | -10.76 | schematics, VCO core extracted | met |
+| vco_push_vddv | blocks.vco_push_vddv_mhz_per_v | ≥ -40, ≤ 40 | MHz/V | -17.66 | -2.72 | -10.13 | schematics, VCO core extracted | met |
 | dr9_cp_i_match | pfdcp.cp_i_mismatch_pct | ≥ -3, ≤ 3 | % | – | -0.4279 | -0.2056 | schematics, VCO core extracted | met |
-| bw_min_tt | blocks.bw_min_mhz | ≥ 3 | MHz | 3.588 | – | – | schematics, VCO core extracted | met |
+| bw_min_tt | model.bw_min_mhz | ≥ 3 | MHz | 3.607 | – | – | schematics, VCO core extracted | met |
 | ref_spur_nominal | pfdcp.spur_dbc | ≤ -45 | dBc | -56.36 | -55.23 | -50.89 | schematics, VCO core extracted | met |
 | dr6_pump_offset | pfdcp.cp_offset_ps_per_v | ≥ -7, ≤ 7 | ps/V | -81.94 | -133.6 | -30.23 | schematics, VCO core extracted | unmet |
-| vco_load_equiv | blocks.vco_load_equiv_err_pct | ≤ 0.05 | % | 0.002426 | 0.004218 | 0.01801 | schematics, VCO core extracted | met |
+| vco_load_equiv | blocks.vco_load_equiv_err_pct | ≤ 0.05 | % | 0.0007292 | 0.004384 | 0.01693 | schematics, VCO core extracted | met |
 | dr6_vmid_spread | pfdcp.vmid_v | ≥ 0.59, ≤ 0.61 | V | 0.5905 | – | – | schematics, VCO core extracted | met |
-| r3_2_settle_halves | loop.settle_halves_ps | ≤ 5 | ps | 0.312 | 0.5076 | 0.3988 | schematics, VCO core extracted | met |
-| r3_2_settle_vi_slope | loop.settle_vi_slope_mv | ≤ 0.1 | mV | 0.02887 | 0.03903 | 0.01303 | schematics, VCO core extracted | met |
+| r3_2_settle_halves | loop.settle_halves_ps | ≤ 5 | ps | 0.2825 | 0.4924 | 0.3709 | schematics, VCO core extracted | met |
+| r3_2_settle_vi_slope | loop.settle_vi_slope_mv | ≤ 0.1 | mV | 0.02947 | 0.03741 | 0.01232 | schematics, VCO core extracted | met |
 | r3_2_settle_vp | loop.settle_vp_ok | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
 | r3_3_vco_count | loop.loop_count_errors | ≤ 0 |  | 0 | 0 | 0 | schematics, VCO core extracted | met |
-| r3_15_err_max | loop.loop_err_max_ps | ≤ 250 | ps | 66.99 | 75.71 | 57 | schematics, VCO core extracted | met |
-| r3_15_err_shrinks | loop.loop_err_shrinks | ≥ 1 |  | 1 | 0 | 1 | schematics, VCO core extracted | unmet |
-| r3_15_vi_slope | loop.loop_vi_slope_ratio | ≥ 0.7, ≤ 1.3 |  | 1.797 | 2.337 | 2.921 | schematics, VCO core extracted | unmet |
+| r3_15_err_max | loop.loop_err_max_ps | ≤ 250 | ps | 65.49 | 72.97 | 57.01 | schematics, VCO core extracted | met |
+| r3_15_err_shrinks | loop.loop_err_shrinks | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
+| r3_15_vi_slope | loop.loop_vi_slope_ratio | ≥ 0.7, ≤ 1.3 |  | 1.838 | 2.44 | 2.963 | schematics, VCO core extracted | unmet |
 
 ## Set-up and commands
 
