@@ -44,7 +44,8 @@ blocks: netlist
 # settling run beside its whole-loop runs (2). CI runs: five cores with every bench at one run
 # (901301b) took 210.1 CPU-minutes and 59.0 minutes, the loops waiting for the samples; all
 # eight cores took 219.1 and 42.3 with two or three runs a bench (d720f5b), 234.1 and 45.5 with
-# the loop at two (351a8fb, whose fast loop stopped). Five cores, the loop at two.
+# the loop at two (351a8fb, whose fast loop stopped). Five cores with the loop at two (1e1184d):
+# 217.6 and 48.4, still over the 200 CPU-minutes (signoff/pending: ci-cost).
 SIGNOFF_CORES ?= $(shell nproc | awk '{print ($$1 < 5) ? $$1 : 5}')
 .PHONY: test
 test: netlist layout

@@ -442,8 +442,8 @@ def whole_band(figs):
     bench's curve; the first run is made in the band that LOOP_VS_BENCH, that ratio as runs have
     read it, points to. That band is kept where the vi its run points to lies inside viwin's
     thresholds (the logic's centring steps the band only while viwin says lo or hi); else the band
-    is chosen again from the ratio that run reads. Returns (code, tcode, vi, K_i, first run or None, the run's
-    ratio)."""
+    is chosen again from the ratio that run reads. Returns (code, tcode, vi, K_i, first run or
+    None, the run's ratio)."""
     code, vi = band_for_ratio(LOOP_VS_BENCH)
     vi, f, fb = free_run(code, vco.tail_for(code), vi, f"{code}_1")
     fits = vco._state["fits"]

@@ -74,7 +74,9 @@ CARRY_CODES = (31, 63)
 # from those runs stays within 26 ppm (tt) and 89 ppm (slow) of the one with every single: overlap
 # -0.05 and -0.15 points, lsb -0.001 and -0.006 points, carry error -0.001 and -0.004 points
 EDGE_CODES = (0, 16, 32, 64, 127)
-T_STOP = 2.5e-9    # s; the window is the last 0.75 ns (5 rising crossings, 4 cycles, down to 6.5 GHz).
+T_STOP = 2.5e-9    # s; the window is the last 0.75 ns: 5 rising crossings (4 cycles) fit in it down
+                   # to 6.7 GHz (the lowest run, f_low at slow, is 7.33 GHz); swing, current and
+                   # stress are read over the same 0.75 ns.
                    # 4 cycles from 1.75 ns read 8.11861 GHz against 8 cycles' 8.11855 (code 64, vi
                    # 0.6 V, tt, extracted core, 4 ps steps; 23 Dec 02:40 UTC): 7 ppm, for 22 % less
                    # CPU than the 3.15 ns runs of 8 cycles
