@@ -9,6 +9,15 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 # bench/sim.py reads it from THULC8_NETLIST_DIR).
 NETDIR ?= build/netlist
 NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(CELLS)))
+# The cells that simulate: the drawn VCO core as extracted from its layout (bench/sim.py reads
+# build/extracted/CELL.merged.spice for each cell with a layout script), every other cell as its
+# schematic. SCHEMATIC=1 simulates every cell's schematic, for design work.
+ifeq ($(SCHEMATIC),1)
+CORE := netlist
+export THULC8_SCHEMATIC := 1
+else
+CORE := layout
+endif
 
 .PHONY: netlist
 netlist: $(NETLISTS)
@@ -23,17 +32,17 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 # The whole transistor loop at one corner: the VCO's curve, the band and starting vi chosen
 # from it, the behavioural loop, then the transistor loop until settled.
 .PHONY: loop
-loop: netlist
+loop: $(CORE)
 	THULC8_CORNER=$(CORNER) python3 bench/loop.py
 
 # The behavioural loop alone (ideal blocks, the architecture's loop constants).
 .PHONY: loop-behav
-loop-behav:
+loop-behav: $(CORE)
 	THULC8_CORNER=$(CORNER) python3 bench/loop_behav.py
 
 # Every leaf cell's figures at one corner, as the blocks bench prints them under signoff.
 .PHONY: blocks
-blocks: netlist
+blocks: $(CORE)
 	THULC8_CORNER=$(CORNER) python3 bench/blocks.py
 
 # The tests: the measurement code's own tests, then the project's sign-off (every row at every
@@ -55,12 +64,12 @@ test: netlist layout
 # The loop model at one corner: every parameter measured by the block benches there (no cache),
 # then bandwidth, peaking, random and supply-induced jitter and the VCO's drift margin.
 .PHONY: model
-model: netlist
+model: $(CORE)
 	THULC8_CORNER=$(CORNER) python3 -m model.run
 
 # The jitter budget by source at one corner, against the architecture's budget.
 .PHONY: budget
-budget: netlist
+budget: $(CORE)
 	THULC8_CORNER=$(CORNER) python3 -m model.run --budget
 
 # The logic's self-checking bench with its real-number models (Icarus), and its reset test.
@@ -77,7 +86,7 @@ lint-logic:
 
 # The transistor cold start at one corner (DR-1, DR-2, R3-9, R3-14).
 .PHONY: coldstart
-coldstart: netlist
+coldstart: $(CORE)
 	THULC8_CORNER=$(CORNER) python3 bench/coldstart.py
 
 # The cold-start lock time of the logic with the typical parameters of a test case.
@@ -88,12 +97,12 @@ lock-time:
 # The detector-and-pump bench at one corner and one mismatch sample (SEED).
 SEED ?= 1
 .PHONY: pfdcp
-pfdcp: netlist
+pfdcp: $(CORE)
 	THULC8_CORNER=$(CORNER) THULC8_SEED=$(SEED) python3 bench/pfdcp.py
 
 # Plots for the docs, drawn from runs (tuning curves and lock transient at tt).
 .PHONY: plots
-plots: netlist
+plots: $(CORE)
 	THULC8_CORNER=tt python3 bench/plot_vco.py
 	THULC8_CORNER=tt python3 bench/plot_lock.py
 
@@ -104,13 +113,15 @@ plots: netlist
 # devices (fingers, bank units) as one device with m: build/extracted/CELL.merged.spice, the
 # netlist that signoff's runs check against the schematic and give the benches (`extracted`).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := vco_bank vco_varp vco_vari vco_pair
+LAYOUT_CELLS := $(filter-out common,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYDIR ?= build/layout
+EXTDIR := build/extracted
 .PHONY: layout
-layout: netlist $(addprefix $(LAYDIR)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
-	signoff extract signoff/thulc8_vco.toml -D merged= $(LAYOUT_CELLS)
-	for c in $(LAYOUT_CELLS); do \
-	  python3 layout/merge_parallel.py build/extracted/$$c.spice build/extracted/$$c.merged.spice || exit 1; done
+layout: $(addprefix $(EXTDIR)/,$(addsuffix .merged.spice,$(LAYOUT_CELLS)))
+
+$(EXTDIR)/%.merged.spice: $(LAYDIR)/%.gds $(NETDIR)/%.spice layout/merge_parallel.py | netlist
+	signoff extract signoff/thulc8_vco.toml -D merged= $*
+	python3 layout/merge_parallel.py $(EXTDIR)/$*.spice $@
 
 $(LAYDIR)/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py
 	@rm -rf $(LAYDIR)/$* && mkdir -p $(LAYDIR)/$*
@@ -145,5 +156,5 @@ clean:
 # The behavioural loop with transistor cells put in one step at a time (detector, pumps, bias
 # and references, reference receiver); each step must still lock.
 .PHONY: swaps
-swaps: netlist
+swaps: $(CORE)
 	THULC8_CORNER=$(CORNER) python3 bench/swaps.py

@@ -303,7 +303,7 @@ def whole_text(code, tcode, vi, tref0, tcp0, steps, t_stop, rec, vecs):
     for j, (k, d) in enumerate(steps, 1):      # edge k is the first moved: n_j edges before it
         text += f" n{j}={k - k_prev} dstep{j}={d:.6g}"
         k_prev = k
-    text += f"\n.ic v(xtop.vi)={vi:.6f} {kick(code)}\n" + NODESET
+    text += f"\n.ic v(xtop.vi)={vi:.6f} {kick(code, tank_rest(code, tcode))}\n" + NODESET
     text += f"""
 .options method=trap {OPTIONS}
 .control
@@ -319,15 +319,53 @@ wrdata {rec} {vecs}
     return text
 
 
-def kick(code):
-    """The tank's start: an .ic on one switched-off bank unit's outp-side node (behind its MIM and
-    its bias resistor, so the operating point barely moves), 0.3 V below its rest at vddv;
-    released at t = 0 it kicks outp through the MIM. An .ic on outp itself would force tens of mA
-    through the main coil in the operating point."""
-    off = [k for k in range(6, 2, -1) if not (code >> k) & 1]
-    if not off:
-        raise sim.SimError(f"band {code}: no switched-off bank bit of weight >= 8 to kick the tank with")
-    return f"v(xtop.xvco.xbank.np{off[0]})=0.7"
+KICK_DV = 0.01        # V, outp above and outn below their rest: 8.8 mA more, and less, in the coil's
+                      # halves (1.13 Ohm each), which rings the tank up to ~0.4 V at once
+
+
+def kick(code, rest):
+    """The tank's start, the same in every band (0 to 127): an .ic of outp KICK_DV above and outn
+    KICK_DV below their rest (tank_rest), so that the coil's halves start with a differential
+    current and the centre tap, vddv, carries none of it. Released at t = 0 it leaves no node off
+    its rest: the first cut's .ic on a switched-off bank unit's node (none in bands 120-127)
+    relaxed over tens of ns, and the free-running VCO drifted 105 ppm from 7 to 40 ns (band 93,
+    tt; doc/failures.md)."""
+    if not 0 <= code <= 127:
+        raise sim.SimError(f"band {code}: no such bank code")
+    return f"v(xtop.outp)={rest + KICK_DV:.6f} v(xtop.outn)={rest - KICK_DV:.6f}"
+
+
+_rest = {}
+
+
+def tank_rest(code, tcode):
+    """V: outp's and outn's DC level (vddv less the pair's current in a coil half) in the whole
+    deck's operating point, once a bench run: the same in every band, whose codes only switch
+    capacitors."""
+    if "v" not in _rest:
+        text = open(os.path.join(DECKS, "loop.sp")).read()
+        text += f".param code={code} tcode={tcode}\n" + NODESET
+        text += f"""
+.options {OPTIONS}
+.control
+set num_threads=1
+op
+let p_outp = v(xtop.outp)
+let p_outn = v(xtop.outn)
+echo "tank_outp_v = $&p_outp"
+echo "tank_outn_v = $&p_outn"
+.endc
+.end
+"""
+        figs = sim.run(text, "loop_op")[0]
+        try:
+            vp_, vn_ = figs["tank_outp_v"], figs["tank_outn_v"]
+        except KeyError as e:
+            raise sim.SimError(f"loop_op: {e} not printed")
+        if not (0.5 < vp_ < 1.3 and abs(vp_ - vn_) < 1e-3):
+            raise sim.SimError(f"loop_op: outp {vp_} V and outn {vn_} V are no tank at rest")
+        _rest["v"] = 0.5 * (vp_ + vn_)
+    return _rest["v"]
 
 
 OP_RETRY_DVI = 0.2e-3   # V: vi's nudge for the one retry of a whole-loop run whose operating point failed
@@ -517,6 +555,7 @@ def whole_run(figs):
         "loop_vco_vs_bench": ratio, "loop_bench_band": float(vco.band_for(F_TARGET)[0]),
         "loop_bisect_cpu_s": c1 - c0, "loop_whole_cpu_s": c2 - c1,
         "loop_op_retries": float(len(_op_retries)),
+        "loop_tank_rest_v": _rest["v"],
     }
     out.update(m_out)
     t_edge = {r[0]: r[1] for r in rows}

@@ -4,12 +4,16 @@
 A deck here is a plain ngspice deck in signoff's form: a title line, the cells instantiated by
 name, supplies from {vdd}, figures printed as "name = number". It carries no models and no cells:
 this runner puts in front of its body the corner's header and the cells' netlists, then the
-hand-written levels spice/*.sp. (THULC8_NETLIST_DIR and THULC8_LEVELS_DIR point it at a copy of
-build/netlist and spice/ instead, to hold a long run to one state of the tree while it changes.)
+hand-written levels spice/*.sp. (THULC8_NETLIST_DIR, THULC8_EXTRACTED_DIR and THULC8_LEVELS_DIR
+point it at a copy of build/netlist, build/extracted and spice/ instead, to hold a long run to one
+state of the tree while it changes.)
 
 Under signoff (SIGNOFF_HEADER set) the header and the netlist are signoff's own files. Outside it
-(while designing) the header is written here with the same .lib lines and the netlists are the
-ones `make netlist` wrote to build/netlist/.
+the header is written here with the same .lib lines, and the cells are composed as signoff
+composes them: each drawn cell (one with a layout/CELL.tcl) from its extracted layout,
+build/extracted/CELL.merged.spice (`make layout`), every other cell from build/netlist/ (`make
+netlist`); THULC8_SCHEMATIC=1 takes every cell from its schematic instead. The first run of a
+process says on stderr which netlist it used.
 
     python3 bench/sim.py DECK [--corner tt|slow|fast] [--keep DIR]
 """
@@ -82,20 +86,56 @@ def _schematics(d):
             for f in sorted(os.listdir(d)) if f.endswith(".spice")}
 
 
+def drawn_cells():
+    """The cells drawn by a layout script: layout/CELL.tcl (common.tcl holds the scripts' helpers)."""
+    d = os.path.join(ROOT, "layout")
+    return sorted(f[:-4] for f in os.listdir(d) if f.endswith(".tcl") and f != "common.tcl")
+
+
+def extracted_path(cell):
+    d = os.environ.get("THULC8_EXTRACTED_DIR") or os.path.join(ROOT, "build/extracted")
+    return os.path.join(d, f"{cell}.merged.spice")
+
+
+_said = []
+
+
+def _say(text):
+    """Which netlist this process simulates, once on stderr."""
+    if not _said:
+        _said.append(text)
+        print(f"netlist: {text}", file=sys.stderr, flush=True)
+
+
 def cells_text():
-    """The leaf cells: signoff's netlist where it gives one, else build/netlist's schematics.
-    THULC8_UNDRAWN_DIR (the drawn core's own configuration, whose bench lists the drawn cells
-    only) adds, from that folder, the schematic of each cell that signoff's netlist does not
-    define: the undrawn VCO cells and the next stages, as the locked bench `vco` describes them."""
+    """The leaf cells: signoff's netlist where it gives one, else the drawn cells' extracted
+    netlists and build/netlist's schematics for the rest (every cell's schematic with
+    THULC8_SCHEMATIC=1). THULC8_UNDRAWN_DIR (the drawn core's own configuration, whose bench lists
+    the drawn cells only) adds, from that folder, the schematic of each cell that signoff's netlist
+    does not define: the undrawn VCO cells and the next stages, as the locked bench `vco`
+    describes them."""
     if os.environ.get("SIGNOFF_NETLIST"):
         text = open(os.environ["SIGNOFF_NETLIST"]).read()
         if os.environ.get("THULC8_UNDRAWN_DIR"):
             have = {n.lower() for n in SUBCKT.findall(text)}
             more = _schematics(os.environ["THULC8_UNDRAWN_DIR"])
             text += "".join(t for name, t in more.items() if name.lower() not in have)
+        _say(f"signoff's, {os.environ['SIGNOFF_NETLIST']}")
         return text
     d = os.environ.get("THULC8_NETLIST_DIR") or os.path.join(ROOT, "build/netlist")
-    return "".join(_schematics(d).values())
+    cells = _schematics(d)
+    if os.environ.get("THULC8_SCHEMATIC") == "1":
+        _say(f"every cell's schematic, {d} (THULC8_SCHEMATIC=1)")
+        return "".join(cells.values())
+    drawn = drawn_cells()
+    for cell in drawn:
+        p = extracted_path(cell)
+        if not os.path.isfile(p):
+            raise SimError(f"no {p}: run `make layout` first (or SCHEMATIC=1 for the schematics)")
+        cells[cell] = open(p).read()
+    _say(f"{', '.join(drawn)} extracted from their layout ({os.path.dirname(extracted_path(drawn[0]))}"
+         f"/CELL.merged.spice), the other cells' schematics ({d})")
+    return "".join(cells.values())
 
 
 def levels_text():

@@ -43,3 +43,47 @@ def test_missing_folder_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("THULC8_UNDRAWN_DIR", str(tmp_path / "nowhere"))
     with pytest.raises(sim.SimError):
         sim.cells_text()
+
+
+def _outside(monkeypatch, tmp_path):
+    """Outside signoff: a schematic folder with two cells, one of them drawn."""
+    for k in ("SIGNOFF_NETLIST", "THULC8_UNDRAWN_DIR", "THULC8_SCHEMATIC"):
+        monkeypatch.delenv(k, raising=False)
+    d = tmp_path / "netlist"
+    d.mkdir()
+    (d / "vco_pair.spice").write_text(".subckt vco_pair outp outn tail vss\n* schematic\n.ends\n")
+    (d / "ldo.spice").write_text(".subckt ldo vin vref vout ib en pgood vss\n* schematic\n.ends\n")
+    x = tmp_path / "extracted"
+    x.mkdir()
+    monkeypatch.setenv("THULC8_NETLIST_DIR", str(d))
+    monkeypatch.setenv("THULC8_EXTRACTED_DIR", str(x))
+    monkeypatch.setattr(sim, "drawn_cells", lambda: ["vco_pair"])
+    monkeypatch.setattr(sim, "_said", [])
+    return x
+
+
+def test_outside_signoff_drawn_cell_extracted(monkeypatch, tmp_path, capsys):
+    x = _outside(monkeypatch, tmp_path)
+    (x / "vco_pair.merged.spice").write_text(".subckt vco_pair outp outn tail vss\n* extracted\n.ends\n")
+    text = sim.cells_text()
+    assert text.count(".subckt vco_pair") == 1 and "* extracted" in text
+    assert ".subckt ldo" in text and text.count("* schematic") == 1
+    assert "vco_pair extracted" in capsys.readouterr().err
+
+
+def test_outside_signoff_missing_extraction_names_make_layout(monkeypatch, tmp_path):
+    _outside(monkeypatch, tmp_path)
+    with pytest.raises(sim.SimError, match="make layout"):
+        sim.cells_text()
+
+
+def test_schematic_switch_takes_every_schematic(monkeypatch, tmp_path, capsys):
+    _outside(monkeypatch, tmp_path)
+    monkeypatch.setenv("THULC8_SCHEMATIC", "1")
+    text = sim.cells_text()      # no extraction needed
+    assert "* extracted" not in text and text.count("* schematic") == 2
+    assert "THULC8_SCHEMATIC=1" in capsys.readouterr().err
+
+
+def test_drawn_cells_are_the_layout_scripts():
+    assert sim.drawn_cells() == ["vco_bank", "vco_pair", "vco_vari", "vco_varp"]
