@@ -123,9 +123,11 @@ $(EXTDIR)/%.merged.spice: $(LAYDIR)/%.gds $(NETDIR)/%.spice layout/merge_paralle
 	signoff extract signoff/thulc8_vco.toml -D merged= $*
 	python3 layout/merge_parallel.py $(EXTDIR)/$*.spice $@
 
+# TMPDIR is the cell's own folder: the kit's KLayout PCells write their code there under fixed
+# names (SVaricap_code_pre.py ...), and two builds sharing /tmp at once broke one of them.
 $(LAYDIR)/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py
 	@rm -rf $(LAYDIR)/$* && mkdir -p $(LAYDIR)/$*
-	cd $(LAYDIR)/$* && THULC8_LAYOUT_DIR=$(abspath layout) THULC8_LAYOUT_OUT=$(abspath $@) \
+	cd $(LAYDIR)/$* && TMPDIR=$(abspath $(LAYDIR)/$*) THULC8_LAYOUT_DIR=$(abspath layout) THULC8_LAYOUT_OUT=$(abspath $@) \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "$@ not written (see $(LAYDIR)/$*/magic.log)"; exit 1; }

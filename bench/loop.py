@@ -45,6 +45,7 @@ import math
 import os
 import resource
 import sys
+import time
 
 import numpy as np
 
@@ -592,6 +593,7 @@ def model_response(figs, code, vi):
 
 def figures():
     c_start = cpu_children()
+    t_start = time.time()
     figs = block_figures()
     with open(os.path.join(out_dir(), "block_figures.json"), "w") as f:   # what the runs were fitted to
         json.dump({"figures": figs, "vco_fits": {str(v): [a, list(w), q] for v, (a, w, q)
@@ -625,6 +627,7 @@ def figures():
         out["step_err_short_pct"] = lm.step_error_pct(t_w, e_w, steps, resp_w)
         out["step_err_pct"] = max(out["step_err_settle_pct"], out["step_err_short_pct"])
     out["loop_cpu_s"] = cpu_children() - c_start
+    out["loop_wall_s"] = time.time() - t_start
     return out
 
 
