@@ -369,23 +369,38 @@ echo "tank_outn_v = $&p_outn"
     return _rest["v"]
 
 
-OP_RETRY_DVI = 0.2e-3   # V: vi's nudge for the one retry of a whole-loop run whose operating point failed
+OP_RETRY_DVI = 0.2e-3   # V: vi's nudge for each retry of a whole-loop run (0.1 MHz at K_i)
+OP_TRIES = 3
 _op_retries = []
+
+
+def pseudo_transient(log):
+    """Whether ngspice found the operating point only by its pseudo-transient fallback, which
+    ends before ldo_v's output has settled (doc/failures.md: vddv at 0.66 V)."""
+    return "Transient op started" in log
 
 
 def run_whole_deck(make_text, vi, tag):
     """sim.run of a whole-loop deck made by make_text(vi). Its operating point fails now and then
-    (gmin and source stepping, then the pseudo-transient, "trouble with node ref"; at tt once in
-    six runs): such a run is made once more at vi + OP_RETRY_DVI (0.1 MHz at K_i). Returns vi run."""
-    try:
-        sim.run(make_text(vi), tag, timeout=4 * 3600)
-        return vi
-    except sim.SimError as e:
-        if "operating point" not in str(e):
-            raise
-    _op_retries.append(tag)
-    sim.run(make_text(vi + OP_RETRY_DVI), tag + "_retry", timeout=4 * 3600)
-    return vi + OP_RETRY_DVI
+    by gmin and source stepping (at tt once in six runs); ngspice then falls back to a
+    pseudo-transient, which either fails ("trouble with node ref") or ends with vddv far below
+    its rest, where the VCO runs 2.2 % slow (fast, band 111). Such a run is made again at vi +
+    OP_RETRY_DVI, at most OP_TRIES runs in all. Returns the vi run."""
+    for k in range(OP_TRIES):
+        v = vi + k * OP_RETRY_DVI
+        name = tag if k == 0 else f"{tag}_retry{k}"
+        try:
+            log = sim.run(make_text(v), name, timeout=4 * 3600)[1]
+        except sim.SimError as e:
+            if "operating point" not in str(e):
+                raise
+            _op_retries.append((name, "failed"))
+            continue
+        if not pseudo_transient(log):
+            return v
+        _op_retries.append((name, "pseudo-transient"))
+    raise sim.SimError(f"{tag}: no operating point but by ngspice's fallbacks in {OP_TRIES} runs "
+                       f"from vi {vi:.6f} V up by {OP_RETRY_DVI} V: {_op_retries[-OP_TRIES:]}")
 
 
 def free_run(code, tcode, vi, n):
@@ -556,6 +571,7 @@ def whole_run(figs):
         "loop_vco_vs_bench": ratio, "loop_bench_band": float(vco.band_for(F_TARGET)[0]),
         "loop_bisect_cpu_s": c1 - c0, "loop_whole_cpu_s": c2 - c1,
         "loop_op_retries": float(len(_op_retries)),
+        "loop_op_pseudo": float(sum(why == "pseudo-transient" for _, why in _op_retries)),
         "loop_tank_rest_v": _rest["v"],
     }
     out.update(m_out)

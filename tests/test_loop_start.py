@@ -1,4 +1,5 @@
-"""bench/loop.py's start of the tank: the same kick in every band, from the tank's rest."""
+"""bench/loop.py's start of the whole loop: the same kick in every band, from the tank's rest, and runs
+whose operating point came from ngspice's fallbacks made again."""
 import os
 import re
 import sys
@@ -58,3 +59,57 @@ def test_tank_rest_missing_figure_fails(monkeypatch):
     monkeypatch.setattr(sim, "run", lambda text, tag, **kw: ({"tank_outp_v": 0.9956}, ""))
     with pytest.raises(sim.SimError, match="tank_outn_v"):
         loop.tank_rest(93, 14)
+
+
+# ---- a whole-loop run whose operating point needed ngspice's fallbacks is made again
+
+OK_LOG = "Note: Starting source stepping\nNote: Source stepping completed\n"
+PSEUDO_LOG = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+
+
+def _fake_runs(monkeypatch, outcomes):
+    """sim.run answering each call with the next outcome: a log, or an exception to raise."""
+    seen = []
+
+    def fake(text, tag, **kw):
+        seen.append((text, tag))
+        o = outcomes[len(seen) - 1]
+        if isinstance(o, Exception):
+            raise o
+        return {}, o
+    monkeypatch.setattr(sim, "run", fake)
+    monkeypatch.setattr(loop, "_op_retries", [])
+    return seen
+
+
+def test_pseudo_transient_is_told_apart():
+    assert loop.pseudo_transient(PSEUDO_LOG)
+    assert not loop.pseudo_transient(OK_LOG)
+
+
+def test_first_clean_run_is_kept(monkeypatch):
+    seen = _fake_runs(monkeypatch, [OK_LOG])
+    assert loop.run_whole_deck(lambda v: f"vi={v:.6f}", 0.6, "b") == 0.6
+    assert [t for _, t in seen] == ["b"]
+
+
+def test_pseudo_transient_run_is_made_again_higher(monkeypatch):
+    seen = _fake_runs(monkeypatch, [PSEUDO_LOG, sim.SimError("b: the operating point could not be simulated"), OK_LOG])
+    vi = loop.run_whole_deck(lambda v: f"vi={v:.6f}", 0.6, "b")
+    assert vi == pytest.approx(0.6004, abs=1e-9)
+    assert [t for _, t in seen] == ["b", "b_retry1", "b_retry2"]
+    assert seen[1][0] == "vi=0.600200"
+    assert [w for _, w in loop._op_retries] == ["pseudo-transient", "failed"]
+
+
+def test_three_fallbacks_fail(monkeypatch):
+    _fake_runs(monkeypatch, [PSEUDO_LOG] * 3)
+    with pytest.raises(sim.SimError, match="fallbacks in 3 runs"):
+        loop.run_whole_deck(lambda v: "x", 0.6, "b")
+
+
+def test_other_failure_is_not_retried(monkeypatch):
+    seen = _fake_runs(monkeypatch, [sim.SimError("b: ngspice failed: timestep too small")])
+    with pytest.raises(sim.SimError, match="timestep"):
+        loop.run_whole_deck(lambda v: "x", 0.6, "b")
+    assert len(seen) == 1

@@ -265,6 +265,34 @@ newest at the end of each group.
   whole loop's ratio to the bench's curve read in one band did not hold 13 codes away. Fix: the
   bisection moves to the band that its last run points to (at most three bands), as the logic's
   search would step.
+- **The make targets simulated the schematic core** (review R4-18): outside signoff bench/sim.py
+  read build/netlist only, so `make loop`, `make blocks` and the rest ran the schematic VCO core
+  (7.96 to 10.46 GHz at tt), where 8 GHz lies in band 127, while every README figure came from the
+  extracted core; a fresh clone's `make loop CORNER=tt` stopped after 10.6 minutes. Fix: outside
+  signoff bench/sim.py composes the cells as signoff does, each drawn cell (one with a layout
+  script) from build/extracted/CELL.merged.spice and the rest from their schematics, fails with a
+  message naming `make layout` when an extraction is missing, and says which netlist it used;
+  the make targets depend on `make layout` (SCHEMATIC=1 for the schematics).
+- **The loop bench's kick moved the VCO it started, and some bands had none** (review R4-18).
+  The first cut's kick, an .ic on a switched-off bank unit's outp-side node 0.3 V below its rest,
+  relaxes through the unit's bias resistor over tens of ns: in band 93 at tt the free-running
+  whole loop read 7.99937 GHz over 7-13 ns and 8.00021 GHz over 34-40 ns, 105 ppm apart, as
+  much as the bisection's 0.01 % (40 ns runs of the deck of `signoff sim signoff/thulc8.toml loop
+  --corner tt`, 23 Dec 07:25-07:32 UTC); bands 120 to 127 have no switched-off bit of weight 8 or
+  more, so the schematic core's band 127 stopped. Tried, not kept: an .ic on the proportional
+  varactors' outp-side gate, a node of every band: its MOhm bias holds the offset for
+  microseconds, and the VCO read 0.25 % (gate at 0.65 V) and 0.33 % (0.45 V) high. Fix: outp
+  10 mV above and outn 10 mV below their rest, which a `op` run of the same deck reads once a
+  bench run: the coil's halves start with 8.8 mA more and less, the centre tap gets none of it,
+  and no node is left off its rest. Band 93 at tt then read 8.00080 GHz from 7 to 40 ns within
+  4 ppm, and bands 0 and 127 rang up within 1 ns. The first cut's note that an .ic on outp and
+  outn failed the operating point was of a larger offset; with 10 mV, in `make loop` on fresh
+  clones, tt's first free run failed its operating point once and converged on the bench's
+  retry (vi 0.2 mV higher), slow's runs converged at once.
+- **Two layout builds at once broke one of them.** Two fresh clones' `make layout` together: one
+  Magic run of vco_vari failed reading /tmp/SVaricap_code_pre.py. Cause: the kit's KLayout PCell
+  library writes each PCell's preprocessed code to the temporary folder under a fixed name and
+  deletes it after loading. Fix: each cell's Magic run has its own build folder as TMPDIR.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
