@@ -297,7 +297,7 @@ def settling_run(figs):
 
 # ---------------------------------------------------------------- run 2: the whole loop
 
-def whole_text(code, tcode, vi, tref0, tcp0, steps, t_stop, rec, vecs):
+def whole_text(code, tcode, vi, tref0, tcp0, steps, t_stop, rec, vecs, opts=""):
     text = open(os.path.join(DECKS, "loop.sp")).read()
     text += f".param code={code} tcode={tcode} tref0={tref0:.6g} tcp0={tcp0:.6g}"
     k_prev = 1
@@ -306,7 +306,7 @@ def whole_text(code, tcode, vi, tref0, tcp0, steps, t_stop, rec, vecs):
         k_prev = k
     text += f"\n.ic v(xtop.vi)={vi:.6f} {kick(code, tank_rest(code, tcode))}\n" + NODESET
     text += f"""
-.options method=trap {OPTIONS}
+.options method=trap {OPTIONS} {opts}
 .control
 set num_threads=1
 save {vecs}
@@ -320,8 +320,9 @@ wrdata {rec} {vecs}
     return text
 
 
-KICK_DV = 0.01        # V, outp above and outn below their rest: 8.8 mA more, and less, in the coil's
-                      # halves (1.13 Ohm each), which rings the tank up to ~0.4 V at once
+KICK_DV = 0.002       # V, outp above and outn below their rest: 1.8 mA more, and less, in the coil's
+                      # halves (1.13 Ohm each); the tank is at 90 % of its swing within 1.5 ns.
+                      # 10 mV failed the operating point more often (band 111 at fast)
 
 
 def kick(code, rest):
@@ -369,8 +370,11 @@ echo "tank_outn_v = $&p_outn"
     return _rest["v"]
 
 
-OP_RETRY_DVI = 0.2e-3   # V: vi's nudge for each retry of a whole-loop run (0.1 MHz at K_i)
-OP_TRIES = 3
+# The whole deck's operating point converges or not by the smallest of changes (vi, the kick,
+# gmin stepping on or off), and its fallback, ngspice's pseudo-transient, ends with vddv far
+# below its rest. A run is made again until its operating point comes without the fallback, each
+# try changed: (vi's nudge, extra options); 0.2 mV of vi is 0.1 MHz at K_i.
+OP_TRIES = ((0.0, ""), (0.0, "gminsteps=0"), (0.2e-3, ""), (0.2e-3, "gminsteps=0"))
 _op_retries = []
 
 
@@ -381,16 +385,14 @@ def pseudo_transient(log):
 
 
 def run_whole_deck(make_text, vi, tag):
-    """sim.run of a whole-loop deck made by make_text(vi). Its operating point fails now and then
-    by gmin and source stepping (at tt once in six runs); ngspice then falls back to a
-    pseudo-transient, which either fails ("trouble with node ref") or ends with vddv far below
-    its rest, where the VCO runs 2.2 % slow (fast, band 111). Such a run is made again at vi +
-    OP_RETRY_DVI, at most OP_TRIES runs in all. Returns the vi run."""
-    for k in range(OP_TRIES):
-        v = vi + k * OP_RETRY_DVI
+    """sim.run of a whole-loop deck made by make_text(vi, options), tried as OP_TRIES says until
+    its operating point comes without ngspice's fallback (at fast, band 111, one run in three fell
+    back, and a run 2.2 % slow with vddv at 0.66 V misled the bisection). Returns the vi run."""
+    for k, (dvi, opts) in enumerate(OP_TRIES):
+        v = vi + dvi
         name = tag if k == 0 else f"{tag}_retry{k}"
         try:
-            log = sim.run(make_text(v), name, timeout=4 * 3600)[1]
+            log = sim.run(make_text(v, opts), name, timeout=4 * 3600)[1]
         except sim.SimError as e:
             if "operating point" not in str(e):
                 raise
@@ -399,8 +401,8 @@ def run_whole_deck(make_text, vi, tag):
         if not pseudo_transient(log):
             return v
         _op_retries.append((name, "pseudo-transient"))
-    raise sim.SimError(f"{tag}: no operating point but by ngspice's fallbacks in {OP_TRIES} runs "
-                       f"from vi {vi:.6f} V up by {OP_RETRY_DVI} V: {_op_retries[-OP_TRIES:]}")
+    raise sim.SimError(f"{tag}: no operating point but by ngspice's fallbacks in {len(OP_TRIES)} "
+                       f"runs from vi {vi:.6f} V: {_op_retries[-len(OP_TRIES):]}")
 
 
 def free_run(code, tcode, vi, n):
@@ -408,8 +410,8 @@ def free_run(code, tcode, vi, n):
     fb edges)."""
     rec = os.path.join(out_dir(), f"bisect_{n}.txt")   # n: band_run
     vecs = "v(xtop.outp) v(xtop.outn) v(xtop.fb) v(xtop.vddd) v(xtop.vddv) v(xtop.vmid) v(xtop.vbv)"
-    vi = run_whole_deck(lambda v: whole_text(code, tcode, v, 1.0, 1.0, [], BIS_NS * 1e-9, rec, vecs),
-                        vi, f"loop_bisect{n}")
+    vi = run_whole_deck(lambda v, o: whole_text(code, tcode, v, 1.0, 1.0, [], BIS_NS * 1e-9, rec,
+                                                vecs, o), vi, f"loop_bisect{n}")
     r = lm.read_record(open(rec).read())
     c = lm.rising(r["time"], r["v(xtop.outp)"] - r["v(xtop.outn)"], 0.0)
     c = c[(c >= BIS_WIN[0]) & (c <= BIS_WIN[1])]
@@ -560,8 +562,8 @@ def whole_run(figs):
     rec_path = os.path.join(out_dir(), "whole.txt")
     vecs = ("v(xtop.refd) v(xtop.fb) v(xtop.outp) v(xtop.outn) v(xtop.vp) v(xtop.vi) v(xtop.vddd) "
             "v(xtop.vmid) v(xtop.vbv) v(xtop.vddv) i(vdda)")
-    vi = run_whole_deck(lambda v: whole_text(code, tcode, v, tref0, tref0 + 1e-9, W_STEPS, t_stop,
-                                             rec_path, vecs), vi, "loop_whole")
+    vi = run_whole_deck(lambda v, o: whole_text(code, tcode, v, tref0, tref0 + 1e-9, W_STEPS, t_stop,
+                                             rec_path, vecs, o), vi, "loop_whole")
     c2 = cpu_children()
     m_out, rows, base = whole_measure(open(rec_path).read(), tref0, figs)
     out = {

@@ -20,9 +20,9 @@ def test_every_band_gets_the_same_kick(code):
 
 
 def test_kick_is_differential_about_the_rest():
-    # outp up and outn down by the same 10 mV: 8.8 mA a coil half, none into the centre tap
+    # outp up and outn down by the same 2 mV: 1.8 mA a coil half, none into the centre tap
     p, n = (float(v) for v in IC.fullmatch(loop.kick(127, 0.9956)).groups())
-    assert p == pytest.approx(1.0056, abs=1e-6) and n == pytest.approx(0.9856, abs=1e-6)
+    assert p == pytest.approx(0.9976, abs=1e-6) and n == pytest.approx(0.9936, abs=1e-6)
     p2, n2 = (float(v) for v in IC.fullmatch(loop.kick(127, 1.0436)).groups())
     assert p2 - p == pytest.approx(0.048, abs=1e-6) and n2 - n == pytest.approx(0.048, abs=1e-6)
 
@@ -89,27 +89,29 @@ def test_pseudo_transient_is_told_apart():
 
 def test_first_clean_run_is_kept(monkeypatch):
     seen = _fake_runs(monkeypatch, [OK_LOG])
-    assert loop.run_whole_deck(lambda v: f"vi={v:.6f}", 0.6, "b") == 0.6
+    assert loop.run_whole_deck(lambda v, o: f"vi={v:.6f}", 0.6, "b") == 0.6
     assert [t for _, t in seen] == ["b"]
 
 
-def test_pseudo_transient_run_is_made_again_higher(monkeypatch):
+def test_pseudo_transient_run_is_made_again_changed(monkeypatch):
     seen = _fake_runs(monkeypatch, [PSEUDO_LOG, sim.SimError("b: the operating point could not be simulated"), OK_LOG])
-    vi = loop.run_whole_deck(lambda v: f"vi={v:.6f}", 0.6, "b")
-    assert vi == pytest.approx(0.6004, abs=1e-9)
+    vi = loop.run_whole_deck(lambda v, o: f"vi={v:.6f} {o}", 0.6, "b")
+    # the second try changes the options, the third vi
+    assert vi == pytest.approx(0.6002, abs=1e-9)
     assert [t for _, t in seen] == ["b", "b_retry1", "b_retry2"]
-    assert seen[1][0] == "vi=0.600200"
+    assert [x for x, _ in seen] == ["vi=0.600000 ", "vi=0.600000 gminsteps=0", "vi=0.600200 "]
     assert [w for _, w in loop._op_retries] == ["pseudo-transient", "failed"]
 
 
-def test_three_fallbacks_fail(monkeypatch):
-    _fake_runs(monkeypatch, [PSEUDO_LOG] * 3)
-    with pytest.raises(sim.SimError, match="fallbacks in 3 runs"):
-        loop.run_whole_deck(lambda v: "x", 0.6, "b")
+def test_every_try_falling_back_fails(monkeypatch):
+    seen = _fake_runs(monkeypatch, [PSEUDO_LOG] * 4)
+    with pytest.raises(sim.SimError, match="fallbacks in 4 runs"):
+        loop.run_whole_deck(lambda v, o: "x", 0.6, "b")
+    assert len(seen) == 4
 
 
 def test_other_failure_is_not_retried(monkeypatch):
     seen = _fake_runs(monkeypatch, [sim.SimError("b: ngspice failed: timestep too small")])
     with pytest.raises(sim.SimError, match="timestep"):
-        loop.run_whole_deck(lambda v: "x", 0.6, "b")
+        loop.run_whole_deck(lambda v, o: "x", 0.6, "b")
     assert len(seen) == 1

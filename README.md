@@ -11,8 +11,9 @@ SPICE; the logic (sequencer, band search, tap counter, lock detector, registers)
 SystemVerilog. The loop calibrates itself: band search, centring of vi, tail tuning by a table.
 
 State: every block and the whole loop are built; the VCO core (the bank, both varactor sets and
-the cross-coupled pair) is drawn by Magic scripts, and every bench simulates those four cells as
-extracted from their layout, the other blocks as schematics with their wire loads. The loop
+the cross-coupled pair) is drawn by Magic scripts, and every bench and make target simulates
+those four cells as extracted from their layout, the other blocks as schematics with their wire
+loads. The loop
 locks at every corner; the loop model (bandwidth, peaking, random and supply-induced jitter,
 lock time) and the logic with its real-number models run at every corner. Still to come: the
 logic's flow, the datasheet and the supply sweeps; what is not met yet is in `signoff/pending`.
@@ -162,11 +163,18 @@ Made by `bench/results_table.py` from the CI run of commit 1e1184d (`bash .ci/ru
 
 Two commands do all the set-up and the work:
 
-- `make loop CORNER=tt` runs the main job: netlists every leaf cell from xschem, measures the
-  blocks that the loop runs are fitted to at the corner, then the two loop runs (the settling run
-  with a behavioural VCO and dividers, and the whole transistor loop started in lock with a
-  +50 ps and -50 ps reference step), and prints `settled_phase_ps`, the VCO count, `power_mw` and
-  the model's phase-step agreement (CORNER is tt, slow or fast).
+- `make loop CORNER=tt` runs the main job: netlists every leaf cell from xschem, draws and
+  extracts the VCO core (`make layout`), measures the blocks that the loop runs are fitted to at
+  the corner, then the two loop runs (the settling run with a behavioural VCO and dividers, and
+  the whole transistor loop started in lock with a +50 ps and -50 ps reference step), and prints
+  `settled_phase_ps`, the VCO count (`loop_count_errors`), `power_mw`, the model's phase-step
+  agreement (`step_err_pct`) and its own wall time (`loop_wall_s`); CORNER is tt, slow or fast.
+  It simulates what CI signs off: the four drawn VCO cells as extracted from their layout and
+  every other cell as its schematic, and its first line says so (`SCHEMATIC=1` runs every cell's
+  schematic instead, for design work). On a fresh clone with an empty HOME, on this project's
+  8-core machine, it took 8.3 minutes at tt and 9.4 at slow (23 Dec 07:36-07:46 UTC, at
+  cbb5d18, which differs from the release only in the retry of a run whose operating point
+  came from ngspice's fallback); two ngspice runs go at once most of the time.
 - `make test` runs the tests: it draws and extracts the VCO core (`make layout`), runs the
   measurement code's own tests (`python3 -m pytest -q tests`), then the project's sign-off of
   every row at every corner: `signoff run signoff/thulc8_vco.toml` (the drawn core alone: DRC,
@@ -175,7 +183,8 @@ Two commands do all the set-up and the work:
   CI (`.ci/run`) installs what they use, calls it, prints `signoff/pending`, and prints its wall
   time, its CPU-minutes in all and the CPU-minutes of every bench.
 
-Other targets: `make netlist`, `make blocks CORNER=...` (every leaf cell's figures at one corner,
+Every target that simulates depends on `make layout` and runs on the extracted core as above
+(`SCHEMATIC=1` for the schematics). Other targets: `make netlist`, `make blocks CORNER=...` (every leaf cell's figures at one corner,
 then the model and the lock time, as the blocks bench prints them), `make model CORNER=...` and
 `make budget CORNER=...` (the loop model; the jitter budget by source), `make pfdcp CORNER=...
 SEED=N` (the detector-and-pump bench, one mismatch sample), `make coldstart CORNER=...` (the

@@ -282,13 +282,28 @@ newest at the end of each group.
   more, so the schematic core's band 127 stopped. Tried, not kept: an .ic on the proportional
   varactors' outp-side gate, a node of every band: its MOhm bias holds the offset for
   microseconds, and the VCO read 0.25 % (gate at 0.65 V) and 0.33 % (0.45 V) high. Fix: outp
-  10 mV above and outn 10 mV below their rest, which a `op` run of the same deck reads once a
-  bench run: the coil's halves start with 8.8 mA more and less, the centre tap gets none of it,
-  and no node is left off its rest. Band 93 at tt then read 8.00080 GHz from 7 to 40 ns within
-  4 ppm, and bands 0 and 127 rang up within 1 ns. The first cut's note that an .ic on outp and
-  outn failed the operating point was of a larger offset; with 10 mV, in `make loop` on fresh
-  clones, tt's first free run failed its operating point once and converged on the bench's
-  retry (vi 0.2 mV higher), slow's runs converged at once.
+  2 mV above and outn 2 mV below their rest, which a `op` run of the same deck reads once a
+  bench run: the coil's halves start with 1.8 mA more and less, the centre tap gets none of it,
+  and no node is left off its rest. Band 93 at tt then read 8.00085 GHz over 10-16 ns, 8.00082
+  over 16-22 ns, and the tank was at 90 % of its swing within 1.5 ns; bands 0 and 127 rang up
+  within 1.5 ns (24 and 16 ns runs by hand, 08:15 UTC). With 10 mV (8.8 mA) the same band read
+  8.00080 GHz from 7 to 40 ns within 4 ppm, but the operating point failed more often: of the
+  whole deck's runs at fast with vi 0.6257 and 0.6259 V (band 111), 10 mV failed or fell back in
+  both, 2 mV in one, and an .ic of outp and outn at their rest in neither (op-only runs by hand,
+  08:05-08:12 UTC). The first cut's note that an .ic on outp and outn failed the operating point
+  was of a larger offset.
+- **The whole loop's VCO read 2.2 to 2.3 % low in some runs at fast** (pending fast-vco-jump,
+  review R4-5). Seen again in `make loop CORNER=fast` at cbb5d18 (23 Dec 07:47-07:53 UTC), band
+  111: vi 0.600 V read 7.9875 GHz and 0.632 V 8.0030 GHz, but 0.626 V, between them, 7.826 GHz,
+  and the bisection crept on for six runs. Cause: that run's operating point failed by gmin and
+  source stepping, and ngspice's pseudo-transient fallback ended with ldo_v's output at 0.664 V
+  instead of 1.043 V; on that rail the tank rang up over 16 ns and ran 2.2 % slow, with no
+  feedback edge. Not a second mode of the VCO: a state of the simulator's start. Fix: a
+  whole-loop run whose operating point came from the pseudo-transient is made again like one
+  whose operating point failed, each try changed (gmin stepping off, then vi 0.2 mV higher, then
+  both; at most four runs): convergence there turns on the smallest change. In op-only runs of
+  those decks (08:05-08:12 UTC) gmin stepping off let source stepping converge in 3.5 to 4.4 s
+  where it had failed, and in one deck it did the reverse.
 - **Two layout builds at once broke one of them.** Two fresh clones' `make layout` together: one
   Magic run of vco_vari failed reading /tmp/SVaricap_code_pre.py. Cause: the kit's KLayout PCell
   library writes each PCell's preprocessed code to the temporary folder under a fixed name and
