@@ -344,11 +344,13 @@ def tank_rest(code, tcode):
     """V: outp's and outn's DC level (vddv less the pair's current in a coil half) in the whole
     deck's operating point, once a bench run: the same in every band, whose codes only switch
     capacitors."""
-    if "v" not in _rest:
+    for opts in ("", "gminsteps=0"):
+        if "v" in _rest:
+            break
         text = open(os.path.join(DECKS, "loop.sp")).read()
         text += f".param code={code} tcode={tcode}\n" + NODESET
         text += f"""
-.options {OPTIONS}
+.options {OPTIONS} {opts}
 .control
 set num_threads=1
 op
@@ -359,7 +361,9 @@ echo "tank_outn_v = $&p_outn"
 .endc
 .end
 """
-        figs = sim.run(text, "loop_op")[0]
+        figs, log = sim.run(text, "loop_op")
+        if pseudo_transient(log):
+            continue
         try:
             vp_, vn_ = figs["tank_outp_v"], figs["tank_outn_v"]
         except KeyError as e:
@@ -367,6 +371,8 @@ echo "tank_outn_v = $&p_outn"
         if not (0.5 < vp_ < 1.3 and abs(vp_ - vn_) < 1e-3):
             raise sim.SimError(f"loop_op: outp {vp_} V and outn {vn_} V are no tank at rest")
         _rest["v"] = 0.5 * (vp_ + vn_)
+    if "v" not in _rest:
+        raise sim.SimError("loop_op: the operating point came only from ngspice's pseudo-transient")
     return _rest["v"]
 
 

@@ -54,6 +54,17 @@ def test_tank_rest_is_the_mean_and_is_kept(monkeypatch):
     assert len(calls) == 1
 
 
+def test_tank_rest_after_a_fallback_is_read_again(monkeypatch):
+    monkeypatch.setattr(loop, "_rest", {})
+    logs = iter([PSEUDO_LOG, OK_LOG])
+    monkeypatch.setattr(sim, "run", lambda text, tag, **kw: ({"tank_outp_v": 0.9956, "tank_outn_v": 0.9956}, next(logs)))
+    assert loop.tank_rest(93, 14) == pytest.approx(0.9956)
+    monkeypatch.setattr(loop, "_rest", {})
+    monkeypatch.setattr(sim, "run", lambda text, tag, **kw: ({"tank_outp_v": 0.66, "tank_outn_v": 0.66}, PSEUDO_LOG))
+    with pytest.raises(sim.SimError, match="pseudo-transient"):
+        loop.tank_rest(93, 14)
+
+
 def test_tank_rest_missing_figure_fails(monkeypatch):
     monkeypatch.setattr(loop, "_rest", {})
     monkeypatch.setattr(sim, "run", lambda text, tag, **kw: ({"tank_outp_v": 0.9956}, ""))
