@@ -2,8 +2,9 @@ Design review table
 ===================
 
 One line for each finding of the design reviews of thulc8: the review of the architecture's
-first draft (DR-1 to DR-11), the second review of the plan (R2-1 to R2-3) and the review of the
-first loop (R3-1 to R3-18). Each line gives the test or run that shows the finding handled, its
+first draft (DR-1 to DR-11), the second review of the plan (R2-1 to R2-3), the review of the
+first loop (R3-1 to R3-18) and, for the lines handled so far, the review of the drawn core's
+landing (R4). Each line gives the test or run that shows the finding handled, its
 result with the run that made it, or what is still pending (every pending item is also in
 ``signoff/pending``, where its reason is kept up to date). Rows of the sign-off configuration
 (``signoff/thulc8.toml``) are named in ``code``.
@@ -292,3 +293,39 @@ The review of the first loop
      - the gate's bias from a replica of the switch's V_T above the highest input, plus half the
        swing (``r3_18_sampler_off_margin``)
      - CI run: off margin 210 / 219 / 179 mV at every corner (met)
+
+The review of the drawn core's landing
+--------------------------------------
+
+Only the lines handled so far; the others stand in ``signoff/pending`` under their ids (R4-1 to
+R4-20). *CI run of 062f7bd*: ``bash .ci/run`` on a clean clone with an empty HOME, 23 Dec 2026,
+08:16 to 08:39 UTC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 32 42
+
+   * - id
+     - finding
+     - test or run
+     - result
+   * - R4-5
+     - the whole loop's VCO read 2.3 % low in some runs at fast
+     - the loop bench at fast (``make loop CORNER=fast`` on a fresh clone, the loop bench of the
+       CI run); the VCO bench's two-start row ``r4_5_vco_one_mode`` is not built yet
+     - cause found: runs whose operating point ngspice found only by its pseudo-transient
+       fallback, which left vddv at 0.664 V instead of 1.043 V (band 111, vi 0.626 V: 7.826
+       GHz; run of 07:51 UTC at cbb5d18); such a run is now made again, changed. CI run of
+       062f7bd: band 111 at fast in 3 bisection runs, none falling back; the one-mode row is
+       pending (R4-5 is in ``signoff/pending`` as fast-vco-jump)
+   * - R4-18
+     - the README's main command failed, and the make targets never simulated the drawn core
+     - ``make loop CORNER=tt`` and ``CORNER=slow`` on fresh clones with an empty HOME; the tests
+       of bench/sim.py's netlist choice (``tests/test_sim.py``) and of the loop's kick in every
+       band (``tests/test_loop_start.py``)
+     - every simulating make target depends on ``make layout`` and simulates the four drawn
+       cells as extracted (``SCHEMATIC=1`` for the schematics), and says so; the kick is outp
+       and outn 2 mV either side of their rest, the same in every band (bands 0 and 127 ring up
+       within 1.5 ns). The fresh clone's ``make loop CORNER=tt`` printed settled_phase_ps
+       22.5847, loop_count_errors 0, power_mw 16.9538, step_err_pct 40.474, as the CI run of
+       062f7bd did (the README's table)

@@ -54,8 +54,13 @@ with wire loads ("schematics, VCO core extracted"), the loop model fed by the bl
 measured ("model of the ..."), or the RTL with real-number models. The limits are the
 specification's, as `signoff/thulc8.limits.toml` and `signoff/thulc8_vco.limits.toml` state them,
 and the project's own rows in `signoff/thulc8.toml`; what is not met or not built yet is in
-`signoff/pending`, with its reason. That CI run ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole design (every failing item is on the pending list), and all four planted faults were caught. It took 48.4 minutes on 8 cores and 217.6
-CPU-minutes in all, over the 200 allowed (pending, ci-cost); its benches took 200.3 (drawn core 6.9, blocks 44.4, loop 82.5, pfdcp 67.5, model 3.6, logic 2.3).
+`signoff/pending`, with its reason. That CI run ended SIGNOFF PASS for the drawn core and
+SIGNOFF OPEN for the whole design (every failing item is on the pending list), and all four planted faults were caught. It took 22.6
+minutes on 8 cores and 98.7 CPU-minutes in all; its benches took 93.5 (drawn core 3.2, blocks
+19.4, loop 38.0, pfdcp 30.4, model 1.6, logic 0.9), the faults' reruns and the set-up the rest.
+The same benches took about twice that CPU time on the machine of the earlier CI runs (217.6
+CPU-minutes in the CI run of 1e1184d, whose figures but the whole loop's are the same to the last
+digit): most of the drop is the machine's, the rest the loop bench's start (doc/failures.md).
 
 ### The drawn VCO core alone (`signoff/thulc8_vco.toml`)
 
@@ -66,7 +71,7 @@ vco_pair 287 um2. Pictures: `doc/layout_vco_bank.png`, `doc/layout_vco_varp.png`
 `doc/layout_vco_vari.png`, `doc/layout_vco_pair.png`. The VCO's figures on the schematics beside
 the extracted core at every corner are in `doc/dr11_extracted.md` (`make dr11`).
 
-Made by `bench/results_table.py` from the CI run of commit 1e1184d (`bash .ci/run` on a clean clone with an empty HOME, 23 Dec 2026, from 03:37 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 062f7bd (`bash .ci/run` on a clean clone with an empty HOME, 23 Dec 2026, from 08:16 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -77,7 +82,7 @@ Made by `bench/results_table.py` from the CI run of commit 1e1184d (`bash .ci/ru
 
 ### The whole design, the VCO core extracted (`signoff/thulc8.toml`)
 
-Made by `bench/results_table.py` from the CI run of commit 1e1184d (`bash .ci/run` on a clean clone with an empty HOME, 23 Dec 2026, from 03:37 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 062f7bd (`bash .ci/run` on a clean clone with an empty HOME, 23 Dec 2026, from 08:16 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -94,7 +99,7 @@ Made by `bench/results_table.py` from the CI run of commit 1e1184d (`bash .ci/ru
 | static_phase | pfdcp.static_phase_ps | ≥ -250, ≤ 250 | ps | -46.13 | -57.45 | -42.05 | schematics, VCO core extracted | met |
 | loop_lock | loop.settled_phase_ps | ≤ 250 | ps | 22.58 | 28.41 | 21.53 | schematics, VCO core extracted | met |
 | loop_lock_tt | loop.settled_phase_ps | ≤ 250 | ps | 22.58 | – | – | schematics, VCO core extracted | met |
-| step_agreement | loop.step_err_pct | ≤ 20 | % | 40.47 | 33.3 | 56.75 | schematics, VCO core extracted | unmet |
+| step_agreement | loop.step_err_pct | ≤ 20 | % | 40.47 | 34.06 | 51.89 | schematics, VCO core extracted | unmet |
 | power | loop.power_mw | ≤ 40 | mW | 16.95 | – | – | schematics, VCO core extracted | met |
 | logic_bench | logic.failures | ≤ 0 |  | 0 | – | – | RTL, real-number models | met |
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not measured | – | – | pending | pending |
@@ -155,9 +160,9 @@ Made by `bench/results_table.py` from the CI run of commit 1e1184d (`bash .ci/ru
 | r3_2_settle_vi_slope | loop.settle_vi_slope_mv | ≤ 0.1 | mV | 0.02947 | 0.03741 | 0.01232 | schematics, VCO core extracted | met |
 | r3_2_settle_vp | loop.settle_vp_ok | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
 | r3_3_vco_count | loop.loop_count_errors | ≤ 0 |  | 0 | 0 | 0 | schematics, VCO core extracted | met |
-| r3_15_err_max | loop.loop_err_max_ps | ≤ 250 | ps | 65.49 | 72.97 | 57.01 | schematics, VCO core extracted | met |
+| r3_15_err_max | loop.loop_err_max_ps | ≤ 250 | ps | 63.71 | 72.77 | 59.16 | schematics, VCO core extracted | met |
 | r3_15_err_shrinks | loop.loop_err_shrinks | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
-| r3_15_vi_slope | loop.loop_vi_slope_ratio | ≥ 0.7, ≤ 1.3 |  | 1.838 | 2.44 | 2.963 | schematics, VCO core extracted | unmet |
+| r3_15_vi_slope | loop.loop_vi_slope_ratio | ≥ 0.7, ≤ 1.3 |  | 1.877 | 2.452 | 2.966 | schematics, VCO core extracted | unmet |
 
 ## Set-up and commands
 

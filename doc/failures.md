@@ -392,8 +392,15 @@ newest at the end of each group.
   tt, on the schematics: pn at 1 MHz -111.48 against -111.27 dBc/Hz at 2 ps, but the tail ISF's
   mean 0.035 against 0.042 per pC and the flicker corner 541 against 586 kHz). With all eight
   cores and the loop at two runs (CI run of 351a8fb) it took 234.1 CPU-minutes, the pfdcp samples
-  72.2 against 64.1 on five cores: CI is back on five cores with the loop at two runs. Not mended
-  below 200 in this issue (pending, ci-cost).
+  72.2 against 64.1 on five cores: CI is back on five cores with the loop at two runs. The CI
+  run of 062f7bd, on the next session's machine, took 98.7 CPU-minutes and 22.6 minutes (blocks
+  19.4, loop 38.0, pfdcp 30.4), its block, pfdcp and model figures the same to the last digit as
+  1e1184d's: the pfdcp bench's vi = 0.3 V deck took 4.5 CPU-s alone there against 7.43, and a
+  deck of its took 5.0 CPU-s alone, 5.35 with five at once and 5.5 with eight (08:05 UTC). So
+  most of the drop is the machine's; the loop bench's new start (one bisection run at tt instead
+  of two, no run at fast in a state its bisection misreads) is the rest. On a machine like the
+  earlier one the same CI would come to 163 to 197 CPU-minutes (98.7 times 1.65 to 2), within
+  the limit but close to it (an estimate, not a run).
 - **The loop bench stopped at fast with a per-corner first guess** (CI run of 351a8fb). Tried:
   the whole loop's ratio to the bench's curve guessed 1.006 at fast (read in band 107) instead of
   1.014. Seen: bands 103, 84, then 108, where the free-running VCO read 7.818 GHz at vi 0.591 V
