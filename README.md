@@ -55,9 +55,10 @@ measured ("model of the ..."), or the RTL with real-number models. The limits ar
 specification's, as `signoff/thulc8.limits.toml` and `signoff/thulc8_vco.limits.toml` state them,
 and the project's own rows in `signoff/thulc8.toml`; what is not met or not built yet is in
 `signoff/pending`, with its reason. That CI run ended SIGNOFF PASS for the drawn core and
-SIGNOFF OPEN for the whole design (every failing item is on the pending list), and all four planted faults were caught. It took 22.6
-minutes on 8 cores and 98.7 CPU-minutes in all; its benches took 93.5 (drawn core 3.2, blocks
-19.4, loop 38.0, pfdcp 30.4, model 1.6, logic 0.9), the faults' reruns and the set-up the rest.
+SIGNOFF OPEN for the whole design (every failing item is on the pending list), and all four
+planted faults were caught. It took 22.6 minutes on 8 cores and 98.7 CPU-minutes in all; its
+benches took 93.5 (drawn core 3.2, blocks 19.4, loop 38.0, pfdcp 30.4, model 1.6, logic 0.9),
+the faults' reruns and the set-up the rest.
 The same benches took about twice that CPU time on the machine of the earlier CI runs (217.6
 CPU-minutes in the CI run of 1e1184d, whose figures but the whole loop's are the same to the last
 digit): most of the drop is the machine's, the rest the loop bench's start (doc/failures.md).
@@ -175,11 +176,12 @@ Two commands do all the set-up and the work:
   `settled_phase_ps`, the VCO count (`loop_count_errors`), `power_mw`, the model's phase-step
   agreement (`step_err_pct`) and its own wall time (`loop_wall_s`); CORNER is tt, slow or fast.
   It simulates what CI signs off: the four drawn VCO cells as extracted from their layout and
-  every other cell as its schematic, and its first line says so (`SCHEMATIC=1` runs every cell's
-  schematic instead, for design work). On a fresh clone with an empty HOME, on this project's
-  8-core machine, it took 8.3 minutes at tt and 9.4 at slow (23 Dec 07:36-07:46 UTC, at
-  cbb5d18, which differs from the release only in the retry of a run whose operating point
-  came from ngspice's fallback); two ngspice runs go at once most of the time.
+  every other cell as its schematic, and the bench's first line says so (`SCHEMATIC=1` runs
+  every cell's schematic instead, for design work). On a fresh clone of 757cd0d with an empty HOME, on this
+  project's 8-core machine (two ngspice runs at once most of the time), it took 7.6 minutes at tt
+  and 9.5 at slow, set-up included (23 Dec 08:45-08:54 UTC), and printed at tt settled_phase_ps
+  22.5847, loop_count_errors 0, power_mw 16.9538 and step_err_pct 40.474, the results table's
+  figures (a 2-core machine was not tried).
 - `make test` runs the tests: it draws and extracts the VCO core (`make layout`), runs the
   measurement code's own tests (`python3 -m pytest -q tests`), then the project's sign-off of
   every row at every corner: `signoff run signoff/thulc8_vco.toml` (the drawn core alone: DRC,
