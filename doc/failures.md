@@ -278,7 +278,7 @@ newest at the end of each group.
   relaxes through the unit's bias resistor over tens of ns: in band 93 at tt the free-running
   whole loop read 7.99937 GHz over 7-13 ns and 8.00021 GHz over 34-40 ns, 105 ppm apart, as
   much as the bisection's 0.01 % (40 ns runs of the deck of `signoff sim signoff/thulc8.toml loop
-  --corner tt`, 23 Dec 07:25-07:32 UTC); bands 120 to 127 have no switched-off bit of weight 8 or
+  --corner tt`, 23 Dec 07:21-07:31 UTC); bands 120 to 127 have no switched-off bit of weight 8 or
   more, so the schematic core's band 127 stopped. Tried, not kept: an .ic on the proportional
   varactors' outp-side gate, a node of every band: its MOhm bias holds the offset for
   microseconds, and the VCO read 0.25 % (gate at 0.65 V) and 0.33 % (0.45 V) high. Fix: outp
@@ -286,11 +286,11 @@ newest at the end of each group.
   bench run: the coil's halves start with 1.8 mA more and less, the centre tap gets none of it,
   and no node is left off its rest. Band 93 at tt then read 8.00085 GHz over 10-16 ns, 8.00082
   over 16-22 ns, and the tank was at 90 % of its swing within 1.5 ns; bands 0 and 127 rang up
-  within 1.5 ns (24 and 16 ns runs by hand, 08:15 UTC). With 10 mV (8.8 mA) the same band read
+  within 1.5 ns (24 and 16 ns runs by hand, 08:02-08:04 UTC). With 10 mV (8.8 mA) the same band read
   8.00080 GHz from 7 to 40 ns within 4 ppm, but the operating point failed more often: of the
   whole deck's runs at fast with vi 0.6257 and 0.6259 V (band 111), 10 mV failed or fell back in
   both, 2 mV in one, and an .ic of outp and outn at their rest in neither (op-only runs by hand,
-  08:05-08:12 UTC). The first cut's note that an .ic on outp and outn failed the operating point
+  07:59-08:02 UTC). The first cut's note that an .ic on outp and outn failed the operating point
   was of a larger offset.
 - **The whole loop's VCO read 2.2 to 2.3 % low in some runs at fast** (pending fast-vco-jump,
   review R4-5). Seen again in `make loop CORNER=fast` at cbb5d18 (23 Dec 07:47-07:53 UTC), band
@@ -302,7 +302,7 @@ newest at the end of each group.
   whole-loop run whose operating point came from the pseudo-transient is made again like one
   whose operating point failed, each try changed (gmin stepping off, then vi 0.2 mV higher, then
   both; at most four runs): convergence there turns on the smallest change. In op-only runs of
-  those decks (08:05-08:12 UTC) gmin stepping off let source stepping converge in 3.5 to 4.4 s
+  those decks (07:59-08:02 UTC) gmin stepping off let source stepping converge in 3.5 to 4.4 s
   where it had failed, and in one deck it did the reverse.
 - **Two layout builds at once broke one of them.** Two fresh clones' `make layout` together: one
   Magic run of vco_vari failed reading /tmp/SVaricap_code_pre.py. Cause: the kit's KLayout PCell
@@ -395,9 +395,9 @@ newest at the end of each group.
   72.2 against 64.1 on five cores: CI is back on five cores with the loop at two runs. The CI
   run of 062f7bd, on the next session's machine, took 98.7 CPU-minutes and 22.6 minutes (blocks
   19.4, loop 38.0, pfdcp 30.4), its block, pfdcp and model figures the same to the last digit as
-  1e1184d's: the pfdcp bench's vi = 0.3 V deck took 4.5 CPU-s alone there against 7.43, and a
-  deck of its took 5.0 CPU-s alone, 5.35 with five at once and 5.5 with eight (08:05 UTC). So
-  most of the drop is the machine's; the loop bench's new start (one bisection run at tt instead
+  1e1184d's: the pfdcp bench's vi = 0.3 V deck took 4.5 CPU-s alone there against 7.43 (08:44
+  UTC), and its vi = 0.6 V deck 5.0 CPU-s alone, 5.35 with five at once and 5.5 with eight
+  (07:16 UTC). So most of the drop is the machine's; the loop bench's new start (one bisection run at tt instead
   of two, no run at fast in a state its bisection misreads) is the rest. On a machine like the
   earlier one the same CI would come to 163 to 197 CPU-minutes (98.7 times 1.65 to 2), within
   the limit but close to it (an estimate, not a run).
