@@ -29,13 +29,14 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(abspath $(NETDIR)) -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
-# The whole transistor loop at one corner: the VCO's curve, the band and starting vi chosen
-# from it, the behavioural loop, then the transistor loop until settled.
+# The loop bench at one corner: the block figures its runs are fitted to, the settling run and
+# the whole transistor loop started in lock with its reference steps.
 .PHONY: loop
 loop: $(CORE)
 	THULC8_CORNER=$(CORNER) python3 bench/loop.py
 
-# The behavioural loop alone (ideal blocks, the architecture's loop constants).
+# The behavioural loop alone (ideal blocks, the architecture's loop constants); its runner
+# composes every cell, so it wants the extraction too.
 .PHONY: loop-behav
 loop-behav: $(CORE)
 	THULC8_CORNER=$(CORNER) python3 bench/loop_behav.py
