@@ -269,7 +269,7 @@ def settling_run(figs):
     c0 = cpu_children()
     for n, opt in enumerate(S_OPTIONS):
         try:
-            sim.run(text.replace("@OPTIONS@", opt), f"loop_settle{n}", timeout=3 * 3600)
+            log = sim.run(text.replace("@OPTIONS@", opt), f"loop_settle{n}", timeout=3 * 3600)[1]
             break
         except sim.SimError as e:
             if "operating point" not in str(e) or n == len(S_OPTIONS) - 1:
@@ -291,6 +291,8 @@ def settling_run(figs):
         "settle_cycles": float(len(before)),
         "settle_wz_us": 1e6 / omega_z(figs, before[-1][4]),
         "settle_cpu_s": cpu,
+        # a start from the pseudo-transient is kept: the run is judged 1.5 us later (R3-2)
+        "settle_op_fallback": float(sim.pseudo_transient(log)),
     })
     return out, after, out["settled_phase_signed_ps"] * 1e-12, before[-1][4]
 
@@ -362,7 +364,8 @@ echo "tank_outn_v = $&p_outn"
 .end
 """
         figs, log = sim.run(text, "loop_op")
-        if pseudo_transient(log):
+        if sim.pseudo_transient(log):
+            sim.redone("loop_op")
             continue
         try:
             vp_, vn_ = figs["tank_outp_v"], figs["tank_outn_v"]
@@ -381,34 +384,14 @@ echo "tank_outn_v = $&p_outn"
 # below its rest. A run is made again until its operating point comes without the fallback, each
 # try changed: (vi's nudge, extra options); 0.2 mV of vi is 0.1 MHz at K_i.
 OP_TRIES = ((0.0, ""), (0.0, "gminsteps=0"), (0.2e-3, ""), (0.2e-3, "gminsteps=0"))
-_op_retries = []
-
-
-def pseudo_transient(log):
-    """Whether ngspice found the operating point only by its pseudo-transient fallback, which
-    ends before ldo_v's output has settled (doc/failures.md: vddv at 0.66 V)."""
-    return "Transient op started" in log
 
 
 def run_whole_deck(make_text, vi, tag):
-    """sim.run of a whole-loop deck made by make_text(vi, options), tried as OP_TRIES says until
-    its operating point comes without ngspice's fallback (at fast, band 111, one run in three fell
-    back, and a run 2.2 % slow with vddv at 0.66 V misled the bisection). Returns the vi run."""
-    for k, (dvi, opts) in enumerate(OP_TRIES):
-        v = vi + dvi
-        name = tag if k == 0 else f"{tag}_retry{k}"
-        try:
-            log = sim.run(make_text(v, opts), name, timeout=4 * 3600)[1]
-        except sim.SimError as e:
-            if "operating point" not in str(e):
-                raise
-            _op_retries.append((name, "failed"))
-            continue
-        if not pseudo_transient(log):
-            return v
-        _op_retries.append((name, "pseudo-transient"))
-    raise sim.SimError(f"{tag}: no operating point but by ngspice's fallbacks in {len(OP_TRIES)} "
-                       f"runs from vi {vi:.6f} V: {_op_retries[-len(OP_TRIES):]}")
+    """sim.run_clean of a whole-loop deck made by make_text(vi, options) over OP_TRIES (at fast,
+    band 111, one run in three fell back, and a run 2.2 % slow with vddv at 0.66 V misled the
+    bisection). Returns the vi run."""
+    (dvi, _), _, _ = sim.run_clean(lambda d, o: make_text(vi + d, o), tag, OP_TRIES, timeout=4 * 3600)
+    return vi + dvi
 
 
 def free_run(code, tcode, vi, n):
@@ -578,8 +561,7 @@ def whole_run(figs):
         "loop_bisect_runs": float(runs + 1),   # and whole_band's first free run
         "loop_vco_vs_bench": ratio, "loop_bench_band": float(vco.band_for(F_TARGET)[0]),
         "loop_bisect_cpu_s": c1 - c0, "loop_whole_cpu_s": c2 - c1,
-        "loop_op_retries": float(len(_op_retries)),
-        "loop_op_pseudo": float(sum(why == "pseudo-transient" for _, why in _op_retries)),
+        "loop_op_retries": float(len(sim.fallbacks["redone"])),
         "loop_tank_rest_v": _rest["v"],
     }
     out.update(m_out)

@@ -177,7 +177,47 @@ def run(deck_text, tag="run", timeout=3600, c=None):
                         r"could not find a valid modelname|unknown subckt|[Tt]imestep too small|aborted", l)]
     if p.returncode != 0 or bad:
         raise SimError(f"{tag}: ngspice failed (exit {p.returncode}) in {d}: " + " | ".join(bad[:3]))
+    if pseudo_transient(log):
+        fallbacks["kept"].append(tag)
     return figures_of(p.stdout), log
+
+
+def pseudo_transient(log):
+    """Whether ngspice found the operating point only by its pseudo-transient fallback, after
+    gmin and source stepping failed. It can end off the circuit's rest: vddv at 0.66 V in the
+    whole loop, vmid at 0.52-0.54 V in the pfdcp deck (doc/failures.md)."""
+    return "Transient op started" in log
+
+
+# runs of this process whose operating point came from the pseudo-transient: kept (their figures
+# were used) and redone (run again by run_clean or a bench of its own); print_cpu prints both
+fallbacks = {"kept": [], "redone": []}
+
+
+def redone(tag, why="pseudo-transient"):
+    """A run that its bench makes again: no longer counted as kept."""
+    if tag in fallbacks["kept"]:
+        fallbacks["kept"].remove(tag)
+    fallbacks["redone"].append((tag, why))
+
+
+def run_clean(make_text, tag, tries, timeout=3600):
+    """run(make_text(*t)) for the tries t in order until one's operating point comes without a
+    failure or ngspice's pseudo-transient. Returns (t, figures, log); fails after the last."""
+    for k, t in enumerate(tries):
+        name = tag if k == 0 else f"{tag}_retry{k}"
+        try:
+            figs, log = run(make_text(*t), name, timeout)
+        except SimError as e:
+            if "operating point" not in str(e):
+                raise
+            redone(name, "failed")
+            continue
+        if not pseudo_transient(log):
+            return t, figs, log
+        redone(name)
+    raise SimError(f"{tag}: no operating point but by ngspice's fallbacks in {len(tries)} runs: "
+                   f"{fallbacks['redone'][-len(tries):]}")
 
 
 def figures_of(text):
@@ -230,7 +270,14 @@ def cpu_seconds():
 
 
 def print_cpu():
-    """The bench's last figure, bench_cpu_s: .ci/run adds these up by bench (a figure, not a gate)."""
+    """The bench's last figures: how many runs' operating points came from ngspice's
+    pseudo-transient (kept, with their names on stderr, and redone), then bench_cpu_s, which
+    .ci/run adds up by bench (a figure, not a gate)."""
+    if fallbacks["kept"]:
+        print("operating point by the pseudo-transient, figures kept: " + ", ".join(fallbacks["kept"]),
+              file=sys.stderr, flush=True)
+    print(f"op_fallback_kept = {len(fallbacks['kept'])}", flush=True)
+    print(f"op_fallback_redone = {len(fallbacks['redone'])}", flush=True)
     print(f"bench_cpu_s = {cpu_seconds():.1f}", flush=True)
 
 

@@ -56,6 +56,7 @@ def test_tank_rest_is_the_mean_and_is_kept(monkeypatch):
 
 def test_tank_rest_after_a_fallback_is_read_again(monkeypatch):
     monkeypatch.setattr(loop, "_rest", {})
+    monkeypatch.setattr(sim, "fallbacks", {"kept": [], "redone": []})
     logs = iter([PSEUDO_LOG, OK_LOG])
     monkeypatch.setattr(sim, "run", lambda text, tag, **kw: ({"tank_outp_v": 0.9956, "tank_outn_v": 0.9956}, next(logs)))
     assert loop.tank_rest(93, 14) == pytest.approx(0.9956)
@@ -82,20 +83,22 @@ def _fake_runs(monkeypatch, outcomes):
     """sim.run answering each call with the next outcome: a log, or an exception to raise."""
     seen = []
 
-    def fake(text, tag, **kw):
+    def fake(text, tag, timeout=3600, **kw):
         seen.append((text, tag))
         o = outcomes[len(seen) - 1]
         if isinstance(o, Exception):
             raise o
+        if sim.pseudo_transient(o):
+            sim.fallbacks["kept"].append(tag)
         return {}, o
     monkeypatch.setattr(sim, "run", fake)
-    monkeypatch.setattr(loop, "_op_retries", [])
+    monkeypatch.setattr(sim, "fallbacks", {"kept": [], "redone": []})
     return seen
 
 
 def test_pseudo_transient_is_told_apart():
-    assert loop.pseudo_transient(PSEUDO_LOG)
-    assert not loop.pseudo_transient(OK_LOG)
+    assert sim.pseudo_transient(PSEUDO_LOG)
+    assert not sim.pseudo_transient(OK_LOG)
 
 
 def test_first_clean_run_is_kept(monkeypatch):
@@ -111,7 +114,8 @@ def test_pseudo_transient_run_is_made_again_changed(monkeypatch):
     assert vi == pytest.approx(0.6002, abs=1e-9)
     assert [t for _, t in seen] == ["b", "b_retry1", "b_retry2"]
     assert [x for x, _ in seen] == ["vi=0.600000 ", "vi=0.600000 gminsteps=0", "vi=0.600200 "]
-    assert [w for _, w in loop._op_retries] == ["pseudo-transient", "failed"]
+    assert [w for _, w in sim.fallbacks["redone"]] == ["pseudo-transient", "failed"]
+    assert sim.fallbacks["kept"] == []          # the figures used came from a clean start
 
 
 def test_every_try_falling_back_fails(monkeypatch):

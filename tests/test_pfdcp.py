@@ -152,3 +152,49 @@ def test_knobs_replace_one_line_and_fail_without_it():
     assert ".param vi_v=0.9 tck=9.5e-10 dvdda=0.05 do_ac=1\n" in out
     with pytest.raises(pfdcp.BenchError):
         pfdcp._knobs("title\n", "vi_v", dict(vi_v=0.9))
+
+
+# ---- a run whose operating point came from ngspice's pseudo-transient is made again
+
+import sim  # noqa: E402
+
+PSEUDO = "Note: Transient op started\nNote: Transient op finished successfully\n"
+CLEAN = "Note: Dynamic gmin stepping completed\n"
+
+
+def test_gmin_toggled_both_ways():
+    on = pfdcp.gmin_toggled("x\n.options method=trap gminsteps=0 trtol=1\n.end\n")
+    assert on == "x\n.options method=trap trtol=1\n.end\n"
+    assert pfdcp.gmin_toggled("x\n.options method=trap\n.end\n") == "x\n.options method=trap gminsteps=0\n.end\n"
+
+
+def test_gmin_toggled_without_options_fails():
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.gmin_toggled("x\n.options klu\n.end\n")
+
+
+def _fake(monkeypatch, answers):
+    calls = []
+
+    def run(text, tag, timeout=3600, **kw):
+        calls.append((tag, text))
+        return {"q": len(calls)}, answers[len(calls) - 1]
+    monkeypatch.setattr(sim, "run", run)
+    monkeypatch.setattr(sim, "fallbacks", {"kept": ["06b"], "redone": []})
+    return calls
+
+
+def test_fallen_back_run_redone_with_gmin_on(monkeypatch):
+    calls = _fake(monkeypatch, [CLEAN])
+    runs = [("06a", ".options method=trap gminsteps=0 trtol=1\n"), ("06b", ".options method=trap gminsteps=0 trtol=1\n")]
+    logs = {"06a": ({"q": 0}, CLEAN), "06b": ({"q": -1}, PSEUDO)}
+    pfdcp.redo_fallbacks(runs, logs)
+    assert calls == [("06b_gmin", ".options method=trap trtol=1\n")]   # only the fallen-back run
+    assert logs["06b"] == ({"q": 1}, CLEAN) and logs["06a"] == ({"q": 0}, CLEAN)
+    assert sim.fallbacks == {"kept": [], "redone": [("06b", "pseudo-transient")]}
+
+
+def test_falling_back_twice_fails(monkeypatch):
+    _fake(monkeypatch, [PSEUDO])
+    with pytest.raises(pfdcp.BenchError, match="off and on"):
+        pfdcp.redo_fallbacks([("03", ".options method=trap gminsteps=0 trtol=1\n")], {"03": ({}, PSEUDO)})

@@ -87,3 +87,27 @@ def test_schematic_switch_takes_every_schematic(monkeypatch, tmp_path, capsys):
 
 def test_drawn_cells_are_the_layout_scripts():
     assert sim.drawn_cells() == ["vco_bank", "vco_pair", "vco_vari", "vco_varp"]
+
+
+def test_run_clean_counts_a_kept_fallback_as_redone(monkeypatch):
+    logs = iter(["Note: Transient op started\n", "Note: Source stepping completed\n"])
+
+    def run(text, tag, timeout=3600):
+        log = next(logs)
+        if sim.pseudo_transient(log):
+            sim.fallbacks["kept"].append(tag)
+        return {"v": len(text)}, log
+    monkeypatch.setattr(sim, "run", run)
+    monkeypatch.setattr(sim, "fallbacks", {"kept": [], "redone": []})
+    t, figs, _ = sim.run_clean(lambda a: "x" * a, "d", [(1,), (3,)])
+    assert t == (3,) and figs == {"v": 3}
+    assert sim.fallbacks == {"kept": [], "redone": [("d", "pseudo-transient")]}
+
+
+def test_print_cpu_says_kept_fallbacks(monkeypatch, capsys):
+    monkeypatch.setattr(sim, "fallbacks", {"kept": ["vco_tt_c0_vi0.3"], "redone": [("a", "failed")]})
+    sim.print_cpu()
+    out = capsys.readouterr()
+    assert "op_fallback_kept = 1" in out.out and "op_fallback_redone = 1" in out.out
+    assert out.out.rstrip().splitlines()[-1].startswith("bench_cpu_s = ")
+    assert "vco_tt_c0_vi0.3" in out.err

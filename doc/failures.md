@@ -304,6 +304,20 @@ newest at the end of each group.
   both; at most four runs): convergence there turns on the smallest change. In op-only runs of
   those decks (07:59-08:02 UTC) gmin stepping off let source stepping converge in 3.5 to 4.4 s
   where it had failed, and in one deck it did the reverse.
+- **Samples of the pfdcp bench mixed two operating points** (pending pfdcp-fast-op, review
+  R4-4). In the CI run of 21fbef0, 11 of the 63 pfdcp runs' operating points came only from
+  ngspice's pseudo-transient, 10 of them at fast: sample 10's 03 and 06b read vmid 0.541 V
+  while its 06a read 0.626 V, and sample 12's 06a read 0.517 V, the "second state" of the
+  earlier CI runs; the net charge of such a run was 1.3 to 1.7 fC off. Cause: as in the whole
+  loop, the deck's gmin-stepping-off start fails and the fallback ends off the rest. The loop
+  bench's check lived in the loop bench alone, a fix at the wrong depth. Fix: bench/sim.py tells
+  such a run (pseudo_transient), counts it, and every bench prints op_fallback_kept and
+  op_fallback_redone and names the kept runs; sim.run_clean retries over a bench's list of
+  changes (the loop's); the pfdcp bench makes a fallen-back run again with gmin stepping on.
+  At fast, samples 1 to 12 (09:42 UTC): the 8 redone runs converged by gmin stepping, sample
+  12's vmid read 0.619 V, spurs moved by up to 0.7 dB and static phases by up to 2.1 ps, the
+  worst spur (sample 3, -49.26 dBc) is unchanged. The blocks bench's fallen-back decks are
+  listed, not redone (pending op-fallback-kept).
 - **Two layout builds at once broke one of them.** Two fresh clones' `make layout` together: one
   Magic run of vco_vari failed reading /tmp/SVaricap_code_pre.py. Cause: the kit's KLayout PCell
   library writes each PCell's preprocessed code to the temporary folder under a fixed name and
