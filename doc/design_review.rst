@@ -309,6 +309,15 @@ R4-20). *CI run of 062f7bd*: ``bash .ci/run`` on a clean clone with an empty HOM
      - finding
      - test or run
      - result
+   * - R4-4
+     - vrefs may have a second DC state
+     - the pfdcp bench's samples at fast (the CI runs of 21fbef0 and 2bb2b32); the start in the
+       chip's order with those draws (``r4_4_vrefs_state``) is not built yet
+     - the bench's low state found: the runs reading vmid 0.517-0.541 V had their operating
+       point only from ngspice's pseudo-transient (21fbef0: 11 of 63 runs, 10 at fast); made
+       again with gmin stepping on they read 0.619-0.626 V. CI run of 2bb2b32 (09:37 UTC): every
+       pfdcp figure from a clean operating point (10 runs redone), static_phase -45.8 / -57.5 /
+       -40.8 ps; whether the chip can start there is not run (pending R4-4-vrefs-state)
    * - R4-5
      - the whole loop's VCO read 2.3 % low in some runs at fast
      - the loop bench at fast (``make loop CORNER=fast`` on a fresh clone, the loop bench of the

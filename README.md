@@ -56,12 +56,14 @@ specification's, as `signoff/thulc8.limits.toml` and `signoff/thulc8_vco.limits.
 and the project's own rows in `signoff/thulc8.toml`; what is not met or not built yet is in
 `signoff/pending`, with its reason. That CI run ended SIGNOFF PASS for the drawn core and
 SIGNOFF OPEN for the whole design (every failing item is on the pending list), and all four
-planted faults were caught. It took 22.6 minutes on 8 cores and 98.7 CPU-minutes in all; its
-benches took 93.5 (drawn core 3.2, blocks 19.4, loop 38.0, pfdcp 30.4, model 1.6, logic 0.9),
-the faults' reruns and the set-up the rest.
-The same benches took about twice that CPU time on the machine of the earlier CI runs (217.6
-CPU-minutes in the CI run of 1e1184d, whose figures but the whole loop's are the same to the last
-digit): most of the drop is the machine's, the rest the loop bench's start (doc/failures.md).
+planted faults were caught. It took 24.6 minutes on 8 cores and 108.0 CPU-minutes in all; its
+benches took 102.3 (drawn core 3.2, blocks 20.6, loop 40.9, pfdcp 35.0, model 1.8, logic 0.9),
+the faults' reruns and the set-up the rest. The same benches took about twice that CPU time on
+the machine of the earlier CI runs (217.6 CPU-minutes in the CI run of 1e1184d, whose block and
+model figures are the same to the last digit): most of the drop is the machine's, the rest the
+loop bench's start (doc/failures.md). Every figure comes from an operating point found without
+ngspice's pseudo-transient fallback but four block-figure runs' (div_chain in the blocks and
+loop benches, noise_edges, noise_cp; pending op-fallback-kept).
 
 ### The drawn VCO core alone (`signoff/thulc8_vco.toml`)
 
@@ -72,7 +74,7 @@ vco_pair 287 um2. Pictures: `doc/layout_vco_bank.png`, `doc/layout_vco_varp.png`
 `doc/layout_vco_vari.png`, `doc/layout_vco_pair.png`. The VCO's figures on the schematics beside
 the extracted core at every corner are in `doc/dr11_extracted.md` (`make dr11`).
 
-Made by `bench/results_table.py` from the CI run of commit 062f7bd (`bash .ci/run` on a clean clone with an empty HOME, 23 Dec 2026, from 08:16 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 2bb2b32 (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 23 Dec 2026, from 09:37 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -83,7 +85,7 @@ Made by `bench/results_table.py` from the CI run of commit 062f7bd (`bash .ci/ru
 
 ### The whole design, the VCO core extracted (`signoff/thulc8.toml`)
 
-Made by `bench/results_table.py` from the CI run of commit 062f7bd (`bash .ci/run` on a clean clone with an empty HOME, 23 Dec 2026, from 08:16 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 2bb2b32 (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 23 Dec 2026, from 09:37 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -97,7 +99,7 @@ Made by `bench/results_table.py` from the CI run of commit 062f7bd (`bash .ci/ru
 | sij | blocks.sij_ps | ≤ 0.7 | ps | 0.4783 | 0.752 | 0.436 | model of the schematics, VCO core extracted | unmet |
 | lock_time | blocks.lock_us | ≤ 30 | us | 21.8 | 21.8 | 21.8 | schematics, VCO core extracted | met |
 | ref_spur | pfdcp.spur_dbc | ≤ -45 | dBc | -52.51 | -51.8 | -49.11 | schematics, VCO core extracted | met |
-| static_phase | pfdcp.static_phase_ps | ≥ -250, ≤ 250 | ps | -46.13 | -57.45 | -42.05 | schematics, VCO core extracted | met |
+| static_phase | pfdcp.static_phase_ps | ≥ -250, ≤ 250 | ps | -45.84 | -57.45 | -40.84 | schematics, VCO core extracted | met |
 | loop_lock | loop.settled_phase_ps | ≤ 250 | ps | 22.58 | 28.41 | 21.53 | schematics, VCO core extracted | met |
 | loop_lock_tt | loop.settled_phase_ps | ≤ 250 | ps | 22.58 | – | – | schematics, VCO core extracted | met |
 | step_agreement | loop.step_err_pct | ≤ 20 | % | 40.47 | 34.06 | 51.89 | schematics, VCO core extracted | unmet |

@@ -314,7 +314,7 @@ newest at the end of each group.
   such a run (pseudo_transient), counts it, and every bench prints op_fallback_kept and
   op_fallback_redone and names the kept runs; sim.run_clean retries over a bench's list of
   changes (the loop's); the pfdcp bench makes a fallen-back run again with gmin stepping on.
-  At fast, samples 1 to 12 (09:42 UTC): the 8 redone runs converged by gmin stepping, sample
+  At fast, samples 1 to 12 (09:33 UTC): the 8 redone runs converged by gmin stepping, sample
   12's vmid read 0.619 V, spurs moved by up to 0.7 dB and static phases by up to 2.1 ps, the
   worst spur (sample 3, -49.26 dBc) is unchanged. The blocks bench's fallen-back decks are
   listed, not redone (pending op-fallback-kept).
@@ -414,7 +414,8 @@ newest at the end of each group.
   (07:16 UTC). So most of the drop is the machine's; the loop bench's new start (one bisection run at tt instead
   of two, no run at fast in a state its bisection misreads) is the rest. On a machine like the
   earlier one the same CI would come to 163 to 197 CPU-minutes (98.7 times 1.65 to 2), within
-  the limit but close to it (an estimate, not a run).
+  the limit but close to it (an estimate, not a run). The CI run of 2bb2b32, which redoes the
+  pfdcp runs that fell back (10 of 63), took 108.0 CPU-minutes and 24.6 minutes (pfdcp 35.0).
 - **The loop bench stopped at fast with a per-corner first guess** (CI run of 351a8fb). Tried:
   the whole loop's ratio to the bench's curve guessed 1.006 at fast (read in band 107) instead of
   1.014. Seen: bands 103, 84, then 108, where the free-running VCO read 7.818 GHz at vi 0.591 V
