@@ -149,7 +149,7 @@ def make_nodeset(figs):
            f"in at their marker): every net of the network and its loads at the operating point that\n"
            f"path_supply.sp found at {c['name']} ({c['vdd']} V, {c['temp']} C), written by\n"
            f"`python3 bench/paths.py --figs FILE --nodeset`. Remake it when a cell of the network or its\n"
-           f"loads changes: ngspice ignores a net that is gone (with a warning), and values far from\n"
+           f"loads changes: a net that is gone fails the run (ngspice only warns), and values far from\n"
            f"the new point make direct Newton fail, so the decks fall back on gmin stepping, source\n"
            f"stepping and the transient (correct, at 15 to 40 CPU-s an operating point).")
     with open(os.path.join(DECKS, NODESET), "w") as f:

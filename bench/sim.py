@@ -172,14 +172,23 @@ def run(deck_text, tag="run", timeout=3600, c=None):
     log = p.stdout + p.stderr
     with open(os.path.join(d, "ngspice.log"), "w") as f:
         f.write(log)
-    bad = [l for l in log.splitlines()
-           if re.search(r"^\s*(Error|error:)|Simulation interrupted|doAnalyses:|no such vector|"
-                        r"could not find a valid modelname|unknown subckt|[Tt]imestep too small|aborted", l)]
+    bad = failed_lines(log)
     if p.returncode != 0 or bad:
         raise SimError(f"{tag}: ngspice failed (exit {p.returncode}) in {d}: " + " | ".join(bad[:3]))
     if pseudo_transient(log):
         fallbacks["kept"].append(tag)
     return figures_of(p.stdout), log
+
+
+# a stale .nodeset or .ic net is only a warning to ngspice
+FAILED = re.compile(r"^\s*(Error|error:)|Simulation interrupted|doAnalyses:|no such vector|"
+                    r"could not find a valid modelname|unknown subckt|[Tt]imestep too small|aborted|"
+                    r"on non-existent node")
+
+
+def failed_lines(log):
+    """The lines of an ngspice log that make its run a failure."""
+    return [l for l in log.splitlines() if FAILED.search(l)]
 
 
 def pseudo_transient(log):

@@ -111,3 +111,10 @@ def test_print_cpu_says_kept_fallbacks(monkeypatch, capsys):
     assert "op_fallback_kept = 1" in out.out and "op_fallback_redone = 1" in out.out
     assert out.out.rstrip().splitlines()[-1].startswith("bench_cpu_s = ")
     assert "vco_tt_c0_vi0.3" in out.err
+
+
+def test_stale_nodeset_or_ic_net_fails():
+    log = ("Warning : Nodeset on non-existent node - xtop.xvrefs.nr, ignored\n"
+           "Warning : IC on non-existent node - outp, ignored\nNo. of Data Rows : 1\n")
+    assert len(sim.failed_lines(log)) == 2
+    assert sim.failed_lines("Note: Source stepping completed\nv(b) = 5.0e-01\n") == []

@@ -2,7 +2,7 @@
 * in at their marker): every net of the network and its loads at the operating point that
 * path_supply.sp found at tt (1.2 V, 27 C), written by
 * `python3 bench/paths.py --figs FILE --nodeset`. Remake it when a cell of the network or its
-* loads changes: ngspice ignores a net that is gone (with a warning), and values far from
+* loads changes: a net that is gone fails the run (ngspice only warns), and values far from
 * the new point make direct Newton fail, so the decks fall back on gmin stepping, source
 * stepping and the transient (correct, at 15 to 40 CPU-s an operating point).
 .nodeset v(byp)=0.0000 v(en)=1.2000 v(fast)=0.0000 v(fb)=0.9995 v(ib_d1)=0.6153 v(ib_d2)=0.6153
