@@ -191,36 +191,6 @@ def _vco_gains(datfile):
     return out
 
 
-OPTIONS_LINE = re.compile(r"^\.options method=trap( gminsteps=0)?\b", re.M)
-
-
-def gmin_toggled(text):
-    """The deck with gmin stepping turned on where its .options line turns it off, else off."""
-    m = OPTIONS_LINE.search(text)
-    if not m:
-        raise BenchError("no '.options method=trap' line to change")
-    new = ".options method=trap" if m.group(1) else ".options method=trap gminsteps=0"
-    return text[:m.start()] + new + text[m.end():]
-
-
-def redo_fallbacks(runs, logs):
-    """Each run of runs whose operating point came only from ngspice's pseudo-transient (at fast,
-    one sample run in ten: vmid 0.54 V against 0.63 in the same sample's other runs, qi 1.3 to
-    1.7 fC off) made again with gmin stepping toggled, in logs. Fails when that falls back too."""
-    for tag, text in runs:
-        if not sim.pseudo_transient(logs[tag][1]):
-            continue
-        try:
-            new = gmin_toggled(text)
-        except BenchError as e:
-            raise BenchError(f"pfdcp run {tag}: fell back to the pseudo-transient, and {e}")
-        sim.redone(tag)
-        logs[tag] = sim.run(new, tag + "_gmin")
-        if sim.pseudo_transient(logs[tag][1]):
-            raise BenchError(f"pfdcp run {tag}: operating point only by ngspice's pseudo-transient, "
-                             "with gmin stepping off and on")
-
-
 def _header_for_seed():
     """Outside signoff with THULC8_SEED: the header signoff writes for a mismatch sample."""
     seed = os.environ.get("THULC8_SEED")
@@ -249,8 +219,7 @@ def figures():
     # 1. vi = 0.6 V at two phases (the first also measures the admittances and gives the VCO
     #    deck this sample's vmid, vbv and tail bias)
     first = [("06a", _pump_deck(0.6, TCK_A, do_ac=1)), ("06b", _pump_deck(0.6, TCK_B))]
-    logs = sim.run_many(first, logs=True)
-    redo_fallbacks(first, logs)
+    logs = sim.run_many(first, logs=True, strict=True)
     a, b = (_check_pump(k, logs[k][1]) for k in ("06a", "06b"))
     phi0 = {}
     phi0["06"], s = zero_crossing(a["phi_ps"], a["qi_fc"], b["phi_ps"], b["qi_fc"])
@@ -263,8 +232,7 @@ def figures():
     cpi_text = open(os.path.join(DECKS, "pfdcp_cpi.sp")).read()
     runs = [("03", _pump_deck(0.3, tck0)), ("09", _pump_deck(0.9, tck0)), ("vco", vco_text),
             ("cpi", cpi_text)] + [("06v", _pump_deck(0.6, tck0, dvdda=DVDDA))] * dr6
-    logs = sim.run_many(runs, logs=True)
-    redo_fallbacks(runs, logs)
+    logs = sim.run_many(runs, logs=True, strict=True)
     rest = {k: _check_pump(k, logs[k][1]) for k in ("03", "09", "06v") if k in logs}
     if not os.path.exists(dat):
         raise BenchError("the VCO run wrote no waveform")

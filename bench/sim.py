@@ -243,15 +243,47 @@ def jobs():
     return max(1, int(os.environ.get("THULC8_JOBS", "8")))
 
 
-def run_many(decks, timeout=3600, logs=False):
+def run_many(decks, timeout=3600, logs=False, strict=False):
     """decks: list of (tag, deck_text). Runs them on THULC8_JOBS workers; returns {tag: figures},
-    or {tag: (figures, log)} with logs=True."""
+    or {tag: (figures, log)} with logs=True. A run that fell back on the pseudo-transient is made
+    again with gmin stepping toggled (redo_fallbacks)."""
     out = {}
     with cf.ThreadPoolExecutor(max_workers=jobs()) as ex:
         futs = {ex.submit(run, text, tag, timeout): tag for tag, text in decks}
         for fu in cf.as_completed(futs):
-            out[futs[fu]] = fu.result() if logs else fu.result()[0]
-    return out
+            out[futs[fu]] = fu.result()
+    redo_fallbacks(decks, out, timeout, strict)
+    return out if logs else {k: v[0] for k, v in out.items()}
+
+
+GMIN_OFF = re.compile(r"[ \t]+gminsteps=0\b", re.I)
+OPTIONS = re.compile(r"^\.options\b.*$", re.M | re.I)
+
+
+def gmin_toggled(text):
+    """The deck with gmin stepping on where an .options line turns it off, else off."""
+    for m in OPTIONS.finditer(text):
+        if GMIN_OFF.search(m.group(0)):
+            return text[:m.start()] + GMIN_OFF.sub("", m.group(0)) + text[m.end():]
+    m = OPTIONS.search(text)
+    if m:
+        return text[:m.end()] + " gminsteps=0" + text[m.end():]
+    first, _, rest = text.partition("\n")
+    return f"{first}\n.options gminsteps=0\n{rest}"
+
+
+def redo_fallbacks(decks, out, timeout=3600, strict=False):
+    """Each run of decks whose operating point came only from ngspice's pseudo-transient (out:
+    {tag: (figures, log)}) made again with gmin stepping toggled. If that falls back too, the run
+    fails with strict, else it stays counted as kept."""
+    for tag, text in decks:
+        if tag not in out or not pseudo_transient(out[tag][1]):
+            continue
+        redone(tag)
+        out[tag] = run(gmin_toggled(text), tag + "_gmin", timeout)
+        if strict and pseudo_transient(out[tag][1]):
+            raise SimError(f"{tag}: operating point only by ngspice's pseudo-transient, "
+                           "with gmin stepping off and on")
 
 
 def print_figures(*makers):

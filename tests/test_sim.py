@@ -118,3 +118,49 @@ def test_stale_nodeset_or_ic_net_fails():
            "Warning : IC on non-existent node - outp, ignored\nNo. of Data Rows : 1\n")
     assert len(sim.failed_lines(log)) == 2
     assert sim.failed_lines("Note: Source stepping completed\nv(b) = 5.0e-01\n") == []
+
+
+PSEUDO = "Note: Transient op started\nNote: Transient op finished successfully\n"
+CLEAN = "Note: Dynamic gmin stepping completed\n"
+
+
+def test_gmin_toggled_both_ways():
+    on = sim.gmin_toggled("x\n.options method=trap gminsteps=0 trtol=1\n.end\n")
+    assert on == "x\n.options method=trap trtol=1\n.end\n"
+    assert sim.gmin_toggled("x\n.options method=trap\n.end\n") == "x\n.options method=trap gminsteps=0\n.end\n"
+    assert sim.gmin_toggled("x\nr1 a 0 1\n.end\n") == "x\n.options gminsteps=0\nr1 a 0 1\n.end\n"
+
+
+def _fake(monkeypatch, answers):
+    calls = []
+
+    def run(text, tag, timeout=3600, **kw):
+        calls.append((tag, text))
+        return {"q": len(calls)}, answers[len(calls) - 1]
+    monkeypatch.setattr(sim, "run", run)
+    monkeypatch.setattr(sim, "fallbacks", {"kept": ["06b"], "redone": []})
+    return calls
+
+
+def test_fallen_back_run_redone_with_gmin_on(monkeypatch):
+    calls = _fake(monkeypatch, [CLEAN])
+    decks = [("06a", ".options method=trap gminsteps=0 trtol=1\n"), ("06b", ".options method=trap gminsteps=0 trtol=1\n")]
+    out = {"06a": ({"q": 0}, CLEAN), "06b": ({"q": -1}, PSEUDO)}
+    sim.redo_fallbacks(decks, out)
+    assert calls == [("06b_gmin", ".options method=trap trtol=1\n")]   # only the fallen-back run
+    assert out["06b"] == ({"q": 1}, CLEAN) and out["06a"] == ({"q": 0}, CLEAN)
+    assert sim.fallbacks == {"kept": [], "redone": [("06b", "pseudo-transient")]}
+
+
+def test_falling_back_twice_fails_when_strict(monkeypatch):
+    _fake(monkeypatch, [PSEUDO, PSEUDO])
+    with pytest.raises(sim.SimError, match="off and on"):
+        sim.redo_fallbacks([("03", ".options method=trap\n")], {"03": ({}, PSEUDO)}, strict=True)
+    sim.redo_fallbacks([("03", ".options method=trap\n")], {"03": ({}, PSEUDO)})  # kept otherwise
+
+
+def test_run_many_redoes_a_fallen_back_run(monkeypatch):
+    calls = _fake(monkeypatch, [PSEUDO, CLEAN])
+    monkeypatch.setenv("THULC8_JOBS", "1")
+    figs = sim.run_many([("d", "t\n.options method=trap\n")])
+    assert figs == {"d": {"q": 2}} and calls[1] == ("d_gmin", "t\n.options method=trap gminsteps=0\n")
