@@ -247,7 +247,7 @@ def settle_text(figs):
              f".param ivco={need(figs, 'vco_i_ma') * 1e-3:.6g} iob={figs['outbuf_i_ma'] * 1e-3:.6g} "
              f"idd={idd:.6g} qfb={qfb:.6g}\n")
     rec = os.path.join(out_dir(), "settle.txt")
-    vecs = "v(refd) v(fb) v(vp) v(vi) v(vddd) v(vddv) v(vmid) v(vbv)"
+    vecs = "v(refd) v(fb) v(vp) v(vi) v(vddd) v(vddv) v(vmid) v(vbv) i(vsv) i(vsd)"
     text += f"""
 .options method=trap @OPTIONS@
 .control
@@ -282,6 +282,8 @@ def settling_run(figs):
     before = [r for r in rows if r[0] <= ns]
     after = [r for r in rows if r[0] > ns]
     out = lm.settling(before, S_WINDOW)
+    # the regulators' loads and ripple in the settled window (R3-17)
+    out.update(lm.supplies(rec, before[-S_WINDOW][1], before[-1][1] + PERIOD))
     first = next((r for r in rows if not math.isnan(r[2])), None)
     out.update({
         "settle_err0_ps": first[2] * 1e12 if first else math.nan,

@@ -176,6 +176,28 @@ def settling(rows, last=50):
     }
 
 
+def supplies(rec, t0, t1, rails=(("vddv", "v(vddv)", "i(vsv)"), ("vddd", "v(vddd)", "i(vsd)"))):
+    """Each regulated rail's mean level, peak-to-peak ripple and its regulator's load (mean, least
+    and greatest; the sense source's current from rail to load) over t0 to t1, as figures
+    settle_<rail>_v, _pp_mv, settle_<rail>_load_ma, _min_ma, _max_ma. A window with fewer than two
+    points fails."""
+    t = rec["time"]
+    w = (t >= t0) & (t <= t1)
+    if np.count_nonzero(w) < 2:
+        raise sim.SimError(f"supplies: fewer than two points in {t0:.4g} to {t1:.4g} s")
+    out = {}
+    for name, v, i in rails:
+        if v not in rec or i not in rec:
+            raise sim.SimError(f"supplies: {v} or {i} not in the record")
+        vw, iw = rec[v][w], rec[i][w] * 1e3
+        out[f"settle_{name}_v"] = float(vw.mean())
+        out[f"settle_{name}_pp_mv"] = float(vw.max() - vw.min()) * 1e3
+        out[f"settle_{name}_load_ma"] = float(iw.mean())
+        out[f"settle_{name}_load_min_ma"] = float(iw.min())
+        out[f"settle_{name}_load_max_ma"] = float(iw.max())
+    return out
+
+
 def vco_counts(t, vd, t_fb):
     """VCO cycles in each feedback cycle, counted in the VCO's own phase: crossing i (the rising
     zero crossings of the VCO's differential output, in order) is phase i, and an fb edge between

@@ -244,3 +244,26 @@ def test_model_not_starting_at_the_step_fails():
         return 0.5 * step * np.ones_like(np.asarray(t))
     with pytest.raises(sim.SimError):
         lm.model_in_our_sign(model_half, None)
+
+
+def test_supplies_known_levels_ripple_and_loads():
+    t = np.linspace(0, 10e-9, 101)
+    rec = {"time": t, "v(vddv)": 1.0 + 0.002 * np.sin(2 * np.pi * t / 4e-9),
+           "v(vddd)": np.full_like(t, 0.99), "i(vsv)": np.full_like(t, 6.5e-3),
+           "i(vsd)": np.where(t < 5e-9, 1e-3, 3e-3)}
+    s = lm.supplies(rec, 2e-9, 10e-9)
+    assert s["settle_vddv_v"] == pytest.approx(1.0, abs=1e-4)
+    assert s["settle_vddv_pp_mv"] == pytest.approx(4.0, rel=0.02)
+    assert s["settle_vddv_load_ma"] == pytest.approx(6.5)
+    assert s["settle_vddd_load_min_ma"] == pytest.approx(1.0) and s["settle_vddd_load_max_ma"] == pytest.approx(3.0)
+    assert 1.0 < s["settle_vddd_load_ma"] < 3.0
+
+
+def test_supplies_missing_current_or_empty_window_fails():
+    t = np.linspace(0, 1e-9, 11)
+    rec = {"time": t, "v(vddv)": t, "v(vddd)": t, "i(vsv)": t}
+    with pytest.raises(sim.SimError):
+        lm.supplies(rec, 0, 1e-9)
+    rec["i(vsd)"] = t
+    with pytest.raises(sim.SimError):
+        lm.supplies(rec, 2e-9, 3e-9)

@@ -39,8 +39,11 @@ vld1 ib_d1 0 0.6
 vld2 ib_d2 0 0.6
 vlob ib_ob 0 0.6
 xrefs vdda vddd fast vref vmid vbv refs_ready 0 vrefs
-xldov vdda vref vddv ib_lv en_ldo_v pgood_v 0 ldo
-xldod vdda vref vddd ib_ld en_ldo_d pgood_d 0 ldo
+xldov vdda vref vddv_o ib_lv en_ldo_v pgood_v 0 ldo
+xldod vdda vref vddd_o ib_ld en_ldo_d pgood_d 0 ldo
+* the regulators' loads
+vsv vddv_o vddv 0
+vsd vddd_o vddd 0
 * behavioural VCO and divider, fitted at this corner
 xvco ph vp vi vbv vddv 0 vco_behav c0={c0} c1={c1} c2={c2} c3={c3} c4={c4} kp={kp} kvbv={kvbv}
 + kpush={kpush} vpz={vpz} vbvz={vbvz} vddvz={vddvz} ftgt={ftgt} ivco={ivco} iob={iob}
