@@ -56,11 +56,20 @@ blocks: $(CORE)
 # eight cores took 219.1 and 42.3 with two or three runs a bench (d720f5b), 234.1 and 45.5 with
 # the loop at two (351a8fb, whose fast loop stopped). Five cores with the loop at two (1e1184d):
 # 217.6 and 48.4, still over the 200 CPU-minutes (signoff/pending: ci-cost).
+# The run is named by build/signoff/run.txt, written when the sign-off ends: commit, tree, times,
+# command, exit status and the checksum of thulc8's report (the datasheet reads it).
 SIGNOFF_CORES ?= $(shell nproc | awk '{print ($$1 < 5) ? $$1 : 5}')
+STAMP := build/signoff/run.txt
 .PHONY: test
 test: netlist layout
+	@rm -f $(STAMP)
 	python3 -m pytest -q tests
-	status=0; for c in thulc8_vco thulc8; do signoff run -j $(SIGNOFF_CORES) signoff/$$c.toml || status=1; done; exit $$status
+	commit=$$(git rev-parse --short HEAD); tree=$$(test -z "$$(git status --porcelain)" && echo clean || echo dirty); \
+	start=$$(date -u +'%Y-%m-%d %H:%M UTC'); \
+	status=0; for c in thulc8_vco thulc8; do signoff run -j $(SIGNOFF_CORES) signoff/$$c.toml || status=1; done; \
+	printf 'commit: %s\ntree: %s\nstart: %s\nend: %s\ncommand: %smake test\nstatus: %s\nreport: %s\n' \
+	  "$$commit" "$$tree" "$$start" "$$(date -u +'%Y-%m-%d %H:%M UTC')" "$${CI:+CI=$$CI }" "$$status" \
+	  "$$(sha256sum build/signoff/thulc8/report.json | cut -d' ' -f1)" > $(STAMP); exit $$status
 
 # The loop model at one corner: every parameter measured by the block benches there (no cache),
 # then bandwidth, peaking, random and supply-induced jitter and the VCO's drift margin.
@@ -151,6 +160,14 @@ dr11: netlist layout
 	python3 bench/dr11_table.py build/dr11/schematic build/dr11/extracted \
 	  "the runs of \`make dr11\` at $$(git rev-parse --short HEAD), $$(date -u +'%d %b %Y %H:%M UTC')" \
 	  > doc/dr11_extracted.md
+
+# doc/datasheet.md and doc/porting.md from the last sign-off run and its stamp (make test, about
+# 25 minutes, is not run from here).
+.PHONY: datasheet
+datasheet:
+	@test -f $(STAMP) -a -f build/signoff/thulc8/report.json || \
+	  { echo "no named sign-off run in build/signoff: run make test first"; exit 1; }
+	python3 bench/datasheet.py build/signoff doc
 
 .PHONY: clean
 clean:

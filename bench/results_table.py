@@ -51,19 +51,18 @@ def limit(r):
     return ", ".join(parts)
 
 
-def main():
-    run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/signoff/thulc8")
-    name = sys.argv[2] if len(sys.argv) > 2 else run
-    rows, bench_cells, drawn = config(sys.argv[3] if len(sys.argv) > 3 else "thulc8")
+def rows(run, name="thulc8"):
+    """Every row of configuration NAME that is not a stretch row, as the run gives it: a dict with
+    name, figure, limit, unit, cells (the worst figure at tt, slow, fast, or why there is none),
+    source and status."""
+    specs, bench_cells, drawn = config(name)
     vals, source = {}, {}
     with open(os.path.join(run, "spec/values.csv")) as f:
         for v in csv.DictReader(f):
             vals.setdefault(v["row"], {}).setdefault(v["where"].split(",")[0].split()[0], []).append(float(v["value"]))
             source[v["row"]] = v["netlist"]
-    print(f"Made by `bench/results_table.py` from {name}. Value per corner is the worst the row's bench printed there.\n")
-    print("| row | figure | limit | unit | tt | slow | fast | from | status |")
-    print("|---|---|---|---|---|---|---|---|---|")
-    for r in rows:
+    out = []
+    for r in specs:
         if r.get("stretch"):
             continue
         got = vals.get(r["name"], {})
@@ -99,8 +98,26 @@ def main():
             status = "met"
         else:
             status = "unmet"
-        print(f"| {r['name']} | {r['figure']} | {limit(r)} | {r.get('unit', '')} | " + " | ".join(cells)
-              + f" | {src} | {status} |")
+        out.append({"name": r["name"], "figure": r["figure"], "limit": limit(r), "unit": r.get("unit", ""),
+                    "cells": cells, "source": src, "status": status, "about": r.get("about", "")})
+    return out
+
+
+def markdown(run, name, config_name="thulc8"):
+    """The table as the README prints it, with the line that names its run."""
+    lines = [f"Made by `bench/results_table.py` from {name}. Value per corner is the worst the row's bench printed there.", "",
+             "| row | figure | limit | unit | tt | slow | fast | from | status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for r in rows(run, config_name):
+        lines.append(f"| {r['name']} | {r['figure']} | {r['limit']} | {r['unit']} | " + " | ".join(r["cells"])
+                     + f" | {r['source']} | {r['status']} |")
+    return "\n".join(lines)
+
+
+def main():
+    run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/signoff/thulc8")
+    name = sys.argv[2] if len(sys.argv) > 2 else run
+    print(markdown(run, name, sys.argv[3] if len(sys.argv) > 3 else "thulc8"))
 
 
 if __name__ == "__main__":
