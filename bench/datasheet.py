@@ -553,7 +553,7 @@ def datasheet(signoff_dir):
 
 # ---- the porting note
 
-# the paper's figures, typed in from its text, with their sections
+# the paper's figures, quoted from its text, with their sections
 PAPER = {
     "coil_q": "16.5 at 8 GHz (II-A)",
     "coil_l": "557 pH at 8 GHz; three-turn spiral, 104 x 114 um (II-A)",
@@ -612,7 +612,7 @@ def porting(stamp, logs):
       "PLL with a noise-filtering tail inductor; its text carries no title line, so it is cited by "
       "that description and its sections). Its topology is kept: NMOS cross-coupled pair, 7-bit binary "
       "switched-capacitor bank, separate proportional and integral varactors, a tail coil with its own "
-      "5-bit bank. The column **paper** holds the paper's figures, typed in from its text; the column "
+      "5-bit bank. The column **paper** holds the paper's figures, quoted from its text; the column "
       f"**thulc8** holds this design's, read from the sources named and from the blocks bench of {name} "
       "(tt / slow / fast), with the drawn core (bank, varactors, pair) extracted.")
     w("")
