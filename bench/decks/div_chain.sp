@@ -20,7 +20,8 @@ ctapa tapa 0 5f
 * 1 fC kicks stand for the noise that starts each CML /2 from its balanced point
 ik1 0 xdiv.d2p pulse(0 20u 20p 10p 10p 30p 1)
 ik2 0 xdiv.d4p pulse(0 20u 20p 10p 10p 30p 1)
-.options method=trap
+* rshunt: the tspc nodes need a dc path
+.options method=trap rshunt=1e9
 .control
 set num_threads=1
 * 40 ns, 25 steps a VCO cycle: against 40 (and 40 against 50) the delay, its pushing, the currents
