@@ -90,6 +90,7 @@ BIS_NS = 16.0         # length of each bisection run
 BIS_WIN = (10e-9, 16e-9)   # where the VCO's frequency is read (its start and vddv's dip are over)
 BIS_TOL = 1e-4        # 0.01 %
 BIS_MAX = 7
+CPOFF_TREF0 = 2e-9    # the R2-1 run's reference: from 2 ns on, any phase
 BAND_TRIES = 3        # bands tried by the bisection: the first choice, then as its runs read
 VIWIN = (0.5, 0.7)    # V, viwin's lo and hi thresholds (architecture: Blocks and ports)
 LOOP_VS_BENCH = 1.014    # the whole loop's VCO against the VCO bench's curve, the first run's guess
@@ -301,9 +302,9 @@ def settling_run(figs):
 
 # ---------------------------------------------------------------- run 2: the whole loop
 
-def whole_text(code, tcode, vi, tref0, tcp0, steps, t_stop, rec, vecs, opts=""):
+def whole_text(code, tcode, vi, tref0, tcp0, steps, t_stop, rec, vecs, opts="", hold=0):
     text = open(os.path.join(DECKS, "loop.sp")).read()
-    text += f".param code={code} tcode={tcode} tref0={tref0:.6g} tcp0={tcp0:.6g}"
+    text += f".param code={code} tcode={tcode} tref0={tref0:.6g} tcp0={tcp0:.6g} hold={hold}"
     k_prev = 1
     for j, (k, d) in enumerate(steps, 1):      # edge k is the first moved: n_j edges before it
         text += f" n{j}={k - k_prev} dstep{j}={d:.6g}"
@@ -409,6 +410,27 @@ def free_run(code, tcode, vi, n):
     if len(c) < 20:
         raise sim.SimError(f"bisection run {n}: the VCO gave {len(c)} cycles in the window")
     return vi, (len(c) - 1) / (c[-1] - c[0]), lm.rising(r["time"], r["v(xtop.fb)"], r["v(xtop.vddd)"] / 2)
+
+
+def cp_off_run(code, tcode, vi, f_free):
+    """R2-1: the bisection's accepted run again with the reference running from CPOFF_TREF0 on,
+    en_cp low and hold_vi high, as during the band search. Neither pump may pull the VCO: its
+    frequency over BIS_WIN against the free run's (ppm) and vp's largest move from vmid there."""
+    rec = os.path.join(out_dir(), "cp_off.txt")
+    vecs = "v(xtop.outp) v(xtop.outn) v(xtop.vp) v(xtop.vmid) v(xtop.refd)"
+    vi_run = run_whole_deck(lambda v, o: whole_text(code, tcode, v, CPOFF_TREF0, 1.0, [], BIS_NS * 1e-9,
+                                                    rec, vecs, o, hold=1), vi, "loop_cp_off")
+    f_free += vco.ki_hz_per_v(code, vi) * (vi_run - vi)    # a nudged retry's vi
+    r = lm.read_record(open(rec).read())
+    t = r["time"]
+    c = lm.rising(t, r["v(xtop.outp)"] - r["v(xtop.outn)"], 0.0)
+    c = c[(c >= BIS_WIN[0]) & (c <= BIS_WIN[1])]
+    if len(c) < 20 or len(lm.rising(t, r["v(xtop.refd)"], 0.5)) < 2:
+        raise sim.SimError("cp_off run: too few VCO cycles or no reference edges in the run")
+    w = (t >= BIS_WIN[0]) & (t <= BIS_WIN[1])
+    f = (len(c) - 1) / (c[-1] - c[0])
+    return {"loop_cp_off_df_ppm": (f / f_free - 1) * 1e6,
+            "loop_cp_off_vp_mv": float(np.max(np.abs(r["v(xtop.vp)"][w] - r["v(xtop.vmid)"][w]))) * 1e3}
 
 
 class OutOfBand(sim.SimError):
@@ -548,6 +570,7 @@ def whole_run(figs):
     t_fb = [t for t in fb if t > W_FIRST_NS * 1e-9]
     if not t_fb:
         raise sim.SimError(f"bisection: no feedback edge after {W_FIRST_NS} ns (fb edges {fb})")
+    cp_off = cp_off_run(code, tcode, vi, f)
     tref0 = t_fb[0] - figs["refbuf_delay_ps"] * 1e-12
     t_stop = tref0 + (W_CYCLES + 0.6) * PERIOD
     rec_path = os.path.join(out_dir(), "whole.txt")
@@ -567,6 +590,7 @@ def whole_run(figs):
         "loop_tank_rest_v": _rest["v"],
     }
     out.update(m_out)
+    out.update(cp_off)
     t_edge = {r[0]: r[1] for r in rows}
     steps = [(t_edge[k], d) for k, d in W_STEPS if k in t_edge]
     if len(steps) != len(W_STEPS):

@@ -8,7 +8,7 @@ thulc8 transistor loop: the whole PLL at the corner, started in lock
 * Start: before tref0 the VCO and divider run free with vp at vmid and vi held on C_int; the
 * pumps are enabled at tcp0, after the first reference edge. The reference edge moves by dstep1
 * after n1 edges and by dstep2 more after n2 more.
-.param code=64 tcode=16 fref=250e6 tref0=1n tcp0=2n
+.param code=64 tcode=16 fref=250e6 tref0=1n tcp0=2n hold=0
 .param n1=1 dstep1=0 n2=1 dstep2=0
 vdda vdda 0 {vdd}
 * reference: a 1.2 V square of 80 ps edges from a 50 Ohm generator, its first rising edge
@@ -39,7 +39,8 @@ vbyp byp 0 0
 ven_ldo_v en_ldo_v 0 {vdd}
 ven_ldo_d en_ldo_d 0 {vdd}
 ven_cp en_cp 0 pulse(0 {vdd} {tcp0} 50p 50p 1 2)
-vhold hold_vi 0 0
+* hold=1: vi held, as during the band search
+vhold hold_vi 0 {hold*vdd}
 * the data converter's input at the sampler: a quiet mid-level
 vsin sin 0 0.3
 xtop ref vdda 0 b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0
