@@ -78,6 +78,13 @@ budget: $(CORE)
 logic:
 	python3 bench/logic.py
 
+# The logic's layout: the stock OpenROAD-flow-scripts flow on ihp-sg13g2 (flow/config.mk,
+# flow/constraint.sdc; work folder build/flow), its slack after routing at slow and fast, the
+# kit's KLayout DRC and LVS, area, cells and typical power (bench/flow.py; about 10 CPU-minutes).
+.PHONY: flow
+flow:
+	python3 bench/flow.py
+
 # The logic read by Verilator's lint and synthesised by Yosys (read_slang).
 LOGIC_RTL := rtl/sync2.sv rtl/tapcount.sv rtl/search.sv rtl/lockdet.sv rtl/seq.sv rtl/regs.sv rtl/thulc8_logic.sv
 .PHONY: lint-logic

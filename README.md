@@ -198,7 +198,9 @@ then the model and the lock time, as the blocks bench prints them), `make model 
 `make budget CORNER=...` (the loop model; the jitter budget by source), `make pfdcp CORNER=...
 SEED=N` (the detector-and-pump bench, one mismatch sample), `make coldstart CORNER=...` (the
 transistor cold start), `make logic` (the logic's self-checking bench and its reset test, Icarus),
-`make lint-logic` (Verilator lint, Yosys synthesis with read_slang), `make lock-time`,
+`make lint-logic` (Verilator lint, Yosys synthesis with read_slang), `make flow` (the logic
+through the stock OpenROAD flow on ihp-sg13g2, its slack at slow and fast after routing, the kit's
+KLayout DRC and LVS, area and power: `bench/flow.py`), `make lock-time`,
 `make loop-behav`, `make swaps CORNER=...` (cells put into the behavioural loop step by step),
 `make plots` (tuning curves and lock transient; needs matplotlib), `make layout` (the four drawn
 cells' GDS in `build/layout/`, their extraction and merged netlists in `build/extracted/`),

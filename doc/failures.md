@@ -441,3 +441,18 @@ newest at the end of each group.
   start; carried to cycle 21 it reads the return as growth. The row was met at every corner in
   the CI run of d720f5b (bands 93 / 76 / 107) and left the pending list; the baseline's
   sensitivity to the start is not mended.
+## Logic flow (flow/, bench/flow.py)
+
+- **The detailed router took 346 s, 17 passes, to clear its last marker** (first run of the flow,
+  23 Dec 12:33 UTC, CORE_UTILIZATION 45, PLACE_DENSITY 0.60: 7.2 CPU-minutes in all, of a CI
+  budget of 200). Cause: a dense core; one Metal3 spacing marker stayed through the stubborn-tile
+  passes (about 25 s each). Fix: 40 % and 0.55 (238 s, 5 passes; the flow 5.0 CPU-minutes, DRC 240 s,
+  the whole bench 10.5 CPU-minutes); 35 % routed in 186 s, but its DRC run took 382 s (beside
+  another flow run) against 250 s at 45 %.
+- **The clock tree had sg13g2_buf_16 at every leaf** (same run): typical power 3.71 mW, 1.49 of it
+  the clock. Cause: the tree builder's stock buffer choice. Fix: CTS_BUF_LIST of buf_2, buf_4 and
+  buf_8 (3.31 mW on the same floorplan at 35 %).
+- **The kit's decks do not say a failure by their exit status alike** (found while writing the
+  bench, on sg13g2_inv_1): run_drc.py exits 1 when it finds markers, run_lvs.py exits 0 when the
+  netlists do not match. Fix: the bench counts the DRC report's markers and the LVS database's
+  unmatched entries, and holds each against the tool's exit status and log (a disagreement fails).
