@@ -32,10 +32,12 @@ def config(name):
     return out, cells, drawn
 
 
-def source_words(word, bench_cells, drawn):
+def source_words(word, bench_cells, drawn, bench=""):
     """What a figure was simulated on: signoff's word for the run's netlists, with the drawn
     cells named where the bench simulates them extracted."""
     if word == "configured":          # signoff's word for a bench with no netlist: the logic
+        if bench == "flow":
+            return "routed logic (ORFS), slow and fast Liberty"
         return "RTL, real-number models"
     if bench_cells & drawn:
         return "schematics, VCO core extracted"
@@ -86,7 +88,8 @@ def main():
                 cells.append(f"{worst:.4g}")
         src = source.get(r["name"], "pending") if got else "pending"
         if got:
-            src = source_words(src, bench_cells.get(r["figure"].split(".")[0], set()), drawn)
+            bench = r["figure"].split(".")[0]
+            src = source_words(src, bench_cells.get(bench, set()), drawn, bench)
         if got and "(model)" in r.get("about", ""):
             src = "model of the " + src     # the loop model fed by the block figures so measured
         wanted = r.get("corners", CORNERS)

@@ -15,8 +15,9 @@ the cross-coupled pair) is drawn by Magic scripts, and every bench and make targ
 those four cells as extracted from their layout, the other blocks as schematics with their wire
 loads. The loop
 locks at every corner; the loop model (bandwidth, peaking, random and supply-induced jitter,
-lock time) and the logic with its real-number models run at every corner. Still to come: the
-logic's flow, the datasheet and the supply sweeps; what is not met yet is in `signoff/pending`.
+lock time) and the logic with its real-number models run at every corner; the logic is laid out
+by the stock OpenROAD flow (`make flow`). Still to come: the datasheet and the supply sweeps;
+what is not met yet is in `signoff/pending`.
 
 ## Block diagram
 
