@@ -15,8 +15,9 @@ the cross-coupled pair) is drawn by Magic scripts, and every bench and make targ
 those four cells as extracted from their layout, the other blocks as schematics with their wire
 loads. The loop
 locks at every corner; the loop model (bandwidth, peaking, random and supply-induced jitter,
-lock time) and the logic with its real-number models run at every corner. Still to come: the
-logic's flow, the datasheet and the supply sweeps; what is not met yet is in `signoff/pending`.
+lock time) and the logic with its real-number models run at every corner; the logic is laid out
+by the stock OpenROAD flow (`make flow`). Still to come: the datasheet and the supply sweeps;
+what is not met yet is in `signoff/pending`.
 
 ## Block diagram
 
@@ -198,7 +199,9 @@ then the model and the lock time, as the blocks bench prints them), `make model 
 `make budget CORNER=...` (the loop model; the jitter budget by source), `make pfdcp CORNER=...
 SEED=N` (the detector-and-pump bench, one mismatch sample), `make coldstart CORNER=...` (the
 transistor cold start), `make logic` (the logic's self-checking bench and its reset test, Icarus),
-`make lint-logic` (Verilator lint, Yosys synthesis with read_slang), `make lock-time`,
+`make lint-logic` (Verilator lint, Yosys synthesis with read_slang), `make flow` (the logic
+through the stock OpenROAD flow on ihp-sg13g2, its slack at slow and fast after routing, the kit's
+KLayout DRC and LVS, area and power: `bench/flow.py`), `make lock-time`,
 `make loop-behav`, `make swaps CORNER=...` (cells put into the behavioural loop step by step),
 `make plots` (tuning curves and lock transient; needs matplotlib), `make layout` (the four drawn
 cells' GDS in `build/layout/`, their extraction and merged netlists in `build/extracted/`),
