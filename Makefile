@@ -152,6 +152,11 @@ dr11: netlist layout
 	  "the runs of \`make dr11\` at $$(git rev-parse --short HEAD), $$(date -u +'%d %b %Y %H:%M UTC')" \
 	  > doc/dr11_extracted.md
 
+# the block benches at the crossings, outside ci: doc/crossings.md
+.PHONY: crossings
+crossings: $(CORE)
+	python3 bench/crossings.py
+
 .PHONY: clean
 clean:
 	rm -rf build

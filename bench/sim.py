@@ -15,7 +15,7 @@ build/extracted/CELL.merged.spice (`make layout`), every other cell from build/n
 netlist`); THULC8_SCHEMATIC=1 takes every cell from its schematic instead. The first run of a
 process says on stderr which netlist it used.
 
-    python3 bench/sim.py DECK [--corner tt|slow|fast] [--keep DIR]
+    python3 bench/sim.py DECK [--corner CORNER] [--keep DIR]
 """
 import argparse
 import concurrent.futures as cf
@@ -36,6 +36,11 @@ CORNERS = {
     "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
     "slow": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs"),
     "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+    # the crossings, outside the check (bench/crossings.py)
+    "slow_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "fast_hot_low": dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_bcs": dict(process="ss", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+    "ff_wcs": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
