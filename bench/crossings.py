@@ -302,7 +302,7 @@ def table(rows, jobs, run_line):
             lines.append(f"| {c} | {s} | {j['status']} | {cpu} | {j['fallback'] or 'none'} | {cause} |")
     nr = sorted({f"{cf_}:{r['name']}" for cf_, r in rows if block_of(r["figure"].split(".")[1]) is None})
     lines += ["", "Rows on the block benches not run here (phase noise, supply paths, the loop model, "
-              "lock time): " + ", ".join(nr) + "."]
+              "lock time): " + (", ".join(nr) or "none") + "."]
     return "\n".join(lines) + "\n", problems
 
 
