@@ -27,6 +27,7 @@ JOBS = 2
 
 
 def _stages():
+    import coldstart
     import divider
     import io_blocks
     import pump
@@ -34,28 +35,35 @@ def _stages():
     import vco
     return {
         "vco": (vco.analog_figures, vco.supply_figures, vco.extras),
-        "divider": (divider.figures,),
+        "div1": (lambda: divider.figures(["cml_div1_fmax"]),),
+        "div2": (lambda: divider.figures(["cml_div2_fmax"]),),
+        "tspc": (lambda: divider.figures(["tspc_fmax"]),),
+        "chain": (lambda: divider.figures(["div_chain"]),),
         "pump": (pump.figures,),
-        "supply": (supply.figures,),
+        "supply": (lambda: supply.figures(cold_start=False),),
+        "coldstart": (coldstart.figures,),
         "io": (io_blocks.figures,),
     }
 
 
-STAGE_NAMES = ["vco", "divider", "pump", "supply", "io"]
+STAGE_NAMES = ["vco", "div1", "div2", "tspc", "chain", "pump", "supply", "coldstart", "io"]
 
-# (block, stage, figure prefixes, figures shown without a row)
+# (block, stage, prefixes of its rows' figures, figures shown without a row)
 BLOCKS = [
     ("VCO", "vco", ("f_low", "f_high", "overlap", "kp_", "vco_"),
      ["vco_gm_margin", "vco_tstart_ns", "vco_ki_mhz_per_v", "vco_ki_ratio", "vco_i_ma"]),
-    ("divider chain", "divider", ("div", "tspc_", "dr10_"),
-     ["div1_fmax_ghz", "div2_fmax_ghz", "tspc_fmax_ghz", "div_fb_mhz", "div_tap_mhz", "vco_f_reach_ghz"]),
+    ("first CML divider", "div1", ("dr10_div_margin",), ["div1_fmax_ghz", "vco_f_reach_ghz"]),
+    ("second CML divider", "div2", ("dr10_div2_margin",), ["div2_fmax_ghz"]),
+    ("TSPC divider", "tspc", ("tspc_",), ["tspc_fmax_ghz", "tspc_fmax_095_ghz"]),
+    ("divider chain at 8 GHz", "chain", ("div",),
+     ["div_fb_mhz", "div_tap_mhz", "div1_out_pp_v", "div2_out_pp_v", "cml2cmos_duty_pct"]),
     ("detector and pumps", "pump", ("pfd_", "cp_", "viwin_", "lockwin_"),
      ["pfd_reset_ps", "cp_p_up_ua_06", "cp_i_up_ua_06", "cp_i_mismatch_pct", "cp_p_rp_kohm",
       "lockwin_ok"]),
     ("regulators and references", "supply", ("ldo_", "vref", "vmid", "vbv"),
      ["ldo_vout_v", "ldo_settle_us", "vref_v", "vmid_v", "vbv_v", "vref_pm_deg"]),
     ("bias", "supply", ("bias_",), ["bias_ib_vco_ua", "bias_ip_ua", "bias_ii_ua", "bias_start_us"]),
-    ("cold start", "supply", ("cs_",), []),
+    ("cold start", "coldstart", ("cs_",), []),
     ("receivers", "io", ("refbuf", "dr1_"), ["refbuf_delay_ps", "refbuf_a_delay_ps"]),
     ("output buffer and sampler", "io", ("outbuf_", "sampler_"),
      ["outbuf_gate_swing_v", "outbuf_edge_ps", "outbuf_i_ma"]),
@@ -63,8 +71,8 @@ BLOCKS = [
 ]
 # figures of the stages not run here: phase noise, supply paths, the model and the lock time
 NOT_RUN = ("vco_pn_", "vco_tail_corner", "path_", "bw_", "peaking", "rj_", "sij_", "lock_us")
-# computed here from two stages (blocks.divider_margins)
-MARGINS = ("vco_f_reach_ghz", "dr10_div_margin", "dr10_div2_margin")
+# computed here from the VCO's stage and a divider's (blocks.divider_margins)
+MARGINS = {"dr10_div_margin": "div1", "dr10_div2_margin": "div2", "vco_f_reach_ghz": "div1"}
 
 
 class RowError(ValueError):
@@ -166,8 +174,6 @@ def block_of(fig):
     """The block whose stage prints a figure, or None for a stage not run here."""
     if fig.startswith(NOT_RUN):
         return None
-    if fig in MARGINS:
-        return "divider chain"
     for name, _, prefixes, _ in BLOCKS:
         if fig.startswith(prefixes):
             return name
@@ -205,19 +211,27 @@ def run_job(stage, corner, logdir):
 
 
 def with_margins(jobs):
-    """The divider margins (DR-10) from the VCO and divider stages of one corner, where both ran."""
+    """The divider margins (DR-10) where the VCO's stage ran, each beside its divider's figures;
+    a divider that stopped gives nan, and its margin is not kept."""
     import blocks
     for corner in CROSSINGS:
-        v, d = jobs[(corner, "vco")], jobs[(corner, "divider")]
-        if v["status"] == "ran" and d["status"] == "ran":
-            os.environ["THULC8_CORNER"] = corner
-            d["figs"].update(blocks.divider_margins({**v["figs"], **d["figs"]}))
+        v = jobs[(corner, "vco")]
+        if v["status"] != "ran":
+            continue
+        fmax = {f"{s}_fmax_ghz": jobs[(corner, s)]["figs"].get(f"{s}_fmax_ghz", float("nan"))
+                for s in ("div1", "div2")}
+        os.environ["THULC8_CORNER"] = corner
+        m = blocks.divider_margins({**v["figs"], **fmax})
+        for fig, stage in MARGINS.items():
+            if jobs[(corner, stage)]["status"] == "ran":
+                jobs[(corner, stage)]["figs"][fig] = m[fig]
 
 
 # ---- the table
 
-def cell(job, fig, row):
-    if job["status"] != "ran":
+def cell(jobs, corner, stage, fig, row):
+    job = jobs[(corner, stage)]
+    if job["status"] != "ran" or (fig in MARGINS and jobs[(corner, "vco")]["status"] != "ran"):
         return "stopped"
     if fig not in job["figs"]:
         return "not printed"
@@ -257,7 +271,7 @@ def table(rows, jobs, run_line):
                  "|---|---|---|" + "---|" * len(CROSSINGS) + "---|"]
         for config, r in mine:
             fig = r["figure"].split(".")[1]
-            cells = [cell(jobs[(c, stage)], fig, r) for c in CROSSINGS]
+            cells = [cell(jobs, c, stage, fig, r) for c in CROSSINGS]
             for c, text in zip(CROSSINGS, cells):
                 if text == "not printed":
                     problems.append(f"{c} {stage}: {fig}")
@@ -275,7 +289,7 @@ def table(rows, jobs, run_line):
         for fig in shown:
             if any(r["figure"].endswith("." + fig) for _, r in mine):
                 continue
-            cells = [cell(jobs[(c, stage)], fig, None) for c in CROSSINGS]
+            cells = [cell(jobs, c, stage, fig, None) for c in CROSSINGS]
             for c, text in zip(CROSSINGS, cells):
                 if text == "not printed":
                     problems.append(f"{c} {stage}: {fig}")

@@ -156,8 +156,8 @@ def run_dir(log, filename):
 
 
 def figures(names=NAMES):
-    """The figures of the decks named: every deck, or the chain alone (its current, charge per
-    edge and delay: what the loop bench's behavioural divider takes)."""
+    """The figures of the decks named: every deck, the chain alone (its current, charge per edge
+    and delay: what the loop bench's behavioural divider takes), or one fmax deck alone."""
     runs = sim.run_many([(n, open(os.path.join(DECKS, n + ".sp")).read()) for n in names], logs=True)
     out = {}
     if "cml_div1_fmax" in runs:
@@ -174,6 +174,8 @@ def figures(names=NAMES):
         out["tspc_fmax_ghz"], out["tspc_fmax_capped"] = fmax(t, "tspc_vddd_ok_")
         out["tspc_fmax_095_ghz"], out["tspc_fmax_095_capped"] = fmax(t, "tspc_v095_ok_")
         out["tspc_fmax_vdda_ghz"], out["tspc_fmax_vdda_capped"] = fmax(t, "tspc_vdda_ok_")
+    if "div_chain" not in runs:
+        return out
     ch = runs["div_chain"][0]
     for k in ["div_fb_mhz", "div_tap_mhz", "div1_mhz", "div2_mhz", "div_cmos_mhz", "div_d8_mhz",
               "div_d16_mhz", "div_i_ma", "div_iddd_ma", "div_q_fb_pc", "div1_out_pp_v",

@@ -132,7 +132,8 @@ def need(figs, tag, names):
     return {n: figs[n] for n in names}
 
 
-def figures():
+def figures(cold_start=True):
+    """The group's figures, and the transistor cold start's unless cold_start is False."""
     runs = sim.run_many([
         ("ldo", deck("ldo.sp")),
         ("ldo_8ma", ldo_at(8)),
@@ -180,7 +181,8 @@ def figures():
     # the three cells' own quiescent current, with ldo counted twice (ldo_v and ldo_d)
     out["supply_i_ua"] = 2 * out["ldo_i_ua"] + out["vrefs_i_ua"] + out["bias_i_ua"]
     # the transistor cold start (DR-1, DR-2, R3-9, R3-14)
-    out.update(coldstart.figures())
+    if cold_start:
+        out.update(coldstart.figures())
     return out
 
 

@@ -107,3 +107,19 @@ def test_every_real_row_has_a_block():
         X.block_of(r["figure"].split(".")[1])
     with pytest.raises(X.RowError):
         X.block_of("nobody_knows_this")
+
+
+def test_margins_kept_where_their_divider_ran(monkeypatch):
+    monkeypatch.setenv("THULC8_CORNER", "tt")
+    jobs = _jobs({"f_high_ghz": 9.068, "vco_kp_mhz_per_v": 382.8}, stopped={("ss_bcs", "div2")})
+    jobs[("ss_bcs", "div1")]["figs"] = {"div1_fmax_ghz": 9.0}
+    for c in X.CROSSINGS:
+        if c != "ss_bcs":
+            jobs[(c, "div1")]["figs"] = {"div1_fmax_ghz": 9.0}
+            jobs[(c, "div2")]["figs"] = {"div2_fmax_ghz": 6.5}
+    X.with_margins(jobs)
+    # ss_bcs at 1.14 V: reach 9.068 + 0.3828 * 0.54 = 9.2747 GHz; 9 / 9.2747 = 0.9704, a miss
+    assert jobs[("ss_bcs", "div1")]["figs"]["dr10_div_margin"] == pytest.approx(0.9704, abs=1e-4)
+    assert "dr10_div2_margin" not in jobs[("ss_bcs", "div2")]["figs"]
+    # ff_wcs at 1.26 V: reach 9.068 + 0.3828 * 0.66 = 9.3206; half of it against 6.5 GHz
+    assert jobs[("ff_wcs", "div2")]["figs"]["dr10_div2_margin"] == pytest.approx(6.5 / 4.6603, abs=1e-4)
