@@ -39,14 +39,16 @@ def _stages():
         "div2": (lambda: divider.figures(["cml_div2_fmax"]),),
         "tspc": (lambda: divider.figures(["tspc_fmax"]),),
         "chain": (lambda: divider.figures(["div_chain"]),),
-        "pump": (pump.figures,),
+        # pump.figures reads cp_i's mismatch and the pumps' current with the detector
+        "pfd": (lambda: pump.figures(["pfd.sp", "cp_p_dc.sp", "cp_i_dc.sp", "cp_i_match.sp"]),),
+        "pumps": (lambda: pump.figures([n for n in pump.WANT if n != "pfd.sp"]),),
         "supply": (lambda: supply.figures(cold_start=False),),
         "coldstart": (coldstart.figures,),
         "io": (io_blocks.figures,),
     }
 
 
-STAGE_NAMES = ["vco", "div1", "div2", "tspc", "chain", "pump", "supply", "coldstart", "io"]
+STAGE_NAMES = ["vco", "div1", "div2", "tspc", "chain", "pfd", "pumps", "supply", "coldstart", "io"]
 
 # (block, stage, prefixes of its rows' figures, figures shown without a row)
 BLOCKS = [
@@ -57,9 +59,9 @@ BLOCKS = [
     ("TSPC divider", "tspc", ("tspc_",), ["tspc_fmax_ghz", "tspc_fmax_095_ghz"]),
     ("divider chain at 8 GHz", "chain", ("div",),
      ["div_fb_mhz", "div_tap_mhz", "div1_out_pp_v", "div2_out_pp_v", "cml2cmos_duty_pct"]),
-    ("detector and pumps", "pump", ("pfd_", "cp_", "viwin_", "lockwin_"),
-     ["pfd_reset_ps", "cp_p_up_ua_06", "cp_i_up_ua_06", "cp_i_mismatch_pct", "cp_p_rp_kohm",
-      "lockwin_ok"]),
+    ("phase detector", "pfd", ("pfd_",), ["pfd_reset_ps", "pfd_gain_ps", "pfd_delay_ps"]),
+    ("pumps and windows", "pumps", ("cp_", "viwin_", "lockwin_"),
+     ["cp_p_up_ua_06", "cp_i_up_ua_06", "cp_i_mismatch_pct", "cp_p_rp_kohm", "lockwin_ok"]),
     ("regulators and references", "supply", ("ldo_", "vref", "vmid", "vbv"),
      ["ldo_vout_v", "ldo_settle_us", "vref_v", "vmid_v", "vbv_v", "vref_pm_deg"]),
     ("bias", "supply", ("bias_",), ["bias_ib_vco_ua", "bias_ip_ua", "bias_ii_ua", "bias_start_us"]),
