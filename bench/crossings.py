@@ -184,6 +184,12 @@ def block_of(fig):
 
 # ---- the runs
 
+def cause_of(stderr, code):
+    """A stopped job's last line on stderr, without its run folder's path (build/ is not kept)."""
+    last = [line for line in stderr.splitlines() if line.strip()]
+    return re.sub(r" in /[^ :]+:", ":", last[-1] if last else f"exit {code}")[:300]
+
+
 def run_job(stage, corner, logdir):
     """One stage at one corner in its own process, one ngspice at a time. Returns
     {figs, cpu_s, status, cause, fallback}."""
@@ -201,8 +207,7 @@ def run_job(stage, corner, logdir):
     kept = re.search(r"operating point by the pseudo-transient, figures kept: (.*)", p.stderr)
     job["fallback"] = kept.group(1).strip() if kept else ""
     if p.returncode != 0:
-        last = [line for line in p.stderr.splitlines() if line.strip()]
-        job.update(status="stopped", cause=(last[-1] if last else f"exit {p.returncode}")[:300])
+        job.update(status="stopped", cause=cause_of(p.stderr, p.returncode))
         return job
     try:
         job["figs"] = read_figures(p.stdout)

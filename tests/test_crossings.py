@@ -123,3 +123,10 @@ def test_margins_kept_where_their_divider_ran(monkeypatch):
     assert "dr10_div2_margin" not in jobs[("ss_bcs", "div2")]["figs"]
     # ff_wcs at 1.26 V: reach 9.068 + 0.3828 * 0.66 = 9.3206; half of it against 6.5 GHz
     assert jobs[("ff_wcs", "div2")]["figs"]["dr10_div2_margin"] == pytest.approx(6.5 / 4.6603, abs=1e-4)
+
+
+def test_cause_without_run_folder():
+    err = ("netlist: ...\nchain: ngspice failed (exit 1) in /w/build/runs/div_chain.ab_1: Error: "
+           "Transient op failed | doAnalyses: TRAN\n")
+    assert X.cause_of(err, 1) == "chain: ngspice failed (exit 1): Error: Transient op failed | doAnalyses: TRAN"
+    assert X.cause_of("", 3) == "exit 3"
