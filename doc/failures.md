@@ -441,3 +441,34 @@ newest at the end of each group.
   start; carried to cycle 21 it reads the return as growth. The row was met at every corner in
   the CI run of d720f5b (bands 93 / 76 / 107) and left the pending list; the baseline's
   sensitivity to the start is not mended.
+## The crossings (`make crossings`: ss cold, ff hot at 1.14 V, each process with the other's passives)
+
+Figures from the run of `make crossings` at a965a88 (23 Dec, 13:18-13:28 UTC, the table in the
+blocks at the crossings); runs by hand with one deck changed name their time. None is mended:
+each stands on the pending list.
+
+- **cml_div2 stops dividing below 3.8 GHz in at ss_bcs and 3.9 GHz at fast_hot_low** (its fmax
+  deck's 0.1 V-a-side clock; at 2.5 GHz in it runs at 2.10 GHz of its own, ss_bcs). Cause: at
+  125 °C with bcs resistors the latch pair's own oscillation sits near 2.1 GHz and that clock no
+  longer pulls it down to half the lower inputs; with wcs resistors (slow) it divides from
+  2.5 GHz. The VCO reaches 7.72 / 7.61 GHz there, 3.86 / 3.81 GHz into it: at fast_hot_low its
+  lowest bands lie below that edge (the chain divides at 8 GHz at both). Fix: none yet.
+- **cml_div2_in divides to 9 GHz, not 10, at ss_bcs**: DR-10's margin 0.970 against 1.1 over the
+  VCO's 9.27 GHz reach (11 GHz and 1.21 at slow, whose resistors are wcs; CI run of 2bb2b32).
+  Cause: not examined. Fix: none yet.
+- **No operating point for div_chain and pfd at ss, 1.14 V, -40 °C**: for the chain gmin
+  stepping, source stepping and the pseudo-transient all fail (node ib1); the detector's deck
+  finds one only by the pseudo-transient, and the runner's redo with gmin stepping toggled none
+  (node ref). Cause: not found; both hold
+  TSPC stages, and 1 TOhm on every node (`.options rshunt=1e12`) is enough: the chain then
+  divides (fb 250.36 MHz, tap 62.19 MHz) and the detector's reset reads 271.6 ps (runs by hand,
+  12:47-13:06 UTC). Fix: none in the decks, which the check runs too.
+- **The cold start at ff, 1.14 V, 125 °C stops at 1.064 us** (time step too small at xbias.enb,
+  64 ns after en_bias rises; with rshunt=1e12 at 0.952 us, xbias.ng). Cause: not found; the bias
+  cell's own start deck runs there (0.15 us). Fix: none yet.
+- **Rows met at tt, slow and fast (CI run of 2bb2b32) and missed at a crossing**: r3_14_gates 82.9 / 6.3 / 22.7 mV
+  (slow_cold / ss_bcs / ff_wcs, against 5 mV); refs_ready crosses vdd/2 42 times in the cold
+  start at slow_cold (dr2_ready_clean); ldo rejection at 1 MHz 28.2 dB at slow_cold (30);
+  VCO pushing by vddv -82.0 MHz/V at slow_cold (±40); sampler hold isolation 15.9 dB at
+  fast_hot_low (30). Without a row: lockwin_ok 0 and K_i 60.6 MHz/V at vi 0.75-0.9 V (11 times
+  less than at 0.3-0.45 V) at slow_cold. Causes not examined.
