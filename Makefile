@@ -152,6 +152,20 @@ dr11: netlist layout
 	  "the runs of \`make dr11\` at $$(git rev-parse --short HEAD), $$(date -u +'%d %b %Y %H:%M UTC')" \
 	  > doc/dr11_extracted.md
 
+# The supply sweeps (doc/supply_sweeps.md): 20 mV peak-to-peak on vdda at 1 to 50 MHz through the
+# supply model at each corner (CORNER=c for one), and a LOOP_TONE MHz tone through the whole
+# transistor loop at LOOP_CORNERS, with and without the tone. Outside CI. The table is written
+# from every corner's last run in build/sweep, failures too; a corner not run or failed fails.
+SWEEP_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt slow fast)
+LOOP_TONE ?= 2
+LOOP_CORNERS ?= tt
+.PHONY: sweep-supply
+sweep-supply: $(CORE)
+	status=0; for c in $(SWEEP_CORNERS); do \
+	  tone=$$(echo " $(LOOP_CORNERS) " | grep -q " $$c " && echo "--loop-tone $(LOOP_TONE)"); \
+	  python3 bench/sweep_supply.py --corner $$c $$tone > build/sweep_$$c.log || status=1; done; \
+	python3 bench/sweep_doc.py build/sweep > doc/supply_sweeps.md || status=1; exit $$status
+
 .PHONY: clean
 clean:
 	rm -rf build

@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""usage: python3 bench/sweep_doc.py DIR > doc/supply_sweeps.md
+
+The supply sweeps' document from the runs of bench/sweep_supply.py in DIR (DIR/CORNER/sweep.json,
+corners tt, slow, fast). A corner not run, or whose run failed, is written as such, and the exit
+status is then 1; a garbled or incomplete sweep.json raises.
+"""
+import json
+import math
+import os
+import sys
+
+CORNERS = ("tt", "slow", "fast")
+PATHS = ("vco", "code", "vmid", "vbv", "refbuf", "div", "pfd", "outbuf")
+SIJ_LIMIT_FS = 700.0
+DR7_TONES = (1, 10, 50)
+
+
+class Garbled(ValueError):
+    pass
+
+
+def load(path):
+    try:
+        with open(path) as f:
+            r = json.load(f)
+    except json.JSONDecodeError as e:
+        raise Garbled(f"{path}: not JSON ({e})")
+    for k in ("corner", "commit", "command", "start_utc", "end_utc", "cpu_min"):
+        if k not in r:
+            raise Garbled(f"{path}: no {k}")
+    if "error" not in r:
+        for k in ("sweep", "dr7", "model_cpu_min"):
+            if k not in r:
+                raise Garbled(f"{path}: no {k}")
+        for row in r["sweep"]:
+            vals = [row["sij_fs"]] + [row["paths_fs"][p] for p in PATHS]
+            if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in vals):
+                raise Garbled(f"{path}: a figure of the {row['tone_mhz']} MHz row is not a number")
+    return r
+
+
+def run_line(r):
+    return (f"commit {r['commit']}, `{r['command']}`, {r['start_utc']} to {r['end_utc'][11:]}, "
+            f"{r['cpu_min']:.1f} CPU-minutes")
+
+
+def corner_section(r):
+    out = [f"### {r['corner']}", "", f"Run: {run_line(r)}.", ""]
+    if "error" in r and "sweep" not in r:
+        return out + [f"**Failed**: {r['error']}", ""]
+    out += ["sij by tone, fs rms, worst over bands and vi; each path's share at that worst point "
+            "(the paths add with their phases, so the shares do not sum to sij):", "",
+            "| tone MHz | sij fs | band, vi V | " + " | ".join(PATHS) + " |",
+            "|---" * (3 + len(PATHS)) + "|"]
+    worst = max(r["sweep"], key=lambda row: row["sij_fs"])
+    for row in r["sweep"]:
+        mark = " (worst)" if row is worst else ""
+        out.append(f"| {row['tone_mhz']} | {row['sij_fs']:.0f}{mark} | {row['code']}, {row['vi']:.2f} | "
+                   + " | ".join(f"{row['paths_fs'][p]:.0f}" for p in PATHS) + " |")
+    verdict = "within" if worst["sij_fs"] <= SIJ_LIMIT_FS else "OVER"
+    out += ["", f"Worst: {worst['sij_fs']:.0f} fs at {worst['tone_mhz']} MHz, {verdict} the 700 fs limit. "
+            f"The block groups cost {r['model_cpu_min']:.1f} CPU-minutes."]
+    if r.get("pending_paths"):
+        out.append("Not in the model: " + "; ".join(f"{k} ({v})" for k, v in r["pending_paths"].items()) + ".")
+    if "error" in r:
+        out.append(f"**Failed after the model**: {r['error']}")
+    return out + [""]
+
+
+def dr7_table(runs):
+    out = ["| corner | tone MHz | outbuf push fs/mV of vddv (deg) | vddv per V of vdda | sampling edge ps/V of vdda "
+           "(deg) | fs rms at 20 mV p-p | model's outbuf path ps/V (deg) |", "|---" * 7 + "|"]
+    for c in CORNERS:
+        r = runs.get(c)
+        if not r or "dr7" not in r:
+            out.append(f"| {c} | {', '.join(map(str, DR7_TONES))} | " + " | ".join(["not run" if not r else "failed"] * 5) + " |")
+            continue
+        for row in r["dr7"]:
+            rms = row["ps_per_v"] * 1e-12 * 0.01 / math.sqrt(2) * 1e15
+            out.append(f"| {c} | {row['tone_mhz']} | {row['push_fs_per_mv']:.2f} ({row['push_deg']:.0f}) | "
+                       f"{row['vddv_per_vdda']:.4f} | {row['ps_per_v']:.2f} ({row['deg']:.0f}) | {rms:.1f} | "
+                       f"{row['model_ps_per_v']:.2f} ({row['model_deg']:.0f}) |")
+    return out
+
+
+def loop_section(r, lp):
+    st, run = r["loop_start"], lp["run"]
+    fl = st.get("floor_run", run)
+    m = lp["measured_s_per_v"]
+    out = [f"### {r['corner']}, {lp['tone_mhz']:g} MHz", "",
+           f"The run with the tone: commit {run['commit']}, `{run['command']}`, {run['utc']} "
+           f"({run['cpu_min']:.1f} CPU-minutes for its {run['runs']} runs); the run without ripple: commit "
+           f"{fl['commit']}, {fl['utc']}; read by {run_line(r)}. "
+           f"Band {st['band']}, tail code {st['tail']}, vi {st['vi_run']:.4f} V "
+           f"(bisected: {st['f_bisect_ghz']:.5f} GHz, {st['bisect_runs']} runs, {st['cpu_bisect_min']:.1f} "
+           f"CPU-minutes); the tone from {st['t_rip_s'] * 1e9:.1f} ns, read over {st['periods']} period(s) from "
+           f"{st['t0_s'] * 1e9:.1f} ns. vdda read {lp['vdda_peak_v']['mag'] * 1e3:.2f} mV peak; vddv carried "
+           f"{lp['vddv_per_vdda']['mag']:.4f} of it ({lp['vddv_per_vdda']['deg']:.0f} deg).", "",
+           "| edge | transistors ps/V (deg) | fs rms at 20 mV p-p | model at 8 GHz ps/V (deg) | fs rms | "
+           "model, loop's band and vi ps/V (deg) | fs rms |", "|---" * 7 + "|"]
+    a, b = lp["model_8ghz"], lp["model_loop_band"]
+    for edge, k, key in (("VCO output", "vco", "output"), ("sampling (sampler gate)", "sample", "sample"),
+                         ("sampling less VCO output (outbuf)", "sample_less_vco", "sample_less_vco"),
+                         ("feedback", "fb", None)):
+        row = f"| {edge} | {m[k]['mag'] * 1e12:.2f} ({m[k]['deg']:.0f}) | {lp['measured_rms_fs'][k]:.1f} | "
+        if key:
+            row += " | ".join(f"{x[key + '_s_per_v']['mag'] * 1e12:.2f} ({x[key + '_s_per_v']['deg']:.0f}) | "
+                              f"{x[key + '_rms_fs']:.1f}" for x in (a, b)) + " |"
+        else:
+            row += "– | – | – | – |"
+        out.append(row)
+    out += ["", f"The model's paths at 8 GHz (band {a['code']}, vi {a['vi']:.3f} V), fs rms: "
+            + ", ".join(f"{k} {v:.1f}" for k, v in a["paths_rms_fs"].items()) + ".", ""]
+    return out
+
+
+def document(runs, missing):
+    out = ["# Supply sweeps", "",
+           "Generated by `bench/sweep_doc.py` from the runs of `bench/sweep_supply.py` (`make sweep-supply`); "
+           "do not edit by hand. 20 mV peak-to-peak on vdda; every figure from the block benches at the "
+           "corner (the VCO core extracted, the other cells' schematics) through the supply model "
+           "(model/supply.py), except the transistor tone.", ""]
+    out += ["## The model by corner", ""]
+    for c in CORNERS:
+        if c in runs:
+            out += corner_section(runs[c])
+        else:
+            out += [f"### {c}", "", "Not run.", ""]
+    out += ["## Sampling edge through ldo_v per volt of vdda (DR-7)", "",
+            "outbuf's push on vddv measured at each tone (bench/decks/outbuf_push_tone.sp: outbuf with "
+            "its samplers, the VCO's centre tap and outbuf's own bias on vddv, the tone read by coherent "
+            "detection in the edge shifts of its second period) times vddv's ripple per volt of vdda "
+            "(the supply network deck), beside the model's outbuf path, whose push is the larger of the "
+            "static and the 50 MHz figure with the static's sign. Positive: later. "
+            "CPU-minutes of the push decks: " + (", ".join(f"{c} {runs[c]['dr7_cpu_min']:.1f}" for c in CORNERS
+                                                         if "dr7_cpu_min" in runs.get(c, {})) or "none run") + ".", ""]
+    out += dr7_table(runs) + [""]
+    out += ["## A tone through the whole transistor loop", "",
+            "The whole transistor loop started in lock (the loop bench's band choice and bisection), run "
+            "twice from the same start: with the tone on vdda (the bank and tail codes at vdda levels) "
+            "and without it. Each edge of the first less the nearest of the second, read by coherent "
+            "detection over whole tone periods with a quadratic trend beside it, per volt of vdda as "
+            "read in the run. The model's figure is its path sum at that tone (the detector's path in "
+            "its worse sign): the output edge without outbuf's path, the sampling edge with it.", ""]
+    tones = [(runs[c], lp) for c in CORNERS if c in runs
+             for lp in sorted(runs[c].get("loop", {}).values(), key=lambda x: x["tone_mhz"])]
+    if not tones:
+        out += ["No transistor tone was run.", ""]
+    for r, lp in tones:
+        out += loop_section(r, lp)
+    if missing:
+        out += ["## Not run or failed", ""] + [f"- {m}" for m in missing] + [""]
+    return "\n".join(out)
+
+
+def main():
+    if len(sys.argv) != 2:
+        print(__doc__.splitlines()[0], file=sys.stderr)
+        return 2
+    runs, missing = {}, []
+    for c in CORNERS:
+        p = os.path.join(sys.argv[1], c, "sweep.json")
+        if not os.path.exists(p):
+            missing.append(f"{c}: no run")
+            continue
+        runs[c] = load(p)
+        if "error" in runs[c]:
+            missing.append(f"{c}: {runs[c]['error']}")
+    print(document(runs, missing))
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
