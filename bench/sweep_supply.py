@@ -275,16 +275,22 @@ def main():
                 st = loop_start(figs, tones, a.periods)
             res["loop_start"] = st
             res["loop"] = {k: v for k, v in old.get("loop", {}).items() if float(k) * 1e6 not in tones}
-            if not a.reread:
+            key = lambda f: f"{f / 1e6:g}"  # noqa: E731
+            # with --reuse-floor a tone already recorded against this floor is read, not run again
+            done = [f for f in tones if (a.reread or a.reuse_floor) and "run" in old.get("loop", {}).get(key(f), {})
+                    and os.path.exists(record(d, f))]
+            todo = [] if a.reread else [f for f in tones if f not in done]
+            if a.reread and len(done) < len(tones):
+                raise sim.SimError("--reread: a tone has no record of an earlier run")
+            if todo:
                 t_run = now()
-                cpu = loop_tone_runs(st, tones, d, floor=not a.reuse_floor)
+                cpu = loop_tone_runs(st, todo, d, floor=not a.reuse_floor)
                 run = {"commit": res["commit"], "command": res["command"], "utc": f"{t_run} to {now()[11:]}",
-                       "cpu_min": cpu, "runs": len(tones) + (0 if a.reuse_floor else 1)}
+                       "cpu_min": cpu, "runs": len(todo) + (0 if a.reuse_floor else 1)}
                 if not a.reuse_floor:
                     st["floor_run"] = run
             for f in tones:
-                key = f"{f / 1e6:g}"
-                lp = {"tone_mhz": f / 1e6, "run": old["loop"][key]["run"] if a.reread else run}
+                lp = {"tone_mhz": f / 1e6, "run": old["loop"][key(f)]["run"] if f in done else run}
                 meas = loop_tone_read(st, f, d)
                 vdda = meas.pop("vdda")
                 lp["vdda_peak_v"] = cx(vdda)
@@ -307,7 +313,7 @@ def main():
                         "sample_less_vco_rms_fs": abs(dd["outbuf"]) / math.sqrt(2) * 1e15,
                         "output_rms_fs": abs(out_sum) / math.sqrt(2) * 1e15,
                         "sample_rms_fs": abs(samp) / math.sqrt(2) * 1e15}
-                res["loop"][key] = lp
+                res["loop"][key(f)] = lp
     except (sim.SimError, P.ModelError, P.MissingFigure, KeyError, ValueError) as e:
         res["error"] = f"{type(e).__name__}: {e}"
         print(f"sweep_supply: {res['error']}", file=sys.stderr)
