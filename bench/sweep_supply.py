@@ -166,11 +166,11 @@ def record(d, tone_hz):
     return os.path.join(d, "tone_floor.txt" if tone_hz is None else f"tone_{tone_hz / 1e6:g}mhz_ripple.txt")
 
 
-def loop_tone_runs(st, tones_hz, d, floor=True):
+def loop_tone_runs(st, tones_hz, periods, d, floor=True):
     """The whole-loop runs from the start st, in parallel: without ripple (floor) and with each
-    tone; each stops where its tone's window ends. Returns their CPU-minutes."""
+    tone; each stops where its window of whole periods ends. Returns their CPU-minutes."""
     def make(f):
-        t_stop = st["t_stop_s"] if f is None else st["t0_s"] + st["periods"] / f + 1e-9
+        t_stop = st["t_stop_s"] if f is None else st["t0_s"] + periods / f + 1e-9
         return lambda v, o: tone_deck(loop.whole_text(st["band"], st["tail"], v, st["tref0_s"], st["tref0_s"] + 1e-9,
                                                       [], t_stop, record(d, f), VECS, o), f is not None, f, st["t_rip_s"])
     c0 = sim.cpu_seconds()
@@ -201,17 +201,22 @@ def edges(rec, t0, t1):
     return {k: v[(v >= t0) & (v <= t1)] for k, v in out.items()}
 
 
-def loop_tone_read(st, f, d):
-    """Each edge's displacement phasor (s, peak) at tone f and, from the ripple run, vdda's (V,
-    peak) and vddv's."""
-    periods, t0 = st["periods"], st["t0_s"]
+TRENDS = (0, 1, 2, 3)      # the orders of the trend read beside the tone: the figure's spread
+
+
+def loop_tone_read(st, f, periods, d):
+    """Each edge's displacement phasor (s, peak) at tone f with a quadratic trend beside it, and
+    with each order in TRENDS; from the ripple run, vdda's phasor (V, peak) and vddv's."""
+    t0 = st["t0_s"]
     t1 = t0 + periods / f
     recs = {k: lm.read_record(open(record(d, g)).read()) for k, g in (("ripple", f), ("floor", None))}
     er, ef = edges(recs["ripple"], t0 - 1e-9, t1 + 0.5e-9), edges(recs["floor"], t0 - 1e-9, t1 + 0.5e-9)
-    out = {}
+    out, trends = {}, {}
     for k in ("vco", "fb", "sample"):
         tb, dt = tonemeas.shift(er[k], ef[k])
         out[k] = tonemeas.phasor(tb, dt, f, t0, periods)
+        trends[k] = [tonemeas.phasor(tb, dt, f, t0, periods, order=n) for n in TRENDS]
+    out["trends"] = trends
     r = recs["ripple"]
     out["vdda"] = tonemeas.phasor(r["time"], r["v(vdda)"], f, t0, periods, order=0)
     out["vddv"] = tonemeas.phasor(r["time"], r["v(xtop.vddv)"], f, t0, periods)
@@ -269,8 +274,6 @@ def main():
             now = lambda: time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())  # noqa: E731
             if a.reread or a.reuse_floor:
                 st = old["loop_start"]
-                if st["t0_s"] + st["periods"] / min(tones) + 1e-9 > st["t_stop_s"] + 1e-15:
-                    raise sim.SimError("the floor run ends before the slowest tone's window")
             else:
                 st = loop_start(figs, tones, a.periods)
             res["loop_start"] = st
@@ -282,17 +285,22 @@ def main():
             todo = [] if a.reread else [f for f in tones if f not in done]
             if a.reread and len(done) < len(tones):
                 raise sim.SimError("--reread: a tone has no record of an earlier run")
+            if a.reuse_floor and todo and st["t0_s"] + a.periods / min(todo) + 1e-9 > st["t_stop_s"] + 1e-15:
+                raise sim.SimError("the run without ripple ends before the slowest tone's window")
             if todo:
                 t_run = now()
-                cpu = loop_tone_runs(st, todo, d, floor=not a.reuse_floor)
+                cpu = loop_tone_runs(st, todo, a.periods, d, floor=not a.reuse_floor)
                 run = {"commit": res["commit"], "command": res["command"], "utc": f"{t_run} to {now()[11:]}",
                        "cpu_min": cpu, "runs": len(todo) + (0 if a.reuse_floor else 1)}
                 if not a.reuse_floor:
                     st["floor_run"] = run
             for f in tones:
-                lp = {"tone_mhz": f / 1e6, "run": old["loop"][key(f)]["run"] if f in done else run}
-                meas = loop_tone_read(st, f, d)
+                lp = {"tone_mhz": f / 1e6, "run": old["loop"][key(f)]["run"] if f in done else run,
+                      "periods": old["loop"][key(f)].get("periods", st["periods"]) if f in done else a.periods}
+                meas = loop_tone_read(st, f, lp["periods"], d)
                 vdda = meas.pop("vdda")
+                lp["trend_orders"] = list(TRENDS)
+                lp["trend_spread_s_per_v"] = {k: [cx(z / vdda) for z in v] for k, v in meas.pop("trends").items()}
                 lp["vdda_peak_v"] = cx(vdda)
                 lp["vddv_per_vdda"] = cx(meas.pop("vddv") / vdda)
                 # the model's phasors are per the vdda phasor A (real, cos); the run's vdda is its own
