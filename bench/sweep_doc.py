@@ -94,22 +94,29 @@ def loop_section(r, lp):
            f"{fl['commit']}, {fl['utc']}; read by {run_line(r)}. "
            f"Band {st['band']}, tail code {st['tail']}, vi {st['vi_run']:.4f} V "
            f"(bisected: {st['f_bisect_ghz']:.5f} GHz, {st['bisect_runs']} runs, {st['cpu_bisect_min']:.1f} "
-           f"CPU-minutes); the tone from {st['t_rip_s'] * 1e9:.1f} ns, read over {st['periods']} period(s) from "
+           f"CPU-minutes); the tone from {st['t_rip_s'] * 1e9:.1f} ns, read over {lp.get('periods', st['periods'])} period(s) from "
            f"{st['t0_s'] * 1e9:.1f} ns. vdda read {lp['vdda_peak_v']['mag'] * 1e3:.2f} mV peak; vddv carried "
            f"{lp['vddv_per_vdda']['mag']:.4f} of it ({lp['vddv_per_vdda']['deg']:.0f} deg).", "",
-           "| edge | transistors ps/V (deg) | fs rms at 20 mV p-p | model at 8 GHz ps/V (deg) | fs rms | "
-           "model, loop's band and vi ps/V (deg) | fs rms |", "|---" * 7 + "|"]
+           "| edge | transistors ps/V (deg) | trend orders 0-3: ps/V | fs rms at 20 mV p-p | model at 8 GHz "
+           "ps/V (deg) | fs rms | model, loop's band and vi ps/V (deg) | fs rms |", "|---" * 8 + "|"]
     a, b = lp["model_8ghz"], lp["model_loop_band"]
     for edge, k, key in (("VCO output", "vco", "output"), ("sampling (sampler gate)", "sample", "sample"),
                          ("sampling less VCO output (outbuf)", "sample_less_vco", "sample_less_vco"),
                          ("feedback", "fb", None)):
-        row = f"| {edge} | {m[k]['mag'] * 1e12:.2f} ({m[k]['deg']:.0f}) | {lp['measured_rms_fs'][k]:.1f} | "
+        sp = lp.get("trend_spread_s_per_v", {}).get(k)
+        spread = f"{min(z['mag'] for z in sp) * 1e12:.1f} to {max(z['mag'] for z in sp) * 1e12:.1f}" if sp else "–"
+        row = (f"| {edge} | {m[k]['mag'] * 1e12:.2f} ({m[k]['deg']:.0f}) | {spread} | "
+               f"{lp['measured_rms_fs'][k]:.1f} | ")
         if key:
             row += " | ".join(f"{x[key + '_s_per_v']['mag'] * 1e12:.2f} ({x[key + '_s_per_v']['deg']:.0f}) | "
                               f"{x[key + '_rms_fs']:.1f}" for x in (a, b)) + " |"
         else:
             row += "– | – | – | – |"
         out.append(row)
+    ratio = m["vco"]["mag"] / a["output_s_per_v"]["mag"]
+    dphi = (m["vco"]["deg"] - a["output_s_per_v"]["deg"] + 180) % 360 - 180
+    out += ["", f"VCO output, transistors against the model at 8 GHz: {ratio:.2f} times its size, "
+            f"{dphi:+.0f} degrees from its phase."]
     out += ["", f"The model's paths at 8 GHz (band {a['code']}, vi {a['vi']:.3f} V), fs rms: "
             + ", ".join(f"{k} {v:.1f}" for k, v in a["paths_rms_fs"].items()) + ".", ""]
     return out

@@ -143,10 +143,11 @@ def test_doc_garbled_and_missing(tmp_path):
 def test_doc_loop_section():
     r = sweep_doc.load(os.path.join(CASES, "sweep_loop.json"))
     text = "\n".join(sweep_doc.loop_section(r, r["loop"]["2"]))
-    assert "| VCO output | 18.00 (35) | 127.3 | 20.00 (30) | 141.4 | 20.00 (30) | 141.4 |" in text
-    assert "| sampling less VCO output (outbuf) | 1.20 (-5) | 8.5 | 1.50 (-10) | 10.6 |" in text
-    assert "| feedback | 17.00 (36) | 120.2 | – |" in text
+    assert "| VCO output | 18.00 (35) | – | 127.3 | 20.00 (30) | 141.4 | 20.00 (30) | 141.4 |" in text
+    assert "| sampling less VCO output (outbuf) | 1.20 (-5) | – | 8.5 | 1.50 (-10) | 10.6 |" in text
+    assert "| feedback | 17.00 (36) | 15.0 to 19.0 | 120.2 | – |" in text
     assert "2026-12-23 12:07 UTC to 13:10 UTC" in text
+    assert "0.90 times its size, +5 degrees from its phase" in text     # 18 at 35 against 20 at 30
 
 
 def push_log(k_s_per_v, f=10e6, t0=104e-9, n=200, garble=False):
