@@ -148,6 +148,7 @@ def test_doc_loop_section():
     assert "| feedback | 17.00 (36) | 15.0 to 19.0 | 120.2 | – |" in text
     assert "2026-12-23 12:07 UTC to 13:10 UTC" in text
     assert "0.90 times its size, +5 degrees from its phase" in text     # 18 at 35 against 20 at 30
+    assert "134 fs rms is within the 700 fs limit" in text
 
 
 def push_log(k_s_per_v, f=10e6, t0=104e-9, n=200, garble=False):

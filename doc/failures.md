@@ -322,6 +322,27 @@ newest at the end of each group.
   Magic run of vco_vari failed reading /tmp/SVaricap_code_pre.py. Cause: the kit's KLayout PCell
   library writes each PCell's preprocessed code to the temporary folder under a fixed name and
   deletes it after loading. Fix: each cell's Magic run has its own build folder as TMPDIR.
+- **The supply model and the whole transistor loop disagree at a 2 MHz tone on vdda** (tt,
+  `python3 bench/sweep_supply.py --corner tt --loop-tone 2`, 23 Dec 12:32-13:18 UTC, two runs of
+  650 ns from the same start, with and without 10 mV peak on vdda; read by coherent detection of
+  the edge shifts). The VCO output moves 42 ps per V of vdda at 152 degrees (33 to 53 ps/V as the
+  trend read beside the tone goes from order 0 to 3) against the model's 58 ps/V at -24 degrees:
+  about the size, nearly the opposite sign. Cause, as far as the same runs show it: the feedback
+  edge itself moves 69 ps/V at 166 degrees (earlier as vdda rises), of which the divider's own
+  delay, the feedback edge less the output's, is only 30 ps/V at -175 degrees, which the model
+  has (its div path, 34 ps/V); the rest is the size of the pump offset per volt of vdda that the
+  pfdcp bench reads (-82 ps/V at tt, pending dr6_pump_offset), a path the model leaves out
+  (pending sij-pump-offset); vp carries 0.10 V per V of vdda at the tone. Fix: not made; the
+  model needs the pump-offset path from a blocks-bench figure, and the pumps their supply
+  rejection. At 10 MHz (same start, `--loop-tone 2 10 --reuse-floor --periods 2`, 13:35-13:51
+  UTC, two periods read) the transistors are 2.9 times the model: the VCO output 145 ps/V at 26
+  degrees against 50 ps/V at -33, and the sampling edge 1.05 ps rms for 20 mV peak-to-peak, over
+  the specification's 0.7 ps, where the model reads 0.36 ps. vp carries 0.23 V per V of vdda at
+  10 MHz (0.10 at 2 MHz), where the model's only path into vp is vmid's, 43 dB or more below
+  vdda; what moves vp (the pumps' currents or a coupling into R_p and C_r) is not isolated yet.
+  The sampling edge less the VCO output's moves 4 ps/V at both tones in the loop, against 0.2 to
+  0.4 ps/V from outbuf's push on vddv alone: outbuf's bias (from bias_cgm on vdda) is not in the
+  push deck.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
