@@ -341,8 +341,8 @@ newest at the end of each group.
   10 MHz (0.10 at 2 MHz), where the model's only path into vp is vmid's, 43 dB or more below
   vdda; what moves vp (the pumps' currents or a coupling into R_p and C_r) is not isolated yet.
   The sampling edge less the VCO output's moves 4 ps/V at both tones in the loop, against 0.2 to
-  0.4 ps/V from outbuf's push on vddv alone: outbuf's bias (from bias_cgm on vdda) is not in the
-  push deck.
+  0.4 ps/V from outbuf's push on vddv alone; the push deck feeds outbuf an ideal 50 uA where the
+  chip feeds it from bias_cgm on vdda (not isolated either).
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
