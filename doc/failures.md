@@ -342,7 +342,10 @@ newest at the end of each group.
   vdda; what moves vp (the pumps' currents or a coupling into R_p and C_r) is not isolated yet.
   The sampling edge less the VCO output's moves 4 ps/V at both tones in the loop, against 0.2 to
   0.4 ps/V from outbuf's push on vddv alone; the push deck feeds outbuf an ideal 50 uA where the
-  chip feeds it from bias_cgm on vdda (not isolated either).
+  chip feeds it from bias_cgm on vdda (not isolated either). At slow, 2 MHz (`python3
+  bench/sweep_supply.py --corner slow --loop-tone 2` at e097831, 13:33-14:21 UTC): the VCO output
+  133 ps/V at 149 degrees (118 to 151 over the trend orders) against the model's 55 ps/V at -10,
+  the feedback edge 162 ps/V (pfdcp: -134 ps/V at slow), the sampling edge 0.93 ps rms, over 0.7.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 

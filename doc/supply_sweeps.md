@@ -24,7 +24,7 @@ Not in the model: pump (pump_offset_ps_per_v (static phase per volt of vdda) is 
 
 ### slow
 
-Run: commit 0305de4, `bench/sweep_supply.py --corner slow`, 2026-12-23 13:18 UTC to 13:29 UTC, 11.7 CPU-minutes.
+Run: commit e097831, `bench/sweep_supply.py --corner slow --loop-tone 2`, 2026-12-23 13:33 UTC to 14:21 UTC, 80.9 CPU-minutes.
 
 sij by tone, fs rms, worst over bands and vi; each path's share at that worst point (the paths add with their phases, so the shares do not sum to sij):
 
@@ -37,7 +37,7 @@ sij by tone, fs rms, worst over bands and vi; each path's share at that worst po
 | 20 | 722 | 35, 0.90 | 3 | 0 | 11 | 21 | 12 | 459 | 246 | 19 |
 | 50 | 467 | 35, 0.90 | 3 | 0 | 3 | 14 | 7 | 275 | 147 | 58 |
 
-Worst: 752 fs at 10 MHz, OVER the 700 fs limit. The block groups cost 5.3 CPU-minutes.
+Worst: 752 fs at 10 MHz, OVER the 700 fs limit. The block groups cost 5.2 CPU-minutes.
 Not in the model: pump (pump_offset_ps_per_v (static phase per volt of vdda) is not printed by bench/pump.py).
 
 ### fast
@@ -60,7 +60,7 @@ Not in the model: pump (pump_offset_ps_per_v (static phase per volt of vdda) is 
 
 ## Sampling edge through ldo_v per volt of vdda (DR-7)
 
-outbuf's push on vddv measured at each tone (bench/decks/outbuf_push_tone.sp: outbuf with its samplers, the VCO's centre tap and outbuf's own bias on vddv, the tone read by coherent detection in the edge shifts of its second period) times vddv's ripple per volt of vdda (the supply network deck), beside the model's outbuf path, whose push is the larger of the static and the 50 MHz figure with the static's sign. Positive: later. CPU-minutes of the push decks: tt 5.9, slow 6.4, fast 6.6.
+outbuf's push on vddv measured at each tone (bench/decks/outbuf_push_tone.sp: outbuf with its samplers, the VCO's centre tap and outbuf's own bias on vddv, the tone read by coherent detection in the edge shifts of its second period) times vddv's ripple per volt of vdda (the supply network deck), beside the model's outbuf path, whose push is the larger of the static and the 50 MHz figure with the static's sign. Positive: later. CPU-minutes of the push decks: tt 5.9, slow 5.9, fast 6.6.
 
 | corner | tone MHz | outbuf push fs/mV of vddv (deg) | vddv per V of vdda | sampling edge ps/V of vdda (deg) | fs rms at 20 mV p-p | model's outbuf path ps/V (deg) |
 |---|---|---|---|---|---|---|
@@ -107,4 +107,19 @@ The run with the tone: commit 1cc317d, `bench/sweep_supply.py --corner tt --loop
 VCO output, transistors against the model at 8 GHz: 2.88 times its size, +60 degrees from its phase. The sampling edge's 1050 fs rms is OVER the 700 fs limit at this tone.
 
 The model's paths at 8 GHz (band 81, vi 0.606 V), fs rms: vco 13.1, code 1.3, vmid 12.4, vbv 30.8, refbuf 6.0, div 221.3, pfd 114.1, outbuf 4.8.
+
+### slow, 2 MHz
+
+The run with the tone: commit e097831, `bench/sweep_supply.py --corner slow --loop-tone 2`, 2026-12-23 13:47 UTC to 14:21 UTC (67.0 CPU-minutes, 2 run(s)); the run without ripple: commit e097831, 2026-12-23 13:47 UTC to 14:21 UTC; read by commit e097831, `bench/sweep_supply.py --corner slow --loop-tone 2`, 2026-12-23 13:33 UTC to 14:21 UTC, 80.9 CPU-minutes. Band 76, tail code 12, vi 0.6008 V (bisected: 7.99967 GHz, 3 run(s), 2.7 CPU-minutes); the tone from 47.5 ns, read over 1 period(s) from 147.5 ns. vdda read 10.00 mV peak; vddv carried 0.0173 of it (11 deg).
+
+| edge | transistors ps/V (deg) | trend orders 0-3: ps/V | fs rms at 20 mV p-p | model at 8 GHz ps/V (deg) | fs rms | model, loop's band and vi ps/V (deg) | fs rms |
+|---|---|---|---|---|---|---|---|
+| VCO output | 132.92 (149) | 118.1 to 151.0 | 939.9 | 54.87 (-10) | 388.0 | 54.87 (-11) | 388.0 |
+| sampling (sampler gate) | 131.37 (148) | 116.7 to 149.3 | 928.9 | 54.55 (-10) | 385.8 | 54.56 (-11) | 385.8 |
+| sampling less VCO output (outbuf) | 1.98 (7) | – | 14.0 | 0.33 (-170) | 2.4 | 0.33 (-170) | 2.4 |
+| feedback | 162.13 (160) | 153.0 to 170.8 | 1146.5 | – | – | – | – |
+
+VCO output, transistors against the model at 8 GHz: 2.42 times its size, +159 degrees from its phase. The sampling edge's 929 fs rms is OVER the 700 fs limit at this tone.
+
+The model's paths at 8 GHz (band 66, vi 0.606 V), fs rms: vco 1.8, code 0.0, vmid 16.8, vbv 47.2, refbuf 6.2, div 232.1, pfd 124.2, outbuf 2.4.
 
