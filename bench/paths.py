@@ -81,11 +81,24 @@ def read_nodeset():
 
 
 NODESET_LINE = re.compile(r"^\.nodeset(\s+v\([a-z0-9_.]+\)=-?[0-9.]+(e-?[0-9]+)?)+$")
+# The divider's nets have no DC path without a clock (its TSPC and latch nodes): each gets 1 Gohm,
+# noiseless, to ground, so that direct Newton converges. ngspice's rshunt did it on every net and
+# pulled vrefs' 2.2 Mohm filter nodes down (vref 0.989 V against 0.998 V at tt).
+SHUNT_MARK = "* shunts here"
+SHUNT_NETS = re.compile(r"v\((xdiv\.[a-z0-9_.]+)\)=")
+
+
+def shunt_lines(nodeset):
+    """A 1 Gohm noiseless resistor to ground on each of the divider's nets in the nodeset's lines."""
+    nets = sorted(set(SHUNT_NETS.findall(nodeset)))
+    if not nets:
+        raise sim.SimError(f"{NODESET}: no net of the divider (xdiv) to tie")
+    return "\n".join(f"rsh{k} {n} 0 1e9 noisy=0" for k, n in enumerate(nets))
 
 
 def network_deck(name, iv_ma, id_ma):
-    """One of the supply network's decks (path_supply.sp, noise_supply.sp): the rails' targets set
-    and the network's nodeset put in at its marker."""
+    """One of the supply network's decks (path_supply.sp, noise_supply.sp): the rails' targets set,
+    the network's nodeset and the divider's shunts put in at their markers."""
     with open(os.path.join(DECKS, name)) as f:
         t = f.read()
     knob = ".param iv_target=0 id_target=0"
@@ -93,8 +106,13 @@ def network_deck(name, iv_ma, id_ma):
         raise sim.SimError(f"{name}: its knobs line is gone")
     if NODESET_MARK not in t:
         raise sim.SimError(f"{name}: its nodeset marker is gone")
+    if SHUNT_MARK not in t:
+        raise sim.SimError(f"{name}: its shunts marker is gone")
+    if re.search(r"^\.options.*\brshunt", t, re.M | re.I):
+        raise sim.SimError(f"{name}: rshunt on every net moves vrefs' levels")
     t = t.replace(knob, f".param iv_target={iv_ma:.6g} id_target={id_ma:.6g}")
-    return t.replace(NODESET_MARK, read_nodeset(), 1)
+    ns = read_nodeset()
+    return t.replace(NODESET_MARK, ns, 1).replace(SHUNT_MARK, shunt_lines(ns), 1)
 
 
 def deck(iv_ma, id_ma):

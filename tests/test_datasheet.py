@@ -43,7 +43,9 @@ def test_known_rows(made):
     unmet = text.split("## Not met yet")[1]
     assert "**sij**: 0.751969 ps (at most 0.7) at slow" in unmet
     assert "**dr6_pump_offset**" in unmet and "**f_low**" not in unmet
-    assert "**datasheet**: the datasheet is not written yet" in unmet
+    rows = [l.split(None, 1) for l in open(os.path.join(ROOT, "signoff", "pending"))
+            if l.strip() and not l.startswith("#")]
+    assert all(f"**{k}**" in unmet for k, _ in rows if ":" not in k)   # every pending row
     assert "vco_bank, vco_pair, vco_vari, vco_varp" in text
     # porting: the paper's figure beside the run's, each from its side
     assert "| main coil Q | 16.5 at 8 GHz (II-A) | 10.0 at 8 GHz" in note

@@ -134,24 +134,39 @@ def test_rail_currents():
         P.rail_currents(dict(p, path_i_vddv_ma=9.0), "path", 8.0, 4.6, "t")
 
 
-def write_network_deck(d, marker=True, knobs=True):
+def write_network_deck(d, marker=True, knobs=True, shunts=True, options=".options method=trap"):
     lines = ["net: a test deck"]
     if knobs:
         lines.append(".param iv_target=0 id_target=0")
     if marker:
         lines.append(P.NODESET_MARK)
-    lines += [".control", "op", P.OP_MARK, ".endc", ".end"]
+    if shunts:
+        lines.append(P.SHUNT_MARK)
+    lines += [options, ".control", "op", P.OP_MARK, ".endc", ".end"]
     (d / "net.sp").write_text("\n".join(lines) + "\n")
 
 
 def test_network_deck_puts_in_knobs_and_nodeset(tmp_path, monkeypatch):
     monkeypatch.setattr(P, "DECKS", str(tmp_path))
     write_network_deck(tmp_path)
-    (tmp_path / P.NODESET).write_text(P.nodeset_text({"vref": 0.99, "xrefs.vrb": 0.992}, "test"))
+    (tmp_path / P.NODESET).write_text(P.nodeset_text({"vref": 0.99, "xrefs.vrb": 0.992,
+                                                      "xdiv.xt1.z": 0.02, "xdiv.d2p": 0.9}, "test"))
     t = P.network_deck("net.sp", 8.0, 4.2)
     assert ".param iv_target=8 id_target=4.2" in t
     assert ".nodeset v(vref)=0.9900" in t and "v(xrefs.vrb)=0.9920" in t
-    assert P.NODESET_MARK not in t
+    assert P.NODESET_MARK not in t and P.SHUNT_MARK not in t
+    # the divider's nets alone get a shunt: none on vrefs' filter nodes
+    assert "rsh0 xdiv.d2p 0 1e9 noisy=0\nrsh1 xdiv.xt1.z 0 1e9 noisy=0" in t
+    assert t.count(" 1e9 noisy=0") == 2
+    # no shunts marker, rshunt on every net, or no divider net to tie: each fails
+    for kw in (dict(shunts=False), dict(options=".options method=trap rshunt=1e9")):
+        write_network_deck(tmp_path, **kw)
+        with pytest.raises(sim.SimError):
+            P.network_deck("net.sp", 8.0, 4.2)
+    write_network_deck(tmp_path)
+    (tmp_path / P.NODESET).write_text(P.nodeset_text({"vref": 0.99}, "test"))
+    with pytest.raises(sim.SimError):
+        P.network_deck("net.sp", 8.0, 4.2)
     # no marker, no knobs, no nodeset file, a garbled or empty one: each fails
     write_network_deck(tmp_path, marker=False)
     with pytest.raises(sim.SimError):
@@ -173,6 +188,7 @@ def test_the_network_decks_take_the_nodeset():
     for name in ("path_supply.sp", "noise_supply.sp"):
         t = P.network_deck(name, 8.0, 4.2)
         assert " v(vref)=" in t and ".nodeset v(xcpp." in t and ".nodeset v(xdiv.xt1." in t
+        assert "rshunt" not in t and "\nrsh0 xdiv." in t
     assert P.OP_MARK in P.deck(8.0, 4.2)
 
 

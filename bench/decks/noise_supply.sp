@@ -52,8 +52,9 @@ iid vdddl 0 dc 0
 * and 3 mA on each rail (hsup, 22 Dec 2026); a smaller set of key nodes (the rails, vrefs, the pumps,
 * 119 nets) converged at tt only.
 * nodeset here
-* rshunt (1 Gohm, noiseless in ngspice) keeps every node tied for the operating point's search.
-.options method=trap rshunt=1e9
+* the divider's nets, 1 Gohm each to ground (no DC path without a clock)
+* shunts here
+.options method=trap
 .control
 set num_threads=1
 * direct iteration first; gmin stepping, source stepping and ngspice's transient operating point
