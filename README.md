@@ -10,14 +10,19 @@ block is a transistor-level xschem leaf cell of kit devices; the levels above ar
 SPICE; the logic (sequencer, band search, tap counter, lock detector, registers) is synthesisable
 SystemVerilog. The loop calibrates itself: band search, centring of vi, tail tuning by a table.
 
-State: every block and the whole loop are built; the VCO core (the bank, both varactor sets and
-the cross-coupled pair) is drawn by Magic scripts, and every bench and make target simulates
-those four cells as extracted from their layout, the other blocks as schematics with their wire
-loads. The loop
-locks at every corner; the loop model (bandwidth, peaking, random and supply-induced jitter,
-lock time) and the logic with its real-number models run at every corner; the logic is laid out
-by the stock OpenROAD flow (`make flow`). Still to come: the datasheet and the supply sweeps;
-what is not met yet is in `signoff/pending`.
+State: every part of the specification is built. Every block and the whole loop are
+transistor cells; the VCO core (the bank, both varactor sets and the cross-coupled pair) is drawn
+by Magic scripts, and every bench and make target simulates those four cells as extracted from
+their layout, the other blocks as schematics with their wire loads. The loop locks at every
+corner; the loop model (bandwidth, peaking, random and supply-induced jitter, lock time) and the
+logic with its real-number models run at every corner; the logic is laid out by the stock
+OpenROAD flow (`make flow`). The datasheet (`doc/datasheet.md`) and the porting note
+(`doc/porting.md`) are written from the last sign-off run (`make datasheet`); the supply sweeps
+(`make sweep-supply`, `doc/supply_sweeps.md`) and the crossings (`make crossings`,
+`doc/crossings.md`) run outside CI. Not met: supply-induced jitter at slow, the model's agreement
+with the transistor loop's phase step, and the rows listed in `signoff/pending` with their
+reasons (the supply sweeps' transistor tone reads more supply-induced jitter than the model at tt
+and slow).
 
 ## Block diagram
 
@@ -206,13 +211,22 @@ KLayout DRC and LVS, area and power: `bench/flow.py`), `make lock-time`,
 `make plots` (tuning curves and lock transient; needs matplotlib), `make layout` (the four drawn
 cells' GDS in `build/layout/`, their extraction and merged netlists in `build/extracted/`),
 `make layout-png` (the layout pictures in `doc/`), `make dr11` (the VCO bench on the schematics
-and on the extracted core at every corner, written to `doc/dr11_extracted.md`).
+and on the extracted core at every corner, written to `doc/dr11_extracted.md`), `make datasheet`
+(doc/datasheet.md and doc/porting.md from the last `make test` run, named by the stamp
+`build/signoff/run.txt` that `make test` writes; it fails when there is none; CI runs it after the
+sign-off), `make sweep-supply` (20 mV peak-to-peak on vdda at 1 to 50 MHz through the supply model
+at each corner, outbuf's push at 1, 10 and 50 MHz, and a 2 MHz tone through the whole transistor
+loop at tt against a run without it: `doc/supply_sweeps.md`; about 13 CPU-minutes a corner and 77
+more for the tone) and `make crossings` (each block's shortest bench at ss and cold, ff and hot at
+1.14 V, and each process with the other's passives: `doc/crossings.md`; about 20 CPU-minutes).
 
 Tools the project needs: **signoff**, the machine's sign-off command (`signoff help`), which
 judges every row; its last line is the verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF
 OPEN means that all that failed is on the pending list). Also ngspice (45), xschem, Icarus
-Verilog, Magic, KLayout and Netgen (the layout, its checks and extraction), GNU make, patch,
-Python 3 with NumPy and pytest, and the IHP SG13G2 kit at
+Verilog, Magic, KLayout and Netgen (the layout, its checks and extraction), Yosys, OpenROAD and
+OpenROAD-flow-scripts at `$FLOW_HOME` (the logic's flow; the kit's KLayout DRC and LVS run under
+`$PYTHON_EXE`, a Python with the klayout module), GNU make, patch, Python 3 with NumPy and pytest,
+and the IHP SG13G2 kit at
 `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk).
 
 ## Repository
@@ -222,11 +236,12 @@ Python 3 with NumPy and pytest, and the IHP SG13G2 kit at
 | `xschem/` | the leaf cells, a schematic and a symbol each, with the reason for each device's size beside it; each schematic is its own source, edited in xschem or as text |
 | `layout/` | a Magic Tcl script for each drawn cell (`vco_bank.tcl`, `vco_varp.tcl`, `vco_vari.tcl`, `vco_pair.tcl`) with `common.tcl`; `pcells.py` (the kit's KLayout PCells for the resistors), `merge_parallel.py` (identical parallel devices of the extraction written once with m), `png.py` |
 | `spice/` | hand-written levels: `coils.sp` (pi models, Q = 10), `vco.sp`, `divider.sp`, `thulc8.sp` (the whole PLL) |
-| `bench/` | `decks/` plain ngspice decks, one or more a cell; `sim.py` the runner; the group benches (`vco.py`, `divider.py`, `pump.py`, `supply.py`, `coldstart.py`, `io_blocks.py`, `noise.py`, `paths.py`), `blocks.py`, `model_bw.py` (the R_p fault's small bench), `loop.py` (with `loopmeas.py`), `pfdcp.py`, `logic.py`, `lock_time.py`, `loop_behav.py`, `swaps.py`; `cpu_report.py`, `results_table.py` and the plot scripts |
+| `bench/` | `decks/` plain ngspice decks, one or more a cell; `sim.py` the runner; the group benches (`vco.py`, `divider.py`, `pump.py`, `supply.py`, `coldstart.py`, `io_blocks.py`, `noise.py`, `paths.py`), `blocks.py`, `model_bw.py` (the R_p fault's small bench), `loop.py` (with `loopmeas.py`), `pfdcp.py`, `logic.py`, `lock_time.py`, `loop_behav.py`, `swaps.py`; `flow.py` (the logic's flow, DRC and LVS), `sweep_supply.py` with `tonemeas.py` and `sweep_doc.py`, `crossings.py`, `datasheet.py` with `regmap.py`; `cpu_report.py`, `results_table.py` and the plot scripts |
 | `model/` | the loop model: parameters from the block figures, open- and closed-loop responses, noise by source, supply paths, drift |
 | `rtl/`, `tb/` | the logic (SystemVerilog) and its bench with real-number models of the VCO, pumps, divider and loop |
 | `signoff/` | `thulc8.limits.toml` and `thulc8_vco.limits.toml` (locked, equal copies), `thulc8.toml` (cells, benches, own rows, faults), `thulc8_vco.toml` (the drawn core: its cells, the bench `vco`, the layout fault), `pending` |
-| `tests/` | the measurement code's tests (pytest), `cases/` their inputs written here, `faults/` the planted faults' patches |
-| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures), `dr11_extracted.md` (schematic beside extracted, generated by `make dr11`), `layout_*.png`, `plots/` |
+| `tests/` | the measurement code's tests (pytest), `cases/` their inputs written here, `fixtures/` files from elsewhere (a sign-off run's output), `faults/` the planted faults' patches |
+| `doc/` | `datasheet.md` and `porting.md` (generated by `make datasheet`), `design_review.rst` (the review table), `failures.md` (design failures), `supply_sweeps.md` (generated by `make sweep-supply`), `crossings.md` (generated by `make crossings`), `dr11_extracted.md` (schematic beside extracted, generated by `make dr11`), `layout_*.png`, `plots/` |
+| `flow/` | the logic's OpenROAD flow: `config.mk`, `constraint.sdc` and its Tcl hooks |
 
 Generated netlists, layouts, extractions and runs go to `build/` (not committed).
