@@ -73,19 +73,25 @@ The review of the architecture's first draft
      - ``bench/paths.py``: vdda ripple onto vmid and vbv with the supply network loaded as in the
        chip (``dr6_vmid_path``, ``dr6_vbv_path``); the pfdcp bench's static phase per volt of
        vdda (``dr6_pump_offset``) and vmid's spread over mismatch (``dr6_vmid_spread``); the
-       model's ``sij``; ``make sweep-supply`` (with the supply sweeps, next issue)
+       model's ``sij``; ``make sweep-supply`` (the model by tone at each corner, and a 2 MHz
+       tone through the whole transistor loop against a run without it)
      - CI run: vmid path 0.0037 / 0.0053 / 0.0045 V/V and vbv path 0.0031 / 0.0044 / 0.0031
        V/V (at most 0.0071, met); vmid's spread at tt within 0.594-0.606 V over 20 samples;
        pump offset -81 / -134 / -29 ps/V against 7 (unmet, pending); sij 0.47 / 0.88 / 0.42
-       ps, unmet at slow (pending); the supply sweeps come with the next issue
+       ps, unmet at slow (pending); ``make sweep-supply`` (doc/supply_sweeps.md, runs of
+       92d5f9b+, 1cc317d and e097831 on 23 Dec): the transistor loop's sampling edge moves 0.27 /
+       0.93 ps rms at 2 MHz at tt / slow against the model's 0.41 / 0.39, and 1.05 ps at 10 MHz at
+       tt against 0.36 (unmet, pending: DR-6-supply, sij-transistor-tone)
    * - DR-7
      - the sampling edge followed vddv one for one
      - outbuf and sampler bench (``bench/io_blocks.py``): edge shift per mV of vddv, static and
        at 50 MHz; the model's outbuf path in ``sij``; per volt of vdda through ldo_v with the
-       supply sweeps
+       supply sweeps (``make sweep-supply``, outbuf_push_tone.sp at 1, 10, 50 MHz)
      - CI run: edge shift -14.5 / -18.6 / -13.9 fs/mV of vddv static and 6.0 / 2.9 / 9.7
        fs/mV for a 50 MHz tone; the outbuf path's share of sij 4.8 / 8.8 / 3.0 fs; per volt
-       of vdda through ldo_v: pending (DR-7-vdda)
+       of vdda through ldo_v (``make sweep-supply``, 23 Dec): 0.24 / 0.39 / 1.70 ps/V at 1 / 10 /
+       50 MHz at tt, 0.13 / 0.32 / 1.35 at slow, 0.37 / 0.49 / 1.90 at fast, at most 13.5 fs rms
+       for 20 mV peak-to-peak (met against outbuf's 50 fs share)
    * - DR-8
      - varactor polarity contradicted the coverage rows; loop sign undefined
      - the VCO bench prints K_p and K_i with their sign (``dr8_kp_sign``, ``dr8_ki_sign``); the
@@ -143,8 +149,10 @@ The second review of the plan
        (``search_cp_p_off``, ``search_cp_i_off``); the whole loop's frequency with en_cp low and
        hold_vi high against the reference
      - CI run: with en_cp low, vp moves at most 0.0044 mV and vi 0.012 mV over the run at
-       every corner (met); the whole-loop check with the reference present: pending
-       (R2-1-loop)
+       every corner (met); the whole-loop check with the reference present (``bench/loop.py``'s
+       cp_off run, at tt on the tree of 1807dc5, 23 Dec 14:40 UTC): the VCO 101 ppm above the same
+       run without the reference and vp up to 2.27 mV off vmid, cause not separated (pending,
+       R2-1-loop)
    * - R2-2
      - centring to 0.45 to 0.75 V left 0.75 % of tuning for the drift
      - ``bench/decks/viwin.sp`` (``viwin_lo``, ``viwin_hi``); the model's drift from -40 to
@@ -286,8 +294,10 @@ The review of the first loop
        charge per edge); ldo's margin from 0.1 mA to full load (``r3_9_ldo_margin``)
      - CI run: the behavioural VCO and dividers draw the currents and charge per edge
        measured at the corner (vco_i_ma, div_i_ma, div_iddd_ma, div_q_fb_pc); ldo's margin
-       at least 58.7 degrees from 0.1 mA; the settling run prints no supply figure of its
-       own (pending r3-17-figures)
+       at least 58.7 degrees from 0.1 mA; the settling run's own supplies (settle_vddv_*,
+       settle_vddd_*; ``bench/loop.py`` at tt on the tree of 1807dc5, 23 Dec 14:40 UTC): ldo_v
+       loaded 7.52 mA, ldo_d 4.46 to 6.65 mA, both inside the margin's 0.1 mA to full load; vddd
+       carries 19.7 mV peak-to-peak (pending settle-vddd-ripple, no row judges it)
    * - R3-18
      - the sampler's gate bias followed vdda
      - the gate's bias from a replica of the switch's V_T above the highest input, plus half the
