@@ -511,3 +511,18 @@ each stands on the pending list.
   VCO pushing by vddv -82.0 MHz/V at slow_cold (±40); sampler hold isolation 15.9 dB at
   fast_hot_low (30). Without a row: lockwin_ok 0 and K_i 60.6 MHz/V at vi 0.75-0.9 V (11 times
   less than at 0.3-0.45 V) at slow_cold. Causes not examined.
+- **The divider chain deck's operating point came from ngspice's pseudo-transient at tt** (kept
+  in the blocks and loop benches' figures). Its redo with gmin stepping toggled fell back too
+  (`python3 bench/blocks.py` at tt, 23 Dec 12:34 UTC). Cause: the TSPC stages' dynamic nodes have
+  no DC path. Fix: `.options rshunt=1e9` in div_chain.sp: a direct operating point at tt, slow and
+  fast; the fallback's start had read the chain's delay 3 ps short at tt (686.5 against 689.5 ps;
+  slow and fast unchanged, 831.6 and 571.5 ps). The same shunts in noise_edges.sp give it a direct
+  operating point too, but its saved window is timed to the fallback's divider state and its edge
+  search then fails (xdiv.xt3): not changed, pending op-fallback-kept.
+- **With en_cp low and hold_vi high the whole loop's VCO moved with the reference present** (R2-1,
+  first attempt). The bisection's accepted run made again with the reference running from 2 ns:
+  101 ppm above the run without it, vp up to 2.27 mV off vmid over 10-16 ns (`python3
+  bench/loop.py` at tt, the tree of 1807dc5, 23 Dec 14:40 UTC). 2.27 mV at K_p 375 MHz/V is
+  0.85 MHz, the shift seen, so vp's move explains it; whether the pumps leak while disabled or the
+  reference's edges through refbuf and the detector move vddd and so vmid is not separated yet.
+  Not mended; pending R2-1-loop.
