@@ -18,6 +18,7 @@ import tomllib
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
+import results_table  # noqa: E402
 import sim  # noqa: E402
 
 CROSSINGS = ["slow_cold", "fast_hot_low", "ss_bcs", "ff_wcs"]
@@ -141,12 +142,7 @@ def worst(values, row):
 
 
 def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    return ", ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+    return results_table.limit(row) + (f" {row['unit']}" if row.get("unit") else "")
 
 
 # ---- one job's printout
