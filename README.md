@@ -62,14 +62,14 @@ specification's, as `signoff/thulc8.limits.toml` and `signoff/thulc8_vco.limits.
 and the project's own rows in `signoff/thulc8.toml`; what is not met or not built yet is in
 `signoff/pending`, with its reason. That CI run ended SIGNOFF PASS for the drawn core and
 SIGNOFF OPEN for the whole design (every failing item is on the pending list), and all four
-planted faults were caught. It took 24.6 minutes on 8 cores and 108.0 CPU-minutes in all; its
-benches took 102.3 (drawn core 3.2, blocks 20.6, loop 40.9, pfdcp 35.0, model 1.8, logic 0.9),
-the faults' reruns and the set-up the rest. The same benches took about twice that CPU time on
-the machine of the earlier CI runs (217.6 CPU-minutes in the CI run of 1e1184d, whose block and
-model figures are the same to the last digit): most of the drop is the machine's, the rest the
-loop bench's start (doc/failures.md). Every figure comes from an operating point found without
-ngspice's pseudo-transient fallback but four block-figure runs' (div_chain in the blocks and
-loop benches, noise_edges, noise_cp; pending op-fallback-kept).
+planted faults were caught. It took 26.9 minutes on 8 cores and 124.9 CPU-minutes in all; its
+benches took 119.0 (drawn core 4.1, blocks 21.9, loop 45.7, pfdcp 35.3, flow 9.5, model 1.7,
+logic 0.9), the faults' reruns, the datasheet and the set-up the rest. Two block-figure runs found
+their operating point only by ngspice's pseudo-transient, with gmin stepping on and off, and
+their figures were kept (noise_edges at tt, noise_cp at fast; pending op-fallback-kept). The
+logic's flow (same run): setup slack 0.351 ns and hold slack 0.066 ns over the kit's slow and
+fast Liberty, no DRC violation, LVS matched, cell area 29032 um2, 3.06 mW at typical Liberty
+with the flow's default activity.
 
 ### The drawn VCO core alone (`signoff/thulc8_vco.toml`)
 
@@ -80,7 +80,7 @@ vco_pair 287 um2. Pictures: `doc/layout_vco_bank.png`, `doc/layout_vco_varp.png`
 `doc/layout_vco_vari.png`, `doc/layout_vco_pair.png`. The VCO's figures on the schematics beside
 the extracted core at every corner are in `doc/dr11_extracted.md` (`make dr11`).
 
-Made by `bench/results_table.py` from the CI run of commit 2bb2b32 (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 23 Dec 2026, from 09:37 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 046cc7b (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 23 Dec 15:10-15:37 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Made by `bench/results_table.py` from the CI run of commit 2bb2b32 (`bash .ci/ru
 
 ### The whole design, the VCO core extracted (`signoff/thulc8.toml`)
 
-Made by `bench/results_table.py` from the CI run of commit 2bb2b32 (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 23 Dec 2026, from 09:37 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 046cc7b (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 23 Dec 15:10-15:37 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -101,20 +101,20 @@ Made by `bench/results_table.py` from the CI run of commit 2bb2b32 (`bash .ci/ru
 | bw_min | blocks.bw_min_mhz | ≥ 3 | MHz | 3.607 | 4.088 | 3.372 | model of the schematics, VCO core extracted | met |
 | bw_max | blocks.bw_max_mhz | ≤ 7 | MHz | 5.488 | 6.321 | 5.15 | model of the schematics, VCO core extracted | met |
 | peaking | blocks.peaking_db | ≤ 1.5 | dB | 1.169 | 0.8769 | 1.403 | model of the schematics, VCO core extracted | met |
-| rj | blocks.rj_ps | ≤ 1.5 | ps | 0.3378 | 0.4635 | 0.3129 | model of the schematics, VCO core extracted | met |
-| sij | blocks.sij_ps | ≤ 0.7 | ps | 0.4783 | 0.752 | 0.436 | model of the schematics, VCO core extracted | unmet |
+| rj | blocks.rj_ps | ≤ 1.5 | ps | 0.3539 | 0.4804 | 0.3279 | model of the schematics, VCO core extracted | met |
+| sij | blocks.sij_ps | ≤ 0.7 | ps | 0.4652 | 0.7876 | 0.4485 | model of the schematics, VCO core extracted | unmet |
 | lock_time | blocks.lock_us | ≤ 30 | us | 21.8 | 21.8 | 21.8 | schematics, VCO core extracted | met |
 | ref_spur | pfdcp.spur_dbc | ≤ -45 | dBc | -52.51 | -51.8 | -49.11 | schematics, VCO core extracted | met |
 | static_phase | pfdcp.static_phase_ps | ≥ -250, ≤ 250 | ps | -45.84 | -57.45 | -40.84 | schematics, VCO core extracted | met |
-| loop_lock | loop.settled_phase_ps | ≤ 250 | ps | 22.58 | 28.41 | 21.53 | schematics, VCO core extracted | met |
-| loop_lock_tt | loop.settled_phase_ps | ≤ 250 | ps | 22.58 | – | – | schematics, VCO core extracted | met |
-| step_agreement | loop.step_err_pct | ≤ 20 | % | 40.47 | 34.06 | 51.89 | schematics, VCO core extracted | unmet |
+| loop_lock | loop.settled_phase_ps | ≤ 250 | ps | 22.59 | 28.25 | 21.52 | schematics, VCO core extracted | met |
+| loop_lock_tt | loop.settled_phase_ps | ≤ 250 | ps | 22.59 | – | – | schematics, VCO core extracted | met |
+| step_agreement | loop.step_err_pct | ≤ 20 | % | 40.54 | 34.23 | 51.89 | schematics, VCO core extracted | unmet |
 | power | loop.power_mw | ≤ 40 | mW | 16.95 | – | – | schematics, VCO core extracted | met |
 | logic_bench | logic.failures | ≤ 0 |  | 0 | – | – | RTL, real-number models | met |
-| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not measured | – | – | pending | pending |
-| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | not measured | – | – | pending | pending |
-| flow_drc | flow.drc_violations | ≤ 0 |  | not measured | – | – | pending | pending |
-| flow_lvs | flow.lvs_mismatches | ≤ 0 |  | not measured | – | – | pending | pending |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 0.3508 | – | – | routed logic (ORFS), slow and fast Liberty | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.0659 | – | – | routed logic (ORFS), slow and fast Liberty | met |
+| flow_drc | flow.drc_violations | ≤ 0 |  | 0 | – | – | routed logic (ORFS), slow and fast Liberty | met |
+| flow_lvs | flow.lvs_mismatches | ≤ 0 |  | 0 | – | – | routed logic (ORFS), slow and fast Liberty | met |
 | dr1_clk_from_vdda | blocks.dr1_clk_mhz | ≥ 124.9, ≤ 125.1 | MHz | 125 | 125 | 125 | schematics, VCO core extracted | met |
 | dr3_swing | blocks.vco_swing_v | ≤ 0.6 | V | 0.4359 | 0.4071 | 0.4537 | schematics, VCO core extracted | met |
 | dr3_pair_vgs | blocks.vco_pair_vgs_max_v | ≤ 1.65 | V | 0.9421 | 0.9188 | 0.9647 | schematics, VCO core extracted | met |
@@ -151,8 +151,8 @@ Made by `bench/results_table.py` from the CI run of commit 2bb2b32 (`bash .ci/ru
 | r3_14_gates | blocks.cs_gate_err_mv | ≤ 5 | mV | 3.846 | 2.531 | 1.073 | schematics, VCO core extracted | met |
 | r3_14_search_start | blocks.cs_search_start_seq_us | ≤ 2 | us | 1.76 | 1.764 | 1.38 | schematics, VCO core extracted | met |
 | r3_14_schedule | blocks.cs_search_margin_us | ≥ 0 | us | 0.2399 | 0.2358 | 0.6198 | schematics, VCO core extracted | met |
-| dr6_vmid_path | blocks.path_vmid_max_mag | ≤ 0.0071 | V/V | 0.003709 | 0.005177 | 0.004536 | schematics, VCO core extracted | met |
-| dr6_vbv_path | blocks.path_vbv_max_mag | ≤ 0.0071 | V/V | 0.003354 | 0.004884 | 0.00295 | schematics, VCO core extracted | met |
+| dr6_vmid_path | blocks.path_vmid_max_mag | ≤ 0.0071 | V/V | 0.003776 | 0.005374 | 0.004557 | schematics, VCO core extracted | met |
+| dr6_vbv_path | blocks.path_vbv_max_mag | ≤ 0.0071 | V/V | 0.003445 | 0.005079 | 0.003282 | schematics, VCO core extracted | met |
 | r3_7_varbias_below_tank | blocks.vco_pn_varbias_below_tank_db | ≥ 6 | dB | 12.13 | 12.83 | 9.869 | schematics, VCO core extracted | met |
 | r3_8_tail_corner | blocks.vco_tail_corner_khz | ≤ 100 | kHz | 15.7 | 15.26 | 18.53 | schematics, VCO core extracted | met |
 | r3_14_bypass_settle | blocks.vco_byp_settle_ns | ≤ 500 | ns | 283.3 | 376.6 | 212.2 | schematics, VCO core extracted | met |
@@ -165,8 +165,8 @@ Made by `bench/results_table.py` from the CI run of commit 2bb2b32 (`bash .ci/ru
 | dr6_pump_offset | pfdcp.cp_offset_ps_per_v | ≥ -7, ≤ 7 | ps/V | -81.94 | -133.6 | -30.23 | schematics, VCO core extracted | unmet |
 | vco_load_equiv | blocks.vco_load_equiv_err_pct | ≤ 0.05 | % | 0.0007292 | 0.004384 | 0.01693 | schematics, VCO core extracted | met |
 | dr6_vmid_spread | pfdcp.vmid_v | ≥ 0.59, ≤ 0.61 | V | 0.5905 | – | – | schematics, VCO core extracted | met |
-| r3_2_settle_halves | loop.settle_halves_ps | ≤ 5 | ps | 0.2825 | 0.4924 | 0.3709 | schematics, VCO core extracted | met |
-| r3_2_settle_vi_slope | loop.settle_vi_slope_mv | ≤ 0.1 | mV | 0.02947 | 0.03741 | 0.01232 | schematics, VCO core extracted | met |
+| r3_2_settle_halves | loop.settle_halves_ps | ≤ 5 | ps | 0.286 | 0.4189 | 0.3746 | schematics, VCO core extracted | met |
+| r3_2_settle_vi_slope | loop.settle_vi_slope_mv | ≤ 0.1 | mV | 0.02956 | 0.03715 | 0.01248 | schematics, VCO core extracted | met |
 | r3_2_settle_vp | loop.settle_vp_ok | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
 | r3_3_vco_count | loop.loop_count_errors | ≤ 0 |  | 0 | 0 | 0 | schematics, VCO core extracted | met |
 | r3_15_err_max | loop.loop_err_max_ps | ≤ 250 | ps | 63.71 | 72.77 | 59.16 | schematics, VCO core extracted | met |
