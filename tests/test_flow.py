@@ -1,8 +1,8 @@
 """Tests of bench/flow.py's parsers: the timing sessions' figures, OpenSTA's power table, the
 flow's design area, the kit's DRC report (.lyrdb) and LVS database (.lvsdb) and log.
 
-The DRC and LVS cases are the kit's decks' own output on sg13g2_inv_1 (23 Dec 2026): the cell as
-it is (clean, netlists match), the cell with two 0.10 um Metal1 bars (rule table metal1: two M1.a
+The DRC and LVS inputs (tests/fixtures/flow) are the kit's decks' own output on sg13g2_inv_1
+(23 Dec 2026), not written here: the cell as it is (clean, netlists match), the cell with two 0.10 um Metal1 bars (rule table metal1: two M1.a
 markers), and against a netlist whose NMOS has gate and drain swapped (the .lvsdb cut to its
 header and cross-reference, the part that the parser reads). The timing and power cases are the
 tails of flow/sta.tcl's logs of the first routed run (build/flow, 23 Dec 12:40 UTC)."""
@@ -15,10 +15,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import flow  # noqa: E402
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "flow")
+FIXTURE = os.path.join(os.path.dirname(__file__), "fixtures", "flow")
 
 
 def text(name):
-    return open(os.path.join(CASE, name)).read()
+    d = FIXTURE if name.endswith((".lyrdb", ".lvsdb")) else CASE
+    return open(os.path.join(d, name)).read()
 
 
 def test_sta_known_answer():
