@@ -1,8 +1,8 @@
 """Tests of bench/flow.py's parsers: the timing sessions' figures, OpenSTA's power table, the
 flow's design area, the kit's DRC report (.lyrdb) and LVS database (.lvsdb) and log.
 
-The DRC and LVS inputs (tests/fixtures/flow) are the kit's decks' own output on sg13g2_inv_1
-(23 Dec 2026), not written here: the cell as it is (clean, netlists match), the cell with two 0.10 um Metal1 bars (rule table metal1: two M1.a
+The DRC and LVS inputs are written below in the form the kit's decks gave on sg13g2_inv_1
+(23 Dec 2026): the cell as it is (clean, netlists match), the cell with two 0.10 um Metal1 bars (rule table metal1: two M1.a
 markers), and against a netlist whose NMOS has gate and drain swapped (the .lvsdb cut to its
 header and cross-reference, the part that the parser reads). The timing and power cases are the
 tails of flow/sta.tcl's logs of the first routed run (build/flow, 23 Dec 12:40 UTC)."""
@@ -15,12 +15,42 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import flow  # noqa: E402
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "flow")
-FIXTURE = os.path.join(os.path.dirname(__file__), "fixtures", "flow")
+
+
+# KLayout's report forms, written here in the shape the kit's decks give them on sg13g2_inv_1
+M1A_ITEM = """  <item><tags/><category>'M1.a'</category><cell>sg13g2_inv_1</cell><visited>false</visited>
+   <multiplicity>1</multiplicity><values><value>edge-pair: (0,5;0,6)|(0.1,6;0.1,5)</value></values></item>
+"""
+
+
+def lyrdb(items):
+    return ('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n'
+            " <description>Main DRC Run Report at</description>\n <top-cell>sg13g2_inv_1</top-cell>\n"
+            " <categories><category><name>M1.a</name></category></categories>\n"
+            f" <items>\n{items} </items>\n</report-database>\n")
+
+
+INLINE = {
+    "drc_clean.lyrdb": lyrdb(""),
+    "drc_m1a_two.lyrdb": lyrdb(M1A_ITEM * 2),
+    "drc_truncated.lyrdb": lyrdb(M1A_ITEM)[:200],
+    "lvs_inv_match.lvsdb": ("#%lvsdb-klayout\nZ(\n X(sg13g2_inv_1 SG13G2_INV_1 1\n  Z(\n"
+                            "   N(3 2 1)\n   N(1 3 1)\n   N(2 4 1)\n   N(4 1 1)\n   P(2 1 1)\n"
+                            "   P(0 2 1)\n   P(1 3 1)\n   P(3 0 1)\n   D(1 1 1)\n   D(2 2 1)\n"
+                            "  )\n )\n)\n"),
+    # nmos gate and drain swapped: two nets and two pins unmatched, the cell not matched
+    "lvs_inv_swapped.lvsdb": ("#%lvsdb-klayout\nZ(\n X(sg13g2_inv_1 SG13G2_INV_1 X\n  Z(\n"
+                              "   N(3 1 0)\n   N(1 3 1)\n   N(2 4 1)\n   N(4 2 0)\n   P(2 0 1)\n"
+                              "   P(0 2 1)\n   P(1 3 1)\n   P(3 1 1)\n   D(1 1 1)\n   D(2 2 0)\n"
+                              "  )\n )\n)\n"),
+    "lvs_no_xref.lvsdb": "#%lvsdb-klayout\nJ(\n W(sg13g2_inv_1)\n U(0.001)\n L(l6 '6/0')\n",
+}
 
 
 def text(name):
-    d = FIXTURE if name.endswith((".lyrdb", ".lvsdb")) else CASE
-    return open(os.path.join(d, name)).read()
+    if name in INLINE:
+        return INLINE[name]
+    return open(os.path.join(CASE, name)).read()
 
 
 def test_sta_known_answer():
