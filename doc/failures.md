@@ -45,6 +45,27 @@ newest at the end of each group.
   by a 500 fC kick near the final swing (frequency within 0.005 % of the 5 ns runs), codes 1 to 8
   run at vi = 0.6 V only with their weights at 0.3 and 0.9 V scaled from bit 4's (within 89 ppm
   of the full fit at slow), and one ISF run fewer: 276 / 259 CPU-s at tt / slow (same runs).
+- **The start-up margin gm Rp/2 stays below the plan's 2.5** (pending vco-startup-margin: 1.70 /
+  1.37 / 1.91 on the extracted core). Three attempts, each in bench/decks/vco_tank.sp at code 127
+  (the tank's least Rp) with the schematic pair and tt's load equivalent, run by `python3
+  bench/sim.py` at each corner (tree of 15b4de7, 19:24 UTC at tt, 20:07 at slow and fast); gm of one device, Rp differential,
+  margin at tt / slow / fast:
+  (1) tail current 5 -> 6.5 mA (ib 65 uA): gm 25.9 / 22.7 / 28.0 mS, Rp 151 / 138 / 157 Ohm,
+  1.96 / 1.57 / 2.20. In the transient at code 0, vi 0.9 V the swing grows to 0.528 / 0.543 V at
+  tt / fast (0.436 / 0.454), the core takes 6.9-7.1 mA against the 6 mW budget, and f_high falls
+  0.5 % as the varactors' mean capacitance follows the swing (vco_tran.sp by hand, 20:12 UTC).
+  (2) pair 96 -> 128 um: gm 24.6 / 21.8 / 26.6 mS, 1.84 / 1.49 / 2.08; its devices add about 45 fF
+  across the tank (135.3 fF at 96 um, vco_cparts.sp), f_high about 3 % down (range 1.182).
+  (3) both: gm 28.9 / 25.5 / 31.2 mS, 2.13 / 1.72 / 2.40. Not kept: none reaches 2.5 at slow.
+  Cause: at code 127 the coil alone (Q = 10, 0.45 nH) is 200 Ohm at 7.48 GHz and 77 % of the
+  tank's loss (the on units 1196 Ohm, vari 2334, varp 3408, the next stages 6190, the pair's gds
+  1540, vco_cparts.sp at 8 GHz). A lossless rest would give gm Rp/2 2.21 at tt with today's
+  22.2 mS; 2.5 needs 25 mS with the coil alone, 33 mS with the tank as it is, and 36 mS at slow
+  (19.6 mS there, 140 Ohm). Both knobs are capped: the swing, proportional to I_tail Rp, reaches
+  the 0.6 V of DR-3 at fast at about 1.4 times today's current (gm about 1.25 times), and each 32 um of pair
+  width adds about 45 fF, which takes the bank's range (DR-11). At the swing cap the margin
+  scales with the pair's gm/I_tail only. So 2.5 at slow is out of reach with Q = 10 coils; a larger
+  L (Rp scales with it) needs less fixed capacitance first (the bank's range above).
 
 ## Supplies and bias (ldo, vrefs, bias_cgm)
 
@@ -465,6 +486,51 @@ newest at the end of each group.
   start; carried to cycle 21 it reads the return as growth. The row was met at every corner in
   the CI run of d720f5b (bands 93 / 76 / 107) and left the pending list; the baseline's
   sensitivity to the start is not mended.
+- **The bank's range, third attempt: less fixed capacitance in the bank** (own rows
+  dr11_bank_low and dr11_bank_high). Analysis first: the tank's differential capacitance at
+  8 GHz part by part, each cell alone at its DC bias (bench/decks/vco_cparts.sp, `python3
+  bench/sim.py bench/decks/vco_cparts.sp --corner tt`, extracted core and with THULC8_SCHEMATIC=1,
+  tree of 15b4de7+, 23 Dec 19:16 UTC), in fF across the tank, extracted (schematic):
+
+  | part | code 0, vi 0.9 V | code 127, vi 0.3 V |
+  |---|---|---|
+  | pair | 172.4 (135.3) | 172.4 |
+  | bank: units, their wiring, CF, straps | 307.8 (187.6) | 535.0 (490.1) |
+  | varp at vmid (MIM bottom plates in it) | 52.0 (34.4) | 52.0 |
+  | vari | 55.0 (32.5) | 117.4 (101.1) |
+  | main coil's winding (spice/coils.sp) | 73.5 | 73.5 |
+  | next stages (vco_load.sp) | 42.2 | 42.2 |
+  | wiring in spice/vco.sp | 5.0 | 5.0 |
+  | sum | 707.9 | 997.5 |
+  | from the transient's f and 0.45 nH | 706.7 (8.925 GHz) | 1007.0 (7.476 GHz) |
+
+  So 300 fF switch (the bank 227, 302 on the schematic; vari 62; the large signal 10), and
+  7.3-9.1 GHz needs Cmax/Cmin 1.554 against 1.425. The drawn core adds 160 fF at code 0: the
+  bank's wiring 120 (in each off unit, per side, 1.26 fF from the switch node np to vss, 0.35 to
+  its gate line and 1.57 to nn, which counts twice: 4.7 fF beside the switch's own 4.0 fF behind
+  each 7.6 fF MIM; the straps 26; CF, a fixed 4u MIM across the tank left from centring the
+  schematic's band, 24), the pair's wiring 37, the varactors' MIM bottom plates 40. A unit model
+  (C_m in series with C_x, plus the fixed part) gives attempt 2's ratio as measured (1.496).
+  Tried: CF taken out (schematic and layout), and the odd columns of units mirrored so that
+  neighbours face np to np and nn to nn (np to nn 1.57 -> 1.31 fF a unit): the bank 274.4 / 509.6 fF
+  at codes 0 / 127 (cparts, 19:40 UTC). Seen with the 0.45 nH coil: f 7.580-9.146 / 7.440-9.097 /
+  7.712-9.172 GHz at tt / slow / fast, a range of 1.207 at tt (1.193 before), overlap 92.7 %,
+  K_p 380 / 388 / 395 MHz/V, largest step 0.291 % at tt, gm Rp/2 1.72 / 1.38 / 1.93 (`signoff run
+  -j 1 signoff/thulc8_vco.toml`, the tree of 15b4de7 with the change, 19:47-19:56 UTC: DRC, LVS,
+  extraction and the faults passed, SIGNOFF PASS). f_high passes 9.1 GHz only because the whole
+  band moved up 1.4 %: f_low moved away from 7.3 GHz, and at fast to 7.71 GHz against the 7.84 GHz
+  row, where the whole loop runs 1.3-1.4 % above the bench's curve; a coil that keeps f_low at
+  7.48 GHz (about 0.461 nH) would read about 7.48-9.02 GHz at tt, meeting neither. Not kept: the
+  layout and schematic went back (CF and the unmirrored array).
+  Why 7.3-9.1 GHz is out of reach with this unit: after this attempt 1.554 needs either 120 fF
+  less fixed capacitance at both ends (the pair, the coil's winding and the next stages are 288 of
+  the 400 fF outside the bank, and set gm and the load), or each off unit's switch-node wiring cut
+  from about 4.0 to 1.6 fF a side. The unit alone, extracted with its Metal2 erased (Magic, the
+  switch's own contacts and Metal1 only), still carries 0.56 fF to the substrate, 0.22 to the
+  gate and 0.66 to nn: 2.1 fF a side, above 1.6 with this 4.6 um switch. Larger MIMs on the same
+  switch (1.34 times) reach 1.566 in the unit model, but the on units' loss grows 1.8 times: gm
+  Rp/2 about 1.4 at tt and about 1.2 dB less Rp at 8 GHz, where vco_pn_10mhz holds by 0.73 dB at
+  slow (estimated from vco_cparts.sp's losses, not run).
 ## Logic flow (flow/, bench/flow.py)
 
 - **The detailed router took 346 s, 17 passes, to clear its last marker** (first run of the flow,
@@ -526,3 +592,28 @@ each stands on the pending list.
   0.85 MHz, the shift seen, so vp's move explains it; whether the pumps leak while disabled or the
   reference's edges through refbuf and the detector move vddd and so vmid is not separated yet.
   Not mended; pending R2-1-loop.
+- **The VCO's pushing by vddv at slow_cold is its varactors' AM-FM, not the simulator's
+  resolution** (pending crossings-vco-push-cold). `python3 bench/crossings.py --stage vco --corner
+  slow_cold` (tree of 15b4de7, 23 Dec 19:24 UTC) reads -82.0 MHz/V (core -50.7, code re-buffers
+  -31.4) and the extras' separate vddv pair -80.1, so two decks agree. By hand (vco_tran.sp through
+  bench/vco.py's _tran, code 72, vi = vp = 0.6 V, vddv 0.95 / 1.0 / 1.05 V, slow_cold's load, 19:28 UTC): f
+  7.9944 / 7.9898 / 7.9864 GHz (-80.1 MHz/V), the core current 4.72 / 4.93 / 5.13 mA and the swing
+  0.262 / 0.279 / 0.294 V; at tt (code 81, 19:31 UTC) -17.2 MHz/V for nearly the same current and swing steps
+  (5.17 / 5.35 / 5.52 mA). Cause: the tail current follows vddv (the mirror's output conductance,
+  x 0.29-0.38 V), the swing follows it, and at ss, -40 C the varactors' raised threshold puts their
+  C-V knee at the bench's fixed vbv = 1.0 V, where their mean capacitance follows the swing four
+  times as steeply as at tt. Tried: (1) vrefs' own levels at slow_cold (vbv 1.013 V, vmid 0.570 V:
+  bench/decks/vrefs.sp by `python3 bench/sim.py`, 19:32 UTC) as vbv and vp: -63.1 MHz/V (19:36 UTC), not met;
+  (2) vbv 1.1 V: +0.3 MHz/V (19:36 UTC). Fix: none in the VCO; a vbv that follows the
+  varactors' threshold at the cold corner (vrefs' replica, pending vbv-level) would meet it.
+- **K_i flattens at slow_cold for the same reason; lockwin's window is wider than 600 ps there**
+  (pending crossings-cold-norow). K_i at code 72, vi 0.3 / 0.45 / 0.6 / 0.75 / 0.9 V (by hand as
+  above, slow_cold, 19:34-19:35 UTC), per 0.15 V step: 672 / 669 / 373 / 60 MHz/V (ratio 11.1) at
+  vbv 1.0 V, vp 0.6 V; 641 / 691 / 397 / 74 (9.3) at vrefs' levels; 367 / 752 / 575 / 226 (3.3,
+  tt's 3.0) at vbv 1.1 V. Cause: the integral varactors' C-V step sits about 0.1 V lower in vi at
+  ss, -40 C, and vrefs' vbv rises only 13 mV absolute there (vbv - vmid 0.443 V against 0.354 at
+  tt, but vmid falls 30 mV). lockwin (bench/decks/lockwin.sp by `python3 bench/sim.py`,
+  slow_cold, 19:34 UTC): phase_ok stays high for every UP pulse to 600 ps and for the 600 ps DN
+  (tt: 400 ps passes, 500 ps does not), so lockwin_ok reads 0 because the window has grown past
+  600 ps: its delay is mostly the gates' and latch's, slow at ss, -40 C on 1.0 V. Not mended: the
+  K_i part waits on vbv-level (vrefs), the window on lockwin's own delay (not this block's cells).
