@@ -526,8 +526,9 @@ newest at the end of each group.
   less fixed capacitance at both ends (the pair, the coil's winding and the next stages are 288 of
   the 400 fF outside the bank, and set gm and the load), or each off unit's switch-node wiring cut
   from about 4.0 to 1.6 fF a side. The unit alone, extracted with its Metal2 erased (Magic, the
-  switch's own contacts and Metal1 only), still carries 0.56 fF to the substrate, 0.22 to the
-  gate and 0.66 to nn: 2.1 fF a side, above 1.6 with this 4.6 um switch. Larger MIMs on the same
+  switch's own contacts and Metal1 only), still carries 0.56 fF to the substrate, 0.07 to the
+  gate and 0.66 to nn: 2.0 fF a side, above 1.6 with this 4.6 um switch, before its MIM's bottom
+  plate (0.38 fF). Larger MIMs on the same
   switch (1.34 times) reach 1.566 in the unit model, but the on units' loss grows 1.8 times: gm
   Rp/2 about 1.4 at tt and about 1.2 dB less Rp at 8 GHz, where vco_pn_10mhz holds by 0.73 dB at
   slow (estimated from vco_cparts.sp's losses, not run).
