@@ -16,7 +16,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
-T {MB: bias diode for the 50 uA of ib: each clock transistor mirrors it (8u/2u at the same V_GS; the clock swing raises the mean)} 30 40 0 0 0.12 0.12 {}
+T {MB: bias diode for the 50 uA of ib: each clock transistor mirrors it (7.5u or 8.5u over 2u at the same V_GS; the clock swing raises the mean)} 30 40 0 0 0.12 0.12 {}
 C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=RBP w=0.5e-6 l=6.66e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=ckp}
@@ -37,25 +37,25 @@ C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CCN model=cap_cmim w=12e-6 l=12e-6 m
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 1000 30 0 0 {name=l14 lab=ckn}
 T {CCN: same for in} 1030 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MC1T l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MC1T l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l15 lab=ckp}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=s1t}
 C {lab_pin.sym} 20 230 0 0 {name=l18 lab=vss}
-T {MC1T: master track clock switch/source (tail-less: it is the tail); 8u gives ~0.5-0.8 mA a latch with the clock swing} 30 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MC1H l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MC1T: master track clock switch/source (tail-less: it is the tail); 7.5u against the hold's 8.5u: the hold side takes more of the overlap current, so a 0.1 V peak clock keeps the state down to 2.5 GHz in (8u and 8u ran free below 3.8 GHz at ss with bcs resistors); ~0.5-0.8 mA a latch} 30 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MC1H l=0.13u w=8.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l19 lab=ckn}
 C {lab_pin.sym} 220 200 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 220 170 0 0 {name=l21 lab=s1h}
 C {lab_pin.sym} 220 230 0 0 {name=l22 lab=vss}
-T {MC1H: master hold clock switch/source, as MC1T} 230 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M1TA l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MC1H: master hold clock switch/source, 8.5u: see MC1T} 230 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M1TA l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l23 lab=on}
 C {lab_pin.sym} 420 200 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 420 170 0 0 {name=l25 lab=mn}
 C {lab_pin.sym} 420 230 0 0 {name=l26 lab=s1t}
-T {M1TA: master input pair, 10u: at V_GS ~0.6 V (1.0 V rail, 3 devices stacked) it carries the latch current} 430 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1TB l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1TA: master input pair, 8u: weaker than the 10u hold pair, which then wins the overlap at low input frequencies (10u ran free at ss, bcs); at V_GS ~0.6 V it still carries the latch current} 430 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1TB l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l27 lab=op}
 C {lab_pin.sym} 620 200 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 620 170 0 0 {name=l29 lab=mp}
@@ -81,25 +81,25 @@ C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R1N w=1e-6 l=4.37e-6 model=rppd body=vs
 C {lab_pin.sym} 200 370 0 0 {name=l41 lab=vddd}
 C {lab_pin.sym} 200 430 0 0 {name=l42 lab=mn}
 T {R1N: load, as R1P} 230 440 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MC2T l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MC2T l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 400 0 0 {name=l43 lab=ckn}
 C {lab_pin.sym} 420 400 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 420 370 0 0 {name=l45 lab=s2t}
 C {lab_pin.sym} 420 430 0 0 {name=l46 lab=vss}
 T {MC2T: slave track clock switch/source, as MC1T} 430 440 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MC2H l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MC2H l=0.13u w=8.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 400 0 0 {name=l47 lab=ckp}
 C {lab_pin.sym} 620 400 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 620 370 0 0 {name=l49 lab=s2h}
 C {lab_pin.sym} 620 430 0 0 {name=l50 lab=vss}
-T {MC2H: slave hold clock switch/source, as MC1T} 630 440 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M2TA l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MC2H: slave hold clock switch/source, as MC1H} 630 440 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M2TA l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 400 0 0 {name=l51 lab=mp}
 C {lab_pin.sym} 820 400 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 820 370 0 0 {name=l53 lab=on}
 C {lab_pin.sym} 820 430 0 0 {name=l54 lab=s2t}
 T {M2TA: slave input pair, as M1TA} 830 440 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=M2TB l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=M2TB l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 400 0 0 {name=l55 lab=mn}
 C {lab_pin.sym} 1020 400 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 1020 370 0 0 {name=l57 lab=op}

@@ -73,11 +73,11 @@ C {lab_pin.sym} 1020 200 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 1020 170 0 0 {name=l37 lab=mp}
 C {lab_pin.sym} 1020 230 0 0 {name=l38 lab=s1h}
 T {M1HB: master regeneration pair} 1030 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1P w=1e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1P w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l39 lab=vddd}
 C {lab_pin.sym} 0 430 0 0 {name=l40 lab=mp}
-T {R1P: rppd 1u x 1.6u, ~0.5 kOhm load: R x C ~ 20 ps with #2's input, fast enough for 11 GHz at slow; swing still ~0.2 V a side for #2} 30 440 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R1N w=1e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R1P: rppd 1u x 1.9u, ~0.56 kOhm load: the hold pair's gm R stays above 1 with bcs resistors at ss, 125 C (1.6u lost its swing above 9 GHz there); still 11 GHz at slow; ~0.1-0.2 V a side for #2} 30 440 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R1N w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l41 lab=vddd}
 C {lab_pin.sym} 200 430 0 0 {name=l42 lab=mn}
 T {R1N: load, as R1P} 230 440 0 0 0.12 0.12 {}
@@ -117,11 +117,11 @@ C {lab_pin.sym} 220 600 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 220 570 0 0 {name=l65 lab=op}
 C {lab_pin.sym} 220 630 0 0 {name=l66 lab=s2h}
 T {M2HB: slave regeneration pair} 230 640 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R2P w=1e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R2P w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l67 lab=vddd}
 C {lab_pin.sym} 400 630 0 0 {name=l68 lab=op}
 T {R2P: load, as R1P} 430 640 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R2N w=1e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R2N w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 0 {name=l69 lab=vddd}
 C {lab_pin.sym} 600 630 0 0 {name=l70 lab=on}
 T {R2N: load, as R1P} 630 640 0 0 0.12 0.12 {}

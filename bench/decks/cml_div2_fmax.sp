@@ -1,11 +1,11 @@
 cml_div2_fmax: the second CML /2 (cml_div2) driven like the first one's output, loaded by cml2cmos
-* The first /2's output: 0.1 V peak a side about 0.73 V (its least swing inside its range, at
-* 10.5 GHz in at slow, and its common mode: cml_div1_fmax deck), through 0.5 kOhm a side, its
-* rppd load resistor.
-vp sp 0 dc 0.73 ac 1 sin(0.73 0.1 4e9)
-vn sn 0 dc 0.73 sin(0.73 -0.1 4e9)
-rsp sp ip 500
-rsn sn in 500
+* The first /2's output: 0.1 V peak a side about 0.71 V (its least swing inside its range, at
+* 10.5 GHz in at slow, and its common mode: cml_div1_fmax deck), through 560 Ohm a side, its
+* rppd load resistor at tt.
+vp sp 0 dc 0.71 ac 1 sin(0.71 0.1 4e9)
+vn sn 0 dc 0.71 sin(0.71 -0.1 4e9)
+rsp sp ip 560
+rsn sn in 560
 vdd1 vddd 0 1.0
 vdda vdda 0 {vdd}
 ib1 vdda ib1 50u
@@ -24,8 +24,8 @@ set num_threads=1
 * the time from the first to the last) and op - on swings >= 0.2 V peak-to-peak there.
 foreach fm 2500 3000 3500 4000 4500 5000 5500 6000 6500 7000 8000
   let f = $fm * 1e6
-  alter @vp[sin] = [ 0.73 0.1 $&f ]
-  alter @vn[sin] = [ 0.73 -0.1 $&f ]
+  alter @vp[sin] = [ 0.71 0.1 $&f ]
+  alter @vn[sin] = [ 0.71 -0.1 $&f ]
   let tstep = 1 / f / 50
   let t1 = 1e-9
   let t2 = 1e-9 + 16 / f

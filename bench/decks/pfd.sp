@@ -19,6 +19,9 @@ rfb fbin fb 50
 xpfd ref fb up upb dn dnb vddd 0 pfd
 * the detector idle at the start (its TSPC output nodes float while ref and fb are low)
 .ic v(xpfd.ub)=1.0 v(xpfd.db)=1.0
+* rs, between the reset gate's two pmos, floats while ub and db are high: at ss, -40 C their
+* leakage alone leaves the operating point to the pseudo-transient
+rsh xpfd.rs 0 1e9 noisy=0
 * ---- its load: both pumps enabled, their bias sinks ideal, and the lock window
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
