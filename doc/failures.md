@@ -483,25 +483,61 @@ newest at the end of each group.
 ## The crossings (`make crossings`: ss cold, ff hot at 1.14 V, each process with the other's passives)
 
 Figures from the run of `make crossings` at a965a88 (23 Dec, 13:18-13:28 UTC, the table in the
-blocks at the crossings); runs by hand with one deck changed name their time. None is mended:
-each stands on the pending list.
+blocks at the crossings); runs by hand with one deck changed name their time. The first three
+are mended (each says how); the rest stand on the pending list.
 
-- **cml_div2 stops dividing below 3.8 GHz in at ss_bcs and 3.9 GHz at fast_hot_low** (its fmax
-  deck's 0.1 V-a-side clock; at 2.5 GHz in it runs at 2.10 GHz of its own, ss_bcs). Cause: at
-  125 °C with bcs resistors the latch pair's own oscillation sits near 2.1 GHz and that clock no
-  longer pulls it down to half the lower inputs; with wcs resistors (slow) it divides from
-  2.5 GHz. The VCO reaches 7.72 / 7.61 GHz there, 3.86 / 3.81 GHz into it: at fast_hot_low its
-  lowest bands lie below that edge (the chain divides at 8 GHz at both). Fix: none yet.
-- **cml_div2_in divides to 9 GHz, not 10, at ss_bcs**: DR-10's margin 0.970 against 1.1 over the
-  VCO's 9.27 GHz reach (11 GHz and 1.21 at slow, whose resistors are wcs; CI run of 2bb2b32).
-  Cause: not examined. Fix: none yet.
-- **No operating point for div_chain and pfd at ss, 1.14 V, -40 °C**: for the chain gmin
-  stepping, source stepping and the pseudo-transient all fail (node ib1); the detector's deck
-  finds one only by the pseudo-transient, and the runner's redo with gmin stepping toggled none
-  (node ref). Cause: not found; both hold
-  TSPC stages, and 1 TOhm on every node (`.options rshunt=1e12`) is enough: the chain then
-  divides (fb 250.36 MHz, tap 62.19 MHz) and the detector's reset reads 271.6 ps (runs by hand,
-  12:47-13:06 UTC). Fix: none in the decks, which the check runs too.
+- **cml_div2 stopped dividing below 3.8 GHz in at ss_bcs and 3.9 GHz at fast_hot_low** (its fmax
+  deck's 0.1 V-a-side clock; at 2.5 GHz in it ran at 2.10 GHz of its own, ss_bcs). The VCO reaches
+  7.72 / 7.61 GHz there, 3.86 / 3.81 GHz into it. The deck's clock was what cml_div2_in gave at
+  ss_bcs (0.20 V peak-to-peak a side at 8 GHz in from the VCO's 0.35 V; 0.37 V at fast_hot_low,
+  where the deck was pessimistic). Cause: the tail-less latches' track and hold sides shared the
+  clock's overlap current about equally (8u clock devices, 10u pairs on both sides); with the low
+  gain of 125 °C and bcs resistors the hold side no longer won it, and the two latches ran as a ring
+  at 2.1-2.2 GHz that a 0.1 V clock locks only near twice that. Not kept (the fmax deck's list run
+  from 1.5 GHz without its stop, by hand, 19:20-19:45 UTC): hold pairs 14u (divides 2-5 GHz at
+  ss_bcs, but 4.5 GHz at slow), track pairs 7u (from 3.0 GHz at ss_bcs), a 3u diode (less current:
+  from 3.0 GHz and to 5 GHz), longer or shorter loads, hold clock devices 10u against 8u (to 5.0 GHz
+  at slow). Fix: the hold side the stronger at the same current: clock devices 7.5u (track) and 8.5u
+  (hold), track pairs 8u against the hold pairs' 10u (0892540). The fmax deck (list from 2.5 GHz,
+  every point up to fmax must divide) now gives 6.0 / 6.0 GHz at ss_bcs / fast_hot_low (`python3
+  bench/crossings.py --stage div2 --corner C`, tree of 15b4de7+ as committed in 0892540, 19:52-19:56
+  UTC): DR-10 margins 1.29 / 1.31 over a965a88's VCO reach; by hand from 1.5 GHz it divides from 2.5
+  / 2.0 GHz there and from 1.5 GHz at tt, slow, fast, slow_cold and ff_wcs. Cost: fmax 6.0 / 5.5 /
+  6.5 GHz at tt / slow / fast (was 6.5 / 6.0 / 7.0); dr10_div2_margin 1.312 / 1.214 / 1.409
+  (`THULC8_CORNER=C python3 bench/blocks.py`, 0892540, 20:30-21:12 UTC; 1.421 / 1.324 / 1.517 in the
+  CI run of 046cc7b). The deck now drives through 560 Ohm at 0.71 V, cml_div2_in's new load.
+- **cml_div2_in divided to 9 GHz, not 10, at ss_bcs**: DR-10's margin 0.970 against 1.1 over the
+  VCO's 9.27 GHz reach (11 GHz and 1.21 at slow, whose resistors are wcs; CI run of 2bb2b32). Cause:
+  its 1u x 1.6u loads are 441 Ohm with bcs resistors (525 at slow), and at ss, 125 °C the hold
+  pair's gm R fell near 1: above 9 GHz the latch kept the frequency but lost its swing (op - on 0.09
+  V peak-to-peak at 9.5 GHz against 0.32 V at 9 GHz; the deck asks 0.2). Fix: loads 1u x 1.9u (558
+  Ohm at tt, 512 at bcs; 0892540): 11 GHz at ss_bcs (margin 1.19), 11 at slow (as before), 13 at tt
+  (was 14), 14 at fast: dr10_div_margin 1.421 / 1.214 / 1.517 (the blocks runs above; 1.53 / 1.214 /
+  1.517 before), 13 at fast_hot_low (was 12; `python3 bench/crossings.py --stage div1`, same runs as
+  cml_div2's); its current falls (2.41 to 2.28 mA at tt: a lower output common mode, 0.71 to 0.68 V)
+  and its output swing rises (0.20 to 0.32 V peak-to-peak a side at 8 GHz at ss_bcs), which cml_div2
+  sees. 1.8u reached only 10.5 GHz at ss_bcs; 2.0u lost slow's 11 GHz.
+- **No operating point for div_chain and pfd at ss, 1.14 V, -40 °C**: for the chain gmin stepping,
+  source stepping and the pseudo-transient all failed (node ib1); the detector's deck found one only
+  by the pseudo-transient, and the runner's redo with gmin stepping toggled none (node ref). 1 TOhm
+  on every node (`.options rshunt=1e12`) was enough (runs by hand, 12:47-13:06 UTC). The chain: its
+  1 Gohm shunts (div_chain.sp, since) are enough: it runs there without a fallback, fb 250.36 MHz,
+  tap 62.21 MHz, delay 876.0 ps (`python3 bench/crossings.py --stage chain --corner slow_cold`, tree
+  of 15b4de7+, 19:58 UTC), and with the old cells too (tap 62.19 MHz, 874.0 ps; 21:15 UTC). Its
+  delay at tt / slow / fast is 692.6 / 837.4 / 574.1 ps against 689.5 / 831.6 / 571.5 with the old
+  cells (same runner, the old cells' netlists, 20:05 UTC), its current 4.33 / 3.72 / 4.92 mA against
+  4.50 / 3.83 / 5.11; the model's sij at slow reads 0.803 ps (blocks at slow, 0892540, 20:44-20:57
+  UTC; 0.788 in the CI run of 046cc7b), its delay pushing -1717 ps/V against -1696. The detector:
+  node rs, between the reset gate's two pmos (Mr1p, Mr2p), floats while ub and db are high at the
+  start (the deck's .ic holds them there): both are off and only their leakage places it, too little
+  at ss, -40 °C; gmin stepping then failed in the run at vddd = 1.05 V. Fix: 1 Gohm (noiseless) from
+  xpfd.rs to ground in pfd.sp: no fallback at slow_cold (reset 271.59 ps, the fallback's run read
+  271.56) nor at any other corner or crossing; at tt / slow / fast the reset moves 209.776 / 261.755
+  / 175.573 to 209.799 / 261.774 / 175.589 ps, the 20 ps gain 20.688 to 20.695 ps at tt, the current
+  0.03 %: every figure under 0.05 % (the deck alone through bench/sim.py's run at each corner,
+  20:11-20:26 UTC). 1 Gohm on all 18 of the detector's inner nets gave the same. Every run's
+  operating point still needs ngspice's dynamic gmin stepping, at tt too (not Newton alone); the
+  other decks holding pfd are not changed.
 - **The cold start at ff, 1.14 V, 125 °C stops at 1.064 us** (time step too small at xbias.enb,
   64 ns after en_bias rises; with rshunt=1e12 at 0.952 us, xbias.ng). Cause: not found; the bias
   cell's own start deck runs there (0.15 us). Fix: none yet.
