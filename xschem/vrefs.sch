@@ -281,55 +281,55 @@ C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=Cw2 C=30f model=cparasitic spice
 C {lab_pin.sym} 1600 2370 0 0 {name=l165 lab=vmid}
 C {lab_pin.sym} 1600 2430 0 0 {name=l166 lab=vss}
 T {Cw2: wire load of vmid: ~300 um to cp_p, cp_i and the VCO} 1640 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2300 2400 0 0 {name=Rv1 w=0.5e-6 l=101.363e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2300 2400 0 0 {name=Rv1 w=0.5e-6 l=33.716e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 2370 0 0 {name=l167 lab=vdda}
 C {lab_pin.sym} 2300 2430 0 0 {name=l168 lab=nvf}
-T {Rv1: vbv supply filter with Cvf: ~50 kHz (300 kohm)} 2340 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 2600 0 0 {name=Cvf w=20u l=10u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
+T {Rv1: vbv supply filter with Cvf: ~60 kHz; small, so that nvf bypassed at start-up sits within 30 mV of its final level (100 kohm)} 2340 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2600 0 0 {name=Cvf w=20u l=10u ng=1 m=36 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2570 0 0 {name=l169 lab=vss}
 C {lab_pin.sym} 180 2600 0 0 {name=l170 lab=nvf}
 C {lab_pin.sym} 220 2630 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 220 2600 0 0 {name=l172 lab=vss}
-T {Cvf: vbv supply filter cap ~10 pF, thick-oxide MOS (4.2 fF/um2): the thin-oxide one leaked 0.2 to 0.4 uA at 1.1 V, twice the replica's current, and moved nvf 0.1 to 0.15 V with the corner} 240 2640 0 0 0.2 0.2 {}
+T {Cvf: vbv supply filter cap ~30 pF, thick-oxide MOS (4.2 fF/um2): the thin-oxide one leaked 0.2 to 0.4 uA at 1.1 V, twice the replica's current, and moved nvf 0.1 to 0.15 V with the corner} 240 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2600 0 0 {name=Msw3 w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2630 0 0 {name=l173 lab=nvf}
 C {lab_pin.sym} 880 2600 0 0 {name=l174 lab=fastb}
 C {lab_pin.sym} 920 2570 0 0 {name=l175 lab=vdda}
 C {lab_pin.sym} 920 2600 0 0 {name=l176 lab=vdda}
 T {Msw3: fast bypass of Rv1 at start-up} 940 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1600 2600 0 0 {name=Rv2 w=0.5e-6 l=659.45e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1600 2600 0 0 {name=Rv2 w=0.5e-6 l=197e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2570 0 0 {name=l177 lab=nvf}
 C {lab_pin.sym} 1600 2630 0 0 {name=l178 lab=vbv}
-T {Rv2: sets the replica current ~0.1 uA; divides the ripple with 1/gm (1950 kohm: vbv - vmid = 0.351 V at tt as before, now that Cvf no longer leaks)} 1640 2640 0 0 0.2 0.2 {}
+T {Rv2: sets the replica current ~0.3 uA; divides the ripple with 1/gm (580 kohm: vbv - vmid = 0.392 V at tt)} 1640 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2300 2600 0 0 {name=Mrep w=0.3u l=0.3u ng=1 m=1 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 2320 2570 0 0 {name=l179 lab=vbv}
 C {lab_pin.sym} 2280 2600 0 0 {name=l180 lab=vbv}
 C {lab_pin.sym} 2320 2630 0 0 {name=l181 lab=vmid}
 C {lab_pin.sym} 2320 2600 0 0 {name=l182 lab=vss}
-T {Mrep: varactor replica: same device and L=0.3u, W/L=1 at ~0.1 uA: the constant-current threshold} 2340 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2800 0 0 {name=Cvb w=26e-6 l=26e-6 m=1 model=cap_cmim spiceprefix=X}
+T {Mrep: varactor replica: same device and L=0.3u, W/L=1 at ~0.3 uA: 1 uA per um of width, the varactors' design point (2u/0.3u at 2 uA); 0.1 uA sat 40 mV low} 2340 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 2800 0 0 {name=Cvb w=26e-6 l=26e-6 m=3 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 200 2770 0 0 {name=l183 lab=vbv}
 C {lab_pin.sym} 200 2830 0 0 {name=l184 lab=vss}
-T {Cvb: vbv decap 1 pF MIM (no gate leakage on this 0.1 uA node): pole ~0.5 MHz} 240 2840 0 0 0.2 0.2 {}
+T {Cvb: vbv decap 3 pF MIM (no gate leakage on this 0.3 uA node): with Cvf it keeps vbv's path from vdda below 0.0055 V/V at 1 MHz (2 pF: 0.0064 at fast)} 240 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2800 0 0 {name=Msw4 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2830 0 0 {name=l185 lab=nbp}
 C {lab_pin.sym} 880 2800 0 0 {name=l186 lab=fastb}
 C {lab_pin.sym} 920 2770 0 0 {name=l187 lab=vdda}
 C {lab_pin.sym} 920 2800 0 0 {name=l188 lab=vdda}
-T {Msw4: fast: Rv3 from vdda to vbv; 4u wide, ~1 kohm, 2 pct of Rv3, so the replicas' current density holds} 940 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1600 2800 0 0 {name=Rv3 w=0.5e-6 l=33.716e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
+T {Msw4: fast: Rv3 from vdda to vbv; 4u wide, ~1 kohm, 4 pct of Rv3, so the replicas' current density holds} 940 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 2800 0 0 {name=Rv3 w=0.5e-6 l=16.858e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2770 0 0 {name=l189 lab=nbp}
 C {lab_pin.sym} 1600 2830 0 0 {name=l190 lab=vbv}
-T {Rv3: start-up path while fast (100 kohm, ~2.5 uA): charges vbv (1 pF) in ~0.2 us; the tank's step to vddv lifts the varactor gates above their final value, and the replicas pull them down; rhigh like Rv1 and Rv2, 24 replicas sharing it as Mrep alone shares Rv1 + Rv2 (matched by simulation); more current lifts vmid through its buffer's ~0.8 kohm, and vmid drops back when fast ends} 1640 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2300 2800 0 0 {name=Mrep2 w=0.3u l=0.3u ng=1 m=24 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos spiceprefix=X}
+T {Rv3: start-up path while fast (50 kohm, ~4 uA): charges vbv and the gates behind the bypass switches; the tank's step to vddv lifts the varactor gates above their final value, and the replicas pull them down; rhigh like Rv1 and Rv2, 16 replicas sharing it as Mrep alone shares Rv2 (matched by simulation); more current lifts vmid through its buffer's ~0.8 kohm, and vmid drops back when fast ends} 1640 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2300 2800 0 0 {name=Mrep2 w=0.3u l=0.3u ng=1 m=16 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 2320 2770 0 0 {name=l191 lab=vbv}
 C {lab_pin.sym} 2280 2800 0 0 {name=l192 lab=vbv}
 C {lab_pin.sym} 2320 2830 0 0 {name=l193 lab=nr2}
 C {lab_pin.sym} 2320 2800 0 0 {name=l194 lab=vss}
-T {Mrep2: 24 more replicas, on only while fast: Rv3's current flows at Mrep's own density (1/gm ~ 13 kohm), so vbv sits at its final value when fast ends and the tank's step on the gates drains fast (one replica with 1.5 uA sat 90 mV high and took microseconds to come down)} 2340 2840 0 0 0.2 0.2 {}
+T {Mrep2: 16 more replicas, on only while fast: Rv3's current flows near Mrep's own density (1/gm ~ 9 kohm); one more than that needs, as their current lifts vmid ~3 mV through its buffer: the gates' bias over vmid is then its final value when fast ends and the tank's step on the gates drains fast (one replica with 1.5 uA sat 90 mV high and took microseconds to come down)} 2340 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 3000 0 0 {name=Msw6 w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2970 0 0 {name=l195 lab=nr2}
 C {lab_pin.sym} 180 3000 0 0 {name=l196 lab=fast}
 C {lab_pin.sym} 220 3030 0 0 {name=l197 lab=vmid}
 C {lab_pin.sym} 220 3000 0 0 {name=l198 lab=vss}
-T {Msw6: fast: Mrep2's source to vmid, 10u: ~0.4 kohm, 1 mV at 2.5 uA, small beside Mrep2's 1/gm; open, Mrep2 carries nothing} 240 3040 0 0 0.2 0.2 {}
+T {Msw6: fast: Mrep2's source to vmid, 10u: ~0.4 kohm, 2 mV at 4 uA, small beside Mrep2's 1/gm; open, Mrep2 carries nothing} 240 3040 0 0 0.2 0.2 {}
