@@ -24,24 +24,24 @@ C {lab_pin.sym} 880 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 920 30 0 0 {name=l7 lab=ts}
 C {lab_pin.sym} 920 0 0 0 {name=l8 lab=vss}
 T {Mt: fixed EA tail 1/4 of ib = 2.5 uA: alive at no load, small so that at light load the crossover (EA gm over Cc) stays below the output pole} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=Ms w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=Ms w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l9 lab=sn}
 C {lab_pin.sym} 1580 0 0 0 {name=l10 lab=g}
 C {lab_pin.sym} 1620 -30 0 0 {name=l11 lab=vin}
 C {lab_pin.sym} 1620 0 0 0 {name=l12 lab=vin}
-T {Ms: load sense, 1/220 of the pass: 55 uA at 12 mA} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=Msd w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Ms: load sense, 1/880 of the pass: ~20 uA at 12 mA (1/220 drew 78 uA from vin for nothing but the tail's copy)} 1640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=Msd w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 0 {name=l13 lab=sn}
 C {lab_pin.sym} 2280 0 0 0 {name=l14 lab=sn}
 C {lab_pin.sym} 2320 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 2320 0 0 0 {name=l16 lab=vss}
 T {Msd: sense diode, matched to Mta} 2340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=Mta w=6u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=Mta w=10u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l17 lab=tl}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=sn}
 C {lab_pin.sym} 220 230 0 0 {name=l19 lab=ts}
 C {lab_pin.sym} 220 200 0 0 {name=l20 lab=vss}
-T {Mta: adaptive EA tail, 1.5x the sense (+82 uA at 12 mA): EA gm follows the pass gm, so the margin holds from 0.1 mA to full load} 240 240 0 0 0.2 0.2 {}
+T {Mta: adaptive EA tail, 5x the sense (+110 uA at 12 mA): EA gm follows the pass gm, so the margin holds from 0.1 mA to full load} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mct w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l21 lab=ct}
 C {lab_pin.sym} 880 200 0 0 {name=l22 lab=ib}
