@@ -221,8 +221,8 @@ def f_behav(figs, rec, i):
     c, _, _ = vco_fit(figs)
     x = min(max(rec["v(vi)"][i] - 0.6, -0.3), 0.3)
     return (sum(ck * x ** k for k, ck in enumerate(c))
-            + need(figs, "vco_kp_mhz_per_v") * 1e6 * (rec["v(vp)"][i] - vco.bias()[0])
-            + figs.get("vco_kvbv_mhz_per_v", 0.0) * 1e6 * (rec["v(vbv)"][i] - vco.bias()[1])
+            + need(figs, "vco_kp_mhz_per_v") * 1e6 * (rec["v(vp)"][i] - vco.VMID)
+            + figs.get("vco_kvbv_mhz_per_v", 0.0) * 1e6 * (rec["v(vbv)"][i] - vco.VBV)
             + figs.get("vco_push_vddv_mhz_per_v", 0.0) * 1e6 * (rec["v(vddv)"][i] - vco.VDDV))
 
 
@@ -244,7 +244,7 @@ def settle_text(figs):
              f".param vi0={vi0:.6f} ftgt={F_TARGET:.6g} c0={c[0]:.9g} c1={c[1]:.6g} c2={c[2]:.6g} "
              f"c3={c[3]:.6g} c4={c[4]:.6g} kp={need(figs, 'vco_kp_mhz_per_v') * 1e6:.6g} "
              f"kvbv={kvbv:.6g} kpush={kpush:.6g}\n"
-             f".param vpz={vco.bias()[0]:.6f} vbvz={vco.bias()[1]:.6f} vddvz={vco.VDDV}\n"
+             f".param vpz={vco.VMID} vbvz={vco.VBV} vddvz={vco.VDDV}\n"
              f".param ivco={need(figs, 'vco_i_ma') * 1e-3:.6g} iob={figs['outbuf_i_ma'] * 1e-3:.6g} "
              f"idd={idd:.6g} qfb={qfb:.6g}\n")
     rec = os.path.join(out_dir(), "settle.txt")

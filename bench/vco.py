@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """The VCO group's figures at the corner in force (bench/sim.py's corner(), signoff's environment).
 
-Ideal sources: vddv = 1.0 V, vp = vmid and vbv as vrefs gives them at the corner (bias(): 0.600
-and 0.992 V at tt; vbv is vmid + the varactor replica's threshold at 1 uA per um of width),
-ib = 50 uA into the tail
+Ideal sources: vddv = 1.0 V, vp = vmid = 0.6 V, vbv = VBV (1.0 V: vmid + the varactor replica's
+threshold, 0.39 V for sg13_lv_nmos 2u/0.3u at V_SB = 0.6 V and 2 uA), ib = 50 uA into the tail
 source, codes at vdda levels. Each figure comes from a transient of bench/decks/vco_tran.sp (the
 tank kicked by a 500 fC pulse, trap with 4 ps steps, period over 4 cycles in 1.75..2.5 ns, the
 frequency corrected for trap's warping (trap_unwarp); the
@@ -62,7 +61,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sim  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+VBV = 1.0          # V, the vbv the varactors are designed for (vmid 0.6 + replica threshold 0.39)
 VDDV = 1.0         # V, ldo_v's rail
+VMID = 0.6         # V
 TAIL_CODE = 0      # the tail code in the frequency runs (see figures: the tail resonance)
 VIS = (0.3, 0.6, 0.9)
 FIT_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
@@ -93,29 +94,12 @@ T_BYP = 1e-12      # s; the bypass opens here (bench/decks/vco_tran.sp): at once
                    # (the DC point is the same either way)
 
 _memo = {}
-_bias = {}
 
 
-def bias():
-    """(vmid, vbv) in V as the chip's vrefs gives them at the corner in force (bench/decks/vco_bias.sp),
-    once a corner: vp sits at vmid in lock, and the varactors' gates at vbv."""
-    c = sim.corner()
-    if c["name"] not in _bias:
-        figs = sim.run(open(os.path.join(HERE, "decks/vco_bias.sp")).read(), f"vco_{c['name']}_bias", c=c)[0]
-        v = (figs.get("vrefs_vmid_v"), figs.get("vrefs_vbv_v"))
-        if None in v or not (0.4 < v[0] < 0.8 and 0.2 < v[1] - v[0] < 0.6):
-            raise sim.SimError(f"vco_bias: vmid and vbv missing or out of range: {v}")
-        _bias[c["name"]] = v
-    return _bias[c["name"]]
-
-
-def _tran(code, vi, vp=None, tail=TAIL_CODE, vbv=None, vddv=VDDV, tstop=T_STOP, tbyp=T_BYP, load=None,
+def _tran(code, vi, vp=VMID, tail=TAIL_CODE, vbv=VBV, vddv=VDDV, tstop=T_STOP, tbyp=T_BYP, load=None,
           qkick=Q_KICK):
-    """vco_tran.sp at a band and vi (vp and vbv default to bias()); load: (C in F, G in S) a side,
-    the next stages' equivalent, or "cells" for the next stages themselves (vco_load.sp's lines)."""
-    vmid, vbv0 = bias()
-    vp = vmid if vp is None else vp
-    vbv = vbv0 if vbv is None else vbv
+    """vco_tran.sp at a band and vi; load: (C in F, G in S) a side, the next stages' equivalent,
+    or "cells" for the next stages themselves (vco_load.sp's lines)."""
     t = open(os.path.join(HERE, "decks/vco_tran.sp")).read()
     t = _with_cells(t) if load == "cells" else _with_load(t, *(load or _load_now()))
     tm = tstop - T_WIN
@@ -344,16 +328,14 @@ def figures():
     # band for the K runs: the code whose fitted f at vi = 0.6 V is nearest 8 GHz; the cells run
     # there too, the check of the corrected equivalent
     mid = min(range(128), key=lambda k: abs(f_fit(*fits[0.6], k) - 8.0e9))
-    vmid = bias()[0]
-    kdecks = [(f"vco_{c['name']}_k_vp{k}", _tran(mid, 0.6, vp=vmid + dv, load=eq))
-              for k, dv in (("lo", -0.05), ("hi", 0.05))]
+    kdecks = [(f"vco_{c['name']}_k_vp{vp}", _tran(mid, 0.6, vp=vp, load=eq)) for vp in (0.55, 0.65)]
     kdecks += [(f"vco_{c['name']}_k_vi{vi}", _tran(mid, vi, load=eq)) for vi in (0.3, 0.45, 0.6, 0.75, 0.9)]
     # Rp at the band's ends, with the next stages' loss at each end's frequency
     kdecks += [(f"vco_{c['name']}_tank{code}", _tank(code, load_at(load, Feq[code][0.6]))) for code in (0, 127)]
     kdecks += [(f"vco_{c['name']}_cells_mid", _tran(mid, 0.6, load="cells"))]
     res.update(sim.run_many(kdecks))
     fk = {key: _f(res[f"vco_{c['name']}_k_{key}"], key)
-          for key in ("vplo", "vphi", "vi0.3", "vi0.45", "vi0.6", "vi0.75", "vi0.9")}
+          for key in ("vp0.55", "vp0.65", "vi0.3", "vi0.45", "vi0.6", "vi0.75", "vi0.9")}
     kcorr = load_correction(ends, fk["vi0.6"])
     raw.append(abs(_f(res[f"vco_{c['name']}_cells_mid"], "cells mid") / fk["vi0.6"] - 1))
     fk = {key: v * kcorr for key, v in fk.items()}
@@ -390,8 +372,7 @@ def figures():
                                    for k in CARRY_CODES for vi in VIS)
     out["vco_mid_code"] = mid
     out["vco_mid_f_ghz"] = fk["vi0.6"] / 1e9
-    out["vco_kp_mhz_per_v"] = (fk["vphi"] - fk["vplo"]) / 0.1 / 1e6
-    out["vco_vmid_v"], out["vco_vbv_v"] = bias()
+    out["vco_kp_mhz_per_v"] = (fk["vp0.65"] - fk["vp0.55"]) / 0.1 / 1e6
     out["vco_ki_mhz_per_v"] = (fk["vi0.9"] - fk["vi0.3"]) / 0.6 / 1e6
     out["vco_ki_lo_mhz_per_v"] = (fk["vi0.45"] - fk["vi0.3"]) / 0.15 / 1e6
     out["vco_ki_hi_mhz_per_v"] = (fk["vi0.9"] - fk["vi0.75"]) / 0.15 / 1e6
@@ -517,8 +498,7 @@ def extras():
         "meas tran vdfin max vd from=6.5e-9 to=8e-9\nlet v90 = 0.9*vdfin\n"
         "meas tran vco_tstart_s when vd=$&v90 cross=1\necho \"vco_tstart_s = $&vco_tstart_s\"\n"
         "meas tran ta when", 1))]
-    vbv = bias()[1]
-    for key, kw in (("vbv_lo", dict(vbv=vbv - 0.05)), ("vbv_hi", dict(vbv=vbv + 0.05)),
+    for key, kw in (("vbv_lo", dict(vbv=VBV - 0.05)), ("vbv_hi", dict(vbv=VBV + 0.05)),
                     ("vddv_lo", dict(vddv=VDDV - 0.05)), ("vddv_hi", dict(vddv=VDDV + 0.05))):
         decks.append((f"vco_x_{key}", _tran(mid, 0.6, **kw)))
     r = sim.run_many(decks)
@@ -570,7 +550,7 @@ def _knob_lines(text, values):
 
 def _param_line(text, code, vi, extra=""):
     text, n = re.subn(r"^\.param code=.*$",
-                      f".param code={code} vival={vi} vpval={bias()[0]} vbvval={bias()[1]} vddvval={VDDV} "
+                      f".param code={code} vival={vi} vpval={VMID} vbvval={VBV} vddvval={VDDV} "
                       f"tailcode={TAIL_CODE}{extra}", text, count=1, flags=re.M)
     if n != 1:
         raise RuntimeError("knobs not found")
@@ -581,7 +561,7 @@ def _isf_deck(code, vi, t0):
     t = open(os.path.join(HERE, "decks/vco_isf.sp")).read()
     t = _param_line(t, code, vi, f" t0={t0:.9g} nk={ISF_NK} mk={ISF_MK} tstart={ISF_TSTART:.6g} "
                                  f"qk={ISF_Q:.6g} dvbv={ISF_DVBV}")
-    return _knob_lines(t, dict(tper=t0, nkick=ISF_NK, mkick=ISF_MK, tstart=ISF_TSTART, vbv0=bias()[1],
+    return _knob_lines(t, dict(tper=t0, nkick=ISF_NK, mkick=ISF_MK, tstart=ISF_TSTART, vbv0=VBV,
                                dvbv=ISF_DVBV))
 
 
@@ -957,7 +937,7 @@ def supply_figures():
     t0 = 1.0 / _state["f_mid"]
     t = _with_load(open(os.path.join(HERE, "decks/vco_push.sp")).read(), *_load_now())
     t = _param_line(t, _state["mid"], 0.6)
-    t = _knob_lines(t, dict(tper=t0, vddv0=VDDV, vbv00=bias()[1], vcode0=c["vdd"], dv=PUSH_DV, temp0=c["temp"]))
+    t = _knob_lines(t, dict(tper=t0, vddv0=VDDV, vbv00=VBV, vcode0=c["vdd"], dv=PUSH_DV, temp0=c["temp"]))
     res = sim.run_many([(f"vco_{c['name']}_push", t),
                         (f"vco_{c['name']}_bypass", open(os.path.join(HERE, "decks/vco_bypass.sp")).read())],
                        logs=True)

@@ -324,24 +324,3 @@ def test_trap_unwarp_known_answer():
 def test_trap_unwarp_refuses_an_unresolved_oscillation(f, h):
     with pytest.raises(vco.sim.SimError):
         vco.trap_unwarp(f, h)
-
-
-# ---- the bias the bench takes from vrefs
-
-def _bias_with(monkeypatch, figs):
-    monkeypatch.setattr(vco.sim, "run", lambda text, tag, c=None: (dict(figs), ""))
-    monkeypatch.setattr(vco, "_bias", {})
-    monkeypatch.setenv("THULC8_CORNER", "tt")
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    return vco.bias()
-
-
-def test_bias_takes_vrefs_vmid_and_vbv(monkeypatch):
-    assert _bias_with(monkeypatch, {"vrefs_vmid_v": 0.5998, "vrefs_vbv_v": 0.992}) == (0.5998, 0.992)
-
-
-def test_bias_refuses_swapped_or_missing_levels(monkeypatch):
-    with pytest.raises(vco.sim.SimError):
-        _bias_with(monkeypatch, {"vrefs_vmid_v": 0.992, "vrefs_vbv_v": 0.5998})
-    with pytest.raises(vco.sim.SimError):
-        _bias_with(monkeypatch, {"vrefs_vmid_v": 0.5998})
