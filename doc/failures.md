@@ -104,6 +104,58 @@ newest at the end of each group.
   written by `python3 bench/paths.py --figs FILE --nodeset`; direct Newton converges at tt, slow
   and fast with sinks of 0 to 3 mA, and the two decks fell from 166 to 4.4 CPU-s at tt, their
   figures within 0.08 % (runs of 13:45-14:43 on 22 Dec).
+- **vbv sat 40 mV below the bias the varactors were sized for (vbv-level).** vrefs gave vbv
+  0.354 / 0.335 / 0.349 V above vmid (tt / slow / fast) while the VCO bench, on which the varactors
+  were sized, held vbv at 1.0 V over vp = 0.6 V: the threshold of their 2u/0.3u fingers at 2 uA,
+  1 uA per um of width (0.386 / 0.369 / 0.380 V at V_SB = 0.6 V, DC sweeps by hand, 23 Dec 19:10-19:15
+  UTC). Cause: the 0.3u replica ran at 0.1 uA, a third of that density. Fix: 0.3 uA (Rv2 1950 ->
+  580 kohm, Rv1 300 -> 100 kohm): 0.392 / 0.380 / 0.385 V above vmid (`python3 bench/sim.py
+  bench/decks/vrefs.sp`, tree of 8fabe37, 19:40 UTC). Smaller resistors pass more of vdda, so Cvf 10 -> 30 pF and
+  Cvb 1 -> 3 pF: vbv's path 0.0034 / 0.0033 / 0.0052 V/V (`python3 bench/paths.py --figs` with the
+  blocks figures of CI run 2bb2b32, 19:39-19:42 UTC; 0.0064 at fast with 2 pF). Tried and not
+  kept: Rv1 at 300 kohm left nvf 90 mV high after fast and vbv 7 mV high when byp opened; Cvb 4 pF
+  charged too slowly at ss, -40 C (vbv 130 mV low when fast ended). The start-up path: Rv3 100 ->
+  50 kohm and 16 replicas (15 match the density; one more offsets the 3 mV their current lifts vmid
+  by while fast): the cold start's gate error 0.78 / 1.52 / 0.62 mV (was 3.85 / 2.53 / 1.07; `python3
+  bench/supply.py`, tree of 9dc58e4, 20:42-20:47 UTC). The VCO bench on vmid and vbv as vrefs
+  gives them at the corner (520a460, bench/vco.py bias()): at tt K_p 365.1
+  MHz/V (373.3 at the ideal 1.0 V), K_i 3.30 times over vi (3.02), mid band 82 (81) (`signoff sim
+  signoff/thulc8_vco.toml vco --corner tt`, tree of 8fabe37 with 520a460's bench/vco.py, 20:03-20:08
+  UTC); the model's peaking
+  1.207 dB at tt and 1.459 at fast (1.169 / 1.403 on the ideal 1.0 V), but at slow no figure: the
+  loop is unstable at band 93, vi 0.9 V (the model's phase margin -inf: its low-offset gain not
+  that of a type-2 loop, the integral gain gone or reversed) (`python3 -m
+  model.run --corner C`, tt 20:25-20:38 UTC, fast 20:45-20:59, slow 20:59-21:11, the tree of
+  520a460 or, at tt, of 8fabe37 with an ldo variant not kept; the loop part reads no ldo figure).
+  Likely cause (K_i at slow on the chip's vbv not read alone): at slow vmid follows vdda to 0.572 V,
+  so vbv is 0.953 V while vi's range stays 0.3-0.9 V: the integral varactors' gates sit only 53 mV
+  above vi at 0.9 V, where the gates already stop tuning at 1.0 V (vco-ki). The bench on the
+  chip's vbv is not kept (reverted: it would stop the blocks bench at slow); vbv-level stays
+  pending with it.
+- **Both regulators took 1.08 mW at tt against the plan's 1 mW (regulator-power).** Cause: the
+  load sense, 1/220 of the pass, drew 78 uA from vin at 12 mA only to set the adaptive tail. Fix:
+  the sense at 1/880 with the tail 5x its diode (was 1.5x): 373.4 / 335.9 / 419.7 uA a regulator at
+  12 mA (was 451.3 / 403.7 / 507.9), both 0.90 mW at tt; rejection at 1 / 10 / 50 MHz 34.4 / 27.0 /
+  12.0 dB at tt and 31.0 / 23.4 / 7.9 at slow (was 34.9 / 27.2 / 12.2 and 30.8 / 23.4 / 8.1), margin
+  62.4 / 66.5 / 59.1 degrees, settle 0.15 / 0.16 / 0.13 us, pgood trips at 94.7 / 93.9 / 93.8 %, no
+  pgood glitch in the cold start (`python3 bench/supply.py`, tree of 9dc58e4, 20:42-20:47 UTC).
+  Not kept: the tail 6x (445 uA: the copy grew with it) and 4x (303 uA, but 10 MHz rejection at
+  slow 22.6 dB, and ldo_d's 10 MHz rejection carries the largest sij path, the divider's 320 fs at
+  tt).
+- **vddd carried 15-28 mV peak-to-peak in the settling run's settled window (settle-vddd-ripple).**
+  What it is: the detector's, receiver's and divider's charge drawn at each reference and
+  feedback edge, on ldo_d's 15 pF, which its loop does not follow within a 4 ns cycle.
+  bench/decks/vddd_ripple.sp (the settling run's transistors on vddd, the divider's edge and
+  charge, fb locked) reads 19.0 mV peak-to-peak, a 250 MHz tone of 7.08 mV, 4.79 mA (the settling
+  run: 19.5 mV, 4.46-6.51 mA), and the rail at the reference's edge the same in each of the last 8
+  cycles within 0.054 mV (`python3 bench/sim.py bench/decks/vddd_ripple.sp --corner tt`, tree of
+  c0ce971, 23 Dec 21:29-21:32 UTC). What it does: a ripple that repeats each cycle moves every
+  edge alike (a static offset, no jitter); the cycle-to-cycle part, 0.054 mV times the divider's and
+  detector's delay push (1446 + 746 ps/V, CI run of 2bb2b32) is at most 0.12 ps. Attempt: 15 pF more
+  decap on vddd: 12.2 mV, tone 4.64 mV, 0.015 mV at the edges (the same deck with cdec=15p, 21:32-21:35
+  UTC): not kept, as the jitter part is already small. Not shown: the reference spur through the
+  VCO's own paths from vddd (vmid's buffer, the first divider's input, R4-16), not measured; slow
+  and fast not run.
 
 ## Receivers, output buffer, sampler (refbuf, refbuf_a, outbuf, sampler)
 
@@ -526,3 +578,19 @@ each stands on the pending list.
   0.85 MHz, the shift seen, so vp's move explains it; whether the pumps leak while disabled or the
   reference's edges through refbuf and the detector move vddd and so vmid is not separated yet.
   Not mended; pending R2-1-loop.
+- **ldo's rejection at 1 MHz is 28.4 dB at slow_cold (crossings-ldo-1mhz)**, 30 at every corner
+  of the check. It falls as the amplifier's current rises (tail copy 6u to 14u: 29.1 to 26.7 dB,
+  `python3 bench/sim.py bench/decks/ldo.sp --corner slow_cold` by hand, 23 Dec 20:15-20:25 UTC),
+  so the amplifier's gain is not what limits it; a longer pull-down (M7, M8) makes the pass gate
+  follow vin more. Attempt 1: M7, M8 at L = 2u (16u wide): 29.9 dB, 30.2 with the tail at 4x; but
+  10 MHz rejection at slow 21.9 dB (23.4), which is ldo_d's share of the sij's largest path, and
+  L = 3u reaches 30.8 dB at a 34.7 degree margin at fast: not kept. Attempt 2: a smaller tail
+  alone (6u): 29.1 dB, 50 MHz rejection at slow 4.9 dB (6): not kept. With the kept ldo (9dc58e4)
+  the crossing reads 28.36 dB (`python3 bench/crossings.py --stage supply --corner slow_cold`,
+  tree of c0ce971, 21:27 UTC). Pending.
+- **refs_ready chatters in the cold start at slow_cold (crossings-ready-chatter)**: 20 crossings
+  (42 before vrefs' vbv change), all between 1.549 and 1.588 us with a 4 ns period, while vdda
+  moves 0.03 mV and vref (0.94 V) rises slowly through the ready threshold (`python3
+  bench/crossings.py --stage coldstart --corner slow_cold`, tree of c0ce971, 21:28 UTC). Not
+  supply ripple; the period is the reference's, the comparator's 1 % hysteresis does not hold it.
+  Cause not found; no attempt made. The same run reads the gates' error 39.6 mV there (82.9 before).
