@@ -505,8 +505,27 @@ each stands on the pending list.
 - **The cold start at ff, 1.14 V, 125 °C stops at 1.064 us** (time step too small at xbias.enb,
   64 ns after en_bias rises; with rshunt=1e12 at 0.952 us, xbias.ng). Cause: not found; the bias
   cell's own start deck runs there (0.15 us). Fix: none yet.
+- **r3_14_gates read 82.9 / 6.3 / 22.7 mV at slow_cold / ss_bcs / ff_wcs** (against 5 mV). Cause:
+  not the bypass switches (the gates follow vbv within 2 mV all through the bypass) but vbv: at
+  -40 C vmid arrives about 0.1 us after the tank's step to vddv, the replicas clamp the lifted
+  gates to the low vmid, and Rv3's 2.3 uA then slews vbv and the gates' ~38 pF at 60 mV/us: vbv
+  was 85 mV short when byp opened (slow_cold; `python3 bench/coldstart.py` at slow_cold, tree of
+  15b4de7, 23 Dec 19:12 UTC). Tried: Rv3's current x4 with Mrep2 x4 (m=95, Mrep's density):
+  4.9 mV at slow_cold, but 8.6 / 10.8 mV at slow / ss_bcs: the larger current lifts vmid 3-9 mV
+  through its buffer while fast, and vmid drops back when fast ends, under the held gates (not
+  kept). Fix (vrefs): Rv3 x3 (31 kOhm), Mrep2 83 replicas at 0.82 of Mrep's density, so vbv - vmid
+  sits under its final value by about that drop, Msw6 30u; Msw4 stays 4u (12u coupled vdda onto
+  vbv: path_vbv 0.0071 V/V at slow). r3_14_gates -0.3 / +2.3 / -2.1 mV at tt / slow / fast and
+  -1.9 / +3.6 / -4.2 mV at slow_cold / ss_bcs / ff_wcs, every other cold-start row met at the six
+  (the same bench at each corner, tree of 15b4de7+, 20:00-20:08 UTC); ff_wcs keeps 0.8 mV, mostly
+  vddv's 4 mV sag after fast ends, which moves the held gates; fast_hot_low does not run
+  (crossings-coldstart-ffhot). vmid now leaves its 5 mV band while fast at the hot corners
+  (cs_vmid_settle_us 1.45 us at slow, 1.75 at ss_bcs, against 2). path_vbv_max_mag 0.00359 /
+  0.00512 / 0.00323 (`python3 bench/paths.py` with rail loads written by hand, same tree; the CI
+  run of 046cc7b read 0.00345 / 0.00508 / 0.00328). dr2_ready_clean at slow_cold (not this row)
+  reads 34 crossings against 42.
 - **Rows met at tt, slow and fast (CI run of 2bb2b32) and missed at a crossing**: r3_14_gates 82.9 / 6.3 / 22.7 mV
-  (slow_cold / ss_bcs / ff_wcs, against 5 mV); refs_ready crosses vdd/2 42 times in the cold
+  (slow_cold / ss_bcs / ff_wcs, against 5 mV; mended above); refs_ready crosses vdd/2 42 times in the cold
   start at slow_cold (dr2_ready_clean); ldo rejection at 1 MHz 28.2 dB at slow_cold (30);
   VCO pushing by vddv -82.0 MHz/V at slow_cold (±40); sampler hold isolation 15.9 dB at
   fast_hot_low (30). Without a row: lockwin_ok 0 and K_i 60.6 MHz/V at vi 0.75-0.9 V (11 times
