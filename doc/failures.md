@@ -503,8 +503,18 @@ each stands on the pending list.
   divides (fb 250.36 MHz, tap 62.19 MHz) and the detector's reset reads 271.6 ps (runs by hand,
   12:47-13:06 UTC). Fix: none in the decks, which the check runs too.
 - **The cold start at ff, 1.14 V, 125 °C stops at 1.064 us** (time step too small at xbias.enb,
-  64 ns after en_bias rises; with rshunt=1e12 at 0.952 us, xbias.ng). Cause: not found; the bias
-  cell's own start deck runs there (0.15 us). Fix: none yet.
+  64 ns after en_bias rises; with rshunt=1e12 at 0.952 us, xbias.ng). Cause: the simulator, not
+  the circuit. 1.064 us is a rising edge of the reference (0.9 us + 41 periods), and nothing moves
+  near enb there: enb sits at its rail (30-120 uV, Mi1n on), ng, pg and vref run smoothly to the
+  last point (deck cut at 1.07 us with bias_cgm's nodes written, tree of 15b4de7, 20:26 UTC). The
+  same deck runs through with trap slightly damped (xmu=0.49), with gear, or with vrefs' vbv path
+  changed (c585401, a cell that does not touch bias_cgm's enable): a step-control failure of the
+  trapezoidal rule, not a snap or an oscillation. Fix (the deck): `.options method=trap xmu=0.49`;
+  the cold start now runs at fast_hot_low with every row met (r3_14_gates 1.55 mV, rails settled
+  1.79 us after the sequencer's start, ready clean), and at tt, slow, fast and the other three
+  crossings its figures move 0.1 mV and 3 ns at most against undamped trap (`python3
+  bench/coldstart.py` at each corner, tree of c585401+, 20:35-20:43 UTC); with 15b4de7's vrefs it
+  runs through too (3.6 us, by hand, 20:34 UTC).
 - **r3_14_gates read 82.9 / 6.3 / 22.7 mV at slow_cold / ss_bcs / ff_wcs** (against 5 mV). Cause:
   not the bypass switches (the gates follow vbv within 2 mV all through the bypass) but vbv: at
   -40 C vmid arrives about 0.1 us after the tank's step to vddv, the replicas clamp the lifted
