@@ -276,7 +276,7 @@ C {lab_pin.sym} 920 2370 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 880 2400 0 0 {name=l162 lab=vmid}
 C {lab_pin.sym} 920 2430 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 920 2400 0 0 {name=l164 lab=vss}
-T {Cm: vmid decap ~28 pF, the buffer's dominant pole: against vddd's ripple above its unity gain (through Mm4) it keeps vmid 45 dB below vdda at 50 MHz, slow (20 pF: 0.0073 V/V); 40 pF delays vmid at cold start, so vbv, which follows it through Rv3's 2.5 uA, misses its final bias by 10 mV when fast ends} 940 2440 0 0 0.2 0.2 {}
+T {Cm: vmid decap ~28 pF, the buffer's dominant pole: against vddd's ripple above its unity gain (through Mm4) it keeps vmid 45 dB below vdda at 50 MHz, slow (20 pF: 0.0073 V/V); 40 pF delays vmid at cold start, so vbv, which follows it through Rv3, misses its final bias by 10 mV when fast ends (with 100 kohm)} 940 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=Cw2 C=30f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1600 2370 0 0 {name=l165 lab=vmid}
 C {lab_pin.sym} 1600 2430 0 0 {name=l166 lab=vss}

@@ -483,8 +483,8 @@ newest at the end of each group.
 ## The crossings (`make crossings`: ss cold, ff hot at 1.14 V, each process with the other's passives)
 
 Figures from the run of `make crossings` at a965a88 (23 Dec, 13:18-13:28 UTC, the table in the
-blocks at the crossings); runs by hand with one deck changed name their time. None is mended:
-each stands on the pending list.
+blocks at the crossings); runs by hand with one deck changed name their time. Each stands on the
+pending list unless its note gives a fix.
 
 - **cml_div2 stops dividing below 3.8 GHz in at ss_bcs and 3.9 GHz at fast_hot_low** (its fmax
   deck's 0.1 V-a-side clock; at 2.5 GHz in it runs at 2.10 GHz of its own, ss_bcs). Cause: at
@@ -540,6 +540,27 @@ each stands on the pending list.
   VCO pushing by vddv -82.0 MHz/V at slow_cold (±40); sampler hold isolation 15.9 dB at
   fast_hot_low (30). Without a row: lockwin_ok 0 and K_i 60.6 MHz/V at vi 0.75-0.9 V (11 times
   less than at 0.3-0.45 V) at slow_cold. Causes not examined.
+- **The sampler's hold isolation is 15.9 dB at fast_hot_low** (against 30; off margin 164.6 mV at
+  the 0.2 V input, 36.8 dB at 0.3 V: about 0.19 dB a mV at 125 C; ss_bcs at the same temperature
+  reads 233.7 mV and 34.7 dB). Cause: sub-threshold conduction at 125 C, and at ff about 70 mV
+  less off margin than at ss: 22 mV of it is the replica's current, whose mirror M5 (0.8u beside
+  M4's 4u) gives 21 % more at ff (I5 RH 0.127 V against 0.105), the rest the gate's smaller and
+  less symmetric swing (0.474 V, its low 0.230 V under vb against 0.261 at ss_bcs). Three
+  attempts, none kept (the sampler deck alone by hand at fast_hot_low and tt, and `python3
+  bench/crossings.py --stage io` at tt, slow, fast and fast_hot_low, tree of 49bcd30+, 20:13-21:05
+  UTC): (1) MR as seven copies of the switch (the replica at 1/7 of its density, vb lower by
+  n kT/q ln 7): 31.0 dB at fast_hot_low and 56.3 / 48.2 / 60.0 dB at tt / slow / fast, but the
+  switch's on-resistance at the top input 1421 / 2123 / 1210 ohm against 650 / 873 / 598 and its
+  bandwidth 0.53 GHz against 1.10 at tt: the track pays for the hold, which no row judges, so not
+  kept; (2) more swing: R1 and R2 2.9u long with MR four copies gave 0.494 V and 25.4 dB, the tail
+  1.3 times (M3 m=65) with six copies 0.499 V and 29.2 dB (1487 ohm): the pair's steering, not R,
+  limits the swing; (3) M5 a unit of M4 (4u) with MP5 five units and RH 23.1u: I5 RH 0.105 V at
+  fast_hot_low as at ss_bcs, 18.8 dB there and tt / slow / fast unchanged (40.1 / 33.7 / 43.3 dB,
+  40 uA more from vddv); with MR five copies on top 31.6 dB, but 1221 ohm at tt. Analysis: with a
+  0.47 V gate swing at fast_hot_low, 30 dB needs about 240 mV of off margin at the lowest input,
+  which the replica can only buy with the top input's overdrive (about 50 mV at every corner,
+  on-resistance x1.9 at tt); meeting it without that needs a larger gate swing than outbuf's pair
+  gives on vddv. Pending crossings-sampler-hot.
 - **The divider chain deck's operating point came from ngspice's pseudo-transient at tt** (kept
   in the blocks and loop benches' figures). Its redo with gmin stepping toggled fell back too
   (`python3 bench/blocks.py` at tt, 23 Dec 12:34 UTC). Cause: the TSPC stages' dynamic nodes have
