@@ -533,7 +533,10 @@ pending list unless its note gives a fix.
   (cs_vmid_settle_us 1.45 us at slow, 1.75 at ss_bcs, against 2). path_vbv_max_mag 0.00359 /
   0.00512 / 0.00323 (`python3 bench/paths.py` with rail loads written by hand, same tree; the CI
   run of 046cc7b read 0.00345 / 0.00508 / 0.00328). dr2_ready_clean at slow_cold (not this row)
-  reads 34 crossings against 42.
+  reads 34 crossings against 42. The whole blocks bench with this vrefs and the damped cold-start
+  deck (`python3 bench/blocks.py` at tt and slow, tree of 5880ba2, 20:51-21:40 UTC): every row as
+  in the CI run of 046cc7b (misses only sij at slow, 0.788 ps, and the stretch rows), path_vbv
+  0.00355 / 0.00515 V/V, the gates' bias noise 12.1 / 12.8 dB under the tank; fast not run.
 - **Rows met at tt, slow and fast (CI run of 2bb2b32) and missed at a crossing**: r3_14_gates 82.9 / 6.3 / 22.7 mV
   (slow_cold / ss_bcs / ff_wcs, against 5 mV; mended above); refs_ready crosses vdd/2 42 times in the cold
   start at slow_cold (dr2_ready_clean); ldo rejection at 1 MHz 28.2 dB at slow_cold (30);
