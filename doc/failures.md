@@ -602,8 +602,8 @@ newest at the end of each group.
 ## The crossings (`make crossings`: ss cold, ff hot at 1.14 V, each process with the other's passives)
 
 Figures from the run of `make crossings` at a965a88 (23 Dec, 13:18-13:28 UTC, the table in the
-blocks at the crossings); runs by hand with one deck changed name their time. The first three
-are mended (each says how); the rest stand on the pending list.
+blocks at the crossings); runs by hand with one deck changed name their time. Each stands on the
+pending list unless its note gives a fix.
 
 - **cml_div2 stopped dividing below 3.8 GHz in at ss_bcs and 3.9 GHz at fast_hot_low** (its fmax
   deck's 0.1 V-a-side clock; at 2.5 GHz in it ran at 2.10 GHz of its own, ss_bcs). The VCO reaches
@@ -658,14 +658,67 @@ are mended (each says how); the rest stand on the pending list.
   operating point still needs ngspice's dynamic gmin stepping, at tt too (not Newton alone); the
   other decks holding pfd are not changed.
 - **The cold start at ff, 1.14 V, 125 °C stops at 1.064 us** (time step too small at xbias.enb,
-  64 ns after en_bias rises; with rshunt=1e12 at 0.952 us, xbias.ng). Cause: not found; the bias
-  cell's own start deck runs there (0.15 us). Fix: none yet.
+  64 ns after en_bias rises; with rshunt=1e12 at 0.952 us, xbias.ng). Cause: the simulator, not
+  the circuit. 1.064 us is a rising edge of the reference (0.9 us + 41 periods), and nothing moves
+  near enb there: enb sits at its rail (30-120 uV, Mi1n on), ng, pg and vref run smoothly to the
+  last point (deck cut at 1.07 us with bias_cgm's nodes written, tree of 15b4de7, 20:26 UTC). The
+  same deck runs through with trap slightly damped (xmu=0.49), with gear, or with vrefs' vbv path
+  changed (c585401, a cell that does not touch bias_cgm's enable): a step-control failure of the
+  trapezoidal rule, not a snap or an oscillation. Fix (the deck): `.options method=trap xmu=0.49`;
+  the cold start now runs at fast_hot_low with every row met (r3_14_gates 1.55 mV, rails settled
+  1.79 us after the sequencer's start, ready clean), and at tt, slow, fast and the other three
+  crossings its figures move 0.1 mV and 3 ns at most against undamped trap (`python3
+  bench/coldstart.py` at each corner, tree of c585401+, 20:35-20:43 UTC); with 15b4de7's vrefs it
+  runs through too (3.6 us, by hand, 20:34 UTC).
+- **r3_14_gates read 82.9 / 6.3 / 22.7 mV at slow_cold / ss_bcs / ff_wcs** (against 5 mV). Cause:
+  not the bypass switches (the gates follow vbv within 2 mV all through the bypass) but vbv: at
+  -40 C vmid arrives about 0.1 us after the tank's step to vddv, the replicas clamp the lifted
+  gates to the low vmid, and Rv3's 2.3 uA then slews vbv and the gates' ~38 pF at 60 mV/us: vbv
+  was 85 mV short when byp opened (slow_cold; `python3 bench/coldstart.py` at slow_cold, tree of
+  15b4de7, 23 Dec 19:12 UTC). Tried: Rv3's current x4 with Mrep2 x4 (m=95, Mrep's density):
+  4.9 mV at slow_cold, but 8.6 / 10.8 mV at slow / ss_bcs: the larger current lifts vmid 3-9 mV
+  through its buffer while fast, and vmid drops back when fast ends, under the held gates (not
+  kept). Fix (vrefs): Rv3 x3 (31 kOhm), Mrep2 83 replicas at 0.82 of Mrep's density, so vbv - vmid
+  sits under its final value by about that drop, Msw6 30u; Msw4 stays 4u (12u coupled vdda onto
+  vbv: path_vbv 0.0071 V/V at slow). r3_14_gates -0.3 / +2.3 / -2.1 mV at tt / slow / fast and
+  -1.9 / +3.6 / -4.2 mV at slow_cold / ss_bcs / ff_wcs, every other cold-start row met at the six
+  (the same bench at each corner, tree of 15b4de7+, 20:00-20:08 UTC); ff_wcs keeps 0.8 mV, mostly
+  vddv's 4 mV sag after fast ends, which moves the held gates; fast_hot_low does not run
+  (crossings-coldstart-ffhot). vmid now leaves its 5 mV band while fast at the hot corners
+  (cs_vmid_settle_us 1.45 us at slow, 1.75 at ss_bcs, against 2). path_vbv_max_mag 0.00359 /
+  0.00512 / 0.00323 (`python3 bench/paths.py` with rail loads written by hand, same tree; the CI
+  run of 046cc7b read 0.00345 / 0.00508 / 0.00328). dr2_ready_clean at slow_cold (not this row)
+  reads 34 crossings against 42. The whole blocks bench with this vrefs and the damped cold-start
+  deck (`python3 bench/blocks.py` at tt and slow, tree of 5880ba2, 20:51-21:40 UTC): every row as
+  in the CI run of 046cc7b (misses only sij at slow, 0.788 ps, and the stretch rows), path_vbv
+  0.00355 / 0.00515 V/V, the gates' bias noise 12.1 / 12.8 dB under the tank; fast not run.
 - **Rows met at tt, slow and fast (CI run of 2bb2b32) and missed at a crossing**: r3_14_gates 82.9 / 6.3 / 22.7 mV
-  (slow_cold / ss_bcs / ff_wcs, against 5 mV); refs_ready crosses vdd/2 42 times in the cold
+  (slow_cold / ss_bcs / ff_wcs, against 5 mV; mended above); refs_ready crosses vdd/2 42 times in the cold
   start at slow_cold (dr2_ready_clean); ldo rejection at 1 MHz 28.2 dB at slow_cold (30);
   VCO pushing by vddv -82.0 MHz/V at slow_cold (±40); sampler hold isolation 15.9 dB at
   fast_hot_low (30). Without a row: lockwin_ok 0 and K_i 60.6 MHz/V at vi 0.75-0.9 V (11 times
   less than at 0.3-0.45 V) at slow_cold. Causes not examined.
+- **The sampler's hold isolation is 15.9 dB at fast_hot_low** (against 30; off margin 164.6 mV at
+  the 0.2 V input, 36.8 dB at 0.3 V: about 0.19 dB a mV at 125 C; ss_bcs at the same temperature
+  reads 233.7 mV and 34.7 dB). Cause: sub-threshold conduction at 125 C, and at ff about 70 mV
+  less off margin than at ss: 22 mV of it is the replica's current, whose mirror M5 (0.8u beside
+  M4's 4u) gives 21 % more at ff (I5 RH 0.127 V against 0.105), the rest the gate's smaller and
+  less symmetric swing (0.474 V, its low 0.230 V under vb against 0.261 at ss_bcs). Three
+  attempts, none kept (the sampler deck alone by hand at fast_hot_low and tt, and `python3
+  bench/crossings.py --stage io` at tt, slow, fast and fast_hot_low, tree of 49bcd30+, 20:13-21:05
+  UTC): (1) MR as seven copies of the switch (the replica at 1/7 of its density, vb lower by
+  n kT/q ln 7): 31.0 dB at fast_hot_low and 56.3 / 48.2 / 60.0 dB at tt / slow / fast, but the
+  switch's on-resistance at the top input 1421 / 2123 / 1210 ohm against 650 / 873 / 598 and its
+  bandwidth 0.53 GHz against 1.10 at tt: the track pays for the hold, which no row judges, so not
+  kept; (2) more swing: R1 and R2 2.9u long with MR four copies gave 0.494 V and 25.4 dB, the tail
+  1.3 times (M3 m=65) with six copies 0.499 V and 29.2 dB (1487 ohm): the pair's steering, not R,
+  limits the swing; (3) M5 a unit of M4 (4u) with MP5 five units and RH 23.1u: I5 RH 0.105 V at
+  fast_hot_low as at ss_bcs, 18.8 dB there and tt / slow / fast unchanged (40.1 / 33.7 / 43.3 dB,
+  40 uA more from vddv); with MR five copies on top 31.6 dB, but 1221 ohm at tt. Analysis: with a
+  0.47 V gate swing at fast_hot_low, 30 dB needs about 240 mV of off margin at the lowest input,
+  which the replica can only buy with the top input's overdrive (about 50 mV at every corner,
+  on-resistance x1.9 at tt); meeting it without that needs a larger gate swing than outbuf's pair
+  gives on vddv. Pending crossings-sampler-hot.
 - **The divider chain deck's operating point came from ngspice's pseudo-transient at tt** (kept
   in the blocks and loop benches' figures). Its redo with gmin stepping toggled fell back too
   (`python3 bench/blocks.py` at tt, 23 Dec 12:34 UTC). Cause: the TSPC stages' dynamic nodes have
