@@ -439,10 +439,59 @@ def hold_deck(cases, subs):
     return "\n".join(lines) + "\n"
 
 
-def edge_setup():
-    """The edges deck with a .save for every node of the cells on the paths, and its leaves."""
-    subs = parse_subckts(sim.cells_text() + "\n" + sim.levels_text())
+EDGES_RUN = "tran 2p 12n 0 2p"
+TREF_LINE = re.compile(r"^\.param tref=([0-9.]+)n$", re.M)
+WINDOW = (1.6e-9, 1.4e-9)   # saved before and after fb's edge: the chain's delay (0.57-0.83 ns)
+                            # with its first input edge, and DN after fb with the reset at slow
+
+
+def edges_deck():
+    """noise_edges.sp with the divider's shunts (paths.shunt_lines) at its marker."""
     text = deck("noise_edges.sp")
+    if paths.SHUNT_MARK not in text:
+        raise sim.SimError("noise_edges.sp: its shunts marker is gone")
+    return text.replace(paths.SHUNT_MARK, paths.shunt_lines(paths.read_nodeset()), 1)
+
+
+def rising(wave, net):
+    t = wave["time"]
+    return [c[0] for c in crossings(t, wave[net], sig_level(wave, [net])) if c[1] > 0]
+
+
+def edge_timing(wave, tref):
+    """From the first run (tref s): fb's second rising edge and the tref that puts refbuf's output
+    on it (the reference's period is 1 / F_REF)."""
+    for net in ("time", "fb", "refd"):
+        if net not in wave:
+            raise sim.SimError(f"noise_edges: {net} not in the first run's record")
+    fb, rd = rising(wave, "fb"), rising(wave, "refd")
+    if len(fb) < 2 or not rd:
+        raise sim.SimError(f"noise_edges: {len(fb)} fb and {len(rd)} refd rising edges in the first "
+                           "run, 2 and 1 needed")
+    return fb[1], tref + (fb[1] - rd[0]) % (1 / F_REF)
+
+
+def edge_text(text, tref, t_fb, saves, raw):
+    """The deck run with tref, saves written into raw: the whole first run (t_fb None), or the
+    window around t_fb."""
+    if len(TREF_LINE.findall(text)) != 1:
+        raise sim.SimError("noise_edges.sp: its '.param tref=...n' line is gone")
+    for mark in (EDGES_RUN, "write edges.raw", "* saves"):
+        if mark not in text:
+            raise sim.SimError(f"noise_edges.sp: its line {mark!r} is gone")
+    text = TREF_LINE.sub(f".param tref={tref * 1e9:.6f}n", text)
+    if t_fb is not None:
+        text = text.replace(EDGES_RUN, f"tran 2p {(t_fb + WINDOW[1]) * 1e9:.4f}n "
+                                       f"{(t_fb - WINDOW[0]) * 1e9:.4f}n 2p")
+    text = text.replace("write edges.raw", f"write {raw}")
+    return text.replace("* saves", "\n".join(f".save v({n})" for n in saves))
+
+
+def edge_setup():
+    """The edges deck's first run, and the second's text with a .save for every node of the cells
+    on the paths; its leaves and fb's edge."""
+    subs = parse_subckts(sim.cells_text() + "\n" + sim.levels_text())
+    text = edges_deck()
     body = text.split("\n.control")[0]
     top = [l.strip().lower() for l in body.splitlines()[1:] if l.strip().lower().startswith("x")]
     leaves = flatten(top, subs)
@@ -451,13 +500,15 @@ def edge_setup():
         saves.update(n for n in pmap.values() if n != "0")
         saves.update(f"{path}.{n}" for n in cell_nodes(cell, subs))
     raw_dir = sim.workdir("noise_edges_raw")
-    if "write edges.raw" not in text:
-        raise sim.SimError("noise_edges.sp: its write line is gone")
-    text = text.replace("write edges.raw", f"write {os.path.join(raw_dir, 'edges.raw')}")
-    if "* saves" not in text:
-        raise sim.SimError("noise_edges.sp: its saves marker is gone")
-    text = text.replace("* saves", "\n".join(f".save v({n})" for n in sorted(saves)))
-    return text, subs, leaves, os.path.join(raw_dir, "edges.raw")
+    m = TREF_LINE.search(text)
+    if not m:
+        raise sim.SimError("noise_edges.sp: its '.param tref=...n' line is gone")
+    first = os.path.join(raw_dir, "first.raw")
+    sim.run(edge_text(text, float(m.group(1)) * 1e-9, None, ["fb", "refd"], first), "noise_edges_find")
+    t_fb, tref = edge_timing(read_raw_ascii(first), float(m.group(1)) * 1e-9)
+    os.remove(first)
+    raw = os.path.join(raw_dir, "edges.raw")
+    return edge_text(text, tref, t_fb, sorted(saves), raw), subs, leaves, raw, t_fb
 
 
 # the signal ports of the cells on the paths: (inputs, outputs); a pair is differential
@@ -627,8 +678,20 @@ def group_sigma2(members):
     return (v1 * s1 ** 2 + v2 * s2 ** 2) / (abs(s1) + abs(s2)) ** 2
 
 
-def edge_figures(raw_path, subs, leaves):
+EDGE_TOL = 10e-12
+
+
+def edge_figures(raw_path, subs, leaves, t_fb_first=None):
+    """The paths' switching nodes in the second run's window; t_fb_first: fb's edge in the first
+    run, which the second must repeat with refbuf's output on it, within EDGE_TOL (the ref edge
+    now beside it moves fb by 1-2 ps through the detector's input)."""
     wave = read_raw_ascii(raw_path)
+    if t_fb_first is not None:
+        fb, rd = rising(wave, "fb"), rising(wave, "refd")
+        if (not any(abs(f - t_fb_first) < EDGE_TOL for f in fb)
+                or not any(abs(r - t_fb_first) < EDGE_TOL for r in rd)):
+            raise sim.SimError(f"noise_edges: fb {fb} and refd {rd} in the window, not both at the first "
+                               f"run's {t_fb_first * 1e9:.4f} ns")
     t = wave.pop("time")
     # fb's last rising edge with the DN edge after it, and the ref edge through refbuf to UPB
     def edges(net, d):
@@ -726,7 +789,7 @@ def figures(figs):
     vmid, = paths.need(figs, ["vmid_v"], "noise")
     paths.need(figs, ["pfd_reset_ps", "vref_v"], "noise")
     iv, idd = paths.rail_targets(figs)
-    edges_text, subs, leaves, raw = edge_setup()
+    edges_text, subs, leaves, raw, t_fb = edge_setup()
     runs = sim.run_many([
         ("noise_cp", deck("noise_cp.sp", {".param vmidval=0.6 vival=0.6":
                                           f".param vmidval={vmid:.6g} vival=0.6"})),
@@ -746,7 +809,7 @@ def figures(figs):
     out.update(outbuf_figures(*runs["noise_outbuf"]))
     if not os.path.exists(raw):
         raise sim.SimError(f"noise_edges: {raw} not written")
-    paths_, allc = edge_figures(raw, subs, leaves)
+    paths_, allc = edge_figures(raw, subs, leaves, t_fb)
     os.remove(raw)  # a waveform: read, not kept
     printed, _ = sim.run(hold_deck([c["hold"] for c in allc], subs), "noise_hold")
     out.update(edge_results(paths_, allc, printed))

@@ -265,8 +265,15 @@ GMIN_OFF = re.compile(r"[ \t]+gminsteps=0\b", re.I)
 OPTIONS = re.compile(r"^\.options\b.*$", re.M | re.I)
 
 
+OPTRAN = re.compile(r"^(\s*optran\s+\S+\s+)([01])(\s)", re.M)
+
+
 def gmin_toggled(text):
-    """The deck with gmin stepping on where an .options line turns it off, else off."""
+    """The deck with gmin stepping on where an .options line turns it off, else off. An optran
+    line overrides the options (its second field is gmin stepping): that field is toggled."""
+    m = OPTRAN.search(text)
+    if m:
+        return text[:m.start(2)] + ("0" if m.group(2) == "1" else "1") + text[m.end(2):]
     for m in OPTIONS.finditer(text):
         if GMIN_OFF.search(m.group(0)):
             return text[:m.start()] + GMIN_OFF.sub("", m.group(0)) + text[m.end():]

@@ -308,3 +308,49 @@ def test_edge_results_skip_capacitive_node_and_fail_missing():
     assert out["noise_div_skipped"] == 1 and out["noise_div_nodes"] == 1
     with pytest.raises(sim.SimError):
         N.edge_results({"div": cases}, cases, {"hold_i_0": 1e-4, "hold_s_0": 2e-23})
+
+
+# ---------------------------------------------------------------- the edges deck's timing
+
+
+def square(t, rises, width=2e-9, edge=50e-12):
+    """0 to 1 V with 50 ps ramps, rising through 0.5 V at each of rises, width long."""
+    v = np.zeros_like(t)
+    for r in rises:
+        v = np.maximum(v, np.interp(t, [r - edge / 2, r + edge / 2, r + width - edge / 2,
+                                        r + width + edge / 2], [0, 1, 1, 0], left=0, right=0))
+    return v
+
+
+def test_edge_timing_moves_tref_onto_the_second_fb_edge():
+    t = np.arange(0, 12e-9, 1e-12)
+    wave = {"time": t, "fb": square(t, [4.5e-9, 8.5e-9]), "refd": square(t, [2.0e-9, 6.0e-9, 10.0e-9])}
+    t_fb, tref = N.edge_timing(wave, 1.88e-9)
+    assert t_fb == pytest.approx(8.5e-9, abs=1e-13)
+    # refd 6.5 ns early at its first edge: tref moves 2.5 ns later (6.5 ns less a 4 ns period)
+    assert tref == pytest.approx(4.38e-9, abs=1e-13)
+    wave["refd"] = square(t, [3.0e-9, 7.0e-9, 11.0e-9])
+    assert N.edge_timing(wave, 1.88e-9)[1] == pytest.approx(3.38e-9, abs=1e-13)
+
+
+def test_edge_timing_needs_two_fb_edges_and_a_refd_edge():
+    t = np.arange(0, 12e-9, 1e-12)
+    with pytest.raises(sim.SimError):
+        N.edge_timing({"time": t, "fb": square(t, [4.5e-9]), "refd": square(t, [2e-9])}, 1.88e-9)
+    with pytest.raises(sim.SimError):
+        N.edge_timing({"time": t, "fb": square(t, [4.5e-9, 8.5e-9]), "refd": 0 * t}, 1.88e-9)
+    with pytest.raises(sim.SimError):
+        N.edge_timing({"time": t, "fb": square(t, [4.5e-9, 8.5e-9])}, 1.88e-9)
+
+
+def test_edge_text_sets_tref_and_the_window():
+    deck = ".param tref=1.88n\n* saves\n.control\ntran 2p 12n 0 2p\nwrite edges.raw\n.endc\n"
+    first = N.edge_text(deck, 1.88e-9, None, ["fb"], "/r/first.raw")
+    assert "tran 2p 12n 0 2p" in first and ".save v(fb)" in first and "write /r/first.raw" in first
+    second = N.edge_text(deck, 4.38e-9, 8.5e-9, ["fb", "x.a"], "/r/e.raw")
+    assert ".param tref=4.380000n" in second
+    assert "tran 2p 9.9000n 6.9000n 2p" in second and ".save v(x.a)" in second
+    with pytest.raises(sim.SimError):
+        N.edge_text(deck.replace("tran 2p 12n 0 2p", "tran 2p 7.4n 4.4n 2p"), 4.38e-9, 8.5e-9, [], "e")
+    with pytest.raises(sim.SimError):
+        N.edge_text(deck.replace(".param tref=1.88n", ".param tref=1.88"), 4.38e-9, 8.5e-9, [], "e")

@@ -131,6 +131,15 @@ def test_gmin_toggled_both_ways():
     assert sim.gmin_toggled("x\nr1 a 0 1\n.end\n") == "x\n.options gminsteps=0\nr1 a 0 1\n.end\n"
 
 
+def test_gmin_toggled_in_optran():
+    # optran's fields override .options: its second (gmin stepping) is the one toggled
+    deck = "x\n.options method=trap\n.control\noptran 1 1 1 1u 400u 0\nop\n.endc\n"
+    off = sim.gmin_toggled(deck)
+    assert off == "x\n.options method=trap\n.control\noptran 1 0 1 1u 400u 0\nop\n.endc\n"
+    assert sim.gmin_toggled(off) == deck
+    assert sim.gmin_toggled(deck.replace("optran 1 1 1", "optran 0 0 1")).count("optran 0 1 1") == 1
+
+
 def _fake(monkeypatch, answers):
     calls = []
 

@@ -50,12 +50,13 @@ hp1 np1 0 vhp1 1
 hi1 ni1 0 vhi1 1
 hp0 np0 0 vhp0 1
 hi0 ni0 0 vhi0 1
-.options method=trap noopiter gminsteps=0
+.options method=trap
 .control
 set num_threads=1
-* when source stepping fails, ngspice's transient operating point: 400 us in 1 us steps, long
-* enough for vrefs' filters (~20 us) to settle (its default 10 us stops short of them, at a wrong vref)
-optran 0 0 1 1u 400u 0
+* direct Newton, gmin stepping, source stepping; when all fail, ngspice's transient operating point:
+* 400 us in 1 us steps, long enough for vrefs' filters (~20 us) to settle (its default 10 us stops
+* short of them, at a wrong vref). Each noise line finds its operating point again.
+optran 1 1 1 1u 400u 0
 op
 let ip_on = i(vhp1)*1e6
 let ii_on = i(vhi1)*1e6

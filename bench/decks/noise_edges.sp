@@ -7,8 +7,9 @@ noise_edges: the edges whose noise sets the detector's floor: ref through refbuf
 * next to it, finds each cell's switching nodes between its input's edge and its output's edge,
 * and rebuilds every one's operating point at its switching instant (noise_hold).
 .param tref=1.88n
-* tref: the ref edge's delay, so that refbuf's output meets fb's second rising edge (~6.0 ns at tt,
-* with cml_div2_in) as in lock, UP and DN overlapping by the detector's reset
+* tref: the ref edge's delay. bench/noise.py runs the deck once as it stands to find fb's second
+* rising edge and refbuf's delay, then again with tref moved so that refbuf's output meets that
+* edge as in lock (UP and DN overlapping by the detector's reset), saving the window around it
 vvddd vddd 0 dc 1.0
 vvdda vdda 0 dc {vdd}
 vrefsrc refs 0 pulse(0 {vdd} {tref} 100p 100p 1.9n 4n)
@@ -33,15 +34,16 @@ vvi vi 0 dc 0.6
 xlw up dn refd phase_ok vddd 0 lockwin
 clw phase_ok 0 5f
 .nodeset v(xdiv.d2p)=0.9 v(xdiv.d2n)=0.8 v(xdiv.d4p)=0.9 v(xdiv.d4n)=0.8
+* the divider's nets, 1 Gohm each to ground (no DC path without a clock)
+* shunts here
 * saves
 .options method=trap
 .control
 set num_threads=1
 set filetype=ascii
-* fb's second rising edge (~6.0 ns at tt), the divider in its steady state, and DN after it (to
-* 7.4 ns: room for the slow corner); the window saved (from 4.4 ns) holds every cell's edge on the
-* way; 2 ps steps (60 a VCO cycle)
-tran 2p 7.4n 4.4n 2p
+* to past fb's second rising edge (4.5 and 8.5 ns at tt), the divider in its steady state; the
+* bench's second run saves from 1.6 ns before that edge to 1.4 ns after it; 2 ps steps (60 a VCO cycle)
+tran 2p 12n 0 2p
 write edges.raw
 .endc
 .end

@@ -346,6 +346,27 @@ newest at the end of each group.
   bench/sweep_supply.py --corner slow --loop-tone 2` at e097831, 13:33-14:21 UTC): the VCO output
   133 ps/V at 149 degrees (118 to 151 over the trend orders) against the model's 55 ps/V at -10,
   the feedback edge 162 ps/V (pfdcp: -134 ps/V at slow), the sampling edge 0.93 ps rms, over 0.7.
+- **Two noise decks of the blocks bench found their operating point only by ngspice's
+  pseudo-transient** (noise_edges at tt, noise_cp at fast; CI run of 046cc7b; pending
+  op-fallback-kept). Causes: noise_edges' divider nets have no DC path without a clock; noise_cp's
+  `optran 0 0 1` line overrode its options, so it ran with no direct iteration and no gmin
+  stepping whatever they said, and the runner's redo with gmin stepping toggled (an `.options`
+  edit) changed nothing; each of its four noise lines finds the operating point again, and at
+  fast source stepping failed in one of them. Fix: noise_cp runs `optran 1 1 1` (direct, gmin,
+  source, then the transient); sim.gmin_toggled toggles an optran line's gmin field. noise_edges
+  has 1 Gohm shunts on the divider's nets (paths.shunt_lines) and runs twice: the first run finds
+  fb's second rising edge and refbuf's delay, the second moves tref so that refbuf's output meets
+  that edge and saves 1.6 ns before it to 1.4 ns after it (the fallback's window, timed by hand
+  to its divider state, missed xt3's input edge with the shunts). Both decks now start from a
+  direct operating point at tt, slow and fast (23 Dec 19:15-19:46 UTC, the tree of 15b4de7+, the
+  decks run alone by hand on the 2bb2b32 blocks bench's figures; old against new). noise_edges:
+  div 655.5 / 895.7 / 583.3 fs -> 658.9 / 892.1 / 596.5 fs (+0.5 / -0.4 / +2.3 %), pfd 427.9 /
+  627.8 / 291.9 -> 429.8 / 621.4 / 293.7 fs (+0.4 / -1.0 / +0.6 %), refbuf unchanged (57.38 /
+  84.05 / 42.17 fs); the old slow and fast figures are the CI run's to the last digit. noise_cp:
+  cp_p unchanged at every corner; cp_i's white level 2.517 / 2.576 / 2.133 -> 2.649 / 2.574 /
+  2.223 e-24 A2/Hz (+5.3 / -0.1 / +4.2 %), its corner 49.4 / 57.8 / 51.7 -> 47.1 / 57.9 / 49.6
+  kHz (every corner's start now by gmin stepping, which at tt and slow had been by source
+  stepping: cp_i's figures move with the start's method, cp_p's do not). The edges deck costs about 80 CPU-s more a corner (two runs, to 12 ns and a 3 ns window).
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
