@@ -302,14 +302,17 @@ def settling_run(figs):
 
 # ---------------------------------------------------------------- run 2: the whole loop
 
-def whole_text(code, tcode, vi, tref0, tcp0, steps, t_stop, rec, vecs, opts="", hold=0):
+def whole_text(code, tcode, vi, tref0, tcp0, steps, t_stop, rec, vecs, opts="", hold=0, refon=1):
+    """The whole deck; vi None: no .ic on vi (with hold=1 the tie to vmid sets it)."""
     text = open(os.path.join(DECKS, "loop.sp")).read()
-    text += f".param code={code} tcode={tcode} tref0={tref0:.6g} tcp0={tcp0:.6g} hold={hold}"
+    text += (f".param code={code} tcode={tcode} tref0={tref0:.6g} tcp0={tcp0:.6g} hold={hold} "
+             f"refon={refon}")
     k_prev = 1
     for j, (k, d) in enumerate(steps, 1):      # edge k is the first moved: n_j edges before it
         text += f" n{j}={k - k_prev} dstep{j}={d:.6g}"
         k_prev = k
-    text += f"\n.ic v(xtop.vi)={vi:.6f} {kick(code, tank_rest(code, tcode))}\n" + NODESET
+    ic_vi = "" if vi is None else f"v(xtop.vi)={vi:.6f} "
+    text += f"\n.ic {ic_vi}{kick(code, tank_rest(code, tcode))}\n" + NODESET
     text += f"""
 .options method=trap {OPTIONS} {opts}
 .control
@@ -412,25 +415,55 @@ def free_run(code, tcode, vi, n):
     return vi, (len(c) - 1) / (c[-1] - c[0]), lm.rising(r["time"], r["v(xtop.fb)"], r["v(xtop.vddd)"] / 2)
 
 
-def cp_off_run(code, tcode, vi, f_free):
-    """R2-1: the bisection's accepted run again with the reference running from CPOFF_TREF0 on,
-    en_cp low and hold_vi high, as during the band search. Neither pump may pull the VCO: its
-    frequency over BIS_WIN against the free run's (ppm) and vp's largest move from vmid there."""
-    rec = os.path.join(out_dir(), "cp_off.txt")
-    vecs = "v(xtop.outp) v(xtop.outn) v(xtop.vp) v(xtop.vmid) v(xtop.refd)"
-    vi_run = run_whole_deck(lambda v, o: whole_text(code, tcode, v, CPOFF_TREF0, 1.0, [], BIS_NS * 1e-9,
-                                                    rec, vecs, o, hold=1), vi, "loop_cp_off")
-    f_free += vco.ki_hz_per_v(code, vi) * (vi_run - vi)    # a nudged retry's vi
-    r = lm.read_record(open(rec).read())
-    t = r["time"]
-    c = lm.rising(t, r["v(xtop.outp)"] - r["v(xtop.outn)"], 0.0)
-    c = c[(c >= BIS_WIN[0]) & (c <= BIS_WIN[1])]
-    if len(c) < 20 or len(lm.rising(t, r["v(xtop.refd)"], 0.5)) < 2:
-        raise sim.SimError("cp_off run: too few VCO cycles or no reference edges in the run")
-    w = (t >= BIS_WIN[0]) & (t <= BIS_WIN[1])
-    f = (len(c) - 1) / (c[-1] - c[0])
-    return {"loop_cp_off_df_ppm": (f / f_free - 1) * 1e6,
-            "loop_cp_off_vp_mv": float(np.max(np.abs(r["v(xtop.vp)"][w] - r["v(xtop.vmid)"][w]))) * 1e3}
+CPOFF_TRIES = (("",), ("gminsteps=0",))
+
+
+def cp_off_run(code, tcode):
+    """R2-1: the band search's state, en_cp low and hold_vi high (vi tied to vmid: no .ic on vi),
+    twice in the bisection's band: with the reference from CPOFF_TREF0 on, and with the same
+    generator into a dummy (refon=0: the same time steps). Neither pump may pull the VCO."""
+    vecs = "v(xtop.outp) v(xtop.outn) v(xtop.vp) v(xtop.vmid) v(xtop.vi) v(xtop.vbv) v(xtop.vddd) v(xtop.refd)"
+    recs = {}
+    for refon in (1, 0):
+        rec = os.path.join(out_dir(), f"cp_off_ref{refon}.txt")
+        sim.run_clean(lambda o: whole_text(code, tcode, None, CPOFF_TREF0, 1.0, [], BIS_NS * 1e-9, rec,
+                                           vecs, o, hold=1, refon=refon),
+                      f"loop_cp_off_ref{refon}", CPOFF_TRIES, timeout=4 * 3600)
+        recs[refon] = lm.read_record(open(rec).read())
+    return cp_off_compare(recs[1], recs[0])
+
+
+def cp_off_compare(on, off, win=BIS_WIN):
+    """The two cp_off records (with and without the reference): the VCO's frequency over win with
+    the reference against without it (ppm); the largest difference of vp - vmid between them there
+    (mV, the run without it read at the other's time points); and, for the record, vp's largest
+    move from vmid without the reference (the tank's own coupling into vp) and vi's and vmid's
+    mean moves. Too few VCO cycles, or a run with reference edges where none is wanted, fails."""
+    f, d, mean = {}, {}, {}
+    for name, r in (("on", on), ("off", off)):
+        t = r["time"]
+        c = lm.rising(t, r["v(xtop.outp)"] - r["v(xtop.outn)"], 0.0)
+        c = c[(c >= win[0]) & (c <= win[1])]
+        if len(c) < 20:
+            raise sim.SimError(f"cp_off run ({name} reference): {len(c)} VCO cycles in the window")
+        f[name] = (len(c) - 1) / (c[-1] - c[0])
+        d[name] = (t, r["v(xtop.vp)"] - r["v(xtop.vmid)"])
+        w = (t >= win[0]) & (t <= win[1])
+        mean[name] = {k: float(np.mean(r[f"v(xtop.{k})"][w])) for k in ("vi", "vmid")}
+    edges = {k: len(lm.rising(r["time"], r["v(xtop.refd)"], 0.5)) for k, r in (("on", on), ("off", off))}
+    if edges["on"] < 2 or edges["off"]:
+        raise sim.SimError(f"cp_off runs: {edges['on']} reference edges with the reference and "
+                           f"{edges['off']} without it")
+    t_on, d_on = d["on"]
+    w = (t_on >= win[0]) & (t_on <= win[1])
+    diff = d_on[w] - np.interp(t_on[w], *d["off"])
+    t_off, d_off = d["off"]
+    w_off = (t_off >= win[0]) & (t_off <= win[1])
+    return {"loop_cp_off_df_ppm": (f["on"] / f["off"] - 1) * 1e6,
+            "loop_cp_off_vp_mv": float(np.max(np.abs(diff))) * 1e3,
+            "loop_cp_off_vp_own_mv": float(np.max(np.abs(d_off[w_off]))) * 1e3,
+            "loop_cp_off_dvi_mv": (mean["on"]["vi"] - mean["off"]["vi"]) * 1e3,
+            "loop_cp_off_dvmid_mv": (mean["on"]["vmid"] - mean["off"]["vmid"]) * 1e3}
 
 
 class OutOfBand(sim.SimError):
@@ -570,7 +603,7 @@ def whole_run(figs):
     t_fb = [t for t in fb if t > W_FIRST_NS * 1e-9]
     if not t_fb:
         raise sim.SimError(f"bisection: no feedback edge after {W_FIRST_NS} ns (fb edges {fb})")
-    cp_off = cp_off_run(code, tcode, vi, f)
+    cp_off = cp_off_run(code, tcode)
     tref0 = t_fb[0] - figs["refbuf_delay_ps"] * 1e-12
     t_stop = tref0 + (W_CYCLES + 0.6) * PERIOD
     rec_path = os.path.join(out_dir(), "whole.txt")
@@ -663,5 +696,15 @@ def figures():
     return out
 
 
+def cp_off_figures():
+    """R2-1's run alone (--cp-off): the VCO group, run 2's band and bisection, then cp_off_run."""
+    code, tcode, vi0, ki, first, _ = whole_band(vco.figures())
+    code, tcode, vi, f, _, _ = bisect_bands(code, tcode, vi0, ki, first)
+    out = {"loop_band": float(code), "loop_tail_code": float(tcode), "loop_vi_bisect_v": vi,
+           "loop_f_bisect_ghz": f / 1e9}
+    out.update(cp_off_run(code, tcode))
+    return out
+
+
 if __name__ == "__main__":
-    sys.exit(sim.print_figures(figures))
+    sys.exit(sim.print_figures(cp_off_figures if "--cp-off" in sys.argv else figures))

@@ -8,7 +8,7 @@ thulc8 transistor loop: the whole PLL at the corner, started in lock
 * Start: before tref0 the VCO and divider run free with vp at vmid and vi held on C_int; the
 * pumps are enabled at tcp0, after the first reference edge. The reference edge moves by dstep1
 * after n1 edges and by dstep2 more after n2 more.
-.param code=64 tcode=16 fref=250e6 tref0=1n tcp0=2n hold=0
+.param code=64 tcode=16 fref=250e6 tref0=1n tcp0=2n hold=0 refon=1
 .param n1=1 dstep1=0 n2=1 dstep2=0
 vdda vdda 0 {vdd}
 * reference: a 1.2 V square of 80 ps edges from a 50 Ohm generator, its first rising edge
@@ -18,7 +18,10 @@ vdda vdda 0 {vdd}
 vgen1 refg refg2 pulse(0 {vdd} {tref0-40p} 80p 80p {0.5/fref-80p} {1/fref} {n1})
 vgen2 refg2 refg3 pulse(0 {vdd} {tref0-40p+n1/fref+dstep1} 80p 80p {0.5/fref-80p} {1/fref} {n2})
 vgen3 refg3 0 pulse(0 {vdd} {tref0-40p+(n1+n2)/fref+dstep1+dstep2} 80p 80p {0.5/fref-80p} {1/fref})
-rgen refg ref 50
+* refon=0: the generator into a 50 Ohm dummy, nothing at the pin (the same breakpoints, so the
+* same time steps as a run with the reference)
+rgen refg ref {refon ? 50 : 1e12}
+rdum refg 0 {refon ? 1e12 : 50}
 * bank and tail codes at vdda levels, bit k = floor(code/2^k) mod 2
 vb6 b6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 vb5 b5 0 {vdd*(floor(code/32)-2*floor(code/64))}
