@@ -366,7 +366,11 @@ newest at the end of each group.
   cp_p unchanged at every corner; cp_i's white level 2.517 / 2.576 / 2.133 -> 2.649 / 2.574 /
   2.223 e-24 A2/Hz (+5.3 / -0.1 / +4.2 %), its corner 49.4 / 57.8 / 51.7 -> 47.1 / 57.9 / 49.6
   kHz (every corner's start now by gmin stepping, which at tt and slow had been by source
-  stepping: cp_i's figures move with the start's method, cp_p's do not). The edges deck costs about 80 CPU-s more a corner (two runs, to 12 ns and a 3 ns window).
+  stepping: cp_i's figures move with the start's method, cp_p's do not). The edges deck costs
+  about 80 CPU-s more a corner (two runs, to 12 ns and a 3 ns window). The whole noise group
+  (`python3 bench/noise.py --figs FILE --corner C`, FILE the same figures, tree of 5970cf8,
+  20:32-20:36 UTC) printed op_fallback_kept 0 and op_fallback_redone 0 at tt and fast, 2.0
+  CPU-minutes each, with the same figures.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
@@ -547,3 +551,21 @@ each stands on the pending list.
   0.85 MHz, the shift seen, so vp's move explains it; whether the pumps leak while disabled or the
   reference's edges through refbuf and the detector move vddd and so vmid is not separated yet.
   Not mended; pending R2-1-loop.
+- **R2-1's whole-loop figure compared two different states, and read the simulator's time steps**
+  (R2-1-loop, separated). Four 16 ns runs of the bisection's deck at tt (band 93, tail 14, vi
+  0.590297 V; tree of 15b4de7+, 23 Dec 19:58-20:21 UTC, 120 CPU-s each): A, hold_vi high and no
+  reference, ran 8.000794 GHz, 89.6 ppm above C, hold_vi low and no reference (8.000077 GHz, the
+  bisection's free run), and the run with the reference (B, 8.000885 GHz) 11.4 ppm above A. So
+  90 ppm of the 101 came from hold_vi alone: it ties vi to vmid, and with vi's .ic 2.1 mV below
+  vmid the tie drew about 7 uA from vmid in the operating point (vmid 1.33 mV and vbv 1.19 mV
+  lower than in C from t = 0, before any reference edge), and vi then climbed 1.2 mV towards vmid
+  over the run. The other 11 ppm were the time steps: A again with the generator running into a
+  50 Ohm dummy (the same breakpoints as B, nothing at the pin) read 0.07 ppm from B, vp - vmid
+  within 0.020 mV of B's, vmid 9 uV lower. vp's 2.3 mV off vmid is in every run, with the
+  reference or not (2.26 in A, 2.33 in C): the tank's start coupling into vp, not a pump. Neither
+  the pumps' switch gates nor the detector's load on vddd moves the VCO measurably (vddd's mean
+  76 uV lower with the reference). Fix (bench): the cp_off run is two runs in the band search's
+  state, hold_vi high with no .ic on vi (the tie sets it), with the reference and with the
+  generator into the dummy (loop.sp's refon), compared with each other; the VCO moved -0.072 ppm
+  and vp - vmid 0.020 mV with the reference (`THULC8_CORNER=tt python3 bench/loop.py --cp-off`,
+  tree of 5970cf8, 20:24-20:32 UTC, 8.0 CPU-minutes); one count of the search is 7800 ppm.
