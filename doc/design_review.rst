@@ -149,10 +149,12 @@ The second review of the plan
        (``search_cp_p_off``, ``search_cp_i_off``); the whole loop's frequency with en_cp low and
        hold_vi high against the reference
      - CI run: with en_cp low, vp moves at most 0.0044 mV and vi 0.012 mV over the run at
-       every corner (met); the whole-loop check with the reference present (``bench/loop.py``'s
-       cp_off run, at tt on the tree of 1807dc5, 23 Dec 14:40 UTC): the VCO 101 ppm above the same
-       run without the reference and vp up to 2.27 mV off vmid, cause not separated (pending,
-       R2-1-loop)
+       every corner (met); the whole loop with en_cp low and hold_vi high, with the reference
+       against its generator into a dummy (``python3 bench/loop.py --cp-off``, tree of 5970cf8,
+       23 Dec 20:24-20:59 UTC): the VCO moves -0.07 / +0.80 / -0.56 ppm and vp - vmid at most
+       0.020 / 0.018 / 0.021 mV (tt / slow / fast; one count of the search is 7800 ppm), met.
+       The first cut's 101 / -558 / -34 ppm compared a run with hold_vi high against one with it
+       low, whose vi and vmid differ (``doc/failures.md``)
    * - R2-2
      - centring to 0.45 to 0.75 V left 0.75 % of tuning for the drift
      - ``bench/decks/viwin.sp`` (``viwin_lo``, ``viwin_hi``); the model's drift from -40 to

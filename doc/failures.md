@@ -568,4 +568,7 @@ each stands on the pending list.
   state, hold_vi high with no .ic on vi (the tie sets it), with the reference and with the
   generator into the dummy (loop.sp's refon), compared with each other; the VCO moved -0.072 ppm
   and vp - vmid 0.020 mV with the reference (`THULC8_CORNER=tt python3 bench/loop.py --cp-off`,
-  tree of 5970cf8, 20:24-20:32 UTC, 8.0 CPU-minutes); one count of the search is 7800 ppm.
+  tree of 5970cf8, 20:24-20:32 UTC, 8.0 CPU-minutes); at slow +0.80 ppm and 0.018 mV (band 76,
+  20:36-20:46 UTC, 10.4 CPU-minutes), at fast -0.56 ppm and 0.021 mV (band 111, 20:46-20:59 UTC,
+  12.8 CPU-minutes); one count of the search is 7800 ppm. vp's own move from vmid without the
+  reference, 2.33 / 2.20 / 2.96 mV, is the first cut's 2.27 / 2.52 / 2.99 mV: the tank's.
