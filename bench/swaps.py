@@ -9,12 +9,18 @@ to vmid with C_r and onto C_int. The steps put in, cumulatively:
   pumps    + cp_p and cp_i (their own R_p, C_r, C_int), ideal 75 uA bias sinks, ideal vmid
   bias     + bias_cgm (ip, ii as vref/R) and vrefs (vref, vmid) on the 1.2 V supply
   refbuf   + refbuf between the 1.2 V reference and the detector
-The VCO and the divider are not swapped in here: each needs the 8 GHz time step, which costs as
-much as the whole transistor loop, and the loop bench runs them all together (bench/loop.py).
+The VCO and the divider are swapped in alone (ALONE), each into bench/decks/loop_behav.sp with
+every other block ideal, over a shorter run (T_ALONE): their 8 GHz nodes take 4 ps steps, about
+1.1 CPU-s a ns each at tt.
+  vco      the transistor VCO (band and tail code, vi0, vddv, vbv and vmid at the whole loop's
+           levels at tt), its next stages as a load, an ideal /32 of its output
+  divider  the phase integrator's 8 GHz outputs through the tank's 140 ohm a side into the
+           transistor divider on an ideal vddd
 Each step prints swap_<step>_settled_phase_ps (mean |fb - ref| at the detector's inputs over the
 last 50 reference cycles); a run that fails to lock or to simulate fails the command.
 """
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -93,22 +99,99 @@ def deck(step):
                                           record(step), options=loop.OPTIONS)
 
 
+T_ALONE = 0.6e-6
+# the whole loop's levels at tt (bench/loop.py --cp-off, band 93: 8.00008 GHz at vi 0.5903 V)
+VCO_ALONE = """* the transistor VCO alone: ideal supply, bias and references at the whole loop's levels
+.param code=93 tcode=14
+.func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
+vddv vddv 0 0.998
+vbv vbv 0 0.9305
+iib 0 ib 50u
+vbyp byp 0 0
+vb0 b0 0 {bit(code, 0)*vdd}
+vb1 b1 0 {bit(code, 1)*vdd}
+vb2 b2 0 {bit(code, 2)*vdd}
+vb3 b3 0 {bit(code, 3)*vdd}
+vb4 b4 0 {bit(code, 4)*vdd}
+vb5 b5 0 {bit(code, 5)*vdd}
+vb6 b6 0 {bit(code, 6)*vdd}
+vt0 t0 0 {bit(tcode, 0)*vdd}
+vt1 t1 0 {bit(tcode, 1)*vdd}
+vt2 t2 0 {bit(tcode, 2)*vdd}
+vt3 t3 0 {bit(tcode, 3)*vdd}
+vt4 t4 0 {bit(tcode, 4)*vdd}
+xvco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib byp vddv 0 vco
+* the tank's start: 500 fC into outp at 10 ps, as the VCO bench kicks it
+ikick 0 outp pulse(0 10m 10p 10p 10p 40p)
+* the next stages (divider, output buffer) as the VCO bench's load
+cldp outp 0 84.4f
+cldn outn 0 84.4f
+rldp outp vddv 3.09k
+rldn outn vddv 3.09k
+* an ideal /32 of the tank's zero crossings, fb at 1.0 V
+bvd vd 0 v = v(outp) - v(outn)
+avd [vd] [dvco] adcv
+.model adcv adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
+adiv dvco dfb div32
+.model div32 d_fdiv(div_factor=32 high_cycles=16 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+afb [dfb] [fb] dacfb
+.model dacfb dac_bridge(out_low=0 out_high=1 t_rise=20e-12 t_fall=20e-12)
+"""
+DIV_ALONE = """* the transistor divider alone: the phase integrator's outputs, 0.45 V a side about 1.0 V,
+* through the tank's ~140 ohm into the divider on an ideal vddd
+bth 0 theta i = {foff} + {kp}*(v(vp)-{vmid}) + {ki}*(v(vi)-{vi0})
+cth theta 0 1 ic=0
+bop ops 0 v = 1.0 + 0.45*sin(2*pi*({nn}*{fref}*(time-1n-{tlag}) + v(theta)))
+bon ons 0 v = 1.0 - 0.45*sin(2*pi*({nn}*{fref}*(time-1n-{tlag}) + v(theta)))
+rop ops outp 140
+ron ons outn 140
+vddd vddd 0 1.0
+ib1 vdda ib1 50u
+ib2 vdda ib2 50u
+xdiv outp outn fb tap ib1 ib2 vddd 0 divider
+ctap tap 0 5f
+.nodeset v(xdiv.d2p)=0.9 v(xdiv.d2n)=0.8 v(xdiv.d4p)=0.9 v(xdiv.d4n)=0.8
+"""
+ALONE = {"vco": VCO_ALONE, "divider": DIV_ALONE}
+BEHAV_VCO = re.compile(r"^\* VCO as a phase integrator.*?^cfb fb 0 0\.1p\n", re.M | re.S)
+
+
+def alone_deck(step):
+    """bench/decks/loop_behav.sp with its phase integrator and /32 replaced by ALONE[step]; vi0
+    and vmid at the whole loop's levels for the VCO, foff 0 (the loop pulls in the VCO's own
+    offset, and the divider's delay as a phase)."""
+    text = open(os.path.join(sim.ROOT, "bench/decks/loop_behav.sp")).read()
+    if len(BEHAV_VCO.findall(text)) != 1 or ".options method=trap" not in text:
+        raise sim.SimError("loop_behav.sp: its VCO block or its options line is gone")
+    text = BEHAV_VCO.sub(lambda m: ALONE[step], text)
+    text = text.replace(".param vmid=0.6 vi0=0.6 foff=8e6", ".param vmid=0.5924 vi0=0.5903 foff=0", 1)
+    if step == "vco":   # no phase integrator
+        text = text.replace(" v(theta)=0\n", "\n", 1)
+    if "foff=0" not in text:
+        raise sim.SimError("loop_behav.sp: its .param vmid vi0 foff line is gone")
+    text = text.split(".options method=trap")[0]
+    return text + loopmeas.record_control(f"{T_ALONE:g}", "4p", "v(ref) v(fb) v(vp) v(vi)",
+                                          record(step), options=loop.OPTIONS)
+
+
 def record(step):
     d = os.environ.get("SIGNOFF_DIR") or os.path.join(sim.ROOT, "build/loop", sim.corner()["name"])
     os.makedirs(d, exist_ok=True)
     return os.path.abspath(os.path.join(d, f"swap_{step}.txt"))
 
 
-def figures():
-    sim.run_many([(f"swap_{s}", deck(s)) for s in STEPS], timeout=3 * 3600)
+def figures(steps=None):
+    steps = steps or STEPS + list(ALONE)
+    sim.run_many([(f"swap_{s}", alone_deck(s) if s in ALONE else deck(s)) for s in steps], timeout=3 * 3600)
     out = {}
-    for s in STEPS:
-        rows = loopmeas.cycles(loopmeas.read_record(open(record(s)).read()), 1 / FREF, ref="v(refd)",
+    for s in steps:
+        ref = "v(ref)" if s in ALONE else "v(refd)"
+        rows = loopmeas.cycles(loopmeas.read_record(open(record(s)).read()), 1 / FREF, ref=ref,
                                fb="v(fb)", vp="v(vp)", vi="v(vi)", vdd="-", t_from=0.5e-9)
         judged = loopmeas.settling(rows)
         out[f"swap_{s}_settled_phase_ps"] = judged["settled_phase_ps"]
         out[f"swap_{s}_signed_ps"] = judged["settled_phase_signed_ps"]
-    failed = [s for s in STEPS if out[f"swap_{s}_settled_phase_ps"] > LOCK_PS]
+    failed = [s for s in steps if out[f"swap_{s}_settled_phase_ps"] > LOCK_PS]
     if failed:
         print("swaps that did not lock: " + ", ".join(failed), file=sys.stderr)
         sim.print_figures(lambda: out)
@@ -117,4 +200,5 @@ def figures():
 
 
 if __name__ == "__main__":
-    sys.exit(sim.print_figures(figures))
+    only = [a for a in sys.argv[1:] if a in STEPS or a in ALONE]
+    sys.exit(sim.print_figures(lambda: figures(only)))

@@ -207,7 +207,8 @@ transistor cold start), `make logic` (the logic's self-checking bench and its re
 `make lint-logic` (Verilator lint, Yosys synthesis with read_slang), `make flow` (the logic
 through the stock OpenROAD flow on ihp-sg13g2, its slack at slow and fast after routing, the kit's
 KLayout DRC and LVS, area and power: `bench/flow.py`), `make lock-time`,
-`make loop-behav`, `make swaps CORNER=...` (cells put into the behavioural loop step by step),
+`make loop-behav`, `make swaps CORNER=...` (cells put into the behavioural loop step by step, and the VCO and the
+divider each alone),
 `make plots` (tuning curves and lock transient; needs matplotlib), `make layout` (the four drawn
 cells' GDS in `build/layout/`, their extraction and merged netlists in `build/extracted/`),
 `make layout-png` (the layout pictures in `doc/`), `make dr11` (the VCO bench on the schematics

@@ -371,6 +371,15 @@ newest at the end of each group.
   (`python3 bench/noise.py --figs FILE --corner C`, FILE the same figures, tree of 5970cf8,
   20:32-20:36 UTC) printed op_fallback_kept 0 and op_fallback_redone 0 at tt and fast, 2.0
   CPU-minutes each, with the same figures.
+- **The VCO and the divider were never swapped alone into the behavioural loop** (pending
+  swap-vco-divider): bench/swaps.py left them out for the cost of their 8 GHz time step. Fix:
+  two single-block swaps in bench/swaps.py on loop_behav.sp, every other block ideal, 0.6 us at
+  4 ps steps: the transistor VCO (band 93, tail 14, vi0, vddv, vbv and vmid at the whole loop's
+  tt levels, the VCO bench's load, an ideal /32) settles to 23.9 ps, the transistor divider fed
+  by the phase integrator's 8 GHz outputs to -129.2 ps, still closing at 0.5 mV of vi a cycle
+  (both within the swaps' 250 ps; `THULC8_CORNER=tt python3 bench/swaps.py divider vco`, tree of
+  789a788+, 23 Dec 21:14-21:40 UTC). Cost at tt: 25.3 CPU-minutes for the two (the divider about
+  6.5, the VCO about 19); slow and fast not run.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
