@@ -419,6 +419,40 @@ newest at the end of each group.
   bench/sweep_supply.py --corner slow --loop-tone 2` at e097831, 13:33-14:21 UTC): the VCO output
   133 ps/V at 149 degrees (118 to 151 over the trend orders) against the model's 55 ps/V at -10,
   the feedback edge 162 ps/V (pfdcp: -134 ps/V at slow), the sampling edge 0.93 ps rms, over 0.7.
+- **Two noise decks of the blocks bench found their operating point only by ngspice's
+  pseudo-transient** (noise_edges at tt, noise_cp at fast; CI run of 046cc7b; pending
+  op-fallback-kept). Causes: noise_edges' divider nets have no DC path without a clock; noise_cp's
+  `optran 0 0 1` line overrode its options, so it ran with no direct iteration and no gmin
+  stepping whatever they said, and the runner's redo with gmin stepping toggled (an `.options`
+  edit) changed nothing; each of its four noise lines finds the operating point again, and at
+  fast source stepping failed in one of them. Fix: noise_cp runs `optran 1 1 1` (direct, gmin,
+  source, then the transient); sim.gmin_toggled toggles an optran line's gmin field. noise_edges
+  has 1 Gohm shunts on the divider's nets (paths.shunt_lines) and runs twice: the first run finds
+  fb's second rising edge and refbuf's delay, the second moves tref so that refbuf's output meets
+  that edge and saves 1.6 ns before it to 1.4 ns after it (the fallback's window, timed by hand
+  to its divider state, missed xt3's input edge with the shunts). Both decks now start from a
+  direct operating point at tt, slow and fast (23 Dec 19:15-19:46 UTC, the tree of 15b4de7+, the
+  decks run alone by hand on the 2bb2b32 blocks bench's figures; old against new). noise_edges:
+  div 655.5 / 895.7 / 583.3 fs -> 658.9 / 892.1 / 596.5 fs (+0.5 / -0.4 / +2.3 %), pfd 427.9 /
+  627.8 / 291.9 -> 429.8 / 621.4 / 293.7 fs (+0.4 / -1.0 / +0.6 %), refbuf unchanged (57.38 /
+  84.05 / 42.17 fs); the old slow and fast figures are the CI run's to the last digit. noise_cp:
+  cp_p unchanged at every corner; cp_i's white level 2.517 / 2.576 / 2.133 -> 2.649 / 2.574 /
+  2.223 e-24 A2/Hz (+5.3 / -0.1 / +4.2 %), its corner 49.4 / 57.8 / 51.7 -> 47.1 / 57.9 / 49.6
+  kHz (every corner's start now by gmin stepping, which at tt and slow had been by source
+  stepping: cp_i's figures move with the start's method, cp_p's do not). The edges deck costs
+  about 80 CPU-s more a corner (two runs, to 12 ns and a 3 ns window). The whole noise group
+  (`python3 bench/noise.py --figs FILE --corner C`, FILE the same figures, tree of 5970cf8,
+  20:32-20:36 UTC) printed op_fallback_kept 0 and op_fallback_redone 0 at tt and fast, 2.0
+  CPU-minutes each, with the same figures.
+- **The VCO and the divider were never swapped alone into the behavioural loop** (pending
+  swap-vco-divider): bench/swaps.py left them out for the cost of their 8 GHz time step. Fix:
+  two single-block swaps in bench/swaps.py on loop_behav.sp, every other block ideal, 0.6 us at
+  4 ps steps: the transistor VCO (band 93, tail 14, vi0, vddv, vbv and vmid at the whole loop's
+  tt levels, the VCO bench's load, an ideal /32) settles to 23.9 ps, the transistor divider fed
+  by the phase integrator's 8 GHz outputs to -129.2 ps, still closing at 0.5 mV of vi a cycle
+  (both within the swaps' 250 ps; `THULC8_CORNER=tt python3 bench/swaps.py divider vco`, tree of
+  789a788+, 23 Dec 21:14-21:40 UTC). Cost at tt: 25.3 CPU-minutes for the two (the divider about
+  6.5, the VCO about 19); slow and fast not run.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
@@ -775,3 +809,24 @@ pending list unless its note gives a fix.
   bench/crossings.py --stage coldstart --corner slow_cold`, tree of c0ce971, 21:28 UTC). Not
   supply ripple; the period is the reference's, the comparator's 1 % hysteresis does not hold it.
   Cause not found; no attempt made. The same run reads the gates' error 39.6 mV there (82.9 before).
+- **R2-1's whole-loop figure compared two different states, and read the simulator's time steps**
+  (R2-1-loop, separated). Four 16 ns runs of the bisection's deck at tt (band 93, tail 14, vi
+  0.590297 V; tree of 15b4de7+, 23 Dec 19:58-20:21 UTC, 120 CPU-s each): A, hold_vi high and no
+  reference, ran 8.000794 GHz, 89.6 ppm above C, hold_vi low and no reference (8.000077 GHz, the
+  bisection's free run), and the run with the reference (B, 8.000885 GHz) 11.4 ppm above A. So
+  90 ppm of the 101 came from hold_vi alone: it ties vi to vmid, and with vi's .ic 2.1 mV below
+  vmid the tie drew about 7 uA from vmid in the operating point (vmid 1.33 mV and vbv 1.19 mV
+  lower than in C from t = 0, before any reference edge), and vi then climbed 1.2 mV towards vmid
+  over the run. The other 11 ppm were the time steps: A again with the generator running into a
+  50 Ohm dummy (the same breakpoints as B, nothing at the pin) read 0.07 ppm from B, vp - vmid
+  within 0.020 mV of B's, vmid 9 uV lower. vp's 2.3 mV off vmid is in every run, with the
+  reference or not (2.26 in A, 2.33 in C): the tank's start coupling into vp, not a pump. Neither
+  the pumps' switch gates nor the detector's load on vddd moves the VCO measurably (vddd's mean
+  76 uV lower with the reference). Fix (bench): the cp_off run is two runs in the band search's
+  state, hold_vi high with no .ic on vi (the tie sets it), with the reference and with the
+  generator into the dummy (loop.sp's refon), compared with each other; the VCO moved -0.072 ppm
+  and vp - vmid 0.020 mV with the reference (`THULC8_CORNER=tt python3 bench/loop.py --cp-off`,
+  tree of 5970cf8, 20:24-20:32 UTC, 8.0 CPU-minutes); at slow +0.80 ppm and 0.018 mV (band 76,
+  20:36-20:46 UTC, 10.4 CPU-minutes), at fast -0.56 ppm and 0.021 mV (band 111, 20:46-20:59 UTC,
+  12.8 CPU-minutes); one count of the search is 7800 ppm. vp's own move from vmid without the
+  reference, 2.33 / 2.20 / 2.96 mV, is the first cut's 2.27 / 2.52 / 2.99 mV: the tank's.
