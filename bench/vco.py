@@ -24,7 +24,8 @@ band's f (load_correction); the mid band's run with the cells checks it (vco_loa
     noise_figures()    phase noise at ~8 GHz by source: ISF from charge kicks (vco_isf.sp) and
                        .noise at 16 frozen points of the cycle (vco_pnoise.sp)
     supply_figures()   pushing by vddv (core and code re-buffers apart), df/dvbv, drift from -40 to
-                       125 C (vco_push.sp), and the start-up bypass of the cells (vco_bypass.sp)
+                       125 C (vco_push.sp), the start-up bypass of the cells (vco_bypass.sp) and
+                       vbv's path to the varactor gates (vco_vbv.sp)
     curve(), band_for(), tail_for(), ki_hz_per_v()   the loop bench's and the model's view
 
     python3 bench/vco.py              figures of the blocks bench, printed as name = value
@@ -64,7 +65,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 VBV = 1.0          # V, the vbv the varactors are designed for (vmid 0.6 + replica threshold 0.39)
 VDDV = 1.0         # V, ldo_v's rail
 VMID = 0.6         # V
-TAIL_CODE = 0      # the tail code in the frequency runs (see figures: the tail resonance)
+TAIL_CODE = 0      # the tail code of the tuning runs (the gains, noise and push runs take the table's)
 VIS = (0.3, 0.6, 0.9)
 FIT_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
 CARRY_CODES = (31, 63)
@@ -328,11 +329,22 @@ def figures():
     # band for the K runs: the code whose fitted f at vi = 0.6 V is nearest 8 GHz; the cells run
     # there too, the check of the corrected equivalent
     mid = min(range(128), key=lambda k: abs(f_fit(*fits[0.6], k) - 8.0e9))
-    kdecks = [(f"vco_{c['name']}_k_vp{vp}", _tran(mid, 0.6, vp=vp, load=eq)) for vp in (0.55, 0.65)]
-    kdecks += [(f"vco_{c['name']}_k_vi{vi}", _tran(mid, vi, load=eq)) for vi in (0.3, 0.45, 0.6, 0.75, 0.9)]
+    # the tail filter: the logic's table, 16 entries by the band's top 4 bits (the tail code whose
+    # resonance is nearest 2 f0 at the centre code 8 g + 4, vi = 0.6 V)
+    try:
+        tail = tail_span({k: _need(res[f"vco_{c['name']}_tailres64"], "tailres", f"vco_tailres_hz_{k}")
+                          for k in range(32)})
+    except ValueError as e:
+        raise sim.SimError(f"tailres: {e}")
+    table = tail_table(tail, [2 * f_fit(*fits[0.6], 8 * g + 4) for g in range(16)])
+    # the gains at the mid band with its tail code, as it runs (the tail code moves K_p by ~7 %:
+    # 327.5 / 350.5 MHz/V at codes 0 / 12, code 74, tt, 23 Dec 19:34 UTC)
+    tm = table[mid >> 3]
+    kdecks = [(f"vco_{c['name']}_k_vp{vp}", _tran(mid, 0.6, vp=vp, tail=tm, load=eq)) for vp in (0.55, 0.65)]
+    kdecks += [(f"vco_{c['name']}_k_vi{vi}", _tran(mid, vi, tail=tm, load=eq)) for vi in (0.3, 0.45, 0.6, 0.75, 0.9)]
     # Rp at the band's ends, with the next stages' loss at each end's frequency
     kdecks += [(f"vco_{c['name']}_tank{code}", _tank(code, load_at(load, Feq[code][0.6]))) for code in (0, 127)]
-    kdecks += [(f"vco_{c['name']}_cells_mid", _tran(mid, 0.6, load="cells"))]
+    kdecks += [(f"vco_{c['name']}_cells_mid", _tran(mid, 0.6, tail=tm, load="cells"))]
     res.update(sim.run_many(kdecks))
     fk = {key: _f(res[f"vco_{c['name']}_k_{key}"], key)
           for key in ("vp0.55", "vp0.65", "vi0.3", "vi0.45", "vi0.6", "vi0.75", "vi0.9")}
@@ -401,21 +413,17 @@ def figures():
     out["vco_rp_min_ohm"] = min(_need(t0, "tank", "vco_rp_ohm"), _need(t127, "tank", "vco_rp_ohm"))
     out["vco_gm_margin"] = out["vco_gm_ms"] * 1e-3 * out["vco_rp_min_ohm"] / 2.0
 
-    # tail filter: the tail code whose resonance is nearest 2 f0 at mid-band. A code whose peak
-    # falls below the sweep's 12.5 GHz start (it reads 12.5 GHz) has left the filter's range.
-    tres = res[f"vco_{c['name']}_tailres64"]
-    tail = {k: _need(tres, "tailres", f"vco_tailres_hz_{k}") for k in range(32)}
-    tail = {k: v for k, v in tail.items() if v > 12.6e9}
-    if not tail:
-        raise sim.SimError("tailres: no tail code resonates above 12.6 GHz")
+    # tail filter: the tail code whose resonance is nearest 2 f0 at mid-band
     f2 = 2 * fk["vi0.6"]
     out["vco_tail_code_mid"] = min(tail, key=lambda k: abs(tail[k] - f2))
     out["vco_tailres_ghz"] = tail[out["vco_tail_code_mid"]] / 1e9
     out["vco_tailres_max_ghz"] = max(tail.values()) / 1e9
     out["vco_tailres_min_ghz"] = min(tail.values()) / 1e9
     out["vco_tail_codes_usable"] = len(tail)
-    # the logic's table: 16 entries by the band's top 4 bits (centre code 8 g + 4, vi = 0.6 V)
-    table = [min(tail, key=lambda k: abs(tail[k] - 2 * f_fit(*fits[0.6], 8 * g + 4))) for g in range(16)]
+    # every band's 2 f0 over vi 0.3..0.9 V inside the filter's span
+    out["vco_tail_margin_pct"] = tail_margin_pct(tail, [2 * f_fit(*fits[vi], n) for n in range(128) for vi in VIS])
+    out["vco_tail_code_run"] = tm
+    out["vco_tail_table_monotonic"] = float(all(a <= b for a, b in zip(table, table[1:])))
     _write_tail_table(c["name"], table, tail, fits)
 
     _state.update(F=F, fits=fits, corner=c["name"], mid=mid, tail=tail, table=table,
@@ -425,6 +433,34 @@ def figures():
 
 
 _state = {}
+TAILRES_SWEEP = (10e9, 26e9)    # Hz, vco_tailres.sp's AC sweep
+
+
+def tail_span(res_hz, sweep=TAILRES_SWEEP):
+    """{code: Hz} of the tail codes whose |Z| peak lies inside the sweep (a peak at its ends has
+    left the filter's range); fails when none does or when the peak does not fall as the code
+    rises (each bit adds capacitance)."""
+    lo, hi = sweep
+    step = (hi - lo) / 640
+    tail = {k: v for k, v in res_hz.items() if lo + step < v < hi - step}
+    if not tail:
+        raise ValueError(f"no tail code resonates inside {lo / 1e9:g}-{hi / 1e9:g} GHz")
+    ks = sorted(tail)
+    if any(tail[b] > tail[a] + step for a, b in zip(ks, ks[1:]) if b == a + 1):
+        raise ValueError("the tail resonance rises with the code")
+    return tail
+
+
+def tail_margin_pct(tail, f2s):
+    """The least margin (%) of any 2 f0 in f2s inside the tail filter's span: the nearer end's
+    distance over 2 f0; negative when one lies outside."""
+    lo, hi = min(tail.values()), max(tail.values())
+    return min(100.0 * min(hi - f, f - lo) / f for f in f2s)
+
+
+def tail_table(tail, f2s):
+    """The tail code whose resonance is nearest each 2 f0."""
+    return [min(tail, key=lambda k: abs(tail[k] - f)) for f in f2s]
 
 
 def _write_csv(name, F, fits, mid, fk):
@@ -549,9 +585,11 @@ def _knob_lines(text, values):
 
 
 def _param_line(text, code, vi, extra=""):
+    """The knobs, with the band's tail code from the table (TAIL_CODE before figures())."""
+    tail = _state["table"][code >> 3] if "table" in _state else TAIL_CODE
     text, n = re.subn(r"^\.param code=.*$",
                       f".param code={code} vival={vi} vpval={VMID} vbvval={VBV} vddvval={VDDV} "
-                      f"tailcode={TAIL_CODE}{extra}", text, count=1, flags=re.M)
+                      f"tailcode={tail}{extra}", text, count=1, flags=re.M)
     if n != 1:
         raise RuntimeError("knobs not found")
     return text
@@ -927,6 +965,29 @@ def push_figures(df_khz, f_hz, dv=PUSH_DV, t_lo=-40.0, t_hi=125.0):
     }
 
 
+VBV_SETS = ("p", "i")
+
+
+def vbv_filter(figs):
+    """{set: (pole in Hz, floor a)} of vbv's path to each varactor set's gates (vco_vbv.sp),
+    T(f) = (1 - a) / (1 + j f / f_pole) + a: the floor a is T's real part well above the pole,
+    relative to T at 10 Hz, and the pole follows from where |T| falls through 0.7071 of it,
+    |T|^2 = (1 + a^2 x^2) / (1 + x^2), x = f / f_pole. Fails on a missing figure, T at 10 Hz
+    off 1 by more than 1 %, a floor of 0.1 or more, or a crossing that is not above 0."""
+    out = {}
+    for s in VBV_SETS:
+        try:
+            t0, fh, a = (figs[f"vbv_{k}_{s}"] for k in ("t0", "f707_hz", "floor"))
+        except KeyError as e:
+            raise ValueError(f"vco_vbv: figure {e} missing")
+        if not all(np.isfinite((t0, fh, a))) or abs(t0 - 1) > 0.01 or fh <= 0 or abs(a) >= 0.1:
+            raise ValueError(f"vco_vbv: set {s}: T(10 Hz) {t0}, f_0.707 {fh} Hz, floor {a}")
+        a /= t0
+        m2 = 0.5
+        out[s] = (fh / np.sqrt((1 - m2) / (m2 - a * a)), a)
+    return out
+
+
 def supply_figures():
     """df/dvddv (core and code re-buffers apart, and summed), df/d(code inputs' vdda level),
     df/dvbv and the drift from -40 to 125 C, at the band nearest 8 GHz, vi = vp = 0.6 V
@@ -939,7 +1000,8 @@ def supply_figures():
     t = _param_line(t, _state["mid"], 0.6)
     t = _knob_lines(t, dict(tper=t0, vddv0=VDDV, vbv00=VBV, vcode0=c["vdd"], dv=PUSH_DV, temp0=c["temp"]))
     res = sim.run_many([(f"vco_{c['name']}_push", t),
-                        (f"vco_{c['name']}_bypass", open(os.path.join(HERE, "decks/vco_bypass.sp")).read())],
+                        (f"vco_{c['name']}_bypass", open(os.path.join(HERE, "decks/vco_bypass.sp")).read()),
+                        (f"vco_{c['name']}_vbv", open(os.path.join(HERE, "decks/vco_vbv.sp")).read())],
                        logs=True)
     df = parse_push_log(res[f"vco_{c['name']}_push"][1])
     try:
@@ -954,6 +1016,14 @@ def supply_figures():
               "vco_byp_sw_vgs_max_v", "vco_byp_sw_vgd_max_v", "vco_gate_dc_err_varp_mv",
               "vco_gate_dc_err_vari_mv", "vco_gate_dc_err_tail_mv"):
         out[k] = _need(byp, "bypass", k)
+    # vbv's path to the varactor gates: the bias RC's pole and the floor past it
+    try:
+        vf = vbv_filter(res[f"vco_{c['name']}_vbv"][0])
+    except ValueError as e:
+        raise sim.SimError(str(e))
+    for s, (fp, a) in vf.items():
+        out[f"vco_vbv_pole_{s}_hz"] = fp
+        out[f"vco_vbv_floor_{s}"] = a
     return out
 
 def analog_figures():

@@ -11,7 +11,8 @@ operating point (loop.Op; f0 = f_vco; H, E = 1 - H and Z_p from model/loop.py; w
     cp_i     S = |2 pi K_i / (j w C_int) E|^2 S_i,i
     rp       S = |2 pi K_p Z_p / (j w) E|^2 4 k T / R_p   R_p's noise as a current into vp
     vmid     S = |2 pi K_p / (j w (1 + j w R_p C_r)) E|^2 S_v,vmid   vmid reaches vp through R_p, C_r
-    vbv      S = |2 pi K_vbv / (j w) E|^2 S_v,vbv        K_vbv scaled with the band like K_p
+    vbv      S = |2 pi K_vbv(f) / (j w) E|^2 S_v,vbv     K_vbv(f) through the varactors' bias RC
+             (model/supply.py's k_vbv)
     vco      S = |E|^2 S_vco,   L_vco(f) = L(1 MHz) (1 MHz / f)^2 (1 + f_c/f) / (1 + f_c/1 MHz)
     vddv     S = |2 pi K_push / (j w) E|^2 S_v,vddv      the VCO's pushing by its rail
     vddd     S = |2 pi f0 d H|^2 S_v,vddd,  d = |div_delay_push| + |pfd_delay_push| (s/V): edge
@@ -33,6 +34,7 @@ import numpy as np
 
 from . import loop as L
 from . import params as P
+from . import supply as S
 
 F_LO, F_HI = 1e4, 1e8                      # Hz, integration band (specification)
 F_INT = np.logspace(4, 8, 1601)            # Hz, 400 points a decade
@@ -49,6 +51,7 @@ NAMES = ["vco_pn_1mhz_dbc", "vco_pn_fc_khz", "noise_refbuf_pn_dbc", "noise_div_p
          "noise_pfd_pn_dbc", "noise_outbuf_jit_fs", "vco_kvbv_mhz_per_v", "vco_push_vddv_mhz_per_v",
          "div_delay_push_ps_per_v", "pfd_delay_push_ps_per_v"]
 NAMES += [f"noise_{x}_{q}" for x, u in FITTED.items() for q in (f"{u}_hz", "fc_hz", "pole_hz")]
+NAMES += S.VBV_FILTER
 
 
 def s_of_l(l_dbc):
@@ -92,7 +95,7 @@ def output_psd(p, nz, op, f):
     n2h2 = op.n ** 2 * np.abs(h) ** 2
     fm = lambda k_hz_per_v: np.abs(2 * np.pi * k_hz_per_v / s * e) ** 2  # noqa: E731  FM -> phase
     to_vp = np.abs(L.z_p(op, s)) ** 2                         # current into vp -> v_p^2
-    kvbv = nz["vco_kvbv_mhz_per_v"] * 1e6 * (op.f_vco / p.f_mid) ** 3
+    kvbv = S.k_vbv(p, op, nz, f)
     d_vddd = (abs(nz["div_delay_push_ps_per_v"]) + abs(nz["pfd_delay_push_ps_per_v"])) * 1e-12
 
     def fit(x):

@@ -10,7 +10,7 @@ positive; w = 2 pi f_m; H, E = 1 - H at the operating point; f0 = f_vco):
     code     FM by the code inputs' vdda level, which the logic drives (R2-3: what the re-buffers
              leave of it)                dt = -K_code,in v_vdda E / (j w f0),  v_vdda = A
     vmid     FM through R_p, C_r         dt = -K_p v_vmid / (1 + j w R_p C_r) E / (j w f0)
-    vbv      FM by the varactors' bias   dt = -K_vbv v_vbv E / (j w f0)   (K_vbv scaled like K_p)
+    vbv      FM by the varactors' bias   dt = -K_vbv(f) v_vbv E / (j w f0),   K_vbv(f) below
     refbuf   reference edge delay        dt = +d_refbuf v_vddd H
     div      feedback edge delay         dt = -d_div v_vddd H
     pfd      detector delay              dt = +-d_pfd v_vddd H: the bench measures the reference
@@ -20,6 +20,11 @@ positive; w = 2 pi f_m; H, E = 1 - H at the operating point; f0 = f_vco):
              50 MHz push (outbuf_push_fs_per_mv, outbuf_push50_fs_per_mv) with the static's sign
     pump     the pumps' offset per volt of vdda through H: left out until bench/pump.py prints
              pump_offset_ps_per_v (PENDING below)
+
+vbv reaches each varactor set's gates through its MOhm bias RC (bench/decks/vco_vbv.sp): a pole
+f_x and a floor a_x that the bypass switches carry past it. With K_vbv,DC scaled like K_p,
+
+    K_vbv(f) = K_vbv,DC (K_p T_p(f) + K_i T_i(f)) / (K_p + K_i),   T_x = (1 - a_x)/(1 + j f/f_x) + a_x
 
 Summed with their phases; the rms is |sum| / sqrt 2. sij_ps is the worst over tones, bands and vi;
 sij_<path>_fs each path's share at that worst point.
@@ -40,6 +45,7 @@ PENDING = {"pump": "pump_offset_ps_per_v (static phase per volt of vdda) is not 
 BUDGET_PS = {"VCO via ldo_v, code lines": (("vco", "code"), 0.10), "vmid/vbv": (("vmid", "vbv"), 0.10),
              "pump match": (("pump",), 0.05), "dividers+PFD via ldo_d": (("refbuf", "div", "pfd"), 0.10),
              "outbuf via its coupling": (("outbuf",), 0.05)}
+VBV_FILTER = ["vco_vbv_pole_p_hz", "vco_vbv_floor_p", "vco_vbv_pole_i_hz", "vco_vbv_floor_i"]
 SENS = ["vco_push_vddv_mhz_per_v", "vco_code_in_push_mhz_per_v", "vco_kvbv_mhz_per_v",
         "refbuf_push_fs_per_mv", "div_delay_push_ps_per_v", "pfd_delay_push_ps_per_v",
         "outbuf_push_fs_per_mv", "outbuf_push50_fs_per_mv"]
@@ -49,9 +55,30 @@ def path_names():
     return [f"path_{n}_{t}mhz_{q}" for n in NODES for t in TONES_MHZ for q in ("mag", "deg")]
 
 
+def vbv_filter(figs):
+    """{set: (f_x, a_x)} of vbv's path to the varactor gates; a pole not above 0 or a floor not
+    within 0..0.1 is a broken measurement."""
+    f = P.need_all(figs, VBV_FILTER)
+    out = {}
+    for x in ("p", "i"):
+        fx, ax = f[f"vco_vbv_pole_{x}_hz"], f[f"vco_vbv_floor_{x}"]
+        if not (math.isfinite(fx) and fx > 0 and math.isfinite(ax) and 0 <= ax < 0.1):
+            raise ValueError(f"vbv's path to the {x} varactors: pole {fx} Hz, floor {ax}")
+        out[x] = (fx, ax)
+    return out
+
+
+def k_vbv(p, op, figs, f):
+    """Hz/V (complex): the VCO's gain from vbv at f (Hz, scalar or array) at the operating point."""
+    filt = vbv_filter(figs)
+    t = {x: (1 - a) / (1 + 1j * np.asarray(f, dtype=float) / fx) + a for x, (fx, a) in filt.items()}
+    k_dc = P.need(figs, "vco_kvbv_mhz_per_v") * 1e6 * (op.f_vco / p.f_mid) ** 3
+    return k_dc * (op.kp * t["p"] + op.ki * t["i"]) / (op.kp + op.ki)
+
+
 def inputs(figs):
     """(sensitivities, {node: {tone_mhz: complex ripple per volt of vdda}}); raises MissingFigure."""
-    f = P.need_all(figs, SENS + path_names())
+    f = P.need_all(figs, SENS + VBV_FILTER + path_names())
     ripple = {n: {t: f[f"path_{n}_{t}mhz_mag"] * np.exp(1j * math.radians(f[f"path_{n}_{t}mhz_deg"]))
                   for t in TONES_MHZ} for n in NODES}
     return f, ripple
@@ -65,7 +92,7 @@ def displacements(p, sens, ripple, op, tone_mhz):
     v = {n: a * ripple[n][tone_mhz] for n in NODES}
     h, e = complex(L.closed_loop(op, fm)), complex(L.error_transfer(op, fm))
     fm_out = lambda k_hz_per_v, vn: -k_hz_per_v * vn * e / (s * op.f_vco)  # noqa: E731
-    kvbv = sens["vco_kvbv_mhz_per_v"] * 1e6 * (op.f_vco / p.f_mid) ** 3
+    kvbv = k_vbv(p, op, sens, fm)
     d_out = max(abs(sens["outbuf_push_fs_per_mv"]), abs(sens["outbuf_push50_fs_per_mv"]))
     d_out = math.copysign(d_out, sens["outbuf_push_fs_per_mv"]) * 1e-15 / 1e-3     # s/V
     return {

@@ -15,9 +15,9 @@
 //
 // The tail table has 16 entries indexed by the band's top 4 bits; the tail code is read from it
 // combinationally, so a band step moves the tail with it. Its reset values are the tail codes
-// whose resonance is nearest 2 f0 at each entry's centre band (8 g + 4, vi = 0.6 V): the tail
-// node's AC resonance at tt (bench/decks/vco_tailres.sp) against the typical bank curve of
-// tb/typ.params.
+// whose resonance is nearest 2 f0 at each entry's centre band (8 g + 4, vi = 0.6 V), as
+// bench/vco.py writes them (build/vco_tailtable_tt.csv of `python3 -m model.run --corner tt
+// --budget --inputs`, tree of 15b4de7+ with the 0.165 nH tail coil, 23 Dec 19:35 UTC).
 //
 // No register reaches en_bias, en_refs, en_ldo_v, en_ldo_d or anything on the clock's path: the
 // logic's clock comes from vdda through refbuf_a and a TSPC /2 with no enable at all (DR-1), and
@@ -51,8 +51,8 @@ module regs (
     output logic [7:0] status
 );
     // tail codes of entries 15 .. 0
-    localparam logic [79:0] TAIL_RESET = {5'd22, 5'd21, 5'd20, 5'd19, 5'd17, 5'd16, 5'd15, 5'd13,
-                                          5'd12, 5'd11, 5'd9,  5'd8,  5'd7,  5'd5,  5'd4,  5'd2};
+    localparam logic [79:0] TAIL_RESET = {5'd18, 5'd17, 5'd16, 5'd15, 5'd14, 5'd13, 5'd13, 5'd12,
+                                          5'd11, 5'd10, 5'd9,  5'd8,  5'd8,  5'd7,  5'd6,  5'd5};
     logic [79:0] table_q;
     logic [3:0]  tt_idx;
     logic        lol_st, vi_edge_st, rail_st;

@@ -25,17 +25,17 @@ C2 b ct 147f
 
 * coil_tail a b: the tail filter coil, resonated at 2*f0 (~16 GHz) by the tail node's capacitance
 * and the tail bank (the paper's section II-D; runs from the tail source's x to the pair's tail).
-*   L: 0.35 nH, not the architecture's starting point of 0.8 nH: the tail node carries ~240 fF (the
-*      pair's 2 x 96 um sources, the coil, the bank's off units), and 0.8 nH resonates with it at
-*      11.5 GHz at best (bench/decks/vco_tailres.sp), below every 2*f0; 0.35 nH puts tail code 0 at
-*      1/(2*pi*sqrt(0.35n * ~250f)) ~ 17 GHz so that the bank can pull it down through 2*f0.
-*      A smaller coil than the paper's 61 x 63 um one (section II-D).
-*   R: Q = w L / R at 16 GHz: R = 2*pi*16e9 * 0.35e-9 / 10 = 3.52 ohm (a low Q gives the broad
+*   L: 0.165 nH: the pair's sources tie the tail to the main tank's common mode (gates and drains
+*      move together there), which adds several hundred fF; with the pair itself in
+*      bench/decks/vco_tailres.sp, 0.35 nH resonated at 12.4-13.0 GHz at tt, below every 2*f0.
+*      0.165 nH with the tail bank's 3.7u units spans 14.1-18.8 / 13.8-18.9 / 14.6-18.9 GHz
+*      (tt / slow / fast), every band's 2*f0 inside with margin at both ends.
+*   R: Q = w L / R at 16 GHz: R = 2*pi*16e9 * 0.165e-9 / 10 = 1.66 ohm (a low Q gives the broad
 *      filtering the paper asks of it).
-*   C: a self-resonance near 60 GHz, far above 2*f0: 1/((2*pi*60e9)^2 * 0.35e-9) = 20 fF across
-*      the coil (the model has no ground port, so the winding capacitance goes a-b).
+*   C: the 0.35 nH coil's 20 fF across it is kept (a smaller coil has no more): self-resonance
+*      near 90 GHz, far above 2*f0 (the model has no ground port, so the winding capacitance goes a-b).
 .subckt coil_tail a b
-L1 a m1 0.35n
-R1 m1 b 3.52
+L1 a m1 0.165n
+R1 m1 b 1.66
 C1 a b 20f
 .ends coil_tail

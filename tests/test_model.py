@@ -327,6 +327,47 @@ def test_sij_worst_tone_in_both_orders(big):
     assert S.sij_figures(p, figs, [op])["model_sij_tone_mhz"] == big
 
 
+@pytest.mark.parametrize("k_dc", [-150.0, 150.0])
+def test_vbv_gain_through_the_bias_rc_known(k_dc):
+    """Both sets' pole at 3 kHz and no floor: K_vbv is K_vbv,DC well below the pole, 1/sqrt 2 of it
+    at the pole and 1/100 at 300 kHz, with K_vbv,DC's sign; a floor of 0.01 holds it at 0.01."""
+    p = params()
+    figs = standin()[0]
+    figs["vco_kvbv_mhz_per_v"] = k_dc
+    figs.update(vco_vbv_pole_p_hz=3e3, vco_vbv_pole_i_hz=3e3, vco_vbv_floor_p=0.0, vco_vbv_floor_i=0.0)
+    op = L.Op(f_vco=p.f_mid, kp=4e8, ki=5e8, ip=1e-6, ii=1e-6, rp=1.0, cr=1e-15, cint=1e-9, n=32, tau=0.0)
+    k = S.k_vbv(p, op, figs, np.array([1.0, 3e3, 3e5, 3e8]))
+    assert k[0].real == pytest.approx(k_dc * 1e6, rel=1e-6)
+    assert abs(k[1]) == pytest.approx(abs(k_dc) * 1e6 / math.sqrt(2), rel=1e-6)
+    assert abs(k[2]) == pytest.approx(abs(k_dc) * 1e6 / math.hypot(1, 100), rel=1e-6)
+    figs.update(vco_vbv_floor_p=0.01, vco_vbv_floor_i=0.01)
+    assert S.k_vbv(p, op, figs, 3e8).real == pytest.approx(0.01 * k_dc * 1e6, rel=1e-3)
+
+
+def test_vbv_sets_weighted_by_their_gains():
+    """Only the p set filtered (i's pole far up): at 100 f_p K_vbv keeps K_i / (K_p + K_i) of DC."""
+    p = params()
+    figs = standin()[0]
+    figs.update(vco_vbv_pole_p_hz=1e3, vco_vbv_pole_i_hz=1e15, vco_vbv_floor_p=0.0, vco_vbv_floor_i=0.0)
+    for kp, ki in ((4e8, 1e8), (1e8, 4e8)):
+        op = L.Op(f_vco=p.f_mid, kp=kp, ki=ki, ip=1e-6, ii=1e-6, rp=1.0, cr=1e-15, cint=1e-9, n=32, tau=0.0)
+        k = S.k_vbv(p, op, figs, 1e5)
+        assert abs(k) / abs(figs["vco_kvbv_mhz_per_v"] * 1e6) == pytest.approx(ki / (kp + ki), abs=0.01)
+
+
+def test_vbv_noise_halved_at_the_pole():
+    """vbv's output phase noise at the pole is half of its unfiltered value (pole far up)."""
+    p = params()
+    figs = standin()[0]
+    op = L.operating_point(p, P.mid_band(p), 0.6)
+    f = np.array([2e3])
+    figs.update(vco_vbv_pole_p_hz=2e3, vco_vbv_pole_i_hz=2e3, vco_vbv_floor_p=0.0, vco_vbv_floor_i=0.0)
+    slow = NZ.output_psd(p, NZ.inputs(figs), op, f)["vbv"][0]
+    figs.update(vco_vbv_pole_p_hz=1e15, vco_vbv_pole_i_hz=1e15)
+    flat = NZ.output_psd(p, NZ.inputs(figs), op, f)["vbv"][0]
+    assert slow / flat == pytest.approx(0.5, rel=1e-6)
+
+
 # ---- drift (R2-2)
 
 def test_drift_margin_known_and_sign():

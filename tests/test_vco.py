@@ -324,3 +324,40 @@ def test_trap_unwarp_known_answer():
 def test_trap_unwarp_refuses_an_unresolved_oscillation(f, h):
     with pytest.raises(vco.sim.SimError):
         vco.trap_unwarp(f, h)
+
+
+@pytest.mark.parametrize("a", [0.0, 0.01, -0.01])
+def test_vbv_filter_pole_known(a):
+    """|T| = 0.7071 at f_h with a floor a: the pole is f_h sqrt((0.5 - a^2) / 0.5); either sign."""
+    fp = 3000.0
+    fh = fp * np.sqrt(0.5 / (0.5 - a * a))
+    figs = {f"vbv_{k}_{s}": v for s in ("p", "i") for k, v in (("t0", 1.0), ("f707_hz", fh), ("floor", a))}
+    got = vco.vbv_filter(figs)
+    assert got["p"][0] == pytest.approx(fp, rel=1e-9) and got["i"][1] == pytest.approx(a)
+
+
+@pytest.mark.parametrize("name,bad", [("vbv_t0_p", 0.5), ("vbv_f707_hz_i", -1.0), ("vbv_floor_p", 0.3),
+                                      ("vbv_floor_i", float("nan")), ("vbv_t0_i", None)])
+def test_vbv_filter_garbled_fails(name, bad):
+    figs = {f"vbv_{k}_{s}": v for s in ("p", "i") for k, v in (("t0", 1.0), ("f707_hz", 3e3), ("floor", 1e-3))}
+    if bad is None:
+        del figs[name]
+    else:
+        figs[name] = bad
+    with pytest.raises(ValueError):
+        vco.vbv_filter(figs)
+
+
+def test_tail_span_table_and_margin():
+    """Peaks at the sweep's ends drop out; the table takes the nearest code; the margin is the nearer
+    end's distance, negative outside; a resonance rising with the code fails."""
+    res = {0: 26e9, 1: 18e9, 2: 17e9, 3: 16e9, 4: 15e9, 5: 10e9}
+    tail = vco.tail_span(res)
+    assert sorted(tail) == [1, 2, 3, 4]
+    assert vco.tail_table(tail, [17.9e9, 16.2e9, 15.1e9]) == [1, 3, 4]
+    assert vco.tail_margin_pct(tail, [16e9]) == pytest.approx(100 * 1 / 16)
+    assert vco.tail_margin_pct(tail, [16e9, 18.5e9]) == pytest.approx(100 * -0.5 / 18.5)
+    with pytest.raises(ValueError):
+        vco.tail_span({0: 15e9, 1: 16e9})
+    with pytest.raises(ValueError):
+        vco.tail_span({0: 10e9, 1: 26e9})

@@ -37,16 +37,16 @@ C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=g0}
 C {lab_pin.sym} 1220 30 0 0 {name=l16 lab=vss}
 T {MN0b: minimum inverter: drives the switch gate to vddv (static)} 1240 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C0 model=cap_cmim w=2.3u l=2.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C0 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=n0}
-T {C0: 1 unit(s) 2.3u square MIM (~8 fF each): binary weight 1; 31 units pull the tail from ~18 to ~14.7 GHz} 1640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MS0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {C0: 1 unit(s) 3.7u square MIM (~21 fF each): binary weight 1; 31 units take the tail from ~18.8 to ~14.1 GHz with the 0.165 nH coil} 1640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MS0 l=0.13u w=11u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l19 lab=g0}
 C {lab_pin.sym} 2020 0 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=n0}
 C {lab_pin.sym} 2020 30 0 0 {name=l22 lab=vss}
-T {MS0: 1 x 6u/0.13u: on-resistance well below the unit's 1.2 kOhm at 16 GHz} 2040 40 0 0 0.15 0.15 {}
+T {MS0: 1 x 11u/0.13u: on-resistance well below the unit's 0.47 kOhm at 16 GHz} 2040 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R0 w=0.5u l=5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l23 lab=n0}
 C {lab_pin.sym} 0 230 0 0 {name=l24 lab=tb0}
@@ -75,16 +75,16 @@ C {lab_pin.sym} 1620 200 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1620 170 0 0 {name=l39 lab=g1}
 C {lab_pin.sym} 1620 230 0 0 {name=l40 lab=vss}
 T {MN1b: minimum inverter: drives the switch gate to vddv (static)} 1640 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=C1 model=cap_cmim w=2.3u l=2.3u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=C1 model=cap_cmim w=3.7u l=3.7u m=2 spiceprefix=X}
 C {lab_pin.sym} 2000 170 0 0 {name=l41 lab=tail}
 C {lab_pin.sym} 2000 230 0 0 {name=l42 lab=n1}
-T {C1: 2 unit(s) 2.3u square MIM (~8 fF each): binary weight 2; 31 units pull the tail from ~18 to ~14.7 GHz} 2040 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS1 l=0.13u w=6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {C1: 2 unit(s) 3.7u square MIM (~21 fF each): binary weight 2; 31 units take the tail from ~18.8 to ~14.1 GHz with the 0.165 nH coil} 2040 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS1 l=0.13u w=11u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l43 lab=g1}
 C {lab_pin.sym} 20 400 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 20 370 0 0 {name=l45 lab=n1}
 C {lab_pin.sym} 20 430 0 0 {name=l46 lab=vss}
-T {MS1: 2 x 6u/0.13u: on-resistance well below the unit's 1.2 kOhm at 16 GHz} 40 440 0 0 0.15 0.15 {}
+T {MS1: 2 x 11u/0.13u: on-resistance well below the unit's 0.47 kOhm at 16 GHz} 40 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=R1 w=0.5u l=5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l47 lab=n1}
 C {lab_pin.sym} 400 430 0 0 {name=l48 lab=tb1}
@@ -113,16 +113,16 @@ C {lab_pin.sym} 2020 400 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 2020 370 0 0 {name=l63 lab=g2}
 C {lab_pin.sym} 2020 430 0 0 {name=l64 lab=vss}
 T {MN2b: minimum inverter: drives the switch gate to vddv (static)} 2040 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C2 model=cap_cmim w=2.3u l=2.3u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C2 model=cap_cmim w=3.7u l=3.7u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l65 lab=tail}
 C {lab_pin.sym} 0 630 0 0 {name=l66 lab=n2}
-T {C2: 4 unit(s) 2.3u square MIM (~8 fF each): binary weight 4; 31 units pull the tail from ~18 to ~14.7 GHz} 40 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MS2 l=0.13u w=6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {C2: 4 unit(s) 3.7u square MIM (~21 fF each): binary weight 4; 31 units take the tail from ~18.8 to ~14.1 GHz with the 0.165 nH coil} 40 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MS2 l=0.13u w=11u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l67 lab=g2}
 C {lab_pin.sym} 420 600 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} 420 570 0 0 {name=l69 lab=n2}
 C {lab_pin.sym} 420 630 0 0 {name=l70 lab=vss}
-T {MS2: 4 x 6u/0.13u: on-resistance well below the unit's 1.2 kOhm at 16 GHz} 440 640 0 0 0.15 0.15 {}
+T {MS2: 4 x 11u/0.13u: on-resistance well below the unit's 0.47 kOhm at 16 GHz} 440 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 800 600 0 0 {name=R2 w=0.5u l=5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l71 lab=n2}
 C {lab_pin.sym} 800 630 0 0 {name=l72 lab=tb2}
@@ -151,16 +151,16 @@ C {lab_pin.sym} 20 800 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 20 770 0 0 {name=l87 lab=g3}
 C {lab_pin.sym} 20 830 0 0 {name=l88 lab=vss}
 T {MN3b: minimum inverter: drives the switch gate to vddv (static)} 40 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C3 model=cap_cmim w=2.3u l=2.3u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C3 model=cap_cmim w=3.7u l=3.7u m=8 spiceprefix=X}
 C {lab_pin.sym} 400 770 0 0 {name=l89 lab=tail}
 C {lab_pin.sym} 400 830 0 0 {name=l90 lab=n3}
-T {C3: 8 unit(s) 2.3u square MIM (~8 fF each): binary weight 8; 31 units pull the tail from ~18 to ~14.7 GHz} 440 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MS3 l=0.13u w=6u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {C3: 8 unit(s) 3.7u square MIM (~21 fF each): binary weight 8; 31 units take the tail from ~18.8 to ~14.1 GHz with the 0.165 nH coil} 440 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MS3 l=0.13u w=11u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 800 0 0 {name=l91 lab=g3}
 C {lab_pin.sym} 820 800 0 0 {name=l92 lab=vss}
 C {lab_pin.sym} 820 770 0 0 {name=l93 lab=n3}
 C {lab_pin.sym} 820 830 0 0 {name=l94 lab=vss}
-T {MS3: 8 x 6u/0.13u: on-resistance well below the unit's 1.2 kOhm at 16 GHz} 840 840 0 0 0.15 0.15 {}
+T {MS3: 8 x 11u/0.13u: on-resistance well below the unit's 0.47 kOhm at 16 GHz} 840 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1200 800 0 0 {name=R3 w=0.5u l=5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 770 0 0 {name=l95 lab=n3}
 C {lab_pin.sym} 1200 830 0 0 {name=l96 lab=tb3}
@@ -189,16 +189,16 @@ C {lab_pin.sym} 420 1000 0 0 {name=l110 lab=vss}
 C {lab_pin.sym} 420 970 0 0 {name=l111 lab=g4}
 C {lab_pin.sym} 420 1030 0 0 {name=l112 lab=vss}
 T {MN4b: minimum inverter: drives the switch gate to vddv (static)} 440 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=C4 model=cap_cmim w=2.3u l=2.3u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=C4 model=cap_cmim w=3.7u l=3.7u m=16 spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l113 lab=tail}
 C {lab_pin.sym} 800 1030 0 0 {name=l114 lab=n4}
-T {C4: 16 unit(s) 2.3u square MIM (~8 fF each): binary weight 16; 31 units pull the tail from ~18 to ~14.7 GHz} 840 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MS4 l=0.13u w=6u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+T {C4: 16 unit(s) 3.7u square MIM (~21 fF each): binary weight 16; 31 units take the tail from ~18.8 to ~14.1 GHz with the 0.165 nH coil} 840 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MS4 l=0.13u w=11u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1000 0 0 {name=l115 lab=g4}
 C {lab_pin.sym} 1220 1000 0 0 {name=l116 lab=vss}
 C {lab_pin.sym} 1220 970 0 0 {name=l117 lab=n4}
 C {lab_pin.sym} 1220 1030 0 0 {name=l118 lab=vss}
-T {MS4: 16 x 6u/0.13u: on-resistance well below the unit's 1.2 kOhm at 16 GHz} 1240 1040 0 0 0.15 0.15 {}
+T {MS4: 16 x 11u/0.13u: on-resistance well below the unit's 0.47 kOhm at 16 GHz} 1240 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1600 1000 0 0 {name=R4 w=0.5u l=5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 970 0 0 {name=l119 lab=n4}
 C {lab_pin.sym} 1600 1030 0 0 {name=l120 lab=tb4}

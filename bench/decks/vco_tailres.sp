@@ -1,9 +1,9 @@
 vco_tailres: the tail node's resonance against the tail-bank code (target 2*f0)
-* The VCO with its pair's gates held at vddv (pair biased, no feedback, as in vco_tank.sp) and an
-* AC current into the tail node: the peak of |Z(tail)| is the tail filter's resonance. Each tail
-* code 0..31 is one AC run, printed as vco_tailres_hz_CODE = frequency of the peak. The sweep
-* starts at 12.5 GHz, above the main tank's common-mode resonance (~11.7 GHz), which the pair couples
-* to the tail too.
+* The VCO's cells as spice/vco.sp has them, the pair itself (its gates cross-coupled), at its DC
+* point, and an AC current into the tail node: the peak of |Z(tail)| is the tail filter's
+* resonance. Each tail code 0..31 is one AC run, printed as vco_tailres_hz_CODE = frequency of the
+* peak. The pair ties the tail to the main tank's common mode, so the two resonate as one; a peak
+* at either end of the 10-26 GHz sweep has left the filter's range.
 .param code=64 vival=0.6 vpval=0.6 vbvval=1.0 vddvval=1.0
 * knobs
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
@@ -12,9 +12,9 @@ vco_tailres: the tail node's resonance against the tail-bank code (target 2*f0)
 .param b6={floor(code/64)-2*floor(code/128)}
 
 xlm outp outn vddv coil_main
-xm1 outp gq tail 0 sg13_lv_nmos w=96u l=0.13u ng=48 m=1
-xm2 outn gq tail 0 sg13_lv_nmos w=96u l=0.13u ng=48 m=1
-vgq gq 0 {vddvval}
+xpair outp outn tail 0 vco_pair
+xwp outp 0 cparasitic C=10f
+xwn outn 0 cparasitic C=10f
 xlt x tail coil_tail
 xtb tail t4 t3 t2 t1 t0 vddv 0 vco_tailbank
 * byp = 0: the bypass open, as in operation (the DC point is the same either way)
@@ -71,7 +71,7 @@ while k < 32
   alter vt2 dc = $&t2v
   alter vt3 dc = $&t3v
   alter vt4 dc = $&t4v
-  ac lin 461 12.5e9 24e9
+  ac lin 641 10e9 26e9
   let zt = mag(v(tail))
   * the frequency of the largest |Z|: mean of frequency over the points at the maximum
   let zmx = vecmax(zt)
