@@ -668,8 +668,9 @@ def porting(stamp, logs):
       f"{tsw['w']}/{tsw['l']} switches (xschem/vco_tailbank.sch); tail resonance "
       f"{run3('vco_tailres_min_ghz')} to {run3('vco_tailres_max_ghz')} GHz over "
       f"{run3('vco_tail_codes_usable', '{:.0f}')} usable codes (blocks.vco_tailres_*); the code "
-      "comes from a 16-entry table indexed by the band's top 4 bits (register TT_DATA) | The tail "
-      "node carries about 240 fF, so a small coil is needed to reach 2 f0; the paper's measured "
+      "comes from a 16-entry table indexed by the band's top 4 bits (register TT_DATA) | The pair's "
+      "sources tie the tail to the main tank's common mode, which adds several hundred fF, so a small "
+      "coil is needed to reach 2 f0; the paper's measured "
       "flicker corner was ten times its simulation because parasitics detuned the tail (III), so "
       "here the code follows the band through a table that can be rewritten. |")
     w(f"| phase noise, free-running | {PAPER['pn']} | {run3('vco_pn_1mhz_dbc')} dBc/Hz at 1 MHz, "

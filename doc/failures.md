@@ -45,6 +45,36 @@ newest at the end of each group.
   by a 500 fC kick near the final swing (frequency within 0.005 % of the 5 ns runs), codes 1 to 8
   run at vi = 0.6 V only with their weights at 0.3 and 0.9 V scaled from bit 4's (within 89 ppm
   of the full fit at slow), and one ISF run fewer: 276 / 259 CPU-s at tt / slow (same runs).
+- **The tail-resonance deck held its own copy of the pair, gates at vddv** (14.2-18.3 GHz at tt).
+  On the vco_pair cell itself, extracted, the 0.35 nH coil resonated at 12.35-13.03 GHz at tt,
+  below every band's 2·f0 (about 14.9-17.8 GHz), with a |Z| peak of only about 40 ohm (vco_tailres.sp
+  by `python3 bench/sim.py`, tree of 15b4de7+, 23 Dec 19:12 UTC). Cause: the cross-coupled pair's
+  common mode is diode-connected (gates and drains move together), so the main tank's common-mode
+  capacitance reaches the tail through 1/(2 gm) and the two resonate as one. Fix: the deck on the
+  cell, swept over 10-26 GHz; a scan of the coil (0.10-0.35 nH) and the tail bank's unit (2.3u, 3.0u,
+  3.3u, 3.7u MIM) on it (19:13-19:20 UTC) chose 0.165 nH with 3.7u units and 11u switches: the filter
+  spans 14.12-18.75 / 13.75-18.85 / 14.60-18.95 GHz (tt / slow / fast), every band's 2·f0 over
+  vi 0.3-0.9 V inside with 5.4 / 6.2 / 3.9 % margin at the nearer end (vco_tail_margin_pct), the
+  tables monotonic; phase noise -113.0 / -111.1 / -114.8 dBc/Hz at 1 MHz and -133.6 / -131.4 /
+  -135.1 at 10 MHz (was -112.6 / -133.0 at tt with the 0.35 nH coil, 19:29 UTC), K_p 352 / 357 /
+  369 MHz/V, bw_min 3.48 / 3.88 / 3.27 MHz, peaking 1.18 / 0.91 / 1.41 dB (`python3 -m model.run
+  --corner C --budget --inputs`, tree of b9d2451+ (its sources; the tt run before two comment edits),
+  tt 19:35-19:51, slow and fast 20:29-20:48 UTC).
+  The whole loop at tt with the new table (`make loop CORNER=tt`, 19:53-20:23 UTC) locked at band 88,
+  tail code 14: settled phase 22.3 ps.
+- **The tail code moves K_p by 7 %.** With the filter in range, the gains read at tail code 0 were
+  not the ones the loop runs at: K_p 327.5 MHz/V at code 0 against 350.5 at the band's table code 12
+  (code 74, tt, swing 0.351 V against 0.329; 19:34 UTC), f 0.2 % apart. Cause: a tail tuned near
+  2·f0 changes the pair's current waveform and the swing, which the varactors' C-V averages. Fix: the
+  gains', phase-noise and pushing runs take the band's table code (the tuning runs keep code 0).
+- **The model took vbv's DC gain at every frequency** (rj_vbv 217 fs at tt, the largest source
+  over its budget). Cause: vbv reaches the varactor gates through their MOhm bias resistors, a pole
+  near 2-4 kHz, so above it only what the bypass switches' capacitance carries gets through.
+  Fix: bench/decks/vco_vbv.sp measures each set's pole and floor (tt: 4.18 kHz and 836 ppm for varp,
+  2.05 kHz and 438 ppm for vari) and the model takes K_vbv(f) = K_vbv,DC (K_p T_p + K_i T_i)/(K_p + K_i),
+  T = (1 - a)/(1 + j f/f_x) + a: rj_vbv 1.4 / 1.9 / 1.7 fs, rj 0.267 / 0.369 / 0.222 ps, sij 0.443 /
+  0.724 / 0.368 ps (sij_vbv below 0.5 fs) at tt / slow / fast (the same model runs; poles 4.18 /
+  4.26 / 5.25 kHz for varp, 2.05 / 2.16 / 2.58 kHz for vari).
 
 ## Supplies and bias (ldo, vrefs, bias_cgm)
 
