@@ -61,7 +61,10 @@ newest at the end of each group.
   --corner C --budget --inputs`, tree of b9d2451+ (its sources; the tt run before two comment edits),
   tt 19:35-19:51, slow and fast 20:29-20:48 UTC).
   The whole loop at tt with the new table (`make loop CORNER=tt`, 19:53-20:23 UTC) locked at band 88,
-  tail code 14: settled phase 22.3 ps.
+  tail code 14: settled phase 22.3 ps; at slow (`make loop CORNER=slow`, 20:49-21:17 UTC) band 73,
+  tail code 13: 27.6 ps. The logic's reset table takes tt's codes; `signoff sim signoff/thulc8.toml
+  logic --corner tt` met (0 failures) and `signoff sim signoff/thulc8_vco.toml vco --corner tt` met its
+  four rows (f_low 7.465, f_high 8.860 GHz, overlap 93.0 %, K_p 352 MHz/V; both 21:17-21:20 UTC).
 - **The tail code moves K_p by 7 %.** With the filter in range, the gains read at tail code 0 were
   not the ones the loop runs at: K_p 327.5 MHz/V at code 0 against 350.5 at the band's table code 12
   (code 74, tt, swing 0.351 V against 0.329; 19:34 UTC), f 0.2 % apart. Cause: a tail tuned near
