@@ -62,7 +62,7 @@ newest at the end of each group.
   tt 19:35-19:51, slow and fast 20:29-20:48 UTC).
   The whole loop at tt with the new table (`make loop CORNER=tt`, 19:53-20:23 UTC) locked at band 88,
   tail code 14: settled phase 22.3 ps; at slow (`make loop CORNER=slow`, 20:49-21:17 UTC) band 73,
-  tail code 13: 27.6 ps. The logic's reset table takes tt's codes; `signoff sim signoff/thulc8.toml
+  tail code 13: 27.6 ps; at fast (21:20-21:49 UTC) band 106, tail code 18: 22.1 ps. The logic's reset table takes tt's codes; `signoff sim signoff/thulc8.toml
   logic --corner tt` met (0 failures) and `signoff sim signoff/thulc8_vco.toml vco --corner tt` met its
   four rows (f_low 7.465, f_high 8.860 GHz, overlap 93.0 %, K_p 352 MHz/V; both 21:17-21:20 UTC).
 - **The tail code moves K_p by 7 %.** With the filter in range, the gains read at tail code 0 were
