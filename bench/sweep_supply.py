@@ -167,8 +167,8 @@ def record(d, tone_hz):
 
 
 def loop_tone_runs(st, tones_hz, periods, d, floor=True):
-    """The whole-loop runs from the start st, in parallel: without ripple (floor) and with each
-    tone; each stops where its window of whole periods ends. Returns their CPU-minutes."""
+    """The whole-loop runs from the start st, on THULC8_JOBS workers: without ripple (floor) and
+    with each tone; each stops where its window of whole periods ends. Returns their CPU-minutes."""
     def make(f):
         t_stop = st["t_stop_s"] if f is None else st["t0_s"] + periods / f + 1e-9
         return lambda v, o: tone_deck(loop.whole_text(st["band"], st["tail"], v, st["tref0_s"], st["tref0_s"] + 1e-9,
@@ -178,7 +178,7 @@ def loop_tone_runs(st, tones_hz, periods, d, floor=True):
     # each run's operating point as the loop bench finds it (loop.OP_TRIES: vi nudged, options);
     # runs against an earlier floor take only the try that the floor took
     tries = [tuple(st["op_try"])] if "op_try" in st else loop.OP_TRIES
-    with cf.ThreadPoolExecutor(max_workers=len(todo)) as ex:
+    with cf.ThreadPoolExecutor(max_workers=min(len(todo), sim.jobs())) as ex:
         fu = {f: ex.submit(sim.run_clean, lambda dvi, o, f=f: make(f)(st["vi"] + dvi, o),
                            f"sweep_tone_{'floor' if f is None else f'{f / 1e6:g}mhz'}", tries, 4 * 3600)
               for f in todo}
