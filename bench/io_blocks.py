@@ -14,12 +14,20 @@ Judged here from the decks' raw figures:
   lvl_up_delay_ps  the larger of its rising and falling delays
   lvl_up_ok        1 when, at this corner's vdda, the output's high level is >= 0.9 vdda and its low
                    <= 0.1 vdda with vddd at 1.0 V, and it stays <= 0.1 vdda with vddd at 0 V (R3-6)
+  outbuf_push_<vddv|ib>_<f>mhz_<mag|deg>  the sampling edge's shift by a tone on vddv (fs/mV) or on
+                   outbuf's bias current (ps/uA), read in the edge shifts; outbuf_ib_vdda_<f>mhz_*
+                   that current's ripple per volt of vdda (uA/V) from bias_cgm
 """
+import math
 import os
+import re
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sim  # noqa: E402
+import tonemeas  # noqa: E402
 
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 
@@ -75,6 +83,72 @@ def figures():
     out["sampler_off_margin_mv"] = worst(out, "sampler_off_margin", "mv")
     out["sampler_hold_iso_db"] = worst(out, "sampler_hold_iso", "db")
     out.update(lvl_up_judge(out, sim.corner()["vdd"]))
+    out.update(push_figures())
+    return out
+
+
+# outbuf's push by tone, which the supply model interpolates between (model/supply.py)
+PUSH_TONES_MHZ = (1, 10, 50)
+BIAS_TONES_MHZ = (1, 2, 5, 10, 20, 50)     # the supply model's tones
+PUSH_VDDV_V = 10e-3                        # tone on vddv, peak
+PUSH_IB_A = 0.5e-6                         # tone on outbuf's bias current, peak: 1 % of it
+PUSH_PARAM = re.compile(r"^\.param ftone=\S+ avddv=\S+ aib=\S+ ib0=\S+$", re.M)
+PUSH_EDGE = re.compile(r"^push_edge\s+(\S+)\s+(\S+)\s*$", re.M)
+IB_TONE = re.compile(r"^ib_tone\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def push_read(printed, log, f, amp):
+    """outbuf's push at f (s per unit of the source, a phasor; positive: later) from
+    outbuf_push_tone.sp's print: the shifts of its edges, the source's tone a sine of peak amp
+    that is at phase 0 where the read starts."""
+    try:
+        pts = np.array([(float(a), float(b)) for a, b in PUSH_EDGE.findall(log)])
+    except ValueError as e:
+        raise sim.SimError(f"outbuf_push_tone: a garbled edge line ({e})")
+    if "push_tone_read_s" not in printed or len(pts) < 16:
+        raise sim.SimError(f"outbuf_push_tone: {len(pts)} edges printed, or no read time")
+    return tonemeas.phasor(pts[:, 0], pts[:, 1], f, printed["push_tone_read_s"], 1) / (-1j * amp)
+
+
+def bias_read(printed, log):
+    """(outbuf's bias current in A, {tone MHz: A per V of vdda, a phasor}) from outbuf_bias_ac.sp."""
+    try:
+        y = {float(t): float(m) * 1e-6 * np.exp(1j * math.radians(float(d))) for t, m, d in IB_TONE.findall(log)}
+    except ValueError as e:
+        raise sim.SimError(f"outbuf_bias_ac: a garbled tone line ({e})")
+    missing = [t for t in BIAS_TONES_MHZ if t not in y]
+    if "outbuf_ib_ua" not in printed or missing:
+        raise sim.SimError(f"outbuf_bias_ac: no bias current, or no line at {missing} MHz")
+    if not all(np.isfinite(v) for v in y.values()) or not printed["outbuf_ib_ua"] > 0:
+        raise sim.SimError("outbuf_bias_ac: a figure is not a number, or no bias current")
+    return printed["outbuf_ib_ua"] * 1e-6, {t: y[t] for t in BIAS_TONES_MHZ}
+
+
+def push_decks(text, ib0):
+    """outbuf_push_tone.sp at each push tone, with the tone on vddv and on the bias current."""
+    decks = []
+    for src, avddv, aib in (("vddv", PUSH_VDDV_V, 0), ("ib", 0, PUSH_IB_A)):
+        for t in PUSH_TONES_MHZ:
+            d, n = PUSH_PARAM.subn(f".param ftone={t * 1e6:g} avddv={avddv:g} aib={aib:g} ib0={ib0:.6g}", text)
+            if n != 1:
+                raise sim.SimError("outbuf_push_tone.sp: its .param line is gone")
+            decks.append((f"outbuf_push_{src}_{t}mhz", d))
+    return decks
+
+
+def push_figures():
+    """outbuf's bias current from bias_cgm and its transfer from vdda (outbuf_bias_ac.sp), and
+    outbuf's push by tone on vddv (fs/mV) and on that current (ps/uA), magnitude and degrees."""
+    ib0, y = bias_read(*sim.run(open(os.path.join(DECKS, "outbuf_bias_ac.sp")).read(), "outbuf_bias_ac"))
+    out = {"outbuf_ib_ua": ib0 * 1e6}
+    for t, v in y.items():
+        out.update({f"outbuf_ib_vdda_{t:g}mhz_mag": abs(v) * 1e6, f"outbuf_ib_vdda_{t:g}mhz_deg": math.degrees(np.angle(v))})
+    runs = sim.run_many(push_decks(open(os.path.join(DECKS, "outbuf_push_tone.sp")).read(), ib0), logs=True)
+    for src, amp, unit in (("vddv", PUSH_VDDV_V, 1e12), ("ib", PUSH_IB_A, 1e6)):
+        for t in PUSH_TONES_MHZ:
+            p = push_read(*runs[f"outbuf_push_{src}_{t}mhz"], t * 1e6, amp)
+            out.update({f"outbuf_push_{src}_{t}mhz_mag": abs(p) * unit,
+                        f"outbuf_push_{src}_{t}mhz_deg": math.degrees(np.angle(p))})
     return out
 
 

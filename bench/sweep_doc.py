@@ -13,7 +13,6 @@ import sys
 CORNERS = ("tt", "slow", "fast")
 PATHS = ("vco", "code", "vmid", "vbv", "refbuf", "div", "pfd", "outbuf")
 SIJ_LIMIT_FS = 700.0
-DR7_TONES = (1, 10, 50)
 
 
 class Garbled(ValueError):
@@ -69,18 +68,20 @@ def corner_section(r):
 
 
 def dr7_table(runs):
-    out = ["| corner | tone MHz | outbuf push fs/mV of vddv (deg) | vddv per V of vdda | sampling edge ps/V of vdda "
-           "(deg) | fs rms at 20 mV p-p | model's outbuf path ps/V (deg) |", "|---" * 7 + "|"]
+    z = lambda c: f"{c['mag']:.2f} ({c['deg']:.0f})"  # noqa: E731
+    out = ["| corner | tone MHz | push by vddv fs/mV (deg) | vddv per V of vdda | via vddv ps/V (deg) | "
+           "bias current uA per V of vdda (deg) | push by the bias ps/uA (deg) | via the bias ps/V (deg) | "
+           "sampling edge ps/V of vdda (deg) | fs rms at 20 mV p-p |", "|---" * 10 + "|"]
     for c in CORNERS:
         r = runs.get(c)
         if not r or "dr7" not in r:
-            out.append(f"| {c} | {', '.join(map(str, DR7_TONES))} | " + " | ".join(["not run" if not r else "failed"] * 5) + " |")
+            out.append(f"| {c} | – | " + " | ".join(["not run" if not r else "failed"] * 8) + " |")
             continue
         for row in r["dr7"]:
-            rms = row["ps_per_v"] * 1e-12 * 0.01 / math.sqrt(2) * 1e15
-            out.append(f"| {c} | {row['tone_mhz']} | {row['push_fs_per_mv']:.2f} ({row['push_deg']:.0f}) | "
-                       f"{row['vddv_per_vdda']:.4f} | {row['ps_per_v']:.2f} ({row['deg']:.0f}) | {rms:.1f} | "
-                       f"{row['model_ps_per_v']:.2f} ({row['model_deg']:.0f}) |")
+            tone = f"{row['tone_mhz']}" + ("" if row["measured"] else " (interpolated)")
+            out.append(f"| {c} | {tone} | {z(row['push_vddv'])} | {row['vddv_per_vdda']:.4f} | {z(row['via_vddv'])} | "
+                       f"{z(row['ib_per_vdda'])} | {row['push_ib']['mag']:.3f} ({row['push_ib']['deg']:.0f}) | "
+                       f"{z(row['via_bias'])} | {z(row['model'])} | {row['rms_fs']:.1f} |")
     return out
 
 
@@ -136,14 +137,14 @@ def document(runs, missing):
             out += corner_section(runs[c])
         else:
             out += [f"### {c}", "", "Not run.", ""]
-    out += ["## Sampling edge through ldo_v per volt of vdda (DR-7)", "",
-            "outbuf's push on vddv measured at each tone (bench/decks/outbuf_push_tone.sp: outbuf with "
-            "its samplers, the VCO's centre tap and outbuf's own bias on vddv, the tone read by coherent "
-            "detection in the edge shifts of its second period) times vddv's ripple per volt of vdda "
-            "(the supply network deck), beside the model's outbuf path, whose push is the larger of the "
-            "static and the 50 MHz figure with the static's sign. Positive: later. "
-            "CPU-minutes of the push decks: " + (", ".join(f"{c} {runs[c]['dr7_cpu_min']:.1f}" for c in CORNERS
-                                                         if "dr7_cpu_min" in runs.get(c, {})) or "none run") + ".", ""]
+    out += ["## Sampling edge per volt of vdda: the model's outbuf path (DR-7)", "",
+            "outbuf's push by a tone on vddv and by a tone on its bias current (bench/decks/outbuf_push_tone.sp: "
+            "outbuf with its samplers, the VCO's centre tap and outbuf's own vb on vddv, fed bias_cgm's current "
+            "at the corner; the tone read by coherent detection in the edge shifts of its second period) at "
+            "1, 10 and 50 MHz, magnitude and phase interpolated in log f between; vddv's ripple per volt of "
+            "vdda from the supply network deck and the bias current's from bias_cgm on vdda "
+            "(bench/decks/outbuf_bias_ac.sp). Positive: later. The push decks run in the io group "
+            "(bench/io_blocks.py), within the block groups' cost above.", ""]
     out += dr7_table(runs) + [""]
     out += ["## A tone through the whole transistor loop", "",
             "The whole transistor loop started in lock (the loop bench's band choice and bisection), run "

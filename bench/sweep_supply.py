@@ -42,7 +42,6 @@ from model import supply as S  # noqa: E402
 
 # the groups that the supply model reads (the noise group feeds rj only)
 GROUPS = ("vco", "divider", "pump", "supply", "io_blocks", "paths")
-DR7_TONES_MHZ = (1, 10, 50)
 
 # the transistor tone
 RIPPLE_START_CYCLES = 10   # reference cycles after the first edge: the pumps are on, the start done
@@ -82,48 +81,22 @@ def sweep_rows(p, figs, ops):
     return out
 
 
-PUSH_EDGE = re.compile(r"^push_edge\s+(\S+)\s+(\S+)\s*$", re.M)
-PUSH_AMP_V = 0.01          # the deck's tone on vddv, peak
-
-
-def push_read(printed, log, f):
-    """outbuf's push at f (s per V of vddv, a phasor; positive: later) from outbuf_push_tone.sp's
-    print: the shifts of its edges, the tone a sine on vddv that is at phase 0 where the read starts."""
-    try:
-        pts = np.array([(float(a), float(b)) for a, b in PUSH_EDGE.findall(log)])
-    except ValueError as e:
-        raise sim.SimError(f"outbuf_push_tone: a garbled edge line ({e})")
-    if "push_tone_read_s" not in printed or len(pts) < 16:
-        raise sim.SimError(f"outbuf_push_tone: {len(pts)} edges printed, or no read time")
-    return tonemeas.phasor(pts[:, 0], pts[:, 1], f, printed["push_tone_read_s"], 1) / (-1j * PUSH_AMP_V)
-
-
-def outbuf_push(tones_mhz):
-    """{tone: outbuf's push phasor (s/V of vddv)} by bench/decks/outbuf_push_tone.sp."""
-    text = open(os.path.join(loop.DECKS, "outbuf_push_tone.sp")).read()
-    decks = []
-    for t in tones_mhz:
-        d, n = re.subn(r"^\.param ftone=10meg$", f".param ftone={t * 1e6:g}", text, flags=re.M)
-        if n != 1:
-            raise sim.SimError("outbuf_push_tone.sp: its ftone line is gone")
-        decks.append((f"outbuf_push_tone_{t}mhz", d))
-    runs = sim.run_many(decks, logs=True)
-    return {t: push_read(*runs[f"outbuf_push_tone_{t}mhz"], t * 1e6) for t in tones_mhz}
-
-
-def dr7_rows(p, figs, op, push):
-    """The sampling edge's shift per volt of vdda through ldo_v at each tone (ps/V, degrees;
-    positive: later): outbuf's push measured at the tone times vddv's ripple per volt of vdda,
-    beside the model's outbuf path (its push the larger of the static and the 50 MHz figure)."""
+def dr7_rows(p, figs, op):
+    """The sampling edge's shift per volt of vdda by tone (ps/V, degrees; positive: later), the
+    model's outbuf path: outbuf's push by vddv (bench/io_blocks.py, fs/mV) times vddv's ripple per
+    volt of vdda, and its push by its bias current (ps/uA) times that current's ripple from
+    bias_cgm (uA/V); the push read at S.PUSH_TONES_MHZ, interpolated between."""
     sens, ripple = S.inputs(figs)
     out = []
-    for t in DR7_TONES_MHZ:
+    for t in S.TONES_MHZ:
+        p_v, p_b = S.outbuf_push(sens, t)
+        y = S.phasor(sens, f"outbuf_ib_vdda_{t}mhz")
         m = S.displacements(p, sens, ripple, op, t)["outbuf"] / (S.RIPPLE_PP_V / 2)
-        h = push[t] * ripple["vddv"][t]
-        out.append({"tone_mhz": t, "ps_per_v": abs(h) * 1e12, "deg": math.degrees(np.angle(h)),
-                    "push_fs_per_mv": abs(push[t]) * 1e12, "push_deg": math.degrees(np.angle(push[t])),
-                    "model_ps_per_v": abs(m) * 1e12, "model_deg": math.degrees(np.angle(m)),
-                    "vddv_per_vdda": abs(ripple["vddv"][t])})
+        out.append({"tone_mhz": t, "measured": t in S.PUSH_TONES_MHZ,
+                    "push_vddv": cx(p_v * 1e12), "vddv_per_vdda": abs(ripple["vddv"][t]),
+                    "via_vddv": cx(p_v * ripple["vddv"][t] * 1e12), "ib_per_vdda": cx(y),
+                    "push_ib": cx(p_b / (y * 1e-6) * 1e6), "via_bias": cx(p_b * 1e12),
+                    "model": cx(m * 1e12), "rms_fs": abs(m) * S.RIPPLE_PP_V / 2 / math.sqrt(2) * 1e15})
     return out
 
 
@@ -264,9 +237,7 @@ def main():
         ops = L.operating_points(p)
         res["model_cpu_min"] = (sim.cpu_seconds() - c0) / 60
         res["sweep"] = sweep_rows(p, figs, ops)
-        c1 = sim.cpu_seconds()
-        res["dr7"] = dr7_rows(p, figs, ops[0], outbuf_push(DR7_TONES_MHZ))
-        res["dr7_cpu_min"] = (sim.cpu_seconds() - c1) / 60
+        res["dr7"] = dr7_rows(p, figs, ops[0])
         res["pending_paths"] = dict(S.PENDING)
         if a.loop_tone:
             tones = [t * 1e6 for t in a.loop_tone]

@@ -16,8 +16,9 @@ positive; w = 2 pi f_m; H, E = 1 - H at the operating point; f0 = f_vco):
     pfd      detector delay              dt = +-d_pfd v_vddd H: the bench measures the reference
              edge to UP; the feedback edge to DN goes through the same cell and may cancel it, so
              the sign that makes the sum worse is taken
-    outbuf   sampling-edge delay         dt = +d_out v_vddv, d_out the larger of the static and the
-             50 MHz push (outbuf_push_fs_per_mv, outbuf_push50_fs_per_mv) with the static's sign
+    outbuf   sampling-edge delay         dt = +P_v v_vddv + Q_b Y_b A: outbuf's push by vddv, and by
+             its bias current from bias_cgm on vdda (Y_b per volt of vdda, Q_b per ampere);
+             P_v, Q_b measured at 1, 10 and 50 MHz, magnitude and phase linear in log f between
     pump     the pumps' offset per volt of vdda through H: left out until bench/pump.py prints
              pump_offset_ps_per_v (PENDING below)
 
@@ -40,9 +41,11 @@ PENDING = {"pump": "pump_offset_ps_per_v (static phase per volt of vdda) is not 
 BUDGET_PS = {"VCO via ldo_v, code lines": (("vco", "code"), 0.10), "vmid/vbv": (("vmid", "vbv"), 0.10),
              "pump match": (("pump",), 0.05), "dividers+PFD via ldo_d": (("refbuf", "div", "pfd"), 0.10),
              "outbuf via its coupling": (("outbuf",), 0.05)}
+PUSH_TONES_MHZ = (1, 10, 50)              # outbuf's push measured (bench/io_blocks.py)
 SENS = ["vco_push_vddv_mhz_per_v", "vco_code_in_push_mhz_per_v", "vco_kvbv_mhz_per_v",
-        "refbuf_push_fs_per_mv", "div_delay_push_ps_per_v", "pfd_delay_push_ps_per_v",
-        "outbuf_push_fs_per_mv", "outbuf_push50_fs_per_mv"]
+        "refbuf_push_fs_per_mv", "div_delay_push_ps_per_v", "pfd_delay_push_ps_per_v"]
+SENS += [f"outbuf_push_{s}_{t}mhz_{q}" for s in ("vddv", "ib") for t in PUSH_TONES_MHZ for q in ("mag", "deg")]
+SENS += [f"outbuf_ib_vdda_{t}mhz_{q}" for t in TONES_MHZ for q in ("mag", "deg")]
 
 
 def path_names():
@@ -57,6 +60,35 @@ def inputs(figs):
     return f, ripple
 
 
+def phasor(figs, name):
+    """figs[name_mag] at figs[name_deg] degrees; a negative magnitude raises."""
+    m, d = figs[f"{name}_mag"], figs[f"{name}_deg"]
+    if not m >= 0:
+        raise P.ModelError(f"{name}_mag is {m}: a magnitude cannot be negative")
+    return m * np.exp(1j * math.radians(d))
+
+
+def interp(tones, z, f):
+    """The phasor at f between phasors z measured at tones (ascending): magnitude and phase each
+    linear in log f, the phase the shorter way round."""
+    k = int(np.searchsorted(tones, f))
+    if f < tones[0] or f > tones[-1]:
+        raise P.ModelError(f"{f} MHz is outside the measured {tones[0]} to {tones[-1]} MHz")
+    if f == tones[k]:
+        return z[k]
+    u = math.log(f / tones[k - 1]) / math.log(tones[k] / tones[k - 1])
+    a, b = z[k - 1], z[k]
+    turn = (np.angle(b) - np.angle(a) + math.pi) % (2 * math.pi) - math.pi
+    return (abs(a) + u * (abs(b) - abs(a))) * np.exp(1j * (np.angle(a) + u * turn))
+
+
+def outbuf_push(sens, tone_mhz):
+    """(P_v in s per V of vddv, Q_b Y_b in s per V of vdda) at the tone."""
+    at = lambda s: interp(PUSH_TONES_MHZ, [phasor(sens, f"outbuf_push_{s}_{t}mhz") for t in PUSH_TONES_MHZ],  # noqa: E731
+                          tone_mhz)
+    return at("vddv") * 1e-12, at("ib") * 1e-6 * phasor(sens, f"outbuf_ib_vdda_{tone_mhz}mhz") * 1e-6
+
+
 def displacements(p, sens, ripple, op, tone_mhz):
     """{path: output edge displacement phasor (s, peak)} at one tone."""
     fm = tone_mhz * 1e6
@@ -66,8 +98,7 @@ def displacements(p, sens, ripple, op, tone_mhz):
     h, e = complex(L.closed_loop(op, fm)), complex(L.error_transfer(op, fm))
     fm_out = lambda k_hz_per_v, vn: -k_hz_per_v * vn * e / (s * op.f_vco)  # noqa: E731
     kvbv = sens["vco_kvbv_mhz_per_v"] * 1e6 * (op.f_vco / p.f_mid) ** 3
-    d_out = max(abs(sens["outbuf_push_fs_per_mv"]), abs(sens["outbuf_push50_fs_per_mv"]))
-    d_out = math.copysign(d_out, sens["outbuf_push_fs_per_mv"]) * 1e-15 / 1e-3     # s/V
+    p_v, p_b = outbuf_push(sens, tone_mhz)
     return {
         "vco": fm_out(sens["vco_push_vddv_mhz_per_v"] * 1e6, v["vddv"]),
         "code": fm_out(sens["vco_code_in_push_mhz_per_v"] * 1e6, a),
@@ -76,7 +107,7 @@ def displacements(p, sens, ripple, op, tone_mhz):
         "refbuf": sens["refbuf_push_fs_per_mv"] * 1e-12 * v["vddd"] * h,
         "div": -sens["div_delay_push_ps_per_v"] * 1e-12 * v["vddd"] * h,
         "pfd": sens["pfd_delay_push_ps_per_v"] * 1e-12 * v["vddd"] * h,
-        "outbuf": d_out * v["vddv"],
+        "outbuf": p_v * v["vddv"] + p_b * a,
     }
 
 

@@ -282,11 +282,20 @@ def quiet(figs):
     return figs
 
 
+def outbuf_push(figs, vddv_fs_per_mv, ib_ps_per_ua=0.0, ua_per_v=0.0, ib_deg=0.0):
+    """outbuf's push the same at every measured tone; its bias current's ripple at every tone."""
+    for t in S.PUSH_TONES_MHZ:
+        figs[f"outbuf_push_vddv_{t}mhz_mag"], figs[f"outbuf_push_vddv_{t}mhz_deg"] = vddv_fs_per_mv, 0.0
+        figs[f"outbuf_push_ib_{t}mhz_mag"], figs[f"outbuf_push_ib_{t}mhz_deg"] = ib_ps_per_ua, 0.0
+    for t in S.TONES_MHZ:
+        figs[f"outbuf_ib_vdda_{t}mhz_mag"], figs[f"outbuf_ib_vdda_{t}mhz_deg"] = ua_per_v, ib_deg
+    return figs
+
+
 def test_outbuf_path_known():
     """5 fs/mV on vddv, vddv ripple 0.1 of vdda's 10 mV peak: 5 fs peak, 3.54 fs rms."""
     p = params()
-    figs = quiet(standin()[0])
-    figs["outbuf_push_fs_per_mv"] = figs["outbuf_push50_fs_per_mv"] = 5.0
+    figs = outbuf_push(quiet(standin()[0]), 5.0)
     for t in S.TONES_MHZ:
         figs[f"path_vddv_{t}mhz_mag"] = 0.1
     op = L.operating_point(p, P.mid_band(p), 0.6)
@@ -316,11 +325,55 @@ def test_paths_add_with_phases():
     assert S.rms_total({"a": 1.0, "b": 1j}) == pytest.approx(math.sqrt(2) / math.sqrt(2))
 
 
+@pytest.mark.parametrize("deg, want_fs", [(0.0, 55.0), (180.0, -45.0)])
+def test_outbuf_bias_path_known_and_sign(deg, want_fs):
+    """0.2 ps/uA on a bias current that carries 25 uA per V of vdda: 50 fs peak for vdda's 10 mV,
+    later as vdda rises (0 degrees), earlier in antiphase; beside 5 fs from vddv's push."""
+    p = params()
+    figs = outbuf_push(quiet(standin()[0]), 5.0, 0.2, 25.0, deg)
+    for t in S.TONES_MHZ:
+        figs[f"path_vddv_{t}mhz_mag"], figs[f"path_vddv_{t}mhz_deg"] = 0.1, 0.0
+    sens, ripple = S.inputs(figs)
+    op = L.operating_point(p, P.mid_band(p), 0.6)
+    for t in S.TONES_MHZ:
+        d = S.displacements(p, sens, ripple, op, t)["outbuf"]
+        assert d.real * 1e15 == pytest.approx(want_fs, rel=1e-9) and abs(d.imag) < 1e-20
+
+
+def test_outbuf_push_interpolated():
+    """Magnitude and phase linear in log f: 1 at 0 deg (1 MHz) and 3 at 90 deg (10 MHz) give 2 at
+    45 deg at sqrt(10) MHz; 170 and -170 deg meet at 180 deg, not at 0."""
+    z = [1.0, 3.0 * 1j, 1.0]
+    assert S.interp((1, 10, 50), z, math.sqrt(10)) == pytest.approx(2 * np.exp(1j * math.pi / 4))
+    assert S.interp((1, 10, 50), z, 10) == pytest.approx(3j)
+    w = [np.exp(1j * math.radians(170)), np.exp(-1j * math.radians(170))]
+    assert S.interp((1, 100), w, 10) == pytest.approx(-1.0)
+    with pytest.raises(P.ModelError):
+        S.interp((1, 10, 50), z, 0.5)
+
+
+def test_outbuf_push_garbled():
+    """A negative magnitude, a missing tone or a figure that is not a number fails the model."""
+    p = params()
+    op = L.operating_point(p, P.mid_band(p), 0.6)
+    figs = outbuf_push(quiet(standin()[0]), 5.0, 0.2, 25.0)
+    figs["outbuf_push_ib_10mhz_mag"] = -0.2
+    with pytest.raises(P.ModelError):
+        S.displacements(p, *S.inputs(figs), op, 5)
+    for k, v in (("outbuf_push_vddv_50mhz_deg", None), ("outbuf_ib_vdda_20mhz_mag", float("nan"))):
+        bad = outbuf_push(quiet(standin()[0]), 5.0, 0.2, 25.0)
+        if v is None:
+            del bad[k]
+        else:
+            bad[k] = v
+        with pytest.raises(P.MissingFigure):
+            S.inputs(bad)
+
+
 @pytest.mark.parametrize("big", [1, 50])
 def test_sij_worst_tone_in_both_orders(big):
     p = params()
-    figs = quiet(standin()[0])
-    figs["outbuf_push_fs_per_mv"] = figs["outbuf_push50_fs_per_mv"] = 5.0
+    figs = outbuf_push(quiet(standin()[0]), 5.0)
     for t in S.TONES_MHZ:
         figs[f"path_vddv_{t}mhz_mag"] = 0.3 if t == big else 0.1
     op = L.operating_point(p, P.mid_band(p), 0.6)

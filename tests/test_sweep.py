@@ -1,7 +1,8 @@
 """python3 -m pytest tests/test_sweep.py
 
 The supply sweeps' measuring code: the tone's phasor in edge displacements, the edge matching,
-the worst pick, the tone deck's edits and the document's reader. No ngspice.
+the worst pick, the tone deck's edits, outbuf's push and bias readers and the document's reader.
+No ngspice.
 """
 import cmath
 import json
@@ -15,6 +16,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
+import io_blocks  # noqa: E402
 import sim  # noqa: E402
 import sweep_doc  # noqa: E402
 import sweep_supply  # noqa: E402
@@ -124,8 +126,9 @@ def test_doc_known_case(tmp_path):
     assert "| 5 | 412 (worst) | 92, 0.45 |" in text
     assert "Worst: 412 fs at 5 MHz, within the 700 fs limit" in text
     dr7 = "\n".join(sweep_doc.dr7_table({"tt": r}))
-    assert "| tt | 10 | 75.00 (-5) | 0.0300 | 2.25 (-60) | 15.9 | 2.40 (-58) |" in dr7
-    assert "| slow | 1, 10, 50 | not run" in dr7
+    assert "| tt | 10 | 8.00 (175) | 0.0300 | 0.24 (175) | 25.00 (2) | 0.150 (-10) | 3.75 (-8) | 3.51 (-8) | 24.8 |" in dr7
+    assert "| tt | 2 (interpolated) | 8.00 (175) |" in dr7
+    assert "| slow | – | not run" in dr7
 
 
 def test_doc_garbled_and_missing(tmp_path):
@@ -151,12 +154,13 @@ def test_doc_loop_section():
     assert "134 fs rms is within the 700 fs limit" in text
 
 
-def push_log(k_s_per_v, f=10e6, t0=104e-9, n=200, garble=False):
-    """outbuf_push_tone.sp's print for an edge shift of k times vddv's tone (a sine from t0)."""
+def push_log(k, f=10e6, t0=104e-9, n=200, amp=0.01, garble=False):
+    """outbuf_push_tone.sp's print for an edge shift of k times the source's tone (a sine of peak
+    amp from t0)."""
     lines = [f"push_tone_read_s = {t0:g}"]
     for i in range(n):
         t = t0 + i * 4 * 125e-12
-        s = 5.2e-12 + k_s_per_v * 0.01 * math.sin(2 * math.pi * f * (t - t0))
+        s = 5.2e-12 + k * amp * math.sin(2 * math.pi * f * (t - t0))
         lines.append(f"push_edge {t:.6E} {s:.5E}")
     if garble:
         lines[50] = "push_edge 1.04E-07 5.2E-12x"
@@ -165,17 +169,63 @@ def push_log(k_s_per_v, f=10e6, t0=104e-9, n=200, garble=False):
 
 
 def test_push_known_answer_and_sign():
-    p = sweep_supply.push_read(*push_log(9.7e-12), 10e6)      # 9.7 fs/mV, later with vddv up
+    p = io_blocks.push_read(*push_log(9.7e-12), 10e6, 0.01)      # 9.7 fs/mV, later with vddv up
     assert abs(p - 9.7e-12) < 0.01 * 9.7e-12
-    n = sweep_supply.push_read(*push_log(-9.7e-12), 10e6)
+    n = io_blocks.push_read(*push_log(-9.7e-12), 10e6, 0.01)
     assert abs(n + 9.7e-12) < 0.01 * 9.7e-12
+    b = io_blocks.push_read(*push_log(0.15e-6, amp=0.5e-6), 10e6, 0.5e-6)  # 0.15 ps/uA
+    assert abs(b - 0.15e-6) < 0.01 * 0.15e-6
 
 
 def test_push_garbled():
     with pytest.raises(sim.SimError):
-        sweep_supply.push_read(*push_log(9.7e-12, garble=True), 10e6)
+        io_blocks.push_read(*push_log(9.7e-12, garble=True), 10e6, 0.01)
     figs, text = push_log(9.7e-12, n=10)
     with pytest.raises(sim.SimError):
-        sweep_supply.push_read(figs, text, 10e6)
+        io_blocks.push_read(figs, text, 10e6, 0.01)
     with pytest.raises(sim.SimError):
-        sweep_supply.push_read({}, push_log(9.7e-12)[1].split("\n", 1)[1], 10e6)
+        io_blocks.push_read({}, push_log(9.7e-12)[1].split("\n", 1)[1], 10e6, 0.01)
+
+
+def bias_log(deg=2.5, garble=None):
+    """outbuf_bias_ac.sp's print: 50 uA, 26 uA/V at deg at every tone."""
+    lines = ["outbuf_ib_ua = 4.987734e+01"] + [f"ib_tone {t} 26.0 {deg}" for t in io_blocks.BIAS_TONES_MHZ]
+    if garble == "value":
+        lines[3] = "ib_tone 5 26.0x 2.5"
+    elif garble == "tone":
+        del lines[4]
+    text = "\n".join(lines)
+    return sim.figures_of(text), text
+
+
+def test_bias_known_answer_and_sign():
+    ib, y = io_blocks.bias_read(*bias_log())
+    assert ib == pytest.approx(49.87734e-6)
+    assert y[10] == pytest.approx(26e-6 * cmath.exp(1j * math.radians(2.5)))
+    _, y = io_blocks.bias_read(*bias_log(deg=-177.5))
+    assert y[50].real == pytest.approx(-26e-6 * math.cos(math.radians(2.5)))
+    assert sorted(y) == list(io_blocks.BIAS_TONES_MHZ)
+
+
+def test_bias_garbled():
+    for g in ("value", "tone"):
+        with pytest.raises(sim.SimError):
+            io_blocks.bias_read(*bias_log(garble=g))
+    figs, text = bias_log()
+    with pytest.raises(sim.SimError):
+        io_blocks.bias_read({}, text.split("\n", 1)[1])
+
+
+def test_push_decks_edit_and_garbled():
+    text = open(os.path.join(ROOT, "bench/decks/outbuf_push_tone.sp")).read()
+    decks = dict(io_blocks.push_decks(text, 49.9e-6))
+    assert ".param ftone=1e+06 avddv=0.01 aib=0 ib0=4.99e-05" in decks["outbuf_push_vddv_1mhz"]
+    assert ".param ftone=5e+07 avddv=0 aib=5e-07 ib0=4.99e-05" in decks["outbuf_push_ib_50mhz"]
+    with pytest.raises(sim.SimError):
+        io_blocks.push_decks(text.replace(" aib=0", ""), 49.9e-6)
+
+
+def test_bias_tones_are_the_models():
+    sys.path.insert(0, ROOT)
+    from model import supply as S
+    assert io_blocks.BIAS_TONES_MHZ == S.TONES_MHZ and io_blocks.PUSH_TONES_MHZ == S.PUSH_TONES_MHZ

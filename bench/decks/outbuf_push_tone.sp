@@ -1,13 +1,13 @@
-outbuf_push_tone: sampling-edge shift for a tone of 10 mV peak on vddv at ftone
-* as outbuf_push50.sp, at any tone: the VCO's centre tap and outbuf's own vb ride vddv. The tone
-* starts at 4 ns; the second period is read, at about 200 points of it, each the shift of a rising
-* crossing of vb's operating-point value against the input's (bench/sweep_supply.py reads the
-* tone in the shifts). bench/sweep_supply.py sets ftone.
-.param ftone=10meg
+outbuf_push_tone: sampling-edge shift for a tone at ftone on vddv (avddv, V peak) or on outbuf's bias current (aib, A peak)
+* outbuf with its samplers, fed ib0 (bias_cgm's current at the corner, outbuf_bias_ac.sp); the VCO's
+* centre tap and outbuf's own vb ride vddv. The tone starts at 4 ns; the second period is read, at
+* about 200 points of it, each the shift of a rising crossing of vb's operating-point value against
+* the input's (bench/io_blocks.py sets the parameters and reads the tone in the shifts).
+.param ftone=10meg avddv=10m aib=0 ib0=50u
 .csparam ftone={ftone}
-vvddv vddv 0 sin(1.0 10m {ftone} 4n 0 0)
+vvddv vddv 0 sin(1.0 {avddv} {ftone} 4n 0 0)
 vvdda vdda 0 {vdd}
-iib vdda ib 50u
+iib vdda ib sin({ib0} {aib} {ftone} 4n 0 0)
 vip ipd vddv sin(0 0.4 8g 0 0 0)
 vin ind vddv sin(0 0.4 8g 0 0 180)
 * through 100 Ohm a side: half the tank's differential Rp, the VCO's source impedance
