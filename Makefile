@@ -184,7 +184,8 @@ datasheet:
 # The supply sweeps (doc/supply_sweeps.md): 20 mV peak-to-peak on vdda at 1 to 50 MHz through the
 # supply model at each corner (CORNER=c for one), and a LOOP_TONE MHz tone through the whole
 # transistor loop at LOOP_CORNERS, with and without the tone. Outside CI. The table is written
-# from every corner's last run in build/sweep, failures too; a corner not run or failed fails.
+# from every corner's last run in build/sweep, failures too; a corner not run or failed fails; a
+# transistor tone not run again is kept from the document, marked as such.
 # Cost (runs of 0305de4 and 1cc317d, 23 Dec): the model's groups and outbuf's push decks about 13
 # CPU-minutes a corner; the 2 MHz tone 77 CPU-minutes more at tt, 70 at slow (bisection and two
 # whole-loop runs of 650 ns).
@@ -196,7 +197,9 @@ sweep-supply: $(CORE)
 	status=0; for c in $(SWEEP_CORNERS); do \
 	  tone=$$(echo " $(LOOP_CORNERS) " | grep -q " $$c " && echo "--loop-tone $(LOOP_TONE)"); \
 	  python3 bench/sweep_supply.py --corner $$c $$tone > build/sweep_$$c.log || status=1; done; \
-	python3 bench/sweep_doc.py build/sweep > doc/supply_sweeps.md || status=1; exit $$status
+	python3 bench/sweep_doc.py build/sweep --keep doc/supply_sweeps.md > build/supply_sweeps.md; s=$$?; \
+	if [ $$s -le 1 -a -s build/supply_sweeps.md ]; then cp build/supply_sweeps.md doc/supply_sweeps.md; fi; \
+	[ $$s -eq 0 ] || status=1; exit $$status
 
 .PHONY: clean
 clean:

@@ -229,3 +229,26 @@ def test_bias_tones_are_the_models():
     sys.path.insert(0, ROOT)
     from model import supply as S
     assert io_blocks.BIAS_TONES_MHZ == S.TONES_MHZ and io_blocks.PUSH_TONES_MHZ == S.PUSH_TONES_MHZ
+
+
+def test_doc_keeps_earlier_tones(tmp_path):
+    """An earlier document's tones are kept at corners whose run has none, marked once; the
+    model's outbuf path is set against the loop's: 3.51 at -8 deg against 3.99 at 8 deg at tt."""
+    kept = sweep_doc.kept_tones(os.path.join(CASES, "kept.md"), ["tt", "fast"])
+    assert list(kept) == [("tt", 2.0)]
+    assert kept[("tt", 2.0)][2] == sweep_doc.KEPT_NOTE
+    again = tmp_path / "again.md"
+    again.write_text("## A tone through the whole transistor loop\n\n" + "\n".join(kept[("tt", 2.0)]))
+    assert sweep_doc.kept_tones(str(again), ["tt"])[("tt", 2.0)].count(sweep_doc.KEPT_NOTE) == 1
+    r = sweep_doc.load(os.path.join(CASES, "sweep_ok.json"))
+    text = "\n".join(sweep_doc.outbuf_against_loop({"tt": r}, kept))
+    assert "| tt | 2 | 3.99 (8) | 92d5f9b+ (kept) | 3.51 (-8) | 0.88, -16 deg |" in text
+
+
+def test_doc_keep_garbled(tmp_path):
+    bad = tmp_path / "bad.md"
+    bad.write_text(open(os.path.join(CASES, "kept.md")).read().replace("sampling less VCO output", "sampling"))
+    with pytest.raises(sweep_doc.Garbled):
+        sweep_doc.kept_tones(str(bad), ["tt"])
+    with pytest.raises(sweep_doc.Garbled):
+        sweep_doc.kept_tones(os.path.join(CASES, "sweep_ok.json"), ["tt"])
