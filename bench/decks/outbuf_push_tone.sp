@@ -35,8 +35,8 @@ let tperiod = 1/ftone
 set tread_v = $&tread
 set nstep_v = $&nstep
 set tperiod_v = $&tperiod
-* 125 steps a VCO cycle, as outbuf_push50.sp
-tran 1p $&tstop 0 1p
+* 62 steps a VCO cycle: at 50 MHz within 1.3 % (vddv) and 0.6 % (bias) of 125
+tran 2p $&tstop 0 2p
 let tread = $tread_v
 let nstep = $nstep_v
 let tperiod = $tperiod_v
