@@ -186,8 +186,8 @@ datasheet:
 # transistor loop at LOOP_CORNERS, with and without the tone. Outside CI. The table is written
 # from every corner's last run in build/sweep, failures too; a corner not run or failed fails; a
 # transistor tone not run again is kept from the document, marked as such.
-# Cost (runs of 0305de4 and 1cc317d, 23 Dec): the model's groups and outbuf's push decks about 13
-# CPU-minutes a corner; the 2 MHz tone 77 CPU-minutes more at tt, 70 at slow (bisection and two
+# Cost (runs of 0305de4, 1cc317d and cccc23d, 23 Dec): the model's groups with outbuf's push decks
+# about 24 CPU-minutes a corner; the 2 MHz tone 77 CPU-minutes more at tt, 70 at slow (bisection and two
 # whole-loop runs of 650 ns).
 SWEEP_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt slow fast)
 LOOP_TONE ?= 2

@@ -215,9 +215,9 @@ and on the extracted core at every corner, written to `doc/dr11_extracted.md`), 
 (doc/datasheet.md and doc/porting.md from the last `make test` run, named by the stamp
 `build/signoff/run.txt` that `make test` writes; it fails when there is none; CI runs it after the
 sign-off), `make sweep-supply` (20 mV peak-to-peak on vdda at 1 to 50 MHz through the supply model
-at each corner, outbuf's push at 1, 10 and 50 MHz, and a 2 MHz tone through the whole transistor
-loop at tt against a run without it: `doc/supply_sweeps.md`; about 13 CPU-minutes a corner and 77
-more for the tone) and `make crossings` (each block's shortest bench at ss and cold, ff and hot at
+at each corner, outbuf's push by vddv and by its bias current from bias_cgm, and a 2 MHz tone
+through the whole transistor loop at tt against a run without it: `doc/supply_sweeps.md`; about 24
+CPU-minutes a corner and 77 more for the tone) and `make crossings` (each block's shortest bench at ss and cold, ff and hot at
 1.14 V, and each process with the other's passives: `doc/crossings.md`; about 20 CPU-minutes).
 
 Tools the project needs: **signoff**, the machine's sign-off command (`signoff help`), which
