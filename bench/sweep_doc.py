@@ -60,8 +60,11 @@ def corner_section(r):
         out.append(f"| {row['tone_mhz']} | {row['sij_fs']:.0f}{mark} | {row['code']}, {row['vi']:.2f} | "
                    + " | ".join(f"{row['paths_fs'][p]:.0f}" for p in PATHS) + " |")
     verdict = "within" if worst["sij_fs"] <= SIJ_LIMIT_FS else "OVER"
-    out += ["", f"Worst: {worst['sij_fs']:.0f} fs at {worst['tone_mhz']} MHz, {verdict} the 700 fs limit. "
-            f"The block groups cost {r['model_cpu_min']:.1f} CPU-minutes."]
+    fr = r.get("figures_run")
+    cost = (f"The block figures are those of the run of commit {fr['commit']}, `{fr['command']}`, {fr['start_utc']} to "
+            f"{fr['end_utc'][11:]}, whose block groups cost {fr['model_cpu_min']:.1f} CPU-minutes." if fr else
+            f"The block groups cost {r['model_cpu_min']:.1f} CPU-minutes.")
+    out += ["", f"Worst: {worst['sij_fs']:.0f} fs at {worst['tone_mhz']} MHz, {verdict} the 700 fs limit. " + cost]
     if r.get("pending_paths"):
         out.append("Not in the model: " + "; ".join(f"{k} ({v})" for k, v in r["pending_paths"].items()) + ".")
     if "error" in r:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""usage: python3 bench/sweep_supply.py --corner C [--loop-tone MHZ ... [--periods K] [--reuse-floor | --reread]]
+"""usage: python3 bench/sweep_supply.py --corner C [--loop-tone MHZ ... [--periods K] [--reuse-floor | --reread]] [--figures-of JSON]
 
 20 mV peak-to-peak on vdda at each of the model's tones, at one corner. The block groups that
 feed the supply model run here (model.run.run_groups, no cache); the model then gives, by tone,
@@ -10,7 +10,9 @@ ripple per volt of vdda). With --loop-tone the whole transistor loop runs starte
 start. The edges of a tone's run less those of the run without ripple, read by coherent detection
 over whole tone periods (bench/tonemeas.py), give the VCO output's, the feedback's and the
 sampling edge's displacement, against the model's at the same tone. --reuse-floor runs only the
-tones, against the last run without ripple; --reread reads the last records again.
+tones, against the last run without ripple; --reread reads the last records again. --figures-of
+takes the block figures that an earlier run at the corner wrote (its sweep.json) instead of
+running the groups, and names that run.
 
 Everything goes to build/sweep/C/: sweep.json (the tables, the runs' commit, command, times and
 cost) and the records (never committed). Exits 1 when a run or a figure fails.
@@ -219,6 +221,7 @@ def main():
     ap.add_argument("--loop-tone", type=float, nargs="+", help="MHz: tones through the whole transistor loop")
     ap.add_argument("--periods", type=int, default=1)
     ap.add_argument("--reread", action="store_true", help="read the records of the last runs again")
+    ap.add_argument("--figures-of", metavar="JSON", help="the block figures of an earlier run's sweep.json")
     ap.add_argument("--reuse-floor", action="store_true", help="run the tones alone against the last floor run")
     a = ap.parse_args()
     os.environ["THULC8_CORNER"] = a.corner
@@ -232,7 +235,15 @@ def main():
            "start_utc": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
     c0 = sim.cpu_seconds()
     try:
-        figs = block_figures()
+        if a.figures_of:
+            got = json.load(open(a.figures_of))
+            if got.get("corner") != a.corner or "figures" not in got:
+                raise sim.SimError(f"{a.figures_of}: no block figures at {a.corner}")
+            figs = got["figures"]
+            res["figures_run"] = {k: got[k] for k in ("commit", "command", "start_utc", "end_utc", "model_cpu_min")}
+        else:
+            figs = block_figures()
+        res["figures"] = figs
         p = P.from_figures(figs)
         ops = L.operating_points(p)
         res["model_cpu_min"] = (sim.cpu_seconds() - c0) / 60

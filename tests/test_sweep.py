@@ -252,3 +252,12 @@ def test_doc_keep_garbled(tmp_path):
         sweep_doc.kept_tones(str(bad), ["tt"])
     with pytest.raises(sweep_doc.Garbled):
         sweep_doc.kept_tones(os.path.join(CASES, "sweep_ok.json"), ["tt"])
+
+
+def test_doc_names_the_figures_run():
+    r = sweep_doc.load(os.path.join(CASES, "sweep_ok.json"))
+    r["figures_run"] = {"commit": "abc1234", "command": "bench/sweep_supply.py --corner tt", "model_cpu_min": 24.0,
+                        "start_utc": "2026-12-23 19:38 UTC", "end_utc": "2026-12-23 20:02 UTC"}
+    text = "\n".join(sweep_doc.corner_section(r))
+    assert ("those of the run of commit abc1234, `bench/sweep_supply.py --corner tt`, 2026-12-23 19:38 UTC to "
+            "20:02 UTC, whose block groups cost 24.0 CPU-minutes") in text
