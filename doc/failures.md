@@ -346,6 +346,26 @@ newest at the end of each group.
   bench/sweep_supply.py --corner slow --loop-tone 2` at e097831, 13:33-14:21 UTC): the VCO output
   133 ps/V at 149 degrees (118 to 151 over the trend orders) against the model's 55 ps/V at -10,
   the feedback edge 162 ps/V (pfdcp: -134 ps/V at slow), the sampling edge 0.93 ps rms, over 0.7.
+- **The model's outbuf path left out outbuf's bias** (pending model-outbuf-push). The model took
+  outbuf's static push on vddv at every tone, 0.31 to 0.68 ps per V of vdda at tt, where the whole
+  loop's sampling edge less its VCO edge moves 3.99 / 3.91 ps/V at 2 / 10 MHz at tt and 1.98 at
+  slow (the runs above). Cause: outbuf's tail mirrors bias_cgm's ib_ob, which is fed from vdda and
+  carries 25.3 to 26.6 uA per V of vdda at tt (30.7 to 25.8 at slow: the output mirror's
+  conductance), and the sampling edge moves 0.155 ps per uA of it at 1 and 10 MHz (0.117 at 50
+  MHz): 4.0 ps/V, in phase with vdda; the push deck fed an ideal 50 uA. Fix: outbuf_bias_ac.sp
+  measures outbuf's current from bias_cgm and its transfer from vdda at the model's tones;
+  outbuf_push_tone.sp, fed that current, runs a tone on vddv and one on the current at 1, 10 and
+  50 MHz (the io group, bench/io_blocks.py); the model takes P_v v_vddv + Q_b Y_b A, magnitude and
+  phase interpolated in log f. The two steps against bias_cgm itself in the push deck (tt, 10 MHz,
+  by hand at c795ff5+, 23 Dec 19:13-19:28 UTC): 4.076 ps/V at -7.3 degrees against 4.077 at -6.7,
+  at 1.1 against 4.8 CPU-minutes a tone, so the group keeps the two steps; 62 steps a VCO cycle
+  instead of 125 moves the push 1.3 % (vddv) and 0.6 % (bias) at 50 MHz. The model's outbuf path
+  against the loop (`python3 bench/sweep_supply.py --corner tt` and `--corner slow` at cccc23d,
+  19:38-20:03 and 20:12-20:32 UTC): tt 3.79 ps/V at 6 degrees (2 MHz, interpolated) and 3.93 at
+  -13 (10 MHz), slow 2.06 at 8 (2 MHz); sij 482 / 800 fs at tt / slow (470 / 790 in the CI run of
+  046cc7b), the outbuf path's share 27 / 13 fs at the worst tone, where the earlier sweeps had 3 /
+  9. The static push with the corner's current from bias_cgm differs from the ideal 50 uA's: at
+  slow 2.96 fs/mV of vddv at 1 MHz against 5.13.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
