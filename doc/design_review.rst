@@ -89,9 +89,11 @@ The review of the architecture's first draft
        supply sweeps (``make sweep-supply``, outbuf_push_tone.sp at 1, 10, 50 MHz)
      - CI run: edge shift -14.5 / -18.6 / -13.9 fs/mV of vddv static and 6.0 / 2.9 / 9.7
        fs/mV for a 50 MHz tone; the outbuf path's share of sij 4.8 / 8.8 / 3.0 fs; per volt
-       of vdda through ldo_v (``make sweep-supply``, 23 Dec): 0.24 / 0.39 / 1.70 ps/V at 1 / 10 /
-       50 MHz at tt, 0.13 / 0.32 / 1.35 at slow, 0.37 / 0.49 / 1.90 at fast, at most 13.5 fs rms
-       for 20 mV peak-to-peak (met against outbuf's 50 fs share)
+       of vdda, with outbuf's bias from bias_cgm (``make sweep-supply`` at cccc23d and ea538eb,
+       23 Dec 19:38-21:06 UTC): 3.7-3.9 / 1.2-2.2 / 4.3-5.2 ps/V over 1-50 MHz at tt / slow /
+       fast, at most 27.8 / 15.2 / 36.5 fs rms for 20 mV peak-to-peak (met against outbuf's 50
+       fs share); the whole loop's sampling edge less its VCO edge 3.99 / 3.91 ps/V at 2 / 10
+       MHz at tt, 1.98 at slow, within 5 % of the model
    * - DR-8
      - varactor polarity contradicted the coverage rows; loop sign undefined
      - the VCO bench prints K_p and K_i with their sign (``dr8_kp_sign``, ``dr8_ki_sign``); the
