@@ -11,8 +11,8 @@ start. The edges of a tone's run less those of the run without ripple, read by c
 over whole tone periods (bench/tonemeas.py), give the VCO output's, the feedback's and the
 sampling edge's displacement, against the model's at the same tone. --reuse-floor runs only the
 tones, against the last run without ripple; --reread reads the last records again. --figures-of
-takes the block figures that an earlier run at the corner wrote (its sweep.json) instead of
-running the groups, and names that run.
+takes the block figures and the VCO's fits that an earlier run at the corner wrote (its
+sweep.json) instead of running the groups, and names that run.
 
 Everything goes to build/sweep/C/: sweep.json (the tables, the runs' commit, command, times and
 cost) and the records (never committed). Exits 1 when a run or a figure fails.
@@ -237,13 +237,15 @@ def main():
     try:
         if a.figures_of:
             got = json.load(open(a.figures_of))
-            if got.get("corner") != a.corner or "figures" not in got:
-                raise sim.SimError(f"{a.figures_of}: no block figures at {a.corner}")
+            if got.get("corner") != a.corner or "figures" not in got or "vco_fits" not in got:
+                raise sim.SimError(f"{a.figures_of}: no block figures or VCO fits at {a.corner}")
             figs = got["figures"]
+            vco._state["fits"] = {float(vi): (a_, np.asarray(w), q) for vi, (a_, w, q) in got["vco_fits"].items()}
             res["figures_run"] = {k: got[k] for k in ("commit", "command", "start_utc", "end_utc", "model_cpu_min")}
         else:
             figs = block_figures()
         res["figures"] = figs
+        res["vco_fits"] = {f"{vi:g}": [a_, list(w), q] for vi, (a_, w, q) in vco._state["fits"].items()}
         p = P.from_figures(figs)
         ops = L.operating_points(p)
         res["model_cpu_min"] = (sim.cpu_seconds() - c0) / 60
