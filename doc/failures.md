@@ -366,6 +366,14 @@ newest at the end of each group.
   046cc7b), the outbuf path's share 27 / 13 fs at the worst tone, where the earlier sweeps had 3 /
   9. The static push with the corner's current from bias_cgm differs from the ideal 50 uA's: at
   slow 2.96 fs/mV of vddv at 1 MHz against 5.13.
+- **The transistor supply tone at fast took twice the time planned.** `python3
+  bench/sweep_supply.py --corner fast --loop-tone 2` at c795ff5 (23 Dec 19:10-22:03 UTC, one
+  ngspice at a time): band 111, tail code 18, vi 0.6257 V; each whole-loop run of 650 ns took
+  about 70 CPU-minutes (140 for the two), where tt's took about 35. Read with the model of the
+  fast figures of 18cf113 (`--reread --figures-of`): sampling edge 21.1 ps/V at 3 degrees, 149 fs
+  rms (within 0.7 ps), against the model's 50.2 ps/V at -29; VCO output 16.9 ps/V at 0 degrees
+  against 47.0 at -32; sampling less VCO 4.27 ps/V at 14 degrees against the model's outbuf
+  path 4.37 at 11. Cause of the cost: not examined.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 

@@ -42,7 +42,7 @@ Not in the model: pump (pump_offset_ps_per_v (static phase per volt of vdda) is 
 
 ### fast
 
-Run: commit ea538eb, `bench/sweep_supply.py --corner fast`, 2026-12-23 20:44 UTC to 21:06 UTC, 22.6 CPU-minutes.
+Run: commit 18cf113, `bench/sweep_supply.py --corner fast --loop-tone 2 --reread --figures-of build/sweep_fast_figs2.json`, 2026-12-23 22:04 UTC to 22:04 UTC, 0.1 CPU-minutes.
 
 sij by tone, fs rms, worst over bands and vi; each path's share at that worst point (the paths add with their phases, so the shares do not sum to sij):
 
@@ -55,7 +55,7 @@ sij by tone, fs rms, worst over bands and vi; each path's share at that worst po
 | 20 | 258 | 53, 0.90 | 5 | 1 | 7 | 19 | 4 | 141 | 71 | 36 |
 | 50 | 181 | 53, 0.90 | 6 | 0 | 2 | 9 | 3 | 100 | 51 | 36 |
 
-Worst: 462 fs at 1 MHz, within the 700 fs limit. The block groups cost 22.5 CPU-minutes.
+Worst: 462 fs at 1 MHz, within the 700 fs limit. The block figures are those of the run of commit 18cf113, `bench/sweep_supply.py --corner fast`, 2026-12-23 21:22 UTC to 21:43 UTC, whose block groups cost 21.6 CPU-minutes.
 Not in the model: pump (pump_offset_ps_per_v (static phase per volt of vdda) is not printed by bench/pump.py).
 
 ## Sampling edge per volt of vdda: the model's outbuf path (DR-7)
@@ -90,6 +90,7 @@ The model's outbuf path against the whole transistor loop's sampling edge less i
 | tt | 2 | 3.99 (8) | 92d5f9b+ (kept) | 3.79 (6) | 0.95, -2 deg |
 | tt | 10 | 3.91 (-8) | 1cc317d (kept) | 3.93 (-13) | 1.01, -5 deg |
 | slow | 2 | 1.98 (7) | e097831 (kept) | 2.06 (8) | 1.04, +1 deg |
+| fast | 2 | 4.27 (14) | c795ff5 | 4.37 (11) | 1.02, -2 deg |
 
 ## A tone through the whole transistor loop
 
@@ -145,4 +146,19 @@ The run with the tone: commit e097831, `bench/sweep_supply.py --corner slow --lo
 VCO output, transistors against the model at 8 GHz: 2.42 times its size, +159 degrees from its phase. The sampling edge's 929 fs rms is OVER the 700 fs limit at this tone.
 
 The model's paths at 8 GHz (band 66, vi 0.606 V), fs rms: vco 1.8, code 0.0, vmid 16.8, vbv 47.2, refbuf 6.2, div 232.1, pfd 124.2, outbuf 2.4.
+
+### fast, 2 MHz
+
+The run with the tone: commit c795ff5, `bench/sweep_supply.py --corner fast --loop-tone 2`, 2026-12-23 19:43 UTC to 22:03 UTC (139.6 CPU-minutes, 2 run(s)); the run without ripple: commit c795ff5, 2026-12-23 19:43 UTC to 22:03 UTC; read by commit 18cf113, `bench/sweep_supply.py --corner fast --loop-tone 2 --reread --figures-of build/sweep_fast_figs2.json`, 2026-12-23 22:04 UTC to 22:04 UTC, 0.1 CPU-minutes. Band 111, tail code 18, vi 0.6257 V (bisected: 8.00014 GHz, 3 run(s), 7.5 CPU-minutes); the tone from 48.5 ns, read over 1 period(s) from 148.5 ns. vdda read 10.00 mV peak; vddv carried 0.0230 of it (-7 deg).
+
+| edge | transistors ps/V (deg) | trend orders 0-3: ps/V | fs rms at 20 mV p-p | model at 8 GHz ps/V (deg) | fs rms | model, loop's band and vi ps/V (deg) | fs rms |
+|---|---|---|---|---|---|---|---|
+| VCO output | 16.91 (-0) | 16.9 to 25.8 | 119.6 | 46.96 (-32) | 332.1 | 46.70 (-34) | 330.3 |
+| sampling (sampler gate) | 21.08 (3) | 21.1 to 29.7 | 149.1 | 50.22 (-29) | 355.1 | 49.89 (-30) | 352.8 |
+| sampling less VCO output (outbuf) | 4.27 (14) | – | 30.2 | 4.37 (11) | 30.9 | 4.37 (11) | 30.9 |
+| feedback | 4.86 (163) | 3.2 to 4.9 | 34.4 | – | – | – | – |
+
+VCO output, transistors against the model at 8 GHz: 0.36 times its size, +32 degrees from its phase. The sampling edge's 149 fs rms is within the 700 fs limit at this tone.
+
+The model's paths at 8 GHz (band 97, vi 0.613 V), fs rms: vco 9.8, code 3.4, vmid 34.1, vbv 43.8, refbuf 5.1, div 200.8, pfd 101.4, outbuf 30.9.
 
