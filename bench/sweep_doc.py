@@ -1,19 +1,20 @@
 #!/usr/bin/env python3
-"""usage: python3 bench/sweep_doc.py DIR > doc/supply_sweeps.md
+"""usage: python3 bench/sweep_doc.py DIR [--keep OLD.md] > doc/supply_sweeps.md
 
 The supply sweeps' document from the runs of bench/sweep_supply.py in DIR (DIR/CORNER/sweep.json,
 corners tt, slow, fast). A corner not run, or whose run failed, is written as such, and the exit
-status is then 1; a garbled or incomplete sweep.json raises.
+status is then 1; a garbled or incomplete sweep.json raises. With --keep, the transistor tones of
+OLD.md at corners whose run in DIR has none are kept, marked as such.
 """
 import json
 import math
 import os
+import re
 import sys
 
 CORNERS = ("tt", "slow", "fast")
 PATHS = ("vco", "code", "vmid", "vbv", "refbuf", "div", "pfd", "outbuf")
 SIJ_LIMIT_FS = 700.0
-DR7_TONES = (1, 10, 50)
 
 
 class Garbled(ValueError):
@@ -59,8 +60,11 @@ def corner_section(r):
         out.append(f"| {row['tone_mhz']} | {row['sij_fs']:.0f}{mark} | {row['code']}, {row['vi']:.2f} | "
                    + " | ".join(f"{row['paths_fs'][p]:.0f}" for p in PATHS) + " |")
     verdict = "within" if worst["sij_fs"] <= SIJ_LIMIT_FS else "OVER"
-    out += ["", f"Worst: {worst['sij_fs']:.0f} fs at {worst['tone_mhz']} MHz, {verdict} the 700 fs limit. "
-            f"The block groups cost {r['model_cpu_min']:.1f} CPU-minutes."]
+    fr = r.get("figures_run")
+    cost = (f"The block figures are those of the run of commit {fr['commit']}, `{fr['command']}`, {fr['start_utc']} to "
+            f"{fr['end_utc'][11:]}, whose block groups cost {fr['model_cpu_min']:.1f} CPU-minutes." if fr else
+            f"The block groups cost {r['model_cpu_min']:.1f} CPU-minutes.")
+    out += ["", f"Worst: {worst['sij_fs']:.0f} fs at {worst['tone_mhz']} MHz, {verdict} the 700 fs limit. " + cost]
     if r.get("pending_paths"):
         out.append("Not in the model: " + "; ".join(f"{k} ({v})" for k, v in r["pending_paths"].items()) + ".")
     if "error" in r:
@@ -69,19 +73,73 @@ def corner_section(r):
 
 
 def dr7_table(runs):
-    out = ["| corner | tone MHz | outbuf push fs/mV of vddv (deg) | vddv per V of vdda | sampling edge ps/V of vdda "
-           "(deg) | fs rms at 20 mV p-p | model's outbuf path ps/V (deg) |", "|---" * 7 + "|"]
+    z = lambda c: f"{c['mag']:.2f} ({c['deg']:.0f})"  # noqa: E731
+    out = ["| corner | tone MHz | push by vddv fs/mV (deg) | vddv per V of vdda | via vddv ps/V (deg) | "
+           "bias current uA per V of vdda (deg) | push by the bias ps/uA (deg) | via the bias ps/V (deg) | "
+           "sampling edge ps/V of vdda (deg) | fs rms at 20 mV p-p |", "|---" * 10 + "|"]
     for c in CORNERS:
         r = runs.get(c)
         if not r or "dr7" not in r:
-            out.append(f"| {c} | {', '.join(map(str, DR7_TONES))} | " + " | ".join(["not run" if not r else "failed"] * 5) + " |")
+            out.append(f"| {c} | – | " + " | ".join(["not run" if not r else "failed"] * 8) + " |")
             continue
         for row in r["dr7"]:
-            rms = row["ps_per_v"] * 1e-12 * 0.01 / math.sqrt(2) * 1e15
-            out.append(f"| {c} | {row['tone_mhz']} | {row['push_fs_per_mv']:.2f} ({row['push_deg']:.0f}) | "
-                       f"{row['vddv_per_vdda']:.4f} | {row['ps_per_v']:.2f} ({row['deg']:.0f}) | {rms:.1f} | "
-                       f"{row['model_ps_per_v']:.2f} ({row['model_deg']:.0f}) |")
+            tone = f"{row['tone_mhz']}" + ("" if row["measured"] else " (interpolated)")
+            out.append(f"| {c} | {tone} | {z(row['push_vddv'])} | {row['vddv_per_vdda']:.4f} | {z(row['via_vddv'])} | "
+                       f"{z(row['ib_per_vdda'])} | {row['push_ib']['mag']:.3f} ({row['push_ib']['deg']:.0f}) | "
+                       f"{z(row['via_bias'])} | {z(row['model'])} | {row['rms_fs']:.1f} |")
     return out
+
+
+KEPT_NOTE = ("Kept from the earlier document: this corner's last run did not run the tone, and the "
+             "model's columns here are the model of the run named.")
+OUTBUF_ROW = re.compile(r"^\| sampling less VCO output \(outbuf\) \| ([-\d.]+) \(([-\d]+)\) \|", re.M)
+TONE_RUN = re.compile(r"The run with the tone: commit (\S+),")
+
+
+def kept_tones(path, corners):
+    """{(corner, tone MHz): lines} of an earlier document's transistor tones at the corners."""
+    text = open(path).read()
+    part = re.split(r"(?m)^## A tone through the whole transistor loop$", text, maxsplit=1)
+    if len(part) != 2:
+        raise Garbled(f"{path}: no transistor tone section")
+    out = {}
+    for block in re.split(r"(?m)^(?=### )", part[1].split("\n## ", 1)[0]):
+        m = re.match(r"### (\w+), ([\d.]+) MHz\n", block)
+        if not m or m.group(1) not in corners:
+            continue
+        if not OUTBUF_ROW.search(block) or not TONE_RUN.search(block):
+            raise Garbled(f"{path}: the {m.group(1)}, {m.group(2)} MHz tone has no outbuf row or run")
+        lines = block.rstrip("\n").split("\n")
+        if KEPT_NOTE not in lines:
+            lines[1:1] = ["", KEPT_NOTE]
+        out[(m.group(1), float(m.group(2)))] = lines + [""]
+    return out
+
+
+def outbuf_against_loop(runs, kept):
+    """The model's outbuf path against the whole loop's sampling edge less its VCO output edge."""
+    rows = []
+    for c in CORNERS:
+        r = runs.get(c, {})
+        loops = [(lp["tone_mhz"], lp["measured_s_per_v"]["sample_less_vco"]["mag"] * 1e12,
+                  lp["measured_s_per_v"]["sample_less_vco"]["deg"], lp["run"]["commit"])
+                 for lp in r.get("loop", {}).values()]
+        for (kc, t), lines in kept.items():
+            if kc == c:
+                text = "\n".join(lines)
+                m = OUTBUF_ROW.search(text)
+                loops.append((t, float(m.group(1)), float(m.group(2)), TONE_RUN.search(text).group(1) + " (kept)"))
+        for t, mag, deg, commit in sorted(loops):
+            mod = next((row["model"] for row in r.get("dr7", []) if row["tone_mhz"] == t), None)
+            cmp = (f"{mod['mag']:.2f} ({mod['deg']:.0f}) | {mod['mag'] / mag:.2f}, {(mod['deg'] - deg + 180) % 360 - 180:+.0f} deg"
+                   if mod else "– | –")
+            rows.append(f"| {c} | {t:g} | {mag:.2f} ({deg:.0f}) | {commit} | {cmp} |")
+    if not rows:
+        return []
+    return (["The model's outbuf path against the whole transistor loop's sampling edge less its VCO output "
+             "edge (the section below), per volt of vdda:", "",
+             "| corner | tone MHz | loop ps/V (deg) | loop run, commit | model's outbuf path ps/V (deg) | "
+             "model against loop: size, phase |", "|---" * 6 + "|"] + rows + [""])
 
 
 def loop_section(r, lp):
@@ -123,7 +181,7 @@ def loop_section(r, lp):
     return out
 
 
-def document(runs, missing):
+def document(runs, missing, kept=None):
     out = ["# Supply sweeps", "",
            "Generated by `bench/sweep_doc.py` from the runs of `bench/sweep_supply.py` (`make sweep-supply`); "
            "do not edit by hand. 20 mV peak-to-peak on vdda; every figure from the block benches at the "
@@ -136,15 +194,16 @@ def document(runs, missing):
             out += corner_section(runs[c])
         else:
             out += [f"### {c}", "", "Not run.", ""]
-    out += ["## Sampling edge through ldo_v per volt of vdda (DR-7)", "",
-            "outbuf's push on vddv measured at each tone (bench/decks/outbuf_push_tone.sp: outbuf with "
-            "its samplers, the VCO's centre tap and outbuf's own bias on vddv, the tone read by coherent "
-            "detection in the edge shifts of its second period) times vddv's ripple per volt of vdda "
-            "(the supply network deck), beside the model's outbuf path, whose push is the larger of the "
-            "static and the 50 MHz figure with the static's sign. Positive: later. "
-            "CPU-minutes of the push decks: " + (", ".join(f"{c} {runs[c]['dr7_cpu_min']:.1f}" for c in CORNERS
-                                                         if "dr7_cpu_min" in runs.get(c, {})) or "none run") + ".", ""]
-    out += dr7_table(runs) + [""]
+    out += ["## Sampling edge per volt of vdda: the model's outbuf path (DR-7)", "",
+            "outbuf's push by a tone on vddv and by a tone on its bias current (bench/decks/outbuf_push_tone.sp: "
+            "outbuf with its samplers, the VCO's centre tap and outbuf's own vb on vddv, fed bias_cgm's current "
+            "at the corner; the tone read by coherent detection in the edge shifts of its second period) at "
+            "1, 10 and 50 MHz, magnitude and phase interpolated in log f between; vddv's ripple per volt of "
+            "vdda from the supply network deck and the bias current's from bias_cgm on vdda "
+            "(bench/decks/outbuf_bias_ac.sp). Positive: later. The push decks run in the io group "
+            "(bench/io_blocks.py), within the block groups' cost above.", ""]
+    kept = kept or {}
+    out += dr7_table(runs) + [""] + outbuf_against_loop(runs, kept)
     out += ["## A tone through the whole transistor loop", "",
             "The whole transistor loop started in lock (the loop bench's band choice and bisection), run "
             "twice from the same start: with the tone on vdda (the bank and tail codes at vdda levels) "
@@ -152,31 +211,44 @@ def document(runs, missing):
             "detection over whole tone periods with a quadratic trend beside it, per volt of vdda as "
             "read in the run. The model's figure is its path sum at that tone (the detector's path in "
             "its worse sign): the output edge without outbuf's path, the sampling edge with it.", ""]
-    tones = [(runs[c], lp) for c in CORNERS if c in runs
-             for lp in sorted(runs[c].get("loop", {}).values(), key=lambda x: x["tone_mhz"])]
-    if not tones:
+    if not any(runs[c].get("loop") for c in runs) and not kept:
         out += ["No transistor tone was run.", ""]
-    for r, lp in tones:
-        out += loop_section(r, lp)
+    for c in CORNERS:
+        for lp in sorted(runs.get(c, {}).get("loop", {}).values(), key=lambda x: x["tone_mhz"]):
+            out += loop_section(runs[c], lp)
+        for (kc, _), lines in sorted(kept.items(), key=lambda kv: kv[0][1]):
+            if kc == c:
+                out += lines
     if missing:
         out += ["## Not run or failed", ""] + [f"- {m}" for m in missing] + [""]
     return "\n".join(out)
 
 
 def main():
-    if len(sys.argv) != 2:
+    args = sys.argv[1:]
+    keep = None
+    if "--keep" in args:
+        i = args.index("--keep")
+        keep = args[i + 1] if i + 1 < len(args) else None
+        args = args[:i] + args[i + 2:]
+    if len(args) != 1 or ("--keep" in sys.argv and not keep):
         print(__doc__.splitlines()[0], file=sys.stderr)
         return 2
     runs, missing = {}, []
     for c in CORNERS:
-        p = os.path.join(sys.argv[1], c, "sweep.json")
+        p = os.path.join(args[0], c, "sweep.json")
         if not os.path.exists(p):
             missing.append(f"{c}: no run")
             continue
         runs[c] = load(p)
         if "error" in runs[c]:
             missing.append(f"{c}: {runs[c]['error']}")
-    print(document(runs, missing))
+    try:
+        kept = kept_tones(keep, [c for c in CORNERS if not runs.get(c, {}).get("loop")]) if keep else {}
+    except (OSError, Garbled) as e:
+        print(f"sweep_doc: {e}", file=sys.stderr)
+        return 3
+    print(document(runs, missing, kept))
     return 1 if missing else 0
 
 

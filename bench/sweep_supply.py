@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""usage: python3 bench/sweep_supply.py --corner C [--loop-tone MHZ ... [--periods K] [--reuse-floor | --reread]]
+"""usage: python3 bench/sweep_supply.py --corner C [--loop-tone MHZ ... [--periods K] [--reuse-floor | --reread]] [--figures-of JSON]
 
 20 mV peak-to-peak on vdda at each of the model's tones, at one corner. The block groups that
 feed the supply model run here (model.run.run_groups, no cache); the model then gives, by tone,
@@ -10,7 +10,9 @@ ripple per volt of vdda). With --loop-tone the whole transistor loop runs starte
 start. The edges of a tone's run less those of the run without ripple, read by coherent detection
 over whole tone periods (bench/tonemeas.py), give the VCO output's, the feedback's and the
 sampling edge's displacement, against the model's at the same tone. --reuse-floor runs only the
-tones, against the last run without ripple; --reread reads the last records again.
+tones, against the last run without ripple; --reread reads the last records again. --figures-of
+takes the block figures and the VCO's fits that an earlier run at the corner wrote (its
+sweep.json) instead of running the groups, and names that run.
 
 Everything goes to build/sweep/C/: sweep.json (the tables, the runs' commit, command, times and
 cost) and the records (never committed). Exits 1 when a run or a figure fails.
@@ -42,7 +44,6 @@ from model import supply as S  # noqa: E402
 
 # the groups that the supply model reads (the noise group feeds rj only)
 GROUPS = ("vco", "divider", "pump", "supply", "io_blocks", "paths")
-DR7_TONES_MHZ = (1, 10, 50)
 
 # the transistor tone
 RIPPLE_START_CYCLES = 10   # reference cycles after the first edge: the pumps are on, the start done
@@ -82,48 +83,22 @@ def sweep_rows(p, figs, ops):
     return out
 
 
-PUSH_EDGE = re.compile(r"^push_edge\s+(\S+)\s+(\S+)\s*$", re.M)
-PUSH_AMP_V = 0.01          # the deck's tone on vddv, peak
-
-
-def push_read(printed, log, f):
-    """outbuf's push at f (s per V of vddv, a phasor; positive: later) from outbuf_push_tone.sp's
-    print: the shifts of its edges, the tone a sine on vddv that is at phase 0 where the read starts."""
-    try:
-        pts = np.array([(float(a), float(b)) for a, b in PUSH_EDGE.findall(log)])
-    except ValueError as e:
-        raise sim.SimError(f"outbuf_push_tone: a garbled edge line ({e})")
-    if "push_tone_read_s" not in printed or len(pts) < 16:
-        raise sim.SimError(f"outbuf_push_tone: {len(pts)} edges printed, or no read time")
-    return tonemeas.phasor(pts[:, 0], pts[:, 1], f, printed["push_tone_read_s"], 1) / (-1j * PUSH_AMP_V)
-
-
-def outbuf_push(tones_mhz):
-    """{tone: outbuf's push phasor (s/V of vddv)} by bench/decks/outbuf_push_tone.sp."""
-    text = open(os.path.join(loop.DECKS, "outbuf_push_tone.sp")).read()
-    decks = []
-    for t in tones_mhz:
-        d, n = re.subn(r"^\.param ftone=10meg$", f".param ftone={t * 1e6:g}", text, flags=re.M)
-        if n != 1:
-            raise sim.SimError("outbuf_push_tone.sp: its ftone line is gone")
-        decks.append((f"outbuf_push_tone_{t}mhz", d))
-    runs = sim.run_many(decks, logs=True)
-    return {t: push_read(*runs[f"outbuf_push_tone_{t}mhz"], t * 1e6) for t in tones_mhz}
-
-
-def dr7_rows(p, figs, op, push):
-    """The sampling edge's shift per volt of vdda through ldo_v at each tone (ps/V, degrees;
-    positive: later): outbuf's push measured at the tone times vddv's ripple per volt of vdda,
-    beside the model's outbuf path (its push the larger of the static and the 50 MHz figure)."""
+def dr7_rows(p, figs, op):
+    """The sampling edge's shift per volt of vdda by tone (ps/V, degrees; positive: later), the
+    model's outbuf path: outbuf's push by vddv (bench/io_blocks.py, fs/mV) times vddv's ripple per
+    volt of vdda, and its push by its bias current (ps/uA) times that current's ripple from
+    bias_cgm (uA/V); the push read at S.PUSH_TONES_MHZ, interpolated between."""
     sens, ripple = S.inputs(figs)
     out = []
-    for t in DR7_TONES_MHZ:
+    for t in S.TONES_MHZ:
+        p_v, p_b = S.outbuf_push(sens, t)
+        y = S.phasor(sens, f"outbuf_ib_vdda_{t}mhz")
         m = S.displacements(p, sens, ripple, op, t)["outbuf"] / (S.RIPPLE_PP_V / 2)
-        h = push[t] * ripple["vddv"][t]
-        out.append({"tone_mhz": t, "ps_per_v": abs(h) * 1e12, "deg": math.degrees(np.angle(h)),
-                    "push_fs_per_mv": abs(push[t]) * 1e12, "push_deg": math.degrees(np.angle(push[t])),
-                    "model_ps_per_v": abs(m) * 1e12, "model_deg": math.degrees(np.angle(m)),
-                    "vddv_per_vdda": abs(ripple["vddv"][t])})
+        out.append({"tone_mhz": t, "measured": t in S.PUSH_TONES_MHZ,
+                    "push_vddv": cx(p_v * 1e12), "vddv_per_vdda": abs(ripple["vddv"][t]),
+                    "via_vddv": cx(p_v * ripple["vddv"][t] * 1e12), "ib_per_vdda": cx(y),
+                    "push_ib": cx(p_b / (y * 1e-6) * 1e6), "via_bias": cx(p_b * 1e12),
+                    "model": cx(m * 1e12), "rms_fs": abs(m) * S.RIPPLE_PP_V / 2 / math.sqrt(2) * 1e15})
     return out
 
 
@@ -167,8 +142,8 @@ def record(d, tone_hz):
 
 
 def loop_tone_runs(st, tones_hz, periods, d, floor=True):
-    """The whole-loop runs from the start st, in parallel: without ripple (floor) and with each
-    tone; each stops where its window of whole periods ends. Returns their CPU-minutes."""
+    """The whole-loop runs from the start st, on THULC8_JOBS workers: without ripple (floor) and
+    with each tone; each stops where its window of whole periods ends. Returns their CPU-minutes."""
     def make(f):
         t_stop = st["t_stop_s"] if f is None else st["t0_s"] + periods / f + 1e-9
         return lambda v, o: tone_deck(loop.whole_text(st["band"], st["tail"], v, st["tref0_s"], st["tref0_s"] + 1e-9,
@@ -178,7 +153,7 @@ def loop_tone_runs(st, tones_hz, periods, d, floor=True):
     # each run's operating point as the loop bench finds it (loop.OP_TRIES: vi nudged, options);
     # runs against an earlier floor take only the try that the floor took
     tries = [tuple(st["op_try"])] if "op_try" in st else loop.OP_TRIES
-    with cf.ThreadPoolExecutor(max_workers=len(todo)) as ex:
+    with cf.ThreadPoolExecutor(max_workers=min(len(todo), sim.jobs())) as ex:
         fu = {f: ex.submit(sim.run_clean, lambda dvi, o, f=f: make(f)(st["vi"] + dvi, o),
                            f"sweep_tone_{'floor' if f is None else f'{f / 1e6:g}mhz'}", tries, 4 * 3600)
               for f in todo}
@@ -246,6 +221,7 @@ def main():
     ap.add_argument("--loop-tone", type=float, nargs="+", help="MHz: tones through the whole transistor loop")
     ap.add_argument("--periods", type=int, default=1)
     ap.add_argument("--reread", action="store_true", help="read the records of the last runs again")
+    ap.add_argument("--figures-of", metavar="JSON", help="the block figures of an earlier run's sweep.json")
     ap.add_argument("--reuse-floor", action="store_true", help="run the tones alone against the last floor run")
     a = ap.parse_args()
     os.environ["THULC8_CORNER"] = a.corner
@@ -259,14 +235,22 @@ def main():
            "start_utc": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
     c0 = sim.cpu_seconds()
     try:
-        figs = block_figures()
+        if a.figures_of:
+            got = json.load(open(a.figures_of))
+            if got.get("corner") != a.corner or "figures" not in got or "vco_fits" not in got:
+                raise sim.SimError(f"{a.figures_of}: no block figures or VCO fits at {a.corner}")
+            figs = got["figures"]
+            vco._state["fits"] = {float(vi): (a_, np.asarray(w), q) for vi, (a_, w, q) in got["vco_fits"].items()}
+            res["figures_run"] = {k: got[k] for k in ("commit", "command", "start_utc", "end_utc", "model_cpu_min")}
+        else:
+            figs = block_figures()
+        res["figures"] = figs
+        res["vco_fits"] = {f"{vi:g}": [a_, list(w), q] for vi, (a_, w, q) in vco._state["fits"].items()}
         p = P.from_figures(figs)
         ops = L.operating_points(p)
         res["model_cpu_min"] = (sim.cpu_seconds() - c0) / 60
         res["sweep"] = sweep_rows(p, figs, ops)
-        c1 = sim.cpu_seconds()
-        res["dr7"] = dr7_rows(p, figs, ops[0], outbuf_push(DR7_TONES_MHZ))
-        res["dr7_cpu_min"] = (sim.cpu_seconds() - c1) / 60
+        res["dr7"] = dr7_rows(p, figs, ops[0])
         res["pending_paths"] = dict(S.PENDING)
         if a.loop_tone:
             tones = [t * 1e6 for t in a.loop_tone]

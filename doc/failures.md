@@ -486,6 +486,34 @@ newest at the end of each group.
   (both within the swaps' 250 ps; `THULC8_CORNER=tt python3 bench/swaps.py divider vco`, tree of
   789a788+, 23 Dec 21:14-21:40 UTC). Cost at tt: 25.3 CPU-minutes for the two (the divider about
   6.5, the VCO about 19); slow and fast not run.
+- **The model's outbuf path left out outbuf's bias** (pending model-outbuf-push). The model took
+  outbuf's static push on vddv at every tone, 0.31 to 0.68 ps per V of vdda at tt, where the whole
+  loop's sampling edge less its VCO edge moves 3.99 / 3.91 ps/V at 2 / 10 MHz at tt and 1.98 at
+  slow (the runs above). Cause: outbuf's tail mirrors bias_cgm's ib_ob, which is fed from vdda and
+  carries 25.3 to 26.6 uA per V of vdda at tt (30.7 to 25.8 at slow: the output mirror's
+  conductance), and the sampling edge moves 0.155 ps per uA of it at 1 and 10 MHz (0.117 at 50
+  MHz): 4.0 ps/V, in phase with vdda; the push deck fed an ideal 50 uA. Fix: outbuf_bias_ac.sp
+  measures outbuf's current from bias_cgm and its transfer from vdda at the model's tones;
+  outbuf_push_tone.sp, fed that current, runs a tone on vddv and one on the current at 1, 10 and
+  50 MHz (the io group, bench/io_blocks.py); the model takes P_v v_vddv + Q_b Y_b A, magnitude and
+  phase interpolated in log f. The two steps against bias_cgm itself in the push deck (tt, 10 MHz,
+  by hand at c795ff5+, 23 Dec 19:13-19:28 UTC): 4.076 ps/V at -7.3 degrees against 4.077 at -6.7,
+  at 1.1 against 4.8 CPU-minutes a tone, so the group keeps the two steps; 62 steps a VCO cycle
+  instead of 125 moves the push 1.3 % (vddv) and 0.6 % (bias) at 50 MHz. The model's outbuf path
+  against the loop (`python3 bench/sweep_supply.py --corner tt` and `--corner slow` at cccc23d,
+  19:38-20:03 and 20:12-20:32 UTC): tt 3.79 ps/V at 6 degrees (2 MHz, interpolated) and 3.93 at
+  -13 (10 MHz), slow 2.06 at 8 (2 MHz); sij 482 / 800 fs at tt / slow (470 / 790 in the CI run of
+  046cc7b), the outbuf path's share 27 / 13 fs at the worst tone, where the earlier sweeps had 3 /
+  9. The static push with the corner's current from bias_cgm differs from the ideal 50 uA's: at
+  slow 2.96 fs/mV of vddv at 1 MHz against 5.13.
+- **The transistor supply tone at fast took twice the time planned.** `python3
+  bench/sweep_supply.py --corner fast --loop-tone 2` at c795ff5 (23 Dec 19:10-22:03 UTC, one
+  ngspice at a time): band 111, tail code 18, vi 0.6257 V; each whole-loop run of 650 ns took
+  about 70 CPU-minutes (140 for the two), where tt's took about 35. Read with the model of the
+  fast figures of 18cf113 (`--reread --figures-of`): sampling edge 21.1 ps/V at 3 degrees, 149 fs
+  rms (within 0.7 ps), against the model's 50.2 ps/V at -29; VCO output 16.9 ps/V at 0 degrees
+  against 47.0 at -32; sampling less VCO 4.27 ps/V at 14 degrees against the model's outbuf
+  path 4.37 at 11. Cause of the cost: not examined.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
