@@ -276,7 +276,7 @@ C {lab_pin.sym} 920 2370 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 880 2400 0 0 {name=l162 lab=vmid}
 C {lab_pin.sym} 920 2430 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 920 2400 0 0 {name=l164 lab=vss}
-T {Cm: vmid decap ~28 pF, the buffer's dominant pole: against vddd's ripple above its unity gain (through Mm4) it keeps vmid 45 dB below vdda at 50 MHz, slow (20 pF: 0.0073 V/V); 40 pF delays vmid at cold start, so vbv, which follows it through Rv3, misses its final bias by 10 mV when fast ends (with 100 kohm)} 940 2440 0 0 0.2 0.2 {}
+T {Cm: vmid decap ~28 pF, the buffer's dominant pole: against vddd's ripple above its unity gain (through Mm4) it keeps vmid 45 dB below vdda at 50 MHz, slow (20 pF: 0.0073 V/V); 40 pF delays vmid at cold start, so vbv, which follows it through Rv3's 2.5 uA, misses its final bias by 10 mV when fast ends} 940 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=Cw2 C=30f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1600 2370 0 0 {name=l165 lab=vmid}
 C {lab_pin.sym} 1600 2430 0 0 {name=l166 lab=vss}
@@ -316,20 +316,20 @@ C {lab_pin.sym} 920 2830 0 0 {name=l185 lab=nbp}
 C {lab_pin.sym} 880 2800 0 0 {name=l186 lab=fastb}
 C {lab_pin.sym} 920 2770 0 0 {name=l187 lab=vdda}
 C {lab_pin.sym} 920 2800 0 0 {name=l188 lab=vdda}
-T {Msw4: fast: Rv3 from vdda to vbv; 4u wide, ~1 kohm, 3 pct of Rv3; wider couples vdda onto vbv (12u: 0.0071 V/V at slow)} 940 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1600 2800 0 0 {name=Rv3 w=0.5e-6 l=11.239e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
+T {Msw4: fast: Rv3 from vdda to vbv; 4u wide, ~1 kohm, 4 pct of Rv3, so the replicas' current density holds} 940 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 2800 0 0 {name=Rv3 w=0.5e-6 l=16.858e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2770 0 0 {name=l189 lab=nbp}
 C {lab_pin.sym} 1600 2830 0 0 {name=l190 lab=vbv}
-T {Rv3: start-up path while fast (31 kohm, 4-9 uA): with byp closed vbv carries the varactor gates' ~38 pF, and at -40 C vmid arrives after the tank's step, so vbv must climb ~0.1 V in 0.7 us (100 kohm: 80 mV short at ss cold); rhigh like Rv1 and Rv2; the current lifts vmid 2-7 mV through its buffer, and vmid drops back when fast ends} 1640 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2300 2800 0 0 {name=Mrep2 w=0.3u l=0.3u ng=1 m=28 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos spiceprefix=X}
+T {Rv3: start-up path while fast (50 kohm, ~4 uA): charges vbv and the gates behind the bypass switches; the tank's step to vddv lifts the varactor gates above their final value, and the replicas pull them down; rhigh like Rv1 and Rv2, 16 replicas sharing it as Mrep alone shares Rv2 (matched by simulation); more current lifts vmid through its buffer's ~0.8 kohm, and vmid drops back when fast ends} 1640 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2300 2800 0 0 {name=Mrep2 w=0.3u l=0.3u ng=1 m=16 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 2320 2770 0 0 {name=l191 lab=vbv}
 C {lab_pin.sym} 2280 2800 0 0 {name=l192 lab=vbv}
 C {lab_pin.sym} 2320 2830 0 0 {name=l193 lab=nr2}
 C {lab_pin.sym} 2320 2800 0 0 {name=l194 lab=vss}
-T {Mrep2: 28 more replicas, on only while fast: Rv3's current at about 0.82 of Mrep's density, so vbv - vmid sits a few mV under its final value, about vmid's drop when fast ends (at Mrep's density it sat 8.6 mV high at slow; one replica with 1.5 uA sat 90 mV high)} 2340 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3000 0 0 {name=Msw6 w=30u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mrep2: 16 more replicas, on only while fast: Rv3's current flows near Mrep's own density (1/gm ~ 9 kohm); one more than that needs, as their current lifts vmid ~3 mV through its buffer: the gates' bias over vmid is then its final value when fast ends and the tank's step on the gates drains fast (one replica with 1.5 uA sat 90 mV high and took microseconds to come down)} 2340 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3000 0 0 {name=Msw6 w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2970 0 0 {name=l195 lab=nr2}
 C {lab_pin.sym} 180 3000 0 0 {name=l196 lab=fast}
 C {lab_pin.sym} 220 3030 0 0 {name=l197 lab=vmid}
 C {lab_pin.sym} 220 3000 0 0 {name=l198 lab=vss}
-T {Msw6: fast: Mrep2's source to vmid, 30u: ~0.13 kohm, 1 mV at 8 uA; open, Mrep2 carries nothing} 240 3040 0 0 0.2 0.2 {}
+T {Msw6: fast: Mrep2's source to vmid, 10u: ~0.4 kohm, 2 mV at 4 uA, small beside Mrep2's 1/gm; open, Mrep2 carries nothing} 240 3040 0 0 0.2 0.2 {}

@@ -787,8 +787,22 @@ pending list unless its note gives a fix.
   deck (`python3 bench/blocks.py` at tt and slow, tree of 5880ba2, 20:51-21:40 UTC): every row as
   in the CI run of 046cc7b (misses only sij at slow, 0.788 ps, and the stretch rows), path_vbv
   0.00355 / 0.00515 V/V, the gates' bias noise 12.1 / 12.8 dB under the tank; fast not run.
+- **The start-up mend above did not survive vbv's re-centring** (crossings-gates, third attempt).
+  It was made on the vrefs of 15b4de7; the re-centred vrefs (8fabe37: the replica at 0.3 uA, Rv3
+  50 kOhm with 16 start-up replicas, Cvf 30 pF) changes the density it matched. Tried on the merged
+  tree (e500df8, `THULC8_CORNER=C python3 bench/coldstart.py` in copies with Mrep2 changed, 23 Dec
+  21:46-22:06 UTC): Rv3 31 kOhm, Msw6 30u and Mrep2 at 16 / 18 / 20 / 22 / 28 / 36 replicas. r3_14_gates
+  at tt / slow / fast: 12.4 / 16.0 / 9.7, 8.9 / 12.0 / 6.6, 5.8 / 8.4 / 3.7, 3.1 / 5.1 / 1.2,
+  4.1 / 3.2 / 5.3 and 11.3 / - / 11.8 mV; at slow_cold 1.5, 3.5, 5.3, 6.9, 10.9 and 15.1 mV: the count
+  that meets slow_cold (16) misses tt by 7 mV, and none holds 5 mV at tt, slow, fast and slow_cold
+  at once. Not kept: vrefs keeps 8fabe37's start-up path (0.79 / 1.52 / 0.62 mV at tt / slow / fast,
+  39.7 mV at slow_cold, same runs). Analysis: a start-up current through replicas sets vbv - vmid
+  while fast by the replicas' density, and the error that matters is the gates' step when vmid
+  drops back at the end of fast; the density that cancels it moves with process and temperature by
+  more than the 5 mV window allows. A start-up that settles vbv itself (a buffer on vbv while fast,
+  closed on the replica's own value) is the next step, a new circuit, not a resize.
 - **Rows met at tt, slow and fast (CI run of 2bb2b32) and missed at a crossing**: r3_14_gates 82.9 / 6.3 / 22.7 mV
-  (slow_cold / ss_bcs / ff_wcs, against 5 mV; mended above); refs_ready crosses vdd/2 42 times in the cold
+  (slow_cold / ss_bcs / ff_wcs, against 5 mV; mended above, then lost to vbv's re-centring); refs_ready crosses vdd/2 42 times in the cold
   start at slow_cold (dr2_ready_clean); ldo rejection at 1 MHz 28.2 dB at slow_cold (30);
   VCO pushing by vddv -82.0 MHz/V at slow_cold (±40); sampler hold isolation 15.9 dB at
   fast_hot_low (30). Without a row: lockwin_ok 0 and K_i 60.6 MHz/V at vi 0.75-0.9 V (11 times
