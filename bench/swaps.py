@@ -108,19 +108,10 @@ vddv vddv 0 0.998
 vbv vbv 0 0.9305
 iib 0 ib 50u
 vbyp byp 0 0
-vb0 b0 0 {bit(code, 0)*vdd}
-vb1 b1 0 {bit(code, 1)*vdd}
-vb2 b2 0 {bit(code, 2)*vdd}
-vb3 b3 0 {bit(code, 3)*vdd}
-vb4 b4 0 {bit(code, 4)*vdd}
-vb5 b5 0 {bit(code, 5)*vdd}
-vb6 b6 0 {bit(code, 6)*vdd}
-vt0 t0 0 {bit(tcode, 0)*vdd}
-vt1 t1 0 {bit(tcode, 1)*vdd}
-vt2 t2 0 {bit(tcode, 2)*vdd}
-vt3 t3 0 {bit(tcode, 3)*vdd}
-vt4 t4 0 {bit(tcode, 4)*vdd}
-xvco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib byp vddv 0 vco
+"""
+VCO_ALONE += "".join(f"vb{k} b{k} 0 {{bit(code, {k})*vdd}}\n" for k in range(7))
+VCO_ALONE += "".join(f"vt{k} t{k} 0 {{bit(tcode, {k})*vdd}}\n" for k in range(5))
+VCO_ALONE += """xvco outp outn vp vi vbv b6 b5 b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 ib byp vddv 0 vco
 * the tank's start: 500 fC into outp at 10 ps, as the VCO bench kicks it
 ikick 0 outp pulse(0 10m 10p 10p 10p 40p)
 * the next stages (divider, output buffer) as the VCO bench's load
