@@ -333,3 +333,7 @@ C {lab_pin.sym} 180 3000 0 0 {name=l196 lab=fast}
 C {lab_pin.sym} 220 3030 0 0 {name=l197 lab=vmid}
 C {lab_pin.sym} 220 3000 0 0 {name=l198 lab=vss}
 T {Msw6: fast: Mrep2's source to vmid, 10u: ~0.4 kohm, 2 mV at 4 uA, small beside Mrep2's 1/gm; open, Mrep2 carries nothing} 240 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 3000 0 0 {name=Cth w=18e-6 l=18e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 900 2970 0 0 {name=l199 lab=nth}
+C {lab_pin.sym} 900 3030 0 0 {name=l200 lab=vss}
+T {Cth: 0.5 pF MIM: holds nth while both threshold switches are half off (ready's edge through Mth1's gate lifted it, and the comparator rang at 4 ns at ss, -40 C); 0.1 pF is the least that held} 940 3040 0 0 0.2 0.2 {}

@@ -71,9 +71,10 @@ xvi vddv vddv vmid vbv byp 0 vco_vari
 xrba ref refa vdda 0 refbuf_a
 xclk refa clk clkb vdda 0 tspc_div2
 cclk clk 0 20f
-* trap slightly damped: undamped, the run stops at a reference edge at ff, 1.14 V, 125 C
-* (time step too small at a node held at its rail); elsewhere the figures move 0.1 mV, 3 ns at most
-.options method=trap xmu=0.49
+* trap damped: less damped (xmu 0.49) the run stops at a reference edge at tt and at ff, 1.14 V,
+* 125 C (time step too small at a node held at its rail);
+* against 0.49 the gates move 0.04 mV, times 1 ns, the rails' peak 3 mV at most
+.options method=trap xmu=0.45
 .control
 set num_threads=1
 * the end state (every enable at its dc value, byp open, fast low): each node's final value
