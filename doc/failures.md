@@ -210,6 +210,40 @@ newest at the end of each group.
   UTC): not kept, as the jitter part is already small. Not shown: the reference spur through the
   VCO's own paths from vddd (vmid's buffer, the first divider's input, R4-16), not measured; slow
   and fast not run.
+- **refs_ready rang at about 4 ns while vref rose through its threshold (crossings-ready-chatter).**
+  In the cold start at slow_cold ready crossed vdd/2 31 times between 1.552 and 1.612 us (the
+  cold-start deck at slow_cold with vrefs' inner nodes written, tree of 89d25a2, 23 Dec 22:47 UTC;
+  20 in the crossings run of c0ce971 and 36 with the deck at xmu 0.45: the count follows the time
+  steps, the ringing does not). Neither the supply nor the reference drove it: vdda moved 0.03 mV
+  and the reference is held low from 1.4 us. Cause: vref crawls through the threshold (about 0.07
+  mV/ns), so the comparator's output rc sits at the first inverter's trip point: rc moved only
+  0.556-0.600 V, rcb 0.54-0.65 V and ready 0.07-0.87 V. Near mid-rail both hysteresis switches (Mth1
+  on ready, Mth2 on rcb, |V_GS| 0.35-0.45 V) are nearly off, so nth floats. Ready's edge, coupled
+  through Mth1's gate, lifts it: nth swung 0.932-0.963 V, and the taps n99 and n98 moved by up to 9
+  mV in phase with ready, against 9.4 mV of hysteresis. A rising ready so raised the threshold and
+  turned the comparator back: a loop through three inverting stages, ringing at the comparator's
+  speed. Fix: Cth, 0.5 pF MIM from nth to vss. The sweep at slow_cold (netlist copies with Cth
+  added, the same deck, 22:48-22:51 UTC) gave 16 extra crossings at 20 fF, 2 at 50 fF and none at
+  0.1, 0.2, 0.5 and 1 pF. With 0.5 pF ready rises once, at 1.525 us, rail to rail in about 10 ns,
+  and the comparator is 9.2 mV past the lowered threshold 60 ns later. Nothing else moves. vrefs.sp
+  and vrefs_settle.sp keep every level, current and loop figure (vref 0.998254 / 0.955515 / 1.04053
+  V, vbv - vmid 0.392193 / 0.380361 / 0.384645 V at tt / slow / fast). The rejection of vref, vmid
+  and vbv is 0.04-0.13 dB better (the cap shunts the tap), and settling is at most 0.2 ns later.
+  Ready comes 1.2-2.1 ns earlier (`THULC8_CORNER=C python3 bench/supply.py`, tree of 5880c35,
+  23:07-23:09 UTC; against the same decks at 89d25a2, 22:51-22:55 UTC). At slow_cold it comes 77 ns
+  earlier: without Cth vrefs_settle.sp's ready rang too, 27 crossings of 0.57 V over 0.651-0.704 us,
+  and with it one (the deck by hand with ready written, 23:12 UTC). The noise on vref, vmid and vbv
+  (1 kHz to 100 MHz, a `.noise` deck by hand at tt, slow, fast and slow_cold, 23:06 UTC) is the same
+  to five digits: nth reaches none of them. In the cold start at all seven corners only
+  cs_ready_glitches (36 -> 0 at slow_cold) and ready's rise (up to 48 ns earlier at slow_cold) move;
+  every other figure moves 0.13 ns or 0.03 % at most (both netlists at xmu 0.45, 22:57-23:06 UTC).
+  The cold-start deck needed more damping. With Cth it stopped at tt at xmu 0.49 (time step too
+  small at xbias.enb at a reference edge, 1.38 us). The tree before Cth stops the same way at
+  fast_hot_low (1.36 us; run at 23:03 UTC). At xmu 0.45 it runs at all seven corners. Against 0.49
+  the gate errors move 0.04 mV at most, the times 1 ns and the rails' peak 3.4 mV (ff_wcs). Gear
+  also runs at all seven, within 0.09 mV of the gates at xmu 0.45 (22:59-23:02 UTC); trap is kept.
+  At slow_cold ready still rises 24 ns after the deck's fixed rail enable at 1.5 us
+  (cs_rails_wait_us -0.024); no row reads that.
 
 ## Receivers, output buffer, sampler (refbuf, refbuf_a, outbuf, sampler)
 
@@ -878,12 +912,18 @@ pending list unless its note gives a fix.
   alone (6u): 29.1 dB, 50 MHz rejection at slow 4.9 dB (6): not kept. With the kept ldo (9dc58e4)
   the crossing reads 28.36 dB (`python3 bench/crossings.py --stage supply --corner slow_cold`,
   tree of c0ce971, 21:27 UTC). Pending.
-- **refs_ready chatters in the cold start at slow_cold (crossings-ready-chatter)**: 20 crossings
+- **refs_ready chattered in the cold start at slow_cold (crossings-ready-chatter)**: 20 crossings
   (42 before vrefs' vbv change), all between 1.549 and 1.588 us with a 4 ns period, while vdda
   moves 0.03 mV and vref (0.94 V) rises slowly through the ready threshold (`python3
   bench/crossings.py --stage coldstart --corner slow_cold`, tree of c0ce971, 21:28 UTC). Not
-  supply ripple; the period is the reference's, the comparator's 1 % hysteresis does not hold it.
-  Cause not found; no attempt made. The same run reads the gates' error 39.6 mV there (82.9 before).
+  supply ripple, and not the reference: it is held low from 1.4 us. The period is the loop's own.
+  Cause (Supplies and bias): near mid-rail both hysteresis switches are nearly off, so nth floats,
+  and ready's edge through Mth1's gate lifts it and turns the comparator back. Fix, first attempt:
+  Cth, 0.5 pF MIM on nth (5880c35). ready now crosses once (cs_ready_glitches 0; `python3
+  bench/crossings.py --stage coldstart --corner slow_cold`, tree of 5880c35, 23:11 UTC). It also
+  crosses once at tt, slow, fast and the other three crossings. The deck is damped to xmu 0.45,
+  with which it runs at all seven. Met. The same run reads the gates' error 39.6 mV there
+  (crossings-gates).
 - **R2-1's whole-loop figure compared two different states, and read the simulator's time steps**
   (R2-1-loop, separated). Four 16 ns runs of the bisection's deck at tt (band 93, tail 14, vi
   0.590297 V; tree of 15b4de7+, 23 Dec 19:58-20:21 UTC, 120 CPU-s each): A, hold_vi high and no
