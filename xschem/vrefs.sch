@@ -145,18 +145,18 @@ C {lab_pin.sym} 1580 1200 0 0 {name=l76 lab=r1}
 C {lab_pin.sym} 1620 1170 0 0 {name=l77 lab=vdda}
 C {lab_pin.sym} 1620 1200 0 0 {name=l78 lab=vdda}
 T {Mr4: comparator mirror output: rc high when vref > tap} 1640 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1200 0 0 {name=Mi2n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1200 0 0 {name=Mc2s w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1170 0 0 {name=l79 lab=rcb}
-C {lab_pin.sym} 2280 1200 0 0 {name=l80 lab=rc}
+C {lab_pin.sym} 2280 1200 0 0 {name=l80 lab=nb}
 C {lab_pin.sym} 2320 1230 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 2320 1200 0 0 {name=l82 lab=vss}
-T {Mi2n: inverter, minimum} 2340 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=Mi2p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mc2s: second stage's load, as Mb: the diode's current is half the tail, so Mc2 trips where rc equals r1} 2340 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=Mc2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1430 0 0 {name=l83 lab=rcb}
 C {lab_pin.sym} 180 1400 0 0 {name=l84 lab=rc}
 C {lab_pin.sym} 220 1370 0 0 {name=l85 lab=vdda}
 C {lab_pin.sym} 220 1400 0 0 {name=l86 lab=vdda}
-T {Mi2p: inverter, minimum} 240 1440 0 0 0.2 0.2 {}
+T {Mc2: second stage, as Mr3: the pair's balance, not rc's low level (its source, vrb less V_GS), sets the threshold; an inverter here tripped 4 to 10 percent below it} 240 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=Mth1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1430 0 0 {name=l87 lab=nth}
 C {lab_pin.sym} 880 1400 0 0 {name=l88 lab=ready}
@@ -335,5 +335,5 @@ C {lab_pin.sym} 220 3000 0 0 {name=l198 lab=vss}
 T {Msw6: fast: Mrep2's source to vmid, 10u: ~0.4 kohm, 2 mV at 4 uA, small beside Mrep2's 1/gm; open, Mrep2 carries nothing} 240 3040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 3000 0 0 {name=Cth w=18e-6 l=18e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 900 2970 0 0 {name=l199 lab=nth}
-C {lab_pin.sym} 900 3030 0 0 {name=l200 lab=vss}
-T {Cth: 0.5 pF MIM: holds nth while both threshold switches are half off (ready's edge through Mth1's gate lifted it, and the comparator rang at 4 ns at ss, -40 C); 0.1 pF is the least that held} 940 3040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 3030 0 0 {name=l200 lab=vdda}
+T {Cth: 0.5 pF MIM: holds nth while both threshold switches are half off (ready's edge through Mth1's gate lifted it, and the comparator rang at 4 ns at ss, -40 C; 0.1 pF is the least that held); to vdda, so that nth rises with it at power-up and ready starts low} 940 3040 0 0 0.2 0.2 {}
