@@ -17,18 +17,18 @@ C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=Ra w=0.5e-6 l=13.421e-6 body=vss model=r
 C {lab_pin.sym} 200 -30 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} 200 30 0 0 {name=l2 lab=nr}
 T {Ra: divider top: 1/6 of 240k, 5 uA keeps it quiet and small (40 kohm)} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=Rb1 w=0.5e-6 l=0.568e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=Rb1 w=0.5e-6 l=1.246e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l3 lab=nr}
 C {lab_pin.sym} 900 30 0 0 {name=l4 lab=n99}
-T {Rb1: 1 percent of the vref tap: the ready threshold (2 kohm)} 940 40 0 0 0.2 0.2 {}
+T {Rb1: 2 percent of the vref tap: the ready threshold; at 1 percent the buffer's offset and mismatch left vrb under it in some draws at fast and slow_cold (4 kohm)} 940 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=Rb1b w=0.5e-6 l=0.568e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l5 lab=n99}
 C {lab_pin.sym} 1600 30 0 0 {name=l6 lab=n98}
 T {Rb1b: a further 1 percent: the threshold once ready (hysteresis) (2 kohm)} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2300 0 0 0 {name=Rb2 w=0.5e-6 l=25.598e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2300 0 0 0 {name=Rb2 w=0.5e-6 l=24.920e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 -30 0 0 {name=l7 lab=n98}
 C {lab_pin.sym} 2300 30 0 0 {name=l8 lab=nm}
-T {Rb2: divider, down to the vdda/2 tap (76 kohm)} 2340 40 0 0 0.2 0.2 {}
+T {Rb2: divider, down to the vdda/2 tap (74 kohm: Rb1's 2 kohm more come out of it)} 2340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 200 0 0 {name=Rc w=0.5e-6 l=40.480e-6 body=vss model=rhigh spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 170 0 0 {name=l9 lab=nm}
 C {lab_pin.sym} 200 230 0 0 {name=l10 lab=vss}
@@ -162,13 +162,13 @@ C {lab_pin.sym} 920 1430 0 0 {name=l87 lab=nth}
 C {lab_pin.sym} 880 1400 0 0 {name=l88 lab=ready}
 C {lab_pin.sym} 920 1370 0 0 {name=l89 lab=n99}
 C {lab_pin.sym} 920 1400 0 0 {name=l90 lab=vdda}
-T {Mth1: threshold 0.99 while not ready (PMOS: the taps sit at ~1 V)} 940 1440 0 0 0.2 0.2 {}
+T {Mth1: threshold 0.98 while not ready (PMOS: the taps sit at ~1 V)} 940 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=Mth2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1430 0 0 {name=l91 lab=nth}
 C {lab_pin.sym} 1580 1400 0 0 {name=l92 lab=rcb}
 C {lab_pin.sym} 1620 1370 0 0 {name=l93 lab=n98}
 C {lab_pin.sym} 1620 1400 0 0 {name=l94 lab=vdda}
-T {Mth2: threshold 0.98 once ready: 1 percent hysteresis against vdda ripple} 1640 1440 0 0 0.2 0.2 {}
+T {Mth2: threshold 0.97 once ready: 1 percent hysteresis against vdda ripple} 1640 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1400 0 0 {name=Mi3n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1370 0 0 {name=l95 lab=ready}
 C {lab_pin.sym} 2280 1400 0 0 {name=l96 lab=rcb}
