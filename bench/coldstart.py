@@ -128,7 +128,8 @@ def worst_gate_error(values, finals):
 
 def read_table(path):
     """A wrdata table written with wr_singlescale and wr_vecnames: a header of vector names, then
-    one row of numbers a time point. Returns {name: array} with names lower-case, v() dropped."""
+    one row of numbers a time point. Returns {name: array} with names lower-case, v() dropped; of
+    rows with the same printed time only the last is kept."""
     with open(path) as f:
         head = f.readline().split()
         rows = [l.split() for l in f if l.strip()]
@@ -140,6 +141,9 @@ def read_table(path):
         raise ValueError(f"{path}: a row that is not numbers")
     if a.ndim != 2 or a.shape[1] != len(head) or len(a) < 2:
         raise ValueError(f"{path}: rows do not match the header")
+    # the time is printed to the deck's digits: two of the simulator's points closer than that
+    # print as one time, and the later row stands
+    a = a[np.append(a[1:, 0] != a[:-1, 0], True)]
     names = [re.sub(r"^v\((.*)\)$", r"\1", h).lower() for h in head]
     return {n: a[:, i] for i, n in enumerate(names)}
 

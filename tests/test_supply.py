@@ -254,6 +254,17 @@ def test_read_table_and_garbled_tables():
             coldstart.read_table(os.path.join(CASES, bad))
 
 
+
+def test_read_table_keeps_the_last_row_of_a_repeated_time():
+    # two of the simulator's points that print as one time: the later row stands
+    a = coldstart.read_table(os.path.join(CASES, "table_repeated_time.txt"))
+    assert list(a["time"]) == [0.0, 1.002e-6, 2e-6]
+    assert list(a["refs_ready"]) == [0.0, 0.9, 1.2]
+    # a time that goes back is still a garbled trace
+    b = coldstart.read_table(os.path.join(CASES, "table_time_back.txt"))
+    with pytest.raises(ValueError):
+        coldstart.crossings(b["time"], b["refs_ready"], 0.6)
+
 def synthetic_run(vref_tau=100e-9, glitch=False, gate_off=0.0):
     """Tables of a cold start with known answers: sequencer at 1 us, fast from 1 us, vref settling
     with vref_tau from 1.2 us, vmid from 1.5 us (tau 50 ns), rails at 1.5 us (tau 30 ns), pgood at
