@@ -210,40 +210,75 @@ newest at the end of each group.
   UTC): not kept, as the jitter part is already small. Not shown: the reference spur through the
   VCO's own paths from vddd (vmid's buffer, the first divider's input, R4-16), not measured; slow
   and fast not run.
-- **refs_ready rang at about 4 ns while vref rose through its threshold (crossings-ready-chatter).**
-  In the cold start at slow_cold ready crossed vdd/2 31 times between 1.552 and 1.612 us (the
-  cold-start deck at slow_cold with vrefs' inner nodes written, tree of 89d25a2, 23 Dec 22:47 UTC;
-  20 in the crossings run of c0ce971 and 36 with the deck at xmu 0.45: the count follows the time
-  steps, the ringing does not). Neither the supply nor the reference drove it: vdda moved 0.03 mV
-  and the reference is held low from 1.4 us. Cause: vref crawls through the threshold (about 0.07
-  mV/ns), so the comparator's output rc sits at the first inverter's trip point: rc moved only
-  0.556-0.600 V, rcb 0.54-0.65 V and ready 0.07-0.87 V. Near mid-rail both hysteresis switches (Mth1
-  on ready, Mth2 on rcb, |V_GS| 0.35-0.45 V) are nearly off, so nth floats. Ready's edge, coupled
-  through Mth1's gate, lifts it: nth swung 0.932-0.963 V, and the taps n99 and n98 moved by up to 9
-  mV in phase with ready, against 9.4 mV of hysteresis. A rising ready so raised the threshold and
-  turned the comparator back: a loop through three inverting stages, ringing at the comparator's
-  speed. Fix: Cth, 0.5 pF MIM from nth to vss. The sweep at slow_cold (netlist copies with Cth
-  added, the same deck, 22:48-22:51 UTC) gave 16 extra crossings at 20 fF, 2 at 50 fF and none at
-  0.1, 0.2, 0.5 and 1 pF. With 0.5 pF ready rises once, at 1.525 us, rail to rail in about 10 ns,
-  and the comparator is 9.2 mV past the lowered threshold 60 ns later. Nothing else moves. vrefs.sp
-  and vrefs_settle.sp keep every level, current and loop figure (vref 0.998254 / 0.955515 / 1.04053
-  V, vbv - vmid 0.392193 / 0.380361 / 0.384645 V at tt / slow / fast). The rejection of vref, vmid
-  and vbv is 0.04-0.13 dB better (the cap shunts the tap), and settling is at most 0.2 ns later.
-  Ready comes 1.2-2.1 ns earlier (`THULC8_CORNER=C python3 bench/supply.py`, tree of 5880c35,
-  23:07-23:09 UTC; against the same decks at 89d25a2, 22:51-22:55 UTC). At slow_cold it comes 77 ns
-  earlier: without Cth vrefs_settle.sp's ready rang too, 27 crossings of 0.57 V over 0.651-0.704 us,
-  and with it one (the deck by hand with ready written, 23:12 UTC). The noise on vref, vmid and vbv
-  (1 kHz to 100 MHz, a `.noise` deck by hand at tt, slow, fast and slow_cold, 23:06 UTC) is the same
-  to five digits: nth reaches none of them. In the cold start at all seven corners only
-  cs_ready_glitches (36 -> 0 at slow_cold) and ready's rise (up to 48 ns earlier at slow_cold) move;
-  every other figure moves 0.13 ns or 0.03 % at most (both netlists at xmu 0.45, 22:57-23:06 UTC).
+- **refs_ready rang at about 4 ns while vref rose through its threshold, and the threshold was not
+  the divider's (crossings-ready-chatter).** In the cold start at slow_cold ready crossed vdd/2 31
+  times between 1.552 and 1.612 us (the cold-start deck at slow_cold with vrefs' inner nodes
+  written, tree of 89d25a2, 23 Dec 22:47 UTC; 20 in the crossings run of c0ce971 and 36 with the
+  deck at xmu 0.45: the count follows the time steps, the ringing does not). Neither the supply nor
+  the reference drove it: vdda moved 0.03 mV and the reference is held low from 1.4 us. Cause: vref
+  crawls through the threshold (about 0.07 mV/ns), so the comparator's output rc sits at the first
+  inverter's trip point: rc moved only 0.556-0.600 V, rcb 0.54-0.65 V and ready 0.07-0.87 V. Near
+  mid-rail both hysteresis switches (Mth1 on ready, Mth2 on rcb, |V_GS| 0.35-0.45 V) are nearly off,
+  so nth floats. Ready's edge, coupled through Mth1's gate, lifts it: nth swung 0.932-0.963 V, and
+  the taps n99 and n98 moved by up to 9 mV in phase with ready, against 9.4 mV of hysteresis. A
+  rising ready so raised the threshold and turned the comparator back: a loop through three
+  inverting stages, ringing at the comparator's speed.
+
+  Fix 1, Cth (5880c35): 0.5 pF MIM on nth. The sweep at slow_cold (netlist copies with Cth added,
+  the same deck, 22:48-22:51 UTC) gave 16 extra crossings at 20 fF, 2 at 50 fF and none at 0.1, 0.2,
+  0.5 and 1 pF. ready then crossed once at every corner: `python3 bench/crossings.py --stage
+  coldstart --corner slow_cold`, tree of 5880c35, 23:11 UTC, and `THULC8_CORNER=C python3
+  bench/coldstart.py` at tt, slow, fast and slow_cold, 23:07-23:11 UTC. Nothing else moved by more
+  than 0.13 ns or 0.03 % at the seven corners.
+
+  Found while reading it: the comparator's output rc cannot fall below the pair's source, vrb less
+  V_GS (0.45-0.62 V). That is near the inverter's trip point, so the inverter decided, not the pair.
+  ready rose with vrb 40 / 50 / 44 mV under the not-ready tap at tt / slow / fast (32 at ss_bcs, 55
+  at ff_wcs, 4.4 at slow_cold). At fast_hot_low it was high for any vrb above 0.86 V. This comes
+  from a DC sweep of vrf both ways by hand, 23:18 UTC. In the cold start at tt ready so rose with
+  vref 3.6 % under its final value, and at fast_hot_low with vrb 10 % under the not-ready tap. Fix 2
+  (7ea55b5): a second stage, Mc2 (as Mr3) with Mc2s (as Mb, the pair's balance current), in place of
+  the inverter. It trips at the pair's balance: ready rises within 0.9 mV of the tap and falls
+  within 1.9 mV of the ready tap, over the same sweeps at all seven corners (23:19-23:25 UTC). In
+  its first form, with Cth to vss, ready followed vdda at 0.50-0.55 us in the ramp (2 crossings at
+  six corners): nth is undriven until the taps pass the switches' threshold. Cth now goes to vdda,
+  so nth rises with it and ready starts low. Cth is still needed with the second stage: without it
+  the comparator rang in a 2 mV/us ramp of vrf at slow_cold (37 rises). With it there is one rise
+  and one fall at slow_cold, tt, fast_hot_low and ss_bcs (by hand, 23:26 UTC).
+
+  Fix 3 (bc4eb16): the threshold at 2 % under the vref tap, Rb1 4 kohm and Rb2 74 kohm, so that
+  vref, vmid and the vmid tap stay to six digits. Once the pair decided, 1 % had no margin. The vref
+  buffer's offset and mismatch left vrb over the rise threshold by mean 9.5 / 11.7 / 16.5 / 7.3 mV
+  (sd 4.3-4.4) at fast / tt / slow / slow_cold over 20 mismatch draws, and by -0.13 and -2.47 mV in
+  the worst draws at fast and slow_cold: there ready never rises. At 2 % the means are 20.3 / 22.0 /
+  26.3 / 17.2 mV and the least 10.3 / 12.1 / 17.6 / 6.8 mV. These come from an operating point and a
+  DC sweep of vrf per draw, the kit's mismatch sections, seeds 1-20, by hand, 23:32-23:35 UTC. Cold
+  starts with mismatch draws (by hand, 23:38-23:46 UTC): ready crosses once in every run that ran: 8
+  of 9 draws at slow_cold and 5 of 7 at fast. The others stopped at a reference edge (time step too
+  small at xbias.enb or vddd; with xmu 0.4 a different draw at fast stops): the deck's step control,
+  not ready. One slow_cold draw could not be read at first. Its logic table printed two of the
+  simulator's points as one time (7 digits), and the reader refused a time that does not rise.
+  bench/coldstart.py now keeps the last row of a repeated time, with a test; that draw then reads
+  ready once.
+
+  The result, tree of bc4eb16. vrefs.sp and vrefs_settle.sp keep vref 0.998254 / 0.955515 / 1.04053
+  V and vbv - vmid 0.392193 / 0.380361 / 0.384645 V at tt / slow / fast, and every loop and load
+  figure within 0.1 %, the currents within 0.2 uA. Rejection of vref, vmid and vbv is 0.01-0.04 dB
+  less, settling 0.1 ns shorter, and ready 0.392 / 0.494 / 0.306 us against 0.324 / 0.396 / 0.244,
+  as it now waits for vref. vrefs_ready_min_v, under the 20 mV ripple, is unchanged
+  (`THULC8_CORNER=C python3 bench/supply.py`, 23:46-23:48 UTC, against the same decks at 89d25a2,
+  22:51-22:55 UTC). The noise on vref, vmid and vbv, 1 kHz to 100 MHz, is the same to four digits (a
+  `.noise` deck by hand at tt, slow, fast and slow_cold, 23:37 UTC). The cold start at all seven
+  corners keeps every row's figure as before (gates 0.8154 / 1.5552 / 0.6159 / 39.6416 mV at tt /
+  slow / fast / slow_cold), with ready crossing once. It now rises 1.5 to 197 ns before the deck's
+  rail enable at 1.5 us (`python3 bench/crossings.py --stage coldstart --corner C` at the four
+  crossings and `THULC8_CORNER=slow_cold python3 bench/coldstart.py`, 23:48-23:51 UTC).
+
   The cold-start deck needed more damping. With Cth it stopped at tt at xmu 0.49 (time step too
   small at xbias.enb at a reference edge, 1.38 us). The tree before Cth stops the same way at
   fast_hot_low (1.36 us; run at 23:03 UTC). At xmu 0.45 it runs at all seven corners. Against 0.49
   the gate errors move 0.04 mV at most, the times 1 ns and the rails' peak 3.4 mV (ff_wcs). Gear
   also runs at all seven, within 0.09 mV of the gates at xmu 0.45 (22:59-23:02 UTC); trap is kept.
-  At slow_cold ready still rises 24 ns after the deck's fixed rail enable at 1.5 us
-  (cs_rails_wait_us -0.024); no row reads that.
 
 ## Receivers, output buffer, sampler (refbuf, refbuf_a, outbuf, sampler)
 
@@ -918,12 +953,14 @@ pending list unless its note gives a fix.
   bench/crossings.py --stage coldstart --corner slow_cold`, tree of c0ce971, 21:28 UTC). Not
   supply ripple, and not the reference: it is held low from 1.4 us. The period is the loop's own.
   Cause (Supplies and bias): near mid-rail both hysteresis switches are nearly off, so nth floats,
-  and ready's edge through Mth1's gate lifts it and turns the comparator back. Fix, first attempt:
-  Cth, 0.5 pF MIM on nth (5880c35). ready now crosses once (cs_ready_glitches 0; `python3
-  bench/crossings.py --stage coldstart --corner slow_cold`, tree of 5880c35, 23:11 UTC). It also
-  crosses once at tt, slow, fast and the other three crossings. The deck is damped to xmu 0.45,
-  with which it runs at all seven. Met. The same run reads the gates' error 39.6 mV there
-  (crossings-gates).
+  and ready's edge through Mth1's gate lifts it and turns the comparator back. Fix: Cth, 0.5 pF MIM
+  on nth (5880c35), which alone gave one crossing (tree of 5880c35, 23:11 UTC). Then a second
+  comparator stage, since the inverter, not the pair, had set the threshold 4-10 % low (7ea55b5).
+  The threshold is now 2 % under the tap, for margin over mismatch (bc4eb16). ready crosses once
+  (cs_ready_glitches 0; `python3 bench/crossings.py --stage coldstart --corner slow_cold`, tree of
+  bc4eb16, 23:49 UTC). It also crosses once at tt, slow, fast and the other three crossings. The
+  deck is damped to xmu 0.45, with which it runs at all seven. Met. The same run reads the gates'
+  error 39.6 mV there (crossings-gates).
 - **R2-1's whole-loop figure compared two different states, and read the simulator's time steps**
   (R2-1-loop, separated). Four 16 ns runs of the bisection's deck at tt (band 93, tail 14, vi
   0.590297 V; tree of 15b4de7+, 23 Dec 19:58-20:21 UTC, 120 CPU-s each): A, hold_vi high and no
