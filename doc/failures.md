@@ -272,7 +272,11 @@ newest at the end of each group.
   corners keeps every row's figure as before (gates 0.8154 / 1.5552 / 0.6159 / 39.6416 mV at tt /
   slow / fast / slow_cold), with ready crossing once. It now rises 1.5 to 197 ns before the deck's
   rail enable at 1.5 us (`python3 bench/crossings.py --stage coldstart --corner C` at the four
-  crossings and `THULC8_CORNER=slow_cold python3 bench/coldstart.py`, 23:48-23:51 UTC).
+  crossings and `THULC8_CORNER=slow_cold python3 bench/coldstart.py`, 23:48-23:51 UTC). vmid's and
+  vbv's paths from vdda in the chip's supply network, worst of 1 to 50 MHz, read 0.00397 / 0.00561 /
+  0.00458 and 0.00345 / 0.00326 / 0.00519 V/V against 0.00397 / 0.00562 / 0.00454 and 0.00343 /
+  0.00325 / 0.00517 before (`python3 bench/paths.py --figs` with the blocks figures of CI run
+  2bb2b32, both trees, 23:53 UTC).
 
   The cold-start deck needed more damping. With Cth it stopped at tt at xmu 0.49 (time step too
   small at xbias.enb at a reference edge, 1.38 us). The tree before Cth stops the same way at
