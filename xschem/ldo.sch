@@ -54,54 +54,54 @@ C {lab_pin.sym} 1580 200 0 0 {name=l26 lab=en}
 C {lab_pin.sym} 1620 230 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1620 200 0 0 {name=l28 lab=vss}
 T {Men: enable switch of the tails: ~10 mV drop at 90 uA} 1640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=M1 w=20u l=0.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=M1 w=30u l=0.3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 170 0 0 {name=l29 lab=d1}
 C {lab_pin.sym} 2280 200 0 0 {name=l30 lab=vref}
 C {lab_pin.sym} 2320 230 0 0 {name=l31 lab=tl}
 C {lab_pin.sym} 2320 200 0 0 {name=l32 lab=vss}
-T {M1: EA input on vref: wide, weak inversion, so tl sits high at 1.0 V in} 2340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=M2 w=20u l=0.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: EA input on vref: wide, weak inversion, so tl sits high at 1.0 V in; 30u for less flicker on vout (40u lost the 10 MHz rejection hot)} 2340 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=M2 w=30u l=0.3u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l33 lab=d2}
 C {lab_pin.sym} 180 400 0 0 {name=l34 lab=fb}
 C {lab_pin.sym} 220 430 0 0 {name=l35 lab=tl}
 C {lab_pin.sym} 220 400 0 0 {name=l36 lab=vss}
 T {M2: EA input on fb (vout through Vfb), matched to M1} 240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=M3 w=20u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=M3 w=40u l=0.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 430 0 0 {name=l37 lab=d1}
 C {lab_pin.sym} 880 400 0 0 {name=l38 lab=d1}
 C {lab_pin.sym} 920 370 0 0 {name=l39 lab=vin}
 C {lab_pin.sym} 920 400 0 0 {name=l40 lab=vin}
-T {M3: diode load: pair drains at vin-Vsg keep the pair saturated at 1.14 V} 940 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M4 w=20u l=0.3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M3: diode load: pair drains at vin-Vsg keep the pair saturated at 1.14 V; L=0.6u: the g node's resistance (1 MHz rejection) and less flicker} 940 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M4 w=40u l=0.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 430 0 0 {name=l41 lab=d2}
 C {lab_pin.sym} 1580 400 0 0 {name=l42 lab=d2}
 C {lab_pin.sym} 1620 370 0 0 {name=l43 lab=vin}
 C {lab_pin.sym} 1620 400 0 0 {name=l44 lab=vin}
 T {M4: diode load, matched to M3} 1640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=M5 w=20u l=0.3u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=M5 w=40u l=0.6u ng=8 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 430 0 0 {name=l45 lab=n7}
 C {lab_pin.sym} 2280 400 0 0 {name=l46 lab=d1}
 C {lab_pin.sym} 2320 370 0 0 {name=l47 lab=vin}
 C {lab_pin.sym} 2320 400 0 0 {name=l48 lab=vin}
 T {M5: x2 copy of the vref side into the NMOS mirror: x2 drive of the pass gate} 2340 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M6 w=20u l=0.3u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M6 w=40u l=0.6u ng=8 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 630 0 0 {name=l49 lab=g}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=d2}
 C {lab_pin.sym} 220 570 0 0 {name=l51 lab=vin}
 C {lab_pin.sym} 220 600 0 0 {name=l52 lab=vin}
 T {M6: x2 copy of M2 side: pulls the pass gate up, from vin} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M7 w=8u l=1u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M7 w=10.4u l=1.3u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l53 lab=n7}
 C {lab_pin.sym} 880 600 0 0 {name=l54 lab=n7}
 C {lab_pin.sym} 920 630 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l56 lab=vss}
 T {M7: NMOS mirror diode} 940 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=M8 w=8u l=1u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=M8 w=10.4u l=1.3u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l57 lab=g}
 C {lab_pin.sym} 1580 600 0 0 {name=l58 lab=n7}
 C {lab_pin.sym} 1620 630 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1620 600 0 0 {name=l60 lab=vss}
-T {M8: pulls the pass gate down; L=1u (3x M6): the gate follows vin more than vss, and n7 stays fast} 1640 640 0 0 0.2 0.2 {}
+T {M8: pulls the pass gate down; L=1.3u (2x M6): the gate follows vin more than vss, and n7 stays fast (2u lost the 10 MHz rejection)} 1640 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=Mp w=10u l=0.13u ng=2 m=220 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 630 0 0 {name=l61 lab=vout}
 C {lab_pin.sym} 2280 600 0 0 {name=l62 lab=g}
@@ -184,14 +184,14 @@ C {lab_pin.sym} 180 1400 0 0 {name=l112 lab=cb}
 C {lab_pin.sym} 220 1370 0 0 {name=l113 lab=vin}
 C {lab_pin.sym} 220 1400 0 0 {name=l114 lab=vin}
 T {Mi3p: pgood driver, minimum} 240 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=Cc w=24e-6 l=24e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=Cc w=27e-6 l=27e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 900 1370 0 0 {name=l115 lab=vout}
 C {lab_pin.sym} 900 1430 0 0 {name=l116 lab=d1}
-T {Cc: 0.86 pF MIM, vout into the vref-side diode d1 (current-buffer Miller): vout up lowers M3's current, M5-M7-M8 pull g less; splits the gate and output poles at every load (margin at 0.1 mA)} 940 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=Cr w=28e-6 l=28e-6 m=1 model=cap_cmim spiceprefix=X}
+T {Cc: 1.09 pF MIM, vout into the vref-side diode d1 (current-buffer Miller): vout up lowers M3's current, M5-M7-M8 pull g less; splits the gate and output poles at every load (margin at 0.1 mA)} 940 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=Cr w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1600 1370 0 0 {name=l117 lab=d2}
 C {lab_pin.sym} 1600 1430 0 0 {name=l118 lab=vss}
-T {Cr: 1.18 pF MIM, d2 to vss: d1 and d2 both follow vin, so Cc draws vin ripple from d1; the same pull on d2 makes it common mode, which the g node cancels (slightly larger: cancels some pass ripple too)} 1640 1440 0 0 0.2 0.2 {}
+T {Cr: 1.35 pF MIM, d2 to vss: d1 and d2 both follow vin, so Cc draws vin ripple from d1; the same pull on d2 makes it common mode, which the g node cancels (slightly larger: cancels some pass ripple too)} 1640 1440 0 0 0.2 0.2 {}
 C {vsource.sym} 2300 1400 0 0 {name=Vfb value=0}
 C {lab_pin.sym} 2300 1370 0 0 {name=l119 lab=fb}
 C {lab_pin.sym} 2300 1430 0 0 {name=l120 lab=vout}
