@@ -90,18 +90,18 @@ C {lab_pin.sym} 180 600 0 0 {name=l50 lab=d2}
 C {lab_pin.sym} 220 570 0 0 {name=l51 lab=vin}
 C {lab_pin.sym} 220 600 0 0 {name=l52 lab=vin}
 T {M6: x2 copy of M2 side: pulls the pass gate up, from vin} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M7 w=10.4u l=1.3u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M7 w=12.8u l=1.6u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l53 lab=n7}
 C {lab_pin.sym} 880 600 0 0 {name=l54 lab=n7}
 C {lab_pin.sym} 920 630 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l56 lab=vss}
 T {M7: NMOS mirror diode} 940 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=M8 w=10.4u l=1.3u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=M8 w=12.8u l=1.6u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l57 lab=g}
 C {lab_pin.sym} 1580 600 0 0 {name=l58 lab=n7}
 C {lab_pin.sym} 1620 630 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1620 600 0 0 {name=l60 lab=vss}
-T {M8: pulls the pass gate down; L=1.3u (2x M6): the gate follows vin more than vss, and n7 stays fast (2u lost the 10 MHz rejection)} 1640 640 0 0 0.2 0.2 {}
+T {M8: pulls the pass gate down; L=1.6u (2.7x M6): the gate follows vin more than vss, and n7 stays fast (2u cost the margin at fast)} 1640 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=Mp w=10u l=0.13u ng=2 m=220 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 630 0 0 {name=l61 lab=vout}
 C {lab_pin.sym} 2280 600 0 0 {name=l62 lab=g}
@@ -184,14 +184,14 @@ C {lab_pin.sym} 180 1400 0 0 {name=l112 lab=cb}
 C {lab_pin.sym} 220 1370 0 0 {name=l113 lab=vin}
 C {lab_pin.sym} 220 1400 0 0 {name=l114 lab=vin}
 T {Mi3p: pgood driver, minimum} 240 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=Cc w=27e-6 l=27e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=Cc w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 900 1370 0 0 {name=l115 lab=vout}
 C {lab_pin.sym} 900 1430 0 0 {name=l116 lab=d1}
-T {Cc: 1.09 pF MIM, vout into the vref-side diode d1 (current-buffer Miller): vout up lowers M3's current, M5-M7-M8 pull g less; splits the gate and output poles at every load (margin at 0.1 mA)} 940 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=Cr w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
+T {Cc: 1.35 pF MIM, vout into the vref-side diode d1 (current-buffer Miller): vout up lowers M3's current, M5-M7-M8 pull g less; splits the gate and output poles at every load (margin at 0.1 mA)} 940 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=Cr w=34e-6 l=34e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1600 1370 0 0 {name=l117 lab=d2}
 C {lab_pin.sym} 1600 1430 0 0 {name=l118 lab=vss}
-T {Cr: 1.35 pF MIM, d2 to vss: d1 and d2 both follow vin, so Cc draws vin ripple from d1; the same pull on d2 makes it common mode, which the g node cancels (slightly larger: cancels some pass ripple too)} 1640 1440 0 0 0.2 0.2 {}
+T {Cr: 1.73 pF MIM, d2 to vss: d1 and d2 both follow vin, so Cc draws vin ripple from d1; the same pull on d2 makes it common mode, which the g node cancels (larger than Cc: cancels some pass ripple too, which sets the 10 MHz rejection)} 1640 1440 0 0 0.2 0.2 {}
 C {vsource.sym} 2300 1400 0 0 {name=Vfb value=0}
 C {lab_pin.sym} 2300 1370 0 0 {name=l119 lab=fb}
 C {lab_pin.sym} 2300 1430 0 0 {name=l120 lab=vout}
