@@ -211,6 +211,30 @@ newest at the end of each group.
   VCO's own paths from vddd (vmid's buffer, the first divider's input, R4-16), not measured; slow
   and fast not run.
 
+- **ldo_d's output noise, the vddd part of the dividers' jitter budget (rj-budget).** The model's
+  vddd part, ldo_d's output noise times the dividers' and detector's delay push (1471 + 746 ps/V at
+  tt), was 129.7 / 207.9 fs at tt / slow (`python3 -m model.run --corner C --budget --inputs`, tree
+  of 89d25a2, 23 Dec 23:07-23:27 UTC). What makes it (`.noise` on vddd in noise_supply.sp's network
+  and loads, the rails at 9.0 / 4.8 mA, each device's part read by hand, the same tree, 22:58-23:05
+  UTC): 48.6 / 62.8 uV rms over 10 kHz-3 MHz, 202 nV/rtHz at 10 kHz at tt, flicker to about 3 MHz;
+  ldo_d's own devices 67 / 71 % (at tt its diode loads M3/M4 27 %, their copies M5/M6 18 %, the
+  input pair 17 %, the pull-down mirror 4 %, the pass device and the load sense under 1 %), vref
+  through vrefs' buffer (Mv1-Mv4) 25 / 24 %. The regulator alone on an ideal vref at 8 mA: 39.1 /
+  52.3 uV, 150 nV/rtHz at 10 kHz at tt. Attempt, kept (the same change as the 1 MHz rejection's
+  attempt 3, in the crossings' section): the mirrors at twice the length and four times the area,
+  the input pair 1.5 times wider. The regulator alone 25.5 / 34.0 uV (87 nV/rtHz at 10 kHz), vddd in
+  the network 38.8 / 49.1 uV (41.4 / 52.1 with the mirrors alone), ldo_d's own share 48 / 53 % (the
+  pair now the largest, 19 % at tt), vrefs' buffer 40 / 38 % (the same decks by hand, 23:05 to 24
+  Dec 00:25 UTC). The model's vddd part 107.4 / 171.2 fs, the dividers' group 181.8 / 273.9 fs
+  (195.8 / 298.3), rj 0.256 / 0.351 ps (0.267 / 0.370), and sij 0.385 / 0.684 ps (0.472 / 0.764;
+  vddd's path at 10 MHz, slow's worst tone, 0.0800 against 0.0895 V/V) (`python3 -m model.run
+  --corner C --budget --inputs`, tree of 9856e39, 24 Dec 00:03-00:23 UTC). The noise fit is now 3.3
+  / 2.3 dB from vddd's spectrum at its worst (0.7 before), and the spectrum's integral to 100 MHz
+  rose (145.5 / 179.7 uV against 133.9 / 169.0): more noise between 3 and 100 MHz, above the loop's
+  band. Still over the budget's 100 fs with the dividers' own 147 / 214 fs. Left in the regulator:
+  its input pair (40u lost the 10 MHz rejection at fast_hot_low, 19.9 dB); vref's buffer in vrefs,
+  40 % of vddd's noise, is not this block's.
+
 ## Receivers, output buffer, sampler (refbuf, refbuf_a, outbuf, sampler)
 
 - **outbuf tail squeezed** (tail node at 0.15 V, 2.1 mA instead of 2.5 mA). Cause: with its input
@@ -877,7 +901,45 @@ pending list unless its note gives a fix.
   L = 3u reaches 30.8 dB at a 34.7 degree margin at fast: not kept. Attempt 2: a smaller tail
   alone (6u): 29.1 dB, 50 MHz rejection at slow 4.9 dB (6): not kept. With the kept ldo (9dc58e4)
   the crossing reads 28.36 dB (`python3 bench/crossings.py --stage supply --corner slow_cold`,
-  tree of c0ce971, 21:27 UTC). Pending.
+  tree of c0ce971, 21:27 UTC). Cause (the ldo decks at 12 mA on copies of the netlist by hand,
+  slow_cold unless named, tree of 89d25a2, 22:48-23:05 UTC): the rejection is flat from 1 kHz to 3
+  MHz (28.37 dB), so the 1 MHz figure is the DC rejection, with 42.4 dB of loop gain (38.2 at 1
+  MHz). With fb held at its operating point the amplifier moves g by A = 16.5 per volt of fb and g
+  follows vin by k = 0.49, and the rejection is A / (1 - k + gds/gm of the pass) = 16.5 / 0.63 (28.3
+  dB). Split by device, k is the load sense's path (+0.49); the amplifier's two sides (M3 with M5,
+  M4 with M6) give -1.65 and +1.65 and cancel to within their systematic offset: k is 0.78 / 0.79 /
+  0.67 / 1.69 at tt / slow / fast / fast_hot_low, where vout - vref is 7.0 / 4.8 / 9.8 / 14.7 mV,
+  against -0.2 mV at slow_cold. Tried on the way, not kept: 0.34 to 1.18 pF from vin to g (no change
+  at 1 MHz: 6 uS a pF there against the node's 63 uS); M5 alone at 0.6u (43.9 dB, but 20.4 at slow:
+  its copy no longer matched, vout - vref 17 to 26 mV); the input pair longer (0.6u: 26.8 dB, 15.0
+  at fast_hot_low); a feed-forward of vin into g, 1/40 of M6 with its gate on d2 through about 1
+  Mohm and 2 pF (a DC-balanced copy whose gate holds still at 1 MHz): 34.4 dB with ideal parts, but
+  with the kit's resistor the operating point at slow_cold only by the pseudo-transient, and 45.0 /
+  46.5 / 57.5 dB at tt / slow / fast but 24.9 at fast_hot_low, where k is already past 1.
+  Attempt 3, kept: the amplifier's gain at the pass gate, not k. The mirrors at twice the length
+  (M3-M6 0.6u at 40u, M7/M8 1.3u; M7/M8 at 2u with them: 40.1 degrees at fast, n7's pole), Cr and Cc
+  retuned: 30.79 dB; then the input pair 1.5 times wider (30u): A = 24.1, k 0.50, 31.71 dB (`python3
+  bench/crossings.py --stage supply --corner slow_cold`, tree of 32d5170, 23:34 UTC), but the
+  model's sij at slow rose from 0.764 to 0.806 ps, as vddd's path at 10 MHz (its worst tone) rose
+  from 0.0895 to 0.0946 V/V and at 50 MHz from 0.553 to 0.622 (`python3 -m model.run --corner slow
+  --budget --inputs`, trees of 89d25a2 and 32d5170, 23:07-23:55 UTC): at ldo_d's 3.8 mA the 10 and
+  50 MHz rejection had fallen (20.5 and 3.2 dB at 4 mA, slow, against 21.1 and 4.3). So M7/M8 at
+  1.6u (the 50 MHz rejection rose with their length: 4.05 dB at 4 mA), Cr 1.73 pF (10 MHz) and Cc
+  1.35 pF (the margin): 32.19 dB at slow_cold, 30.68 / 14.72 at 10 / 50 MHz, margin 57.0 degrees
+  (the same command, tree of 9856e39, 24 Dec 00:02 UTC). At tt / slow / fast (`python3
+  bench/supply.py`, tree of 9856e39, 00:01-00:02 UTC, against the same runs on 89d25a2, 23 Dec
+  23:32-23:34): rejection at 1 MHz 36.48 / 35.61 / 35.58 dB (34.37 / 30.97 / 33.52), at 10 MHz 28.43
+  / 24.61 / 29.98 (26.96 / 23.37 / 28.52), at 50 MHz 12.79 / 8.68 / 15.87 (11.97 / 7.90 / 15.01),
+  and at 8 mA every one higher too (slow: 36.88 / 24.21 / 7.60 against 33.66 / 23.14 / 6.80); least
+  margin 58.0 / 64.5 / 52.2 degrees, now at 12 mA (62.4 / 66.5 / 59.1, at 8 / 0.1 / 0.1 mA); settle
+  0.19 / 0.20 / 0.17 us (0.15 / 0.16 / 0.13); pgood trips at 94.7 / 93.8 / 93.6 %; 372.4 / 335.9 /
+  417.1 uA a regulator (373.4 / 335.9 / 419.7), both 0.89 mW at tt; the cold start's figures within
+  0.12 us and 0.35 mV of before (the gates' error 0.86 / 1.86 / 0.62 mV), no pgood glitch. The other
+  crossings (`python3 bench/crossings.py --stage supply --corner C`, tree of 9856e39, 00:24 UTC;
+  before, 23 Dec 23:34): 1 / 10 / 50 MHz 34.81 / 21.98 / 8.49 dB at fast_hot_low (31.25 / 20.68 /
+  7.23), 35.49 / 23.82 / 8.57 at ss_bcs, 35.61 / 30.64 / 15.98 at ff_wcs, margin at least 56.7
+  degrees. Worse, with no row: the 1 to 12 mA load step's droop 31 / 40 / 26 mV deeper (vout 0.872 /
+  0.773 / 0.953 V). Met.
 - **refs_ready chatters in the cold start at slow_cold (crossings-ready-chatter)**: 20 crossings
   (42 before vrefs' vbv change), all between 1.549 and 1.588 us with a 4 ns period, while vdda
   moves 0.03 mV and vref (0.94 V) rises slowly through the ready threshold (`python3
