@@ -228,12 +228,13 @@ newest at the end of each group.
   Dec 00:25 UTC). The model's vddd part 107.4 / 171.2 fs, the dividers' group 181.8 / 273.9 fs
   (195.8 / 298.3), rj 0.256 / 0.351 ps (0.267 / 0.370), and sij 0.385 / 0.684 ps (0.472 / 0.764;
   vddd's path at 10 MHz, slow's worst tone, 0.0800 against 0.0895 V/V) (`python3 -m model.run
-  --corner C --budget --inputs`, tree of 9856e39, 24 Dec 00:03-00:23 UTC). The noise fit is now 3.3
-  / 2.3 dB from vddd's spectrum at its worst (0.7 before), and the spectrum's integral to 100 MHz
-  rose (145.5 / 179.7 uV against 133.9 / 169.0): more noise between 3 and 100 MHz, above the loop's
-  band. Still over the budget's 100 fs with the dividers' own 147 / 214 fs. Left in the regulator:
-  its input pair (40u lost the 10 MHz rejection at fast_hot_low, 19.9 dB); vref's buffer in vrefs,
-  40 % of vddd's noise, is not this block's.
+  --corner C --budget --inputs`, tree of 9856e39, 24 Dec 00:03-00:23 UTC); at fast 80.3 to 65.7 fs
+  and sij 0.391 to 0.307 ps (the same command on both trees, 00:25-00:45 UTC). The noise fit is now
+  3.3 / 2.3 / 4.6 dB from vddd's spectrum at its worst (0.7 / 0.7 / 1.1 before), and the spectrum's
+  integral to 100 MHz rose (145.5 / 179.7 uV against 133.9 / 169.0): more noise between 3 and 100
+  MHz, above the loop's band. Still over the budget's 100 fs with the dividers' own 147 / 214 fs.
+  Left in the regulator: its input pair (40u lost the 10 MHz rejection at fast_hot_low, 19.9 dB);
+  vref's buffer in vrefs, 40 % of vddd's noise, is not this block's.
 
 ## Receivers, output buffer, sampler (refbuf, refbuf_a, outbuf, sampler)
 
