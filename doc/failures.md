@@ -969,8 +969,8 @@ pending list unless its note gives a fix.
 - **ldo's rejection at 1 MHz is 28.4 dB at slow_cold (crossings-ldo-1mhz)**, 30 at every corner
   of the check. It falls as the amplifier's current rises (tail copy 6u to 14u: 29.1 to 26.7 dB,
   `python3 bench/sim.py bench/decks/ldo.sp --corner slow_cold` by hand, 23 Dec 20:15-20:25 UTC),
-  which was first read as the amplifier's gain not limiting it (the cause below shows it does: the
-  tail's current cut the mirrors' gain); a longer pull-down (M7, M8) makes the pass gate
+  which was first read as the amplifier's gain not limiting it (the cause below shows that it
+  does); a longer pull-down (M7, M8) makes the pass gate
   follow vin more. Attempt 1: M7, M8 at L = 2u (16u wide): 29.9 dB, 30.2 with the tail at 4x; but
   10 MHz rejection at slow 21.9 dB (23.4), which is ldo_d's share of the sij's largest path, and
   L = 3u reaches 30.8 dB at a 34.7 degree margin at fast: not kept. Attempt 2: a smaller tail
