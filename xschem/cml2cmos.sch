@@ -21,15 +21,15 @@ C {lab_pin.sym} 220 0 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=qp}
 C {lab_pin.sym} 220 30 0 0 {name=l8 lab=t}
 T {M4: preamp pair, as M3} 230 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RT2 w=1e-6 l=2.32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RT2 w=1e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=t}
 C {lab_pin.sym} 400 30 0 0 {name=l10 lab=vss}
-T {RT2: 670 Ohm preamp tail: ~0.3 mA with the sources at ~0.2 V (no bias port)} 430 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RL3 w=1e-6 l=5.53e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RT2: 590 Ohm preamp tail: ~0.33 mA with the sources at ~0.2 V (no bias port)} 430 40 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RL3 w=1e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l11 lab=vddd}
 C {lab_pin.sym} 600 30 0 0 {name=l12 lab=qn}
-T {RL3: 1.5 kOhm preamp load: keeps the output common mode ~0.77 V, like its input} 630 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RL4 w=1e-6 l=5.53e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RL3: 3 kOhm preamp load: gain for a steep qn, whose slow edge set the divider's jitter} 630 40 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RL4 w=1e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=vddd}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=qp}
 T {RL4: preamp load, as RL3} 830 40 0 0 0.12 0.12 {}

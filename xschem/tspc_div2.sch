@@ -45,31 +45,31 @@ C {lab_pin.sym} 1020 0 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 1020 -30 0 0 {name=l23 lab=b}
 C {lab_pin.sym} 1020 30 0 0 {name=l24 lab=vss}
 T {MN3: stage 2 clock foot, same as MN2} 1030 40 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l25 lab=y}
 C {lab_pin.sym} 20 200 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 20 170 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l28 lab=z}
-T {MP4: stage 3 pull-up of the state node z} 30 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MP4: stage 3 pull-up of the state node z, sized for the wider output inverter} 30 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l29 lab=clk}
 C {lab_pin.sym} 220 200 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 220 170 0 0 {name=l31 lab=z}
 C {lab_pin.sym} 220 230 0 0 {name=l32 lab=c}
 T {MN4: stage 3 clock NMOS, stacked with MN5: z falls within the high half} 230 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MN5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l33 lab=y}
 C {lab_pin.sym} 420 200 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 420 170 0 0 {name=l35 lab=c}
 C {lab_pin.sym} 420 230 0 0 {name=l36 lab=vss}
 T {MN5: stage 3 NMOS, same as MN4} 430 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MN6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MN6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l37 lab=z}
 C {lab_pin.sym} 620 200 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 620 170 0 0 {name=l39 lab=q}
 C {lab_pin.sym} 620 230 0 0 {name=l40 lab=vss}
-T {MN6: output inverter: buffers the dynamic z from the next stage's clock load (~8 fF)} 630 240 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MP6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MN6: output inverter: buffers the dynamic z from the next stage's clock load (~9 fF); 2u for a steep q} 630 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MP6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 200 0 0 {name=l41 lab=z}
 C {lab_pin.sym} 820 200 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 820 170 0 0 {name=l43 lab=vdd}
