@@ -14,7 +14,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ip}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=qn}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=t}
-T {M3: preamp pair: gain ~3 lifts #2's ~0.23 V (slow) to ~0.6 V differential} 30 40 0 0 0.12 0.12 {}
+T {M3: preamp pair: gain ~5 with RL3; 4u, the load cml_div2 is sized for} 30 40 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 220 0 0 0 {name=l6 lab=vss}
@@ -24,11 +24,11 @@ T {M4: preamp pair, as M3} 230 40 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RT2 w=1e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=t}
 C {lab_pin.sym} 400 30 0 0 {name=l10 lab=vss}
-T {RT2: 590 Ohm preamp tail: ~0.33 mA with the sources at ~0.2 V (no bias port)} 430 40 0 0 0.12 0.12 {}
+T {RT2: 590 Ohm preamp tail: ~0.2 mA with the sources at ~0.12 V (no bias port)} 430 40 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RL3 w=1e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l11 lab=vddd}
 C {lab_pin.sym} 600 30 0 0 {name=l12 lab=qn}
-T {RL3: 3 kOhm preamp load: gain for a steep qn, whose slow edge set the divider's jitter} 630 40 0 0 0.12 0.12 {}
+T {RL3: 3 kOhm preamp load: 0.6 V swing, gain ~5: qn's edge follows its input's slope times the gain} 630 40 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RL4 w=1e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=vddd}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=qp}

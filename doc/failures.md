@@ -265,6 +265,56 @@ newest at the end of each group.
   python3 bench/divider.py, 05:42-05:44 on 22 Dec).
 - **The fmax decks were unrolled copies (R3-12):** 529 lines for 27 frequencies. Fix: one
   `.control` loop over the frequencies.
+- **The dividers' share of the jitter budget is over (rj-budget): div 146.7 fs and vddd 129.7 fs,
+  the group 195.8 fs against 100, at tt; 213.9 and 207.9 fs (298.3) at slow** (`python3 -m model.run
+  --corner C --budget --inputs`, tree of 89d25a2, 23 Dec 22:47-23:01 UTC). Cause, from the same
+  tree: the fb edge's noise is 637 / 893 fs an edge at tt / slow, and bench/noise.py's cases read
+  node by node (its functions run by hand on the edges deck, 23:09 UTC) put 519 / 706 fs of it in
+  cml2cmos: its preamp output qn 426 fs at tt (3.0 V/ns: the preamp's gain of about 3 on cml_div2's
+  3.7 V/ns edge) and its mirror output a 280 fs; cml_div2 201, each TSPC 159-188, cml_div2_in 70 fs.
+  The delay push, -1471 / -1717 ps/V of a 693 / 837 ps delay, is the CMOS stages': each TSPC -306 to
+  -391 ps/V and cml2cmos -366 at tt, the two CML stages -49 together; inside cml2cmos (at the second
+  attempt's sizes, tt and slow) the mirror stage takes -155 to -182 ps/V, its tail current following
+  qn's high level and so vddd, the output inverters -40 to -110 each, the preamp none. Tried by hand
+  first: lower loads with more preamp current made it worse (794 fs at tt): qn is slewed by its
+  input, so less gain gives a slower qn.
+  Attempt 1 (not kept): the preamp's loads 1.5 to 3 kOhm and its tail 670 to 590 Ohm (gain about 5),
+  the TSPC's output inverter 2u/1u to 4u/2u with MN4, MN5 and MP4 at 2u. Slow: div 147.3, vddd
+  189.2, the group 239.8 fs (23:44-23:58 UTC); tt stopped in the supply group's cold start (time
+  step too small at xbias.enb at 1.132 us, the trapezoidal rule's failure noted under the crossings,
+  reached through the logic clock's TSPC on vdda), so no budget at tt; the chain there: delay 635.7
+  ps, push -1278 ps/V. With MP4 at 3u instead the edges deck found no operating point at slow (its
+  pseudo-transient ran 13 minutes before it was stopped).
+  Attempt 2 (kept, 294f8ca): the same with MP4 2.5u. tt: div 106.3, vddd 117.0, the group 158.1 fs;
+  slow: 148.1, 193.3 and 243.5 fs; rj 0.242 / 0.327 ps (slow was 0.370, over the 0.35 goal), sij
+  0.439 / 0.716 ps (was 0.472 / 0.764); edge noise 470 / 619 fs, delay 645 / 775 ps, push -1311 /
+  -1531 ps/V (model.run as above, tree of 89d25a2+, 24 Dec 00:03-00:18 UTC). Rows held: cml_div2_in
+  13 / 11 / 14 GHz and cml_div2 6 / 5.5 / 6.5 GHz at tt / slow / fast as before, so DR-10's margins
+  as before (dr10_div_margin 1.433 / 1.225 and dr10_div2_margin 1.323 / 1.225 at tt / slow on this
+  run's VCO reach); at the crossings cml_div2_in 11 GHz at ss_bcs, cml_div2 6.0 GHz at ss_bcs and
+  fast_hot_low, the chain at slow_cold from a direct operating point (fb 250.36 MHz, tap 62.23 MHz,
+  delay 805.8 ps); the chain's current 4.23 / 3.62 / 4.81 mA (was 4.33 / 3.72 / 4.92); TSPC fmax 4 /
+  3.5 / 5 GHz (`python3 bench/divider.py --corner fast` and `python3 bench/crossings.py --stage S
+  --corner C`, 00:22-00:24 UTC); the cold start and the edges deck's direct operating point at tt,
+  slow and fast (by hand, 00:00-00:03 UTC).
+  Attempt 3 (not kept): on top, a faster conversion edge: cml2cmos's mirror-stage tail 300 to 200
+  Ohm, its mirror 8u to 12u, its output inverter 2u/4u to 3u/6u. tt: div 105.3, vddd 115.6, the
+  group 156.3 fs; slow: 146.0, 190.8 and 240.2 fs; push -1290 / -1503 ps/V, current 4.32 / 3.70 mA
+  (tree of 294f8ca+, 00:28-00:46 UTC). Not kept: 1.8 / 3.3 fs off the group for 0.09 mA, and
+  cml2cmos's duty rose from 60 / 61 to 63 / 66 % at tt / slow (58 before the second attempt),
+  narrowing the low clock half that the first TSPC's precharge needs. A wider preamp pair (M3, M4 6u
+  or 8u) steepened qn (318 to 269 / 244 fs at tt) but bench/noise.py's trace then passed through the
+  mirror stage's tail node s, whose held current of about 34 uA reads 1210 fs: the edge 1299 / 1415
+  fs (by hand, not a model run).
+  Why 100 fs is out of reach by these cells: the vddd part is ldo_d's noise times the divider's and
+  the detector's pushes added; the detector's alone (-746 / -906 ps/V) leaves 42 / 72 fs at tt /
+  slow with a divider that pushed nothing. 100 fs at slow then needs the chain's own part under 69
+  fs, an edge of about 290 fs against 619, while cml2cmos alone is about 410 fs there and cml_div2's
+  latch 317 fs; and the divider's push would have to fall from -1311 to about -500 ps/V at tt (vddd
+  71 fs with div 70), while its three TSPC stages alone push about -950: the fb edge would have to
+  leave the TSPC chain (a flop that retimes fb on cml2cmos's 2 GHz edge, a cell this divider does
+  not have; by the stage figures above about -650 ps/V, vddd about 80 fs at tt, still above 71). The
+  budget wants a quieter ldo_d or a smaller detector push as well.
 
 ## Detector, pumps, windows (pfd, cp_p, cp_i, viwin, lockwin)
 
