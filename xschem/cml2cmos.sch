@@ -54,7 +54,7 @@ C {lab_pin.sym} 380 200 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 420 200 0 0 {name=l26 lab=vddd}
 C {lab_pin.sym} 420 170 0 0 {name=l27 lab=vddd}
 C {lab_pin.sym} 420 230 0 0 {name=l28 lab=x}
-T {MP1: mirror diode: wide, so x stays >= 0.35 V (pair saturated) with ss PMOS at 125 C} 430 240 0 0 0.12 0.12 {}
+T {MP1: mirror diode: wide, so x stays above ~0.2 V at the peak current} 430 240 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l29 lab=x}
 C {lab_pin.sym} 620 200 0 0 {name=l30 lab=vddd}

@@ -296,7 +296,12 @@ newest at the end of each group.
   delay 805.8 ps); the chain's current 4.23 / 3.62 / 4.81 mA (was 4.33 / 3.72 / 4.92); TSPC fmax 4 /
   3.5 / 5 GHz (`python3 bench/divider.py --corner fast` and `python3 bench/crossings.py --stage S
   --corner C`, 00:22-00:24 UTC); the cold start and the edges deck's direct operating point at tt,
-  slow and fast (by hand, 00:00-00:03 UTC).
+  slow and fast (by hand, 00:00-00:03 UTC). At fast the group reads 127.9 fs (div 103.4, vddd 75.4)
+  against 150.3 on 89d25a2, rj 0.206 ps (0.221), sij 0.363 ps (0.391), DR-10's margins 1.527 / 1.418
+  as on 89d25a2 (the same command at fast on both trees, 00:47-01:02 UTC). The detector-and-pump
+  bench, whose feedback passes a TSPC stage, at tt, sample 1: spur -58.24 dBc (-58.15), static phase
+  -7.8 ps (-25.2) (`THULC8_CORNER=tt THULC8_SEED=1 python3 bench/pfdcp.py` on both trees, 00:46
+  UTC); slow and fast not run.
   Attempt 3 (not kept): on top, a faster conversion edge: cml2cmos's mirror-stage tail 300 to 200
   Ohm, its mirror 8u to 12u, its output inverter 2u/4u to 3u/6u. tt: div 105.3, vddd 115.6, the
   group 156.3 fs; slow: 146.0, 190.8 and 240.2 fs; push -1290 / -1503 ps/V, current 4.32 / 3.70 mA
