@@ -3,7 +3,7 @@
 
 The deck starts from every node at 0 V, ramps vdda and drives the sequencer's enables in their
 order; it writes the logic signals at the simulator's own time points (cs_logic.txt) and the
-analog nodes on a 1 ns grid (cs_analog.txt), and echoes each node's final value (the operating
+analog nodes on a 0.5 ns grid (cs_analog.txt), and echoes each node's final value (the operating
 point of the end state) on lines "cs_final name value ...". This module reads them:
 
     settle_time     last time a trace is outside a band about its final value

@@ -74,6 +74,7 @@ cclk clk 0 20f
 * trap damped: less damped (xmu 0.49) the run stops at a reference edge at tt and at ff, 1.14 V,
 * 125 C (time step too small at a node held at its rail);
 * against 0.49 the gates move 0.04 mV, times 1 ns, the rails' peak 3 mV at most
+* (gear stops the same way at ff, 1.14 V, 125 C)
 .options method=trap xmu=0.45
 .control
 set num_threads=1
@@ -81,9 +82,9 @@ set num_threads=1
 op
 echo "cs_final vref $&v(vref) vmid $&v(vmid) vbv $&v(vbv) vddv $&v(vddv) vddd $&v(vddd)"
 echo "cs_final gvpp $&v(xvp.gP) gvpn $&v(xvp.gN) gvip $&v(xvi.gP) gvin $&v(xvi.gN) gts $&v(xts.g)"
-* from every node at 0 V (uic): 3.6 us, steps of at most 1 ns (at 2 ns the gate errors move 3 % at
-* slow)
-tran 1n 3.6u 0 1n uic
+* from every node at 0 V (uic): 3.6 us, steps of at most 0.5 ns (at 1 ns the run stops at a
+* reference edge at tt and fast, time step too small at xbias.enb)
+tran 0.5n 3.6u 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -667,6 +667,19 @@ newest at the end of each group.
   rms (within 0.7 ps), against the model's 50.2 ps/V at -29; VCO output 16.9 ps/V at 0 degrees
   against 47.0 at -32; sampling less VCO 4.27 ps/V at 14 degrees against the model's outbuf
   path 4.37 at 11. Cause of the cost: not examined.
+- **The cold-start deck stopped again once the three blocks' changes met (time step too small at
+  xbias.enb at a reference edge, 1.28 us at tt and 1.38 us at fast; slow ran), on the tree that
+  merges the ready comparator, the regulator's amplifier and the divider's TSPC output stage
+  (`THULC8_CORNER=C python3 bench/coldstart.py`, tree of e899e77, 24 Dec 01:10 UTC); each branch
+  alone had run at those corners. Cause: the trapezoidal step control at the reference's edges
+  coupled onto vdda, as in the earlier stops, not a circuit's fault: the same deck ran with gear at
+  tt, slow, fast, slow_cold, ss_bcs and ff_wcs (gates within 0.06 mV of trap) but stopped at
+  fast_hot_low (1.06 us). Fix (the deck): steps of at most 0.5 ns (was 1 ns), trap at xmu 0.45 kept.
+  It runs at all seven corners: gates 0.74 / 1.83 / 0.62 mV at tt / slow / fast, 38.35 / 1.56 /
+  5.18 / 6.60 mV at slow_cold / fast_hot_low / ss_bcs / ff_wcs, ready and pgood with no glitch,
+  40-49 CPU-s a run against 30-36 (the deck by hand through bench/coldstart.py's reader, tree of
+  e899e77, 01:20-01:33 UTC). A shunt of 10 TOhm on every node (rshunt) also ran at tt and fast; not
+  kept, as it adds to the circuit.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
