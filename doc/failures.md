@@ -671,8 +671,8 @@ newest at the end of each group.
   xbias.enb at a reference edge, 1.28 us at tt and 1.38 us at fast; slow ran), on the tree that
   merges the ready comparator, the regulator's amplifier and the divider's TSPC output stage
   (`THULC8_CORNER=C python3 bench/coldstart.py`, tree of e899e77, 24 Dec 01:10 UTC); each branch
-  alone had run at those corners. Cause: the trapezoidal step control at the reference's edges
-  coupled onto vdda, as in the earlier stops, not a circuit's fault: the same deck ran with gear at
+  alone had run at those corners. Cause, as far as read: the simulator's step control at the
+  reference's edges coupled onto vdda, as in the earlier stops (not examined further): the same deck ran with gear at
   tt, slow, fast, slow_cold, ss_bcs and ff_wcs (gates within 0.06 mV of trap) but stopped at
   fast_hot_low (1.06 us). Fix (the deck): steps of at most 0.5 ns (was 1 ns), trap at xmu 0.45 kept.
   It runs at all seven corners: gates 0.74 / 1.83 / 0.62 mV at tt / slow / fast, 38.35 / 1.56 /
