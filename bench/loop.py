@@ -91,6 +91,8 @@ BIS_WIN = (10e-9, 16e-9)   # where the VCO's frequency is read (its start and vd
 BIS_TOL = 1e-4        # 0.01 %
 BIS_MAX = 7
 CPOFF_TREF0 = 2e-9    # the R2-1 run's reference: from 2 ns on, any phase
+VI_HOLD_HINT = 0.6    # V, vi's nodeset when held at vmid: without it the R2-1 run's operating point
+                      # failed at fast (band 98; the deck alone by hand, 24 Dec 02:35 UTC)
 BAND_TRIES = 3        # bands tried by the bisection: the first choice, then as its runs read
 VIWIN = (0.5, 0.7)    # V, viwin's lo and hi thresholds (architecture: Blocks and ports)
 LOOP_VS_BENCH = 1.014    # the whole loop's VCO against the VCO bench's curve, the first run's guess
@@ -303,7 +305,8 @@ def settling_run(figs):
 # ---------------------------------------------------------------- run 2: the whole loop
 
 def whole_text(code, tcode, vi, tref0, tcp0, steps, t_stop, rec, vecs, opts="", hold=0, refon=1):
-    """The whole deck; vi None: no .ic on vi (with hold=1 the tie to vmid sets it)."""
+    """The whole deck; vi None: no .ic on vi (with hold=1 the tie to vmid sets it, from a nodeset
+    at VI_HOLD_HINT)."""
     text = open(os.path.join(DECKS, "loop.sp")).read()
     text += (f".param code={code} tcode={tcode} tref0={tref0:.6g} tcp0={tcp0:.6g} hold={hold} "
              f"refon={refon}")
@@ -313,6 +316,8 @@ def whole_text(code, tcode, vi, tref0, tcp0, steps, t_stop, rec, vecs, opts="", 
         k_prev = k
     ic_vi = "" if vi is None else f"v(xtop.vi)={vi:.6f} "
     text += f"\n.ic {ic_vi}{kick(code, tank_rest(code, tcode))}\n" + NODESET
+    if vi is None:
+        text += f"\n.nodeset v(xtop.vi)={VI_HOLD_HINT}"
     text += f"""
 .options method=trap {OPTIONS} {opts}
 .control
@@ -508,9 +513,10 @@ def bisect_bands(code, tcode, vi, ki, first=None):
 
 
 def bisect(code, tcode, vi, ki, first=None):
-    """vi at which the transistor VCO runs at F_TARGET within BIS_TOL: a secant step from the
-    curve's K_i, then regula falsi inside the bracket (bisection when a side repeats). first: a run
-    already made at vi, (f, fb edges)."""
+    """vi at which the transistor VCO runs at F_TARGET within BIS_TOL: a step from the curve's K_i,
+    then, while the runs stay on one side, twice the secant's step (a falling K_i stalls a plain
+    secant: 7 runs at slow, band 73, all low); inside the bracket regula falsi (bisection when a
+    side repeats). first: a run already made at vi, (f, fb edges)."""
     lo = hi = None
     last_side = None
     trail = []
@@ -529,6 +535,10 @@ def bisect(code, tcode, vi, ki, first=None):
                 vi = 0.5 * (lo[0] + hi[0])
             else:
                 vi = lo[0] + (F_TARGET - lo[1]) * (hi[0] - lo[0]) / (hi[1] - lo[1])
+        elif len(trail) > 1 and (f - trail[-2][1]) * (vi - trail[-2][0]) > 0:
+            # still one side: twice the secant's step, to bracket a curve whose K_i falls
+            s1 = (F_TARGET - f) * (vi - trail[-2][0]) / (f - trail[-2][1])
+            vi = vi + s1 if not 0.3 <= vi + s1 <= 0.9 else min(0.9, max(0.3, vi + 2.0 * s1))
         else:
             vi = vi + (F_TARGET - f) / ki
         last_side = side

@@ -4,6 +4,7 @@ import os
 import re
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -130,3 +131,38 @@ def test_other_failure_is_not_retried(monkeypatch):
     with pytest.raises(sim.SimError, match="timestep"):
         loop.run_whole_deck(lambda v, o: "x", 0.6, "b")
     assert len(seen) == 1
+
+
+def _curve(monkeypatch, f_of_vi):
+    runs = []
+
+    def free_run(code, tcode, vi, n):
+        runs.append(vi)
+        return vi, f_of_vi(vi), []
+    monkeypatch.setattr(loop, "free_run", free_run)
+    return runs
+
+
+def test_bisect_brackets_a_falling_ki(monkeypatch):
+    # the slow corner's band 73 in the CI run of 7fac98b: K_i falls toward vi 0.9, so a step from
+    # the curve's K_i at 0.6 (322 MHz/V) stays low every run; 8 GHz lies near vi 0.77
+    v = [0.3, 0.5944, 0.6830, 0.7136, 0.7304, 0.7410, 0.7481, 0.7532, 0.78, 0.9]
+    f = [7.86e9, 7.95638e9, 7.98491e9, 7.99172e9, 7.99479e9, 7.99650e9, 7.99753e9, 7.99823e9,
+         8.0017e9, 8.0110e9]
+    runs = _curve(monkeypatch, lambda x: float(np.interp(x, v, f)))
+    vi, fr, _, trail = loop.bisect(73, 14, 0.5944, 322e6)
+    assert abs(fr / loop.F_TARGET - 1) <= loop.BIS_TOL and len(trail) <= 5
+    assert 0.755 < vi < 0.78 and len(runs) == len(trail)
+
+
+def test_bisect_linear_curve_needs_one_step(monkeypatch):
+    _curve(monkeypatch, lambda v: 8e9 + 400e6 * (v - 0.55))
+    vi, f, _, trail = loop.bisect(88, 14, 0.5, 400e6)
+    assert vi == pytest.approx(0.55, abs=1e-6) and len(trail) == 2
+
+
+def test_bisect_out_of_band_still_raises(monkeypatch):
+    # the band tops out below 32 f_ref: the doubled step is clamped at 0.9 V, then the band is left
+    _curve(monkeypatch, lambda v: 7.9e9 + 50e6 * (v - 0.3))
+    with pytest.raises(loop.OutOfBand):
+        loop.bisect(73, 14, 0.6, 322e6)

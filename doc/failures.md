@@ -680,6 +680,16 @@ newest at the end of each group.
   40-49 CPU-s a run against 30-36 (the deck by hand through bench/coldstart.py's reader, tree of
   e899e77, 01:20-01:33 UTC). A shunt of 10 TOhm on every node (rshunt) also ran at tt and fast; not
   kept, as it adds to the circuit.
+- **The whole loop stopped at slow and fast in the CI run of 7fac98b (24 Dec 01:34-02:10 UTC).**
+  At slow the bisection in band 73 ran 7 times, every run low (vi 0.594 to 0.753 V, 7.956 to
+  7.998 GHz): its step used K_i at 0.6 V and K_i falls toward 0.9 V, so each step covered about half
+  the gap. Fix (bench/loop.py): while the runs stay on one side, twice the secant's step, to reach a
+  bracket (on that run's seven points, with a test, the new rule meets 0.01 % within five runs).
+  At fast R2-1's run (vi held at vmid, no .ic on vi) found no operating point, not even by the
+  pseudo-transient ("trouble with node ref" at the initial time point), in band 98. Fix: a nodeset
+  of vi at 0.6 V in the held runs; the same deck with it found its operating point directly at fast
+  and at tt (the CI run's decks by hand with a 20 ps transient, 02:30-02:40 UTC). Both by the
+  whole loop in the next CI run only.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
