@@ -688,7 +688,7 @@ newest at the end of each group.
   At fast R2-1's run (vi held at vmid, no .ic on vi) found no operating point, not even by the
   pseudo-transient ("trouble with node ref" at the initial time point), in band 98. Fix: a nodeset
   of vi at 0.6 V in the held runs; the same deck with it found its operating point directly at fast
-  and at tt (the CI run's decks by hand with a 20 ps transient, 02:30-02:40 UTC). Both by the
+  and at tt (the CI run's decks by hand with a 20 ps transient, 02:20-02:32 UTC). Both by the
   whole loop in the next CI run only.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
@@ -1128,3 +1128,10 @@ pending list unless its note gives a fix.
   20:36-20:46 UTC, 10.4 CPU-minutes), at fast -0.56 ppm and 0.021 mV (band 111, 20:46-20:59 UTC,
   12.8 CPU-minutes); one count of the search is 7800 ppm. vp's own move from vmid without the
   reference, 2.33 / 2.20 / 2.96 mV, is the first cut's 2.27 / 2.52 / 2.99 mV: the tank's.
+- **K_p 282.7 MHz/V at slow_cold (crossings-kp-cold)**, against 300-500, in the crossings run at
+  e7f832b (doc/crossings.md, 24 Dec 02:06-02:30 UTC); every other stage ran, and ready, the 1 MHz
+  rejection and the divider rows now hold at all four crossings. Cause: the proportional varactors'
+  C-V knee, as for the cold pushing: at ss, -40 C, code 64, vi 0.6 V, K_p is 269.8 MHz/V at vbv 1.0
+  V and 344.2 at 1.1 (tt: 336.2 and 365.2; bench/vco.py's transient by hand at vp 0.55 and 0.65 V
+  with the loop deck's load, 02:38-02:40 UTC). Not mended: it waits on a vbv that follows the
+  varactors' threshold cold (vbv-level).
