@@ -60,15 +60,15 @@ with wire loads ("schematics, VCO core extracted"), the loop model fed by the bl
 measured ("model of the ..."), or the RTL with real-number models. The limits are the
 specification's, as `signoff/thulc8.limits.toml` and `signoff/thulc8_vco.limits.toml` state them,
 and the project's own rows in `signoff/thulc8.toml`; what is not met or not built yet is in
-`signoff/pending`, with its reason. That CI run ended SIGNOFF PASS for the drawn core and
+`signoff/pending`, with its reason. That CI run (commit 2357f31, 24 Dec 02:33-03:11 UTC) ended SIGNOFF PASS for the drawn core and
 SIGNOFF OPEN for the whole design (every failing item is on the pending list), and all four
-planted faults were caught. It took 26.9 minutes on 8 cores and 124.9 CPU-minutes in all; its
-benches took 119.0 (drawn core 4.1, blocks 21.9, loop 45.7, pfdcp 35.3, flow 9.5, model 1.7,
-logic 0.9), the faults' reruns, the datasheet and the set-up the rest. Two block-figure runs found
-their operating point only by ngspice's pseudo-transient, with gmin stepping on and off, and
-their figures were kept (noise_edges at tt, noise_cp at fast; pending op-fallback-kept). The
-logic's flow (same run): setup slack 0.351 ns and hold slack 0.066 ns over the kit's slow and
-fast Liberty, no DRC violation, LVS matched, cell area 29032 um2, 3.06 mW at typical Liberty
+planted faults were caught. It took 38.9 minutes on 8 cores and 183.6 CPU-minutes in all; its
+benches took 175.7 (drawn core 4.7, blocks 46.7, loop 69.3, pfdcp 37.1, flow 14.3, model 2.5,
+logic 1.1), the faults' reruns, the datasheet and the set-up the rest. No kept run found its
+operating point only by ngspice's pseudo-transient (op_fallback_kept 0 in the loop and blocks
+benches at every corner). The loop locked in bands 88 / 73 / 98 at tt / slow / fast. The
+logic's flow (same run): setup slack 0.430 ns and hold slack 0.056 ns over the kit's slow and
+fast Liberty, no DRC violation, LVS matched, cell area 29620 um2, 3.27 mW at typical Liberty
 with the flow's default activity.
 
 ### The drawn VCO core alone (`signoff/thulc8_vco.toml`)
@@ -80,98 +80,98 @@ vco_pair 287 um2. Pictures: `doc/layout_vco_bank.png`, `doc/layout_vco_varp.png`
 `doc/layout_vco_vari.png`, `doc/layout_vco_pair.png`. The VCO's figures on the schematics beside
 the extracted core at every corner are in `doc/dr11_extracted.md` (`make dr11`).
 
-Made by `bench/results_table.py` from the CI run of commit 046cc7b (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 23 Dec 15:10-15:37 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 2357f31 (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 24 Dec 02:33-03:11 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
-| f_low | vco.f_low_ghz | ≤ 7.84 | GHz | 7.476 | 7.334 | 7.612 | schematics, VCO core extracted | met |
-| f_high | vco.f_high_ghz | ≥ 8.16 | GHz | 8.925 | 8.859 | 8.971 | schematics, VCO core extracted | met |
-| band_overlap | vco.overlap_min_pct | ≥ 10 | % | 93.07 | 91.95 | 94.15 | schematics, VCO core extracted | met |
-| kp | vco.kp_mhz_per_v | ≥ 300, ≤ 500 | MHz/V | 373.3 | 377.6 | 391.5 | schematics, VCO core extracted | met |
+| f_low | vco.f_low_ghz | ≤ 7.84 | GHz | 7.466 | 7.331 | 7.601 | schematics, VCO core extracted | met |
+| f_high | vco.f_high_ghz | ≥ 8.16 | GHz | 8.86 | 8.788 | 8.924 | schematics, VCO core extracted | met |
+| band_overlap | vco.overlap_min_pct | ≥ 10 | % | 93.01 | 91.9 | 94.07 | schematics, VCO core extracted | met |
+| kp | vco.kp_mhz_per_v | ≥ 300, ≤ 500 | MHz/V | 351.9 | 356.5 | 368.1 | schematics, VCO core extracted | met |
 
 ### The whole design, the VCO core extracted (`signoff/thulc8.toml`)
 
-Made by `bench/results_table.py` from the CI run of commit 046cc7b (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 23 Dec 15:10-15:37 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 2357f31 (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 24 Dec 02:33-03:11 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
-| f_low | blocks.f_low_ghz | ≤ 7.84 | GHz | 7.476 | 7.334 | 7.612 | schematics, VCO core extracted | met |
-| f_high | blocks.f_high_ghz | ≥ 8.16 | GHz | 8.925 | 8.859 | 8.971 | schematics, VCO core extracted | met |
-| band_overlap | blocks.overlap_min_pct | ≥ 10 | % | 93.07 | 91.95 | 94.15 | schematics, VCO core extracted | met |
-| bw_min | blocks.bw_min_mhz | ≥ 3 | MHz | 3.607 | 4.088 | 3.372 | model of the schematics, VCO core extracted | met |
-| bw_max | blocks.bw_max_mhz | ≤ 7 | MHz | 5.488 | 6.321 | 5.15 | model of the schematics, VCO core extracted | met |
-| peaking | blocks.peaking_db | ≤ 1.5 | dB | 1.169 | 0.8769 | 1.403 | model of the schematics, VCO core extracted | met |
-| rj | blocks.rj_ps | ≤ 1.5 | ps | 0.3539 | 0.4804 | 0.3279 | model of the schematics, VCO core extracted | met |
-| sij | blocks.sij_ps | ≤ 0.7 | ps | 0.4652 | 0.7876 | 0.4485 | model of the schematics, VCO core extracted | unmet |
-| lock_time | blocks.lock_us | ≤ 30 | us | 21.8 | 21.8 | 21.8 | schematics, VCO core extracted | met |
-| ref_spur | pfdcp.spur_dbc | ≤ -45 | dBc | -52.51 | -51.8 | -49.11 | schematics, VCO core extracted | met |
-| static_phase | pfdcp.static_phase_ps | ≥ -250, ≤ 250 | ps | -45.84 | -57.45 | -40.84 | schematics, VCO core extracted | met |
-| loop_lock | loop.settled_phase_ps | ≤ 250 | ps | 22.59 | 28.25 | 21.52 | schematics, VCO core extracted | met |
-| loop_lock_tt | loop.settled_phase_ps | ≤ 250 | ps | 22.59 | – | – | schematics, VCO core extracted | met |
-| step_agreement | loop.step_err_pct | ≤ 20 | % | 40.54 | 34.23 | 51.89 | schematics, VCO core extracted | unmet |
-| power | loop.power_mw | ≤ 40 | mW | 16.95 | – | – | schematics, VCO core extracted | met |
+| f_low | blocks.f_low_ghz | ≤ 7.84 | GHz | 7.466 | 7.331 | 7.601 | schematics, VCO core extracted | met |
+| f_high | blocks.f_high_ghz | ≥ 8.16 | GHz | 8.86 | 8.788 | 8.924 | schematics, VCO core extracted | met |
+| band_overlap | blocks.overlap_min_pct | ≥ 10 | % | 93.01 | 91.9 | 94.07 | schematics, VCO core extracted | met |
+| bw_min | blocks.bw_min_mhz | ≥ 3 | MHz | 3.481 | 3.875 | 3.27 | model of the schematics, VCO core extracted | met |
+| bw_max | blocks.bw_max_mhz | ≤ 7 | MHz | 5.067 | 5.789 | 4.754 | model of the schematics, VCO core extracted | met |
+| peaking | blocks.peaking_db | ≤ 1.5 | dB | 1.177 | 0.911 | 1.412 | model of the schematics, VCO core extracted | met |
+| rj | blocks.rj_ps | ≤ 1.5 | ps | 0.2331 | 0.3085 | 0.2017 | model of the schematics, VCO core extracted | met |
+| sij | blocks.sij_ps | ≤ 0.7 | ps | 0.3566 | 0.6409 | 0.2826 | model of the schematics, VCO core extracted | met |
+| lock_time | blocks.lock_us | ≤ 30 | us | 21.78 | 21.8 | 21.77 | schematics, VCO core extracted | met |
+| ref_spur | pfdcp.spur_dbc | ≤ -45 | dBc | -54.01 | -51.99 | -49.99 | schematics, VCO core extracted | met |
+| static_phase | pfdcp.static_phase_ps | ≥ -250, ≤ 250 | ps | -31.08 | -26.56 | -29.45 | schematics, VCO core extracted | met |
+| loop_lock | loop.settled_phase_ps | ≤ 250 | ps | 20.44 | 26.17 | 20.82 | schematics, VCO core extracted | met |
+| loop_lock_tt | loop.settled_phase_ps | ≤ 250 | ps | 20.44 | – | – | schematics, VCO core extracted | met |
+| step_agreement | loop.step_err_pct | ≤ 20 | % | 43.1 | 33.5 | 55.16 | schematics, VCO core extracted | unmet |
+| power | loop.power_mw | ≤ 40 | mW | 16.66 | – | – | schematics, VCO core extracted | met |
 | logic_bench | logic.failures | ≤ 0 |  | 0 | – | – | RTL, real-number models | met |
-| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 0.3508 | – | – | routed logic (ORFS), slow and fast Liberty | met |
-| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.0659 | – | – | routed logic (ORFS), slow and fast Liberty | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 0.4298 | – | – | routed logic (ORFS), slow and fast Liberty | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.0562 | – | – | routed logic (ORFS), slow and fast Liberty | met |
 | flow_drc | flow.drc_violations | ≤ 0 |  | 0 | – | – | routed logic (ORFS), slow and fast Liberty | met |
 | flow_lvs | flow.lvs_mismatches | ≤ 0 |  | 0 | – | – | routed logic (ORFS), slow and fast Liberty | met |
 | dr1_clk_from_vdda | blocks.dr1_clk_mhz | ≥ 124.9, ≤ 125.1 | MHz | 125 | 125 | 125 | schematics, VCO core extracted | met |
-| dr3_swing | blocks.vco_swing_v | ≤ 0.6 | V | 0.4359 | 0.4071 | 0.4537 | schematics, VCO core extracted | met |
-| dr3_pair_vgs | blocks.vco_pair_vgs_max_v | ≤ 1.65 | V | 0.9421 | 0.9188 | 0.9647 | schematics, VCO core extracted | met |
-| dr3_pair_vgd | blocks.vco_pair_vgd_max_v | ≤ 1.65 | V | 0.8728 | 0.8148 | 0.9082 | schematics, VCO core extracted | met |
-| dr3_switch_vgs | blocks.vco_sw_vgs_max_v | ≤ 1.65 | V | 1.208 | 1.202 | 1.206 | schematics, VCO core extracted | met |
-| dr3_switch_vgd | blocks.vco_sw_vgd_max_v | ≤ 1.65 | V | 1.208 | 1.202 | 1.206 | schematics, VCO core extracted | met |
-| dr3_varactor_vgs | blocks.vco_var_vgs_max_v | ≤ 1.65 | V | 1.063 | 1.037 | 1.079 | schematics, VCO core extracted | met |
-| dr3_varactor_vgd | blocks.vco_var_vgd_max_v | ≤ 1.65 | V | 1.063 | 1.037 | 1.079 | schematics, VCO core extracted | met |
-| dr8_kp_sign | blocks.vco_kp_mhz_per_v | ≥ 0 | MHz/V | 373.3 | 377.6 | 391.5 | schematics, VCO core extracted | met |
-| dr8_ki_sign | blocks.vco_ki_mhz_per_v | ≥ 0 | MHz/V | 473.3 | 444 | 505 | schematics, VCO core extracted | met |
-| dr11_bank_low | blocks.f_low_ghz | ≤ 7.3 | GHz | 7.476 | – | – | schematics, VCO core extracted | unmet |
-| dr11_bank_high | blocks.f_high_ghz | ≥ 9.1 | GHz | 8.925 | – | – | schematics, VCO core extracted | unmet |
+| dr3_swing | blocks.vco_swing_v | ≤ 0.6 | V | 0.4518 | 0.4247 | 0.4642 | schematics, VCO core extracted | met |
+| dr3_pair_vgs | blocks.vco_pair_vgs_max_v | ≤ 1.65 | V | 0.9783 | 0.9603 | 0.9892 | schematics, VCO core extracted | met |
+| dr3_pair_vgd | blocks.vco_pair_vgd_max_v | ≤ 1.65 | V | 0.9024 | 0.8487 | 0.9285 | schematics, VCO core extracted | met |
+| dr3_switch_vgs | blocks.vco_sw_vgs_max_v | ≤ 1.65 | V | 1.216 | 1.212 | 1.211 | schematics, VCO core extracted | met |
+| dr3_switch_vgd | blocks.vco_sw_vgd_max_v | ≤ 1.65 | V | 1.217 | 1.212 | 1.212 | schematics, VCO core extracted | met |
+| dr3_varactor_vgs | blocks.vco_var_vgs_max_v | ≤ 1.65 | V | 1.098 | 1.071 | 1.108 | schematics, VCO core extracted | met |
+| dr3_varactor_vgd | blocks.vco_var_vgd_max_v | ≤ 1.65 | V | 1.098 | 1.071 | 1.108 | schematics, VCO core extracted | met |
+| dr8_kp_sign | blocks.vco_kp_mhz_per_v | ≥ 0 | MHz/V | 351.9 | 356.5 | 368.1 | schematics, VCO core extracted | met |
+| dr8_ki_sign | blocks.vco_ki_mhz_per_v | ≥ 0 | MHz/V | 468.4 | 442 | 502.4 | schematics, VCO core extracted | met |
+| dr11_bank_low | blocks.f_low_ghz | ≤ 7.3 | GHz | 7.466 | – | – | schematics, VCO core extracted | unmet |
+| dr11_bank_high | blocks.f_high_ghz | ≥ 9.1 | GHz | 8.86 | – | – | schematics, VCO core extracted | unmet |
 | search_cp_p_off | blocks.cp_p_off_dv_mv | ≤ 5 | mV | 0 | 0.0044 | 0.0001 | schematics, VCO core extracted | met |
 | search_cp_i_off | blocks.cp_i_off_dv_mv | ≤ 1 | mV | 0.0002 | 0.0117 | 0.0001 | schematics, VCO core extracted | met |
 | viwin_lo | blocks.viwin_lo_v | ≥ 0.48, ≤ 0.52 | V | 0.4978 | 0.4974 | 0.4982 | schematics, VCO core extracted | met |
 | viwin_hi | blocks.viwin_hi_v | ≥ 0.68, ≤ 0.72 | V | 0.7016 | 0.7018 | 0.7013 | schematics, VCO core extracted | met |
-| dr10_divider_margin | blocks.dr10_div_margin | ≥ 1.1 |  | 1.53 | 1.214 | 1.517 | schematics, VCO core extracted | met |
-| dr10_divider2_margin | blocks.dr10_div2_margin | ≥ 1.1 |  | 1.421 | 1.324 | 1.517 | schematics, VCO core extracted | met |
+| dr10_divider_margin | blocks.dr10_div_margin | ≥ 1.1 |  | 1.433 | 1.225 | 1.527 | schematics, VCO core extracted | met |
+| dr10_divider2_margin | blocks.dr10_div2_margin | ≥ 1.1 |  | 1.323 | 1.225 | 1.418 | schematics, VCO core extracted | met |
 | r3_5_sampler_hold_isolation | blocks.sampler_hold_iso_db | ≥ 30 | dB | 40.08 | 33.25 | 42.25 | schematics, VCO core extracted | met |
 | r3_18_sampler_off_margin | blocks.sampler_off_margin_mv | ≥ 100 | mV | 209.5 | 218.6 | 179 | schematics, VCO core extracted | met |
 | r3_6_lvl_up_levels | blocks.lvl_up_ok | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
 | r3_6_lvl_up_off | blocks.lvl_up_off_out_v | ≤ 0.1 | V | 0.0001605 | 0.0002456 | 0.000102 | schematics, VCO core extracted | met |
-| r3_9_ldo_margin | blocks.ldo_pm_min_deg | ≥ 45 | deg | 62.07 | 66.34 | 58.65 | schematics, VCO core extracted | met |
-| ldo_rejection_1mhz | blocks.ldo_psrr_1mhz_db | ≥ 30 | dB | 34.92 | 30.83 | 33.94 | schematics, VCO core extracted | met |
-| ldo_rejection_10mhz | blocks.ldo_psrr_10mhz_db | ≥ 20 | dB | 27.17 | 23.43 | 28.82 | schematics, VCO core extracted | met |
-| ldo_rejection_50mhz | blocks.ldo_psrr_50mhz_db | ≥ 6 | dB | 12.24 | 8.121 | 15.33 | schematics, VCO core extracted | met |
-| dr2_vref_settle | blocks.cs_vref_settle_us | ≤ 2 | us | 0.3654 | 0.4768 | 0.6618 | schematics, VCO core extracted | met |
-| dr2_vmid_settle | blocks.cs_vmid_settle_us | ≤ 2 | us | 0.7538 | 0.7685 | 0.7116 | schematics, VCO core extracted | met |
-| dr2_rails_settle | blocks.cs_rails_settle_us | ≤ 2 | us | 0.6539 | 0.6522 | 0.6616 | schematics, VCO core extracted | met |
-| dr2_ready | blocks.cs_ready_seq_us | ≤ 2 | us | 0.6463 | 0.6411 | 0.6274 | schematics, VCO core extracted | met |
+| r3_9_ldo_margin | blocks.ldo_pm_min_deg | ≥ 45 | deg | 58.04 | 64.53 | 52.19 | schematics, VCO core extracted | met |
+| ldo_rejection_1mhz | blocks.ldo_psrr_1mhz_db | ≥ 30 | dB | 36.48 | 35.61 | 35.58 | schematics, VCO core extracted | met |
+| ldo_rejection_10mhz | blocks.ldo_psrr_10mhz_db | ≥ 20 | dB | 28.43 | 24.61 | 29.98 | schematics, VCO core extracted | met |
+| ldo_rejection_50mhz | blocks.ldo_psrr_50mhz_db | ≥ 6 | dB | 12.79 | 8.683 | 15.87 | schematics, VCO core extracted | met |
+| dr2_vref_settle | blocks.cs_vref_settle_us | ≤ 2 | us | 0.3658 | 0.4773 | 0.6944 | schematics, VCO core extracted | met |
+| dr2_vmid_settle | blocks.cs_vmid_settle_us | ≤ 2 | us | 0.7777 | 0.7887 | 0.7307 | schematics, VCO core extracted | met |
+| dr2_rails_settle | blocks.cs_rails_settle_us | ≤ 2 | us | 0.7071 | 0.7035 | 0.6947 | schematics, VCO core extracted | met |
+| dr2_ready | blocks.cs_ready_seq_us | ≤ 2 | us | 0.6906 | 0.6855 | 0.6688 | schematics, VCO core extracted | met |
 | r3_9_pgood_clean | blocks.cs_pgood_glitches | ≤ 0 |  | 0 | 0 | 0 | schematics, VCO core extracted | met |
 | dr2_ready_clean | blocks.cs_ready_glitches | ≤ 0 |  | 0 | 0 | 0 | schematics, VCO core extracted | met |
 | dr1_coldstart_clk | blocks.cs_clk_mhz | ≥ 124.9, ≤ 125.1 | MHz | 125 | 125 | 125 | schematics, VCO core extracted | met |
-| r3_14_gates | blocks.cs_gate_err_mv | ≤ 5 | mV | 3.846 | 2.531 | 1.073 | schematics, VCO core extracted | met |
-| r3_14_search_start | blocks.cs_search_start_seq_us | ≤ 2 | us | 1.76 | 1.764 | 1.38 | schematics, VCO core extracted | met |
-| r3_14_schedule | blocks.cs_search_margin_us | ≥ 0 | us | 0.2399 | 0.2358 | 0.6198 | schematics, VCO core extracted | met |
-| dr6_vmid_path | blocks.path_vmid_max_mag | ≤ 0.0071 | V/V | 0.003776 | 0.005374 | 0.004557 | schematics, VCO core extracted | met |
-| dr6_vbv_path | blocks.path_vbv_max_mag | ≤ 0.0071 | V/V | 0.003445 | 0.005079 | 0.003282 | schematics, VCO core extracted | met |
-| r3_7_varbias_below_tank | blocks.vco_pn_varbias_below_tank_db | ≥ 6 | dB | 12.13 | 12.83 | 9.869 | schematics, VCO core extracted | met |
-| r3_8_tail_corner | blocks.vco_tail_corner_khz | ≤ 100 | kHz | 15.7 | 15.26 | 18.53 | schematics, VCO core extracted | met |
+| r3_14_gates | blocks.cs_gate_err_mv | ≤ 5 | mV | 0.7441 | 1.833 | 0.6162 | schematics, VCO core extracted | met |
+| r3_14_search_start | blocks.cs_search_start_seq_us | ≤ 2 | us | 1.282 | 1.386 | 0.7735 | schematics, VCO core extracted | met |
+| r3_14_schedule | blocks.cs_search_margin_us | ≥ 0 | us | 0.7179 | 0.6144 | 1.227 | schematics, VCO core extracted | met |
+| dr6_vmid_path | blocks.path_vmid_max_mag | ≤ 0.0071 | V/V | 0.003839 | 0.005686 | 0.004502 | schematics, VCO core extracted | met |
+| dr6_vbv_path | blocks.path_vbv_max_mag | ≤ 0.0071 | V/V | 0.003431 | 0.003261 | 0.005159 | schematics, VCO core extracted | met |
+| r3_7_varbias_below_tank | blocks.vco_pn_varbias_below_tank_db | ≥ 6 | dB | 12.38 | 13.01 | 10.09 | schematics, VCO core extracted | met |
+| r3_8_tail_corner | blocks.vco_tail_corner_khz | ≤ 100 | kHz | 15.86 | 15.38 | 18.77 | schematics, VCO core extracted | met |
 | r3_14_bypass_settle | blocks.vco_byp_settle_ns | ≤ 500 | ns | 283.3 | 376.6 | 212.2 | schematics, VCO core extracted | met |
 | r3_14_bypass_vgs | blocks.vco_byp_sw_vgs_max_v | ≤ 1.65 | V | 1.2 | 1.14 | 1.26 | schematics, VCO core extracted | met |
 | r3_14_bypass_vgd | blocks.vco_byp_sw_vgd_max_v | ≤ 1.65 | V | 1.2 | 1.14 | 1.26 | schematics, VCO core extracted | met |
-| vco_push_vddv | blocks.vco_push_vddv_mhz_per_v | ≥ -40, ≤ 40 | MHz/V | -17.66 | -2.72 | -10.13 | schematics, VCO core extracted | met |
+| vco_push_vddv | blocks.vco_push_vddv_mhz_per_v | ≥ -40, ≤ 40 | MHz/V | -24.65 | -25.58 | -6.102 | schematics, VCO core extracted | met |
 | dr9_cp_i_match | pfdcp.cp_i_mismatch_pct | ≥ -3, ≤ 3 | % | – | -0.4279 | -0.2056 | schematics, VCO core extracted | met |
-| bw_min_tt | model.bw_min_mhz | ≥ 3 | MHz | 3.607 | – | – | schematics, VCO core extracted | met |
-| ref_spur_nominal | pfdcp.spur_dbc | ≤ -45 | dBc | -56.36 | -55.23 | -50.89 | schematics, VCO core extracted | met |
-| dr6_pump_offset | pfdcp.cp_offset_ps_per_v | ≥ -7, ≤ 7 | ps/V | -81.94 | -133.6 | -30.23 | schematics, VCO core extracted | unmet |
-| vco_load_equiv | blocks.vco_load_equiv_err_pct | ≤ 0.05 | % | 0.0007292 | 0.004384 | 0.01693 | schematics, VCO core extracted | met |
-| dr6_vmid_spread | pfdcp.vmid_v | ≥ 0.59, ≤ 0.61 | V | 0.5905 | – | – | schematics, VCO core extracted | met |
-| r3_2_settle_halves | loop.settle_halves_ps | ≤ 5 | ps | 0.286 | 0.4189 | 0.3746 | schematics, VCO core extracted | met |
-| r3_2_settle_vi_slope | loop.settle_vi_slope_mv | ≤ 0.1 | mV | 0.02956 | 0.03715 | 0.01248 | schematics, VCO core extracted | met |
+| bw_min_tt | model.bw_min_mhz | ≥ 3 | MHz | 3.481 | – | – | schematics, VCO core extracted | met |
+| ref_spur_nominal | pfdcp.spur_dbc | ≤ -45 | dBc | -56.37 | -55.46 | -51.67 | schematics, VCO core extracted | met |
+| dr6_pump_offset | pfdcp.cp_offset_ps_per_v | ≥ -7, ≤ 7 | ps/V | -62.96 | -121.1 | -55.55 | schematics, VCO core extracted | unmet |
+| vco_load_equiv | blocks.vco_load_equiv_err_pct | ≤ 0.05 | % | 0.01597 | 0.03236 | 0.004792 | schematics, VCO core extracted | met |
+| dr6_vmid_spread | pfdcp.vmid_v | ≥ 0.59, ≤ 0.61 | V | 0.5906 | – | – | schematics, VCO core extracted | met |
+| r3_2_settle_halves | loop.settle_halves_ps | ≤ 5 | ps | 0.03155 | 0.09804 | 0.05735 | schematics, VCO core extracted | met |
+| r3_2_settle_vi_slope | loop.settle_vi_slope_mv | ≤ 0.1 | mV | 0.005492 | 0.013 | 0.003951 | schematics, VCO core extracted | met |
 | r3_2_settle_vp | loop.settle_vp_ok | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
 | r3_3_vco_count | loop.loop_count_errors | ≤ 0 |  | 0 | 0 | 0 | schematics, VCO core extracted | met |
-| r3_15_err_max | loop.loop_err_max_ps | ≤ 250 | ps | 63.71 | 72.77 | 59.16 | schematics, VCO core extracted | met |
+| r3_15_err_max | loop.loop_err_max_ps | ≤ 250 | ps | 53.59 | 58.88 | 50.38 | schematics, VCO core extracted | met |
 | r3_15_err_shrinks | loop.loop_err_shrinks | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
-| r3_15_vi_slope | loop.loop_vi_slope_ratio | ≥ 0.7, ≤ 1.3 |  | 1.877 | 2.452 | 2.966 | schematics, VCO core extracted | unmet |
+| r3_15_vi_slope | loop.loop_vi_slope_ratio | ≥ 0.7, ≤ 1.3 |  | 2.305 | 2.213 | 2.632 | schematics, VCO core extracted | unmet |
 
 ## Set-up and commands
 
@@ -188,8 +188,8 @@ Two commands do all the set-up and the work:
   every cell's schematic instead, for design work). On a fresh clone of 757cd0d with an empty HOME, on this
   project's 8-core machine (two ngspice runs at once most of the time), it took 7.6 minutes at tt
   and 9.5 at slow, set-up included (23 Dec 08:45-08:54 UTC), and printed at tt settled_phase_ps
-  22.5847, loop_count_errors 0, power_mw 16.9538 and step_err_pct 40.474, the results table's
-  figures (a 2-core machine was not tried).
+  22.5847, loop_count_errors 0, power_mw 16.9538 and step_err_pct 40.474 (a 2-core machine was
+  not tried; the results table is from a later CI run).
 - `make test` runs the tests: it draws and extracts the VCO core (`make layout`), runs the
   measurement code's own tests (`python3 -m pytest -q tests`), then the project's sign-off of
   every row at every corner: `signoff run signoff/thulc8_vco.toml` (the drawn core alone: DRC,
