@@ -688,8 +688,9 @@ newest at the end of each group.
   At fast R2-1's run (vi held at vmid, no .ic on vi) found no operating point, not even by the
   pseudo-transient ("trouble with node ref" at the initial time point), in band 98. Fix: a nodeset
   of vi at 0.6 V in the held runs; the same deck with it found its operating point directly at fast
-  and at tt (the CI run's decks by hand with a 20 ps transient, 02:20-02:32 UTC). Both by the
-  whole loop in the next CI run only.
+  and at tt (the CI run's decks by hand with a 20 ps transient, 02:20-02:32 UTC). In the CI run
+  of 2357f31 (24 Dec 02:33-03:11 UTC) the loop locked at all three corners, each bisection within
+  0.01 % after 4 runs (slow: band 73), and R2-1's runs at fast found their operating point.
 
 ## Layout (the drawn VCO core: vco_pair, vco_bank, vco_varp, vco_vari)
 
