@@ -92,7 +92,7 @@ BIS_TOL = 1e-4        # 0.01 %
 BIS_MAX = 7
 CPOFF_TREF0 = 2e-9    # the R2-1 run's reference: from 2 ns on, any phase
 VI_HOLD_HINT = 0.6    # V, vi's nodeset when held at vmid: without it the R2-1 run's operating point
-                      # failed at fast (band 98; the deck alone by hand, 24 Dec 02:35 UTC)
+                      # failed at fast (band 98; the deck alone by hand, 24 Dec 02:20-02:32 UTC)
 BAND_TRIES = 3        # bands tried by the bisection: the first choice, then as its runs read
 VIWIN = (0.5, 0.7)    # V, viwin's lo and hi thresholds (architecture: Blocks and ports)
 LOOP_VS_BENCH = 1.014    # the whole loop's VCO against the VCO bench's curve, the first run's guess
