@@ -14,11 +14,15 @@ import sim  # noqa: E402
 
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 
+# the detector deck's phase steps: -50..-20, -20..0, 0..20, 20..50 ps
+STEPS = ("n50", "n20", "p20", "p50")
+
 # Deck and the figures it must print (name = number).
 WANT = {
     "pfd.sp": ["pfd_reset_ps", "pfd_up0_ps", "pfd_dn0_ps", "pfd_up200_ps", "pfd_dn200_ps",
                "pfd_gain_ps", "pfd_gain20_ps", "pfd_skew_ps", "pfd_idd_ua", "pfd_delay_ps",
-               "pfd_delay_push_ps_per_v"],
+               "pfd_delay_push_ps_per_v", "pfd_swing_short_pct", "pfd_cpi_gain_ua", "pfd_cpp_gain_ua"]
+              + [f"pfd_{pump}_step_{s}_ua" for pump in ("cpi", "cpp") for s in STEPS],
     "cp_cap.sp": ["cp_p_cr_pf", "cp_p_rp_ac_kohm", "cp_i_cint_pf"],
     "cp_p_dc.sp": ["cp_p_up_ua_03", "cp_p_up_ua_06", "cp_p_up_ua_09", "cp_p_dn_ua_03",
                    "cp_p_dn_ua_06", "cp_p_dn_ua_09", "cp_p_ipr_v", "cp_p_rp_kohm", "cp_p_idd_ua"],
@@ -51,6 +55,29 @@ def cp_i_derived(figs):
     return out
 
 
+def near_lock(figs):
+    """Each pump's near-lock gain (charge per ps of lead, pfd.sp) over its DC current at 0.6 V,
+    (UP + DN) / 2, and the worst step of either pump from its DC current in %: the detector
+    gives the pumps their DC currents when pfd_gain_err_pct is small."""
+    def get(k):
+        v = figs.get(k)
+        if not isinstance(v, (int, float)) or v != v:
+            raise sim.SimError(f"figure {k} missing or not a number: {v!r}")
+        return float(v)
+    dc = {"cpp": 0.5 * (get("cp_p_up_ua_06") + get("cp_p_dn_ua_06")),
+          "cpi": 0.5 * (get("cp_i_up_ua_06") + get("cp_i_dn_ua_06"))}
+    out, worst = {}, None
+    for pump, i in dc.items():
+        if not i > 0:
+            raise sim.SimError(f"{pump}: DC current {i} uA")
+        out[f"pfd_{pump}_gain_rel"] = get(f"pfd_{pump}_gain_ua") / i
+        for s in STEPS:
+            err = abs(get(f"pfd_{pump}_step_{s}_ua") / i - 1) * 100
+            worst = err if worst is None else max(worst, err)
+    out["pfd_gain_err_pct"] = worst
+    return out
+
+
 # The decks whose figures the loop model and the loop bench's runs take (the rest judge the
 # review's rows: en_cp off, viwin's thresholds, lockwin).
 FOR_MODEL = ("pfd.sp", "cp_cap.sp", "cp_p_dc.sp", "cp_i_dc.sp", "cp_i_match.sp")
@@ -69,6 +96,8 @@ def figures(names=None):
                 raise sim.SimError(f"{name}: figure {k} not printed")
             out[k] = figs[k]
     out.update(cp_i_derived(out))
+    if "pfd.sp" in chosen and "cp_p_dc.sp" in chosen:
+        out.update(near_lock(out))
     out["pump_idd_ua"] = out["cp_p_idd_ua"] + out["cp_i_idd_ua"]
     return out
 

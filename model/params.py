@@ -20,6 +20,13 @@ mid band (vi = 0.3, 0.45, 0.6, 0.75, 0.9 V: vco_mid_f_ghz, vco_span_lo/hi_pct, v
     K_i(code, vi) = df/dvi                                                      [Hz/V]
     K_p(f)        = K_p,mid (f / f_mid)^3                                       [Hz/V]
 
+The pumps, from bench/pump.py: each pump's gain is its charge per ps of lead near lock, read on
+the detector's deck with its real load (pfd_cpp_gain_ua, pfd_cpi_gain_ua at vi = 0.6 V), not its
+DC current; the integral pump's gain at the other vi is its DC current there times the same ratio:
+
+    I_p           = pfd_cpp_gain_ua                                            [A]
+    I_i(vi)       = (UP(vi) + DN(vi)) / 2 * pfd_cpi_gain_ua / ((UP(0.6) + DN(0.6)) / 2)
+
 K_p is measured at the mid band (vco_kp_mhz_per_v at f_mid = vco_mid_f_ghz). A varactor's
 dC/dV is the same in every band, and f = 1/(2 pi sqrt(L C)), so
     df/dV = -(f/2) (dC/dV) / C,   C = 1/((2 pi f)^2 L)   =>   df/dV ~ f^3.
@@ -100,9 +107,9 @@ class Params:
     kp_mid: float        # Hz/V, proportional varactors' gain at the mid band (vp = vmid, vi = 0.6 V)
     f_mid: float         # Hz, the mid band's frequency where K_p was measured
     fits: dict           # {vi: (a, w[7], q)}: bench/vco.py's bank fit at vi = 0.3, 0.6, 0.9 V
-    i_p: float           # A, proportional pump, UP at vp = 0.6 V
-    i_i_up: dict         # {vi: A}, integral pump's UP current at vi = 0.3, 0.6, 0.9 V
-    i_i_dn: dict         # {vi: A}, its DN current
+    i_p: float           # A, proportional pump's near-lock gain
+    i_i_up: dict         # {vi: A}, integral pump's UP current at vi = 0.3, 0.6, 0.9 V, times its gain ratio
+    i_i_dn: dict         # {vi: A}, its DN current, likewise
     r_p: float           # Ohm, R_p from vp to vmid
     c_r: float           # F, ripple capacitor on vp
     c_int: float         # F, integral capacitor on vi
@@ -118,8 +125,8 @@ def from_figures(figs, fits=None, temp_c=None):
     """Params from the figures of this run. fits: {vi: (a, w, q)}, by default bench/vco.py's
     fits of this process (vco._state, left by vco.figures()); temp_c: the corner's temperature,
     by default bench/sim.py's corner in force."""
-    names = ["vco_kp_mhz_per_v", "vco_mid_f_ghz", "cp_p_up_ua_06", "cp_p_rp_kohm", "cp_p_cr_pf",
-             "cp_i_cint_pf", "pfd_delay_ps"]
+    names = ["vco_kp_mhz_per_v", "vco_mid_f_ghz", "pfd_cpp_gain_ua", "pfd_cpi_gain_ua", "cp_p_rp_kohm",
+             "cp_p_cr_pf", "cp_i_cint_pf", "pfd_delay_ps"]
     names += [f"cp_i_{d}_ua_{v}" for d in ("up", "dn") for v in ("03", "06", "09")]
     names += ["vco_span_lo_pct", "vco_span_hi_pct", "vco_ki_lo_mhz_per_v", "vco_ki_hi_mhz_per_v"]
     f = need_all(figs, names)
@@ -137,13 +144,14 @@ def from_figures(figs, fits=None, temp_c=None):
     f3, f9 = f6 * (1 + f["vco_span_lo_pct"] / 100), f6 * (1 + f["vco_span_hi_pct"] / 100)
     mid_points = {0.3: f3, 0.45: f3 + 0.15 * f["vco_ki_lo_mhz_per_v"] * 1e6, 0.6: f6,
                   0.75: f9 - 0.15 * f["vco_ki_hi_mhz_per_v"] * 1e6, 0.9: f9}
+    gi = f["pfd_cpi_gain_ua"] / (0.5 * (f["cp_i_up_ua_06"] + f["cp_i_dn_ua_06"]))
     p = Params(
         kp_mid=f["vco_kp_mhz_per_v"] * 1e6,
         f_mid=f["vco_mid_f_ghz"] * 1e9,
         fits=fits,
-        i_p=f["cp_p_up_ua_06"] * 1e-6,
-        i_i_up={vi: f[f"cp_i_up_ua_{tag}"] * 1e-6 for vi, tag in zip(VI_FIT, ("03", "06", "09"))},
-        i_i_dn={vi: f[f"cp_i_dn_ua_{tag}"] * 1e-6 for vi, tag in zip(VI_FIT, ("03", "06", "09"))},
+        i_p=f["pfd_cpp_gain_ua"] * 1e-6,
+        i_i_up={vi: f[f"cp_i_up_ua_{tag}"] * gi * 1e-6 for vi, tag in zip(VI_FIT, ("03", "06", "09"))},
+        i_i_dn={vi: f[f"cp_i_dn_ua_{tag}"] * gi * 1e-6 for vi, tag in zip(VI_FIT, ("03", "06", "09"))},
         r_p=f["cp_p_rp_kohm"] * 1e3,
         c_r=f["cp_p_cr_pf"] * 1e-12,
         c_int=f["cp_i_cint_pf"] * 1e-12,
@@ -160,7 +168,7 @@ def check(p):
     A garbled or sign-swapped figure stops the model here rather than giving a loop that looks
     stable with the wrong sign."""
     bad = [n for n, v in (("vco_kp_mhz_per_v", p.kp_mid), ("vco_mid_f_ghz", p.f_mid),
-                          ("cp_p_up_ua_06", p.i_p), ("cp_p_rp_kohm", p.r_p), ("cp_p_cr_pf", p.c_r),
+                          ("pfd_cpp_gain_ua", p.i_p), ("cp_p_rp_kohm", p.r_p), ("cp_p_cr_pf", p.c_r),
                           ("cp_i_cint_pf", p.c_int)) if not v > 0]
     bad += [f"cp_i_up/dn at vi {vi}" for vi in VI_FIT if not (p.i_i_up[vi] > 0 and p.i_i_dn[vi] > 0)]
     if p.t_pfd < 0:

@@ -178,9 +178,36 @@ def test_bands_are_those_that_reach_the_range():
     assert P.f_vco(p, b[0] - 1, 0.3) > 8.16e9 and P.f_vco(p, b[-1] + 1, 0.9) < 7.84e9
 
 
+# ---- the pumps' near-lock gain
+
+def test_pumps_take_their_near_lock_gain():
+    """I_p is cp_p's near-lock gain; I_i at each vi is its DC current times cp_i's near-lock gain
+    over its DC current at 0.6 V (twice here: 75.0167 against 150.0334 uA)."""
+    figs, fits = standin()
+    figs["pfd_cpp_gain_ua"] = 1500.0
+    figs["pfd_cpi_gain_ua"] = 2 * 75.016724
+    p = params(figs, fits)
+    assert p.i_p == pytest.approx(1.5e-3, rel=1e-12)
+    assert P.i_i(p, 0.6) == pytest.approx(2 * 75.016724e-6, rel=1e-6)
+    dc03 = 0.5 * (figs["cp_i_up_ua_03"] + figs["cp_i_dn_ua_03"]) * 1e-6
+    assert P.i_i(p, 0.3) == pytest.approx(2 * dc03, rel=1e-6)
+
+
+def test_near_lock_gain_raises_the_bandwidth():
+    """Twice both pumps' gain: w_c doubles and w_z holds, so the bandwidth rises about twofold
+    (2.36 here: the delay and the ripple pole add phase near the new crossover)."""
+    figs, fits = standin()
+    base = L.bandwidth_figures(params(figs, fits))
+    figs["pfd_cpp_gain_ua"] *= 2
+    figs["pfd_cpi_gain_ua"] *= 2
+    twice = L.bandwidth_figures(params(figs, fits))
+    assert 1.8 < twice["bw_max_mhz"] / base["bw_max_mhz"] < 2.8
+
+
 # ---- missing and garbled inputs
 
-@pytest.mark.parametrize("name", ["cp_p_cr_pf", "cp_i_cint_pf", "pfd_delay_ps", "vco_kp_mhz_per_v"])
+@pytest.mark.parametrize("name", ["cp_p_cr_pf", "cp_i_cint_pf", "pfd_delay_ps", "vco_kp_mhz_per_v",
+                                  "pfd_cpp_gain_ua", "pfd_cpi_gain_ua"])
 def test_missing_loop_figure_fails(name):
     figs, fits = standin()
     del figs[name]

@@ -153,45 +153,38 @@ echo "pfd_dn_short_pct = $&pfd_dn_short_pct"
 echo "pfd_upb_short_pct = $&pfd_upb_short_pct"
 echo "pfd_dnb_short_pct = $&pfd_dnb_short_pct"
 echo "pfd_swing_short_pct = $&pfd_swing_short_pct"
-* ---- gain near lock: each pump's net charge a cycle against the measured phase, slope of each
-* step (-50..-20, -20..0, 0..20, 20..50 ps) as a current (fC/ps = mA), over its nominal current
-* (cp_i 75 uA, cp_p 0.75 mA: square pulses give exactly I); and the two pumps' worst steps
+* ---- gain near lock: each pump's net charge a cycle against the measured phase, the slope of
+* each step (-50..-20, -20..0, 0..20, 20..50 ps) as a current (fC/ps = mA), printed in uA; the
+* near-lock gain is the slope over -20..+20 ps (a held source's current i(v) is what the pumps put
+* into its node: a later fb, UP wider, must give a positive slope)
 let p_gi = vector(4)
 let p_gp = vector(4)
 let p_j = 0
 while p_j < 4
  let p_dph = p_phi[p_j+1] - p_phi[p_j]
- let p_gi[p_j] = (p_qi[p_j+1] - p_qi[p_j])/p_dph/75e-6
- let p_gp[p_j] = (p_qp[p_j+1] - p_qp[p_j])/p_dph/0.75e-3
+ let p_gi[p_j] = (p_qi[p_j+1] - p_qi[p_j])/p_dph*1e6
+ let p_gp[p_j] = (p_qp[p_j+1] - p_qp[p_j])/p_dph*1e6
  let p_j = p_j + 1
 end
-* (a held source's current i(v) is what the pumps put into its node: a later fb, UP wider, must
-* give a positive slope, as bench/pfdcp.py's zero_crossing asks)
-let pfd_cpi_gain_n50_rel = p_gi[0]
-let pfd_cpi_gain_n20_rel = p_gi[1]
-let pfd_cpi_gain_p20_rel = p_gi[2]
-let pfd_cpi_gain_p50_rel = p_gi[3]
-let pfd_cpp_gain_n50_rel = p_gp[0]
-let pfd_cpp_gain_n20_rel = p_gp[1]
-let pfd_cpp_gain_p20_rel = p_gp[2]
-let pfd_cpp_gain_p50_rel = p_gp[3]
-echo "pfd_cpi_gain_n50_rel = $&pfd_cpi_gain_n50_rel"
-echo "pfd_cpi_gain_n20_rel = $&pfd_cpi_gain_n20_rel"
-echo "pfd_cpi_gain_p20_rel = $&pfd_cpi_gain_p20_rel"
-echo "pfd_cpi_gain_p50_rel = $&pfd_cpi_gain_p50_rel"
-echo "pfd_cpp_gain_n50_rel = $&pfd_cpp_gain_n50_rel"
-echo "pfd_cpp_gain_n20_rel = $&pfd_cpp_gain_n20_rel"
-echo "pfd_cpp_gain_p20_rel = $&pfd_cpp_gain_p20_rel"
-echo "pfd_cpp_gain_p50_rel = $&pfd_cpp_gain_p50_rel"
-* worst: the step furthest from 1 (in either direction) over both pumps, in %
-let p_all = vector(8)
-let p_j = 0
-while p_j < 4
- let p_all[p_j] = abs(p_gi[p_j] - 1)
- let p_all[p_j+4] = abs(p_gp[p_j] - 1)
- let p_j = p_j + 1
-end
-let pfd_gain_err_pct = vecmax(p_all)*100
-echo "pfd_gain_err_pct = $&pfd_gain_err_pct"
+let pfd_cpi_step_n50_ua = p_gi[0]
+let pfd_cpi_step_n20_ua = p_gi[1]
+let pfd_cpi_step_p20_ua = p_gi[2]
+let pfd_cpi_step_p50_ua = p_gi[3]
+let pfd_cpp_step_n50_ua = p_gp[0]
+let pfd_cpp_step_n20_ua = p_gp[1]
+let pfd_cpp_step_p20_ua = p_gp[2]
+let pfd_cpp_step_p50_ua = p_gp[3]
+let pfd_cpi_gain_ua = (p_qi[3] - p_qi[1])/(p_phi[3] - p_phi[1])*1e6
+let pfd_cpp_gain_ua = (p_qp[3] - p_qp[1])/(p_phi[3] - p_phi[1])*1e6
+echo "pfd_cpi_step_n50_ua = $&pfd_cpi_step_n50_ua"
+echo "pfd_cpi_step_n20_ua = $&pfd_cpi_step_n20_ua"
+echo "pfd_cpi_step_p20_ua = $&pfd_cpi_step_p20_ua"
+echo "pfd_cpi_step_p50_ua = $&pfd_cpi_step_p50_ua"
+echo "pfd_cpp_step_n50_ua = $&pfd_cpp_step_n50_ua"
+echo "pfd_cpp_step_n20_ua = $&pfd_cpp_step_n20_ua"
+echo "pfd_cpp_step_p20_ua = $&pfd_cpp_step_p20_ua"
+echo "pfd_cpp_step_p50_ua = $&pfd_cpp_step_p50_ua"
+echo "pfd_cpi_gain_ua = $&pfd_cpi_gain_ua"
+echo "pfd_cpp_gain_ua = $&pfd_cpp_gain_ua"
 .endc
 .end
