@@ -262,72 +262,72 @@ C {lab_pin.sym} 2020 1800 0 0 {name=l160 lab=vss}
 C {lab_pin.sym} 2020 1770 0 0 {name=l161 lab=enb}
 C {lab_pin.sym} 2020 1830 0 0 {name=l162 lab=vss}
 T {MENn: enb for the gates below; en is a vdda-level static control} 2040 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MTU1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MTU1n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2100 0 0 {name=l163 lab=en}
 C {lab_pin.sym} 20 2100 0 0 {name=l164 lab=vss}
 C {lab_pin.sym} 20 2070 0 0 {name=l165 lab=gup}
 C {lab_pin.sym} 20 2130 0 0 {name=l166 lab=upb}
-T {MTU1n: passes the 0/1.0 V detector level while en = 1; 1 kOhm on 10 fF: 10 ps} 40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=MTU1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTU1n: passes the detector level while en = 1; wide: the switch's gate follows the driver within the pulse} 40 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=MTU1p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 2100 0 0 {name=l167 lab=enb}
 C {lab_pin.sym} 420 2100 0 0 {name=l168 lab=vdda}
 C {lab_pin.sym} 420 2070 0 0 {name=l169 lab=upb}
 C {lab_pin.sym} 420 2130 0 0 {name=l170 lab=gup}
-T {MTU1p: passes the 0/1.0 V detector level while en = 1; 1 kOhm on 10 fF: 10 ps} 440 2140 0 0 0.2 0.2 {}
+T {MTU1p: passes the detector level while en = 1; wide: the switch's gate follows the driver within the pulse} 440 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=MKU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 2100 0 0 {name=l171 lab=en}
 C {lab_pin.sym} 820 2100 0 0 {name=l172 lab=vdda}
 C {lab_pin.sym} 820 2070 0 0 {name=l173 lab=vdda}
 C {lab_pin.sym} 820 2130 0 0 {name=l174 lab=gup}
 T {MKU1: en = 0: parks this gate at vdda} 840 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MTU2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MTU2n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2100 0 0 {name=l175 lab=en}
 C {lab_pin.sym} 1220 2100 0 0 {name=l176 lab=vss}
 C {lab_pin.sym} 1220 2070 0 0 {name=l177 lab=gud}
 C {lab_pin.sym} 1220 2130 0 0 {name=l178 lab=up}
-T {MTU2n: passes the 0/1.0 V detector level while en = 1; 1 kOhm on 10 fF: 10 ps} 1240 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2100 0 0 {name=MTU2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTU2n: passes the detector level while en = 1; wide: the switch's gate follows the driver within the pulse} 1240 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2100 0 0 {name=MTU2p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 2100 0 0 {name=l179 lab=enb}
 C {lab_pin.sym} 1620 2100 0 0 {name=l180 lab=vdda}
 C {lab_pin.sym} 1620 2070 0 0 {name=l181 lab=up}
 C {lab_pin.sym} 1620 2130 0 0 {name=l182 lab=gud}
-T {MTU2p: passes the 0/1.0 V detector level while en = 1; 1 kOhm on 10 fF: 10 ps} 1640 2140 0 0 0.2 0.2 {}
+T {MTU2p: passes the detector level while en = 1; wide: the switch's gate follows the driver within the pulse} 1640 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=MKU2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 2100 0 0 {name=l183 lab=enb}
 C {lab_pin.sym} 2020 2100 0 0 {name=l184 lab=vss}
 C {lab_pin.sym} 2020 2070 0 0 {name=l185 lab=gud}
 C {lab_pin.sym} 2020 2130 0 0 {name=l186 lab=vss}
 T {MKU2: en = 0: parks this gate at vss} 2040 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MTD1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MTD1n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2400 0 0 {name=l187 lab=en}
 C {lab_pin.sym} 20 2400 0 0 {name=l188 lab=vss}
 C {lab_pin.sym} 20 2370 0 0 {name=l189 lab=gdn}
 C {lab_pin.sym} 20 2430 0 0 {name=l190 lab=dn}
-T {MTD1n: passes the 0/1.0 V detector level while en = 1; 1 kOhm on 10 fF: 10 ps} 40 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=MTD1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTD1n: passes the detector level while en = 1; wide: the switch's gate follows the driver within the pulse} 40 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=MTD1p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 2400 0 0 {name=l191 lab=enb}
 C {lab_pin.sym} 420 2400 0 0 {name=l192 lab=vdda}
 C {lab_pin.sym} 420 2370 0 0 {name=l193 lab=dn}
 C {lab_pin.sym} 420 2430 0 0 {name=l194 lab=gdn}
-T {MTD1p: passes the 0/1.0 V detector level while en = 1; 1 kOhm on 10 fF: 10 ps} 440 2440 0 0 0.2 0.2 {}
+T {MTD1p: passes the detector level while en = 1; wide: the switch's gate follows the driver within the pulse} 440 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MKD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 2400 0 0 {name=l195 lab=enb}
 C {lab_pin.sym} 820 2400 0 0 {name=l196 lab=vss}
 C {lab_pin.sym} 820 2370 0 0 {name=l197 lab=gdn}
 C {lab_pin.sym} 820 2430 0 0 {name=l198 lab=vss}
 T {MKD1: en = 0: parks this gate at vss} 840 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MTD2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MTD2n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2400 0 0 {name=l199 lab=en}
 C {lab_pin.sym} 1220 2400 0 0 {name=l200 lab=vss}
 C {lab_pin.sym} 1220 2370 0 0 {name=l201 lab=gdd}
 C {lab_pin.sym} 1220 2430 0 0 {name=l202 lab=dnb}
-T {MTD2n: passes the 0/1.0 V detector level while en = 1; 1 kOhm on 10 fF: 10 ps} 1240 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=MTD2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTD2n: passes the detector level while en = 1; wide: the switch's gate follows the driver within the pulse} 1240 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=MTD2p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 2400 0 0 {name=l203 lab=enb}
 C {lab_pin.sym} 1620 2400 0 0 {name=l204 lab=vdda}
 C {lab_pin.sym} 1620 2370 0 0 {name=l205 lab=dnb}
 C {lab_pin.sym} 1620 2430 0 0 {name=l206 lab=gdd}
-T {MTD2p: passes the 0/1.0 V detector level while en = 1; 1 kOhm on 10 fF: 10 ps} 1640 2440 0 0 0.2 0.2 {}
+T {MTD2p: passes the detector level while en = 1; wide: the switch's gate follows the driver within the pulse} 1640 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=MKD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 2400 0 0 {name=l207 lab=en}
 C {lab_pin.sym} 2020 2400 0 0 {name=l208 lab=vdda}

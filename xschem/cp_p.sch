@@ -135,72 +135,72 @@ C {lab_pin.sym} 420 900 0 0 {name=l78 lab=vss}
 C {lab_pin.sym} 420 870 0 0 {name=l79 lab=enb}
 C {lab_pin.sym} 420 930 0 0 {name=l80 lab=vss}
 T {MENn: enb for the gates below; en is a vdda-level static control} 440 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MTU1n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MTU1n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 900 0 0 {name=l81 lab=en}
 C {lab_pin.sym} 820 900 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 820 870 0 0 {name=l83 lab=gup}
 C {lab_pin.sym} 820 930 0 0 {name=l84 lab=upb}
-T {MTU1n: passes the 0/1.0 V detector level while en = 1; 0.5 kOhm on 25 fF: 15 ps} 840 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MTU1p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTU1n: passes the detector level while en = 1; wide: the 30 um switch's gate follows the driver within the pulse} 840 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MTU1p l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l85 lab=enb}
 C {lab_pin.sym} 1220 900 0 0 {name=l86 lab=vdda}
 C {lab_pin.sym} 1220 870 0 0 {name=l87 lab=upb}
 C {lab_pin.sym} 1220 930 0 0 {name=l88 lab=gup}
-T {MTU1p: passes the 0/1.0 V detector level while en = 1; 0.5 kOhm on 25 fF: 15 ps} 1240 940 0 0 0.2 0.2 {}
+T {MTU1p: passes the detector level while en = 1; wide: the 30 um switch's gate follows the driver within the pulse} 1240 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MKU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 900 0 0 {name=l89 lab=en}
 C {lab_pin.sym} 1620 900 0 0 {name=l90 lab=vdda}
 C {lab_pin.sym} 1620 870 0 0 {name=l91 lab=vdda}
 C {lab_pin.sym} 1620 930 0 0 {name=l92 lab=gup}
 T {MKU1: en = 0: parks this gate at vdda} 1640 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MTU2n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MTU2n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 900 0 0 {name=l93 lab=en}
 C {lab_pin.sym} 2020 900 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 2020 870 0 0 {name=l95 lab=gud}
 C {lab_pin.sym} 2020 930 0 0 {name=l96 lab=up}
-T {MTU2n: passes the 0/1.0 V detector level while en = 1; 0.5 kOhm on 25 fF: 15 ps} 2040 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MTU2p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTU2n: passes the detector level while en = 1; wide: the 30 um switch's gate follows the driver within the pulse} 2040 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MTU2p l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=l97 lab=enb}
 C {lab_pin.sym} 20 1200 0 0 {name=l98 lab=vdda}
 C {lab_pin.sym} 20 1170 0 0 {name=l99 lab=up}
 C {lab_pin.sym} 20 1230 0 0 {name=l100 lab=gud}
-T {MTU2p: passes the 0/1.0 V detector level while en = 1; 0.5 kOhm on 25 fF: 15 ps} 40 1240 0 0 0.2 0.2 {}
+T {MTU2p: passes the detector level while en = 1; wide: the 30 um switch's gate follows the driver within the pulse} 40 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MKU2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1200 0 0 {name=l101 lab=enb}
 C {lab_pin.sym} 420 1200 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 420 1170 0 0 {name=l103 lab=gud}
 C {lab_pin.sym} 420 1230 0 0 {name=l104 lab=vss}
 T {MKU2: en = 0: parks this gate at vss} 440 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MTD1n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MTD1n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1200 0 0 {name=l105 lab=en}
 C {lab_pin.sym} 820 1200 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 820 1170 0 0 {name=l107 lab=gdn}
 C {lab_pin.sym} 820 1230 0 0 {name=l108 lab=dn}
-T {MTD1n: passes the 0/1.0 V detector level while en = 1; 0.5 kOhm on 25 fF: 15 ps} 840 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MTD1p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTD1n: passes the detector level while en = 1; wide: the 30 um switch's gate follows the driver within the pulse} 840 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MTD1p l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1200 0 0 {name=l109 lab=enb}
 C {lab_pin.sym} 1220 1200 0 0 {name=l110 lab=vdda}
 C {lab_pin.sym} 1220 1170 0 0 {name=l111 lab=dn}
 C {lab_pin.sym} 1220 1230 0 0 {name=l112 lab=gdn}
-T {MTD1p: passes the 0/1.0 V detector level while en = 1; 0.5 kOhm on 25 fF: 15 ps} 1240 1240 0 0 0.2 0.2 {}
+T {MTD1p: passes the detector level while en = 1; wide: the 30 um switch's gate follows the driver within the pulse} 1240 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MKD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1200 0 0 {name=l113 lab=enb}
 C {lab_pin.sym} 1620 1200 0 0 {name=l114 lab=vss}
 C {lab_pin.sym} 1620 1170 0 0 {name=l115 lab=gdn}
 C {lab_pin.sym} 1620 1230 0 0 {name=l116 lab=vss}
 T {MKD1: en = 0: parks this gate at vss} 1640 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MTD2n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MTD2n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1200 0 0 {name=l117 lab=en}
 C {lab_pin.sym} 2020 1200 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 2020 1170 0 0 {name=l119 lab=gdd}
 C {lab_pin.sym} 2020 1230 0 0 {name=l120 lab=dnb}
-T {MTD2n: passes the 0/1.0 V detector level while en = 1; 0.5 kOhm on 25 fF: 15 ps} 2040 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MTD2p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTD2n: passes the detector level while en = 1; wide: the 30 um switch's gate follows the driver within the pulse} 2040 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MTD2p l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=l121 lab=enb}
 C {lab_pin.sym} 20 1500 0 0 {name=l122 lab=vdda}
 C {lab_pin.sym} 20 1470 0 0 {name=l123 lab=dnb}
 C {lab_pin.sym} 20 1530 0 0 {name=l124 lab=gdd}
-T {MTD2p: passes the 0/1.0 V detector level while en = 1; 0.5 kOhm on 25 fF: 15 ps} 40 1540 0 0 0.2 0.2 {}
+T {MTD2p: passes the detector level while en = 1; wide: the 30 um switch's gate follows the driver within the pulse} 40 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MKD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1500 0 0 {name=l125 lab=en}
 C {lab_pin.sym} 420 1500 0 0 {name=l126 lab=vdda}

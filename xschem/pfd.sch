@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pfd: tri-state TSPC phase-frequency detector on vddd; reset pulse ~250 ps at tt, long enough for a full-swing later output (no dead zone)} -400 -400 0 0 0.3 0.3 {}
+T {pfd: tri-state TSPC phase-frequency detector on vddd; reset pulse about 270 ps at tt: every stage settles within it, so each pump's charge follows the lead} -400 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=ref}
 C {ipin.sym} -600 60 0 0 {name=p2 lab=fb}
 C {opin.sym} -600 120 0 0 {name=p3 lab=up}
@@ -31,79 +31,79 @@ C {lab_pin.sym} 820 0 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=un1}
 C {lab_pin.sym} 820 30 0 0 {name=l12 lab=vss}
 T {Mu3: 1.5 um: discharges n1 within ~40 ps of the reset} 840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mu4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mu4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=un1}
 C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=vddd}
 C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=vddd}
 C {lab_pin.sym} 1220 30 0 0 {name=l16 lab=ub}
-T {Mu4: restores the output node high on reset: sets the reset half of the pulse} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=Mu5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mu4: restores the node on reset against the first inverter's gate} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=Mu5 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=ref}
 C {lab_pin.sym} 1620 0 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=ub}
 C {lab_pin.sym} 1620 30 0 0 {name=l20 lab=uy}
-T {Mu5: series pair with M6: the edge pulls the node down in about 15 ps} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=Mu6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mu5: series pair with M6: pulls the loaded node down on the edge} 1640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=Mu6 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=un1}
 C {lab_pin.sym} 2020 0 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=uy}
 C {lab_pin.sym} 2020 30 0 0 {name=l24 lab=vss}
 T {Mu6: as M5} 2040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Muip l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=Muip l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l25 lab=ub}
 C {lab_pin.sym} 20 300 0 0 {name=l26 lab=vddd}
 C {lab_pin.sym} 20 270 0 0 {name=l27 lab=vddd}
 C {lab_pin.sym} 20 330 0 0 {name=l28 lab=ua}
-T {Muip: internal true output: drives the reset gate and the two output paths} 40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=Muin l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Muip: first inverter: settles within the shortest pulse, so its width follows the lead} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=Muin l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 300 0 0 {name=l29 lab=ub}
 C {lab_pin.sym} 420 300 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 420 270 0 0 {name=l31 lab=ua}
 C {lab_pin.sym} 420 330 0 0 {name=l32 lab=vss}
-T {Muin: internal true output: drives the reset gate and the two output paths} 440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=Muo1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Muin: first inverter: settles within the shortest pulse, so its width follows the lead} 440 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=Muo1p l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l33 lab=ua}
 C {lab_pin.sym} 820 300 0 0 {name=l34 lab=vddd}
 C {lab_pin.sym} 820 270 0 0 {name=l35 lab=vddd}
 C {lab_pin.sym} 820 330 0 0 {name=l36 lab=uc}
-T {Muo1p: first of two inverters of the true output} 840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=Muo1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Muo1p: second inverter of the true output: a third of the driver} 840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=Muo1n l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=l37 lab=ua}
 C {lab_pin.sym} 1220 300 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1220 270 0 0 {name=l39 lab=uc}
 C {lab_pin.sym} 1220 330 0 0 {name=l40 lab=vss}
-T {Muo1n: first of two inverters of the true output} 1240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=Muo2p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Muo1n: second inverter of the true output: a third of the driver} 1240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=Muo2p l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l41 lab=uc}
 C {lab_pin.sym} 1620 300 0 0 {name=l42 lab=vddd}
 C {lab_pin.sym} 1620 270 0 0 {name=l43 lab=vddd}
 C {lab_pin.sym} 1620 330 0 0 {name=l44 lab=up}
-T {Muo2p: drives a pump's gated switch gates (about 20 fF with wire) in 15 ps} 1640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=Muo2n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Muo2p: driver: full swing into both pumps' switch gates (about 200 fF) within the pulse} 1640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=Muo2n l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 300 0 0 {name=l45 lab=uc}
 C {lab_pin.sym} 2020 300 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 2020 270 0 0 {name=l47 lab=up}
 C {lab_pin.sym} 2020 330 0 0 {name=l48 lab=vss}
-T {Muo2n: drives a pump's gated switch gates (about 20 fF with wire) in 15 ps} 2040 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mutn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Muo2n: driver: full swing into both pumps' switch gates (about 200 fF) within the pulse} 2040 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mutn l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l49 lab=vddd}
 C {lab_pin.sym} 20 600 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 20 570 0 0 {name=l51 lab=ut}
 C {lab_pin.sym} 20 630 0 0 {name=l52 lab=ua}
-T {Mutn: always-on gate: the delay of one inverter, so the complement crosses the true output} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=Mutp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mutn: always-on gate: one inverter's delay, as wide as the second inverter} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=Mutp l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l54 lab=vddd}
 C {lab_pin.sym} 420 570 0 0 {name=l55 lab=ua}
 C {lab_pin.sym} 420 630 0 0 {name=l56 lab=ut}
-T {Mutp: always-on gate: the delay of one inverter, so the complement crosses the true output} 440 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=Muo3p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mutp: always-on gate: one inverter's delay, as wide as the second inverter} 440 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=Muo3p l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 600 0 0 {name=l57 lab=ut}
 C {lab_pin.sym} 820 600 0 0 {name=l58 lab=vddd}
 C {lab_pin.sym} 820 570 0 0 {name=l59 lab=vddd}
 C {lab_pin.sym} 820 630 0 0 {name=l60 lab=upb}
 T {Muo3p: complement output driver, sized as the true one} 840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Muo3n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Muo3n l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 600 0 0 {name=l61 lab=ut}
 C {lab_pin.sym} 1220 600 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1220 570 0 0 {name=l63 lab=upb}
@@ -135,79 +135,79 @@ C {lab_pin.sym} 820 900 0 0 {name=l78 lab=vss}
 C {lab_pin.sym} 820 870 0 0 {name=l79 lab=dn1}
 C {lab_pin.sym} 820 930 0 0 {name=l80 lab=vss}
 T {Md3: 1.5 um: discharges n1 within ~40 ps of the reset} 840 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=Md4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=Md4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l81 lab=dn1}
 C {lab_pin.sym} 1220 900 0 0 {name=l82 lab=vddd}
 C {lab_pin.sym} 1220 870 0 0 {name=l83 lab=vddd}
 C {lab_pin.sym} 1220 930 0 0 {name=l84 lab=db}
-T {Md4: restores the output node high on reset: sets the reset half of the pulse} 1240 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=Md5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Md4: restores the node on reset against the first inverter's gate} 1240 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=Md5 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 900 0 0 {name=l85 lab=fb}
 C {lab_pin.sym} 1620 900 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 1620 870 0 0 {name=l87 lab=db}
 C {lab_pin.sym} 1620 930 0 0 {name=l88 lab=dy}
-T {Md5: series pair with M6: the edge pulls the node down in about 15 ps} 1640 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=Md6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Md5: series pair with M6: pulls the loaded node down on the edge} 1640 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=Md6 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 900 0 0 {name=l89 lab=dn1}
 C {lab_pin.sym} 2020 900 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 2020 870 0 0 {name=l91 lab=dy}
 C {lab_pin.sym} 2020 930 0 0 {name=l92 lab=vss}
 T {Md6: as M5} 2040 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=Mdip l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=Mdip l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=l93 lab=db}
 C {lab_pin.sym} 20 1200 0 0 {name=l94 lab=vddd}
 C {lab_pin.sym} 20 1170 0 0 {name=l95 lab=vddd}
 C {lab_pin.sym} 20 1230 0 0 {name=l96 lab=da}
-T {Mdip: internal true output: drives the reset gate and the two output paths} 40 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=Mdin l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mdip: first inverter: settles within the shortest pulse, so its width follows the lead} 40 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=Mdin l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1200 0 0 {name=l97 lab=db}
 C {lab_pin.sym} 420 1200 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 420 1170 0 0 {name=l99 lab=da}
 C {lab_pin.sym} 420 1230 0 0 {name=l100 lab=vss}
-T {Mdin: internal true output: drives the reset gate and the two output paths} 440 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=Mdo1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mdin: first inverter: settles within the shortest pulse, so its width follows the lead} 440 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=Mdo1p l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1200 0 0 {name=l101 lab=da}
 C {lab_pin.sym} 820 1200 0 0 {name=l102 lab=vddd}
 C {lab_pin.sym} 820 1170 0 0 {name=l103 lab=vddd}
 C {lab_pin.sym} 820 1230 0 0 {name=l104 lab=dc}
-T {Mdo1p: first of two inverters of the true output} 840 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=Mdo1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mdo1p: second inverter of the true output: a third of the driver} 840 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=Mdo1n l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1200 0 0 {name=l105 lab=da}
 C {lab_pin.sym} 1220 1200 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 1220 1170 0 0 {name=l107 lab=dc}
 C {lab_pin.sym} 1220 1230 0 0 {name=l108 lab=vss}
-T {Mdo1n: first of two inverters of the true output} 1240 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=Mdo2p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mdo1n: second inverter of the true output: a third of the driver} 1240 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=Mdo2p l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1200 0 0 {name=l109 lab=dc}
 C {lab_pin.sym} 1620 1200 0 0 {name=l110 lab=vddd}
 C {lab_pin.sym} 1620 1170 0 0 {name=l111 lab=vddd}
 C {lab_pin.sym} 1620 1230 0 0 {name=l112 lab=dn}
-T {Mdo2p: drives a pump's gated switch gates (about 20 fF with wire) in 15 ps} 1640 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=Mdo2n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mdo2p: driver: full swing into both pumps' switch gates (about 200 fF) within the pulse} 1640 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=Mdo2n l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1200 0 0 {name=l113 lab=dc}
 C {lab_pin.sym} 2020 1200 0 0 {name=l114 lab=vss}
 C {lab_pin.sym} 2020 1170 0 0 {name=l115 lab=dn}
 C {lab_pin.sym} 2020 1230 0 0 {name=l116 lab=vss}
-T {Mdo2n: drives a pump's gated switch gates (about 20 fF with wire) in 15 ps} 2040 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mdtn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mdo2n: driver: full swing into both pumps' switch gates (about 200 fF) within the pulse} 2040 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mdtn l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=l117 lab=vddd}
 C {lab_pin.sym} 20 1500 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 20 1470 0 0 {name=l119 lab=dt}
 C {lab_pin.sym} 20 1530 0 0 {name=l120 lab=da}
-T {Mdtn: always-on gate: the delay of one inverter, so the complement crosses the true output} 40 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=Mdtp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mdtn: always-on gate: one inverter's delay, as wide as the second inverter} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=Mdtp l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1500 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 420 1500 0 0 {name=l122 lab=vddd}
 C {lab_pin.sym} 420 1470 0 0 {name=l123 lab=da}
 C {lab_pin.sym} 420 1530 0 0 {name=l124 lab=dt}
-T {Mdtp: always-on gate: the delay of one inverter, so the complement crosses the true output} 440 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=Mdo3p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mdtp: always-on gate: one inverter's delay, as wide as the second inverter} 440 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=Mdo3p l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1500 0 0 {name=l125 lab=dt}
 C {lab_pin.sym} 820 1500 0 0 {name=l126 lab=vddd}
 C {lab_pin.sym} 820 1470 0 0 {name=l127 lab=vddd}
 C {lab_pin.sym} 820 1530 0 0 {name=l128 lab=dnb}
 T {Mdo3p: complement output driver, sized as the true one} 840 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Mdo3n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Mdo3n l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1500 0 0 {name=l129 lab=dt}
 C {lab_pin.sym} 1220 1500 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} 1220 1470 0 0 {name=l131 lab=dnb}
