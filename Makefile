@@ -35,6 +35,13 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 loop: $(CORE)
 	THULC8_CORNER=$(CORNER) python3 bench/loop.py
 
+# The whole transistor loop's closed-loop transfer at 7 and 12 MHz beside the model's, at one
+# corner, outside CI (about 45 CPU-minutes at tt): BAND, TAIL and VI as the loop bench's bisection
+# gives them (loop_band, loop_tail_code, loop_vi_bisect_v).
+.PHONY: loop-tf
+loop-tf: $(CORE)
+	THULC8_CORNER=$(CORNER) python3 bench/loop_tf.py --band $(BAND) --tail $(TAIL) --vi $(VI)
+
 # The behavioural loop alone (ideal blocks, the architecture's loop constants); its runner
 # composes every cell, so it wants the extraction too.
 .PHONY: loop-behav

@@ -303,3 +303,37 @@ def model_in_our_sign(step_response, p, **kw):
     def resp(taus, size):
         return sign * np.asarray(step_response(p, np.asarray(taus, dtype=float), size, **kw), dtype=float)
     return resp
+
+
+def tone_transfer(t_ref, t_fb, period, freqs, t_from, t_to):
+    """{f: H(f)} of the closed loop, reference edge phase to feedback edge phase, from edge times
+    (s) under a reference phase-modulated at the tones freqs (Hz). Each edge's deviation from a
+    uniform grid, over t_from..t_to, is fitted by least squares to an offset, a drift and a cosine
+    and a sine at every tone; H is the feedback's phasor over the reference's. Every reference
+    edge in the window needs a feedback edge within half a period, and the window at least two
+    periods of the lowest tone."""
+    t_ref, t_fb = np.asarray(t_ref, dtype=float), np.asarray(t_fb, dtype=float)
+    rows = [(tr, e) for _, tr, e in edge_errors(t_ref, t_fb, period) if t_from <= tr <= t_to]
+    if len(rows) < 8 or (t_to - t_from) * min(freqs) < 2:
+        raise sim.SimError(f"tone transfer: {len(rows)} edges over {(t_to - t_from) * 1e9:.0f} ns, "
+                           f"too few for {min(freqs) / 1e6:g} MHz")
+    tr = np.array([r[0] for r in rows])
+    e = np.array([r[1] for r in rows])
+    if np.any(np.isnan(e)):
+        raise sim.SimError(f"tone transfer: {int(np.count_nonzero(np.isnan(e)))} reference edges "
+                           "without a feedback edge")
+    k = np.round((tr - tr[0]) / period)
+    grid = tr[0] + k * period
+    cols = [np.ones_like(k), k]
+    for f in freqs:
+        cols += [np.cos(2 * np.pi * f * grid), np.sin(2 * np.pi * f * grid)]
+    a = np.column_stack(cols)
+    c_ref = np.linalg.lstsq(a, tr - grid, rcond=None)[0]
+    c_fb = np.linalg.lstsq(a, tr + e - grid, rcond=None)[0]
+    out = {}
+    for i, f in enumerate(freqs):
+        ref = complex(c_ref[2 + 2 * i], -c_ref[3 + 2 * i])
+        if abs(ref) < 1e-13:
+            raise sim.SimError(f"tone transfer: no reference modulation at {f / 1e6:g} MHz")
+        out[f] = complex(c_fb[2 + 2 * i], -c_fb[3 + 2 * i]) / ref
+    return out

@@ -267,3 +267,44 @@ def test_supplies_missing_current_or_empty_window_fails():
     rec["i(vsd)"] = t
     with pytest.raises(sim.SimError):
         lm.supplies(rec, 2e-9, 3e-9)
+
+
+# ---- closed-loop transfer from a phase-modulated reference
+
+def modulated(h7, h12, n=150, drift=0.0):
+    """Reference edges modulated by 10 ps at 7 and 12 MHz; feedback edges follow with the
+    transfers h7, h12 (complex) and a slow drift of the feedback alone (s a cycle)."""
+    k = np.arange(n)
+    t = 5e-9 + k * T
+    w7, w12 = 2 * np.pi * 7e6, 2 * np.pi * 12e6
+    ref = t + 10e-12 * (np.cos(w7 * t) + np.sin(w12 * t))
+    fb = (t + 3e-12 + drift * k + 10e-12 * (abs(h7) * np.cos(w7 * t + np.angle(h7))
+                                            + abs(h12) * np.sin(w12 * t + np.angle(h12))))
+    return ref, fb
+
+
+def test_tone_transfer_known_answer():
+    h = lm.tone_transfer(*modulated(1.031 * np.exp(-0.94j), 0.700 * np.exp(-1.59j)), T,
+                         (7e6, 12e6), 160e-9, 520e-9)
+    assert abs(h[7e6]) == pytest.approx(1.031, rel=1e-6)
+    assert np.angle(h[7e6]) == pytest.approx(-0.94, abs=1e-6)
+    assert abs(h[12e6]) == pytest.approx(0.700, rel=1e-6)
+    assert np.angle(h[12e6]) == pytest.approx(-1.59, abs=1e-6)
+
+
+def test_tone_transfer_drift_and_sign():
+    # a feedback that moves against the reference reads a phase of 180 degrees, whatever the drift
+    h = lm.tone_transfer(*modulated(-0.5, 0.25, drift=0.2e-12), T, (7e6, 12e6), 160e-9, 520e-9)
+    assert h[7e6] == pytest.approx(-0.5, abs=1e-6)
+    assert h[12e6] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_tone_transfer_garbled_fails():
+    ref, fb = modulated(1.0, 1.0)
+    with pytest.raises(sim.SimError):     # a feedback edge missing in the window
+        lm.tone_transfer(ref, np.delete(fb, 60), T, (7e6, 12e6), 160e-9, 520e-9)
+    with pytest.raises(sim.SimError):     # a window shorter than two periods of 7 MHz
+        lm.tone_transfer(ref, fb, T, (7e6, 12e6), 160e-9, 300e-9)
+    with pytest.raises(sim.SimError):     # no modulation on the reference
+        k = np.arange(150)
+        lm.tone_transfer(5e-9 + k * T, 5e-9 + k * T + 1e-12, T, (7e6, 12e6), 160e-9, 520e-9)
