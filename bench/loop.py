@@ -25,9 +25,8 @@ buffer) at vp = vmid, until its frequency over BIS_WIN is 32 f_ref within BIS_TO
 run is in the band that the VCO bench's curve scaled by LOOP_VS_BENCH points to; it is kept when
 the vi that run points to lies inside viwin's thresholds, else the band is chosen again from the
 ratio it reads (whole_band). The main run
-starts from that vi with the reference's first edge placed on a feedback edge of the accepted run
-less the receiver's delay and the detector's static phase (pfd_cpi_zero_ps, where cp_i's net
-charge crosses zero on the detector's deck), enables the pumps 1 ns later and runs W_CYCLES cycles with the
+starts from that vi with the reference's first edge on a feedback edge of the accepted run
+(less the receiver's delay), enables the pumps 1 ns later and runs W_CYCLES cycles with the
 reference edge moved +50 ps and then -50 ps (W_STEPS). Judged: loop_count_errors (fb cycles
 whose VCO count is not 32, every whole fb cycle of the run), loop_err_max_ps, loop_err_shrinks,
 loop_vi_slope_ratio (vi's change a cycle against I_i e / C_int). power_mw is its mean power from
@@ -615,8 +614,7 @@ def whole_run(figs):
     if not t_fb:
         raise sim.SimError(f"bisection: no feedback edge after {W_FIRST_NS} ns (fb edges {fb})")
     cp_off = cp_off_run(code, tcode)
-    # in lock: fb - ref at the detector's static phase, the zero of cp_i's net charge
-    tref0 = t_fb[0] - (figs["refbuf_delay_ps"] + need(figs, "pfd_cpi_zero_ps")) * 1e-12
+    tref0 = t_fb[0] - figs["refbuf_delay_ps"] * 1e-12
     t_stop = tref0 + (W_CYCLES + 0.6) * PERIOD
     rec_path = os.path.join(out_dir(), "whole.txt")
     vecs = ("v(xtop.refd) v(xtop.fb) v(xtop.outp) v(xtop.outn) v(xtop.vp) v(xtop.vi) v(xtop.vddd) "

@@ -16,15 +16,13 @@ DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 
 # the detector deck's phase steps: -50..-20, -20..0, 0..20, 20..50 ps
 STEPS = ("n50", "n20", "p20", "p50")
-RUNS = ("n50", "n20", "0", "p20", "p50")      # its near-lock runs, by fb's lead
 
 # Deck and the figures it must print (name = number).
 WANT = {
     "pfd.sp": ["pfd_reset_ps", "pfd_up0_ps", "pfd_dn0_ps", "pfd_up200_ps", "pfd_dn200_ps",
                "pfd_gain_ps", "pfd_gain20_ps", "pfd_skew_ps", "pfd_idd_ua", "pfd_delay_ps",
                "pfd_delay_push_ps_per_v", "pfd_swing_short_pct", "pfd_cpi_gain_ua", "pfd_cpp_gain_ua"]
-              + [f"pfd_{pump}_step_{s}_ua" for pump in ("cpi", "cpp") for s in STEPS]
-              + [f"pfd_phi_{r}_ps" for r in RUNS] + [f"pfd_qi_{r}_fc" for r in RUNS],
+              + [f"pfd_{pump}_step_{s}_ua" for pump in ("cpi", "cpp") for s in STEPS],
     "cp_cap.sp": ["cp_p_cr_pf", "cp_p_rp_ac_kohm", "cp_i_cint_pf"],
     "cp_p_dc.sp": ["cp_p_up_ua_03", "cp_p_up_ua_06", "cp_p_up_ua_09", "cp_p_dn_ua_03",
                    "cp_p_dn_ua_06", "cp_p_dn_ua_09", "cp_p_ipr_v", "cp_p_rp_kohm", "cp_p_idd_ua"],
@@ -77,20 +75,7 @@ def near_lock(figs):
             err = abs(get(f"pfd_{pump}_step_{s}_ua") / i - 1) * 100
             worst = err if worst is None else max(worst, err)
     out["pfd_gain_err_pct"] = worst
-    out["pfd_cpi_zero_ps"] = cpi_zero([(get(f"pfd_phi_{r}_ps"), get(f"pfd_qi_{r}_fc")) for r in RUNS])
     return out
-
-
-def cpi_zero(points):
-    """The phase (ps) where cp_i's net charge a cycle crosses zero, by linear interpolation
-    between the two runs that bracket it: the detector and pumps' static phase on this deck
-    (vmid and the pumps' bias ideal). points: [(phase ps, charge fC)] in rising phase."""
-    for (p0, q0), (p1, q1) in zip(points, points[1:]):
-        if not p1 > p0:
-            raise sim.SimError(f"cp_i's zero: phases {p0}, {p1} ps do not rise")
-        if q0 <= 0 <= q1 and q1 > q0:
-            return p0 - q0 * (p1 - p0) / (q1 - q0)
-    raise sim.SimError(f"cp_i's net charge does not rise through zero over the runs: {points}")
 
 
 # The decks whose figures the loop model and the loop bench's runs take (the rest judge the

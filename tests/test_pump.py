@@ -58,9 +58,6 @@ def gain_figs(cpp_steps=(750.0,) * 4, cpi_steps=(75.0,) * 4):
     for s, a, b in zip(pump.STEPS, cpp_steps, cpi_steps):
         f[f"pfd_cpp_step_{s}_ua"] = a
         f[f"pfd_cpi_step_{s}_ua"] = b
-    for r, phi in zip(pump.RUNS, (-50.0, -20.0, 0.0, 20.0, 50.0)):
-        f[f"pfd_phi_{r}_ps"] = phi
-        f[f"pfd_qi_{r}_fc"] = 0.075 * (phi + 28.0)     # 75 uA, zero at -28 ps
     return f
 
 
@@ -93,19 +90,3 @@ def test_near_lock_gain_garbled_fails(name, bad):
     f[name] = bad
     with pytest.raises(sim.SimError):
         pump.near_lock(f)
-
-
-def test_cpi_zero_known_answer():
-    # 75 uA through zero at -28 ps: the runs at -50 and -20 ps bracket it (a factor of 2 in the
-    # slope, or the bracket taken from the wrong side, would move it)
-    assert pump.near_lock(gain_figs())["pfd_cpi_zero_ps"] == pytest.approx(-28.0, abs=1e-9)
-    pts = [(-50.0, -3.0), (-20.0, -1.0), (0.0, 0.5), (20.0, 2.0), (50.0, 4.0)]
-    assert pump.cpi_zero(pts) == pytest.approx(-20.0 + 1.0 * 20.0 / 1.5, rel=1e-12)
-
-
-def test_cpi_zero_sign_and_garbled():
-    # a charge falling with the phase (a swapped sign) has no rising zero; phases out of order fail
-    with pytest.raises(sim.SimError):
-        pump.cpi_zero([(-50.0, 3.0), (-20.0, 1.0), (0.0, -0.5), (20.0, -2.0), (50.0, -4.0)])
-    with pytest.raises(sim.SimError):
-        pump.cpi_zero([(-50.0, -3.0), (0.0, -1.0), (-20.0, 0.5), (20.0, 2.0), (50.0, 4.0)])

@@ -174,27 +174,6 @@ let pfd_cpp_step_n50_ua = p_gp[0]
 let pfd_cpp_step_n20_ua = p_gp[1]
 let pfd_cpp_step_p20_ua = p_gp[2]
 let pfd_cpp_step_p50_ua = p_gp[3]
-* each near-lock run's phase (ps) and cp_i's net charge (fC), for the charge's zero
-let pfd_phi_n50_ps = p_phi[0]*1e12
-let pfd_phi_n20_ps = p_phi[1]*1e12
-let pfd_phi_0_ps = p_phi[2]*1e12
-let pfd_phi_p20_ps = p_phi[3]*1e12
-let pfd_phi_p50_ps = p_phi[4]*1e12
-let pfd_qi_n50_fc = p_qi[0]*1e15
-let pfd_qi_n20_fc = p_qi[1]*1e15
-let pfd_qi_0_fc = p_qi[2]*1e15
-let pfd_qi_p20_fc = p_qi[3]*1e15
-let pfd_qi_p50_fc = p_qi[4]*1e15
-echo "pfd_phi_n50_ps = $&pfd_phi_n50_ps"
-echo "pfd_phi_n20_ps = $&pfd_phi_n20_ps"
-echo "pfd_phi_0_ps = $&pfd_phi_0_ps"
-echo "pfd_phi_p20_ps = $&pfd_phi_p20_ps"
-echo "pfd_phi_p50_ps = $&pfd_phi_p50_ps"
-echo "pfd_qi_n50_fc = $&pfd_qi_n50_fc"
-echo "pfd_qi_n20_fc = $&pfd_qi_n20_fc"
-echo "pfd_qi_0_fc = $&pfd_qi_0_fc"
-echo "pfd_qi_p20_fc = $&pfd_qi_p20_fc"
-echo "pfd_qi_p50_fc = $&pfd_qi_p50_fc"
 let pfd_cpi_gain_ua = (p_qi[3] - p_qi[1])/(p_phi[3] - p_phi[1])*1e6
 let pfd_cpp_gain_ua = (p_qp[3] - p_qp[1])/(p_phi[3] - p_phi[1])*1e6
 echo "pfd_cpi_step_n50_ua = $&pfd_cpi_step_n50_ua"
