@@ -25,8 +25,9 @@ buffer) at vp = vmid, until its frequency over BIS_WIN is 32 f_ref within BIS_TO
 run is in the band that the VCO bench's curve scaled by LOOP_VS_BENCH points to; it is kept when
 the vi that run points to lies inside viwin's thresholds, else the band is chosen again from the
 ratio it reads (whole_band). The main run
-starts from that vi with the reference's first edge on a feedback edge of the accepted run
-(less the receiver's delay), enables the pumps 1 ns later and runs W_CYCLES cycles with the
+starts from that vi with the reference's first edge placed on a feedback edge of the accepted run
+less the receiver's delay and the static phase that the detector and pumps hold at that vi
+(bench/pfdcp.py's decks, nominal devices), enables the pumps 1 ns later and runs W_CYCLES cycles with the
 reference edge moved +50 ps and then -50 ps (W_STEPS). Judged: loop_count_errors (fb cycles
 whose VCO count is not 32, every whole fb cycle of the run), loop_err_max_ps, loop_err_shrinks,
 loop_vi_slope_ratio (vi's change a cycle against I_i e / C_int). power_mw is its mean power from
@@ -53,6 +54,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import divider  # noqa: E402
 import loopmeas as lm  # noqa: E402
+import pfdcp  # noqa: E402
 import pump  # noqa: E402
 import sim  # noqa: E402
 import vco  # noqa: E402
@@ -106,8 +108,11 @@ LOOP_VS_BENCH = 1.014    # the whole loop's VCO against the VCO bench's curve, t
                       # and 0.598, so its bisection stopped (doc/failures.md). A run that reads
                       # another ratio moves the band.
 W_FIRST_NS = 6.0      # the reference starts on the first fb edge after this time
-W_CYCLES = 20
-W_STEPS = [(8, 50e-12), (15, -50e-12)]   # (first reference edge moved, by how much)
+W_CYCLES = 26
+W_STEPS = [(8, 50e-12), (20, -50e-12)]   # (first reference edge moved, by how much): 12 cycles
+                      # apart, where a 4-6 MHz loop's response to the first is down to a third;
+                      # 7 apart, the second step started inside the first's response and the
+                      # model itself read its error 0.87 of its start six cycles on
 W_BASE = (2, 7)       # the cycles whose straight line is the baseline: the loop started in lock
                       # is still finishing its start (about 2.5 ps a cycle at tt and slow), and
                       # each step's response is read against that line carried on
@@ -614,7 +619,9 @@ def whole_run(figs):
     if not t_fb:
         raise sim.SimError(f"bisection: no feedback edge after {W_FIRST_NS} ns (fb edges {fb})")
     cp_off = cp_off_run(code, tcode)
-    tref0 = t_fb[0] - figs["refbuf_delay_ps"] * 1e-12
+    # in lock: fb - ref at the static phase that the detector and pumps hold at this vi
+    phi0 = pfdcp.static_phase(vi)
+    tref0 = t_fb[0] - (figs["refbuf_delay_ps"] + phi0) * 1e-12
     t_stop = tref0 + (W_CYCLES + 0.6) * PERIOD
     rec_path = os.path.join(out_dir(), "whole.txt")
     vecs = ("v(xtop.refd) v(xtop.fb) v(xtop.outp) v(xtop.outn) v(xtop.vp) v(xtop.vi) v(xtop.vddd) "
@@ -630,7 +637,7 @@ def whole_run(figs):
         "loop_vco_vs_bench": ratio, "loop_bench_band": float(vco.band_for(F_TARGET)[0]),
         "loop_bisect_cpu_s": c1 - c0, "loop_whole_cpu_s": c2 - c1,
         "loop_op_retries": float(len(sim.fallbacks["redone"])),
-        "loop_tank_rest_v": _rest["v"],
+        "loop_tank_rest_v": _rest["v"], "loop_start_phase_ps": phi0,
     }
     out.update(m_out)
     out.update(cp_off)

@@ -213,6 +213,15 @@ def sampled():
     return bool(os.environ.get("SIGNOFF_SEED") or os.environ.get("THULC8_SEED"))
 
 
+def static_phase(vi):
+    """ps: the static phase at vi (V) of the nominal devices, the zero of cp_i's net charge
+    between the two phases of the vi = 0.6 V pair."""
+    runs = [(f"sp_a_{vi:.4f}", _pump_deck(vi, TCK_A)), (f"sp_b_{vi:.4f}", _pump_deck(vi, TCK_B))]
+    logs = sim.run_many(runs, logs=True, strict=True)
+    a, b = (_check_pump(k, logs[k][1]) for k, _ in runs)
+    return zero_crossing(a["phi_ps"], a["qi_fc"], b["phi_ps"], b["qi_fc"])[0]
+
+
 def figures():
     _header_for_seed()
     dr6 = not sampled()
