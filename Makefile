@@ -36,7 +36,7 @@ loop: $(CORE)
 	THULC8_CORNER=$(CORNER) python3 bench/loop.py
 
 # The whole transistor loop's closed-loop transfer at 7 and 12 MHz beside the model's, at one
-# corner, outside CI (about 45 CPU-minutes at tt): BAND, TAIL and VI as the loop bench's bisection
+# corner, outside CI (about 73 CPU-minutes at tt): BAND, TAIL and VI as the loop bench's bisection
 # gives them (loop_band, loop_tail_code, loop_vi_bisect_v).
 .PHONY: loop-tf
 loop-tf: $(CORE)

@@ -4,7 +4,7 @@
     python3 bench/loop_tf.py --band B --tail T --vi V [--corner tt|slow|fast] [--ns 520]
 
 B, T and V: a band, its tail code and the vi that puts the VCO at 32 f_ref there, as the loop
-bench's bisection gives them (loop_band, loop_tail_code, loop_vi_bisect_v). About 45 CPU-minutes
+bench's bisection gives them (loop_band, loop_tail_code, loop_vi_bisect_v). About 73 CPU-minutes
 at tt for 520 ns; outside CI.
 """
 import argparse

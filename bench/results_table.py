@@ -106,14 +106,27 @@ def rows(run, name="thulc8"):
     return out
 
 
+# Rows judged on the loop model, beside what the whole transistor loop reads (runs outside the
+# sign-off, named in each line): printed under the whole design's table.
+TRANSISTOR_NOTES = [
+    "bw_min, bw_max, peaking: the model with the detector and pumps' measured near-lock gain; "
+    "the whole transistor loop at tt, band 88, reads |H| -5.63 dB at 7 MHz and -11.15 dB at 12 MHz where the model reads -5.72 and -10.26 dB (`make loop-tf`, 24 Dec 20:38-21:50 UTC, on the tree of a10de11).",
+    "sij: met on the model without the pumps' supply path; unmet on the transistor loop (1.05 ps "
+    "at tt, 0.93 ps at slow; `make sweep-supply`, runs of 1cc317d and e097831, doc/supply_sweeps.md).",
+]
+
+
 def markdown(run, name, config_name="thulc8"):
-    """The table as the README prints it, with the line that names its run."""
+    """The table as the README prints it, with the line that names its run (and, for the whole
+    design, the notes on its model rows)."""
     lines = [f"Made by `bench/results_table.py` from {name}. Value per corner is the worst the row's bench printed there.", "",
              "| row | figure | limit | unit | tt | slow | fast | from | status |",
              "|---|---|---|---|---|---|---|---|---|"]
     for r in rows(run, config_name):
         lines.append(f"| {r['name']} | {r['figure']} | {r['limit']} | {r['unit']} | " + " | ".join(r["cells"])
                      + f" | {r['source']} | {r['status']} |")
+    if config_name == "thulc8":
+        lines += [""] + [f"- {n}" for n in TRANSISTOR_NOTES]
     return "\n".join(lines)
 
 

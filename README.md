@@ -207,7 +207,9 @@ transistor cold start), `make logic` (the logic's self-checking bench and its re
 `make lint-logic` (Verilator lint, Yosys synthesis with read_slang), `make flow` (the logic
 through the stock OpenROAD flow on ihp-sg13g2, its slack at slow and fast after routing, the kit's
 KLayout DRC and LVS, area and power: `bench/flow.py`), `make lock-time`,
-`make loop-behav`, `make swaps CORNER=...` (cells put into the behavioural loop step by step, and the VCO and the
+`make loop-tf CORNER=... BAND=... TAIL=... VI=...` (the whole transistor loop's closed-loop
+transfer at 7 and 12 MHz beside the model's, with a phase-modulated reference; about 73
+CPU-minutes at tt), `make loop-behav`, `make swaps CORNER=...` (cells put into the behavioural loop step by step, and the VCO and the
 divider each alone),
 `make plots` (tuning curves and lock transient; needs matplotlib), `make layout` (the four drawn
 cells' GDS in `build/layout/`, their extraction and merged netlists in `build/extracted/`),
@@ -237,7 +239,7 @@ and the IHP SG13G2 kit at
 | `xschem/` | the leaf cells, a schematic and a symbol each, with the reason for each device's size beside it; each schematic is its own source, edited in xschem or as text |
 | `layout/` | a Magic Tcl script for each drawn cell (`vco_bank.tcl`, `vco_varp.tcl`, `vco_vari.tcl`, `vco_pair.tcl`) with `common.tcl`; `pcells.py` (the kit's KLayout PCells for the resistors), `merge_parallel.py` (identical parallel devices of the extraction written once with m), `png.py` |
 | `spice/` | hand-written levels: `coils.sp` (pi models, Q = 10), `vco.sp`, `divider.sp`, `thulc8.sp` (the whole PLL) |
-| `bench/` | `decks/` plain ngspice decks, one or more a cell; `sim.py` the runner; the group benches (`vco.py`, `divider.py`, `pump.py`, `supply.py`, `coldstart.py`, `io_blocks.py`, `noise.py`, `paths.py`), `blocks.py`, `model_bw.py` (the R_p fault's small bench), `loop.py` (with `loopmeas.py`), `pfdcp.py`, `logic.py`, `lock_time.py`, `loop_behav.py`, `swaps.py`; `flow.py` (the logic's flow, DRC and LVS), `sweep_supply.py` with `tonemeas.py` and `sweep_doc.py`, `crossings.py`, `datasheet.py` with `regmap.py`; `cpu_report.py`, `results_table.py` and the plot scripts |
+| `bench/` | `decks/` plain ngspice decks, one or more a cell; `sim.py` the runner; the group benches (`vco.py`, `divider.py`, `pump.py`, `supply.py`, `coldstart.py`, `io_blocks.py`, `noise.py`, `paths.py`), `blocks.py`, `model_bw.py` (the R_p fault's small bench), `loop.py` (with `loopmeas.py`), `loop_tf.py`, `pfdcp.py`, `logic.py`, `lock_time.py`, `loop_behav.py`, `swaps.py`; `flow.py` (the logic's flow, DRC and LVS), `sweep_supply.py` with `tonemeas.py` and `sweep_doc.py`, `crossings.py`, `datasheet.py` with `regmap.py`; `cpu_report.py`, `results_table.py` and the plot scripts |
 | `model/` | the loop model: parameters from the block figures, open- and closed-loop responses, noise by source, supply paths, drift |
 | `rtl/`, `tb/` | the logic (SystemVerilog) and its bench with real-number models of the VCO, pumps, divider and loop |
 | `signoff/` | `thulc8.limits.toml` and `thulc8_vco.limits.toml` (locked, equal copies), `thulc8.toml` (cells, benches, own rows, faults), `thulc8_vco.toml` (the drawn core: its cells, the bench `vco`, the layout fault), `pending` |

@@ -443,16 +443,28 @@ newest at the end of each group.
   pulse did not flip the latch: two inverters, 2 kOhm RC, a 3 um latch pull-up.
 - **viwin's hi threshold at 0.771 V at slow.** Cause: the pair's output could not fall below its
   tail node at 0.7 V common mode. Fix: a PMOS common-source second stage.
-- **The detector's outputs are runts into the pumps' switches (about 200 fF a pin):** near lock
-  the pumps move vi 1.3 to 3 times more per ps than their DC currents say, which puts the loop's vi
-  slope and the model's phase-step agreement out (pending). A redesign to full swing (three
-  attempts, best: gain 25.6 / 27.9 / 40.9 % above nominal, reset 308 ps) broke the divider chain
-  bench's operating point at tt ("trouble with node xdiv.xt3.x", the chain's deck loads fb with a
-  pfd); it is kept on branch pfd-full-swing, not merged. Fix pending: a nodeset in the chain deck,
-  then the redesign.
+- **The loop's bandwidth was about 12 MHz against 7 on the transistors while the model read 3.3
+  to 5.8 MHz.** The detector's 4/2 um drivers and the pumps' 2/1 um enable gates left UP, DN,
+  UPB and DNB runts into about 200 fF of switch gates a pin, so a later edge widened and raised a
+  pulse together: 2.0 to 2.6 times the DC current per ps of lead at tt (bench/decks/pfd.sp, 24 Dec
+  19:10 UTC), and the model took the DC currents. Fix: the model takes the measured near-lock
+  gain (bw_max then failed at every corner, 8.8-13.0 / 9.3-13.7 / 7.3-10.9 MHz), and the
+  detector's stages are tapered so that each settles within the reset (three attempts, below).
+- **The detector's near-lock gain against the pumps' DC currents, row r4_1_pfd_gain (10 %): three
+  attempts.** Drivers of 16/8 um alone gave full swing but 1.25 to 1.5 times the gain at tt: the
+  first inverter (2.4/1.2 um) now drove them and did not settle within the pulse, so its output's
+  width grew faster than the lead (widths read stage by stage, 19:25 UTC). First inverter 8/4 and
+  12/6 um with the input pair at 5 um: 0.85 to 1.3 over the steps. Kept: 12/6, 10/5 and 20/10 um with 8/16 um enable
+  gates in cp_p and 4/8 um in cp_i (single fingers: the same sizes in four fingers read 1.15 / 1.19
+  at slow). Near-lock gain 1.09 / 1.10 / 1.00 (cp_p) and 0.98 / 1.04 / 0.88 (cp_i), worst step
+  18.8 / 18.8 / 26.3 % (bench/blocks.py at tt, bench/pump.py at slow and fast, 20:04-20:32 UTC):
+  unmet. What is left is no longer the detector: its output widths follow the lead within 7 %
+  at fast, but cp_p's charge per pulse grows faster than the width for pulses of 200 to 260 ps
+  (its steps at +-50 ps read 1.15 to 1.22 times its current), the pump's own settling.
 - **The pump offset moves -73 / -127 / -30 ps per volt of vdda (DR-6, against 7):** read within
   12 ns of the step, before cp_i's matching loop acts (pfdcp bench, 20 samples, 06:20-06:54 on
-  22 Dec). Not fixed (pending).
+  22 Dec). Not fixed (pending). With the tapered detector the nominal run reads -20.8 / -39.3 /
+  -8.5 ps/V (bench/pfdcp.py, 24 Dec 19:40 UTC).
 - **At fast the pfdcp bench's deck has more than one operating point.** With one mismatch draw
   (seed 7) source stepping landed on vref 0.853 V and vmid 0.529 V, with xrefs.vrf 0.20 V below
   xrefs.nr, which no DC path explains but the rhigh resistors' body terminals; the run's
