@@ -323,6 +323,10 @@ R4-20). *CI run of 062f7bd*: ``bash .ci/run`` on a clean clone with an empty HOM
      - finding
      - test or run
      - result
+   * - R4-1
+     - runt detector outputs: pumps 2-2.9 times their DC gain near lock
+     - ``r4_1_pfd_gain``; model takes measured gain; ``make loop-tf``
+     - tapered: within 19 / 19 / 26 % (pending); transistor \|H(7 MHz)\| -5.6 dB, model -5.7
    * - R4-4
      - vrefs may have a second DC state
      - the pfdcp bench's samples at fast (the CI runs of 21fbef0 and 2bb2b32); the start in the

@@ -3,7 +3,9 @@
 thulc8 is an 8 GHz integer-N dual-path charge-pump PLL on IHP SG13G2 (1.2 V CMOS), the sampling
 clock of a data converter on a chip whose 1.2 V supply (±5 %) is shared with a large, noisy
 digital block, from -40 to 125 °C. A 245 to 255 MHz reference and a fixed N of 32 give 7.84 to
-8.16 GHz; the loop bandwidth is about 5 MHz. The oscillator ports an area-efficient LC VCO
+8.16 GHz; the loop's -3 dB bandwidth is 3.2 to 6.5 MHz over its bands and corners, in the loop
+model fed with the detector and pumps' measured near-lock gain (`python3 bench/model_bw.py` at tt, slow
+and fast, 24 Dec 19:51-19:55 UTC, on the netlist of a10de11). The oscillator ports an area-efficient LC VCO
 (NMOS cross-coupled pair, 7-bit switched-capacitor bank, separate proportional and integral
 MOS varactors, a tail coil tuned to 2·f0 by its own 5-bit bank, a tail current source). Every
 block is a transistor-level xschem leaf cell of kit devices; the levels above are hand-written
@@ -19,10 +21,10 @@ logic with its real-number models run at every corner; the logic is laid out by 
 OpenROAD flow (`make flow`). The datasheet (`doc/datasheet.md`) and the porting note
 (`doc/porting.md`) are written from the last sign-off run (`make datasheet`); the supply sweeps
 (`make sweep-supply`, `doc/supply_sweeps.md`) and the crossings (`make crossings`,
-`doc/crossings.md`) run outside CI. Not met: supply-induced jitter at slow, the model's agreement
-with the transistor loop's phase step, and the rows listed in `signoff/pending` with their
-reasons (the supply sweeps' transistor tone reads more supply-induced jitter than the model at tt
-and slow).
+`doc/crossings.md`) run outside CI. Not met: supply-induced jitter at tt and slow on the whole
+transistor loop (1.05 ps at tt and 0.93 ps at slow against 0.7, `make sweep-supply`; the model,
+without the pumps' supply path, reads it met), the model's agreement with the transistor loop's
+phase step, and the rows listed in `signoff/pending` with their reasons.
 
 ## Block diagram
 
@@ -172,6 +174,16 @@ Made by `bench/results_table.py` from the CI run of commit 2357f31 (`bash .ci/ru
 | r3_15_err_max | loop.loop_err_max_ps | ≤ 250 | ps | 53.59 | 58.88 | 50.38 | schematics, VCO core extracted | met |
 | r3_15_err_shrinks | loop.loop_err_shrinks | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
 | r3_15_vi_slope | loop.loop_vi_slope_ratio | ≥ 0.7, ≤ 1.3 |  | 2.305 | 2.213 | 2.632 | schematics, VCO core extracted | unmet |
+
+- bw_min, bw_max, peaking in this run: met on the model with DC pump currents only; unmet on the
+  transistor loop (about 12 MHz at tt). The tree since a10de11 has the detector tapered and the
+  model fed with the measured near-lock gain: 3.80-5.51 / 4.35-6.47 / 3.22-4.66 MHz, peaking
+  1.01 / 0.81 / 1.28 dB (`python3 bench/model_bw.py`, 24 Dec 19:51-19:55 UTC); the whole transistor
+  loop at tt, band 88, reads |H| -5.63 dB at 7 MHz and -11.15 dB at 12 MHz where the model reads
+  -5.72 and -10.26 dB (`make loop-tf`, 24 Dec 20:38-21:50 UTC); step_agreement 20.4 % and
+  r3_15_vi_slope 1.37 at tt (`signoff sim signoff/thulc8.toml loop --corner tt`, 22:00-22:36 UTC).
+- sij: met on the model without the pumps' supply path; unmet on the transistor loop (1.05 ps at
+  tt, 0.93 ps at slow; `make sweep-supply`, runs of 1cc317d and e097831, doc/supply_sweeps.md).
 
 ## Set-up and commands
 

@@ -480,6 +480,14 @@ newest at the end of each group.
 
 ## Benches and the loop
 
+- **With the tapered detector the whole loop's second reference step read as growing
+  (r3_15_err_shrinks 0, ratio 1.14 at tt; signoff sim loop, 24 Dec 20:06-20:38 UTC).** Cause: the
+  loop started at zero error while its static phase is about -22 ps, so it drifted -1.9 ps a
+  cycle toward it and the baseline carried on overshot; and the steps, 7 cycles apart, start the
+  second inside the first's response (the model reads 0.87 of its start six cycles on). A start at
+  the detector deck's zero of cp_i's charge (ideal bias, -6.5 ps) left the drift as it was, and 12
+  cycles apart alone read 1.03. Fix: both, with the static phase from pfdcp's decks at the loop's
+  vi: drift -0.58 ps a cycle, ratio 0.857 (22:00-22:36 UTC).
 - **The runner refused the whole loop for a singular-matrix warning.** Cause: ngspice warns so
   during gmin stepping in the operating point and then converges by source stepping. Fix: the
   runner fails on errors, aborted runs and too-small time steps, not on that recoverable warning.
