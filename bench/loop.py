@@ -114,8 +114,8 @@ W_STEPS = [(8, 50e-12), (20, -50e-12)]   # (first reference edge moved, by how m
                       # 7 apart, the second step started inside the first's response and the
                       # model itself read its error 0.87 of its start six cycles on
 W_BASE = (2, 7)       # the cycles whose straight line is the baseline: the loop started in lock
-                      # is still finishing its start (about 2.5 ps a cycle at tt and slow), and
-                      # each step's response is read against that line carried on
+                      # is still finishing its start (-0.58 ps a cycle at tt), and each step's
+                      # response is read against that line carried on
 OPTIONS = "rshunt=1e9"
 NODESET = (".nodeset v(xtop.xdiv.d2p)=0.9 v(xtop.xdiv.d2n)=0.8 "
            "v(xtop.xdiv.d4p)=0.9 v(xtop.xdiv.d4n)=0.8\n")
