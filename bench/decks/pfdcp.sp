@@ -107,7 +107,8 @@ vvi vi 0 {vi_v}
 * between them; trtol=2 saves 12 % of the CPU but moved cp_offset_ps_per_v from -81 to -68 ps/V
 * (tt nominal; reltol=1e-4 gave -77). No KLU: 5 to 9 % faster at tt, but at fast seed 3 its
 * source stepping ended at another operating point (vref 0.89 V, vmid 0.55 V; sparse: 1.04, 0.62)
-.options method=trap gminsteps=0 trtol=1
+* itl1=1000: gmin stepping's newton ends short at 100 (tt sample 17's ac point)
+.options method=trap gminsteps=0 trtol=1 itl1=1000
 
 .control
 set num_threads=1

@@ -597,6 +597,16 @@ newest at the end of each group.
   12's vmid read 0.619 V, spurs moved by up to 0.7 dB and static phases by up to 2.1 ps, the
   worst spur (sample 3, -49.26 dBc) is unchanged. The blocks bench's fallen-back decks are
   listed, not redone (pending op-fallback-kept).
+- **The pfdcp bench's tt sample 17 gave no value** (CI run of 5f816ed, and the local one of
+  5e834b1, after the detector's taper): its vi = 0.6 V run with the AC analysis found its
+  operating point only by ngspice's pseudo-transient, with gmin stepping off and on, so ref_spur,
+  static_phase and dr6_vmid_spread had 19 of 20 samples and signoff said FAIL. Cause: the AC
+  analysis's operating point has no .ic on the divider's and detector's dynamic nodes, and gmin
+  stepping's Newton stopped at its 100 iterations; the same deck without the AC, or with gmin
+  stepping on and itl1=1000, converged directly (vmid 0.60281 V both; 01:40-01:48 UTC). Fix:
+  itl1=1000 in bench/decks/pfdcp.sp. Samples 1 to 17 at tt all gave values (`signoff sim
+  signoff/thulc8.toml pfdcp --corner tt --samples 17`, 01:48-01:56 UTC), and with samples 18 to
+  20 (bench/pfdcp.py, THULC8_SEED) vmid's 3 sigma reads 0.5906 to 0.6095 V.
 - **Two layout builds at once broke one of them.** Two fresh clones' `make layout` together: one
   Magic run of vco_vari failed reading /tmp/SVaricap_code_pre.py. Cause: the kit's KLayout PCell
   library writes each PCell's preprocessed code to the temporary folder under a fixed name and
