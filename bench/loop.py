@@ -30,7 +30,7 @@ less the receiver's delay and the static phase that the detector and pumps hold 
 (bench/pfdcp.py's decks, nominal devices), enables the pumps 1 ns later and runs W_CYCLES cycles with the
 reference edge moved +50 ps and then -50 ps (W_STEPS). Judged: loop_count_errors (fb cycles
 whose VCO count is not 32, every whole fb cycle of the run), loop_err_max_ps, loop_err_shrinks,
-loop_vi_slope_ratio (vi's change a cycle against I_i e / C_int). power_mw is its mean power from
+loop_vi_slope_ratio (vi's change a cycle, vi a mean over 8 VCO cycles, against I_i e / C_int). power_mw is its mean power from
 the 1.2 V supply from the first reference edge on.
 
 step_err_pct: the model's phase step (model.loop.step_response with model.params.from_figures of
@@ -62,6 +62,7 @@ import vco  # noqa: E402
 FREF = 250e6
 PERIOD = 1 / FREF
 N = 32
+VP_VI_WINDOW = 8 / (N * FREF)   # vp, vi: means over 8 VCO cycles (the tank's ripple on vi)
 F_TARGET = N * FREF
 DECKS = os.path.join(sim.ROOT, "bench/decks")
 
@@ -152,7 +153,7 @@ def block_figures():
         if hasattr(vco, extra) and not {"vco_push_vddv_mhz_per_v", "vco_kvbv_mhz_per_v"} <= set(figs):
             figs.update(getattr(vco, extra)())
     figs.update(divider.figures(["div_chain"]))
-    figs.update(pump.figures(pump.FOR_MODEL))
+    figs.update(pump.model_figures())
     io = sim.run_many([(n, open(os.path.join(DECKS, n + ".sp")).read()) for n in ("outbuf", "refbuf")])
     figs["outbuf_i_ma"] = need(io["outbuf"], "outbuf_i_ma")
     figs["refbuf_delay_ps"] = need(io["refbuf"], "refbuf_delay_ps")
@@ -579,7 +580,8 @@ def whole_measure(rec_text, tref0, figs):
     rec = lm.read_record(rec_text)
     t = rec["time"]
     rows = lm.cycles(rec, PERIOD, ref="v(xtop.refd)", fb="v(xtop.fb)", vp="v(xtop.vp)",
-                     vi="v(xtop.vi)", vdd="v(xtop.vddd)", t_from=tref0 - PERIOD / 4)
+                     vi="v(xtop.vi)", vdd="v(xtop.vddd)", t_from=tref0 - PERIOD / 4,
+                     window=VP_VI_WINDOW)
     write_rows(rows, "whole_edges.csv", "whole transistor loop (bench/loop.py run 2)")
     tfb = lm.rising(t, rec["v(xtop.fb)"], rec["v(xtop.vddd)"] / 2)
     counts = lm.vco_counts(t, rec["v(xtop.outp)"] - rec["v(xtop.outn)"], tfb)
@@ -622,7 +624,7 @@ def whole_run(figs):
     # in lock: fb - ref at the static phase that the detector and pumps hold at this vi
     phi0 = pfdcp.static_phase(vi)
     tref0 = t_fb[0] - (figs["refbuf_delay_ps"] + phi0) * 1e-12
-    t_stop = tref0 + (W_CYCLES + 0.6) * PERIOD
+    t_stop = tref0 + (W_CYCLES + 0.75) * PERIOD   # the last row's vi window inside
     rec_path = os.path.join(out_dir(), "whole.txt")
     vecs = ("v(xtop.refd) v(xtop.fb) v(xtop.outp) v(xtop.outn) v(xtop.vp) v(xtop.vi) v(xtop.vddd) "
             "v(xtop.vmid) v(xtop.vbv) v(xtop.vddv) i(vdda)")

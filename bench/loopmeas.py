@@ -91,11 +91,21 @@ def edge_errors(t_ref, t_fb, period):
     return out
 
 
-def cycles(rec, period, ref="refd", fb="fb", vp="vp", vi="vi", vdd="vddd", t_from=0.0):
+def mean_over(t, v, t0, t1):
+    """v's mean over t0..t1 (trapezoids between the record's points, ends interpolated)."""
+    m = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[m], [t1]])
+    vv = np.concatenate([at(t, v, [t0]), v[m], at(t, v, [t1])])
+    return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (t1 - t0))
+
+
+def cycles(rec, period, ref="refd", fb="fb", vp="vp", vi="vi", vdd="vddd", t_from=0.0, window=0.0):
     """Per reference cycle from t_from: (k, t_ref_s, err_s, vp, vi, vp_pp). vp and vi are read half
     a period after the reference edge, where the pumps are quiet (so a cycle's pump charge lies
-    between one row's vi and the next's); vp_pp is vp's peak-to-peak from this reference edge to
-    the next (nan on the last). Thresholds: half the rail (vdd's record, else 0.5 V)."""
+    between one row's vi and the next's), as their means over window (s) centred there: a whole
+    number of VCO cycles takes out the tank's ripple, which a point would alias (0: the point);
+    vp_pp is vp's peak-to-peak from this reference edge to the next (nan on the last).
+    Thresholds: half the rail (vdd's record, else 0.5 V)."""
     t = rec["time"]
     th = rec[vdd] / 2 if vdd in rec else 0.5
     tr = rising(t, rec[ref], th)
@@ -110,9 +120,13 @@ def cycles(rec, period, ref="refd", fb="fb", vp="vp", vi="vi", vdd="vddd", t_fro
             seg = np.concatenate([at(t, rec[vp], [t0, t1]), rec[vp][m]])
             pp = float(seg.max() - seg.min())
         tm = t0 + period / 2
-        if tm > t[-1]:
+        if tm + window / 2 > t[-1]:
             break
-        rows.append((k, t0, e, float(at(t, rec[vp], tm)), float(at(t, rec[vi], tm)), pp))
+        if window > 0:
+            a, b = tm - window / 2, tm + window / 2
+            rows.append((k, t0, e, mean_over(t, rec[vp], a, b), mean_over(t, rec[vi], a, b), pp))
+        else:
+            rows.append((k, t0, e, float(at(t, rec[vp], tm)), float(at(t, rec[vi], tm)), pp))
     return rows
 
 

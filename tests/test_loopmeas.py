@@ -308,3 +308,39 @@ def test_tone_transfer_garbled_fails():
     with pytest.raises(sim.SimError):     # no modulation on the reference
         k = np.arange(150)
         lm.tone_transfer(5e-9 + k * T, 5e-9 + k * T + 1e-12, T, (7e6, 12e6), 160e-9, 520e-9)
+
+
+# ---- vp and vi read through the tank's ripple
+
+def ripple_record(phase):
+    """ref and fb edges every 4 ns; vi a slow ramp of 0.1 mV a ns with a 1 mV sine at 8 GHz."""
+    t = np.arange(0, 20e-9, 5e-12)
+    sq = ((t % T) < T / 2).astype(float)
+    vi = 0.6 + 1e5 * t + 1e-3 * np.sin(2 * np.pi * 8e9 * t + phase)
+    lines = ["time v(refd) v(fb) v(vp) v(vi) v(vddd)"]
+    lines += [f"{a:.6e} {b:.6e} {b:.6e} 0.6 {c:.9e} 1.0" for a, b, c in zip(t, sq, vi)]
+    return lm.read_record("\n".join(lines) + "\n")
+
+
+def test_vi_mean_over_vco_cycles_takes_out_the_ripple():
+    for phase in (0.0, 1.3):
+        rows = lm.cycles(ripple_record(phase), T, ref="v(refd)", fb="v(fb)", vp="v(vp)", vi="v(vi)",
+                         vdd="v(vddd)", window=1e-9)
+        want = [0.6 + 1e5 * (r[1] + T / 2) for r in rows]
+        assert len(rows) >= 3
+        assert max(abs(r[4] - w) for r, w in zip(rows, want)) < 2e-6
+
+
+def test_vi_point_read_aliases_the_ripple():
+    rows = lm.cycles(ripple_record(1.3), T, ref="v(refd)", fb="v(fb)", vp="v(vp)", vi="v(vi)",
+                     vdd="v(vddd)")
+    want = [0.6 + 1e5 * (r[1] + T / 2) for r in rows]
+    assert max(abs(r[4] - w) for r, w in zip(rows, want)) > 5e-4
+
+
+def test_mean_over_known_and_unequal_ends():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 2.0, 4.0, 6.0])
+    assert lm.mean_over(t, v, 0.5, 2.5) == pytest.approx(3.0)
+    assert lm.mean_over(t, v, 0.0, 1.0) == pytest.approx(1.0)
+    assert lm.mean_over(t, v, 2.0, 3.0) == pytest.approx(5.0)
