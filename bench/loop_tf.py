@@ -48,7 +48,7 @@ def modulated(text, tref0):
 def model_h(band, vi):
     """{f: H} of the model at the band and vi, fed by the blocks measured at this corner."""
     figs = dict(vco.figures())
-    figs.update(pump.figures(pump.FOR_MODEL))
+    figs.update(pump.model_figures())
     op = model_loop.operating_point(model_params.from_figures(figs), band, vi)
     return {f: complex(model_loop.closed_loop(op, float(f))) for f in TONES}
 

@@ -3,7 +3,8 @@
 the search can choose (DR-4; model/loop.py's bandwidth_figures, as the blocks bench's model stage
 makes them), from the two groups that the loop part of the model reads, measured here: the VCO's
 tuning group (bench/vco.py figures(): the bank's fits, K_p, K_i) and the detector and pumps' model
-decks (bench/pump.py FOR_MODEL: I_p, R_p, C_r, C_int, I_i, the detector's delay).
+decks (bench/pump.py model_figures: I_p, R_p, C_r, C_int, I_i, the detector's delay, bias_cgm's
+pump currents).
 
 It carries the planted fault cp_p_rp_short's row (bw_min_tt). A fault reruns its row's bench, and
 this bench makes the row's figure from the fewest block runs that make it, so that the rerun stays
@@ -27,7 +28,7 @@ from model import params as model_params  # noqa: E402
 
 def figures():
     figs = dict(vco.figures())
-    figs.update(pump.figures(pump.FOR_MODEL))
+    figs.update(pump.model_figures())
     try:
         return model_loop.bandwidth_figures(model_params.from_figures(figs))
     except (model_params.MissingFigure, ValueError) as e:   # a missing figure, an unstable loop

@@ -81,6 +81,20 @@ def near_lock(figs):
 # The decks whose figures the loop model and the loop bench's runs take (the rest judge the
 # review's rows: en_cp off, viwin's thresholds, lockwin).
 FOR_MODEL = ("pfd.sp", "cp_cap.sp", "cp_p_dc.sp", "cp_i_dc.sp", "cp_i_match.sp")
+# bias_cgm's currents into the pumps (the supply group's deck): the model scales the decks' 75 uA
+BIAS_WANT = ("bias.sp", ["bias_ip_ua", "bias_ii_ua"])
+
+
+def model_figures():
+    """The figures of FOR_MODEL and bias_cgm's pump currents."""
+    out = figures(FOR_MODEL)
+    name, want = BIAS_WANT
+    res = sim.run_many([(name, open(os.path.join(DECKS, name)).read())])[name]
+    for k in want:
+        if k not in res:
+            raise sim.SimError(f"{name}: figure {k} not printed")
+        out[k] = res[k]
+    return out
 
 
 def figures(names=None):

@@ -22,10 +22,13 @@ mid band (vi = 0.3, 0.45, 0.6, 0.75, 0.9 V: vco_mid_f_ghz, vco_span_lo/hi_pct, v
 
 The pumps, from bench/pump.py: each pump's gain is its charge per ps of lead near lock, read on
 the detector's deck with its real load (pfd_cpp_gain_ua, pfd_cpi_gain_ua at vi = 0.6 V), not its
-DC current; the integral pump's gain at the other vi is its DC current there times the same ratio:
+DC current; the integral pump's gain at the other vi is its DC current there times the same ratio.
+The pump decks sink an ideal 75 uA from each pump; on the chip bias_cgm sets it (bias_ip_ua,
+bias_ii_ua, bench/supply.py's bias deck), and each pump mirrors it:
 
-    I_p           = pfd_cpp_gain_ua                                            [A]
+    I_p           = pfd_cpp_gain_ua * bias_ip_ua / 75 uA                       [A]
     I_i(vi)       = (UP(vi) + DN(vi)) / 2 * pfd_cpi_gain_ua / ((UP(0.6) + DN(0.6)) / 2)
+                    * bias_ii_ua / 75 uA
 
 K_p is measured at the mid band (vco_kp_mhz_per_v at f_mid = vco_mid_f_ghz). A varactor's
 dC/dV is the same in every band, and f = 1/(2 pi sqrt(L C)), so
@@ -48,12 +51,13 @@ F_REF_MIN, F_REF_MAX = 245e6, 255e6  # reference range (specification)
 VI_LO, VI_HI = 0.3, 0.9             # integral control range (specification)
 VI_FIT = (0.3, 0.6, 0.9)            # where bench/vco.py fits the bank
 K_BOLTZMANN = 1.380649e-23
+DECK_BIAS_UA = 75.0                 # the pump decks' ideal bias sinks
 
 # Which bench prints a figure, by its prefix (for the error message).
 PRINTED_BY = (("vco_", "bench/vco.py"), ("cp_", "bench/pump.py"), ("pfd_", "bench/pump.py"),
               ("pump_", "bench/pump.py"), ("div_", "bench/divider.py"), ("noise_", "bench/noise.py"),
               ("path_", "bench/paths.py"), ("outbuf_", "bench/io_blocks.py"),
-              ("refbuf_", "bench/io_blocks.py"), ("viwin_", "bench/pump.py"))
+              ("refbuf_", "bench/io_blocks.py"), ("viwin_", "bench/pump.py"), ("bias_", "bench/supply.py"))
 
 
 class ModelError(RuntimeError):
@@ -126,7 +130,7 @@ def from_figures(figs, fits=None, temp_c=None):
     fits of this process (vco._state, left by vco.figures()); temp_c: the corner's temperature,
     by default bench/sim.py's corner in force."""
     names = ["vco_kp_mhz_per_v", "vco_mid_f_ghz", "pfd_cpp_gain_ua", "pfd_cpi_gain_ua", "cp_p_rp_kohm",
-             "cp_p_cr_pf", "cp_i_cint_pf", "pfd_delay_ps"]
+             "cp_p_cr_pf", "cp_i_cint_pf", "pfd_delay_ps", "bias_ip_ua", "bias_ii_ua"]
     names += [f"cp_i_{d}_ua_{v}" for d in ("up", "dn") for v in ("03", "06", "09")]
     names += ["vco_span_lo_pct", "vco_span_hi_pct", "vco_ki_lo_mhz_per_v", "vco_ki_hi_mhz_per_v"]
     f = need_all(figs, names)
@@ -144,12 +148,16 @@ def from_figures(figs, fits=None, temp_c=None):
     f3, f9 = f6 * (1 + f["vco_span_lo_pct"] / 100), f6 * (1 + f["vco_span_hi_pct"] / 100)
     mid_points = {0.3: f3, 0.45: f3 + 0.15 * f["vco_ki_lo_mhz_per_v"] * 1e6, 0.6: f6,
                   0.75: f9 - 0.15 * f["vco_ki_hi_mhz_per_v"] * 1e6, 0.9: f9}
-    gi = f["pfd_cpi_gain_ua"] / (0.5 * (f["cp_i_up_ua_06"] + f["cp_i_dn_ua_06"]))
+    bp, bi = f["bias_ip_ua"] / DECK_BIAS_UA, f["bias_ii_ua"] / DECK_BIAS_UA
+    if not (bp > 0 and bi > 0):
+        raise ValueError(f"against the sign convention or not positive: bias_ip_ua {f['bias_ip_ua']}, "
+                         f"bias_ii_ua {f['bias_ii_ua']}")
+    gi = f["pfd_cpi_gain_ua"] / (0.5 * (f["cp_i_up_ua_06"] + f["cp_i_dn_ua_06"])) * bi
     p = Params(
         kp_mid=f["vco_kp_mhz_per_v"] * 1e6,
         f_mid=f["vco_mid_f_ghz"] * 1e9,
         fits=fits,
-        i_p=f["pfd_cpp_gain_ua"] * 1e-6,
+        i_p=f["pfd_cpp_gain_ua"] * bp * 1e-6,
         i_i_up={vi: f[f"cp_i_up_ua_{tag}"] * gi * 1e-6 for vi, tag in zip(VI_FIT, ("03", "06", "09"))},
         i_i_dn={vi: f[f"cp_i_dn_ua_{tag}"] * gi * 1e-6 for vi, tag in zip(VI_FIT, ("03", "06", "09"))},
         r_p=f["cp_p_rp_kohm"] * 1e3,

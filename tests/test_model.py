@@ -193,6 +193,18 @@ def test_pumps_take_their_near_lock_gain():
     assert P.i_i(p, 0.3) == pytest.approx(2 * dc03, rel=1e-6)
 
 
+def test_pumps_follow_bias_cgm():
+    """bias_cgm's 61.7 uA into cp_p and 92.4 uA into cp_i (slow's and fast's, unequal here on
+    purpose) scale each pump from the decks' 75 uA: I_p by 0.8227, I_i by 1.232."""
+    figs, fits = standin()
+    base = params(figs, fits)
+    figs["bias_ip_ua"], figs["bias_ii_ua"] = 61.7, 92.4
+    p = params(figs, fits)
+    assert p.i_p / base.i_p == pytest.approx(61.7 / 75, rel=1e-9)
+    for vi in (0.3, 0.6, 0.9):
+        assert P.i_i(p, vi) / P.i_i(base, vi) == pytest.approx(92.4 / 75, rel=1e-9)
+
+
 def test_near_lock_gain_raises_the_bandwidth():
     """Twice both pumps' gain: w_c doubles and w_z holds, so the bandwidth rises about twofold
     (2.36 here: the delay and the ripple pole add phase near the new crossover)."""
@@ -207,7 +219,7 @@ def test_near_lock_gain_raises_the_bandwidth():
 # ---- missing and garbled inputs
 
 @pytest.mark.parametrize("name", ["cp_p_cr_pf", "cp_i_cint_pf", "pfd_delay_ps", "vco_kp_mhz_per_v",
-                                  "pfd_cpp_gain_ua", "pfd_cpi_gain_ua"])
+                                  "pfd_cpp_gain_ua", "pfd_cpi_gain_ua", "bias_ip_ua", "bias_ii_ua"])
 def test_missing_loop_figure_fails(name):
     figs, fits = standin()
     del figs[name]
