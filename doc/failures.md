@@ -480,6 +480,26 @@ newest at the end of each group.
 
 ## Benches and the loop
 
+- **The whole loop's vi, read at one point a cycle, aliased the tank's ripple** (r3_15_vi_slope
+  1.37 / 0.81 / 1.03 in the local CI run of 5e834b1). Cause: vi carries 1.4 mV peak-to-peak at
+  8 GHz from the integral varactors, and a point half a period after the reference edge lands on
+  another phase of it when fb moves; at tt the cycle after each step moved vi about twice the
+  steady cycles. Fix: vp and vi read as their means over 8 VCO cycles there (bench/loopmeas.py
+  cycles(window)). The same records then read 1.15 / 0.87 / 1.44 (recomputed from the run's
+  whole.txt, 25 Dec 02:50 UTC): met at tt, unmet at fast.
+- **step_agreement: the model's pumps were fed from the decks' ideal 75 uA** (third attempt).
+  From the records of the local CI run of 5e834b1 (25 Dec 02:20-03:40 UTC, no new simulation):
+  the whole loop's effective integral gain, vi's change a cycle over e, is 1.15 / 0.87 / 1.44 of
+  I_i / C_int from cp_i's DC current, the pfdcp deck's (real bias_cgm and vrefs) 1.10 / 0.91 /
+  1.34, the detector deck's (ideal 75 uA) 0.98 / 1.04 / 0.88; bias_cgm gives the pumps 75.3 /
+  61.7 / 92.4 uA. Fix: the model scales each pump by bias_cgm's current over 75 uA. On those
+  records the step error would read 20.4 / 18.1 / 27.4 % (was 20.4 / 26.2 / 33.9), and the
+  model's bandwidth 3.81-5.53 / 3.45-5.14 / 4.02-5.81 MHz, sij 0.358 / 0.550 / 0.280 ps. Left:
+  (1) vmid moves 5.3 / 4.4 / 5.8 mV peak-to-peak in the whole loop with cp_p's return current
+  through R_p (about 650 Ohm with a 20 ns pole, fitted), and vp with it: a second path the model
+  leaves out (with it the same records would read 14.2 / 25.0 / 22.1 %); (2) at slow the whole
+  loop's VCO reads K_p 292 MHz/V against the model's 347 (fitted to its cycles against vp);
+  (3) the detector deck's near-lock gain at fast differs from the pfdcp deck's beyond the bias.
 - **With the tapered detector the whole loop's second reference step read as growing
   (r3_15_err_shrinks 0, ratio 1.14 at tt; signoff sim loop, 24 Dec 20:06-20:38 UTC).** Cause: the
   loop started at zero error while its static phase is about -22 ps, so it drifted -1.9 ps a
