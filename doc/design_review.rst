@@ -57,9 +57,9 @@ The review of the architecture's first draft
      - the model's sweep over vi 0.3 to 0.9 V in every band that the search can choose for 245 to
        255 MHz (``bw_min``, ``bw_max``, ``peaking``), every parameter measured by the blocks bench
        at the corner
-     - the model with each pump's near-lock gain and bias_cgm's current, recomputed from the
-       figures of the local CI run of 5e834b1: bw 3.81-5.53 / 3.45-5.14 / 4.02-5.81 MHz, peaking
-       1.01 / 0.93 / 1.10 dB (met); the transistor loop's step still differs (step_agreement)
+     - the model with each pump's near-lock gain and bias_cgm's current, CI run of 67d2bc8 (25
+       Dec 03:34-04:12 UTC): bw 3.81-5.53 / 3.45-5.14 / 4.02-5.81 MHz, peaking 1.01 / 0.93 /
+       1.10 dB (met); the transistor loop's step differs by 20.4 / 18.1 / 27.3 % (step_agreement)
    * - DR-5
      - the band search used up the integral range
      - the logic bench with real-number models: search and lock at 245, 250, 255 MHz, then

@@ -3,9 +3,9 @@
 thulc8 is an 8 GHz integer-N dual-path charge-pump PLL on IHP SG13G2 (1.2 V CMOS), the sampling
 clock of a data converter on a chip whose 1.2 V supply (±5 %) is shared with a large, noisy
 digital block, from -40 to 125 °C. A 245 to 255 MHz reference and a fixed N of 32 give 7.84 to
-8.16 GHz; the loop's -3 dB bandwidth is 3.2 to 6.5 MHz over its bands and corners, in the loop
-model fed with the detector and pumps' measured near-lock gain (`python3 bench/model_bw.py` at tt, slow
-and fast, 24 Dec 19:51-19:55 UTC, on the netlist of a10de11). The oscillator ports an area-efficient LC VCO
+8.16 GHz; the loop's -3 dB bandwidth is 3.45 to 5.81 MHz over its bands and corners in the loop
+model fed with each pump's measured near-lock gain and bias_cgm's currents (the CI run of 67d2bc8,
+25 Dec); on the whole transistor loop it is read at tt in one band only. The oscillator ports an area-efficient LC VCO
 (NMOS cross-coupled pair, 7-bit switched-capacitor bank, separate proportional and integral
 MOS varactors, a tail coil tuned to 2·f0 by its own 5-bit bank, a tail current source). Every
 block is a transistor-level xschem leaf cell of kit devices; the levels above are hand-written
@@ -24,7 +24,7 @@ OpenROAD flow (`make flow`). The datasheet (`doc/datasheet.md`) and the porting 
 `doc/crossings.md`) run outside CI. Not met: supply-induced jitter at tt and slow on the whole
 transistor loop (1.05 ps at tt and 0.93 ps at slow against 0.7, `make sweep-supply`; the model,
 without the pumps' supply path, reads it met), the model's agreement with the transistor loop's
-phase step, and the rows listed in `signoff/pending` with their reasons.
+phase step (20.4 / 18.1 / 27.3 % at tt / slow / fast against 20), and the rows listed in `signoff/pending` with their reasons.
 
 ## Block diagram
 
@@ -62,11 +62,11 @@ with wire loads ("schematics, VCO core extracted"), the loop model fed by the bl
 measured ("model of the ..."), or the RTL with real-number models. The limits are the
 specification's, as `signoff/thulc8.limits.toml` and `signoff/thulc8_vco.limits.toml` state them,
 and the project's own rows in `signoff/thulc8.toml`; what is not met or not built yet is in
-`signoff/pending`, with its reason. That CI run (commit 2357f31, 24 Dec 02:33-03:11 UTC) ended SIGNOFF PASS for the drawn core and
+`signoff/pending`, with its reason. That CI run (commit 67d2bc8, 25 Dec 03:34-04:12 UTC) ended SIGNOFF PASS for the drawn core and
 SIGNOFF OPEN for the whole design (every failing item is on the pending list), and all four
-planted faults were caught. It took 38.9 minutes on 8 cores and 183.6 CPU-minutes in all; its
-benches took 175.7 (drawn core 4.7, blocks 46.7, loop 69.3, pfdcp 37.1, flow 14.3, model 2.5,
-logic 1.1), the faults' reruns, the datasheet and the set-up the rest. No kept run found its
+planted faults were caught. It took 38.6 minutes on 8 cores and 179.9 CPU-minutes in all; its
+benches took 173.3 (drawn core 3.5, blocks 46.0, loop 68.3, pfdcp 40.1, flow 12.4, model 2.0,
+logic 1.0), the faults' reruns, the datasheet and the set-up the rest. No kept run found its
 operating point only by ngspice's pseudo-transient (op_fallback_kept 0 in the loop and blocks
 benches at every corner). The loop locked in bands 88 / 73 / 98 at tt / slow / fast. The
 logic's flow (same run): setup slack 0.430 ns and hold slack 0.056 ns over the kit's slow and
@@ -82,7 +82,7 @@ vco_pair 287 um2. Pictures: `doc/layout_vco_bank.png`, `doc/layout_vco_varp.png`
 `doc/layout_vco_vari.png`, `doc/layout_vco_pair.png`. The VCO's figures on the schematics beside
 the extracted core at every corner are in `doc/dr11_extracted.md` (`make dr11`).
 
-Made by `bench/results_table.py` from the CI run of commit 2357f31 (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 24 Dec 02:33-03:11 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 67d2bc8 (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 25 Dec 03:34-04:12 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -93,25 +93,25 @@ Made by `bench/results_table.py` from the CI run of commit 2357f31 (`bash .ci/ru
 
 ### The whole design, the VCO core extracted (`signoff/thulc8.toml`)
 
-Made by `bench/results_table.py` from the CI run of commit 2357f31 (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 24 Dec 02:33-03:11 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 67d2bc8 (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 25 Dec 03:34-04:12 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
 | f_low | blocks.f_low_ghz | ≤ 7.84 | GHz | 7.466 | 7.331 | 7.601 | schematics, VCO core extracted | met |
 | f_high | blocks.f_high_ghz | ≥ 8.16 | GHz | 8.86 | 8.788 | 8.924 | schematics, VCO core extracted | met |
 | band_overlap | blocks.overlap_min_pct | ≥ 10 | % | 93.01 | 91.9 | 94.07 | schematics, VCO core extracted | met |
-| bw_min | blocks.bw_min_mhz | ≥ 3 | MHz | 3.481 | 3.875 | 3.27 | model of the schematics, VCO core extracted | met |
-| bw_max | blocks.bw_max_mhz | ≤ 7 | MHz | 5.067 | 5.789 | 4.754 | model of the schematics, VCO core extracted | met |
-| peaking | blocks.peaking_db | ≤ 1.5 | dB | 1.177 | 0.911 | 1.412 | model of the schematics, VCO core extracted | met |
-| rj | blocks.rj_ps | ≤ 1.5 | ps | 0.2331 | 0.3085 | 0.2017 | model of the schematics, VCO core extracted | met |
-| sij | blocks.sij_ps | ≤ 0.7 | ps | 0.3566 | 0.6409 | 0.2826 | model of the schematics, VCO core extracted | met |
+| bw_min | blocks.bw_min_mhz | ≥ 3 | MHz | 3.812 | 3.448 | 4.015 | model of the schematics, VCO core extracted | met |
+| bw_max | blocks.bw_max_mhz | ≤ 7 | MHz | 5.53 | 5.137 | 5.814 | model of the schematics, VCO core extracted | met |
+| peaking | blocks.peaking_db | ≤ 1.5 | dB | 1.006 | 0.9349 | 1.096 | model of the schematics, VCO core extracted | met |
+| rj | blocks.rj_ps | ≤ 1.5 | ps | 0.2304 | 0.2912 | 0.2015 | model of the schematics, VCO core extracted | met |
+| sij | blocks.sij_ps | ≤ 0.7 | ps | 0.3579 | 0.5498 | 0.2802 | model of the schematics, VCO core extracted | met |
 | lock_time | blocks.lock_us | ≤ 30 | us | 21.78 | 21.8 | 21.77 | schematics, VCO core extracted | met |
-| ref_spur | pfdcp.spur_dbc | ≤ -45 | dBc | -54.01 | -51.99 | -49.99 | schematics, VCO core extracted | met |
-| static_phase | pfdcp.static_phase_ps | ≥ -250, ≤ 250 | ps | -31.08 | -26.56 | -29.45 | schematics, VCO core extracted | met |
-| loop_lock | loop.settled_phase_ps | ≤ 250 | ps | 20.44 | 26.17 | 20.82 | schematics, VCO core extracted | met |
-| loop_lock_tt | loop.settled_phase_ps | ≤ 250 | ps | 20.44 | – | – | schematics, VCO core extracted | met |
-| step_agreement | loop.step_err_pct | ≤ 20 | % | 43.1 | 33.5 | 55.16 | schematics, VCO core extracted | unmet |
-| power | loop.power_mw | ≤ 40 | mW | 16.66 | – | – | schematics, VCO core extracted | met |
+| ref_spur | pfdcp.spur_dbc | ≤ -45 | dBc | -52.61 | -49.88 | -52.13 | schematics, VCO core extracted | met |
+| static_phase | pfdcp.static_phase_ps | ≥ -250, ≤ 250 | ps | -45.43 | -78.23 | -36.5 | schematics, VCO core extracted | met |
+| loop_lock | loop.settled_phase_ps | ≤ 250 | ps | 7.101 | 11.75 | 2.709 | schematics, VCO core extracted | met |
+| loop_lock_tt | loop.settled_phase_ps | ≤ 250 | ps | 7.101 | – | – | schematics, VCO core extracted | met |
+| step_agreement | loop.step_err_pct | ≤ 20 | % | 20.37 | 18.09 | 27.34 | schematics, VCO core extracted | unmet |
+| power | loop.power_mw | ≤ 40 | mW | 16.93 | – | – | schematics, VCO core extracted | met |
 | logic_bench | logic.failures | ≤ 0 |  | 0 | – | – | RTL, real-number models | met |
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 0.4298 | – | – | routed logic (ORFS), slow and fast Liberty | met |
 | flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.0562 | – | – | routed logic (ORFS), slow and fast Liberty | met |
@@ -129,8 +129,9 @@ Made by `bench/results_table.py` from the CI run of commit 2357f31 (`bash .ci/ru
 | dr8_ki_sign | blocks.vco_ki_mhz_per_v | ≥ 0 | MHz/V | 468.4 | 442 | 502.4 | schematics, VCO core extracted | met |
 | dr11_bank_low | blocks.f_low_ghz | ≤ 7.3 | GHz | 7.466 | – | – | schematics, VCO core extracted | unmet |
 | dr11_bank_high | blocks.f_high_ghz | ≥ 9.1 | GHz | 8.86 | – | – | schematics, VCO core extracted | unmet |
-| search_cp_p_off | blocks.cp_p_off_dv_mv | ≤ 5 | mV | 0 | 0.0044 | 0.0001 | schematics, VCO core extracted | met |
-| search_cp_i_off | blocks.cp_i_off_dv_mv | ≤ 1 | mV | 0.0002 | 0.0117 | 0.0001 | schematics, VCO core extracted | met |
+| r4_1_pfd_gain | blocks.pfd_gain_err_pct | ≤ 10 | % | 18.82 | 18.83 | 26.25 | schematics, VCO core extracted | unmet |
+| search_cp_p_off | blocks.cp_p_off_dv_mv | ≤ 5 | mV | 0 | 0.0044 | 0.0002 | schematics, VCO core extracted | met |
+| search_cp_i_off | blocks.cp_i_off_dv_mv | ≤ 1 | mV | 0.0002 | 0.0116 | 0.0001 | schematics, VCO core extracted | met |
 | viwin_lo | blocks.viwin_lo_v | ≥ 0.48, ≤ 0.52 | V | 0.4978 | 0.4974 | 0.4982 | schematics, VCO core extracted | met |
 | viwin_hi | blocks.viwin_hi_v | ≥ 0.68, ≤ 0.72 | V | 0.7016 | 0.7018 | 0.7013 | schematics, VCO core extracted | met |
 | dr10_divider_margin | blocks.dr10_div_margin | ≥ 1.1 |  | 1.433 | 1.225 | 1.527 | schematics, VCO core extracted | met |
@@ -153,37 +154,30 @@ Made by `bench/results_table.py` from the CI run of commit 2357f31 (`bash .ci/ru
 | r3_14_gates | blocks.cs_gate_err_mv | ≤ 5 | mV | 0.7441 | 1.833 | 0.6162 | schematics, VCO core extracted | met |
 | r3_14_search_start | blocks.cs_search_start_seq_us | ≤ 2 | us | 1.282 | 1.386 | 0.7735 | schematics, VCO core extracted | met |
 | r3_14_schedule | blocks.cs_search_margin_us | ≥ 0 | us | 0.7179 | 0.6144 | 1.227 | schematics, VCO core extracted | met |
-| dr6_vmid_path | blocks.path_vmid_max_mag | ≤ 0.0071 | V/V | 0.003839 | 0.005686 | 0.004502 | schematics, VCO core extracted | met |
-| dr6_vbv_path | blocks.path_vbv_max_mag | ≤ 0.0071 | V/V | 0.003431 | 0.003261 | 0.005159 | schematics, VCO core extracted | met |
+| dr6_vmid_path | blocks.path_vmid_max_mag | ≤ 0.0071 | V/V | 0.003767 | 0.005592 | 0.004507 | schematics, VCO core extracted | met |
+| dr6_vbv_path | blocks.path_vbv_max_mag | ≤ 0.0071 | V/V | 0.003432 | 0.003263 | 0.005161 | schematics, VCO core extracted | met |
 | r3_7_varbias_below_tank | blocks.vco_pn_varbias_below_tank_db | ≥ 6 | dB | 12.38 | 13.01 | 10.09 | schematics, VCO core extracted | met |
 | r3_8_tail_corner | blocks.vco_tail_corner_khz | ≤ 100 | kHz | 15.86 | 15.38 | 18.77 | schematics, VCO core extracted | met |
 | r3_14_bypass_settle | blocks.vco_byp_settle_ns | ≤ 500 | ns | 283.3 | 376.6 | 212.2 | schematics, VCO core extracted | met |
 | r3_14_bypass_vgs | blocks.vco_byp_sw_vgs_max_v | ≤ 1.65 | V | 1.2 | 1.14 | 1.26 | schematics, VCO core extracted | met |
 | r3_14_bypass_vgd | blocks.vco_byp_sw_vgd_max_v | ≤ 1.65 | V | 1.2 | 1.14 | 1.26 | schematics, VCO core extracted | met |
 | vco_push_vddv | blocks.vco_push_vddv_mhz_per_v | ≥ -40, ≤ 40 | MHz/V | -24.65 | -25.58 | -6.102 | schematics, VCO core extracted | met |
-| dr9_cp_i_match | pfdcp.cp_i_mismatch_pct | ≥ -3, ≤ 3 | % | – | -0.4279 | -0.2056 | schematics, VCO core extracted | met |
-| bw_min_tt | model.bw_min_mhz | ≥ 3 | MHz | 3.481 | – | – | schematics, VCO core extracted | met |
-| ref_spur_nominal | pfdcp.spur_dbc | ≤ -45 | dBc | -56.37 | -55.46 | -51.67 | schematics, VCO core extracted | met |
-| dr6_pump_offset | pfdcp.cp_offset_ps_per_v | ≥ -7, ≤ 7 | ps/V | -62.96 | -121.1 | -55.55 | schematics, VCO core extracted | unmet |
+| dr9_cp_i_match | pfdcp.cp_i_mismatch_pct | ≥ -3, ≤ 3 | % | – | -0.425 | -0.2045 | schematics, VCO core extracted | met |
+| bw_min_tt | model.bw_min_mhz | ≥ 3 | MHz | 3.812 | – | – | schematics, VCO core extracted | met |
+| ref_spur_nominal | pfdcp.spur_dbc | ≤ -45 | dBc | -62.16 | -56.67 | -63.39 | schematics, VCO core extracted | met |
+| dr6_pump_offset | pfdcp.cp_offset_ps_per_v | ≥ -7, ≤ 7 | ps/V | -17.2 | -39.34 | -8.505 | schematics, VCO core extracted | unmet |
 | vco_load_equiv | blocks.vco_load_equiv_err_pct | ≤ 0.05 | % | 0.01597 | 0.03236 | 0.004792 | schematics, VCO core extracted | met |
 | dr6_vmid_spread | pfdcp.vmid_v | ≥ 0.59, ≤ 0.61 | V | 0.5906 | – | – | schematics, VCO core extracted | met |
-| r3_2_settle_halves | loop.settle_halves_ps | ≤ 5 | ps | 0.03155 | 0.09804 | 0.05735 | schematics, VCO core extracted | met |
-| r3_2_settle_vi_slope | loop.settle_vi_slope_mv | ≤ 0.1 | mV | 0.005492 | 0.013 | 0.003951 | schematics, VCO core extracted | met |
+| r3_2_settle_halves | loop.settle_halves_ps | ≤ 5 | ps | 0.08481 | 0.2203 | 0.05817 | schematics, VCO core extracted | met |
+| r3_2_settle_vi_slope | loop.settle_vi_slope_mv | ≤ 0.1 | mV | 0.007276 | 0.01866 | 0.005629 | schematics, VCO core extracted | met |
 | r3_2_settle_vp | loop.settle_vp_ok | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
 | r3_3_vco_count | loop.loop_count_errors | ≤ 0 |  | 0 | 0 | 0 | schematics, VCO core extracted | met |
-| r3_15_err_max | loop.loop_err_max_ps | ≤ 250 | ps | 53.59 | 58.88 | 50.38 | schematics, VCO core extracted | met |
+| r3_15_err_max | loop.loop_err_max_ps | ≤ 250 | ps | 75.46 | 95.46 | 66.03 | schematics, VCO core extracted | met |
 | r3_15_err_shrinks | loop.loop_err_shrinks | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
-| r3_15_vi_slope | loop.loop_vi_slope_ratio | ≥ 0.7, ≤ 1.3 |  | 2.305 | 2.213 | 2.632 | schematics, VCO core extracted | unmet |
+| r3_15_vi_slope | loop.loop_vi_slope_ratio | ≥ 0.7, ≤ 1.3 |  | 1.159 | 0.8631 | 1.443 | schematics, VCO core extracted | unmet |
 
-- bw_min, bw_max, peaking in this run: met on the model with DC pump currents only; unmet on the
-  transistor loop (about 12 MHz at tt). The tree since a10de11 has the detector tapered and the
-  model fed with the measured near-lock gain: 3.80-5.51 / 4.35-6.47 / 3.22-4.66 MHz, peaking
-  1.01 / 0.81 / 1.28 dB (`python3 bench/model_bw.py`, 24 Dec 19:51-19:55 UTC); the whole transistor
-  loop at tt, band 88, reads |H| -5.63 dB at 7 MHz and -11.15 dB at 12 MHz where the model reads
-  -5.72 and -10.26 dB (`make loop-tf`, 24 Dec 20:38-21:50 UTC); step_agreement 20.4 % and
-  r3_15_vi_slope 1.37 at tt (`signoff sim signoff/thulc8.toml loop --corner tt`, 22:00-22:36 UTC).
-- sij: met on the model without the pumps' supply path; unmet on the transistor loop (1.05 ps at
-  tt, 0.93 ps at slow; `make sweep-supply`, runs of 1cc317d and e097831, doc/supply_sweeps.md).
+- bw_min, bw_max, peaking: the model with each pump's measured near-lock gain and bias_cgm's current. The whole transistor loop's |H| is read at tt in band 88 only: -5.63 dB at 7 MHz and -11.15 dB at 12 MHz, where the model reads -5.72 and -10.26 dB (`make loop-tf`, 24 Dec 20:38-21:50 UTC, on the tree of a10de11); at slow and fast it is not read, and the transistor loop's phase step differs from the model's (step_agreement).
+- sij: met on the model without the pumps' supply path; unmet on the transistor loop (1.05 ps at tt, 0.93 ps at slow; `make sweep-supply`, runs of 1cc317d and e097831, doc/supply_sweeps.md).
 
 ## Set-up and commands
 

@@ -500,6 +500,20 @@ newest at the end of each group.
   leaves out (with it the same records would read 14.2 / 25.0 / 22.1 %); (2) at slow the whole
   loop's VCO reads K_p 292 MHz/V against the model's 347 (fitted to its cycles against vp);
   (3) the detector deck's near-lock gain at fast differs from the pfdcp deck's beyond the bias.
+- **step_agreement after the third attempt: the whole loop's run is not at rest when its first
+  step comes.** The CI run of 67d2bc8 (25 Dec 03:34-04:12 UTC) read 20.4 / 18.1 / 27.3 %, as the
+  third attempt's recomputation said; the settling run's step alone 10.4 / 8.8 / 13.4. Read from
+  its records (no new simulation): over cycles 1-7 the whole loop's VCO runs 0.4 to 0.7 MHz above
+  32 f_ref at tt and fast (the bisection's 0.01 % is 0.8 MHz), and its edge error is still moving
+  toward a static phase some ps from the start's; the straight baseline through cycles 2-7 carries
+  -0.58 / +0.11 / -0.66 ps a cycle through cycle 27, and the residual against the model grows
+  steadily after the first step (tt: 2.6 ps at cycle 9, 6.6 at 19, 10.2 at 27). Moving that slope
+  by +0.4 / -0.4 / +0.6 ps a cycle would read 4.8 / 6.1 / 10.2 %; a baseline of the model's own
+  response to a start offset, fitted over cycles 2-7, 8.0 / 17.8 / 17.7 %, over cycles 1-7 12.6 /
+  37.5 / 6.4 %; scaling the model's two pump gains freely (0.8 to 1.6) at best 17.7 / 11.8 /
+  23.7 %. So the figure turns on the baseline more than on the pumps' gains; neither baseline was
+  kept, since either is chosen after the fact. Not fixed: a twin of the whole run without steps
+  gives the baseline exactly but costs about 10 CPU-minutes a corner (30 over CI's 180 here).
 - **With the tapered detector the whole loop's second reference step read as growing
   (r3_15_err_shrinks 0, ratio 1.14 at tt; signoff sim loop, 24 Dec 20:06-20:38 UTC).** Cause: the
   loop started at zero error while its static phase is about -22 ps, so it drifted -1.9 ps a
