@@ -28,16 +28,20 @@ ratio it reads (whole_band). The main run
 starts from that vi with the reference's first edge placed on a feedback edge of the accepted run
 less the receiver's delay and the static phase that the detector and pumps hold at that vi
 (bench/pfdcp.py's decks, nominal devices), enables the pumps 1 ns later and runs W_CYCLES cycles with the
-reference edge moved +50 ps and then -50 ps (W_STEPS). Judged: loop_count_errors (fb cycles
+reference edge moved +50 ps and then -50 ps (W_STEPS); beside it runs its twin, the same deck with
+the edges not moved, whose edge errors are the steps' baseline (the loop is not quite at rest when
+the first step comes, and a line through the cycles before it, carried on, misses). Judged: loop_count_errors (fb cycles
 whose VCO count is not 32, every whole fb cycle of the run), loop_err_max_ps, loop_err_shrinks,
-loop_vi_slope_ratio (vi's change a cycle, vi a mean over 8 VCO cycles, against I_i e / C_int). power_mw is its mean power from
+loop_vi_slope_ratio (vi's change a cycle, vi a mean over 8 VCO cycles, against I_i e / C_int,
+I_i cp_i's DC current as bias_cgm sets it). power_mw is its mean power from
 the 1.2 V supply from the first reference edge on.
 
 step_err_pct: the model's phase step (model.loop.step_response with model.params.from_figures of
 the figures above) against run 1's step and run 2's two steps; the worse, % of the step.
 
 Records (waveforms) go to $SIGNOFF_DIR or build/loop/CORNER: settle.txt, bisect_N.txt, whole.txt,
-and the per-cycle tables settle_edges.csv, whole_edges.csv (never committed).
+whole_twin.txt, and the per-cycle tables settle_edges.csv, whole_edges.csv, whole_twin_edges.csv
+(never committed).
 """
 import concurrent.futures as cf
 import inspect
@@ -53,6 +57,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import divider  # noqa: E402
+import model.params  # noqa: E402
 import loopmeas as lm  # noqa: E402
 import pfdcp  # noqa: E402
 import pump  # noqa: E402
@@ -114,9 +119,9 @@ W_STEPS = [(8, 50e-12), (20, -50e-12)]   # (first reference edge moved, by how m
                       # apart, where a 4-6 MHz loop's response to the first is down to a third;
                       # 7 apart, the second step started inside the first's response and the
                       # model itself read its error 0.87 of its start six cycles on
-W_BASE = (2, 7)       # the cycles whose straight line is the baseline: the loop started in lock
-                      # is still finishing its start (-0.58 ps a cycle at tt), and each step's
-                      # response is read against that line carried on
+W_BASE = (2, 7)       # the straight line through these cycles of the twin, against the twin
+                      # itself, is printed for the record (loop_err_line_dev_ps): at fast that
+                      # line, carried on, missed the loop's rest by 12.7 ps at cycle 27
 OPTIONS = "rshunt=1e9"
 NODESET = (".nodeset v(xtop.xdiv.d2p)=0.9 v(xtop.xdiv.d2n)=0.8 "
            "v(xtop.xdiv.d4p)=0.9 v(xtop.xdiv.d4n)=0.8\n")
@@ -575,20 +580,28 @@ def whole_band(figs):
     return best, vco.tail_for(best), vi_b, vco.ki_hz_per_v(best, 0.6), None, r
 
 
-def whole_measure(rec_text, tref0, figs):
-    """Run 2's judgements from its record: (figures, rows, the baseline error)."""
-    rec = lm.read_record(rec_text)
-    t = rec["time"]
-    rows = lm.cycles(rec, PERIOD, ref="v(xtop.refd)", fb="v(xtop.fb)", vp="v(xtop.vp)",
+def whole_rows(rec, tref0):
+    return lm.cycles(rec, PERIOD, ref="v(xtop.refd)", fb="v(xtop.fb)", vp="v(xtop.vp)",
                      vi="v(xtop.vi)", vdd="v(xtop.vddd)", t_from=tref0 - PERIOD / 4,
                      window=VP_VI_WINDOW)
+
+
+def whole_measure(rec_text, twin_text, tref0, figs):
+    """Run 2's judgements from its record and its twin's: (figures, rows, the baseline error)."""
+    rec = lm.read_record(rec_text)
+    t = rec["time"]
+    rows = whole_rows(rec, tref0)
+    twin = whole_rows(lm.read_record(twin_text), tref0)
     write_rows(rows, "whole_edges.csv", "whole transistor loop (bench/loop.py run 2)")
+    write_rows(twin, "whole_twin_edges.csv", "its twin without the steps (bench/loop.py run 2)")
     tfb = lm.rising(t, rec["v(xtop.fb)"], rec["v(xtop.vddd)"] / 2)
     counts = lm.vco_counts(t, rec["v(xtop.outp)"] - rec["v(xtop.outn)"], tfb)
     errs = np.array([r[2] for r in rows])
-    base = lm.trend(rows, *W_BASE)
+    k0 = W_STEPS[0][0]
+    base = lm.twin_baseline(rows, twin, k0)
+    line = lm.trend(twin, *W_BASE)
     shrink, ratio = lm.shrinks(rows, W_STEPS, base)
-    ii = 0.5e-6 * (need(figs, "cp_i_up_ua_06") + need(figs, "cp_i_dn_ua_06"))
+    ii = model.params.i_i_dc(figs)   # as bias_cgm sets it, not the deck's 75 uA
     if "cp_i_cint_pf" in figs:
         cint = need(figs, "cp_i_cint_pf") * 1e-12
     else:   # until bench/pump.py prints it: the schematic's 4 MIM of 57.7 um square
@@ -600,8 +613,9 @@ def whole_measure(rec_text, tref0, figs):
         "loop_count_errors": float(lm.count_errors(counts, N)), "loop_count_cycles": float(len(counts)),
         "loop_fb_missing": float(np.count_nonzero(np.isnan(errs))),
         "loop_err_max_ps": float(np.nanmax(np.abs(errs))) * 1e12 if np.any(~np.isnan(errs)) else math.inf,
-        "loop_err_base_ps": base(W_STEPS[0][0]) * 1e12,
-        "loop_err_drift_ps": (base(W_BASE[1]) - base(W_BASE[1] - 1)) * 1e12,
+        "loop_err_base_ps": float(base(k0)) * 1e12,
+        "loop_err_drift_ps": float(base(rows[-1][0]) - base(k0)) / (rows[-1][0] - k0) * 1e12,
+        "loop_err_line_dev_ps": float(max(abs(line(r[0]) - base(r[0])) for r in rows if r[0] >= k0)) * 1e12,
         "loop_err_shrinks": float(shrink), "loop_err_shrink_ratio": ratio,
         "loop_vi_slope_ratio": vi_ratio,
         "loop_vi_end_v": rows[-1][4],
@@ -626,18 +640,33 @@ def whole_run(figs):
     tref0 = t_fb[0] - (figs["refbuf_delay_ps"] + phi0) * 1e-12
     t_stop = tref0 + (W_CYCLES + 0.75) * PERIOD   # the last row's vi window inside
     rec_path = os.path.join(out_dir(), "whole.txt")
+    twin_path = os.path.join(out_dir(), "whole_twin.txt")
     vecs = ("v(xtop.refd) v(xtop.fb) v(xtop.outp) v(xtop.outn) v(xtop.vp) v(xtop.vi) v(xtop.vddd) "
             "v(xtop.vmid) v(xtop.vbv) v(xtop.vddv) i(vdda)")
-    vi = run_whole_deck(lambda v, o: whole_text(code, tcode, v, tref0, tref0 + 1e-9, W_STEPS, t_stop,
-                                             rec_path, vecs, o), vi, "loop_whole")
+    twin_steps = [(k, 0.0) for k, _ in W_STEPS]     # the same sources, the edges not moved
+
+    def deck(steps, path):
+        return lambda v, o: whole_text(code, tcode, v, tref0, tref0 + 1e-9, steps, t_stop, path, vecs, o)
+    if sim.jobs() >= 2:    # the settling run's worker is free by now (its run ends before the
+                           # bisection and R2-1's runs do), so the two go at once
+        with cf.ThreadPoolExecutor(max_workers=1) as ex:
+            fu = ex.submit(run_whole_deck, deck(twin_steps, twin_path), vi, "loop_whole_twin")
+            vi_run = run_whole_deck(deck(W_STEPS, rec_path), vi, "loop_whole")
+            vi_twin = fu.result()
+    else:
+        vi_run = run_whole_deck(deck(W_STEPS, rec_path), vi, "loop_whole")
+        vi_twin = run_whole_deck(deck(twin_steps, twin_path), vi, "loop_whole_twin")
+    if vi_twin != vi_run:
+        raise sim.SimError(f"run 2's twin found its operating point at vi {vi_twin}, the run at {vi_run}")
+    vi = vi_run
     c2 = cpu_children()
-    m_out, rows, base = whole_measure(open(rec_path).read(), tref0, figs)
+    m_out, rows, base = whole_measure(open(rec_path).read(), open(twin_path).read(), tref0, figs)
     out = {
         "loop_band": float(code), "loop_tail_code": float(tcode),
         "loop_vi_bisect_v": vi, "loop_f_bisect_ghz": f / 1e9,
         "loop_bisect_runs": float(runs + 1),   # and whole_band's first free run
         "loop_vco_vs_bench": ratio, "loop_bench_band": float(vco.band_for(F_TARGET)[0]),
-        "loop_bisect_cpu_s": c1 - c0, "loop_whole_cpu_s": c2 - c1,
+        "loop_bisect_cpu_s": c1 - c0, "loop_whole_cpu_s": c2 - c1,   # with the twin, cp_off and pfdcp's pair
         "loop_op_retries": float(len(sim.fallbacks["redone"])),
         "loop_tank_rest_v": _rest["v"], "loop_start_phase_ps": phi0,
     }
@@ -663,7 +692,6 @@ def model_response(figs, code, vi):
     model or a figure it needs is missing."""
     try:
         import model.loop
-        import model.params
     except ImportError as e:
         return None, f"model not importable: {e}"
     try:

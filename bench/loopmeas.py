@@ -275,6 +275,24 @@ def shrinks(rows, steps, base):
     return int(worst < 1.0), worst
 
 
+def twin_baseline(rows, twin, k_step, tol=0.1e-12):
+    """The baseline of a run with reference steps, from its twin run without them: a function of
+    the cycle giving the twin's edge error there. The two are the same deck until the first moved
+    edge (cycle k_step), so their errors before it must agree within tol (s); a cycle of rows that
+    the twin lacks or has no edge in fails."""
+    by_k = {r[0]: r[2] for r in twin}
+    for r in rows:
+        if r[0] not in by_k or math.isnan(by_k[r[0]]):
+            raise sim.SimError(f"the twin run has no edge error at cycle {r[0]}")
+    before = [abs(r[2] - by_k[r[0]]) for r in rows if r[0] < k_step and not math.isnan(r[2])]
+    if not before:
+        raise sim.SimError("no cycle before the first step to compare the twin run on")
+    if max(before) > tol:
+        raise sim.SimError(f"the twin run differs from the run by {max(before) * 1e12:.3f} ps "
+                           "before the first step: not the same deck")
+    return lambda k: by_k[k]
+
+
 def trend(rows, k_lo, k_hi):
     """The edge error's straight line over cycles k_lo..k_hi, as a function of the cycle: the
     baseline a loop still finishing its start would have kept without a step."""

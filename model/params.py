@@ -106,6 +106,15 @@ def need_all(figs, names):
     return out
 
 
+def i_i_dc(figs):
+    """A: the integral pump's DC current at vi = 0.6 V on the chip, the mean of UP and DN on its
+    deck times bias_ii_ua / 75 uA (the reference of the loop bench's vi slope)."""
+    f = need_all(figs, ["cp_i_up_ua_06", "cp_i_dn_ua_06", "bias_ii_ua"])
+    if not f["bias_ii_ua"] > 0:
+        raise ValueError(f"against the sign convention or not positive: bias_ii_ua {f['bias_ii_ua']}")
+    return 0.5e-6 * (f["cp_i_up_ua_06"] + f["cp_i_dn_ua_06"]) * f["bias_ii_ua"] / DECK_BIAS_UA
+
+
 @dataclass
 class Params:
     kp_mid: float        # Hz/V, proportional varactors' gain at the mid band (vp = vmid, vi = 0.6 V)

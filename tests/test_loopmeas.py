@@ -201,6 +201,28 @@ def test_shrinks_against_a_drifting_baseline():
     assert lm.shrinks(rows, [(5, 50e-12), (9, -50e-12)], 3e-12)[0] == 0
 
 
+def test_twin_baseline_gives_the_twins_error():
+    # the loop settling toward -16 ps; the steps' run equals its twin until cycle 5
+    rest = [-11, -12, -14, -15, -16, -16, -16, -16, -16, -16, -16, -16]
+    dev = [0, 0, 0, 0, -50, -40, -30, -20, 30, 20, 10, 5]
+    twin = ramp_rows(rest)
+    rows = ramp_rows([r + d for r, d in zip(rest, dev)])
+    base = lm.twin_baseline(rows, twin, 5)
+    assert base(10) == pytest.approx(-16e-12)
+    assert [rows[k - 1][2] - base(k) for k in (5, 9, 12)] == pytest.approx([-50e-12, 30e-12, 5e-12])
+    # a straight line through cycles 1-4 (-1.4 ps a cycle) carried on reads cycle 12 10.3 ps off
+    assert lm.trend(twin, 1, 4)(12) - base(12) == pytest.approx(-10.3e-12)
+
+
+def test_twin_baseline_refuses_another_deck():
+    rest = [-11, -12, -14, -15, -16, -16, -16, -16]
+    rows = ramp_rows(rest)
+    with pytest.raises(sim.SimError):      # 0.5 ps apart before the step: not the same deck
+        lm.twin_baseline(rows, ramp_rows([r + 0.5 for r in rest]), 5)
+    with pytest.raises(sim.SimError):      # the twin one cycle short
+        lm.twin_baseline(rows, ramp_rows(rest[:-1]), 5)
+
+
 # ---- comparison with the model
 
 def decay(taus, size, tau=40e-9):

@@ -205,6 +205,22 @@ def test_pumps_follow_bias_cgm():
         assert P.i_i(p, vi) / P.i_i(base, vi) == pytest.approx(92.4 / 75, rel=1e-9)
 
 
+def test_i_i_dc_on_bias_cgm():
+    """cp_i's DC current for the loop bench's vi slope: UP 76 and DN 74 uA on the deck's 75 uA,
+    bias_cgm 92.4 uA: 75 uA * 92.4 / 75 = 92.4 uA (the deck's 75 would be 1.232 times low)."""
+    figs = {"cp_i_up_ua_06": 76.0, "cp_i_dn_ua_06": 74.0, "bias_ii_ua": 92.4}
+    assert P.i_i_dc(figs) == pytest.approx(92.4e-6, rel=1e-9)
+    figs["bias_ii_ua"] = 61.7
+    assert P.i_i_dc(figs) == pytest.approx(61.7e-6, rel=1e-9)
+
+
+def test_i_i_dc_refuses_garbled_bias():
+    with pytest.raises(ValueError):
+        P.i_i_dc({"cp_i_up_ua_06": 75.0, "cp_i_dn_ua_06": 75.0, "bias_ii_ua": -75.0})
+    with pytest.raises(P.MissingFigure):
+        P.i_i_dc({"cp_i_up_ua_06": 75.0, "cp_i_dn_ua_06": "nan?", "bias_ii_ua": 75.0})
+
+
 def test_near_lock_gain_raises_the_bandwidth():
     """Twice both pumps' gain: w_c doubles and w_z holds, so the bandwidth rises about twofold
     (2.36 here: the delay and the ripple pole add phase near the new crossover)."""

@@ -186,7 +186,8 @@ Two commands do all the set-up and the work:
 - `make loop CORNER=tt` runs the main job: netlists every leaf cell from xschem, draws and
   extracts the VCO core (`make layout`), measures the blocks that the loop runs are fitted to at
   the corner, then the two loop runs (the settling run with a behavioural VCO and dividers, and
-  the whole transistor loop started in lock with a +50 ps and -50 ps reference step), and prints
+  the whole transistor loop started in lock with a +50 ps and -50 ps reference step, beside
+  its twin without the steps), and prints
   `settled_phase_ps`, the VCO count (`loop_count_errors`), `power_mw`, the model's phase-step
   agreement (`step_err_pct`) and its own wall time (`loop_wall_s`); CORNER is tt, slow or fast.
   It simulates what CI signs off: the four drawn VCO cells as extracted from their layout and

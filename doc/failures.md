@@ -487,6 +487,13 @@ newest at the end of each group.
   steady cycles. Fix: vp and vi read as their means over 8 VCO cycles there (bench/loopmeas.py
   cycles(window)). The same records then read 1.15 / 0.87 / 1.44 (recomputed from the run's
   whole.txt, 25 Dec 02:50 UTC): met at tt, unmet at fast.
+- **r3_15_vi_slope took cp_i's current on its deck's ideal 75 uA as I_i** (1.16 / 0.86 / 1.44 in
+  the CI run of 67d2bc8, 25 Dec 03:34-04:12 UTC, unmet at fast). Cause: on the chip bias_cgm sets
+  the pump's current, 75.3 / 61.7 / 92.4 uA. Fix: the row's I_i is cp_i's DC current times
+  bias_ii_ua / 75 uA (model.params.i_i_dc), as the model's pumps already are; that run's records
+  then read 1.15 / 1.05 / 1.17 (bench/loop.py's whole_measure on them, 25 Dec 04:36 UTC). On the
+  pfdcp deck, with bias_cgm and vrefs as transistors, cp_i's charge per ps of lead is 1.10 / 1.11
+  / 1.09 times that current (same CI run).
 - **step_agreement: the model's pumps were fed from the decks' ideal 75 uA** (third attempt).
   From the records of the local CI run of 5e834b1 (25 Dec 02:20-03:40 UTC, no new simulation):
   the whole loop's effective integral gain, vi's change a cycle over e, is 1.15 / 0.87 / 1.44 of
@@ -500,20 +507,20 @@ newest at the end of each group.
   leaves out (with it the same records would read 14.2 / 25.0 / 22.1 %); (2) at slow the whole
   loop's VCO reads K_p 292 MHz/V against the model's 347 (fitted to its cycles against vp);
   (3) the detector deck's near-lock gain at fast differs from the pfdcp deck's beyond the bias.
-- **step_agreement after the third attempt: the whole loop's run is not at rest when its first
-  step comes.** The CI run of 67d2bc8 (25 Dec 03:34-04:12 UTC) read 20.4 / 18.1 / 27.3 %, as the
-  third attempt's recomputation said; the settling run's step alone 10.4 / 8.8 / 13.4. Read from
-  its records (no new simulation): over cycles 1-7 the whole loop's VCO runs 0.4 to 0.7 MHz above
-  32 f_ref at tt and fast (the bisection's 0.01 % is 0.8 MHz), and its edge error is still moving
-  toward a static phase some ps from the start's; the straight baseline through cycles 2-7 carries
-  -0.58 / +0.11 / -0.66 ps a cycle through cycle 27, and the residual against the model grows
-  steadily after the first step (tt: 2.6 ps at cycle 9, 6.6 at 19, 10.2 at 27). Moving that slope
-  by +0.4 / -0.4 / +0.6 ps a cycle would read 4.8 / 6.1 / 10.2 %; a baseline of the model's own
-  response to a start offset, fitted over cycles 2-7, 8.0 / 17.8 / 17.7 %, over cycles 1-7 12.6 /
-  37.5 / 6.4 %; scaling the model's two pump gains freely (0.8 to 1.6) at best 17.7 / 11.8 /
-  23.7 %. So the figure turns on the baseline more than on the pumps' gains; neither baseline was
-  kept, since either is chosen after the fact. Not fixed: a twin of the whole run without steps
-  gives the baseline exactly but costs about 10 CPU-minutes a corner (30 over CI's 180 here).
+- **step_agreement, fourth attempt: the whole loop's steps were read against a straight line
+  through the cycles before them.** The CI run of 67d2bc8 (25 Dec 03:34-04:12 UTC) read 20.4 /
+  18.1 / 27.3 %, the settling run's step alone 10.4 / 8.8 / 13.4. Cause: the whole loop is not
+  quite at rest when its first step comes (its VCO 0.4 to 0.7 MHz above 32 f_ref over cycles
+  1-7 at tt and fast, inside the bisection's 0.01 %), and its error settles within a few cycles
+  rather than drifting on; the line through cycles 2-7 carried -0.58 / +0.11 / -0.66 ps a cycle
+  through cycle 27 and missed the loop's rest there by up to 12.7 ps at fast. The model's two
+  pump gains scaled freely (0.8 to 1.6) did no better than 17.7 / 11.8 / 23.7 %. Fix: a twin of
+  the whole run, the same deck with the reference edges not moved, is the steps' baseline. The
+  twins of that run's three decks (by hand, 25 Dec 04:36-04:56 UTC) matched their runs to 0.00
+  ps before the first step, and the whole loop's steps then read 4.0 / 6.0 / 10.4 % against the
+  model, step_err_pct 10.4 / 8.8 / 13.4 with the settling run's. The twin costs about 10
+  CPU-minutes a corner; it runs beside the step run in the settling run's worker, so the loop
+  bench's wall time holds.
 - **With the tapered detector the whole loop's second reference step read as growing
   (r3_15_err_shrinks 0, ratio 1.14 at tt; signoff sim loop, 24 Dec 20:06-20:38 UTC).** Cause: the
   loop started at zero error while its static phase is about -22 ps, so it drifted -1.9 ps a
