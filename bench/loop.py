@@ -119,9 +119,8 @@ W_STEPS = [(8, 50e-12), (20, -50e-12)]   # (first reference edge moved, by how m
                       # apart, where a 4-6 MHz loop's response to the first is down to a third;
                       # 7 apart, the second step started inside the first's response and the
                       # model itself read its error 0.87 of its start six cycles on
-W_BASE = (2, 7)       # the straight line through these cycles of the twin, against the twin
-                      # itself, is printed for the record (loop_err_line_dev_ps): at fast that
-                      # line, carried on, missed the loop's rest by 12.7 ps at cycle 27
+W_BASE = (2, 7)       # the twin's straight line through these cycles, carried on, against the
+                      # twin itself: printed for the record (loop_err_line_dev_ps)
 OPTIONS = "rshunt=1e9"
 NODESET = (".nodeset v(xtop.xdiv.d2p)=0.9 v(xtop.xdiv.d2n)=0.8 "
            "v(xtop.xdiv.d4p)=0.9 v(xtop.xdiv.d4n)=0.8\n")

@@ -112,8 +112,8 @@ TRANSISTOR_NOTES = [
     "bw_min, bw_max, peaking: the model with each pump's measured near-lock gain and bias_cgm's "
     "current. The whole transistor loop's |H| is read at tt in band 88 only: -5.63 dB at 7 MHz and "
     "-11.15 dB at 12 MHz, where the model reads -5.72 and -10.26 dB (`make loop-tf`, 24 Dec "
-    "20:38-21:50 UTC, on the tree of a10de11); at slow and fast it is not read, and the transistor "
-    "loop's phase step differs from the model's (step_agreement).",
+    "20:38-21:50 UTC, on the tree of a10de11); at slow and fast it is not read. The two loops' phase "
+    "steps are compared at every corner by step_agreement.",
     "sij: met on the model without the pumps' supply path; unmet on the transistor loop (1.05 ps "
     "at tt, 0.93 ps at slow; `make sweep-supply`, runs of 1cc317d and e097831, doc/supply_sweeps.md).",
 ]

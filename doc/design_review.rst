@@ -57,9 +57,10 @@ The review of the architecture's first draft
      - the model's sweep over vi 0.3 to 0.9 V in every band that the search can choose for 245 to
        255 MHz (``bw_min``, ``bw_max``, ``peaking``), every parameter measured by the blocks bench
        at the corner
-     - the model with each pump's near-lock gain and bias_cgm's current, CI run of 67d2bc8 (25
-       Dec 03:34-04:12 UTC): bw 3.81-5.53 / 3.45-5.14 / 4.02-5.81 MHz, peaking 1.01 / 0.93 /
-       1.10 dB (met); the transistor loop's step differs by 20.4 / 18.1 / 27.3 % (step_agreement)
+     - the model with each pump's near-lock gain and bias_cgm's current, CI run of 620ef9b (25
+       Dec 05:19-05:56 UTC): bw 3.81-5.53 / 3.45-5.14 / 4.02-5.81 MHz, peaking 1.01 / 0.93 /
+       1.10 dB (met); its phase step within 10.4 / 8.8 / 13.4 % of the transistor loops'
+       (step_agreement, met)
    * - DR-5
      - the band search used up the integral range
      - the logic bench with real-number models: search and lock at 245, 250, 255 MHz, then
@@ -277,10 +278,10 @@ The review of the first loop
        shrinking error after the +50 ps and -50 ps steps, and vi's slope against I_i e / C_int
        (``r3_15_err_max``, ``r3_15_err_shrinks``, ``r3_15_vi_slope``); vi found by bisecting the
        transistor VCO to 32 f_ref
-     - CI run: error at most 64 / 74 / 58 ps, shrinking after each step at every corner
-       (met); vi's slope 1.73 / 2.64 / 2.78 times I_i e / C_int against 0.7-1.3 (unmet,
-       pending: the detector's runt outputs, pfd-gain); step_err_pct 45 / 41 / 60 % (unmet,
-       pending)
+     - CI run of 620ef9b (25 Dec 05:19-05:56 UTC): error at most 75 / 95 / 66 ps, shrinking after each
+       step at every corner (met); vi's slope 1.15 / 1.05 / 1.17 times I_i e / C_int, I_i as
+       bias_cgm sets it (met); step_err_pct 10.4 / 8.8 / 13.4 %, the whole run's steps read
+       against its twin without them (met)
    * - R3-16
      - loop rows cannot host faults within the CPU budget
      - the faults aim at the model bench (``cp_p_rp_short`` on ``bw_min_tt``, the least bandwidth

@@ -4,7 +4,7 @@ thulc8 is an 8 GHz integer-N dual-path charge-pump PLL on IHP SG13G2 (1.2 V CMOS
 clock of a data converter on a chip whose 1.2 V supply (±5 %) is shared with a large, noisy
 digital block, from -40 to 125 °C. A 245 to 255 MHz reference and a fixed N of 32 give 7.84 to
 8.16 GHz; the loop's -3 dB bandwidth is 3.45 to 5.81 MHz over its bands and corners in the loop
-model fed with each pump's measured near-lock gain and bias_cgm's currents (the CI run of 67d2bc8,
+model fed with each pump's measured near-lock gain and bias_cgm's currents (the CI run of 620ef9b,
 25 Dec); on the whole transistor loop it is read at tt in one band only. The oscillator ports an area-efficient LC VCO
 (NMOS cross-coupled pair, 7-bit switched-capacitor bank, separate proportional and integral
 MOS varactors, a tail coil tuned to 2·f0 by its own 5-bit bank, a tail current source). Every
@@ -23,8 +23,8 @@ OpenROAD flow (`make flow`). The datasheet (`doc/datasheet.md`) and the porting 
 (`make sweep-supply`, `doc/supply_sweeps.md`) and the crossings (`make crossings`,
 `doc/crossings.md`) run outside CI. Not met: supply-induced jitter at tt and slow on the whole
 transistor loop (1.05 ps at tt and 0.93 ps at slow against 0.7, `make sweep-supply`; the model,
-without the pumps' supply path, reads it met), the model's agreement with the transistor loop's
-phase step (20.4 / 18.1 / 27.3 % at tt / slow / fast against 20), and the rows listed in `signoff/pending` with their reasons.
+without the pumps' supply path, reads it met), and the rows listed in `signoff/pending` with their
+reasons.
 
 ## Block diagram
 
@@ -62,11 +62,11 @@ with wire loads ("schematics, VCO core extracted"), the loop model fed by the bl
 measured ("model of the ..."), or the RTL with real-number models. The limits are the
 specification's, as `signoff/thulc8.limits.toml` and `signoff/thulc8_vco.limits.toml` state them,
 and the project's own rows in `signoff/thulc8.toml`; what is not met or not built yet is in
-`signoff/pending`, with its reason. That CI run (commit 67d2bc8, 25 Dec 03:34-04:12 UTC) ended SIGNOFF PASS for the drawn core and
+`signoff/pending`, with its reason. That CI run (commit 620ef9b, 25 Dec 05:19-05:56 UTC) ended SIGNOFF PASS for the drawn core and
 SIGNOFF OPEN for the whole design (every failing item is on the pending list), and all four
-planted faults were caught. It took 38.6 minutes on 8 cores and 179.9 CPU-minutes in all; its
-benches took 173.3 (drawn core 3.5, blocks 46.0, loop 68.3, pfdcp 40.1, flow 12.4, model 2.0,
-logic 1.0), the faults' reruns, the datasheet and the set-up the rest. No kept run found its
+planted faults were caught. It took 37.9 minutes on 8 cores and 198.7 CPU-minutes in all; its
+benches took 191.8 (drawn core 4.0, blocks 45.9, loop 86.1, pfdcp 40.3, flow 12.1, model 2.1,
+logic 1.4), the faults' reruns, the datasheet and the set-up the rest. No kept run found its
 operating point only by ngspice's pseudo-transient (op_fallback_kept 0 in the loop and blocks
 benches at every corner). The loop locked in bands 88 / 73 / 98 at tt / slow / fast. The
 logic's flow (same run): setup slack 0.430 ns and hold slack 0.056 ns over the kit's slow and
@@ -82,7 +82,7 @@ vco_pair 287 um2. Pictures: `doc/layout_vco_bank.png`, `doc/layout_vco_varp.png`
 `doc/layout_vco_vari.png`, `doc/layout_vco_pair.png`. The VCO's figures on the schematics beside
 the extracted core at every corner are in `doc/dr11_extracted.md` (`make dr11`).
 
-Made by `bench/results_table.py` from the CI run of commit 67d2bc8 (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 25 Dec 03:34-04:12 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 620ef9b (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 25 Dec 05:19-05:56 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ Made by `bench/results_table.py` from the CI run of commit 67d2bc8 (`bash .ci/ru
 
 ### The whole design, the VCO core extracted (`signoff/thulc8.toml`)
 
-Made by `bench/results_table.py` from the CI run of commit 67d2bc8 (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 25 Dec 03:34-04:12 UTC). Value per corner is the worst the row's bench printed there.
+Made by `bench/results_table.py` from the CI run of commit 620ef9b (`bash .ci/run` on a clean clone with a copy of shared/ beside it and an empty HOME, 25 Dec 05:19-05:56 UTC). Value per corner is the worst the row's bench printed there.
 
 | row | figure | limit | unit | tt | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ Made by `bench/results_table.py` from the CI run of commit 67d2bc8 (`bash .ci/ru
 | static_phase | pfdcp.static_phase_ps | ≥ -250, ≤ 250 | ps | -45.43 | -78.23 | -36.5 | schematics, VCO core extracted | met |
 | loop_lock | loop.settled_phase_ps | ≤ 250 | ps | 7.101 | 11.75 | 2.709 | schematics, VCO core extracted | met |
 | loop_lock_tt | loop.settled_phase_ps | ≤ 250 | ps | 7.101 | – | – | schematics, VCO core extracted | met |
-| step_agreement | loop.step_err_pct | ≤ 20 | % | 20.37 | 18.09 | 27.34 | schematics, VCO core extracted | unmet |
+| step_agreement | loop.step_err_pct | ≤ 20 | % | 10.38 | 8.786 | 13.43 | schematics, VCO core extracted | met |
 | power | loop.power_mw | ≤ 40 | mW | 16.93 | – | – | schematics, VCO core extracted | met |
 | logic_bench | logic.failures | ≤ 0 |  | 0 | – | – | RTL, real-number models | met |
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 0.4298 | – | – | routed logic (ORFS), slow and fast Liberty | met |
@@ -174,9 +174,9 @@ Made by `bench/results_table.py` from the CI run of commit 67d2bc8 (`bash .ci/ru
 | r3_3_vco_count | loop.loop_count_errors | ≤ 0 |  | 0 | 0 | 0 | schematics, VCO core extracted | met |
 | r3_15_err_max | loop.loop_err_max_ps | ≤ 250 | ps | 75.46 | 95.46 | 66.03 | schematics, VCO core extracted | met |
 | r3_15_err_shrinks | loop.loop_err_shrinks | ≥ 1 |  | 1 | 1 | 1 | schematics, VCO core extracted | met |
-| r3_15_vi_slope | loop.loop_vi_slope_ratio | ≥ 0.7, ≤ 1.3 |  | 1.159 | 0.8631 | 1.443 | schematics, VCO core extracted | unmet |
+| r3_15_vi_slope | loop.loop_vi_slope_ratio | ≥ 0.7, ≤ 1.3 |  | 1.154 | 1.05 | 1.172 | schematics, VCO core extracted | met |
 
-- bw_min, bw_max, peaking: the model with each pump's measured near-lock gain and bias_cgm's current. The whole transistor loop's |H| is read at tt in band 88 only: -5.63 dB at 7 MHz and -11.15 dB at 12 MHz, where the model reads -5.72 and -10.26 dB (`make loop-tf`, 24 Dec 20:38-21:50 UTC, on the tree of a10de11); at slow and fast it is not read, and the transistor loop's phase step differs from the model's (step_agreement).
+- bw_min, bw_max, peaking: the model with each pump's measured near-lock gain and bias_cgm's current. The whole transistor loop's |H| is read at tt in band 88 only: -5.63 dB at 7 MHz and -11.15 dB at 12 MHz, where the model reads -5.72 and -10.26 dB (`make loop-tf`, 24 Dec 20:38-21:50 UTC, on the tree of a10de11); at slow and fast it is not read. The two loops' phase steps are compared at every corner by step_agreement.
 - sij: met on the model without the pumps' supply path; unmet on the transistor loop (1.05 ps at tt, 0.93 ps at slow; `make sweep-supply`, runs of 1cc317d and e097831, doc/supply_sweeps.md).
 
 ## Set-up and commands

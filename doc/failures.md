@@ -491,7 +491,8 @@ newest at the end of each group.
   the CI run of 67d2bc8, 25 Dec 03:34-04:12 UTC, unmet at fast). Cause: on the chip bias_cgm sets
   the pump's current, 75.3 / 61.7 / 92.4 uA. Fix: the row's I_i is cp_i's DC current times
   bias_ii_ua / 75 uA (model.params.i_i_dc), as the model's pumps already are; that run's records
-  then read 1.15 / 1.05 / 1.17 (bench/loop.py's whole_measure on them, 25 Dec 04:36 UTC). On the
+  then read 1.15 / 1.05 / 1.17 (bench/loop.py's whole_measure on them, 25 Dec 04:36 UTC; the CI
+  run of 620ef9b the same). On the
   pfdcp deck, with bias_cgm and vrefs as transistors, cp_i's charge per ps of lead is 1.10 / 1.11
   / 1.09 times that current (same CI run).
 - **step_agreement: the model's pumps were fed from the decks' ideal 75 uA** (third attempt).
@@ -518,9 +519,10 @@ newest at the end of each group.
   the whole run, the same deck with the reference edges not moved, is the steps' baseline. The
   twins of that run's three decks (by hand, 25 Dec 04:36-04:56 UTC) matched their runs to 0.00
   ps before the first step, and the whole loop's steps then read 4.0 / 6.0 / 10.4 % against the
-  model, step_err_pct 10.4 / 8.8 / 13.4 with the settling run's. The twin costs about 10
-  CPU-minutes a corner; it runs beside the step run in the settling run's worker, so the loop
-  bench's wall time holds.
+  model, step_err_pct 10.4 / 8.8 / 13.4 with the settling run's; the CI run of 620ef9b (25 Dec
+  05:19-05:56 UTC) read the same. The twin costs about 6 CPU-minutes a corner here (loop bench
+  86.1 CPU-minutes against 68.3); it runs beside the step run in the settling run's worker, so
+  the loop bench's wall time held (975-997 s a corner).
 - **With the tapered detector the whole loop's second reference step read as growing
   (r3_15_err_shrinks 0, ratio 1.14 at tt; signoff sim loop, 24 Dec 20:06-20:38 UTC).** Cause: the
   loop started at zero error while its static phase is about -22 ps, so it drifted -1.9 ps a
