@@ -59,8 +59,8 @@ blocks: $(CORE)
 # signoff runs up to SIGNOFF_CORES benches or samples at once and counts a command bench as one
 # core: each bench runs one ngspice run at a time (THULC8_JOBS=1), but the loop bench runs its
 # settling run and then the whole run's twin beside its whole-loop runs (2). CI runs: five cores
-# with every bench at one run (901301b) took 210.1 CPU-minutes and 59.0 minutes, the loops waiting for the samples; all
-# eight cores took 219.1 and 42.3 with two or three runs a bench (d720f5b), 234.1 and 45.5 with
+# with every bench at one run (901301b) took 210.1 CPU-minutes and 59.0 minutes, the loops
+# waiting for the samples; all eight cores took 219.1 and 42.3 with two or three runs a bench (d720f5b), 234.1 and 45.5 with
 # the loop at two (351a8fb, whose fast loop stopped). Five cores with the loop at two (1e1184d):
 # 217.6 and 48.4, still over the 200 CPU-minutes (signoff/pending: ci-cost).
 # The run is named by build/signoff/run.txt, written when the sign-off ends: commit, tree, times,

@@ -27,14 +27,14 @@ the vi that run points to lies inside viwin's thresholds, else the band is chose
 ratio it reads (whole_band). The main run
 starts from that vi with the reference's first edge placed on a feedback edge of the accepted run
 less the receiver's delay and the static phase that the detector and pumps hold at that vi
-(bench/pfdcp.py's decks, nominal devices), enables the pumps 1 ns later and runs W_CYCLES cycles with the
-reference edge moved +50 ps and then -50 ps (W_STEPS); beside it runs its twin, the same deck with
-the edges not moved, whose edge errors are the steps' baseline (the loop is not quite at rest when
-the first step comes, and a line through the cycles before it, carried on, misses). Judged: loop_count_errors (fb cycles
-whose VCO count is not 32, every whole fb cycle of the run), loop_err_max_ps, loop_err_shrinks,
-loop_vi_slope_ratio (vi's change a cycle, vi a mean over 8 VCO cycles, against I_i e / C_int,
-I_i cp_i's DC current as bias_cgm sets it). power_mw is its mean power from
-the 1.2 V supply from the first reference edge on.
+(bench/pfdcp.py's decks, nominal devices), enables the pumps 1 ns later and runs W_CYCLES cycles
+with the reference edge moved +50 ps and then -50 ps (W_STEPS); beside it runs its twin, the same
+deck with the edges not moved, whose edge errors are the steps' baseline (the loop is not quite at
+rest when the first step comes, and a line through the cycles before it, carried on, misses).
+Judged: loop_count_errors (fb cycles whose VCO count is not 32, every whole fb cycle of the run),
+loop_err_max_ps, loop_err_shrinks, loop_vi_slope_ratio (vi's change a cycle, vi a mean over 8 VCO
+cycles, against I_i e / C_int, I_i cp_i's DC current as bias_cgm sets it). power_mw is its mean
+power from the 1.2 V supply from the first reference edge on.
 
 step_err_pct: the model's phase step (model.loop.step_response with model.params.from_figures of
 the figures above) against run 1's step and run 2's two steps; the worse, % of the step.
@@ -646,8 +646,8 @@ def whole_run(figs):
 
     def deck(steps, path):
         return lambda v, o: whole_text(code, tcode, v, tref0, tref0 + 1e-9, steps, t_stop, path, vecs, o)
-    if sim.jobs() >= 2:    # the settling run's worker is free by now (its run ends before the
-                           # bisection and R2-1's runs do), so the two go at once
+    if sim.jobs() >= 2:    # in the settling run's worker: in the CI runs its run ended before the
+                           # bisection and R2-1's runs did, so the two go at once
         with cf.ThreadPoolExecutor(max_workers=1) as ex:
             fu = ex.submit(run_whole_deck, deck(twin_steps, twin_path), vi, "loop_whole_twin")
             vi_run = run_whole_deck(deck(W_STEPS, rec_path), vi, "loop_whole")

@@ -106,13 +106,19 @@ def need_all(figs, names):
     return out
 
 
+def bias_ratio(figs, name):
+    """bias_cgm's current into a pump (figure name, uA) over the pump decks' 75 uA."""
+    b = need(figs, name)
+    if not b > 0:
+        raise ValueError(f"against the sign convention or not positive: {name} {b}")
+    return b / DECK_BIAS_UA
+
+
 def i_i_dc(figs):
     """A: the integral pump's DC current at vi = 0.6 V on the chip, the mean of UP and DN on its
-    deck times bias_ii_ua / 75 uA (the reference of the loop bench's vi slope)."""
+    deck times bias_cgm's ratio (the reference of the loop bench's vi slope)."""
     f = need_all(figs, ["cp_i_up_ua_06", "cp_i_dn_ua_06", "bias_ii_ua"])
-    if not f["bias_ii_ua"] > 0:
-        raise ValueError(f"against the sign convention or not positive: bias_ii_ua {f['bias_ii_ua']}")
-    return 0.5e-6 * (f["cp_i_up_ua_06"] + f["cp_i_dn_ua_06"]) * f["bias_ii_ua"] / DECK_BIAS_UA
+    return 0.5e-6 * (f["cp_i_up_ua_06"] + f["cp_i_dn_ua_06"]) * bias_ratio(f, "bias_ii_ua")
 
 
 @dataclass
@@ -157,10 +163,7 @@ def from_figures(figs, fits=None, temp_c=None):
     f3, f9 = f6 * (1 + f["vco_span_lo_pct"] / 100), f6 * (1 + f["vco_span_hi_pct"] / 100)
     mid_points = {0.3: f3, 0.45: f3 + 0.15 * f["vco_ki_lo_mhz_per_v"] * 1e6, 0.6: f6,
                   0.75: f9 - 0.15 * f["vco_ki_hi_mhz_per_v"] * 1e6, 0.9: f9}
-    bp, bi = f["bias_ip_ua"] / DECK_BIAS_UA, f["bias_ii_ua"] / DECK_BIAS_UA
-    if not (bp > 0 and bi > 0):
-        raise ValueError(f"against the sign convention or not positive: bias_ip_ua {f['bias_ip_ua']}, "
-                         f"bias_ii_ua {f['bias_ii_ua']}")
+    bp, bi = bias_ratio(f, "bias_ip_ua"), bias_ratio(f, "bias_ii_ua")
     gi = f["pfd_cpi_gain_ua"] / (0.5 * (f["cp_i_up_ua_06"] + f["cp_i_dn_ua_06"])) * bi
     p = Params(
         kp_mid=f["vco_kp_mhz_per_v"] * 1e6,
